@@ -1,0 +1,59 @@
+#------------------------------------------------------------------------------
+# Makefile  SEMRA build, tests and sign-off
+#------------------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+BUILD   := build
+RTL     := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(sort $(wildcard rtl/*.sv))) rtl/semra_cosim.sv
+CONFIGS := $(sort $(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all cosim models pytest logic signoff test loop clean
+
+all: cosim models
+
+#---- logic for ngspice d_cosim
+# vlnggen names the library after its first .v argument, so the sources are
+# copied as .v files with the package first. Its port headers are kept,
+# because Verilator orders ports by width and the benches read the pin order
+# from them.
+cosim: $(BUILD)/cosim/semra_cosim.so
+
+$(BUILD)/cosim/semra_cosim.so: $(RTL)
+	rm -rf $(BUILD)/cosim/semra && mkdir -p $(BUILD)/cosim/semra
+	for f in $(RTL); do cp $$f $(BUILD)/cosim/semra/$$(basename $$f .sv).v; done
+	cd $(BUILD)/cosim/semra && ngspice vlnggen $(notdir $(RTL:.sv=.v)) \
+	  > vlnggen.log 2>&1 || (tail -30 vlnggen.log; exit 1)
+	test -f $(BUILD)/cosim/semra/semra_pkg.so || (tail -30 $(BUILD)/cosim/semra/vlnggen.log; exit 1)
+	cp $(BUILD)/cosim/semra/semra_pkg_obj_dir/inputs.h $(BUILD)/cosim/semra/semra_pkg_obj_dir/outputs.h $(BUILD)/cosim/
+	cp $(BUILD)/cosim/semra/semra_pkg.so $@.new && mv -f $@.new $@
+
+#---- behavioural divider for the settling run at the outer corners
+models: $(BUILD)/cosim/mmd_behavioural.vvp
+
+$(BUILD)/cosim/mmd_behavioural.vvp: model/mmd_behavioural.sv
+	mkdir -p $(BUILD)/cosim
+	iverilog -g2012 -o $@ $<
+
+#---- tests
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash tb/run.sh
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "==== signoff/pending"; cat signoff/pending; exit $$status
+
+test: all pytest logic signoff
+
+#---- the transistor loop at typical
+loop: all
+	signoff sim signoff/semra.toml loop --corner tt
+
+clean:
+	rm -rf $(BUILD)

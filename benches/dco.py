@@ -1,0 +1,423 @@
+#!/usr/bin/env python3
+#-------------------------------------------------------------------------------
+# dco.py  DCO band and fine-code sweep with common-mode start
+#-------------------------------------------------------------------------------
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+BANDS = 64
+CODES = (0, 512, 1023)
+GROUP = 4
+CYCLES = 10
+SETTLE_CYCLES = 2
+STEPS_PER_CYCLE = 42
+EDGE = 70e-12
+SOURCE_OHMS = 100
+PHASE_LOAD = "3f"
+SEED_MV = 1.0
+CM_LIMIT = 100e-9
+CM_FIRST = 40e-9
+TARGET_768 = 768.5e6
+RETRIES = 2
+
+# The first group has no measured neighbours, so its periods come from this
+# rough tt fit with a wide margin. Later groups extrapolate their own.
+PRIOR_PERIOD = 0.99e-9
+PRIOR_SLOPE = 0.051e-9
+PRIOR_CODE = {0: 1.09, 512: 1.0, 1023: 0.935}
+PRIOR_MARGIN = 1.3
+FIT_MARGIN = 1.04
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def fail(text):
+    log("dco bench: " + text)
+    sys.exit(1)
+
+
+#-------------------------------------------------------------------------------
+# Deck
+#-------------------------------------------------------------------------------
+
+def fixture(header, netlist, parent):
+    phases = " ".join(f"ph{i}" for i in range(8))
+    bands = " ".join(f"band{k}" for k in range(6))
+    fines = " ".join(f"fine{k}" for k in range(10))
+    rows = [
+        f".include {header}",
+        f".include {netlist}",
+        f".include {parent}",
+        "",
+        "vsup    vdda     0 {vdd}",
+        "vdco    vdda_dco 0 {vdd}",
+        "vss     vssa     0 0",
+        "vbiasen bias_en_s 0 {vdd}",
+        f"rbiasen bias_en_s bias_en {SOURCE_OHMS}",
+        "vdcoen  dco_en_s 0 {vdd}",
+        f"rdcoen  dco_en_s dco_en {SOURCE_OHMS}",
+        "xbias   vdda vssa bias_en pbias nbias bias",
+        f"xdco    vdda_dco vssa pbias dco_en {bands}",
+        f"+       {fines}",
+        f"+       {phases} dco",
+        "",
+        "* Stand-in for one d2s_buffer input and the TDC sampler on every phase",
+    ]
+    rows += [f"cload{i} ph{i} vssa {PHASE_LOAD}" for i in range(8)]
+    return rows
+
+
+def pwl(name, node, points):
+    if len(points) == 1:
+        points = points + [(1.0, points[0][1])]
+    text = " ".join(f"{t:.5g} {v:.4g}" for t, v in points)
+    return [f"v{name} {node}_s 0 pwl({text})", f"r{name} {node}_s {node} {SOURCE_OHMS}"]
+
+
+def bit_sources(segments, vdd):
+    # segments: list of (start, band, code); every input changes at a segment start
+    rows = []
+    for prefix, width, field in (("band", 6, 1), ("fine", 10, 2)):
+        for k in range(width):
+            level = lambda seg: (seg[field] >> k & 1) * vdd
+            points = [(0.0, level(segments[0]))]
+            for prev, seg in zip(segments, segments[1:]):
+                if level(prev) != level(seg):
+                    points += [(seg[0], level(prev)), (seg[0] + EDGE, level(seg))]
+            rows += pwl(f"{prefix}{k}", f"{prefix}{k}", points)
+    return rows
+
+
+def kick():
+    # one differential state of the ring
+    high = {0, 1, 2, 3}
+    return ".ic " + " ".join(f"v(ph{i})={1.2 if i in high else 0}" for i in range(8))
+
+
+def sweep_deck(base, plan, tstop, tmax, vdd):
+    rows = ["* dco sweep"] + base + [""]
+    rows += bit_sources([(p["start"], p["band"], p["code"]) for p in plan], vdd)
+    rows += ["", kick(), ".options method=trap klu", "", ".control",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+             "let dif = v(ph0) - v(ph4)",
+             "let idco = -i(vdco)"]
+    for n, p in enumerate(plan):
+        rows += [
+            f"meas tran ta{n} when dif=0 rise=1 td={p['measure']:.5g}",
+            f"meas tran tb{n} when dif=0 rise={CYCLES + 1} td={p['measure']:.5g}",
+            f"meas tran vr{n} avg v(xdco.vring) from={p['measure']:.5g} to={p['end']:.5g}",
+            f"meas tran am{n} max dif from={p['measure']:.5g} to={p['end']:.5g}",
+            f"meas tran id{n} avg idco from={p['measure']:.5g} to={p['end']:.5g}",
+            f"echo point {n} $&ta{n} $&tb{n} $&vr{n} $&am{n} $&id{n}",
+        ]
+    rows += [".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def cm_deck(base, band, code, high, tstop, tmax, vdd):
+    rows = ["* dco common-mode start"] + base + [""]
+    rows += bit_sources([(0.0, band, code)], vdd)
+    # Both sides of every stage start equal (high, low, high, low), the state
+    # that only the latches oppose. ph4 starts slightly low as the mismatch.
+    level = {0: high, 4: high - SEED_MV * 1e-3, 5: 0, 1: 0, 2: high, 6: high, 7: 0, 3: 0}
+    rows += ["", ".ic " + " ".join(f"v(ph{i})={level[i]:.6g}" for i in range(8)),
+             ".options method=trap klu", "", ".control",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+             "let dif = v(ph0) - v(ph4)",
+             "wrdata cm_wave.txt dif",
+             ".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def supply(header):
+    # Digital controls swing to the corner supply. signoff states it, and a
+    # hand run falls back on the header's own .param vdd.
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    with open(header) as handle:
+        match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", handle.read(), re.M | re.I)
+    if not match:
+        fail("the supply is neither in SIGNOFF_VDD nor in the header")
+    return float(match.group(1))
+
+
+#-------------------------------------------------------------------------------
+# Running ngspice
+#-------------------------------------------------------------------------------
+
+def run_deck(rundir, name, text):
+    path = os.path.join(rundir, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    with open(os.path.join(rundir, name + ".log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0:
+        fail(f"ngspice exited with {result.returncode} on {name}")
+    if re.search(r"timestep too small|singular matrix|no such model|could not find",
+                 output, re.I):
+        fail(f"ngspice reported a simulation failure in {name}.log")
+    return output
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
+
+
+def estimate_period(band, code, fits):
+    if code in fits:
+        slope, offset = fits[code]
+        return offset + slope * band
+    return (PRIOR_PERIOD + PRIOR_SLOPE * band) * PRIOR_CODE[code]
+
+
+def fit_periods(results):
+    fits = {}
+    for code in CODES:
+        pts = [(b, 1.0 / f) for (b, c), f in results.items() if c == code]
+        if len(pts) < 2:
+            continue
+        n = len(pts)
+        mean_b = sum(b for b, _ in pts) / n
+        mean_t = sum(t for _, t in pts) / n
+        var = sum((b - mean_b) ** 2 for b, _ in pts)
+        slope = sum((b - mean_b) * (t - mean_t) for b, t in pts) / var if var else 0.0
+        fits[code] = (slope, mean_t - slope * mean_b)
+    return fits
+
+
+def sweep_group(rundir, base, bands, fits, margin, tag, vdd):
+    plan = []
+    start = 0.0
+    for band in bands:
+        for code in CODES:
+            period = estimate_period(band, code, fits) * margin
+            measure = start + SETTLE_CYCLES * period
+            end = measure + (CYCLES + 1) * period
+            plan.append(dict(band=band, code=code, start=start, measure=measure,
+                             end=end, period=period))
+            start = end
+    # The step limit follows the mean period of the group, so its fastest point
+    # gets about 38 steps a cycle and its slowest about 46.
+    mean = math.exp(sum(math.log(p["period"]) for p in plan) / len(plan))
+    tmax = mean / margin / STEPS_PER_CYCLE
+    output = run_deck(rundir, tag, sweep_deck(base, plan, start, tmax, vdd))
+    found = {}
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 7 and fields[0] == "point":
+            found[int(fields[1])] = [number(x) for x in fields[2:]]
+    points = {}
+    for n, p in enumerate(plan):
+        values = found.get(n)
+        if not values or None in values:
+            return None
+        first, last, vring, amplitude, current = values
+        if not p["measure"] < first < last < p["end"]:
+            return None
+        points[(p["band"], p["code"])] = dict(
+            freq=CYCLES / (last - first), vring=vring, amplitude=amplitude,
+            current=current)
+    return points
+
+
+def cm_start(rundir, base, band, code, reference, vdd):
+    high = reference["vring"]
+    target = 0.9 * reference["amplitude"]
+    tmax = 1.0 / reference["freq"] / STEPS_PER_CYCLE
+    for stop in (CM_FIRST, CM_LIMIT):
+        tag = f"cm_band{band}"
+        run_deck(rundir, tag, cm_deck(base, band, code, high, stop, tmax, vdd))
+        wave = []
+        with open(os.path.join(rundir, "cm_wave.txt")) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) >= 2:
+                    wave.append((float(fields[0]), float(fields[1])))
+        start = swing_start(wave, target)
+        if start is not None:
+            return start
+    return None
+
+
+def swing_start(wave, target):
+    # A ring that latches without oscillating also reaches the target once, so
+    # the first crossing only counts if the opposite side follows.
+    first = next(((t, v) for t, v in wave if abs(v) >= target), None)
+    if first is None:
+        return None
+    sign = 1 if first[1] > 0 else -1
+    if any(t > first[0] and v * sign <= -target for t, v in wave):
+        return first[0]
+    return None
+
+
+#-------------------------------------------------------------------------------
+# Figures
+#-------------------------------------------------------------------------------
+
+def quadratic(codes, freqs):
+    (x0, x1, x2), (y0, y1, y2) = codes, freqs
+    d0 = (y1 - y0) / (x1 - x0)
+    d1 = (y2 - y1) / (x2 - x1)
+    curve = (d1 - d0) / (x2 - x0)
+
+    def value(x):
+        return y0 + d0 * (x - x0) + curve * (x - x0) * (x - x1)
+
+    def slope(x):
+        return d0 + curve * (2 * x - x0 - x1)
+
+    return value, slope
+
+
+def code_for(freq, codes, freqs):
+    value, slope = quadratic(codes, freqs)
+    code = codes[1]
+    for _ in range(40):
+        step = (value(code) - freq) / slope(code)
+        code -= step
+        if abs(step) < 1e-6:
+            break
+    return code
+
+
+def figures(freq):
+    """freq maps (band, code) to Hz for every band and the codes 0, 512 and 1023."""
+    bands = sorted({b for b, _ in freq})
+    low = {b: freq[(b, CODES[0])] for b in bands}
+    mid = {b: freq[(b, CODES[1])] for b in bands}
+    high = {b: freq[(b, CODES[-1])] for b in bands}
+    span = {b: high[b] - low[b] for b in bands}
+    out = {}
+    out["f_low_ghz"] = min(freq.values()) / 1e9
+    out["f_high_ghz"] = max(freq.values()) / 1e9
+    out["tuning_ratio"] = max(freq.values()) / min(freq.values())
+
+    overlap = []
+    for a, b in zip(bands, bands[1:]):
+        shared = min(high[a], high[b]) - max(low[a], low[b])
+        overlap.append(100.0 * shared / min(span[a], span[b]))
+    out["overlap_min_pct"] = min(overlap)
+
+    ranked = sorted(bands, key=lambda b: mid[b], reverse=True)
+    out["top_step_pct"] = 100.0 * (mid[ranked[0]] - mid[ranked[1]]) / mid[ranked[0]]
+    out["fine_span_min_pct"] = min(100.0 * span[b] / mid[b] for b in bands)
+
+    best = None
+    for b in bands:
+        if low[b] <= TARGET_768 <= high[b]:
+            codes = list(CODES)
+            code = code_for(TARGET_768, codes, [low[b], mid[b], high[b]])
+            distance = abs(code - 511.5)
+            if best is None or distance < best[0]:
+                _, slope = quadratic(codes, [low[b], mid[b], high[b]])
+                best = (distance, b, slope(code))
+    if best is None:
+        out["kdco_khz_768"] = None
+        out["band_768"] = None
+    else:
+        out["kdco_khz_768"] = best[2] / 1e3
+        out["band_768"] = best[1]
+    return out
+
+
+#-------------------------------------------------------------------------------
+# Main
+#-------------------------------------------------------------------------------
+
+def main():
+    started = time.process_time()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        rundir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        fail(f"{missing.args[0]} is not set")
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
+    parent = os.path.abspath(os.path.join("cells", "dco.spice"))
+    os.makedirs(rundir, exist_ok=True)
+    with open(os.path.join(rundir, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    base = fixture(header, netlist, parent)
+    vdd = supply(header)
+
+    results = {}
+    detail = {}
+    for first in range(0, BANDS, GROUP):
+        bands = list(range(first, min(first + GROUP, BANDS)))
+        fits = fit_periods(results)
+        margin = FIT_MARGIN if fits else PRIOR_MARGIN
+        points = None
+        for attempt in range(RETRIES + 1):
+            tag = f"sweep_band{first}" + (f"_retry{attempt}" if attempt else "")
+            points = sweep_group(rundir, base, bands, fits, margin, tag, vdd)
+            if points:
+                break
+            log(f"bands {bands[0]} to {bands[-1]}: a window held under {CYCLES} cycles, "
+                "widening")
+            margin *= 1.6
+        if not points:
+            fail(f"bands {bands[0]} to {bands[-1]} did not oscillate steadily")
+        for key, value in points.items():
+            results[key] = value["freq"]
+            detail[key] = value
+        log(f"bands {bands[0]} to {bands[-1]}: "
+            f"{min(v['freq'] for v in points.values()) / 1e9:.4f} to "
+            f"{max(v['freq'] for v in points.values()) / 1e9:.4f} GHz")
+
+    with open(os.path.join(rundir, "sweep.csv"), "w") as handle:
+        handle.write("band,code,freq_hz,vring_v,amplitude_v,current_a\n")
+        for (band, code), v in sorted(detail.items()):
+            handle.write(f"{band},{code},{v['freq']:.6e},{v['vring']:.4f},"
+                         f"{v['amplitude']:.4f},{v['current']:.6e}\n")
+
+    values = figures(results)
+    if values["band_768"] is None:
+        fail("no band holds 768.5 MHz")
+
+    starts = []
+    for band in (0, BANDS - 1):
+        reference = detail[(band, 512)]
+        start = cm_start(rundir, base, band, 512, reference, vdd)
+        if start is None:
+            print("cm_start_ns = failed: the ring stayed in the common-mode state "
+                  f"for {CM_LIMIT * 1e9:.0f} ns in band {band}")
+            sys.exit(1)
+        starts.append(start)
+    values["cm_start_ns"] = max(starts) * 1e9
+
+    near = min(detail.values(), key=lambda v: abs(v["freq"] - 0.8e9))
+    values["power_mw_800"] = near["current"] * vdd * 1e3
+
+    own = time.process_time() - started
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["cpu_s"] = own + children.ru_utime + children.ru_stime
+
+    order = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "tuning_ratio", "top_step_pct",
+             "fine_span_min_pct", "kdco_khz_768", "band_768", "cm_start_ns", "power_mw_800",
+             "cpu_s")
+    for name in order:
+        value = values[name]
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

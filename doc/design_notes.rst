@@ -1,0 +1,229 @@
+..
+   ------------------------------------------------------------------------------
+   design_notes.rst  design failures met, with cause and fix
+   ------------------------------------------------------------------------------
+
+SEMRA design notes
+==================
+
+Each note records a failure met while designing a block, what caused it and
+how it was fixed. Figures are schematic and come from the named bench at the
+typical corner unless a note says otherwise.
+
+1 DCO
+-----
+
+1.1 Band-switch parasitics
+   One minimum switch for each MIM unit left 63 switch junctions on every ring
+   node with the bank off, and the ring reached only 0.53 GHz at 300 uA.
+   Sharing one switch between four units from bit 2 up brought it to 0.73 GHz.
+
+1.2 Common-mode state of the ring
+   With latches at 0.3 of the inverter width the ring stayed in its
+   common-mode state (stage outputs high, low, high, low on both sides) for
+   100 ns at tt, and a latch of 0.4 at l = 0.15 left the state stable at
+   ss_hot. The latches are now 0.6 of the inverter width at l = 0.15, and the
+   ``dco`` bench starts a ring from that state at every corner
+   (``cm_start_ns``).
+
+1.3 Undersized DAC switches
+   A single 0.42 um switch on the large DAC cells pushed their sources out of
+   saturation, so a unary cell gave 28 uA instead of 43 uA. Switch fingers now
+   grow by one for every 16 LSB.
+
+1.4 Stacked LSB sources
+   LSBs built from 16 to 20 stacked l = 2 devices gave a 1.5% weight error and
+   about 190 devices. A separate low-density DAC diode now makes every weight a
+   multiple of one device.
+
+1.5 pbias compliance
+   pbias sits near 0.25 V, so a w = 2, l = 2 mirror lost 6% by 1.4 V on vring
+   and squeezed the fine span. The main source now has its own diode at 2 uA a
+   unit. The span at ss_hot is still short (11.4% against the 14% aim).
+
+1.6 Fine span against LSB size
+   The frequency rises more slowly than the current, and the span varies across
+   bands, so 14% of span and 0.015% of LSB leave little room. The DAC full
+   scale was trimmed (its diode from 60 to 66 units) to meet both at tt.
+
+1.7 Bench CPU time
+   The first ``dco`` bench took 341 s at a corner. Groups of four bands with
+   their own step limits, KLU, two settling cycles and one cycle of slack brought
+   it to about 200 s.
+
+2 Bias, output buffer and clock switch
+--------------------------------------
+
+2.1 Bias core in triode
+   A textbook constant-gm core with pbias as its diode left the core NMOS with
+   about 0.1 V, because a w = 2, l = 2 PMOS at 10 uA needs 1.55 V of Vsg. The
+   core now runs in weak inversion at low current density, and pbias and nbias
+   come from separate output diodes.
+
+2.2 Start-up never released
+   Sensing the core gate (about 0.65 V) left the start-up device on at high
+   resistor values. The start-up now senses nbias (about 1 V).
+
+2.3 Multiplied devices and mismatch
+   The kit's mismatch model reads only ``mult``, so ``m=N`` alone gives N copies
+   that share one random draw. The bias showed about 9% of spread that way and
+   3.3% with ``mult=N``. Every multiplied device repeats ``m`` as ``mult``.
+
+2.4 d2s_buffer duty at ss_hot
+   Taking the output from one latch node gave 45% duty, because the latch flips
+   later in one direction. Two drivers now share the output, one inverter from
+   one latch node and two from the other.
+
+2.5 d2s_buffer at a 0.8 V ring swing
+   A regular-Vt input NMOS of 1.5 um gave 21 uA at 0.8 V of gate drive, and
+   some mismatch samples stuck at 0 or 100% duty. The input NMOS is now 4 um
+   wide, which costs 6.6 fF of input load on every ring phase.
+
+2.6 Duty read at the wrong level
+   Reading the duty at a fixed 0.9 V rather than half the supply misread it by
+   about 0.3% at ss_hot. Every duty measurement now uses half the supply.
+
+3 Divider
+---------
+
+3.1 Swallow too early for a latency of one
+   A plain 2/3 cell decides its swallow when it fires, up to eight CKV periods
+   before the interval it shapes, so the modulus could not take effect exactly
+   one interval after it was set. Every swallow now happens in the ripple that
+   launches fdiv.
+
+3.2 Bypassed cells rejoining wrong
+   Cells frozen at arbitrary points, or enables switched on the launch edge,
+   raced the launch ripple at the 7/8 and 15/16 crossings. A bypassed cell is
+   now held in reset, which is the state every active cell is in just after a
+   launch, and the ``mmd`` bench runs a modulus sequence across both crossings
+   in both directions.
+
+3.3 Kit flip-flops made the loop unaffordable
+   The first divider used kit flip-flops for its reset synchroniser, parking and
+   retiming, 785 devices in all, and cost 1.2 s of CPU per simulated ns in the
+   loop deck, against 0.09 s for the whole DCO. It also needed rst held for 160
+   CKV periods. It was redrawn as TSPC cells with an asynchronous reset, 188
+   devices that reach their reset state in under 1 ns without CKV edges.
+
+3.4 Charge sharing in the TSPC first stages
+   With the clocked PMOS at the supply end, the pull-up's internal node dumped
+   charge onto the dynamic node during evaluation, and the first cell divided
+   by 11 instead of 16. The clocked PMOS now sits next to the dynamic node.
+
+3.5 Modulus latch too slow at ss_hot
+   A 0.42 um pass gate left the latch nodes near 0.87 V when the latch closed,
+   so the later cells read the old bits. The pass gates are now 0.84 um, with
+   low-threshold inverters and a long keeper.
+
+3.6 fdiv too early at ff_cold
+   fdiv followed the CKV edge by 0.12 ns, so a late modulus change fell after
+   the time the logic allows. An output buffer with a long first inverter puts
+   fdiv 0.29 to 0.53 ns after the launch edge over the corners.
+
+4 TDC
+-----
+
+4.1 Level-shifter delay
+   The level shifters that make the counter clocks add about 1.6 eighths of a
+   period, and with the samplers on the raw phases the reference retiming fired
+   a cycle off near phases 0 and 4. The samplers now read the shifted nodes, so
+   the delay is common to both.
+
+4.2 Even inverter chain on the reference
+   The reference delay chain had an even number of inversions, so the captures
+   clocked on the falling edge. The chain is now odd, because the capture
+   flip-flop inverts.
+
+4.3 Clock overlap at ff_cold
+   The first TDC's counter flip-flops used the opposite ring clock as their
+   inverted clock, which overlaps by the shifter's slow edge, and at ff_cold
+   the counts raced through. The redrawn TDC derives both clocks locally.
+
+4.4 Bench period drift
+   The DCO period drifts by about 0.5% over the first 150 ns after start-up,
+   so a vernier step computed at the start missed codes. The bench presets
+   vring from a short start run, calibrates under reference activity, and
+   fills codes that fall between vernier lines.
+
+4.5 Reference clock buffer delay
+   The kit clock buffer on the reference adds about 93 ps (0.8 code), which
+   pushed targeted references into the next code. The bench measures it in its
+   calibration run and subtracts it.
+
+4.6 Counter capture at count 7
+   A plain capture of the counter on the ph[2] strobe reads one count high for
+   phases 4 to 7, and at count 7 the saturation loses that count, so codes 60
+   to 63 would fold back. Capture A samples a copy of the counter taken on
+   ph[4], half a period later, so neither capture needs a correction and the
+   full range 0 to 63 is kept.
+
+5 Logic
+-------
+
+5.1 Wide d_cosim ports corrupt silently
+   ngspice's Verilator shim sets and reads port bits with an ``int`` shift, so
+   bits 32 and up of a port alias to bit i - 32. semra_cosim uses ports of 28
+   bits or fewer.
+
+5.2 d_cosim pin order
+   Verilator groups a model's ports by storage width (8, 16, 32 bits), and the
+   shim takes them in that order, not in declaration order. The loop bench
+   reads the order from the headers that vlnggen generates.
+
+5.3 One net as asynchronous reset and synchronous data
+   Verilator flagged the divider's run flag as both. A duplicate REF flip-flop
+   now drives the FDIV domain's reset.
+
+5.4 Icarus 13 limits
+   Icarus rejects array parameters, so the decoder's legal-pattern table is a
+   case function. Its ``$isunknown`` reported a fully known 60-bit
+   concatenation as unknown, so the reset testbench uses an XOR reduction
+   compared with ``1'bx``.
+
+5.5 Testbench hang on divider reset
+   When mmd_rst rose during a scheduled divider edge, the behavioural divider
+   looped on ``#0``. The pending edge is now dropped when reset is seen.
+
+6 Loop simulation
+-----------------
+
+6.1 d_source times must increase
+   Register writes on successive REF cycles put a write's release and the next
+   write's set-up at the same time, and d_source then read nothing and held its
+   first row. The release now comes a quarter cycle after the edge.
+
+6.2 VCD identifier codes
+   ngspice names VCD variables with printable characters, ``$`` among them, so
+   splitting the header on ``$`` lost a variable. The reader now walks the
+   header word by word.
+
+6.3 Odd start count with a modulus latency of one
+   The divider's first fdiv comes m + 3 CKV edges after its reset is released,
+   and with a latency of one the same m sets the first two intervals, so the
+   lead of the first two intervals is always odd. With a lead parameter of 4
+   the locked TDC code sat a whole period (8 steps) below the set point, and
+   with 3 the first interval reached the reference edge in integer mode, which
+   read as a missing divider edge. The lead is now 5 periods, which locks the
+   code on the set point, and the first sample reads 8 steps of error before
+   any offset.
+
+6.4 Simulation cost of the loop deck
+   The first-cut deck cost about 2 s of CPU per simulated ns, so the 4 us
+   settling run would have taken over two hours. ``.options bypass=1`` halved
+   the cost of logic that moves only at the reference rate, the time step was
+   capped at 25 ps (50 a DCO period) rather than forced to 10 ps, and the TDC
+   and divider were redrawn lean, which brought the deck to about 0.6 s per ns.
+   The step and settling runs of the ``loop`` bench now run side by side.
+
+6.5 Two behavioural models in one process
+   Two d_cosim instances with the same ``irreversible`` value crash ngspice 45,
+   and two libraries built by vlnggen export the same classes and collide. The
+   behavioural divider runs in Icarus with its own ``irreversible`` value, and
+   the logic in Verilator.
+
+6.6 Quadrature behavioural DCO off frequency
+   Trapezoidal integration shortens each step's phase advance by about
+   (wh)^2/12, so a quadrature pair ran 1313 ppm slow at 50 steps a cycle. The
+   behavioural DCO integrates its phase in cycles with one integrator, which is
+   exact for a constant frequency (within 0.2 ppm).

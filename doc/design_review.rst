@@ -1,0 +1,318 @@
+=====================================
+SEMRA Plan Review Findings and Cases
+=====================================
+
+1. Design
+=========
+
+SEMRA is a fractional-N all-digital PLL for the SKY130 PDK. It synthesises
+0.4 to 0.8 GHz from a 50 MHz reference in 763 Hz steps, with a ring DCO, an
+8-phase TDC with a CKV counter, a multi-modulus divider driven by a MASH 1-1-1
+and a PI loop filter in the logic. It runs from 1.8 V ±5% over -40 to 125 °C.
+
+The plan review raised twelve findings (R1 to R12). A second reading of the
+plan raised five further failing cases (C1 to C5), none of which had been
+simulated when they were written. This record keeps each one with its fix and
+the test or run that covers it.
+
+2. Findings and Cases
+=====================
+
+The table below lists every finding and case. A covering test is named only
+where it is in the repository; "not built yet" marks a part that is still
+pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 32 18
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - PI gains set from the open-loop crossover (0.126 of the error per
+       cycle) close the loop at 1.5 to 2.1 MHz for 0 to 2 cycles of latency,
+       with up to 3.2 dB of peaking. The 2.4 to 3.3 MHz noise bandwidth lets
+       TDC quantisation alone reach 14 to 16 ps.
+     - The latency is fixed at one REF cycle. The TDC word is captured on the
+       falling REF edge and the filter output is registered on the next
+       rising edge. The proportional and integral paths remove 0.080 and
+       0.0025 of the error per cycle, which gives 1.00 MHz, 1.9 dB of
+       peaking, a 1.6 MHz noise bandwidth and 0.91 to 1.09 MHz over KDCO
+       ±10%.
+     - ``tests/test_loop_gain.py`` computes the closed loop from KP_DEFAULT
+       and KI_DEFAULT in ``rtl/semra_pkg.sv`` with KDCO at 0.9, 1.0 and 1.1 of
+       nominal. The model rows at 0.4, 0.6 and 0.8 GHz are not built yet.
+   * - R2
+     - high
+     - In integer mode the DCO jitter (about 0.6 ps per REF cycle) is tiny
+       next to the 156 ps TDC step. With the set point on a code the error
+       reads 0 across a whole step, and the phase wanders in band for about
+       40 ps rms.
+     - The set point is placed on a code boundary (31.5), so the quantised
+       error is never 0 and the loop dithers across one threshold, for about
+       9 to 11 ps before DCO noise. The jitter figure is taken from a
+       time-domain run with the quantiser, not from a formula.
+     - ``tb/tb_loop.sv`` case ``integer_lock_800M`` counts samples with an
+       error of 0 over 1,000 locked cycles. The time-domain jitter run with
+       the quantiser is not built yet.
+   * - R3
+     - high
+     - A single counter capture on REF retimed by CKV decides on the CKV edge
+       where the counter steps and the phase code wraps. At the old set point
+       (code 32) 10 to 20% of integer-lock samples carry an 8-step error. The
+       retiming delay also costs 2 to 3 counts of the 3-bit range, so codes
+       above about 40 saturate under the MASH wander.
+     - The counter is captured twice, on REF retimed by ph[2] and by ph[6],
+       half a CKV period apart. ``tdc_decode`` uses the capture taken at
+       least a quarter period away from its counter transition and corrects
+       for that strobe's known delay, which keeps the full range 0 to 63.
+     - ``benches/tdc.py`` moves REF against the ring in 0.075-code steps and
+       prints ``transfer_errors`` and ``codes_seen``. ``tb/tb_tdc_decode.sv``
+       cases ``wrap_7_to_0`` and ``wrap_3_to_4`` skew the captures around the
+       counter wraps.
+   * - R4
+     - high
+     - After a cycle slip (a Hold that drifts into ``late``, an ``early``, or
+       a missed apply) the divider MASH has taken one step more than the REF
+       replica, and nothing realigns them. The cancelled error keeps the raw
+       MASH wander (about 10 codes rms) and lock never returns.
+     - Leaving Hold, and every ``early`` or ``late`` in fractional mode, runs
+       the loop-close step again. The divider is held in reset (FDIV
+       stopped), both MASHes are cleared, the restart is phase-aligned and
+       the replica starts on the matching REF cycle. ``lol`` stays sticky for
+       firmware while ``lock`` returns by itself.
+     - ``tb/tb_loop.sv`` cases ``hold_1ms`` (fractional lock at F = 0.37,
+       Hold for 1 ms with the DCO one code slow, relock within 8 µs) and
+       ``slip_recovery`` (one forced ``late``). The model comparison of the
+       two MASH states is not built yet.
+   * - R5
+     - high
+     - A switch from integer to fractional mode changes the ratio by F (up
+       to 12.5% at N = 8) with no feed-forward. At N = 8 and F = 0.9 the
+       phase error peaks near 6 periods, outside the TDC range, and lock is
+       lost.
+     - A mode change between integer and fractional with nonzero F is
+       handled as a frequency-word change of ±F, with feed-forward, a band
+       check and an aligned replica start.
+     - ``tb/tb_loop.sv`` case ``mode_to_integer`` covers one switch, from
+       fractional to integer at N = 15. The switches at (N = 8, F = 0.9) and
+       (N = 15, F = 0.99) in both orders are not built yet.
+   * - R6
+     - high
+     - The spur budget at F = 1/64 left out TDC quantisation. The sub-period
+       phase at each REF edge is frac(nF), so the quantisation error is a
+       one-step sawtooth at 6.25 MHz (0.25 rad) that the old gains pass at
+       -32 dBc. An uncorrected phase-spacing error of ±0.05 step already
+       gives -30 to -33 dBc at 781 kHz.
+     - With the R1 gains the 6.25 MHz spur is about -37 dBc. The 8-entry
+       phase-spacing correction in ``tdc_decode`` (background code-density
+       count in fractional mode) must hold the residual within 0.015 step
+       (2.3 ps at 0.8 GHz). If it cannot, the design is changed and the
+       limit is kept.
+     - Not built yet.
+   * - R7
+     - high
+     - If the transistor settling run is replaced by the two-run form, the
+       agreement row has no transistor trajectory after a phase step, and
+       comparing the behavioural run with the model compares the model with
+       itself.
+     - The ``loop`` bench always ends with a transistor run started in lock
+       at 0.8 GHz, given a 16-step phase step and run for 48 REF cycles.
+       Agreement, the count and correction sign, and power are taken from it.
+       The settling run is on transistors wherever it fits in 30 minutes at
+       the corner, and otherwise uses a behavioural DCO and MMD fitted there.
+       Every figure names its run.
+     - ``benches/loop.py`` makes the transistor step run
+       (``step_code_jump``, ``step_count_ok``, ``step_sign_ok`` and
+       ``power_mw``) and prints ``settle_on_transistors`` with the CPU
+       minutes of each run. An agreement figure against the model is not
+       built yet.
+   * - R8
+     - medium
+     - The TDC word window (valid until 1.5 ns after the next REF) holds only
+       for the counter. The phase samples change a few hundred ps after each
+       REF, so an SDC minimum input delay of 1.5 ns hides a hold race into
+       the logic.
+     - The logic captures the whole TDC word on the falling REF edge, in the
+       middle of a window in which every TDC output is stable (all changes
+       fall within 4 ns after REF). The SDC gives each TDC input its real
+       delays from the ``tdc`` bench.
+     - ``benches/tdc.py`` prints ``t_out_late_ns`` and ``t_out_early_ns`` at
+       every corner. The SDC and the flow's timing rows are not built yet.
+   * - R9
+     - medium
+     - The duty budget gave all of ±4% to ``d2s_buffer``, but the row is
+       measured at CLK_OUT after ``clk_switch``. A kit mux2 alone shifts the
+       duty cycle by +6 to +17% at 0.8 GHz.
+     - The budget is split into ±2% for ``d2s_buffer`` into the
+       ``clk_switch`` input and ±2% for ``clk_switch`` into 100 fF.
+       ``clk_switch`` is built from NAND gating and clock inverters whose
+       rise and fall delays differ by less than 20 ps.
+     - ``benches/d2s.sp`` and ``benches/clk_switch.sp`` print the duty
+       figures at every corner. The ten mismatch samples are not built
+       yet.
+   * - R10
+     - medium
+     - A word change that leaves the band restarted the band search from mid
+       band with CLK_OUT live. Trials reach 0.97 GHz at ``ff_cold`` and
+       output periods as short as 0.64 of the new period.
+     - CLK_OUT is moved to REF by the glitch-free ``clk_switch`` for every
+       band search (cold start and band change) until lock.
+     - Not built yet.
+   * - R11
+     - medium
+     - A 16-period TDC sweep, a DCO fit of every band and code, an ISF at 200
+       steps a cycle and a 200-cycle transistor lock at every corner need 80
+       to 140 minutes of CI on 8 cores, and a run that times out fails.
+     - The fits are kept lean: the TDC over one DCO period plus each counter
+       boundary, the DCO at three codes in each band and the ISF from 20
+       kicks. The full transistor lock is a make target with a recorded
+       result where it exceeds 30 minutes, ``minutes`` is set on long
+       benches and a CI time budget is kept in ``doc/``.
+     - ``.ci/run`` prints its wall time, ``signoff/semra.toml`` sets
+       ``minutes`` on the benches and the transistor loop is the ``make loop``
+       target. The CI budget table is not built yet.
+   * - R12
+     - medium
+     - A 5-bit binary MIM bank with 7% steps and a fine span capped near 15%
+       gives at most 3.65 of tuning ratio at a corner, against the 3.125
+       needed for 0.32 to 1.0 GHz. That leaves about ±4% for process, supply,
+       temperature and MIM spread together.
+     - The bank is 6-bit binary (band[5:0]) with an LSB of one 1 x 1 µm MIM
+       unit, and the node capacitance is chosen so that the top band step is
+       at most 5%, with a tuning ratio of at least 3.6 at every corner. The
+       band search is a 6-step SAR.
+     - ``benches/dco.py`` prints ``tuning_ratio``, ``overlap_min_pct`` and
+       ``top_step_pct`` at every corner on the schematic. The extracted run
+       and the SAR band search are not built yet.
+   * - C1
+     - high
+     - The band search can leave the target at 80% of a 14% fine span, so
+       only 2.8% of frequency remains before the DAC saturates. After lock
+       at -40 °C the die heats to 125 °C and the ring drifts (170 ppm/°C is
+       enough, with supply changes on top) until ``fine`` reaches its end.
+       The error then passes 16 steps and ``lol`` is set, but the sequencer
+       repeats only the loop-close step in the same band, which fails again
+       and again while CLK_OUT runs off frequency.
+     - Budget the DCO and bias drift over temperature and supply against
+       the fine margin. When ``fine`` saturates, move CLK_OUT to REF and
+       repeat the band search. A model case locks at one temperature
+       extreme and ramps to the other.
+     - Not built yet.
+   * - C2
+     - high
+     - Moduli 8 to 15 bypass the fourth divider cell and 16 to 31 use it,
+       and the bypassed cell's state is not controlled. At N + F = 15.37 the
+       MASH often steps M from 15 to 16, and a cell that rejoins in the wrong
+       state ends that period about 8 CKV cycles early or late, a 64-step
+       error unknown to the replica. The third cell has the same hazard at
+       7/8 near 0.4 GHz, and no bench changes the modulus on transistors.
+     - Force every bypassed cell into the state from which it rejoins
+       correctly. ``wrong_moduli`` checks every period of a changing M
+       sequence on transistors, crossing 7/8 and 15/16 in both directions.
+     - ``benches/mmd.py`` prints ``wrong_periods_sequence`` for a transistor
+       divider run through a modulus sequence that crosses 7/8 and 15/16 in
+       both directions.
+   * - C3
+     - high
+     - With CLK_OUT on the DCO, clearing CTRL.enable or asserting rst_n makes
+       ``byp_sel`` select REF while ``dco_en`` and ``bias_en`` fall. The
+       glitch-free switch must release its DCO side on a DCO edge that never
+       comes, so the REF side stays blocked and the cluster loses its clock
+       for as long as the IP stays disabled. At power-up the switch can also
+       wake with the DCO side selected before any DCO edge exists.
+     - Give ``clk_switch`` a reset that forces the REF path without DCO
+       edges, and keep the DCO running on disable until the switch has moved
+       to REF. Power-up, reset and disable are tested with the DCO stopped.
+     - Not built yet.
+   * - C4
+     - high
+     - With stages 1 to 4 set to both outputs high, low, high and low, every
+       main inverter agrees with its input and the crossed pair at the end
+       changes nothing. Only the cross-coupled latches oppose this
+       common-mode state. Where they are too weak it is stable, so a ring
+       that oscillates after a differential kick can settle there as
+       ``vring`` ramps, giving no CKV and then CAL_FAIL.
+     - The latches must make the common-mode state unstable at every corner
+       and band extreme. A ``dco`` case starts from that state with only
+       small mismatch and must oscillate within the start-up time.
+     - ``benches/dco.py`` prints ``cm_start_ns`` for starts from the
+       common-mode state in bands 0 and 63, with 1 mV of mismatch.
+   * - C5
+     - medium
+     - In Hold from lock at 0.8 GHz the frozen code can be half an LSB
+       (55 kHz) from the target, so the phase drifts 0.0088 TDC step per REF
+       cycle and passes 16 steps after about 1,800 cycles (36 µs). The
+       ``lol`` rule has no Hold exception, so the sticky flag is set and the
+       loop closes again, or restarts repeatedly with a frozen filter, and
+       firmware sees a false loss of lock.
+     - In Hold, the ``early``, ``late`` and phase-error triggers for ``lol``
+       and loop close are masked, and the state shown by ``lock`` is
+       defined. They are re-armed after the loop-close step on exit. A Hold
+       of at least 1 ms is tested.
+     - ``tb/tb_loop.sv`` case ``hold_1ms`` (no ``lol`` and no loop close
+       over 50,000 REF cycles of Hold).
+
+3. State of the Cases
+=====================
+
+The state of each case C1 to C5 is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 76
+
+   * - ID
+     - State
+     - Basis
+   * - C1
+     - not built yet
+     - The band search is still a placeholder in ``rtl/sequencer.sv``.
+   * - C2
+     - fixed (tt)
+     - ``cells/mmd.spice`` parks every bypassed cell in the fired state. The
+       ``mmd`` bench reported ``wrong_periods_sequence`` = 0 and
+       ``wrong_moduli`` = 0 at tt on the schematic. No result at the other
+       corners is recorded here.
+   * - C3
+     - not built yet
+     - ``cells/clk_switch.spice`` is a plain gated select with no reset
+       port, and the glitch-free switch comes later.
+   * - C4
+     - fixed (tt)
+     - The ``dco`` bench reported ``cm_start_ns`` = 4.46 at tt on the
+       schematic, for starts from the common-mode state in bands 0 and 63.
+       No result at the other corners is recorded here.
+   * - C5
+     - fixed
+     - ``tb/tb_loop.sv`` case ``hold_1ms`` passes under Icarus and Verilator
+       at both divider latencies, with ``lol`` low and no loop close through
+       1 ms of Hold.
+
+4. Loop Gain Check
+==================
+
+The closed-loop transfer from reference phase to DCO phase is computed in
+``model/loop_gain.py`` with one REF cycle of latency. The table below gives
+its figures for the package gains (KP_DEFAULT 4654, KI_DEFAULT 582, KDCO
+110 kHz, REF 50 MHz) with the fine code formed from the integrator after it
+has taken the current error, as ``rtl/loop_filter.sv`` does. The noise
+bandwidth is the integral of the squared closed-loop gain from DC to 25 MHz.
+
+=========  ======  ========  =========  =======  ==========
+KDCO/code  alpha   beta      Bandwidth  Peaking  Noise BW
+=========  ======  ========  =========  =======  ==========
+99 kHz     0.0720  0.002251  0.908 MHz  2.08 dB  1.47 MHz
+110 kHz    0.0800  0.002501  0.998 MHz  1.94 dB  1.61 MHz
+121 kHz    0.0880  0.002751  1.091 MHz  1.82 dB  1.75 MHz
+=========  ======  ========  =========  =======  ==========
+
+These figures agree with the plan to the stated rounding. If the fine code
+were formed from the integrator before its update, the nominal loop would
+close at 0.977 MHz with 2.03 dB of peaking and a 1.58 MHz noise bandwidth.
+``tests/test_loop_gain.py`` accepts 0.65 to 1.35 MHz and less than 2.5 dB
+for either order.

@@ -1,0 +1,148 @@
+//------------------------------------------------------------------------------
+// tb_tdc_decode.sv  decoder testbench: patterns, wraps and bubbles
+//------------------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_tdc_decode;
+
+    `include "tdc_model.svh"
+
+    logic             clk = 1'b1;
+    logic             rst_n = 1'b1;
+    logic [7:0]       ph_q = 8'h0F;
+    logic [2:0]       cnt_a = '0, cnt_b = '0;
+    logic             early = 1'b0, late = 1'b0;
+    logic [5:0]       code;
+    logic signed [10:0] position;
+    logic             early_q, late_q;
+
+    tdc_decode dut (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .ph_q         (ph_q),
+        .cnt_a        (cnt_a),
+        .cnt_b        (cnt_b),
+        .early        (early),
+        .late         (late),
+        .phase_offset ('0),
+        .code         (code),
+        .position     (position),
+        .early_q      (early_q),
+        .late_q       (late_q)
+    );
+
+    always #10 clk = ~clk;
+
+    int passed = 0;
+    int failed = 0;
+
+    string wrap_name [2] = '{"wrap_7_to_0", "wrap_3_to_4"};
+    real   wrap_point[2] = '{8.0, 4.0};
+
+    task automatic report(input string name, input bit ok, input string detail);
+        if (ok) passed++; else failed++;
+        $display("%s %s: %s", ok ? "PASS" : "FAIL", name, detail);
+    endtask
+
+    // present a word before the falling edge and read the decode after it
+    task automatic decode(input logic [7:0] phases, input logic [2:0] a, input logic [2:0] b,
+                          output int result);
+        @(posedge clk);
+        ph_q  <= phases;
+        cnt_a <= a;
+        cnt_b <= b;
+        @(negedge clk);
+        #1 result = code;
+    endtask
+
+    function automatic logic [7:0] legal(input int phase);
+        logic [7:0] bits;
+        for (int i = 0; i < 8; i++) bits[i] = (((phase - i) % 8 + 8) % 8) < 4;
+        return bits;
+    endfunction
+
+    function automatic int circular(input int value);
+        int wrapped;
+        wrapped = ((value % 8) + 8) % 8;
+        return (wrapped > 4) ? wrapped - 8 : wrapped;
+    endfunction
+
+    //--------------------------------------------------------------------------
+    // Cases
+    //--------------------------------------------------------------------------
+    initial begin
+        int result, errors, jumps, checked;
+        real tau, skew, deviation, worst_deviation;
+        logic [7:0] phases;
+        logic [2:0] a, b;
+
+        #1 rst_n = 1'b0;
+        #15 rst_n = 1'b1;
+
+        // every legal pattern and count
+        errors = 0;
+        for (int count = 0; count < 8; count++) begin
+            for (int phase = 0; phase < 8; phase++) begin
+                decode(legal(phase), 3'(count), 3'(count), result);
+                if (result != 8 * count + phase) errors++;
+            end
+        end
+        report("legal_patterns", errors == 0, $sformatf("64 words, %0d wrong", errors));
+
+        // capture skew of up to one step around the 7/0 and 3/4 wraps
+        foreach (wrap_name[w]) begin
+            jumps = 0;
+            checked = 0;
+            worst_deviation = 0.0;
+            for (int period = 0; period < 8; period++) begin
+                for (int tenth = -20; tenth <= 20; tenth++) begin
+                    tau = 8.0 * period + wrap_point[w] + 0.05 * tenth;
+                    if (tau < 0.0 || tau >= 63.0) continue;
+                    for (int s = -4; s <= 4; s++) begin
+                        skew = 0.25 * s;
+                        if (tau + skew < 0.0 || tau + skew >= 64.0) continue;
+                        tdc_word(tau, skew, phases, a, b);
+                        decode(phases, a, b, result);
+                        deviation = real'(result) - tau;
+                        if (deviation < 0.0) deviation = -deviation;
+                        if (deviation > worst_deviation) worst_deviation = deviation;
+                        if (deviation >= 4.0) jumps++;
+                        checked++;
+                    end
+                end
+            end
+            report(wrap_name[w], jumps == 0,
+                   $sformatf("%0d captures, %0d with a jump of 4 steps or more, worst %.2f steps",
+                             checked, jumps, worst_deviation));
+        end
+
+        // single bubbles on every legal pattern
+        errors = 0;
+        for (int phase = 0; phase < 8; phase++) begin
+            for (int bit_index = 0; bit_index < 8; bit_index++) begin
+                phases = legal(phase);
+                phases[bit_index] = !phases[bit_index];
+                decode(phases, 3'd3, 3'd3, result);
+                if (circular(result - 24 - phase) > 1 || circular(result - 24 - phase) < -1)
+                    errors++;
+                if ((result >> 3) != 3) errors++;
+            end
+        end
+        report("single_bubbles", errors == 0, $sformatf("64 patterns, %0d off by more than one phase", errors));
+
+        // double bubbles, one inside the run and one outside it
+        errors = 0;
+        for (int phase = 0; phase < 8; phase++) begin
+            phases = legal(phase);
+            phases[(phase + 7) % 8] = 1'b0;
+            phases[(phase + 2) % 8] = 1'b1;
+            decode(phases, 3'd5, 3'd5, result);
+            if (circular(result - 40 - phase) > 1 || circular(result - 40 - phase) < -1) errors++;
+        end
+        report("double_bubbles", errors == 0, $sformatf("8 patterns, %0d off by more than one phase", errors));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,117 @@
+#-------------------------------------------------------------------------------
+# test_dco_bench.py  figures of the DCO sweep bench
+#-------------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "dco.py"
+spec = importlib.util.spec_from_file_location("dco_bench", BENCH)
+dco = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(dco)
+
+TOP = 1.0e9
+BAND_STEP = 0.05
+SPAN = 0.15
+
+
+def linear_dco(bands=64):
+    """Frequency falls as 1 / (1 + 0.05 band) and rises linearly by 15% over the code."""
+    return {(b, c): TOP / (1 + BAND_STEP * b) * (1 + SPAN * c / 1023)
+            for b in range(bands) for c in dco.CODES}
+
+
+# ---- range and ratio
+
+def test_range_and_ratio():
+    freq = linear_dco()
+    out = dco.figures(freq)
+    low = TOP / (1 + BAND_STEP * 63)
+    high = TOP * (1 + SPAN)
+    assert out["f_low_ghz"] == pytest.approx(low / 1e9)
+    assert out["f_high_ghz"] == pytest.approx(high / 1e9)
+    assert out["tuning_ratio"] == pytest.approx(high / low)
+
+
+# ---- band step and fine span
+
+def test_top_step_and_span():
+    out = dco.figures(linear_dco())
+    assert out["top_step_pct"] == pytest.approx(100 * (1 - 1 / (1 + BAND_STEP)))
+    mid = 1 + SPAN * 512 / 1023
+    assert out["fine_span_min_pct"] == pytest.approx(100 * SPAN / mid)
+
+
+def test_overlap_uses_smaller_span():
+    out = dco.figures(linear_dco())
+    # the worst pair is the top one, where the band step is largest
+    upper_low, upper_high = TOP, TOP * (1 + SPAN)
+    lower_low, lower_high = upper_low / (1 + BAND_STEP), upper_high / (1 + BAND_STEP)
+    shared = lower_high - upper_low
+    assert out["overlap_min_pct"] == pytest.approx(100 * shared / (lower_high - lower_low))
+
+
+def test_gap_gives_negative_overlap():
+    freq = linear_dco(bands=4)
+    for c in dco.CODES:
+        freq[(1, c)] *= 0.8
+        freq[(2, c)] *= 0.8
+        freq[(3, c)] *= 0.8
+    assert dco.figures(freq)["overlap_min_pct"] < 0
+
+
+# ---- KDCO at 768.5 MHz
+
+def test_kdco_band_nearest_mid_code():
+    freq = linear_dco()
+    out = dco.figures(freq)
+    best, distance = None, None
+    for b in range(64):
+        base = TOP / (1 + BAND_STEP * b)
+        code = (dco.TARGET_768 / base - 1) * 1023 / SPAN
+        if 0 <= code <= 1023 and (distance is None or abs(code - 511.5) < distance):
+            best, distance = b, abs(code - 511.5)
+    assert out["band_768"] == best
+    slope = TOP / (1 + BAND_STEP * best) * SPAN / 1023
+    assert out["kdco_khz_768"] == pytest.approx(slope / 1e3)
+
+
+def test_no_band_at_768():
+    freq = {(b, c): 2e9 + b + c for b in range(3) for c in dco.CODES}
+    out = dco.figures(freq)
+    assert out["band_768"] is None and out["kdco_khz_768"] is None
+
+
+def curve(x):
+    return 1e9 + 2e5 * x - 30 * x * x
+
+
+def test_quadratic_through_three_codes():
+    codes = [0, 512, 1023]
+    value, slope = dco.quadratic(codes, [curve(x) for x in codes])
+    assert value(300) == pytest.approx(curve(300))
+    assert slope(700) == pytest.approx(2e5 - 60 * 700)
+    target = curve(417.25)
+    assert dco.code_for(target, codes, [curve(x) for x in codes]) == pytest.approx(417.25)
+
+
+# ---- stimulus
+
+def test_bit_sources_follow_codes():
+    rows = dco.bit_sources([(0.0, 0, 0), (1e-8, 1, 512), (2e-8, 1, 1023)], 1.8)
+    text = "\n".join(rows)
+    assert "vband0 band0_s 0 pwl(0 0 1e-08 0 1.007e-08 1.8)" in text
+    assert "vfine9 fine9_s 0 pwl(0 0 1e-08 0 1.007e-08 1.8)" in text
+    assert "vfine0 fine0_s 0 pwl(0 0 2e-08 0 2.007e-08 1.8)" in text
+    assert "vband5 band5_s 0 pwl(0 0 1 0)" in text
+
+
+# ---- common-mode start
+
+def test_swing_start_needs_both_sides():
+    ring = [(n * 1e-10, 0.001 * 2 ** n * (-1) ** n) for n in range(12)]
+    stuck = [(n * 1e-10, min(0.001 * 2 ** n, 1.2)) for n in range(20)]
+    assert dco.swing_start(ring, 0.9) == pytest.approx(10e-10)
+    assert dco.swing_start(stuck, 0.9) is None
+    assert dco.swing_start([(0.0, 0.001), (1e-9, -0.002)], 0.9) is None
