@@ -8,7 +8,7 @@ RTL     := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(s
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim models pytest logic signoff test loop clean
+.PHONY: all cosim models pytest logic signoff test loop loop-outer clean
 
 all: cosim models
 
@@ -54,6 +54,11 @@ test: all pytest logic signoff
 #---- the transistor loop at typical
 loop: all
 	signoff sim signoff/semra.toml loop --corner tt
+
+# behavioural settling runs at the outer corners (not part of CI)
+loop-outer: all
+	LOOP_OUTER_SETTLE=1 signoff sim signoff/semra.toml loop --corner ss_hot --out build/signoff/loop_ss_hot
+	LOOP_OUTER_SETTLE=1 signoff sim signoff/semra.toml loop --corner ff_cold --out build/signoff/loop_ff_cold
 
 clean:
 	rm -rf $(BUILD)

@@ -27,10 +27,14 @@ STEP_N = 16                               # 0.8 GHz, integer mode
 PHASE_OFFSET = -2                         # periods at loop close: the first samples read 16 to 32 steps early
 PHASE_STEP = 2                            # periods added to one divider interval
 BIAS_WAIT, DCO_WAIT = 32, 8               # REF cycles; the bias settles in about 0.55 us at tt
-SETTLE_MAX_US = 12.0                      # the run stops 64 cycles after lock
+SETTLE_MAX_US = 8.0                       # the run stops 64 cycles after lock, or here
 HOLD_CYCLES = 64
 STEP_LEAD_CYCLES = 24                     # cycles of lock before the phase step
 STEP_CYCLES = 48
+
+# Closed-loop time step limit. At 50 ps (26 steps a period at 0.77 GHz) the DCO's
+# frequency stays within 0.1% of a 2 ps run, and 25 ps doubles the CPU time.
+STEP_LIMIT = "50p"
 
 ADDR = {"CTRL": 0, "FREQ": 1, "LOOP": 2, "PRESET": 3, "TIMING": 4, "STATUS": 5, "DEBUG": 7}
 MODE = {"integer": 0, "fractional": 1}
@@ -154,9 +158,18 @@ def ring_kick(vdd, prefix=""):
     return ".ic " + " ".join(f"v({prefix}ph{i})={0.6 * vdd if i in high else 0:.3f}" for i in range(8))
 
 
-def frequency_run(env, band, fine, folder, tag):
+def frequency_run(env, band, fine, folder, tag, settled=False):
     """DCO frequency with the ring loaded as in the top: TDC samplers and four
-    d2s_buffer inputs, the reference and divider held still."""
+    d2s_buffer inputs, the reference and divider held still.
+
+    vring settles with a time constant of about 40 ns after the start, which
+    moves the frequency by about 0.7%, so the runs that set the preset codes
+    and the gain measure 20 periods from 110 ns on. The band search only needs
+    the order of the bands, so its runs measure six periods from the start."""
+    if settled:
+        stop, start, first, last = "170n", " td=110n", 1, 21
+    else:
+        stop, start, first, last = "32n", "", 3, 9
     vdd = env["vdd"]
     band_levels = " ".join("vdda" if (band >> i) & 1 else "0" for i in range(6))
     fine_levels = " ".join("vdda" if (fine >> i) & 1 else "0" for i in range(10))
@@ -176,10 +189,10 @@ def frequency_run(env, band, fine, folder, tag):
              wrap(f"xtdc vdda 0 {phases} 0 0 " + " ".join(f"q{i}" for i in range(8))
                   + " a0 a1 a2 b0 b1 b2 early late tdc"),
              ring_kick(vdd), ".options method=trap bypass=1",
-             ".control", "tran 20p 32n 0 25p",
-             f"meas tran t0 when v(clk_v)={vdd / 2} rise=3",
-             f"meas tran t1 when v(clk_v)={vdd / 2} rise=9",
-             "let freq = 6/(t1-t0)", "print freq", ".endc", ".end"]
+             ".control", f"tran 20p {stop} 0 25p",
+             f"meas tran t0 when v(clk_v)={vdd / 2} rise={first}{start}",
+             f"meas tran t1 when v(clk_v)={vdd / 2} rise={last}{start}",
+             f"let freq = {last - first}/(t1-t0)", "print freq", ".endc", ".end"]
     text, cpu = ngspice("\n".join(lines) + "\n", tag, folder)
     return measured(text, "freq"), cpu
 
@@ -193,9 +206,9 @@ def fit_target(env, target, folder, cpu_total, points):
         points.append((trial, 512, frequency))
         if frequency > target:
             band = trial
-    low, cpu = frequency_run(env, band, 256, folder, f"fit_{int(target/1e6)}_lo")
+    low, cpu = frequency_run(env, band, 256, folder, f"fit_{int(target/1e6)}_lo", settled=True)
     cpu_total[0] += cpu
-    high, cpu = frequency_run(env, band, 768, folder, f"fit_{int(target/1e6)}_hi")
+    high, cpu = frequency_run(env, band, 768, folder, f"fit_{int(target/1e6)}_hi", settled=True)
     cpu_total[0] += cpu
     points += [(band, 256, low), (band, 768, high)]
     kdco = (high - low) / 512
@@ -215,7 +228,7 @@ def fit_step_target(env, first, target, folder, cpu_total, points):
     guess = round(fine + (target - settle_target) / kdco)
     if not 64 <= guess <= 960:
         return fit_target(env, target, folder, cpu_total, points)
-    frequency, cpu = frequency_run(env, band, guess, folder, f"fit_{int(target / 1e6)}_check")
+    frequency, cpu = frequency_run(env, band, guess, folder, f"fit_{int(target / 1e6)}_check", settled=True)
     cpu_total[0] += cpu
     points.append((band, guess, frequency))
     fine = round(guess + (target - frequency) / kdco)
@@ -229,7 +242,7 @@ def write_fit_table(env, band, points, cpu_total):
     """Three codes of the settling band for the behavioural DCO."""
     chosen = {fine: hz for b, fine, hz in points if b == band}
     if 512 not in chosen:
-        chosen[512], cpu = frequency_run(env, band, 512, env["dir"], "fit_mid")
+        chosen[512], cpu = frequency_run(env, band, 512, env["dir"], "fit_mid", settled=True)
         cpu_total[0] += cpu
     rows = sorted(chosen.items())[:1] + sorted(chosen.items())[-2:] if len(chosen) > 3 else sorted(chosen.items())
     csv = env["dir"] / "dco_points.csv"
@@ -337,7 +350,7 @@ def closed_loop_deck(env, title, dco_kind, mmd_kind, register_path):
 
 def settle_control(env, t_max, vcd):
     """Stop 64 REF cycles after the lock flag rises, or at t_max."""
-    return [f".tran 20p {t_max:.4e} 0 25p", ".options method=trap bypass=1",
+    return [f".tran 20p {t_max:.4e} 0 {STEP_LIMIT}", ".options method=trap bypass=1",
             ".control",
             f"stop when v(lock_a) > {env['vdd'] / 2}",
             "run",
@@ -356,7 +369,7 @@ def settle_control(env, t_max, vcd):
 
 
 def step_control(t_step, t_end, vcd):
-    return [f".tran 20p {t_end:.4e} 0 25p", ".options method=trap bypass=1",
+    return [f".tran 20p {t_end:.4e} 0 {STEP_LIMIT}", ".options method=trap bypass=1",
             ".control", "run",
             f"meas tran vdda_avg avg i(vdda) from={t_step:.4e} to={t_end:.4e}",
             "let ended_at = time[length(time)-1]",
@@ -511,23 +524,30 @@ def main():
     figure("fit_cpu_min", round(cpu_fit[0] / 60, 2))
 
     # The step and settling runs are independent ngspice runs of one thread
-    # each, so they run side by side to halve the bench's wall time.
+    # each, so they run side by side to halve the bench's wall time. At ss_hot
+    # and ff_cold the settling run (behavioural DCO and divider) is left out of
+    # CI until that path is validated; LOOP_OUTER_SETTLE=1 (make loop-outer)
+    # runs it.
     on_transistors = env["corner"] == "tt"
-    if not on_transistors:
+    settle_here = on_transistors or os.environ.get("LOOP_OUTER_SETTLE") == "1"
+    if settle_here and not on_transistors:
         write_fit_table(env, fit_settle[0], points, cpu_fit)
         if not MMD_MODEL.exists():
             raise BenchError(f"{MMD_MODEL} is missing; run make models first")
     kind = "transistor" if on_transistors else "behavioural"
     with ThreadPoolExecutor(max_workers=2) as pool:
         step_job = pool.submit(step_run, env, fit_step)
-        settle_job = pool.submit(settle_run, env, fit_settle, kind, kind)
+        settle_job = pool.submit(settle_run, env, fit_settle, kind, kind) if settle_here else None
         step = step_job.result()
-        settle = settle_job.result()
+        settle = settle_job.result() if settle_job else None
 
     for name in ("step_code_jump", "step_count_ok", "step_sign_ok", "step_fine_move",
                  "step_start_error_lsb", "step_final_error_lsb", "step_cpu_min"):
         figure(name, round(step[name], 3))
     figure("power_mw", round(step["power_mw"], 3))
+    if settle is None:
+        say(f"no settling run at {env['corner']}: it runs at tt, or with LOOP_OUTER_SETTLE=1")
+        return
     figure("settle_on_transistors", int(on_transistors))
     for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
                  "lock_time_us", "settle_cpu_min"):

@@ -273,20 +273,24 @@ The state of each case C1 to C5 is given below.
      - not built yet
      - The band search is still a placeholder in ``rtl/sequencer.sv``.
    * - C2
-     - fixed (tt)
-     - ``cells/mmd.spice`` parks every bypassed cell in the fired state. The
-       ``mmd`` bench reported ``wrong_periods_sequence`` = 0 and
-       ``wrong_moduli`` = 0 at tt on the schematic. No result at the other
-       corners is recorded here.
+     - fixed
+     - A bypassed divider cell is held in reset, which is the state every
+       active cell is in just after a launch, so it rejoins correctly. The
+       ``mmd`` bench runs 16, 15, 16, 8, 7, 8, 20, 5, 20 on the transistor
+       divider at 1.1 GHz and reported ``wrong_periods_sequence`` = 0 at tt,
+       ss_hot and ff_cold (schematic). The project's own row
+       ``divider_sequence`` holds it at every corner.
    * - C3
      - not built yet
      - ``cells/clk_switch.spice`` is a plain gated select with no reset
        port, and the glitch-free switch comes later.
    * - C4
-     - fixed (tt)
-     - The ``dco`` bench reported ``cm_start_ns`` = 4.46 at tt on the
-       schematic, for starts from the common-mode state in bands 0 and 63.
-       No result at the other corners is recorded here.
+     - fixed
+     - The latches are 0.6 of the inverter width. The ``dco`` bench starts
+       the ring from the common-mode state with 1 mV of imbalance in bands 0
+       and 63 and reported ``cm_start_ns`` of 4.46 (tt), 9.65 (ss_hot) and
+       2.92 (ff_cold) on the schematic. The project's own row
+       ``ring_common_mode_start`` holds it under 100 ns at every corner.
    * - C5
      - fixed
      - ``tb/tb_loop.sv`` case ``hold_1ms`` passes under Icarus and Verilator
