@@ -151,7 +151,34 @@ typical corner unless a note says otherwise.
    pushed targeted references into the next code. The bench measures it in its
    calibration run and subtracts it.
 
-4.6 Counter capture at count 7
+4.6 The first TDC was too costly for the loop
+   The first TDC had 430 devices and cost about 0.4 s of CPU per simulated ns
+   in the loop deck. It was redrawn with 232 devices: four PMOS-input StrongARM
+   samplers on the raw ring pairs, reset by a short pulse after the reference
+   edge, one level shifter for each clock pair, a ripple counter of TSPC stages
+   whose clock stops at 7, and captures gated by a window. In ngspice a device
+   that never switches still costs about 60% of one that does, so the device
+   count, not the activity, sets the cost.
+
+4.7 Sampler equalise pulse
+   A 0.5 um delay inverter made the samplers' equalise pulse 0.45 ns long, so
+   they decided four codes late, and a pulse built from a slow-edged delayed
+   reference never reached full swing. The pulse is now a NAND of the
+   reference with a sharp two-stage delayed copy, 0.14 ns long.
+
+4.8 Sampler output level and captures
+   The PMOS-input StrongARM's high output charged only through its tail and
+   input, reaching 1.1 to 1.5 V, and transmission-gate captures from the
+   dynamic shadow node shared charge with the output load. A weak PMOS cross
+   pair to the rail makes the decided sampler a static latch, and the captures
+   are clocked inverters.
+
+4.9 Capture window at ss_hot
+   One point of the ss_hot sweep read count 5 instead of 7, as if the capture
+   window had not opened and the value from two periods earlier was kept. The
+   cause is not found, and the ``tdc_transfer`` row stays open.
+
+4.10 Counter capture at count 7
    A plain capture of the counter on the ph[2] strobe reads one count high for
    phases 4 to 7, and at count 7 the saturation loses that count, so codes 60
    to 63 would fold back. Capture A samples a copy of the counter taken on
@@ -227,3 +254,18 @@ typical corner unless a note says otherwise.
    (wh)^2/12, so a quadrature pair ran 1313 ppm slow at 50 steps a cycle. The
    behavioural DCO integrates its phase in cycles with one integrator, which is
    exact for a constant frequency (within 0.2 ppm).
+
+6.7 Preset codes from an unsettled ring
+   The loop bench's first fit measured the DCO in the first 30 ns, while vring
+   was still settling (time constant about 40 ns). The preset fine code came
+   out 54 codes (0.7%) high at tt and about 115 codes high at ss_hot, so after
+   loop close the integrator took over 50 cycles to remove it and the phase
+   error sat at 6 to 7 steps meanwhile. The runs that set the preset codes and
+   the gain now measure 20 periods from 110 ns on.
+
+6.8 First loop close after power-up
+   In the transistor step run at tt the first sample after the first loop
+   close read 58 steps, and an early or late flag set ``lol``, which ran the
+   loop-close step again. The second close started as designed (first codes 7
+   and 39). The cause of the first sample is not found yet; the loss-of-lock
+   path recovers from it on its own.
