@@ -49,8 +49,10 @@ module phase_error
     // Accumulated wander
     //--------------------------------------------------------------------------
     // wander holds W in DCO periods (Q7.16) for the TDC sample of the current
-    // REF cycle. It starts at LEAD so that e = code - 31.5 + 8 W is 0.5 step
-    // for a DCO on frequency, and the PRESET offset stays visible as error.
+    // REF cycle. It starts at LEAD, the lead of the first intervals, so the
+    // code locks on the set point. A DCO on frequency then reads
+    // e = 8 LEAD - 31.5 at the first sample (8.5 steps with LEAD = 5), and the
+    // PRESET offset adds to it as error.
     logic signed [23:0] wander;
     logic signed [23:0] deviation;
     logic signed [6:0]  interval_offset;
