@@ -5,7 +5,6 @@
 import os
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -79,13 +78,11 @@ def ngspice(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    start = time.process_time()
     begin = os.times()
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     end = os.times()
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     cpu = (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
-    del start
     text = result.stdout + result.stderr
     failed = ("simulation interrupted", "unable to open input file", "timestep too small",
               "no such model", "could not find")
