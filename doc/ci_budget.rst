@@ -44,9 +44,10 @@ figures are schematic.
      - 2.8 min (ss_hot), fails at ff_cold
      - ``fit_cpu_min`` printed in the CI run of this commit
    * - ``loop``, transistor step run (2.5 us)
-     - over 23 min
-     - over 23 min (ss_hot)
-     - CPU time of ngspice in the CI run of this commit, still running when read
+     - about 43 min
+     - about 43 min (ss_hot)
+     - time between the step deck's and its log's file times in the CI run
+       of this commit (one ngspice thread at full load)
    * - ``loop``, transistor settling run at tt
      - 21 to 27 min for each us with the DCO running, about 6 min for the
        first 1 us with the DCO off, so about 80 to 95 min for a lock near
