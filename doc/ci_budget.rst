@@ -44,8 +44,8 @@ figures are schematic.
      - 2.8 min (ss_hot), fails at ff_cold
      - ``fit_cpu_min`` printed in the CI run of this commit
    * - ``loop``, transistor step run (2.5 us)
-     - about 43 min
-     - about 43 min (ss_hot)
+     - about 42 min
+     - about 42 min (ss_hot)
      - time between the step deck's and its log's file times in the CI run
        of this commit (one ngspice thread at full load)
    * - ``loop``, transistor settling run at tt
