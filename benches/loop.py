@@ -25,15 +25,34 @@ SETTLE_N, SETTLE_F = 15, 24248            # N + F = 15.37 (F = 0.37 x 2^16, roun
 STEP_N = 16                               # 0.8 GHz, integer mode
 PHASE_OFFSET = -2                         # periods at loop close: the first samples read 16 to 32 steps early
 PHASE_STEP = 2                            # periods added to one divider interval
-BIAS_WAIT, DCO_WAIT = 32, 8               # REF cycles; the bias settles in about 0.55 us at tt
-SETTLE_MAX_US = 8.0                       # the run stops 64 cycles after lock, or here
+# REF cycles. The bias settles in about 0.55 us at tt. DCO_WAIT is the
+# product's default, which leaves vring (time constant about 40 ns) settled
+# well before the loop closes.
+BIAS_WAIT, DCO_WAIT = 32, 16
+SETTLE_MAX_US = 5.0                       # the run stops at the lock flag, or here
 HOLD_CYCLES = 64
-STEP_LEAD_CYCLES = 24                     # cycles of lock before the phase step
-STEP_CYCLES = 48
+STEP_LEAD_CYCLES = 40                     # after the acquisition gear (32 cycles) has ended
+STEP_CYCLES = 32
 
 # Closed-loop time step limit. At 50 ps (26 steps a period at 0.77 GHz) the DCO's
 # frequency stays within 0.1% of a 2 ps run, and 25 ps doubles the CPU time.
 STEP_LIMIT = "50p"
+
+# KLU solves the closed-loop deck about 2.5 times faster than Sparse 1.3.
+# bypass=1 is left out: with it the fit decks settled on an operating point
+# that is no solution (208 mA from vdda), and the ring then failed to start.
+# Without it the closed-loop operating point, where the disabled DCO leaves
+# nets on off devices alone, failed at tt and ss_hot; 1 Tohm from every node
+# to ground (1.8 pA at most) lets it converge at all three corners.
+OPTIONS = "method=trap klu rshunt=1e12"
+
+# Operating-point hints for the fit decks, whose bias and DCO start together.
+# Without them the operating point at ff_cold does not converge.
+NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbias)=1.0"
+           " v(xdco.xdac.pmain)=0.6 v(xdco.xdac.nref)=0.95 v(xdco.xdac.pfine)=0.6 v(xdco.vring)=1.3")
+
+FIRST_WRITE = 4                           # REF cycle of the first register write
+SET_UP_ORDER = ("FREQ", "LOOP", "PRESET", "TIMING", "CTRL")
 
 ADDR = {"CTRL": 0, "FREQ": 1, "LOOP": 2, "PRESET": 3, "TIMING": 4, "STATUS": 5, "DEBUG": 7}
 MODE = {"integer": 0, "fractional": 1}
@@ -74,7 +93,10 @@ def environment():
 
 # ---- ngspice runs
 
-def ngspice(deck_text, name, folder):
+def ngspice(deck_text, name, folder, stops=0):
+    """Run one deck. A deck that pauses on `stop when` conditions and resumes
+    prints an interruption, and sometimes an iteration-limit line, for each
+    stop met, so those fail a run only beyond that count."""
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -84,11 +106,20 @@ def ngspice(deck_text, name, folder):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     cpu = (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
     text = result.stdout + result.stderr
-    failed = ("simulation interrupted", "unable to open input file", "timestep too small",
-              "no such model", "could not find")
-    if result.returncode != 0 or "\nError" in text or any(word in text.lower() for word in failed):
+    if run_failed(text, result.returncode, stops):
         raise BenchError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return text, cpu
+
+
+def run_failed(text, returncode, stops):
+    lower = text.lower()
+    failed = ("unable to open input file", "timestep too small", "no such model", "could not find",
+              "source stepping failed")
+    met = lower.count("condition met: stop")
+    interrupted = lower.count("simulation interrupted")
+    iteration_limit = lower.count("too many iterations without convergence")
+    return (returncode != 0 or "\nError" in text or any(word in lower for word in failed)
+            or met > stops or interrupted > met or iteration_limit > met)
 
 
 def measured(text, name):
@@ -149,10 +180,10 @@ def wrap(line, width=100):
 
 # ---- lean fit of the DCO in place
 
-def ring_kick(vdd, prefix=""):
-    """Start the ring from a running snapshot: ph0, ph7, ph6, ph5 high."""
-    high = {0, 5, 6, 7}
-    return ".ic " + " ".join(f"v({prefix}ph{i})={0.6 * vdd if i in high else 0:.3f}" for i in range(8))
+def ring_kick(prefix=""):
+    """Start the ring from one differential state, as the dco bench does."""
+    high = {0, 1, 2, 3}
+    return ".ic " + " ".join(f"v({prefix}ph{i})={1.2 if i in high else 0}" for i in range(8))
 
 
 def frequency_run(env, band, fine, folder, tag, settled=False):
@@ -185,7 +216,7 @@ def frequency_run(env, band, fine, folder, tag, settled=False):
              "xd2s_dum3 vdda 0 ph3 ph7 dummy3 d2s_buffer",
              wrap(f"xtdc vdda 0 {phases} 0 0 " + " ".join(f"q{i}" for i in range(8))
                   + " a0 a1 a2 b0 b1 b2 early late tdc"),
-             ring_kick(vdd), ".options method=trap bypass=1",
+             ring_kick(), NODESET, f".options {OPTIONS}",
              ".control", f"tran 20p {stop} 0 25p",
              f"meas tran t0 when v(clk_v)={vdd / 2} rise={first}{start}",
              f"meas tran t1 when v(clk_v)={vdd / 2} rise={last}{start}",
@@ -301,7 +332,11 @@ def cosim_pins():
 # ---- register writes through a d_source
 
 def register_file(path, writes, debug_address):
-    """writes: [(cycle, address, value)]; each lands on the REF edge of `cycle`."""
+    """writes: [(cycle, address, value)]; each lands on the REF edge of `cycle`.
+
+    Each address of the start-up writes but CTRL is read back for one cycle
+    after them, so a write that was lost shows in the record. Returns the
+    read-backs as [(cycle, address, expected)]."""
     rows = ["* time rst_n reg_we reg_addr[4:0] reg_wdata[31:0]"]
 
     def row(when, reset, we, address, data):
@@ -309,12 +344,37 @@ def register_file(path, writes, debug_address):
             + [(data >> i) & 1 for i in reversed(range(32))]
         rows.append(f"{when:.6e} " + " ".join(f"{bit}s" for bit in bits))
 
+    set_up = writes[:len(SET_UP_ORDER)]
+    last = set_up[-1][0]
+    checked = [(address, value) for _, address, value in set_up if address != ADDR["CTRL"]]
+    reads = [(last + 1 + index, address, value) for index, (address, value) in enumerate(checked)]
+    events = sorted([(cycle, 1, address, value) for cycle, address, value in writes]
+                    + [(cycle, 0, address, 0) for cycle, address, _ in reads])
     row(0.0, 0, 0, debug_address, 0)
     row(REF_DELAY + 1.5 * T_REF, 1, 0, debug_address, 0)
-    for cycle, address, value in writes:
-        row(REF_DELAY + (cycle - 0.5) * T_REF, 1, 1, address, value)
+    for cycle, we, address, value in events:
+        row(REF_DELAY + (cycle - 0.5) * T_REF, 1, we, address, value)
         row(REF_DELAY + (cycle + 0.25) * T_REF, 1, 0, debug_address, 0)
     path.write_text("\n".join(rows) + "\n")
+    return reads
+
+
+def set_up_writes(freq_word, kp, ki, preset, mode):
+    """The start-up writes, CTRL last. The reset synchroniser releases the
+    registers on the second REF edge after rst_n, so the first write waits
+    for the edge after that."""
+    values = {"FREQ": freq_word, "LOOP": (ki << 16) | kp, "PRESET": preset,
+              "TIMING": BIAS_WAIT | (DCO_WAIT << 8), "CTRL": 1 | (MODE[mode] << 1)}
+    return [(FIRST_WRITE + index, ADDR[name], values[name]) for index, name in enumerate(SET_UP_ORDER)]
+
+
+def check_read_back(vcd, reads):
+    wires = waves.read_vcd(vcd)
+    names = [f"d_rdata{i}" for i in reversed(range(32))]
+    for cycle, address, expected in reads:
+        seen = waves.bus_at(wires, names, REF_DELAY + cycle * T_REF)
+        if seen != expected:
+            raise BenchError(f"register {address} reads {seen:#x} after the write of {expected:#x}")
 
 
 def signed_field(value, width):
@@ -341,19 +401,22 @@ def closed_loop_deck(env, title, dco_kind, mmd_kind, register_path):
               ".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)",
               "rlock lock_a 0 1meg",
               # only what the figures need, so a 5 us run stays small
-              ".save v(clk_out) v(lock_a) i(vdda)"]
+              ".save v(clk_out) v(xa.clk_v) v(lock_a) i(vdda)"]
     return lines
 
 
 def settle_control(env, t_max, vcd):
-    """Stop 64 REF cycles after the lock flag rises, or at t_max."""
-    return [f".tran 20p {t_max:.4e} 0 {STEP_LIMIT}", ".options method=trap bypass=1",
+    """Stop two REF cycles after the lock flag rises, or at t_max.
+
+    The lock flag rises after 64 cycles within the lock window, so the last
+    64 cycles of the run are the ones that the figures judge."""
+    return [f".tran 20p {t_max:.4e} 0 {STEP_LIMIT}", f".options {OPTIONS}",
             ".control",
             f"stop when v(lock_a) > {env['vdd'] / 2}",
             "run",
             "let locked_at = time[length(time)-1]",
             "print locked_at",
-            f"let end_at = locked_at + {(HOLD_CYCLES + 1) * T_REF:.4e}",
+            f"let end_at = locked_at + {2 * T_REF:.4e}",
             'set end_text = "$&end_at"',
             "delete all",
             "stop when time > $end_text",
@@ -361,12 +424,12 @@ def settle_control(env, t_max, vcd):
             "let ended_at = time[length(time)-1]",
             "print ended_at",
             f"eprvcd {RECORD} > {vcd}",
-            "wrdata clk_out.txt v(clk_out)",
+            "wrdata clk_v.txt v(xa.clk_v)",
             ".endc", ".end"]
 
 
 def step_control(t_step, t_end, vcd):
-    return [f".tran 20p {t_end:.4e} 0 {STEP_LIMIT}", ".options method=trap bypass=1",
+    return [f".tran 20p {t_end:.4e} 0 {STEP_LIMIT}", f".options {OPTIONS}",
             ".control", "run",
             f"meas tran vdda_avg avg i(vdda) from={t_step:.4e} to={t_end:.4e}",
             "let ended_at = time[length(time)-1]",
@@ -417,13 +480,10 @@ def settle_run(env, fit, dco_kind, mmd_kind):
     band, fine, kdco = fit
     kp = round(0.080 * F_REF / (8 * kdco) * 1024)
     ki = round(0.0025 * F_REF / (8 * kdco) * 4096)
-    writes = [(3, ADDR["FREQ"], (SETTLE_N << 16) | SETTLE_F),
-              (4, ADDR["LOOP"], (ki << 16) | kp),
-              (5, ADDR["PRESET"], band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16)
-               | (signed_field(PHASE_OFFSET, 4) << 20)),
-              (6, ADDR["TIMING"], BIAS_WAIT | (DCO_WAIT << 8)),
-              (7, ADDR["CTRL"], 1 | (MODE["fractional"] << 1))]
-    register_file(folder / "settle_registers.txt", writes, ADDR["DEBUG"])
+    preset = (band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16)
+              | (signed_field(PHASE_OFFSET, 4) << 20))
+    writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, "fractional")
+    reads = register_file(folder / "settle_registers.txt", writes, ADDR["DEBUG"])
     if mmd_kind != "transistor":
         # Icarus opens the divider model by a path relative to the run folder
         link = folder / "build"
@@ -431,12 +491,15 @@ def settle_run(env, fit, dco_kind, mmd_kind):
             link.symlink_to(ROOT / "build")
     lines = closed_loop_deck(env, "loop settling run", dco_kind, mmd_kind, Path("settle_registers.txt"))
     lines += settle_control(env, SETTLE_MAX_US * 1e-6, "settle.vcd")
-    text, cpu = ngspice("\n".join(lines) + "\n", "settle", folder)
+    text, cpu = ngspice("\n".join(lines) + "\n", "settle", folder, stops=2)
+    check_read_back(folder / "settle.vcd", reads)
     trace = debug_trace(folder / "settle.vcd")
     start = loop_start(trace)
     window = trace[-HOLD_CYCLES:]
     errors = [entry["error"] for entry in window]
-    rows = waves.read_table(folder / "clk_out.txt")
+    # CLK_OUT carries REF until the lock flag rises, so the frequency is read
+    # at the output buffer ahead of the clock switch.
+    rows = waves.read_table(folder / "clk_v.txt")
     t_from = window[0]["time"]
     times = [row[0] for row in rows if row[0] >= t_from]
     values = [row[1] for row in rows if row[0] >= t_from]
@@ -448,7 +511,7 @@ def settle_run(env, fit, dco_kind, mmd_kind):
     return {
         "phase_error_lsb": rms(errors),
         "freq_error_ppm": abs(frequency / target - 1) * 1e6,
-        "lock_flag": int(all(entry["lock"] for entry in window)),
+        "lock_flag": int(trace[-1]["lock"]),
         "initial_phase_error_lsb": max(abs(error) for error in first_errors),
         "lock_time_us": (trace[locked[0]]["time"] - trace[start]["time"]) * 1e6 if locked else -1,
         "settle_cpu_min": cpu / 60,
@@ -461,20 +524,18 @@ def step_run(env, fit):
     band, fine, kdco = fit
     kp = round(0.080 * F_REF / (8 * kdco) * 1024)
     ki = round(0.0025 * F_REF / (8 * kdco) * 4096)
-    close_cycle = 7 + BIAS_WAIT + DCO_WAIT + 4
+    writes = set_up_writes(STEP_N << 16, kp, ki, band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16),
+                           "integer")
+    close_cycle = writes[-1][0] + BIAS_WAIT + DCO_WAIT + 4
     step_cycle = close_cycle + STEP_LEAD_CYCLES
-    writes = [(3, ADDR["FREQ"], STEP_N << 16),
-              (4, ADDR["LOOP"], (ki << 16) | kp),
-              (5, ADDR["PRESET"], band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16)),
-              (6, ADDR["TIMING"], BIAS_WAIT | (DCO_WAIT << 8)),
-              (7, ADDR["CTRL"], 1 | (MODE["integer"] << 1)),
-              (step_cycle, ADDR["CTRL"], 1 | (MODE["integer"] << 1) | (1 << 4))]
-    register_file(folder / "step_registers.txt", writes, ADDR["DEBUG"])
+    writes.append((step_cycle, ADDR["CTRL"], 1 | (MODE["integer"] << 1) | (1 << 4)))
+    reads = register_file(folder / "step_registers.txt", writes, ADDR["DEBUG"])
     t_step = REF_DELAY + step_cycle * T_REF
     t_end = t_step + (STEP_CYCLES + 1) * T_REF
     lines = closed_loop_deck(env, "loop step run", "transistor", "transistor", Path("step_registers.txt"))
     lines += step_control(t_step, t_end, "step.vcd")
     text, cpu = ngspice("\n".join(lines) + "\n", "step", folder)
+    check_read_back(folder / "step.vcd", reads)
     trace = debug_trace(folder / "step.vcd")
     start = loop_start(trace)
     before = [entry for entry in trace if entry["time"] < t_step]

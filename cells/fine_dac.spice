@@ -7,13 +7,18 @@
 *------------------------------------------------------------------------------
 * Enable
 *------------------------------------------------------------------------------
+* The references run whenever the bias runs, and en only opens the paths
+* from the sources to the ring. Holding pmain at vdda while disabled starved
+* the ring for several hundred ns after en, because only the 20 uA of xmsnk
+* pulls the gate of xmain down. The references draw about 60 uA while en is low.
 xienp     enb    en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                   ; logic only
 xienn     enb    en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
-xpassp    pgate  enb    pbias vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; no DC current, minimum
-xpassn    pgate  en     pbias vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; no DC current, minimum
-xoffg     pgate  en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; switch
-xoffm     pmain  en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; switch
-xofff     pfine  en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; switch
+xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=48 mult=48    ; 18 mV drop at 0.7 mA, every corner
+xdump     dump   en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58                   ; stops the off cells while disabled
+* When feed drops from vdda to vring, the channel charge of xmain pulls pmain
+* about 80 mV low, which the diode takes some 100 ns to recover. xcomp returns
+* about the same charge from the en edge.
+xcomp     pmain  en     sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                                    ; 0.29 pF, 0.52 pC on a 1.8 V edge
 
 *------------------------------------------------------------------------------
 * Local references
@@ -21,7 +26,7 @@ xofff     pfine  en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 * The main source and the DAC run from their own diodes at lower current
 * density than the 10 uA pbias unit. At tt the main source then loses about
 * 1% from 1.2 V to 1.45 V on vring, where a pbias mirror loses 6% by 1.4 V.
-xrsrc     nref   pgate  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; pbias unit, 10 uA
+xrsrc     nref   pbias  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; pbias unit, 10 uA, no pass gate
 xrdio     nref   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; nbias unit geometry
 xmsnk     pmain  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=2 mult=2        ; 20 uA into the main diode
 xmdio     pmain  pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=10 mult=10      ; 2 uA a unit
@@ -29,14 +34,34 @@ xfsnk     pfine  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.2
 xfdio     pfine  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=66 mult=66      ; sets the LSB at 0.15 uA
 
 *------------------------------------------------------------------------------
+* Settling assist
+*------------------------------------------------------------------------------
+* When the bias starts, 20 uA alone takes about 300 ns to bring the gate of
+* xmain down from vdda, and pfine is slower still. Each assist sinks ten
+* times its reference until a copy of the diode carries half its final
+* current, so it stops short of the operating point and stays off after.
+xtrip     trip   pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=10 mult=10      ; copy of xmdio
+xtsnk     trip   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; 10 uA, trips at 1 uA a unit
+xtinp     assist trip   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+xtinn     assist trip   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+xaswt     pmain  assist asrc  vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; assist switch
+xasnk     asrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=20 mult=20      ; 200 uA, ten times xmsnk
+xftrip    ftrip  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=132 mult=132    ; twice xfdio
+xftsnk    ftrip  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; 10 uA, trips at half density
+xftinp    fassist ftrip vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+xftinn    fassist ftrip vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+xfaswt    pfine  fassist fsrc vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; assist switch
+xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=10 mult=10      ; 100 uA, ten times xfsnk
+
+*------------------------------------------------------------------------------
 * Main current
 *------------------------------------------------------------------------------
-xmain     vring  pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=285 mult=285    ; 545 uA, fine 0 at 79% of full scale
+xmain     feed   pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=285 mult=285    ; 545 uA, fine 0 at 79% of full scale
 
 *------------------------------------------------------------------------------
 * Decode
 *------------------------------------------------------------------------------
-* A cell steers its current to vring while its on-gate is low and to vssa
+* A cell steers its current to feed while its on-gate is low and to dump
 * while its off-gate is low. Bits 0 to 7 are binary, and fine8 and fine9
 * select one to three equal unary cells of 256 LSB.
 xbit0p    on0    fine0  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                   ; logic only
@@ -76,41 +101,41 @@ xu3n      offu3  onu3   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 * Every source is the same l=2 device as the DAC diode, so the weights are
 * exact multiples. Switches grow with the current to keep the drop small.
 xb0       b0d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; LSB, long for low flicker
-xb0on     vring  on0    b0d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; minimum
-xb0off    vssa   fine0  b0d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; minimum
+xb0on     feed   on0    b0d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; minimum
+xb0off    dump   fine0  b0d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; minimum
 xb1       b1d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
-xb1on     vring  on1    b1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb1off    vssa   fine1  b1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb1on     feed   on1    b1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb1off    dump   fine1  b1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb2       b2d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xb2on     vring  on2    b2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2off    vssa   fine2  b2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2on     feed   on2    b2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb2off    dump   fine2  b2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb3       b3d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-xb3on     vring  on3    b3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb3off    vssa   fine3  b3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb3on     feed   on3    b3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb3off    dump   fine3  b3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb4       b4d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xb4on     vring  on4    b4d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb4off    vssa   fine4  b4d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb4on     feed   on4    b4d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xb4off    dump   fine4  b4d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb5       b5d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-xb5on     vring  on5    b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2        ; one finger per 16 LSB
-xb5off    vssa   fine5  b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2        ; one finger per 16 LSB
+xb5on     feed   on5    b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2        ; one finger per 16 LSB
+xb5off    dump   fine5  b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2        ; one finger per 16 LSB
 xb6       b6d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
-xb6on     vring  on6    b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xb6off    vssa   fine6  b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xb6on     feed   on6    b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xb6off    dump   fine6  b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 xb7       b7d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
-xb7on     vring  on7    b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-xb7off    vssa   fine7  b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xb7on     feed   on7    b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xb7off    dump   fine7  b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 
 *------------------------------------------------------------------------------
 * Unary cells
 *------------------------------------------------------------------------------
 xu1       u1d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256    ; 256 LSB
-xu1on     vring  onu1   u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16      ; one finger per 16 LSB
-xu1off    vssa   offu1  u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16      ; one finger per 16 LSB
+xu1on     feed   onu1   u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16      ; one finger per 16 LSB
+xu1off    dump   offu1  u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16      ; one finger per 16 LSB
 xu2       u2d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
-xu2on     vring  onu2   u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu2off    vssa   fine9  u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xu2on     feed   onu2   u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xu2off    dump   fine9  u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 xu3       u3d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
-xu3on     vring  onu3   u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu3off    vssa   offu3  u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xu3on     feed   onu3   u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xu3off    dump   offu3  u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 
 .ends fine_dac

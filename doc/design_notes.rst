@@ -39,7 +39,7 @@ typical corner unless a note says otherwise.
 1.5 pbias compliance
    pbias sits near 0.25 V, so a w = 2, l = 2 mirror lost 6% by 1.4 V on vring
    and squeezed the fine span. The main source now has its own diode at 2 uA a
-   unit. The span at ss_hot is still short (11.4% against the 14% aim).
+   unit. The span at ss_hot is still short (11.0% against the 14% aim).
 
 1.6 Fine span against LSB size
    The frequency rises more slowly than the current, and the span varies across
@@ -50,6 +50,21 @@ typical corner unless a note says otherwise.
    The first ``dco`` bench took 341 s at a corner. Groups of four bands with
    their own step limits, KLU, two settling cycles and one cycle of slack brought
    it to about 200 s.
+
+1.8 Ring starved after enable
+   The first fine_dac held the main source's gate (pmain) at vdda while
+   disabled. After dco_en only the 20 uA of the main diode's sink pulled the
+   gate of the 285-unit source down, so the ring had no supply for several
+   hundred ns, and vring was dragged below 0.3 V through the source's
+   gate-drain capacitance. In a deck that starts like the product (bias first,
+   dco_en through a kit buffer) the ring had not started 100 ns after enable at
+   any corner, and at tt it started after 171 ns. The references now run
+   whenever the bias runs, and en opens a series switch (xfeed) from the
+   sources to vring and a dump path for the off cells. A 0.29 pF MIM capacitor
+   from en to pmain returns the charge that the falling source drain pulls
+   out of pmain, and two assists speed up pmain and pfine at bias start. The
+   ring now starts 2.5 to 8.8 ns after enable in bands 0, 32 and 63 at all
+   three corners, at 0.03% lower frequency and 20 uA more current at tt.
 
 2 Bias, output buffer and clock switch
 --------------------------------------
@@ -242,6 +257,8 @@ typical corner unless a note says otherwise.
    capped at 25 ps (50 a DCO period) rather than forced to 10 ps, and the TDC
    and divider were redrawn lean, which brought the deck to about 0.6 s per ns.
    The step and settling runs of the ``loop`` bench now run side by side.
+   bypass was later dropped again, because it gave a false operating point
+   (note 6.12).
 
 6.5 Two behavioural models in one process
    Two d_cosim instances with the same ``irreversible`` value crash ngspice 45,
@@ -269,3 +286,42 @@ typical corner unless a note says otherwise.
    loop-close step again. The second close started as designed (first codes 7
    and 39). The cause of the first sample is not found yet; the loss-of-lock
    path recovers from it on its own.
+
+6.9 Slow tail after the pull-in
+   At the design gains (0.08 and 0.0025 a cycle, damping 0.8) the integral
+   gathered during the pull-in from a 16-step phase error had to be paid back
+   by an error of about 1.5 to 2.5 steps over some 60 cycles, which kept the
+   lock counter from running. The transistor step run at tt sat at -2.5 steps
+   for six cycles after the first pull-in. For 32 cycles after each loop
+   close the filter now runs at four times the proportional and sixteen times
+   the integral gain (four times the bandwidth, same damping). The logic
+   testbench's fractional lock came 1.66 us after loop close instead of 2.7
+   to 3.1 us, and the testbench case ``acquisition_gear`` holds it.
+
+6.10 Register writes lost at reset release
+   The loop bench wrote FREQ on the REF edge on which the reset synchroniser
+   released the registers, so the write was lost and the settling run ran at
+   the reset word (N = 16, integer) instead of 15.37. The lock came at the
+   fine code of 0.8 GHz, which showed the fault. The writes now start one
+   edge later, and the bench reads every written register back and fails on a
+   mismatch.
+
+6.11 Sparse solver cost
+   The closed-loop deck ran with ngspice's Sparse 1.3 solver, at about 40 CPU
+   minutes a simulated us with the DCO running. KLU ran the same 1 us deck in
+   615 s against more than 1500 s, so every loop deck now uses KLU.
+
+6.12 False operating point with bypass
+   With ``.options bypass=1`` the fit decks, whose bias and DCO start
+   together, settled through gmin stepping on an operating point that is no
+   solution (208 mA from vdda at tt, pmain at 1.58 V with the DCO enabled at
+   ff_cold). The transient then pulled pbias to 0.05 V, starved the ring, and
+   at ff_cold the ring never started. bypass is off in every loop deck, and
+   the fit decks give ``.nodeset`` hints for the bias and the DAC references,
+   without which the operating point at ff_cold does not converge. Without
+   bypass the closed-loop operating point failed at tt and ss_hot, and the
+   transient then ran with every register-file output unknown, so the logic
+   never started. ``rshunt=1e12`` (at most 1.8 pA a node) lets it converge at
+   all three corners, and the loop bench now fails a run whose source
+   stepping failed or whose register writes do not read back.
+

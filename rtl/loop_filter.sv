@@ -2,7 +2,9 @@
 // loop_filter.sv  proportional-integral filter for the fine code
 //------------------------------------------------------------------------------
 
-module loop_filter (
+module loop_filter
+    import semra_pkg::*;
+(
     input  logic               clk,
     input  logic               rst_n,
     input  logic               clear,
@@ -10,6 +12,7 @@ module loop_filter (
     input  logic [9:0]         preset_fine,
     input  logic               update,
     input  logic               settle,
+    input  logic               acquire,
     input  logic signed [15:0] error,
     input  logic [15:0]        kp,
     input  logic [15:0]        ki,
@@ -36,26 +39,36 @@ module loop_filter (
     // Q.16 and the proportional term is Q.14. The integral is Q10.16.
     logic signed [29:0] proportional;
     logic signed [29:0] integral_step;
+    logic signed [35:0] proportional_geared;
+    logic signed [35:0] integral_step_geared;
     logic signed [31:0] integral;
-    logic signed [31:0] integral_sum;
+    logic signed [35:0] integral_sum;
     logic signed [31:0] integral_next;
-    logic signed [33:0] fine_sum;
-    logic signed [33:0] fine_rounded;
+    logic signed [37:0] fine_sum;
+    logic signed [37:0] fine_rounded;
     logic        [9:0]  fine_next;
     logic        [9:0]  integral_rounded;
 
     assign proportional  = $signed({1'b0, kp}) * error_clipped;
     assign integral_step = $signed({1'b0, ki}) * error_clipped;
 
-    assign integral_sum  = integral - 32'(integral_step);
-    assign integral_next = (integral_sum < 32'sd0)      ? 32'sd0
-                         : (integral_sum > INTEGRAL_MAX) ? INTEGRAL_MAX
-                         : integral_sum;
+    //--------------------------------------------------------------------------
+    // Acquisition gear
+    //--------------------------------------------------------------------------
+    assign proportional_geared  = acquire ? (36'(proportional) <<< GEAR_KP_SHIFT)
+                                          : 36'(proportional);
+    assign integral_step_geared = acquire ? (36'(integral_step) <<< GEAR_KI_SHIFT)
+                                          : 36'(integral_step);
 
-    assign fine_sum     = 34'(integral_next) - (34'(proportional) <<< 2);
-    assign fine_rounded = (fine_sum + 34'sd32768) >>> 16;
-    assign fine_next    = (fine_rounded < 34'sd0)    ? 10'd0
-                        : (fine_rounded > 34'sd1023) ? 10'd1023
+    assign integral_sum  = 36'(integral) - integral_step_geared;
+    assign integral_next = (integral_sum < 36'sd0)              ? 32'sd0
+                         : (integral_sum > 36'(INTEGRAL_MAX))   ? INTEGRAL_MAX
+                         : integral_sum[31:0];
+
+    assign fine_sum     = 38'(integral_next) - (38'(proportional_geared) <<< 2);
+    assign fine_rounded = (fine_sum + 38'sd32768) >>> 16;
+    assign fine_next    = (fine_rounded < 38'sd0)    ? 10'd0
+                        : (fine_rounded > 38'sd1023) ? 10'd1023
                         : fine_rounded[9:0];
 
     // The integral never exceeds 1023 << 16, so rounding cannot overflow.

@@ -96,7 +96,7 @@ module semra_digital
     //--------------------------------------------------------------------------
     // Sequencer
     //--------------------------------------------------------------------------
-    logic        div_run, div_reset_n, running, lock_raw;
+    logic        div_run, div_reset_n, running, acquire, lock_raw;
     logic        filter_clear, filter_preset, filter_settle;
     logic [4:0]  n_active, m_start, m_nominal;
     logic [15:0] frac_active;
@@ -136,6 +136,7 @@ module semra_digital
         .filter_preset    (filter_preset),
         .filter_settle    (filter_settle),
         .running          (running),
+        .acquire          (acquire),
         .n_active         (n_active),
         .frac_active      (frac_active),
         .frac_mode_active (frac_mode_active),
@@ -218,6 +219,7 @@ module semra_digital
         .preset_fine (preset_fine),
         .update      (loop_active),
         .settle      (filter_settle),
+        .acquire     (acquire),
         .error       (error),
         .kp          (kp),
         .ki          (ki),

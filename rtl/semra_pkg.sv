@@ -21,6 +21,17 @@ package semra_pkg;
     localparam int unsigned SHUTDOWN_CYCLES   = 16;
 
     //--------------------------------------------------------------------------
+    // Acquisition gear
+    //--------------------------------------------------------------------------
+    // For GEAR_CYCLES after each loop close the filter runs at four times the
+    // proportional and sixteen times the integral gain. That is four times the
+    // bandwidth at the same damping, so the pull-in from a PRESET offset ends
+    // in about 20 cycles instead of leaving a slow tail past the lock window.
+    localparam int unsigned GEAR_CYCLES       = 32;
+    localparam int unsigned GEAR_KP_SHIFT     = 2;
+    localparam int unsigned GEAR_KI_SHIFT     = 4;
+
+    //--------------------------------------------------------------------------
     // Phase error thresholds (1/16 TDC step)
     //--------------------------------------------------------------------------
     localparam int          SETPOINT_X16      = 504;

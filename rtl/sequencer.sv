@@ -44,6 +44,7 @@ module sequencer
     output logic        filter_preset,
     output logic        filter_settle,
     output logic        running,
+    output logic        acquire,
 
     // divider words
     output logic [4:0]  n_active,
@@ -89,6 +90,7 @@ module sequencer
     logic       locked_once;
 
     assign running     = (state == STATE_RUN);
+    assign acquire     = running && (count < 8'(GEAR_CYCLES));
     assign mode_change = (mode == MODE_FRACTIONAL) != frac_mode_active;
 
     always_comb begin

@@ -198,10 +198,15 @@ module tb_loop;
     int  fdiv_edges    = 0;
     real fine_total    = 0.0;
 
+    int  gear_cycles   = 0;
+
     always @(negedge mmd_rst) begin
         release_count++;
         release_time = $realtime;
+        gear_cycles  = 0;
     end
+
+    always @(posedge clk_ref) if (dut.acquire) gear_cycles++;
 
     always @(posedge clk_ref) begin
         real error_steps;
@@ -414,6 +419,11 @@ module tb_loop;
                && error_max <= 2.0 && code_max - code_min >= 16 && lock_lost == 0 && lol_cycles == 0,
                $sformatf("first e %.2f steps, lock %.2f us after loop close, max |e| %.2f steps over %0d cycles, raw code %0d to %0d, lol %0d",
                          first_error, lock_us, error_max, lock_cycles, code_min, code_max, lol_cycles));
+        // The acquisition gear ends the pull-in in about 20 cycles, so lock
+        // comes within 64 + 32 cycles of the close, and the gear runs once.
+        report("acquisition_gear", lock_us <= 1.92 && gear_cycles == GEAR_CYCLES && !dut.acquire,
+               $sformatf("lock %.2f us after loop close, %0d cycles at acquisition gain",
+                         lock_us, gear_cycles));
         report("fractional_frequency", fdiv_edges == cycles && fine_error(f_lock) < 1.0
                && fine_error(f_lock) > -1.0,
                $sformatf("%0d fdiv edges in %0d REF cycles, mean fine %.2f codes from the 15.37 x REF code",

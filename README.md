@@ -44,12 +44,12 @@ figures are model. The full list of rows not yet met is `signoff/pending`, which
 | DCO range, lowest / highest (tt) | 0.21 / 1.07 GHz | 0.4 / 0.8 GHz | `dco` bench | schematic, 3 fF per phase for the next stages |
 | DCO range, ss_hot / ff_cold | 0.17-0.97 / 0.28-1.18 GHz | 0.4 / 0.8 GHz | `dco` bench | schematic |
 | Least band overlap (tt, ss_hot, ff_cold) | 65, 54, 74% | 30% | `dco` bench | schematic |
-| KDCO near 0.77 GHz | 112 kHz per code | | `dco` bench | schematic |
+| KDCO near 0.77 GHz | 111 kHz per code | | `dco` bench | schematic |
 | Ring start from the common-mode state | 4.5 ns (9.7 ns at ss_hot) | 100 ns | `dco` bench | schematic |
 | Divider, wrong moduli 5 to 20 at 1.1 GHz | 0 at every corner | 0 | `mmd` bench | schematic |
 | Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
-| TDC transfer errors (tt, ss_hot, ff_cold) | 0, 4, 0 | 0 | `tdc` bench | schematic |
-| TDC DNL / INL of the phase steps | 0.06 / 0.05 LSB | | `tdc` bench | schematic |
+| TDC transfer errors (tt, ss_hot, ff_cold) | 2, 2, 0 | 0 | `tdc` bench | schematic |
+| TDC DNL / INL of the phase steps | 0.10 / 0.07 LSB | | `tdc` bench | schematic |
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
@@ -58,7 +58,7 @@ figures are model. The full list of rows not yet met is `signoff/pending`, which
 | Transistor settling run at 15.37 x REF | not yet measured: the run takes about 80 CPU minutes and is made in CI | 1 LSB rms, lock flag | `loop` bench, settling run | schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
-| Logic testbenches | 51 passed, 0 failed | | `tb/run.sh` | logic |
+| Logic testbenches | 55 passed, 0 failed | | `tb/run.sh` | logic |
 
 
 ## 3 Using the repository
