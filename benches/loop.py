@@ -100,13 +100,17 @@ def ngspice(deck_text, name, folder, stops=0):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    begin = os.times()
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    end = os.times()
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    cpu = (end.children_user - begin.children_user) + (end.children_system - begin.children_system)
-    text = result.stdout + result.stderr
-    if run_failed(text, result.returncode, stops):
+    log = folder / f"{name}.log"
+    # the step and settling runs overlap, so CPU time is taken from this
+    # child's own resource usage rather than from os.times()
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    text = log.read_text()
+    if run_failed(text, returncode, stops):
         raise BenchError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
     return text, cpu
 

@@ -24,56 +24,59 @@ figures are schematic.
      - Other corners
      - Run
    * - ``dco`` (192 points and two common-mode starts)
-     - 3.2 min
-     - 3.3 min (ss_hot), 3.3 min (ff_cold)
-     - ``cpu_s`` printed in the CI run of this commit
+     - 3.6 min
+     - 3.5 min (ss_hot), 3.5 min (ff_cold)
+     - ``cpu_s`` printed by ``signoff sim`` at each corner, six benches at once
    * - ``tdc`` (16-period sweep, vernier and fill runs)
-     - 4.2 min
-     - 4.4 min (ss_hot), 5.8 min (ff_cold)
-     - ``cpu_s`` printed in the CI run of this commit
+     - 4.1 min
+     - 4.2 min (ss_hot), 6.3 min (ff_cold)
+     - ``cpu_s`` printed by ``signoff sim`` at each corner, six benches at once
    * - ``mmd`` (moduli 5 to 20 and the crossing sequence)
      - 0.7 min
      - 0.6 min (ss_hot), 1.1 min (ff_cold)
-     - ``cpu_s`` printed in the CI run of this commit
+     - ``cpu_s`` printed in an earlier CI run (the divider is unchanged since)
    * - ``bias``, ``d2s``, ``clk_switch`` decks
      - under 1 min each
      - under 1 min each
      - ``signoff sim`` at each corner
    * - ``loop``, lean fit (nine DCO runs)
-     - 3.2 min
-     - 2.8 min (ss_hot), fails at ff_cold
-     - ``fit_cpu_min`` printed in the CI run of this commit
-   * - ``loop``, transistor step run (2.5 us)
-     - about 42 min
-     - about 42 min (ss_hot)
-     - time between the step deck's and its log's file times in the CI run
-       of this commit (one ngspice thread at full load)
-   * - ``loop``, transistor settling run at tt
-     - 21 to 27 min for each us with the DCO running, about 6 min for the
-       first 1 us with the DCO off, so about 80 to 95 min for a lock near
-       3 us
+     - 2.9 min
+     - 2.6 min (ss_hot), 3.1 min (ff_cold)
+     - ``fit_cpu_min`` printed by ``signoff sim ... loop`` at each corner
+   * - ``loop``, transistor step run (2.67 us, DCO running from 0.81 us)
+     - 60 min
+     - 58 min (ss_hot)
+     - ``step_cpu_min`` printed by ``signoff sim ... loop`` with three corners
+       running at once (four ngspice threads)
+   * - ``loop``, transistor settling run at tt (stops 2 cycles after the lock
+       flag, 2.9 us)
+     - about 64 min (67 min wall)
      - not run in CI
-     - progress of a copy of CI's deck, read off ngspice's output; an
-       estimate, not a finished run
+     - the same run; its printed ``settle_cpu_min`` (124) also counted the
+       step run, which ended while it ran, and the bench now takes each run's
+       own resource usage
    * - ``tests/`` (pytest) and ``tb/run.sh``
      - 3 s and about 2 min
      - none
      - CI log
 
 The step and settling runs of the ``loop`` bench run side by side, so the wall
-time of CI is set by the settling run at tt, estimated above at 85 to 100
-minutes. That misses the aim of an hour; the loop deck's cost per time step is the item to bring down
-next (46 kit buffers at the logic boundary and 232 TDC devices are evaluated at
-every step).
+time of CI is set by the settling run at tt, about 70 minutes with the fit.
+That misses the aim of 30 minutes. The closed-loop deck costs about 19 CPU
+minutes for each us with the DCO running (KLU, no bypass), and the settling
+run needs about 2 us of it: 0.4 us from DCO enable to loop close, about 0.3 us
+of pull-in and 1.28 us of lock count. The cost per time step is the item to
+bring down next.
 
 2 What sets the loop's time
 ---------------------------
 
 ngspice evaluates every device whose terminals move at every time step, and the
 ring forces steps of 25 ps (50 a DCO period). The cost of the deck is therefore
-the number of devices on DCO-rate nets. With ``.options bypass=1`` a device whose
-terminals are still is skipped, so logic that moves only at the 50 MHz reference
-rate is nearly free. The first-cut TDC (430 devices) and divider (785 devices,
+the number of devices on DCO-rate nets, times about four Newton iterations a
+step. ``.options bypass=1`` skipped devices whose terminals were still, but it
+also gave a false operating point (design note 6.12) and is no longer used;
+without it the deck costs about 20% more. The first-cut TDC (430 devices) and divider (785 devices,
 mostly kit flip-flops) cost 0.4 and 1.2 s of CPU per simulated ns against
 0.09 s for the whole DCO with its bias and output buffers, which would have made
 the settling run take hours. Both were redrawn as lean transistor-level cells.

@@ -283,9 +283,13 @@ typical corner unless a note says otherwise.
 6.8 First loop close after power-up
    In the transistor step run at tt the first sample after the first loop
    close read 58 steps, and an early or late flag set ``lol``, which ran the
-   loop-close step again. The second close started as designed (first codes 7
-   and 39). The cause of the first sample is not found yet; the loss-of-lock
-   path recovers from it on its own.
+   loop-close step again. The likely cause is the late ring start of note
+   1.8: in a debug run of the same deck the TDC codes began to move about
+   100 ns before the loop closed, while vring still settled. The cause was
+   not isolated further. With the fine_dac that starts the ring at
+   enable and DCO_WAIT at its default of 16 cycles, the step runs at tt and
+   ss_hot and the settling run at tt close once, with first errors of 9.5,
+   5.5 and 13.5 steps.
 
 6.9 Slow tail after the pull-in
    At the design gains (0.08 and 0.0025 a cycle, damping 0.8) the integral

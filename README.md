@@ -6,7 +6,9 @@ accelerator. It makes 0.4 to 0.8 GHz from a 50 MHz reference in steps of 50 MHz/
 DAC is divided by an extended 2/3-cell divider driven by a third-order MASH. A counter-assisted
 phase-sampling TDC measures the time from each divider edge to the reference in eighths of a DCO
 period, and a REF-clocked replica of the MASH cancels the divider's phase wander before the PI filter,
-so fractional mode keeps the loop of integer mode.
+so fractional mode keeps the loop of integer mode. For 32 reference cycles after each loop close
+the PI filter runs at four times its 1 MHz bandwidth with the same damping, which ends the pull-in
+in about 20 cycles.
 
 ## 1 Block diagram
 
@@ -37,7 +39,8 @@ logic reads drives a kit buffer input (`cells/semra_analog.spice`).
 
 The table below gives the figures measured so far, each with the run that made it. All circuit
 figures are schematic (no block is drawn yet), at the typical corner unless noted; the loop-gain
-figures are model. The full list of rows not yet met is `signoff/pending`, which CI prints.
+figures are model. The loop figures come from `signoff sim signoff/semra.toml loop --corner tt`,
+the same bench that CI runs. The full list of rows not yet met is `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run | Kind |
 |---|---|---|---|---|
@@ -53,9 +56,11 @@ figures are model. The full list of rows not yet met is `signoff/pending`, which
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
-| Power of the analog blocks in lock at 0.8 GHz | 2.9 mW | 22 mW | `loop` bench, step run | schematic |
-| Phase step of 2 periods: code change, correction | -16 codes, fine +71 codes | right count and sign | `loop` bench, step run | schematic |
-| Transistor settling run at 15.37 x REF | not yet measured: the run takes about 80 CPU minutes and is made in CI | 1 LSB rms, lock flag | `loop` bench, settling run | schematic |
+| Power of the analog blocks in lock at 0.8 GHz | 2.98 mW (1.655 mA) | 22 mW | `loop` bench, step run | schematic |
+| Phase step of 2 periods: code change, correction | -17 codes, fine +74 codes | right count and sign | `loop` bench, step run | schematic |
+| Settling run at 15.37 x REF: rms phase error over the last 64 cycles | 0.44 LSB | 1 LSB | `loop` bench, settling run | schematic, whole loop on transistors |
+| Settling run: lock flag, frequency error over the last 64 cycles | 1, 48 ppm | 1, 200 ppm | `loop` bench, settling run (frequency at the output buffer ahead of the clock switch) | schematic |
+| Settling run: first phase error, lock flag after loop close | 13.5 LSB, 1.6 us | | `loop` bench, settling run | schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | Logic testbenches | 55 passed, 0 failed | | `tb/run.sh` | logic |
