@@ -58,6 +58,8 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
 | Power of the analog blocks in lock at 0.8 GHz | 2.98 mW (1.655 mA) | 22 mW | `loop` bench, step run | schematic |
 | Phase step of 2 periods: code change, correction | -17 codes, fine +74 codes | right count and sign | `loop` bench, step run | schematic |
+| Phase step at ss_hot / ff_cold: code change, correction | code to 0 and loss of lock (TDC out of range) / -16 codes, fine +65 codes | right count and sign | `loop` bench, step run | schematic |
+| Power at ss_hot / ff_cold | 2.99 / 3.09 mW | | `loop` bench, step run | schematic |
 | Settling run at 15.37 x REF: rms phase error over the last 64 cycles | 0.44 LSB | 1 LSB | `loop` bench, settling run | schematic, whole loop on transistors |
 | Settling run: lock flag, frequency error over the last 64 cycles | 1, 48 ppm | 1, 200 ppm | `loop` bench, settling run (frequency at the output buffer ahead of the clock switch) | schematic |
 | Settling run: first phase error, lock flag after loop close | 13.5 LSB, 1.6 us | | `loop` bench, settling run | schematic |
