@@ -61,7 +61,9 @@ figures are schematic.
      - CI log
 
 The step and settling runs of the ``loop`` bench run side by side, so the wall
-time of CI is set by the settling run at tt, about 70 minutes with the fit.
+time of CI is set by the settling run at tt, about 70 minutes with the fit
+(an estimate: the two fresh-clone CI runs of this change shared the machine
+and took 87 and 91 minutes).
 That misses the aim of 30 minutes. The closed-loop deck costs about 19 CPU
 minutes for each us with the DCO running (KLU, no bypass), and the settling
 run needs about 2 us of it: 0.4 us from DCO enable to loop close, about 0.3 us

@@ -56,15 +56,18 @@ typical corner unless a note says otherwise.
    disabled. After dco_en only the 20 uA of the main diode's sink pulled the
    gate of the 285-unit source down, so the ring had no supply for several
    hundred ns, and vring was dragged below 0.3 V through the source's
-   gate-drain capacitance. In a deck that starts like the product (bias first,
-   dco_en through a kit buffer) the ring had not started 100 ns after enable at
-   any corner, and at tt it started after 171 ns. The references now run
+   gate-drain capacitance. In stand-alone schematic decks that start like the
+   product (bias first, dco_en through a kit buffer; not project benches) the
+   ring had not started 100 ns after enable at any corner, and at tt it
+   started after 171 ns. The references now run
    whenever the bias runs, and en opens a series switch (xfeed) from the
    sources to vring and a dump path for the off cells. A 0.29 pF MIM capacitor
    from en to pmain returns the charge that the falling source drain pulls
    out of pmain, and two assists speed up pmain and pfine at bias start. The
    ring now starts 2.5 to 8.8 ns after enable in bands 0, 32 and 63 at all
-   three corners, at 0.03% lower frequency and 20 uA more current at tt.
+   three corners, at 0.03% lower frequency and 20 uA more current at tt, in
+   the same decks. The ``dco`` bench with the new cell gives the range,
+   overlap and common-mode start figures of the README.
 
 2 Bias, output buffer and clock switch
 --------------------------------------
@@ -312,8 +315,9 @@ typical corner unless a note says otherwise.
 
 6.11 Sparse solver cost
    The closed-loop deck ran with ngspice's Sparse 1.3 solver, at about 40 CPU
-   minutes a simulated us with the DCO running. KLU ran the same 1 us deck in
-   615 s against more than 1500 s, so every loop deck now uses KLU.
+   minutes a simulated us with the DCO running. In a profiling copy of the
+   settling deck at tt (1 us, outside CI) KLU took 615 s where Sparse had not
+   finished after 1500 s, so every loop deck now uses KLU.
 
 6.12 False operating point with bypass
    With ``.options bypass=1`` the fit decks, whose bias and DCO start
