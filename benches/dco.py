@@ -9,13 +9,16 @@ import resource
 import subprocess
 import sys
 import time
+from pathlib import Path
+
+import numpy as np
 
 BANDS = 64
 CODES = (0, 512, 1023)
 GROUP = 4
-CYCLES = 10
+CYCLES = 5
 SETTLE_CYCLES = 2
-STEPS_PER_CYCLE = 42
+STEPS_PER_CYCLE = 50
 EDGE = 70e-12
 SOURCE_OHMS = 100
 PHASE_LOAD = "3f"
@@ -23,7 +26,16 @@ SEED_MV = 1.0
 CM_LIMIT = 100e-9
 CM_FIRST = 40e-9
 TARGET_768 = 768.5e6
+TARGET_RIPPLE = 0.8e9
 RETRIES = 2
+
+# Logic-supply ripple into en's kit buffer, 20 mV amplitude (40 mV peak to peak)
+RIPPLE_V = 0.020
+RIPPLE_HZ = 6.25e6
+RIPPLE_PERIODS = 1.5
+RIPPLE_SETTLE = 20e-9
+KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+             / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 # The first group has no measured neighbours, so its periods come from this
 # rough tt fit with a wide margin. Later groups extrapolate their own.
@@ -49,7 +61,7 @@ def fail(text):
 # Deck
 #-------------------------------------------------------------------------------
 
-def fixture(header, netlist, parent):
+def fixture(header, netlist, parent, buffered=False):
     phases = " ".join(f"ph{i}" for i in range(8))
     bands = " ".join(f"band{k}" for k in range(6))
     fines = " ".join(f"fine{k}" for k in range(10))
@@ -64,7 +76,17 @@ def fixture(header, netlist, parent):
         "vbiasen bias_en_s 0 {vdd}",
         f"rbiasen bias_en_s bias_en {SOURCE_OHMS}",
         "vdcoen  dco_en_s 0 {vdd}",
-        f"rdcoen  dco_en_s dco_en {SOURCE_OHMS}",
+    ]
+    if buffered:
+        # en reaches the DCO through a kit buffer on a rippling logic supply,
+        # as in the IP
+        rows = [f".include {KIT_CELLS}"] + rows + [
+            f"vddd    vddd     0 sin({{vdd}} {RIPPLE_V} {RIPPLE_HZ:.6g})",
+            f"rdcoen  dco_en_s dco_en_in {SOURCE_OHMS}",
+            "xenbuf  dco_en_in vssa vssa vddd vddd dco_en sky130_fd_sc_hd__buf_2"]
+    else:
+        rows += [f"rdcoen  dco_en_s dco_en {SOURCE_OHMS}"]
+    rows += [
         "xbias   vdda vssa bias_en pbias nbias bias",
         f"xdco    vdda_dco vssa pbias dco_en {bands}",
         f"+       {fines}",
@@ -134,6 +156,17 @@ def cm_deck(base, band, code, high, tstop, tmax, vdd):
              f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
              "let dif = v(ph0) - v(ph4)",
              "wrdata cm_wave.txt dif",
+             ".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def ripple_deck(base, band, code, tstop, tmax, vdd):
+    rows = ["* dco logic-supply ripple"] + base + [""]
+    rows += bit_sources([(0.0, band, code)], vdd)
+    rows += ["", kick(), ".options method=trap klu", "", ".control",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+             "let dif = v(ph0) - v(ph4)",
+             "wrdata ripple_wave.txt dif",
              ".endc", ".end"]
     return "\n".join(rows) + "\n"
 
@@ -211,10 +244,11 @@ def sweep_group(rundir, base, bands, fits, margin, tag, vdd):
             plan.append(dict(band=band, code=code, start=start, measure=measure,
                              end=end, period=period))
             start = end
-    # The step limit follows the mean period of the group, so its fastest point
-    # gets about 38 steps a cycle and its slowest about 46.
-    mean = math.exp(sum(math.log(p["period"]) for p in plan) / len(plan))
-    tmax = mean / margin / STEPS_PER_CYCLE
+    # The step limit follows the fastest point of the group, which must get
+    # at least 50 steps a cycle. The first group's periods come from the tt
+    # prior, and ff_cold runs about 10% faster.
+    slack = 1.03 if fits else 1.15
+    tmax = min(p["period"] for p in plan) / margin / slack / STEPS_PER_CYCLE
     output = run_deck(rundir, tag, sweep_deck(base, plan, start, tmax, vdd))
     found = {}
     for line in output.splitlines():
@@ -232,6 +266,9 @@ def sweep_group(rundir, base, bands, fits, margin, tag, vdd):
         points[(p["band"], p["code"])] = dict(
             freq=CYCLES / (last - first), vring=vring, amplitude=amplitude,
             current=current)
+    fastest = max(v["freq"] for v in points.values())
+    if 1.0 / fastest / tmax < STEPS_PER_CYCLE:
+        return None
     return points
 
 
@@ -242,12 +279,9 @@ def cm_start(rundir, base, band, code, reference, vdd):
     for stop in (CM_FIRST, CM_LIMIT):
         tag = f"cm_band{band}"
         run_deck(rundir, tag, cm_deck(base, band, code, high, stop, tmax, vdd))
-        wave = []
-        with open(os.path.join(rundir, "cm_wave.txt")) as handle:
-            for line in handle:
-                fields = line.split()
-                if len(fields) >= 2:
-                    wave.append((float(fields[0]), float(fields[1])))
+        wave = read_pairs(os.path.join(rundir, "cm_wave.txt"))
+        if wave is None:
+            fail(f"{tag}: cm_wave.txt is missing or garbled")
         start = swing_start(wave, target)
         if start is not None:
             return start
@@ -264,6 +298,85 @@ def swing_start(wave, target):
     if any(t > first[0] and v * sign <= -target for t, v in wave):
         return first[0]
     return None
+
+
+def read_pairs(path):
+    wave = []
+    try:
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) >= 2:
+                    wave.append((float(fields[0]), float(fields[1])))
+    except (OSError, ValueError):
+        return None
+    return wave
+
+
+def rising_crossings(times, values):
+    """Upward zero crossings, each from a cubic through the four nearest points."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    index = index[(index >= 1) & (index + 2 < values.size)]
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    guess = t0 - v0 * (t1 - t0) / (v1 - v0)
+    # Lagrange cubic on points i-1 .. i+2, refined by Newton from the chord
+    nodes = [times[index + k] for k in (-1, 0, 1, 2)]
+    heights = [values[index + k] for k in (-1, 0, 1, 2)]
+    found = guess.copy()
+    for _ in range(4):
+        value = np.zeros_like(found)
+        slope = np.zeros_like(found)
+        for j in range(4):
+            basis = np.ones_like(found)
+            derivative = np.zeros_like(found)
+            for m in range(4):
+                if m == j:
+                    continue
+                scale = nodes[j] - nodes[m]
+                derivative = derivative * (found - nodes[m]) / scale + basis / scale
+                basis = basis * (found - nodes[m]) / scale
+            value += heights[j] * basis
+            slope += heights[j] * derivative
+        step = np.where(slope > 0, value / np.where(slope > 0, slope, 1.0), 0.0)
+        found = np.clip(found - step, t0, t1)
+    return found
+
+
+def ripple_deviation(crossings, ripple_hz, start):
+    """Peak frequency deviation at the ripple frequency, in % of the mean.
+
+    Each period after start gives one frequency sample at its midpoint. A
+    quadratic trend takes out the ring's slow settling.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    crossings = crossings[crossings >= start]
+    if crossings.size < 20 or np.any(np.diff(crossings) <= 0):
+        return None
+    span = crossings[-1] - crossings[0]
+    if span * ripple_hz < 1:
+        return None
+    freq = 1.0 / np.diff(crossings)
+    mid = 0.5 * (crossings[1:] + crossings[:-1])
+    x = (mid - mid.mean()) / span
+    angle = 2 * math.pi * ripple_hz * mid
+    design = np.column_stack([np.ones_like(x), x, x * x, np.cos(angle), np.sin(angle)])
+    solution, *_ = np.linalg.lstsq(design, freq, rcond=None)
+    return 100.0 * math.hypot(solution[3], solution[4]) / solution[0]
+
+
+def ripple_case(rundir, header, netlist, parent, band, code, period, vdd):
+    base = fixture(header, netlist, parent, buffered=True)
+    tstop = RIPPLE_SETTLE + RIPPLE_PERIODS / RIPPLE_HZ + 2 * period
+    tmax = period / STEPS_PER_CYCLE / 1.03
+    run_deck(rundir, "ripple", ripple_deck(base, band, code, tstop, tmax, vdd))
+    wave = read_pairs(os.path.join(rundir, "ripple_wave.txt"))
+    if not wave:
+        return None
+    times, values = zip(*wave)
+    return ripple_deviation(rising_crossings(times, values), RIPPLE_HZ, RIPPLE_SETTLE)
 
 
 #-------------------------------------------------------------------------------
@@ -296,6 +409,21 @@ def code_for(freq, codes, freqs):
     return code
 
 
+def operating_point(freq, target):
+    """Band, fine code and DCO gain (Hz per code) that hold target nearest mid code."""
+    bands = sorted({b for b, _ in freq})
+    best = None
+    for b in bands:
+        row = [freq[(b, c)] for c in CODES]
+        if row[0] <= target <= row[-1]:
+            code = code_for(target, list(CODES), row)
+            distance = abs(code - 511.5)
+            if best is None or distance < best[0]:
+                _, slope = quadratic(list(CODES), row)
+                best = (distance, b, code, slope(code))
+    return None if best is None else best[1:]
+
+
 def figures(freq):
     """freq maps (band, code) to Hz for every band and the codes 0, 512 and 1023."""
     bands = sorted({b for b, _ in freq})
@@ -317,22 +445,20 @@ def figures(freq):
     ranked = sorted(bands, key=lambda b: mid[b], reverse=True)
     out["top_step_pct"] = 100.0 * (mid[ranked[0]] - mid[ranked[1]]) / mid[ranked[0]]
     out["fine_span_min_pct"] = min(100.0 * span[b] / mid[b] for b in bands)
-
-    best = None
+    lsb = []
     for b in bands:
-        if low[b] <= TARGET_768 <= high[b]:
-            codes = list(CODES)
-            code = code_for(TARGET_768, codes, [low[b], mid[b], high[b]])
-            distance = abs(code - 511.5)
-            if best is None or distance < best[0]:
-                _, slope = quadratic(codes, [low[b], mid[b], high[b]])
-                best = (distance, b, slope(code))
+        row = [low[b], mid[b], high[b]]
+        _, slope = quadratic(list(CODES), row)
+        lsb += [slope(c) / f for c, f in zip((CODES[0], CODES[-1]), (row[0], row[-1]))]
+    out["lsb_max_pct"] = 100.0 * max(lsb)
+
+    best = operating_point(freq, TARGET_768)
     if best is None:
         out["kdco_khz_768"] = None
         out["band_768"] = None
     else:
         out["kdco_khz_768"] = best[2] / 1e3
-        out["band_768"] = best[1]
+        out["band_768"] = best[0]
     return out
 
 
@@ -368,8 +494,8 @@ def main():
             points = sweep_group(rundir, base, bands, fits, margin, tag, vdd)
             if points:
                 break
-            log(f"bands {bands[0]} to {bands[-1]}: a window held under {CYCLES} cycles, "
-                "widening")
+            log(f"bands {bands[0]} to {bands[-1]}: a window held under {CYCLES} cycles "
+                f"or under {STEPS_PER_CYCLE} steps a cycle, widening")
             margin *= 1.6
         if not points:
             fail(f"bands {bands[0]} to {bands[-1]} did not oscillate steadily")
@@ -401,16 +527,27 @@ def main():
         starts.append(start)
     values["cm_start_ns"] = max(starts) * 1e9
 
-    near = min(detail.values(), key=lambda v: abs(v["freq"] - 0.8e9))
+    near = min(detail.values(), key=lambda v: abs(v["freq"] - TARGET_RIPPLE))
     values["power_mw_800"] = near["current"] * vdd * 1e3
+
+    point = operating_point(results, TARGET_RIPPLE)
+    if point is None:
+        fail("no band holds 0.8 GHz")
+    band, code = point[0], int(round(point[1]))
+    deviation = ripple_case(rundir, header, netlist, parent, band, code,
+                            1.0 / TARGET_RIPPLE, vdd)
+    if deviation is None:
+        print("ripple_fm_pct = failed: the ripple run gave too few DCO periods")
+        sys.exit(1)
+    values["ripple_fm_pct"] = deviation
 
     own = time.process_time() - started
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     values["cpu_s"] = own + children.ru_utime + children.ru_stime
 
     order = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "tuning_ratio", "top_step_pct",
-             "fine_span_min_pct", "kdco_khz_768", "band_768", "cm_start_ns", "power_mw_800",
-             "cpu_s")
+             "fine_span_min_pct", "lsb_max_pct", "kdco_khz_768", "band_768", "cm_start_ns",
+             "ripple_fm_pct", "power_mw_800", "cpu_s")
     for name in order:
         value = values[name]
         if isinstance(value, int):

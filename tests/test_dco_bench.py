@@ -2,6 +2,7 @@
 # test_dco_bench.py  figures of the DCO sweep bench
 #-------------------------------------------------------------------------------
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -115,3 +116,55 @@ def test_swing_start_needs_both_sides():
     assert dco.swing_start(ring, 0.9) == pytest.approx(10e-10)
     assert dco.swing_start(stuck, 0.9) is None
     assert dco.swing_start([(0.0, 0.001), (1e-9, -0.002)], 0.9) is None
+
+
+# ---- logic-supply ripple
+
+def fm_edges(deviation, ripple_hz=6.25e6, carrier=0.8e9, cycles=300, drift=0.0, phase=0.3):
+    """Rising edges of a carrier whose frequency swings by deviation (a fraction)."""
+    edges, now = [], 0.0
+    for _ in range(cycles):
+        freq = carrier * (1 + deviation * math.sin(2 * math.pi * ripple_hz * now + phase)
+                          + drift * now)
+        now += 1 / freq
+        edges.append(now)
+    return edges
+
+
+def test_ripple_deviation_reads_the_swing():
+    for deviation in (1e-4, 2e-4):
+        edges = fm_edges(deviation, drift=2e4)
+        assert dco.ripple_deviation(edges, 6.25e6, 0.0) == pytest.approx(100 * deviation, rel=0.02)
+
+
+def test_ripple_deviation_ignores_other_tones():
+    edges = fm_edges(0.0)
+    assert dco.ripple_deviation(edges, 6.25e6, 0.0) < 1e-4
+    # a tone at another frequency is not the ripple
+    assert dco.ripple_deviation(fm_edges(2e-4, ripple_hz=20e6), 6.25e6, 0.0) < 0.002
+
+
+def test_ripple_deviation_needs_a_whole_ripple_period():
+    edges = fm_edges(2e-4, cycles=60)
+    assert dco.ripple_deviation(edges, 6.25e6, 0.0) is None
+    assert dco.ripple_deviation(edges[:10], 6.25e6, 0.0) is None
+    assert dco.ripple_deviation(list(reversed(edges)), 6.25e6, 0.0) is None
+
+
+def test_rising_crossings_of_a_sine():
+    times = [n * 1e-11 for n in range(500)]
+    values = [math.sin(2 * math.pi * 1e9 * t - 0.5) for t in times]
+    found = dco.rising_crossings(times, values)
+    expected = [(0.5 / (2 * math.pi) + k) / 1e9 for k in range(5)]
+    assert list(found) == pytest.approx(expected, abs=2e-14)
+
+
+def test_operating_point_and_lsb():
+    freq = linear_dco()
+    band, code, slope = dco.operating_point(freq, 0.8e9)
+    base = TOP / (1 + BAND_STEP * band)
+    assert base * (1 + SPAN * code / 1023) == pytest.approx(0.8e9)
+    assert slope == pytest.approx(base * SPAN / 1023)
+    assert dco.operating_point(freq, 5e9) is None
+    # the LSB is largest at code 0 of a linear band, relative to f
+    assert dco.figures(freq)["lsb_max_pct"] == pytest.approx(100 * SPAN / 1023)
