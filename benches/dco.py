@@ -25,6 +25,13 @@ PHASE_LOAD = "3f"
 SEED_MV = 1.0
 CM_LIMIT = 100e-9
 CM_FIRST = 40e-9
+EN_EDGE = 2e-9
+EN_RUN = 40e-9
+
+# The disabled operating point needs hints for the bias and the DAC references
+NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbias)=1.0"
+           " v(xdco.xdac.pmain)=0.6 v(xdco.xdac.nref)=0.95 v(xdco.xdac.pfine)=0.75"
+           " v(xdco.xdac.gmain)=0.6 v(xdco.xdac.gfine)=0.75")
 TARGET_768 = 768.5e6
 TARGET_RIPPLE = 0.8e9
 RETRIES = 2
@@ -61,7 +68,10 @@ def fail(text):
 # Deck
 #-------------------------------------------------------------------------------
 
-def fixture(header, netlist, parent, buffered=False):
+def fixture(header, netlist, parent, enable=None, ripple=0.0):
+    """Bias and DCO with their loads. With enable (a source value such as a
+    pwl), en comes through a kit buffer on vddd as in the IP, and ripple (V)
+    rides on vddd at RIPPLE_HZ."""
     phases = " ".join(f"ph{i}" for i in range(8))
     bands = " ".join(f"band{k}" for k in range(6))
     fines = " ".join(f"fine{k}" for k in range(10))
@@ -75,17 +85,16 @@ def fixture(header, netlist, parent, buffered=False):
         "vss     vssa     0 0",
         "vbiasen bias_en_s 0 {vdd}",
         f"rbiasen bias_en_s bias_en {SOURCE_OHMS}",
-        "vdcoen  dco_en_s 0 {vdd}",
     ]
-    if buffered:
-        # en reaches the DCO through a kit buffer on a rippling logic supply,
-        # as in the IP
+    if enable is None:
+        rows += ["vdcoen  dco_en_s 0 {vdd}", f"rdcoen  dco_en_s dco_en {SOURCE_OHMS}"]
+    else:
+        logic = f"sin({{vdd}} {ripple} {RIPPLE_HZ:.6g})" if ripple else "{vdd}"
         rows = [f".include {KIT_CELLS}"] + rows + [
-            f"vddd    vddd     0 sin({{vdd}} {RIPPLE_V} {RIPPLE_HZ:.6g})",
+            f"vddd    vddd     0 {logic}",
+            f"vdcoen  dco_en_s 0 {enable}",
             f"rdcoen  dco_en_s dco_en_in {SOURCE_OHMS}",
             "xenbuf  dco_en_in vssa vssa vddd vddd dco_en sky130_fd_sc_hd__buf_2"]
-    else:
-        rows += [f"rdcoen  dco_en_s dco_en {SOURCE_OHMS}"]
     rows += [
         "xbias   vdda vssa bias_en pbias nbias bias",
         f"xdco    vdda_dco vssa pbias dco_en {bands}",
@@ -156,6 +165,17 @@ def cm_deck(base, band, code, high, tstop, tmax, vdd):
              f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
              "let dif = v(ph0) - v(ph4)",
              "wrdata cm_wave.txt dif",
+             ".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def enable_deck(base, band, code, tstop, tmax, vdd):
+    rows = ["* dco start at enable"] + base + [""]
+    rows += bit_sources([(0.0, band, code)], vdd)
+    rows += ["", NODESET, ".options method=trap klu", "", ".control",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+             "let dif = v(ph0) - v(ph4)",
+             "wrdata en_wave.txt dif",
              ".endc", ".end"]
     return "\n".join(rows) + "\n"
 
@@ -288,6 +308,20 @@ def cm_start(rundir, base, band, code, reference, vdd):
     return None
 
 
+def enable_start(rundir, header, netlist, parent, band, code, reference, vdd):
+    """Time from the en edge at its kit buffer to full swing, from the disabled state."""
+    edge = f"pwl(0 0 {EN_EDGE:.4g} 0 {EN_EDGE + EDGE:.4g} {{vdd}})"
+    base = fixture(header, netlist, parent, enable=edge)
+    tmax = 1.0 / reference["freq"] / STEPS_PER_CYCLE
+    tag = f"en_band{band}"
+    run_deck(rundir, tag, enable_deck(base, band, code, EN_EDGE + EN_RUN, tmax, vdd))
+    wave = read_pairs(os.path.join(rundir, "en_wave.txt"))
+    if wave is None:
+        fail(f"{tag}: en_wave.txt is missing or garbled")
+    start = swing_start(wave, 0.9 * reference["amplitude"])
+    return None if start is None else start - EN_EDGE
+
+
 def swing_start(wave, target):
     # A ring that latches without oscillating also reaches the target once, so
     # the first crossing only counts if the opposite side follows.
@@ -368,7 +402,7 @@ def ripple_deviation(crossings, ripple_hz, start):
 
 
 def ripple_case(rundir, header, netlist, parent, band, code, period, vdd):
-    base = fixture(header, netlist, parent, buffered=True)
+    base = fixture(header, netlist, parent, enable="{vdd}", ripple=RIPPLE_V)
     tstop = RIPPLE_SETTLE + RIPPLE_PERIODS / RIPPLE_HZ + 2 * period
     tmax = period / STEPS_PER_CYCLE / 1.03
     run_deck(rundir, "ripple", ripple_deck(base, band, code, tstop, tmax, vdd))
@@ -527,6 +561,16 @@ def main():
         starts.append(start)
     values["cm_start_ns"] = max(starts) * 1e9
 
+    starts = []
+    for band in (0, BANDS - 1):
+        start = enable_start(rundir, header, netlist, parent, band, 512, detail[(band, 512)], vdd)
+        if start is None:
+            print(f"en_start_ns = failed: the ring did not start within {EN_RUN * 1e9:.0f} ns "
+                  f"of en in band {band}")
+            sys.exit(1)
+        starts.append(start)
+    values["en_start_ns"] = max(starts) * 1e9
+
     near = min(detail.values(), key=lambda v: abs(v["freq"] - TARGET_RIPPLE))
     values["power_mw_800"] = near["current"] * vdd * 1e3
 
@@ -547,7 +591,7 @@ def main():
 
     order = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "tuning_ratio", "top_step_pct",
              "fine_span_min_pct", "lsb_max_pct", "kdco_khz_768", "band_768", "cm_start_ns",
-             "ripple_fm_pct", "power_mw_800", "cpu_s")
+             "en_start_ns", "ripple_fm_pct", "power_mw_800", "cpu_s")
     for name in order:
         value = values[name]
         if isinstance(value, int):

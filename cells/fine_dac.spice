@@ -11,14 +11,18 @@
 * from the sources to the ring. Holding pmain at vdda while disabled starved
 * the ring for several hundred ns after en, because only the 20 uA of xmsnk
 * pulls the gate of xmain down. The references draw about 60 uA while en is low.
+* en comes from a kit buffer on the logic supply, so everything that couples
+* into the source gates is driven from ena, its copy on vdda.
 xienp     enb    en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                   ; logic only
 xienn     enb    en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+xenap     ena    enb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                   ; logic only
+xenan     ena    enb    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=48 mult=48    ; 18 mV drop at 0.7 mA, every corner
-xdump     dump   en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58                   ; stops the off cells while disabled
-* When feed drops from vdda to vring, the channel charge of xmain pulls pmain
-* about 80 mV low, which the diode takes some 100 ns to recover. xcomp returns
-* about the same charge from the en edge.
-xcomp     pmain  en     sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                                    ; 0.29 pF, 0.52 pC on a 1.8 V edge
+xdump     dump   ena    vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58                   ; stops the off cells while disabled
+* When feed drops from vdda to vring, the channel charge of xmain pulls gmain
+* about 80 mV low. xcomp returns about the same charge from the en edge, and
+* the filter bypass lets the diode remove the rest.
+xcomp     gmain  ena    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                                    ; 0.29 pF, 0.52 pC on a 1.8 V edge
 
 *------------------------------------------------------------------------------
 * Local references
@@ -54,9 +58,38 @@ xfaswt    pfine  fassist fsrc vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.2
 xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=10 mult=10      ; 100 uA, ten times xfsnk
 
 *------------------------------------------------------------------------------
+* Gate filters
+*------------------------------------------------------------------------------
+* Each source gate sits behind a resistor into its own gate capacitance, so the
+* noise of the reference chain reaches the ring only below about 50 kHz. The
+* bypasses short the resistors while en is low and for about 1.5 us after it,
+* so the bias start-up assists and the diodes set the gates at full speed, and
+* the diodes take back the charge that the en edge pulls out of the gates.
+* The gates sit near 0.6 V, where only an NMOS switch conducts.
+xrmain    pmain  gmain  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=72                                                                ; 530 kohm, pole near 50 kHz at tt
+xrfine    pfine  gfine  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=100                                                               ; 740 kohm, pole near 50 kHz at tt
+xbmain    gmain  bypass pmain vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
+xbfine    gfine  bypass pfine vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
+* Half-width dummies on the gate side take back the channel charge that the
+* bypasses leave there when they open.
+xdmain    gmain  rampb  gmain vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; dummy
+xdfine    gfine  rampb  gfine vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; dummy
+* ramp sits at vdda while en is low and falls at about 0.5 uA into 0.8 pF once
+* en is high. bypass stays fully on until ramp crosses the threshold of the
+* long-gate inverter, which keeps its crowbar current small on the slow edge.
+xbyon     ramp   ena    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+xbyoff    ramp   ena    bysrc vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+xbysnk    bysrc  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; about 0.5 uA
+xbycap    ramp   vssa   sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                                    ; 0.8 pF
+xbyip     rampb  ramp   vdda  vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=1    ad=0.4872 as=0.4872 pd=3.94 ps=3.94                   ; long gate
+xbyin     rampb  ramp   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; long gate
+xbybp     bypass rampb  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                   ; logic only
+xbybn     bypass rampb  vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+
+*------------------------------------------------------------------------------
 * Main current
 *------------------------------------------------------------------------------
-xmain     feed   pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=285 mult=285    ; 545 uA, fine 0 at 79% of full scale
+xmain     feed   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=285 mult=285    ; 545 uA, fine 0 at 79% of full scale
 
 *------------------------------------------------------------------------------
 * Decode
@@ -100,41 +133,41 @@ xu3n      offu3  onu3   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 *------------------------------------------------------------------------------
 * Every source is the same l=2 device as the DAC diode, so the weights are
 * exact multiples. Switches grow with the current to keep the drop small.
-xb0       b0d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; LSB, long for low flicker
+xb0       b0d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; LSB, long for low flicker
 xb0on     feed   on0    b0d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; minimum
 xb0off    dump   fine0  b0d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; minimum
-xb1       b1d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xb1       b1d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
 xb1on     feed   on1    b1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb1off    dump   fine1  b1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2       b2d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xb2       b2d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 xb2on     feed   on2    b2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb2off    dump   fine2  b2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb3       b3d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xb3       b3d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 xb3on     feed   on3    b3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb3off    dump   fine3  b3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb4       b4d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xb4       b4d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 xb4on     feed   on4    b4d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb4off    dump   fine4  b4d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb5       b5d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
+xb5       b5d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
 xb5on     feed   on5    b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2        ; one finger per 16 LSB
 xb5off    dump   fine5  b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2        ; one finger per 16 LSB
-xb6       b6d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
+xb6       b6d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
 xb6on     feed   on6    b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
 xb6off    dump   fine6  b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xb7       b7d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
+xb7       b7d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
 xb7on     feed   on7    b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 xb7off    dump   fine7  b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
 
 *------------------------------------------------------------------------------
 * Unary cells
 *------------------------------------------------------------------------------
-xu1       u1d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256    ; 256 LSB
+xu1       u1d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256    ; 256 LSB
 xu1on     feed   onu1   u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16      ; one finger per 16 LSB
 xu1off    dump   offu1  u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16      ; one finger per 16 LSB
-xu2       u2d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
+xu2       u2d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
 xu2on     feed   onu2   u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 xu2off    dump   fine9  u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu3       u3d    pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
+xu3       u3d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
 xu3on     feed   onu3   u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 xu3off    dump   offu3  u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
 

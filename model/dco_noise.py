@@ -41,7 +41,8 @@ KINDS = ("white", "flicker")
 
 # fine_dac devices outside the DAC proper; every other fine_dac device is DAC
 MAIN_SOURCE = ("xmain", "xmdio", "xmsnk", "xfeed", "xcomp", "xtrip", "xtsnk", "xtinp", "xtinn",
-               "xaswt", "xasnk", "xrmain", "xbmain", "xbyon", "xbyoff", "xbysnk", "xbycap")
+               "xaswt", "xasnk", "xrmain", "xbmain", "xbyon", "xbyoff", "xbysnk", "xbycap", "xbyip",
+               "xbyin", "xbybp", "xbybn")
 BIAS_CHAIN = ("xrsrc", "xrdio")
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
