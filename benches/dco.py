@@ -134,10 +134,18 @@ def kick():
     return ".ic " + " ".join(f"v(ph{i})={1.2 if i in high else 0}" for i in range(8))
 
 
+def bypass_on(vdd, prefix="xdco."):
+    # An operating point with en high has the gate filters engaged, and the
+    # ring's start then leaves the gates off by up to a few mV for some us.
+    # Holding ramp at vdda keeps the filters bypassed for about 1.5 us, as
+    # after en in the IP, so the diodes set the gates while the ring runs.
+    return f".ic v({prefix}xdac.ramp)={vdd:.4g}"
+
+
 def sweep_deck(base, plan, tstop, tmax, vdd):
     rows = ["* dco sweep"] + base + [""]
     rows += bit_sources([(p["start"], p["band"], p["code"]) for p in plan], vdd)
-    rows += ["", kick(), ".options method=trap klu", "", ".control",
+    rows += ["", kick(), bypass_on(vdd), ".options method=trap klu", "", ".control",
              f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
              "let dif = v(ph0) - v(ph4)",
              "let idco = -i(vdco)"]
@@ -161,7 +169,7 @@ def cm_deck(base, band, code, high, tstop, tmax, vdd):
     # that only the latches oppose. ph4 starts slightly low as the mismatch.
     level = {0: high, 4: high - SEED_MV * 1e-3, 5: 0, 1: 0, 2: high, 6: high, 7: 0, 3: 0}
     rows += ["", ".ic " + " ".join(f"v(ph{i})={level[i]:.6g}" for i in range(8)),
-             ".options method=trap klu", "", ".control",
+             bypass_on(vdd), ".options method=trap klu", "", ".control",
              f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
              "let dif = v(ph0) - v(ph4)",
              "wrdata cm_wave.txt dif",

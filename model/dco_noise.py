@@ -359,8 +359,8 @@ def transient_deck(setup, period, kicks, tstop):
         rows.append(f"ikick_{node} vssa {node} pwl({' '.join(points)})")
     tmax = period / STEPS_PER_CYCLE
     signals = " ".join(f"v(ph{i})" for i in range(PHASES)) + " v(vring) i(vdco)"
-    rows += ["", setup.bench.kick(), NODESET, ".options method=trap klu", "", ".control",
-             "set wr_singlescale", "set wr_vecnames",
+    rows += ["", setup.bench.kick(), setup.bench.bypass_on(setup.vdd, prefix=""), NODESET,
+             ".options method=trap klu", "", ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
              f"wrdata wave.txt {signals}",
              ".endc", ".end"]
@@ -480,8 +480,9 @@ class NoiseResult:
 def probe_period(setup):
     tstop = WARM_UP + PROBE_CYCLES * 2.0e-9
     tmax = 1.0e-9 / 50
-    rows = ["* dco noise: period probe"] + fixture(setup) + ["", setup.bench.kick(), NODESET,
-            ".options method=trap klu", "", ".control",
+    rows = ["* dco noise: period probe"] + fixture(setup) + ["", setup.bench.kick(),
+            setup.bench.bypass_on(setup.vdd, prefix=""), NODESET, ".options method=trap klu", "",
+            ".control",
             f"tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}",
             "let dif = v(ph0) - v(ph4)",
             f"meas tran ta when dif=0 rise=1 td={WARM_UP:.6g}",
