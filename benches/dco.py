@@ -16,7 +16,7 @@ import numpy as np
 BANDS = 64
 CODES = (0, 512, 1023)
 GROUP = 4
-CYCLES = 5
+CYCLES = 4
 SETTLE_CYCLES = 2
 STEPS_PER_CYCLE = 50
 EDGE = 70e-12
@@ -39,7 +39,7 @@ RETRIES = 2
 # Logic-supply ripple into en's kit buffer, 20 mV amplitude (40 mV peak to peak)
 RIPPLE_V = 0.020
 RIPPLE_HZ = 6.25e6
-RIPPLE_PERIODS = 1.5
+RIPPLE_PERIODS = 1.2
 RIPPLE_SETTLE = 20e-9
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")

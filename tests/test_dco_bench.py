@@ -168,3 +168,13 @@ def test_operating_point_and_lsb():
     assert dco.operating_point(freq, 5e9) is None
     # the LSB is largest at code 0 of a linear band, relative to f
     assert dco.figures(freq)["lsb_max_pct"] == pytest.approx(100 * SPAN / 1023)
+
+
+def test_fixture_enable_through_kit_buffer():
+    direct = "\n".join(dco.fixture("h.spice", "n.spice", "p.spice"))
+    assert "rdcoen  dco_en_s dco_en 100" in direct and "vddd" not in direct
+    rows = "\n".join(dco.fixture("h.spice", "n.spice", "p.spice", enable="{vdd}",
+                                 ripple=dco.RIPPLE_V))
+    assert "xenbuf  dco_en_in vssa vssa vddd vddd dco_en sky130_fd_sc_hd__buf_2" in rows
+    assert "vddd    vddd     0 sin({vdd} 0.02 6.25e+06)" in rows
+    assert rows.startswith(f".include {dco.KIT_CELLS}")
