@@ -23,14 +23,23 @@ figures are schematic.
      - CPU at tt
      - Other corners
      - Run
-   * - ``dco`` (192 points and two common-mode starts)
-     - 3.6 min
-     - 3.5 min (ss_hot), 3.5 min (ff_cold)
-     - ``cpu_s`` printed by ``signoff sim`` at each corner, six benches at once
+   * - ``dco`` (192 points, two common-mode starts, two starts from en and
+       the logic-supply ripple case)
+     - 6.1 min
+     - 5.8 min (ss_hot), 5.6 min (ff_cold)
+     - ``cpu_s`` printed by ``signoff sim`` at each corner, with about six
+       other ngspice runs on the machine; the bench before these cases took
+       6.8, 6.8 and 6.6 min in similar conditions, against 3.6 min in CI
    * - ``tdc`` (16-period sweep, vernier and fill runs)
      - 4.1 min
      - 4.2 min (ss_hot), 6.3 min (ff_cold)
      - ``cpu_s`` printed by ``signoff sim`` at each corner, six benches at once
+   * - ``model/dco_noise.py`` near 0.8 GHz (30 kicks, 16 bias points), part
+       of the ``model`` bench's fit
+     - 1.7 min
+     - 1.3 min (ss_hot), 1.2 min (ff_cold)
+     - ``noise_cpu_s`` printed by the tool, with about six other ngspice
+       runs on the machine
    * - ``mmd`` (moduli 5 to 20 and the crossing sequence)
      - 0.7 min
      - 0.6 min (ss_hot), 1.1 min (ff_cold)

@@ -69,6 +69,76 @@ typical corner unless a note says otherwise.
    the same decks. The ``dco`` bench with the new cell gives the range,
    overlap and common-mode start figures of the README.
 
+1.9 Reference chain noise
+   With the gates of xmain and the DAC sources on their diodes, the DCO
+   noise measurement (``model/dco_noise.py``) gave L(1 MHz) = -74.5, -79.5
+   and -73.1 dBc/Hz near 0.8 GHz at tt, ss_hot and ff_cold. The bias core
+   and the 10 uA reference copy (xbias.xn1, xrdio and xmsnk lead), carried
+   into xmain by a mirror ratio of 57, gave -74.9 dBc/Hz at tt on their own,
+   and the ring itself -104.9 dBc/Hz. The gates now sit behind
+   res_xhigh_po resistors of 530 and 740 kohm into their own gate
+   capacitance. The pole, read from the noise runs, lies near 50 kHz at tt
+   rather than the 100 kHz of the plan, because at 100 kHz the chain alone
+   would still give about -94 dBc/Hz at ff_cold. The same measurement now
+   gives -98.3, -101.4 and -96.8 dBc/Hz (table in the README). The largest
+   part left is the filtered chain at ff_cold (-98.7 dBc/Hz), and the ring
+   gives -104 to -106 dBc/Hz at every corner, so no current was added to
+   the ring or its sources.
+
+1.10 PMOS filter bypass never conducted
+   The first filtered cell shorted the resistors with PMOS switches while
+   en was low. The gates sit near 0.6 V, because the kit's long PMOS needs
+   about 1.2 V of gate drive at 2 uA a unit, so the switches never turned
+   on. In a stand-alone start-up deck gmain stayed 0.18 V above pmain and
+   the ring ran at a third of its frequency. The bypasses are NMOS
+   switches.
+
+1.11 Filter engaged before the diodes settled
+   With the bypass opened by a ramp about 120 ns after en, the charge that
+   the en edge pulls out of the DAC gates was still being replaced through
+   pfine, and 19 mV were left on gfine. At tt in band 32 the ring then
+   drifted by 1% over 2 us while the filter removed it. The bypasses now
+   stay fully on until a ramp of 0.5 uA into 0.8 pF crosses an inverter
+   threshold, 1.4, 1.7 and 1.8 us after en at ff_cold, tt and ss_hot, when
+   the gates are within 0.01 mV of their diodes. Opening the switches left
+   0.21 mV on the gates at ss_hot. Half-width dummy switches on the gate
+   side now take back that charge, which leaves 0.05 to 0.09 mV at the
+   three corners, a step of about 0.05% in the ring current. These figures
+   come from stand-alone schematic decks that start like the product (not
+   project benches). The ring still starts 3.9 to 10.2 ns after en at the
+   three corners (``en_start_ns`` of the ``dco`` bench, bands 0 and 63).
+
+1.12 Logic supply ripple on the main source gate
+   xcomp coupled en, a kit buffer output on vddd, straight into the gate of
+   xmain. With 20 mV (amplitude) of 6.25 MHz ripple on that buffer's supply
+   the ``dco`` bench measured 0.33% peak frequency deviation near 0.8 GHz at
+   tt, against 0.02%. xcomp and xdump are now driven from ena, a copy of en
+   made by two inverters on vdda, and the same case gives 0.004 to 0.009%
+   at the three corners (row ``supply_ripple_fm``).
+
+1.13 Too few steps a period in the dco bench
+   The ``dco`` bench set its step limit from the mean period of a group of
+   points, which left about 38 steps a period at the fastest point, under
+   the project's 50. The limit now follows the fastest point with slack for
+   its estimate, and a group whose fastest point got fewer than 50 steps is
+   run again with a wider margin. Four periods are measured at each point
+   instead of ten. On the shared machine, with about six ngspice runs at
+   once, the bench took 338 to 366 CPU seconds a corner with its new cases,
+   against 394 to 410 s before these changes.
+
+1.14 Gates frozen at the operating point in bench runs
+   A bench deck that starts from an operating point with en high has the
+   filters engaged from the start, and the ring's own start then moves feed
+   and couples charge into the gates, which the filters hold for some us.
+   The noise run at tt read its carrier 0.3% low that way, and a ``dco``
+   bench run that started so read the span of band 5 at tt 2.5% short (a
+   code change couples charge into gfine through the switched cells, which
+   the filter now removes over a few us instead of the diode within about
+   100 ns, so a fast code step reaches the ring about 2.5% short). The
+   sweep, common-mode start and noise decks now hold ramp at vdda at the
+   start, as after en in the IP, so the diodes set the gates while the ring
+   runs. The ripple case keeps the filters engaged.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 

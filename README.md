@@ -49,6 +49,12 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Least band overlap (tt, ss_hot, ff_cold) | 65, 54, 74% | 30% | `dco` bench | schematic |
 | KDCO near 0.77 GHz | 111 kHz per code | | `dco` bench | schematic |
 | Ring start from the common-mode state | 4.5 ns (9.7 ns at ss_hot) | 100 ns | `dco` bench | schematic |
+| Ring start from dco_en, bands 0 and 63 (tt, ss_hot, ff_cold) | 6.4, 10.2, 3.9 ns | 20 ns | `dco` bench | schematic |
+| Least fine span over the bands (tt, ss_hot, ff_cold) | 14.3, 10.9, 16.0% of f | 14% (design aim) | `dco` bench | schematic |
+| Largest fine LSB, slope at code 0 or 1023 (tt, ss_hot, ff_cold) | 0.018, 0.016, 0.020% of f | 0.015% (design aim) | `dco` bench | schematic |
+| Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer (tt, ss_hot, ff_cold) | 0.007, 0.009, 0.004% | 0.02% | `dco` bench | schematic |
+| DCO phase noise L(1 MHz) near 0.8 GHz (tt, ss_hot, ff_cold) | -98.3, -101.4, -96.8 dBc/Hz | -92 dBc/Hz (noise budget) | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
+| L(1 MHz) at tt by group: ring, main source, DAC, bias chain | -105.2, -104.7, -112.6, -101.0 dBc/Hz | | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
 | Divider, wrong moduli 5 to 20 at 1.1 GHz | 0 at every corner | 0 | `mmd` bench | schematic |
 | Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
 | TDC transfer errors (tt, ss_hot, ff_cold) | 2, 2, 0 | 0 | `tdc` bench | schematic |
@@ -79,6 +85,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the logic for d_cosim and runs the transistor loop at the typical corner, printing its lock figures |
+| `python3 model/dco_noise.py --band B --code C` | DCO phase noise by device group from `.noise` and the ISF, inside a signoff command bench (or with `--header` and `--netlist`) |
 | `make test` | What CI runs: builds everything, runs the Python and logic tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -88,7 +95,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | `cells/` | One SPICE subcircuit a block; `dco.spice`, `mmd.spice` and `semra_analog.spice` are parents |
 | `rtl/` | Synthesisable SystemVerilog of the logic, and the d_cosim wrapper `semra_cosim` |
 | `benches/` | ngspice decks and command benches (`loop.py`, `dco.py`, `tdc.py`, `mmd.py`) |
-| `model/` | Behavioural DCO and divider for the settling run, the Python MASH and loop-gain model |
+| `model/` | Behavioural DCO and divider for the settling run, the Python MASH and loop-gain model, the DCO noise measurement |
 | `tb/` | Logic testbenches (`tb/run.sh`) |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
 | `signoff/` | The sign-off configuration, the copy of the locked limits, and `pending` |
