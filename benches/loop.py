@@ -220,7 +220,7 @@ def frequency_run(env, band, fine, folder, tag, settled=False):
              "xd2s_dum3 vdda 0 ph3 ph7 dummy3 d2s_buffer",
              wrap(f"xtdc vdda 0 {phases} 0 0 " + " ".join(f"q{i}" for i in range(8))
                   + " a0 a1 a2 b0 b1 b2 early late tdc"),
-             ring_kick(), NODESET, f".options {OPTIONS}",
+             ring_kick(), f".ic v(xdco.xdac.ramp)={vdd}", NODESET, f".options {OPTIONS}",
              ".control", f"tran 20p {stop} 0 25p",
              f"meas tran t0 when v(clk_v)={vdd / 2} rise={first}{start}",
              f"meas tran t1 when v(clk_v)={vdd / 2} rise={last}{start}",
