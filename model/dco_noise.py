@@ -25,6 +25,8 @@ RING_KICKS = 24
 SUPPLY_KICKS = 6
 KICK_SPACING = 9                  # DCO periods from one kick to the next
 KICK_SETTLE = 4                   # periods left out after a kick
+# About 5% of a ring node's charge swing. At 1 fC the ISF was lost in the
+# timing error of 50 steps a period.
 KICK_CHARGE = 4e-15
 KICK_WIDTH = 10e-12
 WARM_UP = 60e-9
@@ -565,10 +567,17 @@ def measure(header, netlist, band, code, rundir, vdd=None, ring_kicks=RING_KICKS
     try:
         parent_text = PARENT.read_text()
         netlist_text = Path(netlist).read_text()
+        header_text = Path(header).read_text()
     except OSError as error:
         raise NoiseError(str(error)) from None
     if vdd is None:
-        vdd = bench.supply(header)
+        match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", header_text, re.M | re.I)
+        if "SIGNOFF_VDD" in os.environ:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        elif match:
+            vdd = float(match.group(1))
+        else:
+            raise NoiseError("the supply is neither in SIGNOFF_VDD nor in the header")
     setup = Setup(header, netlist, rundir, band, code, vdd, parent_text, netlist_text, bench)
     terminals = ring_terminals(netlist_text)
 
@@ -605,6 +614,7 @@ def measure(header, netlist, band, code, rundir, vdd=None, ring_kicks=RING_KICKS
     for n in range(BIAS_POINTS):
         for output in ("ph0", "vring"):
             frequency, table = generator_psd(rundir, n, output)
+            # ring devices from the current into ph0, the rest from the current into vring
             for (path, generator), density in table.items():
                 ring_device = path.startswith("xcore.")
                 if ring_device != (output == "ph0"):
@@ -621,6 +631,8 @@ def measure(header, netlist, band, code, rundir, vdd=None, ring_kicks=RING_KICKS
             raise NoiseError(f"{path} {generator} is missing at some bias points")
         psd = np.array(series)
         low = np.array([np.interp(np.log10(offsets), np.log10(frequency), row) for row in psd])
+        # The eight phases are alike, so the ring devices on ph0 stand for all
+        # eight. A device between ph0 and vring moves charge out of vring too.
         if path.startswith("xcore."):
             drain, source = terminals.get(path.split(".")[1], ("ph0", "vssa"))
             isf = h_ring - (h_supply if "vring" in (drain, source) else 0.0)

@@ -232,3 +232,9 @@ def test_kick_plan_limits():
     assert times == sorted(times) and stop > times[-1]
     phases = sorted(((t - dn.WARM_UP) / PERIOD) % 1 for t in times[:24])
     assert phases[0] < 0.05 and phases[-1] > 0.95
+
+
+def test_missing_header_or_netlist_fails(tmp_path):
+    with pytest.raises(dn.NoiseError):
+        dn.measure(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 5, 512,
+                   str(tmp_path / "run"))
