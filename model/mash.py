@@ -39,6 +39,11 @@ def check_frac_array(values):
 #-------------------------------------------------------------------------------
 # Cycle model
 #-------------------------------------------------------------------------------
+# The stages are pipelined as in rtl/mash111.sv: each stage adds the residue
+# the stage before held ahead of this edge, and the carries are delayed to
+# match. acc2 counts half LSBs and acc3 quarter LSBs, and an odd code adds one
+# of each on every edge, which makes every accumulator return to zero after
+# 2^16 edges.
 class Mash111:
 
     def __init__(self):
@@ -48,32 +53,31 @@ class Mash111:
         self.acc1 = 0
         self.acc2 = 0
         self.acc3 = 0
-        self.carry2_1 = 0
-        self.carry3_1 = 0
-        self.carry3_2 = 0
+        self.carry1 = [0, 0]
+        self.carry2 = [0, 0]
+        self.carry3 = [0, 0]
         self.y = 0
 
     def step(self, frac):
         frac = check_frac(frac)
+        odd = frac & 1
 
         sum1 = self.acc1 + frac
+        sum2 = self.acc2 + 2 * self.acc1 + odd
+        sum3 = self.acc3 + 2 * self.acc2 + odd
         carry1 = sum1 >> WIDTH
+        carry2 = sum2 >> (WIDTH + 1)
+        carry3 = sum3 >> (WIDTH + 2)
         self.acc1 = sum1 & MASK
+        self.acc2 = sum2 & ((MODULUS << 1) - 1)
+        self.acc3 = sum3 & ((MODULUS << 2) - 1)
 
-        sum2 = self.acc2 + self.acc1
-        carry2 = sum2 >> WIDTH
-        self.acc2 = sum2 & MASK
-
-        sum3 = self.acc3 + self.acc2
-        carry3 = sum3 >> WIDTH
-        self.acc3 = sum3 & MASK
-
-        self.y = (carry1
-                  + (carry2 - self.carry2_1)
-                  + (carry3 - 2 * self.carry3_1 + self.carry3_2))
-        self.carry2_1 = carry2
-        self.carry3_2 = self.carry3_1
-        self.carry3_1 = carry3
+        self.y = (self.carry1[1]
+                  + (self.carry2[0] - self.carry2[1])
+                  + (carry3 - 2 * self.carry3[0] + self.carry3[1]))
+        self.carry1 = [carry1, self.carry1[0]]
+        self.carry2 = [carry2, self.carry2[0]]
+        self.carry3 = [carry3, self.carry3[0]]
         return self.y
 
     def edge(self, frac, clear=False, enable=True):
@@ -88,6 +92,10 @@ class Mash111:
 #-------------------------------------------------------------------------------
 # Whole-sequence model
 #-------------------------------------------------------------------------------
+def _delayed(values, edges):
+    return np.concatenate((np.zeros(edges, dtype=np.int64), values[:len(values) - edges]))
+
+
 def run(frac, cycles=None):
     """Output y for enabled edges after a clear, as an int8 array.
 
@@ -104,16 +112,17 @@ def run(frac, cycles=None):
             raise ValueError("cycles must not be negative")
         codes = np.full(int(cycles), check_frac(frac), dtype=np.int64)
 
+    odd = codes & 1
     total1 = np.cumsum(codes)
-    acc1 = total1 & MASK
-    total2 = np.cumsum(acc1)
-    acc2 = total2 & MASK
-    total3 = np.cumsum(acc2)
+    acc1 = _delayed(total1 & MASK, 1)
+    total2 = np.cumsum(2 * acc1 + odd)
+    acc2 = _delayed(total2 & ((MODULUS << 1) - 1), 1)
+    total3 = np.cumsum(2 * acc2 + odd)
 
     carry1 = np.diff(total1 >> WIDTH, prepend=0)
-    carry2 = np.diff(total2 >> WIDTH, prepend=0)
-    carry3 = np.diff(total3 >> WIDTH, prepend=0)
+    carry2 = np.diff(total2 >> (WIDTH + 1), prepend=0)
+    carry3 = np.diff(total3 >> (WIDTH + 2), prepend=0)
 
-    first = np.diff(carry2, prepend=0)
+    first = _delayed(np.diff(carry2, prepend=0), 1)
     second = np.diff(np.diff(carry3, prepend=0), prepend=0)
-    return (carry1 + first + second).astype(np.int8)
+    return (_delayed(carry1, 2) + first + second).astype(np.int8)

@@ -30,29 +30,36 @@ def mash11(codes):
 #-------------------------------------------------------------------------------
 # Mean
 #-------------------------------------------------------------------------------
-@pytest.mark.parametrize("frac", CODES)
-def test_mean_is_exact_over_the_state_period(frac):
-    # every accumulator is back at zero after 2^17 edges for any code
-    y = run(frac, 2 * MODULUS)
-    assert Fraction(int(y.sum()), 2 * MODULUS) == Fraction(frac, MODULUS)
+LATENCY = 2
+
+
+def test_first_outputs_are_the_pipeline_fill():
+    for frac in CODES:
+        assert list(run(frac, LATENCY)) == [0] * LATENCY, frac
 
 
 @pytest.mark.parametrize("frac", CODES)
-def test_mean_over_2_16_cycles(frac):
-    # An odd code leaves the second accumulator at half scale after 2^16 edges,
-    # which holds back one count until the next 2^16 edges return it.
-    y = run(frac, MODULUS)
-    if frac % 2 == 0:
-        assert Fraction(int(y.sum()), MODULUS) == Fraction(frac, MODULUS)
-    else:
-        assert int(y.sum()) == frac + 1
+def test_mean_is_exact_over_2_16_cycles(frac):
+    # every window of 2^16 outputs after the pipeline fill, odd and even codes
+    y = run(frac, 3 * MODULUS)
+    for start in (LATENCY, LATENCY + 1, LATENCY + 777, MODULUS, 2 * MODULUS - 5):
+        window = y[start:start + MODULUS]
+        assert Fraction(int(window.sum()), MODULUS) == Fraction(frac, MODULUS), start
+
+
+@pytest.mark.parametrize("frac", CODES)
+def test_state_returns_after_2_16_cycles(frac):
+    model = Mash111()
+    for _ in range(MODULUS):
+        model.step(frac)
+    assert (model.acc1, model.acc2, model.acc3) == (0, 0, 0)
 
 
 def test_mean_after_a_code_change():
     codes = np.concatenate((np.full(2 * MODULUS, 40503), np.full(2 * MODULUS, 1024)))
     y = run(codes)
-    assert int(y[:2 * MODULUS].sum()) == 2 * 40503
-    assert int(y[2 * MODULUS:].sum()) == 2 * 1024
+    assert int(y[LATENCY:LATENCY + MODULUS].sum()) == 40503
+    assert int(y[3 * MODULUS:4 * MODULUS].sum()) == 1024
 
 
 #-------------------------------------------------------------------------------
@@ -101,6 +108,19 @@ def test_clear_and_enable():
 #-------------------------------------------------------------------------------
 # Noise shaping
 #-------------------------------------------------------------------------------
+def envelope_ratio(y, frac):
+    """Largest ratio of the error spectrum to the third-order envelope.
+
+    Over one 2^16-edge period after the fill, y - F is (1 - z^-1)^3 of a
+    residue within [0, 1), so no DFT bin can exceed 0.5 |2 sin(pi k / N)|^3.
+    A ratio above 1 means the error is shaped less than 60 dB per decade.
+    """
+    error = y[LATENCY + MODULUS:LATENCY + 2 * MODULUS] - frac / MODULUS
+    spectrum = np.abs(np.fft.fft(error))[1:] / MODULUS
+    bins = np.arange(1, MODULUS)
+    return float(np.max(spectrum / (0.5 * np.abs(2.0 * np.sin(np.pi * bins / MODULUS)) ** 3)))
+
+
 def noise_slope(error, segment=1 << 14, low=1e-3, high=1e-2):
     """Slope in dB per decade of the averaged Hann periodogram over low..high fs."""
     count = len(error) // segment
@@ -119,10 +139,30 @@ def dithered_codes(cycles=1 << 18, seed=7):
     return 40503 + rng.integers(0, 2, cycles)
 
 
-def test_noise_rises_60_db_per_decade():
-    codes = dithered_codes()
-    error = run(codes) - codes / MODULUS
+@pytest.mark.parametrize("frac", CODES)
+def test_noise_under_third_order_envelope(frac):
+    assert envelope_ratio(run(frac, 2 * MODULUS + LATENCY), frac) <= 1.0
+
+
+# 1024 and 32768 repeat within 256 edges, so their error has no line in the
+# fitted band and a slope is not defined there; the envelope test covers them.
+@pytest.mark.parametrize("frac", [code for code in CODES if code not in (1024, 32768)])
+def test_noise_rises_60_db_per_decade(frac):
+    error = run(frac, 1 << 18)[LATENCY:] - frac / MODULUS
     assert 55.0 <= noise_slope(error) <= 65.0
+
+
+def test_noise_rises_60_db_per_decade_dithered():
+    codes = dithered_codes()
+    error = run(codes)[LATENCY:] - codes[:-LATENCY] / MODULUS
+    assert 55.0 <= noise_slope(error) <= 65.0
+
+
+@pytest.mark.parametrize("frac", [1024, 24248, 1, 40503])
+@pytest.mark.parametrize("modulator", [first_order, mash11])
+def test_envelope_catches_lower_order(modulator, frac):
+    y = np.concatenate((np.zeros(LATENCY, dtype=np.int64), modulator(np.full(2 * MODULUS, frac))))
+    assert envelope_ratio(y, frac) > 1.0
 
 
 @pytest.mark.parametrize("modulator, expected", [(first_order, 20.0), (mash11, 40.0)])
