@@ -2,7 +2,11 @@
 // divider_ctrl.sv  divider modulus and MASH on the FDIV clock
 //------------------------------------------------------------------------------
 
-module divider_ctrl (
+module divider_ctrl
+    import semra_pkg::*;
+#(
+    parameter int MMD_LATENCY = 1
+) (
     input  logic        fdiv,
     input  logic        div_reset_n,
     input  logic        frac_mode,
@@ -53,6 +57,19 @@ module divider_ctrl (
     assign step_now = step_sync[1] ^ step_seen;
 
     //--------------------------------------------------------------------------
+    // Start periods
+    //--------------------------------------------------------------------------
+    // The first three moduli after the release, set while the MASH output is
+    // still zero, each take up to two of the periods that put back the lag of
+    // the start (semra_pkg::start_periods). The replica adds the same.
+    logic [2:0] periods;
+    logic [1:0] edges;
+    logic [1:0] extra;
+
+    assign periods = frac_mode ? start_periods(frac, MMD_LATENCY) : 3'd0;
+    assign extra   = (edges == 2'd3) ? 2'd0 : start_extra(periods, edges);
+
+    //--------------------------------------------------------------------------
     // Modulus register
     //--------------------------------------------------------------------------
     // The m register adds one fdiv cycle to the MASH path so that m is a clean
@@ -62,7 +79,7 @@ module divider_ctrl (
     logic        [4:0] modulus_q;
     logic              started;
 
-    assign modulus_next = $signed({2'b00, n_word}) + 7'(y)
+    assign modulus_next = $signed({2'b00, n_word}) + 7'(y) + $signed({5'd0, extra})
                         + (step_now ? 7'($signed(step_periods)) : 7'sd0);
     assign modulus      = (modulus_next < 7'sd4)  ? 5'd4
                         : (modulus_next > 7'sd31) ? 5'd31
@@ -72,9 +89,11 @@ module divider_ctrl (
         if (!div_reset_n) begin
             modulus_q <= 5'd0;
             started   <= 1'b0;
+            edges     <= 2'd0;
         end else begin
             modulus_q <= modulus;
             started   <= 1'b1;
+            edges     <= (edges == 2'd3) ? edges : edges + 2'd1;
         end
     end
 

@@ -44,6 +44,18 @@ module semra_digital
         .rst_sync_n (rst_ref_n)
     );
 
+    // one branch for each block, so no reset net drives every flip-flop
+    logic [4:0] rst_branch_n;
+
+    reset_tree #(
+        .BRANCHES (5)
+    ) ref_reset_tree (
+        .clk          (clk_ref),
+        .rst_n        (rst_n),
+        .rst_sync_n   (rst_ref_n),
+        .rst_branch_n (rst_branch_n)
+    );
+
     //--------------------------------------------------------------------------
     // Registers
     //--------------------------------------------------------------------------
@@ -57,13 +69,13 @@ module semra_digital
     logic [3:0]  preset_step, preset_offset;
     logic [7:0]  bias_wait, dco_wait;
     logic [3:0]  state;
-    logic [11:0] debug_error;
+    logic [DEBUG_ERROR_WIDTH-1:0] debug_error;
     logic [5:0]  code;
     logic        lol_event;
 
     semra_regs registers (
         .clk           (clk_ref),
-        .rst_n         (rst_ref_n),
+        .rst_n         (rst_branch_n[0]),
         .reg_addr      (reg_addr),
         .reg_wdata     (reg_wdata),
         .reg_we        (reg_we),
@@ -110,7 +122,7 @@ module semra_digital
         .START_EDGES (START_EDGES)
     ) control (
         .clk              (clk_ref),
-        .rst_n            (rst_ref_n),
+        .rst_n            (rst_branch_n[1]),
         .enable           (enable),
         .mode             (mode),
         .apply            (apply),
@@ -152,7 +164,9 @@ module semra_digital
     //--------------------------------------------------------------------------
     // Divider (FDIV domain)
     //--------------------------------------------------------------------------
-    divider_ctrl divider (
+    divider_ctrl #(
+        .MMD_LATENCY (MMD_LATENCY)
+    ) divider (
         .fdiv         (fdiv),
         .div_reset_n  (div_reset_n),
         .frac_mode    (frac_mode_active),
@@ -165,26 +179,35 @@ module semra_digital
     );
 
     //--------------------------------------------------------------------------
-    // TDC decode and phase error
+    // TDC decode, spacing correction and phase error
     //--------------------------------------------------------------------------
-    logic signed [10:0] position;
-    logic               early_q, late_q;
-    logic signed [15:0] error;
-    logic               sample_valid;
+    logic [7:0]                         phase_now;
+    logic signed [ERROR_WIDTH-1:0]      position, offset, offset_next, error;
+    logic [7:0][CORRECTION_WIDTH-1:0]   correction;
+    logic                               early_q, late_q;
+    logic                               sample_valid;
 
     tdc_decode decoder (
-        .clk          (clk_ref),
-        .rst_n        (rst_ref_n),
-        .ph_q         (ph_q),
-        .cnt_a        (cnt_a),
-        .cnt_b        (cnt_b),
-        .early        (early),
-        .late         (late),
-        .phase_offset ('0),
-        .code         (code),
-        .position     (position),
-        .early_q      (early_q),
-        .late_q       (late_q)
+        .clk        (clk_ref),
+        .ph_q       (ph_q),
+        .cnt_a      (cnt_a),
+        .cnt_b      (cnt_b),
+        .early      (early),
+        .late       (late),
+        .correction (correction),
+        .phase_now  (phase_now),
+        .code       (code),
+        .position   (position),
+        .early_q    (early_q),
+        .late_q     (late_q)
+    );
+
+    tdc_correct spacing (
+        .clk        (clk_ref),
+        .rst_n      (rst_branch_n[4]),
+        .enable     (lock_raw && frac_mode_active),
+        .phase      (code[2:0]),
+        .correction (correction)
     );
 
     phase_error #(
@@ -193,16 +216,18 @@ module semra_digital
         .START_EDGES (START_EDGES)
     ) cancel (
         .clk          (clk_ref),
-        .rst_n        (rst_ref_n),
+        .rst_n        (rst_branch_n[2]),
         .div_run      (div_run),
         .frac_mode    (frac_mode_active),
         .frac         (frac_active),
         .n_word       (n_active),
         .m_nominal    (m_nominal),
-        .position     (position),
-        .error        (error),
+        .offset       (offset),
+        .offset_next  (offset_next),
         .sample_valid (sample_valid)
     );
+
+    assign error = position + offset;
 
     //--------------------------------------------------------------------------
     // Loop filter and lock detection
@@ -213,22 +238,28 @@ module semra_digital
 
     loop_filter filter (
         .clk         (clk_ref),
-        .rst_n       (rst_ref_n),
+        .rst_n       (rst_branch_n[3]),
         .clear       (filter_clear),
         .preset      (filter_preset),
         .preset_fine (preset_fine),
         .update      (loop_active),
         .settle      (filter_settle),
-        .acquire     (acquire),
-        .error       (error),
+        .gear        (acquire),
         .kp          (kp),
         .ki          (ki),
+        .ff_load     (1'b0),
+        .ff_step     ('0),
+        .phase_now   (phase_now),
+        .cnt_a       (cnt_a),
+        .cnt_b       (cnt_b),
+        .correction  (correction),
+        .offset_next (offset_next),
         .fine        (fine)
     );
 
     lock_detect detector (
         .clk       (clk_ref),
-        .rst_n     (rst_ref_n),
+        .rst_n     (rst_branch_n[3]),
         .active    (loop_active),
         .error     (error),
         .early     (early_q),
@@ -240,12 +271,14 @@ module semra_digital
     //--------------------------------------------------------------------------
     // Debug error
     //--------------------------------------------------------------------------
-    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n)         debug_error <= 12'd0;
-        else if (!sample_valid) debug_error <= 12'd0;
-        else if (error > 16'sd2047)  debug_error <= 12'h7FF;
-        else if (error < -16'sd2048) debug_error <= 12'h800;
-        else                         debug_error <= error[11:0];
+    localparam int DEBUG_LIMIT = (1 << (DEBUG_ERROR_WIDTH - 1)) - 1;
+
+    always_ff @(posedge clk_ref or negedge rst_branch_n[3]) begin
+        if (!rst_branch_n[3])           debug_error <= '0;
+        else if (!sample_valid)         debug_error <= '0;
+        else if (error > ERROR_WIDTH'(DEBUG_LIMIT))  debug_error <= DEBUG_ERROR_WIDTH'(DEBUG_LIMIT);
+        else if (error < -ERROR_WIDTH'(DEBUG_LIMIT)) debug_error <= DEBUG_ERROR_WIDTH'(-DEBUG_LIMIT);
+        else                            debug_error <= error[DEBUG_ERROR_WIDTH-1:0];
     end
 
 endmodule

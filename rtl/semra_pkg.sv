@@ -23,22 +23,66 @@ package semra_pkg;
     //--------------------------------------------------------------------------
     // Acquisition gear
     //--------------------------------------------------------------------------
-    // For GEAR_CYCLES after each loop close the filter runs at four times the
-    // proportional and sixteen times the integral gain. That is four times the
-    // bandwidth at the same damping, so the pull-in from a PRESET offset ends
-    // in about 20 cycles instead of leaving a slow tail past the lock window.
-    localparam int unsigned GEAR_CYCLES       = 32;
-    localparam int unsigned GEAR_KP_SHIFT     = 2;
-    localparam int unsigned GEAR_KI_SHIFT     = 4;
+    // For GEAR_CYCLES after each loop close the filter runs at twice the
+    // proportional and four times the integral gain. With one cycle of
+    // latency that gives 2.4 MHz and 2.2 dB at nominal KDCO, and at most
+    // 3.3 dB of peaking from half to twice the nominal KDCO (model/loop_gain.py).
+    localparam int unsigned GEAR_CYCLES       = 48;
+    localparam int unsigned GEAR_KP_SHIFT     = 1;
+    localparam int unsigned GEAR_KI_SHIFT     = 2;
 
     //--------------------------------------------------------------------------
-    // Phase error thresholds (1/16 TDC step)
+    // Phase error format
     //--------------------------------------------------------------------------
-    localparam int          SETPOINT_X16      = 504;
-    localparam int          LOCK_WINDOW_X16   = 32;
-    localparam int          LOL_WINDOW_X16    = 256;
+    // The phase error, TDC positions and the phase-spacing correction are
+    // signed two's complement in 1/256 TDC step (ERROR_FRACTION fraction bits).
+    localparam int          ERROR_FRACTION    = 8;
+    localparam int          ERROR_WIDTH       = 18;     // +-512 steps
+    localparam int          SETPOINT          = 8064;   // 31.5 steps
+    localparam int          LOCK_WINDOW       = 512;    // 2 steps
+    localparam int          LOL_WINDOW        = 4096;   // 16 steps
     localparam int unsigned LOCK_CYCLES       = 64;
     localparam int unsigned LOL_CYCLES        = 4;
+    localparam int          DEBUG_ERROR_WIDTH = 16;     // DEBUG.error, +-128 steps
+
+    //--------------------------------------------------------------------------
+    // Phase-spacing correction
+    //--------------------------------------------------------------------------
+    // One signed entry a phase, in 1/256 step, from a code-density count over
+    // 2^CORRECTION_WINDOW_LOG2 samples in fractional lock.
+    localparam int          CORRECTION_WIDTH       = 10;    // +-2 steps
+    localparam int          CORRECTION_WINDOW_LOG2 = 16;
+
+    //--------------------------------------------------------------------------
+    // Feed-forward step
+    //--------------------------------------------------------------------------
+    // ff_step is signed, in fine codes with FF_FRACTION fraction bits. A
+    // frequency-word change of dN (in units of the reference) asks for
+    // dN x FREF_HZ / KDCO fine codes.
+    localparam int          FF_FRACTION       = 8;
+    localparam int          FF_WIDTH          = 20;     // +-2048 codes
+
+    //--------------------------------------------------------------------------
+    // Start of the divider
+    //--------------------------------------------------------------------------
+    // The first 1 + MMD_LATENCY intervals after a restart, the interval set by
+    // the cleared MASH and the two of its pipeline fill carry no part of F.
+    // Their lag of (MMD_LATENCY + 4) x F periods is put back as whole periods,
+    // at most two in each of the three MASH intervals, and the replica starts
+    // with the rest, so the locked code sits on the set point for every F.
+    function automatic logic [18:0] start_lag(input logic [15:0] frac, input int latency);
+        start_lag = 19'(latency + 4) * {3'd0, frac};
+    endfunction
+
+    function automatic logic [2:0] start_periods(input logic [15:0] frac, input int latency);
+        start_periods = 3'((start_lag(frac, latency) + 19'h08000) >> 16);
+    endfunction
+
+    function automatic logic [1:0] start_extra(input logic [2:0] periods, input logic [1:0] interval);
+        logic signed [4:0] left;
+        left = $signed({2'b00, periods}) - $signed({2'b00, interval, 1'b0});
+        start_extra = (left < 5'sd0) ? 2'd0 : (left > 5'sd2) ? 2'd2 : left[1:0];
+    endfunction
 
     //--------------------------------------------------------------------------
     // Register addresses

@@ -25,9 +25,10 @@
 //                [7:4]    state        r       0      sequencer state
 //                [8]      byp_sel      r       1      CLK_OUT on REF
 //  6     CAL     [31:0]   -            r       0      reserved for calibration
-//  7     DEBUG   [11:0]   error        r       0      phase error, signed, 1/16 step
-//                [21:12]  fine         r       0      fine code
-//                [27:22]  code         r       0      raw TDC code
+//  7     DEBUG   [15:0]   error        r       0      phase error, signed, 1/256 step,
+//                                                     held at +-128 steps
+//                [25:16]  fine         r       0      fine code
+//                [31:26]  code         r       0      raw TDC code
 //
 //  w1p: write 1 for a one-cycle pulse, reads 0. Unused bits and addresses 8 to
 //  31 read 0. Sequencer states: 0 off, 1 bias wait, 2 DCO wait, 3 band search,
@@ -68,7 +69,7 @@ module semra_regs
     input  logic        cal_fail,
     input  logic [3:0]  state,
     input  logic        byp_sel,
-    input  logic [11:0] debug_error,
+    input  logic [15:0] debug_error,
     input  logic [9:0]  debug_fine,
     input  logic [5:0]  debug_code,
     output logic        lol
@@ -148,7 +149,7 @@ module semra_regs
             ADDR_PRESET: reg_rdata = {8'd0, preset_offset, preset_step, preset_fine, preset_band};
             ADDR_TIMING: reg_rdata = {16'd0, dco_wait, bias_wait};
             ADDR_STATUS: reg_rdata = {23'd0, byp_sel, state, 1'b0, cal_fail, lol, lock};
-            ADDR_DEBUG:  reg_rdata = {4'd0, debug_code, debug_fine, debug_error};
+            ADDR_DEBUG:  reg_rdata = {debug_code, debug_fine, debug_error};
             default:     reg_rdata = 32'd0;
         endcase
     end

@@ -7,28 +7,31 @@ module tb_tdc_decode;
 
     `include "tdc_model.svh"
 
-    logic             clk = 1'b1;
-    logic             rst_n = 1'b1;
-    logic [7:0]       ph_q = 8'h0F;
-    logic [2:0]       cnt_a = '0, cnt_b = '0;
-    logic             early = 1'b0, late = 1'b0;
-    logic [5:0]       code;
-    logic signed [10:0] position;
-    logic             early_q, late_q;
+    import semra_pkg::*;
+
+    logic                             clk = 1'b1;
+    logic [7:0]                       ph_q = 8'h0F;
+    logic [2:0]                       cnt_a = '0, cnt_b = '0;
+    logic                             early = 1'b0, late = 1'b0;
+    logic [7:0][CORRECTION_WIDTH-1:0] correction = '0;
+    logic [7:0]                       phase_now;
+    logic [5:0]                       code;
+    logic signed [ERROR_WIDTH-1:0]    position;
+    logic                             early_q, late_q;
 
     tdc_decode dut (
-        .clk          (clk),
-        .rst_n        (rst_n),
-        .ph_q         (ph_q),
-        .cnt_a        (cnt_a),
-        .cnt_b        (cnt_b),
-        .early        (early),
-        .late         (late),
-        .phase_offset ('0),
-        .code         (code),
-        .position     (position),
-        .early_q      (early_q),
-        .late_q       (late_q)
+        .clk        (clk),
+        .ph_q       (ph_q),
+        .cnt_a      (cnt_a),
+        .cnt_b      (cnt_b),
+        .early      (early),
+        .late       (late),
+        .correction (correction),
+        .phase_now  (phase_now),
+        .code       (code),
+        .position   (position),
+        .early_q    (early_q),
+        .late_q     (late_q)
     );
 
     always #10 clk = ~clk;
@@ -61,6 +64,28 @@ module tb_tdc_decode;
         return bits;
     endfunction
 
+    // the decoder's rule, searched here word by word: majority filter, then
+    // the nearest legal pattern, ties to the lower phase
+    function automatic int nearest_phase(input logic [7:0] word);
+        logic [7:0] filtered, pattern;
+        int distance, best, phase;
+        for (int i = 0; i < 8; i++)
+            filtered[i] = (word[(i + 7) % 8] & word[i]) | (word[i] & word[(i + 1) % 8])
+                        | (word[(i + 7) % 8] & word[(i + 1) % 8]);
+        best  = 9;
+        phase = 0;
+        for (int p = 0; p < 8; p++) begin
+            pattern  = legal(p);
+            distance = 0;
+            for (int i = 0; i < 8; i++) if (filtered[i] != pattern[i]) distance++;
+            if (distance < best) begin
+                best  = distance;
+                phase = p;
+            end
+        end
+        return phase;
+    endfunction
+
     function automatic int circular(input int value);
         int wrapped;
         wrapped = ((value % 8) + 8) % 8;
@@ -76,8 +101,7 @@ module tb_tdc_decode;
         logic [7:0] phases;
         logic [2:0] a, b;
 
-        #1 rst_n = 1'b0;
-        #15 rst_n = 1'b1;
+        #16;
 
         // every legal pattern and count
         errors = 0;
@@ -140,6 +164,26 @@ module tb_tdc_decode;
             if (circular(result - 40 - phase) > 1 || circular(result - 40 - phase) < -1) errors++;
         end
         report("double_bubbles", errors == 0, $sformatf("8 patterns, %0d off by more than one phase", errors));
+
+        // every word against the search, one-hot phase included
+        errors = 0;
+        for (int word = 0; word < 256; word++) begin
+            decode(8'(word), 3'd2, 3'd5, result);
+            if ((result & 7) != nearest_phase(8'(word))) errors++;
+            if (phase_now != 8'(1 << nearest_phase(8'(word)))) errors++;
+            if ((result >> 3) != ((nearest_phase(8'(word)) >= 4) ? 2 : 5)) errors++;
+        end
+        report("phase_table", errors == 0, $sformatf("256 words, %0d wrong", errors));
+
+        // position carries the correction of the decoded phase
+        for (int p = 0; p < 8; p++) correction[p] = CORRECTION_WIDTH'(37 * p - 150);
+        errors = 0;
+        for (int phase = 0; phase < 8; phase++) begin
+            decode(legal(phase), 3'd4, 3'd4, result);
+            if (position != ERROR_WIDTH'((32 + phase) * 256 + 37 * phase - 150)) errors++;
+        end
+        correction = '0;
+        report("position_correction", errors == 0, $sformatf("8 phases, %0d wrong positions", errors));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
