@@ -456,11 +456,11 @@ def debug_trace(path):
     trace = []
     for edge in edges[1:]:
         word = waves.bus_at(wires, names, edge)
-        error = word & 0xFFF
-        if error & 0x800:
-            error -= 0x1000
-        trace.append({"time": edge, "error": error / 16, "fine": (word >> 12) & 0x3FF,
-                      "code": (word >> 22) & 0x3F,
+        error = word & 0xFFFF
+        if error & 0x8000:
+            error -= 0x10000
+        trace.append({"time": edge, "error": error / 256, "fine": (word >> 16) & 0x3FF,
+                      "code": (word >> 26) & 0x3F,
                       "lock": waves.value_at(wires["d_lock"], edge) == "1",
                       "mmd_rst": waves.value_at(wires["d_mmd_rst"], edge) == "1"})
     return trace

@@ -17,6 +17,7 @@ module tb_loop;
     localparam real JITTER_RMS   = 0.01;      // DCO periods per REF cycle, random walk
     localparam int  JITTER_SEED  = 32'h5E3A_0001;
     localparam real UPDATE_PS    = 100.0;     // fine-to-frequency delay after REF
+    localparam real STEP         = real'(1 << ERROR_FRACTION);  // error LSBs a TDC step
 
     //--------------------------------------------------------------------------
     // Device under test
@@ -187,7 +188,9 @@ module tb_loop;
     bit  collect       = 1'b0;
     int  cycles        = 0;
     int  lock_cycles   = 0;
-    int  zero_errors   = 0;
+    int  half_errors   = 0;
+    int  codes_31      = 0;
+    int  codes_32      = 0;
     real error_max     = 0.0;
     int  code_min      = 99;
     int  code_max      = -1;
@@ -213,10 +216,12 @@ module tb_loop;
         if (collect) begin
             cycles++;
             if (dut.sample_valid) begin
-                error_steps = real'(dut.error) / 16.0;
+                error_steps = real'(dut.error) / STEP;
                 if (lock) begin
                     lock_cycles++;
-                    if (dut.error == 0) zero_errors++;
+                    if (dut.error == 128 || dut.error == -128) half_errors++;
+                    if (dut.code == 6'd31) codes_31++;
+                    if (dut.code == 6'd32) codes_32++;
                     if (error_steps > error_max)  error_max = error_steps;
                     if (-error_steps > error_max) error_max = -error_steps;
                 end
@@ -234,7 +239,9 @@ module tb_loop;
     task automatic clear_statistics();
         cycles      = 0;
         lock_cycles = 0;
-        zero_errors = 0;
+        half_errors = 0;
+        codes_31    = 0;
+        codes_32    = 0;
         error_max   = 0.0;
         code_min    = 99;
         code_max    = -1;
@@ -340,11 +347,14 @@ module tb_loop;
         collect = 1'b1;
         wait_cycles(1000);
         collect = 1'b0;
+        // With the set point on the 31/32 boundary every locked sample reads
+        // code 31 or 32 and an error of exactly half a step.
         report("integer_lock_800M",
-               taken >= 0 && lock_us < 5.0 && lock_lost == 0 && zero_errors == 0
+               taken >= 0 && lock_us < 5.0 && lock_lost == 0 && half_errors == lock_cycles
+               && codes_31 > 0 && codes_32 > 0 && codes_31 + codes_32 == lock_cycles
                && lol_cycles == 0 && !byp_sel && fdiv_edges == cycles,
-               $sformatf("lock %.2f us after loop close, %0d locked cycles, max |e| %.2f steps, e = 0 in %0d, lol %0d, fdiv/ref %0d/%0d, fine %0d",
-                         lock_us, lock_cycles, error_max, zero_errors, lol_cycles, fdiv_edges, cycles, fine));
+               $sformatf("lock %.2f us after loop close, %0d locked cycles, |e| = 0.5 step in %0d, codes 31/32 %0d/%0d, lol %0d, fdiv/ref %0d/%0d, fine %0d",
+                         lock_us, lock_cycles, half_errors, codes_31, codes_32, lol_cycles, fdiv_edges, cycles, fine));
 
         //----------------------------------------------------------------------
         // Phase step of +2 and -2 periods in integer lock
@@ -369,8 +379,8 @@ module tb_loop;
             write_register(ADDR_CTRL, ctrl_word(MODE_INTEGER, 1'b1));
             for (int cycle = 0; cycle < 12; cycle++) begin
                 @(posedge clk_ref);
-                if (real'(dut.error) / 16.0 < error_low)  error_low  = real'(dut.error) / 16.0;
-                if (real'(dut.error) / 16.0 > error_high) error_high = real'(dut.error) / 16.0;
+                if (real'(dut.error) / STEP < error_low)  error_low  = real'(dut.error) / STEP;
+                if (real'(dut.error) / STEP > error_high) error_high = real'(dut.error) / STEP;
                 if (int'(dut.code) < code_low)  code_low  = dut.code;
                 if (int'(dut.code) > code_high) code_high = dut.code;
                 if (direction == 0 && int'(fine) > fine_after) fine_after = fine;
@@ -405,8 +415,8 @@ module tb_loop;
         first_error = 0.0;
         for (int cycle = 0; cycle < 4; cycle++) begin
             @(posedge clk_ref);
-            if (dut.sample_valid && real'(dut.error) / 16.0 > first_error)
-                first_error = real'(dut.error) / 16.0;
+            if (dut.sample_valid && real'(dut.error) / STEP > first_error)
+                first_error = real'(dut.error) / STEP;
         end
         wait_lock(2000, taken);
         lock_us = (real'($realtime) - release_time) / 1.0e6;
@@ -419,9 +429,12 @@ module tb_loop;
                && error_max <= 2.0 && code_max - code_min >= 16 && lock_lost == 0 && lol_cycles == 0,
                $sformatf("first e %.2f steps, lock %.2f us after loop close, max |e| %.2f steps over %0d cycles, raw code %0d to %0d, lol %0d",
                          first_error, lock_us, error_max, lock_cycles, code_min, code_max, lol_cycles));
-        // The acquisition gear ends the pull-in in about 20 cycles, so lock
-        // comes within 64 + 32 cycles of the close, and the gear runs once.
-        report("acquisition_gear", lock_us <= 1.92 && gear_cycles == GEAR_CYCLES && !dut.acquire,
+        // The acquisition gear ends the pull-in within its own cycles, so lock
+        // comes within 8 cycles more than the gear and the lock count; the
+        // same close without the gear locks after about 134 cycles.
+        report("acquisition_gear",
+               lock_us <= real'(GEAR_CYCLES + LOCK_CYCLES + 8) * T_REF_PS / 1.0e6
+               && gear_cycles == GEAR_CYCLES && !dut.acquire,
                $sformatf("lock %.2f us after loop close, %0d cycles at acquisition gain",
                          lock_us, gear_cycles));
         report("fractional_frequency", fdiv_edges == cycles && fine_error(f_lock) < 1.0
