@@ -20,10 +20,15 @@ def code_gain(kdco_hz, fref_hz):
     return TDC_STEPS_PER_PERIOD * kdco_hz / fref_hz
 
 
-def loop_fractions(kp_code, ki_code, kdco_hz, fref_hz):
+def loop_fractions(kp_code, ki_code, kdco_hz, fref_hz, kp_shift=0, ki_shift=0):
+    """Shares of the phase error that the two paths remove each cycle.
+
+    kp_shift and ki_shift raise the gains by powers of two, as the
+    acquisition gear does.
+    """
     gain = code_gain(kdco_hz, fref_hz)
-    alpha = kp_code / KP_SCALE * gain
-    beta = ki_code / KI_SCALE * gain
+    alpha = kp_code / KP_SCALE * gain * (1 << kp_shift)
+    beta = ki_code / KI_SCALE * gain * (1 << ki_shift)
     return alpha, beta
 
 
@@ -51,6 +56,44 @@ def closed_loop(alpha, beta, latency=1, integrator_lag=0):
     den[:3] = (1.0, -2.0, 1.0)
     den += num
     return np.trim_zeros(num, "b"), np.trim_zeros(den, "b")
+
+
+def phase_step(alphas, betas, latency=1):
+    """Phase error after a unit phase step, one value a REF cycle.
+
+    alphas and betas hold the gains of each cycle, so a gear that ends after
+    some cycles is a change of value along them. The error of cycle n sets
+    the code that runs latency cycles later, and the integral is updated
+    before the code is formed, as in loop_filter.sv.
+    """
+    alphas = np.asarray(alphas, dtype=float)
+    betas = np.asarray(betas, dtype=float)
+    if alphas.shape != betas.shape or alphas.ndim != 1 or alphas.size == 0:
+        raise ValueError("alphas and betas must be equal, non-empty sequences")
+    if latency < 0:
+        raise ValueError("latency must be >= 0")
+
+    error = np.zeros(alphas.size)
+    codes = np.zeros(alphas.size)
+    phase, integral = 1.0, 0.0
+    for n in range(alphas.size):
+        error[n] = phase
+        integral -= betas[n] * error[n]
+        codes[n] = integral - alphas[n] * error[n]
+        if n >= latency:
+            phase += codes[n - latency]
+    return error
+
+
+def settle_cycles(error, window):
+    """Cycles until |error| stays within window to the end of the sequence."""
+    error = np.abs(np.asarray(error, dtype=float))
+    if error.size == 0 or not np.all(np.isfinite(error)):
+        raise ValueError("error must be a finite, non-empty sequence")
+    outside = np.nonzero(error > window)[0]
+    if outside.size and outside[-1] == error.size - 1:
+        raise ValueError("error is still outside the window at the end")
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
 
 
 def first_order(pole):

@@ -5,10 +5,13 @@ import numpy as np
 import pytest
 
 from model.loop_gain import (bandwidth, closed_loop, first_order, loop_fractions,
-                             noise_bandwidth, peaking, read_localparams)
+                             noise_bandwidth, peaking, phase_step, read_localparams,
+                             settle_cycles)
 
 FREF = 50e6
 PACKAGE_NAMES = ["KP_DEFAULT", "KI_DEFAULT", "KDCO_NOMINAL_HZ", "FREF_HZ"]
+GEAR_NAMES = ["GEAR_KP_SHIFT", "GEAR_KI_SHIFT", "GEAR_CYCLES"]
+KDCO_SCALES = [0.5, 0.7, 1.0, 1.4, 2.0]
 
 PACKAGE_TEXT = """
     localparam int unsigned KP_DEFAULT = 4654;  // Q6.10 proportional gain
@@ -140,18 +143,69 @@ def test_figures_at_nominal_gain():
     assert noise_bandwidth(transfer, FREF) == pytest.approx(1.6e6, abs=0.02e6)
 
 
+@pytest.mark.parametrize("latency", [1, 2])
+def test_phase_step_matches_transfer(latency):
+    # a unit phase step leaves 1 - (step response of the closed loop) as error
+    alpha, beta = 0.08, 0.0025
+    error = phase_step(np.full(300, alpha), np.full(300, beta), latency)
+    response = filter_transfer(closed_loop(alpha, beta, latency, 0), np.ones(300))
+    assert np.max(np.abs(error - (1.0 - response))) < 1e-9
+
+
+def test_settle_known_answer():
+    # without latency or integral the error halves each cycle: 1, 0.5, .., 0.125, 0.0625
+    error = phase_step(np.full(20, 0.5), np.zeros(20), latency=0)
+    assert np.allclose(error[:5], [1.0, 0.5, 0.25, 0.125, 0.0625])
+    assert settle_cycles(error, 0.1) == 4
+    assert settle_cycles(error, 0.2) == 3
+    assert settle_cycles([0.05, 0.3, 0.05], 0.1) == 2
+
+
+@pytest.mark.parametrize("error", [[], [0.0, float("nan")], [0.0, 0.5]])
+def test_settle_rejects_bad_or_unsettled_input(error):
+    with pytest.raises(ValueError):
+        settle_cycles(error, 0.1)
+
+
+def test_phase_step_rejects_bad_gains():
+    with pytest.raises(ValueError):
+        phase_step([0.1, 0.1], [0.01])
+    with pytest.raises(ValueError):
+        phase_step([], [])
+
+
+def test_gear_of_the_first_loop():
+    # four times kp and sixteen times ki: 6.7 MHz and 3.3 dB, 11.3 dB at twice KDCO
+    alpha, beta = loop_fractions(4654, 582, 110e3, FREF, 2, 4)
+    transfer = closed_loop(alpha, beta, latency=1)
+    assert bandwidth(transfer, FREF) == pytest.approx(6.7e6, abs=0.1e6)
+    assert peaking(transfer, FREF) == pytest.approx(3.3, abs=0.1)
+    alpha, beta = loop_fractions(4654, 582, 220e3, FREF, 2, 4)
+    assert peaking(closed_loop(alpha, beta, latency=1), FREF) == pytest.approx(11.3, abs=0.2)
+
+
 #-------------------------------------------------------------------------------
 # RTL gains
 #-------------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def package(repo):
+def read_package(repo, names):
     path = repo / "rtl" / "semra_pkg.sv"
     if not path.is_file():
         pytest.fail(f"{path} is missing")
     try:
-        return read_localparams(path.read_text(), PACKAGE_NAMES)
+        return read_localparams(path.read_text(), names)
     except ValueError as error:
         pytest.fail(f"{path}: {error}")
+
+
+@pytest.fixture(scope="module")
+def package(repo):
+    return read_package(repo, PACKAGE_NAMES)
+
+
+@pytest.fixture(scope="module")
+def gear(repo):
+    values = read_package(repo, GEAR_NAMES)
+    return int(values["GEAR_KP_SHIFT"]), int(values["GEAR_KI_SHIFT"]), int(values["GEAR_CYCLES"])
 
 
 @pytest.mark.parametrize("integrator_lag", [0, 1])
@@ -163,3 +217,35 @@ def test_rtl_gains(package, kdco_scale, integrator_lag):
     transfer = closed_loop(alpha, beta, latency=1, integrator_lag=integrator_lag)
     assert 0.65e6 <= bandwidth(transfer, fref) <= 1.35e6
     assert peaking(transfer, fref) < 2.5
+
+
+#-------------------------------------------------------------------------------
+# RTL acquisition gear
+#-------------------------------------------------------------------------------
+# The gear serves the pull-in only, but the loop must stay well damped under
+# it for any KDCO that gain normalisation could leave, taken as half to twice
+# the nominal value.
+@pytest.mark.parametrize("kdco_scale", KDCO_SCALES)
+def test_rtl_gear_peaking(package, gear, kdco_scale):
+    kp_shift, ki_shift, _ = gear
+    alpha, beta = loop_fractions(package["KP_DEFAULT"], package["KI_DEFAULT"],
+                                 package["KDCO_NOMINAL_HZ"] * kdco_scale, package["FREF_HZ"],
+                                 kp_shift, ki_shift)
+    assert peaking(closed_loop(alpha, beta, latency=1), package["FREF_HZ"]) < 3.5
+
+
+@pytest.mark.parametrize("kdco_scale", KDCO_SCALES)
+def test_rtl_gear_shortens_pull_in(package, gear, kdco_scale):
+    # a 16-step phase error settles within 2 steps in at most 60% of the
+    # cycles it takes without the gear
+    kp_shift, ki_shift, cycles = gear
+    fref = package["FREF_HZ"]
+    kdco = package["KDCO_NOMINAL_HZ"] * kdco_scale
+    alpha, beta = loop_fractions(package["KP_DEFAULT"], package["KI_DEFAULT"], kdco, fref)
+    gear_alpha, gear_beta = loop_fractions(package["KP_DEFAULT"], package["KI_DEFAULT"], kdco,
+                                           fref, kp_shift, ki_shift)
+    length = 1000
+    geared = phase_step(np.r_[np.full(cycles, gear_alpha), np.full(length - cycles, alpha)],
+                        np.r_[np.full(cycles, gear_beta), np.full(length - cycles, beta)])
+    plain = phase_step(np.full(length, alpha), np.full(length, beta))
+    assert settle_cycles(geared, 2 / 16) <= 0.6 * settle_cycles(plain, 2 / 16)
