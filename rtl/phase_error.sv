@@ -6,7 +6,6 @@ module phase_error
     import semra_pkg::*;
 #(
     parameter int MMD_LATENCY = 1,
-    parameter int LEAD        = 5,
     parameter int START_EDGES = 3
 ) (
     input  logic                          clk,
@@ -56,23 +55,29 @@ module phase_error
     // Start value
     //--------------------------------------------------------------------------
     // The wander is kept less the set point, in DCO periods (Q.16). It starts
-    // at LEAD, the lead of the first intervals, plus the part of the start lag
-    // that whole periods do not put back, so the code locks on the set point.
-    // A DCO on frequency then reads e = 8 LEAD - 31.5 at the first sample
-    // (8.5 steps with LEAD = 5) plus at most 4 steps, and the PRESET offset
-    // adds to it as error.
+    // at the lead of the fixed first intervals over N each (the sequencer's
+    // LEAD, unless its first modulus was clamped), plus the part of the start
+    // lag that whole periods do not put back. Its mean is then zero, so the
+    // code locks on the set point. A DCO on frequency reads e = 8 LEAD - 31.5
+    // at the first sample (8.5 steps with LEAD = 5) plus at most 4 steps,
+    // and the PRESET offset adds to it as error.
     localparam logic signed [25:0] SETPOINT_PERIODS = 26'(SETPOINT) <<< (16 - 3 - ERROR_FRACTION);
 
     logic        [15:0] frac_used;
     logic        [2:0]  periods;
     logic signed [19:0] residual;
+    logic signed [7:0]  short_first, short_second;
     logic signed [25:0] start;
 
-    assign frac_used = frac_mode ? frac : 16'd0;
-    assign periods   = start_periods(frac_used, MMD_LATENCY);
-    assign residual  = $signed({1'b0, start_lag(frac_used, MMD_LATENCY)})
-                     - $signed({1'b0, periods, 16'd0});
-    assign start     = (26'(LEAD) <<< 16) + 26'(residual) - SETPOINT_PERIODS;
+    assign frac_used    = frac_mode ? frac : 16'd0;
+    assign periods      = start_periods(frac_used, MMD_LATENCY);
+    assign residual     = $signed({1'b0, start_lag(frac_used, MMD_LATENCY)})
+                        - $signed({1'b0, periods, 16'd0});
+    assign short_first  = $signed({3'b000, n_word}) - $signed({3'b000, m_nominal}) - 8'(START_EDGES);
+    assign short_second = (MMD_LATENCY == 1) ? $signed({3'b000, n_word}) - $signed({3'b000, m_nominal})
+                                             : 8'sd0;
+    assign start        = ((26'(short_first) + 26'(short_second)) <<< 16) + 26'(residual)
+                        - SETPOINT_PERIODS;
 
     //--------------------------------------------------------------------------
     // Interval deviation

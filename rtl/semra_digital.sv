@@ -212,7 +212,6 @@ module semra_digital
 
     phase_error #(
         .MMD_LATENCY (MMD_LATENCY),
-        .LEAD        (LEAD),
         .START_EDGES (START_EDGES)
     ) cancel (
         .clk          (clk_ref),

@@ -46,60 +46,85 @@ module tdc_correct
     logic [WINDOW_LOG2-1:0] total;
     logic [2:0]             entry;
     logic [SUM_WIDTH-1:0]   below;
+    logic [SUM_WIDTH+4:0]   weighted;
 
     //--------------------------------------------------------------------------
     // Entry of the current phase
     //--------------------------------------------------------------------------
-    // 2 x below + count is twice the middle of the step in samples, and
-    // 2^SHIFT samples of it make 1/256 step.
-    logic [SUM_WIDTH-1:0]         middle;
-    logic signed [SUM_WIDTH:0]    estimate;
-    logic [CORRECTION_WIDTH-1:0]  entry_value;
+    // 2 below + count is twice the middle of the step in samples, and
+    // 2^SHIFT samples of it make 1/256 step. The entries are kept free of a
+    // common part, which is only a phase offset of the whole TDC: weighted,
+    // the sum over the phases of count x (15 - 2 phase), is the sum of the
+    // eight doubled middles, and an eighth of it is taken from each.
+    logic signed [SUM_WIDTH+5:0] middle;
+    logic signed [SUM_WIDTH+5:0] estimate;
+    logic [CORRECTION_WIDTH-1:0] entry_value;
 
-    assign middle   = (below << 1) + SUM_WIDTH'(counts[entry]) + SUM_WIDTH'(1 << (SHIFT - 1));
-    assign estimate = $signed({1'b0, middle >> SHIFT})
-                    - $signed((SUM_WIDTH + 1)'((32'(entry) << ERROR_FRACTION) + (1 << (ERROR_FRACTION - 1))));
-    assign entry_value = (estimate > (SUM_WIDTH + 1)'(LIMIT))  ? CORRECTION_WIDTH'(LIMIT)
-                       : (estimate < -(SUM_WIDTH + 1)'(LIMIT)) ? CORRECTION_WIDTH'(-LIMIT)
+    assign middle = $signed({2'd0, below, 4'd0} + {3'd0, SUM_WIDTH'(counts[entry]), 3'd0})
+                  - $signed({1'b0, weighted})
+                  + (SUM_WIDTH + 6)'(1 << (SHIFT + 2));
+    assign estimate = (middle >>> (SHIFT + 3))
+                    - $signed((SUM_WIDTH + 6)'(32'(entry) << ERROR_FRACTION))
+                    + $signed((SUM_WIDTH + 6)'(7 << (ERROR_FRACTION - 1)));
+    assign entry_value = (estimate > (SUM_WIDTH + 6)'(LIMIT))  ? CORRECTION_WIDTH'(LIMIT)
+                       : (estimate < -(SUM_WIDTH + 6)'(LIMIT)) ? CORRECTION_WIDTH'(-LIMIT)
                        : estimate[CORRECTION_WIDTH-1:0];
 
     //--------------------------------------------------------------------------
     // Window and update
     //--------------------------------------------------------------------------
-    // Counting pauses for the eight cycles that turn the counts into entries
-    // and clear them. The counts carry no reset, so the pass after reset only
-    // clears them and leaves the entries at zero.
-    logic primed;
+    // Counting pauses for two passes of eight cycles: the first sums the
+    // weighted counts, the second writes the entries and clears the counts.
+    // The counts carry no reset, so the passes after reset only clear them
+    // and leave the entries at zero.
+    typedef enum logic [1:0] {COUNT, SUM, WRITE} stage_t;
+    stage_t stage;
+    logic   primed;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             correction <= '0;
             total      <= '0;
             entry      <= 3'd0;
-            counting   <= 1'b0;
+            stage      <= SUM;
             primed     <= 1'b0;
-        end else if (counting) begin
-            if (enable_q) begin
-                total <= total + 1'b1;
-                if (&total) counting <= 1'b0;
-            end
         end else begin
-            if (primed) correction[entry] <= entry_value;
-            entry <= entry + 3'd1;
-            if (entry == 3'd7) begin
-                counting <= 1'b1;
-                primed   <= 1'b1;
-            end
+            case (stage)
+                COUNT: if (enable_q) begin
+                    total <= total + 1'b1;
+                    if (&total) stage <= SUM;
+                end
+                SUM: begin
+                    entry <= entry + 3'd1;
+                    if (entry == 3'd7) stage <= WRITE;
+                end
+                default: begin
+                    if (primed) correction[entry] <= entry_value;
+                    entry <= entry + 3'd1;
+                    if (entry == 3'd7) begin
+                        stage  <= COUNT;
+                        primed <= 1'b1;
+                    end
+                end
+            endcase
         end
     end
 
+    assign counting = (stage == COUNT);
+
     always_ff @(posedge clk) begin
-        if (counting) begin
-            if (enable_q) counts[phase_q] <= counts[phase_q] + 1'b1;
-        end else begin
-            counts[entry] <= '0;
-            below         <= (entry == 3'd7) ? '0 : below + SUM_WIDTH'(counts[entry]);
-        end
+        case (stage)
+            COUNT: if (enable_q) counts[phase_q] <= counts[phase_q] + 1'b1;
+            SUM: begin
+                below    <= '0;
+                weighted <= ((entry == 3'd0) ? '0 : weighted)
+                          + (SUM_WIDTH + 5)'(counts[entry]) * (SUM_WIDTH + 5)'(15 - 2 * entry);
+            end
+            default: begin
+                counts[entry] <= '0;
+                below         <= below + SUM_WIDTH'(counts[entry]);
+            end
+        endcase
     end
 
 endmodule

@@ -22,7 +22,7 @@ failed=0
 # count PASS and FAIL lines of one run, and fail a run that printed no summary
 tally() {
     local name=$1 log=$2
-    grep -E "^(PASS|FAIL) " "$log"
+    grep -E "^(PASS|FAIL|MISS) " "$log"
     local pass fail
     pass=$(grep -c "^PASS " "$log")
     fail=$(grep -c "^FAIL " "$log")
@@ -87,6 +87,7 @@ icarus         loop_lat1  tb_loop -P tb_loop.MMD_LATENCY=1
 icarus         loop_lat0  tb_loop -P tb_loop.MMD_LATENCY=0
 verilator_run  loop_lat1  tb_loop -GMMD_LATENCY=1
 verilator_run  loop_lat0  tb_loop -GMMD_LATENCY=0
+for latency in 0 1; do verilator_run fractional_lat$latency tb_fractional -GMMD_LATENCY=$latency; done
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -1,5 +1,5 @@
 //------------------------------------------------------------------------------
-// tb_tdc_decode.sv  decoder testbench: patterns, wraps and bubbles
+// tb_tdc_decode.sv  decoder and spacing-correction testbench
 //------------------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -36,8 +36,67 @@ module tb_tdc_decode;
 
     always #10 clk = ~clk;
 
+    //--------------------------------------------------------------------------
+    // Spacing correction on its own
+    //--------------------------------------------------------------------------
+    // Fed with the phases of a sub-period position that steps by a fixed
+    // fraction of a period each cycle, as in fractional mode without a loop.
+    localparam int WINDOW_LOG2 = 12;
+
+    logic                             rst_n = 1'b0;
+    logic                             count_enable = 1'b0;
+    logic [2:0]                       sample_phase = '0;
+    logic [7:0][CORRECTION_WIDTH-1:0] entries;
+
+    tdc_correct #(
+        .WINDOW_LOG2 (WINDOW_LOG2)
+    ) spacing (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .enable     (count_enable),
+        .phase      (sample_phase),
+        .correction (entries)
+    );
+
     int passed = 0;
     int failed = 0;
+
+    // phase p starts at p + offsets[p] steps of the period
+    real   offsets [8];
+    real   planted [3][8] = '{'{0.0, 0.0,  0.0,  0.0, 0.0,  0.0,  0.0,  0.0},
+                              '{0.0, 0.05, -0.05, 0.05, 0.0, 0.05, -0.05, 0.05},
+                              '{0.0, 0.5,  -0.3,  0.2, -0.5, 0.4,  -0.1,  0.3}};
+    string planted_name [3] = '{"correction_uniform", "correction_small", "correction_large"};
+
+    task automatic density_run(input real step, output real worst);
+        real position, common, expected [8], residual;
+        int  phase;
+        @(negedge clk) rst_n = 1'b0;
+        @(negedge clk) rst_n = 1'b1;
+        repeat (20) @(negedge clk);
+        position     = 0.1234;
+        count_enable = 1'b1;
+        repeat ((1 << WINDOW_LOG2) + 40) begin
+            phase = 0;
+            for (int p = 1; p < 8; p++) if (position >= real'(p) + offsets[p]) phase = p;
+            sample_phase = 3'(phase);
+            position     = position + step;
+            if (position >= 8.0) position = position - 8.0;
+            @(negedge clk);
+        end
+        count_enable = 1'b0;
+        common = 0.0;
+        for (int p = 0; p < 8; p++) begin
+            expected[p] = (offsets[p] + ((p == 7) ? 0.0 : offsets[p + 1])) / 2.0;
+            common      = common + expected[p] / 8.0;
+        end
+        worst = 0.0;
+        for (int p = 0; p < 8; p++) begin
+            residual = real'($signed(entries[p])) / 256.0 - (expected[p] - common);
+            if (residual < 0.0) residual = -residual;
+            if (residual > worst) worst = residual;
+        end
+    endtask
 
     string wrap_name [2] = '{"wrap_7_to_0", "wrap_3_to_4"};
     real   wrap_point[2] = '{8.0, 4.0};
@@ -97,7 +156,7 @@ module tb_tdc_decode;
     //--------------------------------------------------------------------------
     initial begin
         int result, errors, jumps, checked;
-        real tau, skew, deviation, worst_deviation;
+        real tau, skew, deviation, worst_deviation, worst;
         logic [7:0] phases;
         logic [2:0] a, b;
 
@@ -184,6 +243,17 @@ module tb_tdc_decode;
         end
         correction = '0;
         report("position_correction", errors == 0, $sformatf("8 phases, %0d wrong positions", errors));
+
+        // spacing correction: a uniform TDC gives zero entries, planted
+        // patterns come back within 0.015 step once the loop does not move
+        // the samples
+        foreach (planted[k]) begin
+            foreach (offsets[p]) offsets[p] = planted[k][p];
+            density_run(8.0 * 24248.0 / 65536.0, worst);
+            report(planted_name[k], worst <= 0.015 && (k != 0 || entries == '0),
+                   $sformatf("planted errors up to %.2f step, worst residual %.4f steps",
+                             planted[k][1], worst));
+        end
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
