@@ -8,7 +8,7 @@ RTL     := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(s
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim models pytest logic signoff test loop loop-outer clean
+.PHONY: all cosim models pytest logic timing signoff test loop loop-outer clean
 
 all: cosim models
 
@@ -41,6 +41,10 @@ pytest:
 
 logic:
 	bash tb/run.sh
+
+#---- synthesis and static timing of the logic at ss_100C_1v60 (not part of CI)
+timing:
+	bash flow/timing.sh $(BUILD)/flow
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -28,8 +28,11 @@ rm -rf "$OUT"
 mkdir -p "$OUT"
 
 #---- Synthesis
-# abc maps for delay with the FDIV period as its target, and the probe and
-# low-power cells are kept out as in the stock flow.
+# yosys maps the adders to Brent-Kung prefix trees. abc's default script
+# folds them back into ripple chains of maj3 cells (0.9 ns a bit at
+# ss_100C_1v60), so abc only maps the structure, for delay with 10 ns as its
+# target, and sizes it. The probe and low-power cells are kept out as in the
+# stock flow.
 cat > "$OUT/synth.ys" <<YOSYS
 read_slang --top $TOP ${SOURCES[*]}
 hierarchy -check -top $TOP
@@ -59,11 +62,19 @@ group_path -name reset       -to [all_registers -async_pins]
 report_checks -path_delay max -group_path_count 1 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 1 -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "max_slew_violations = [sta::max_slew_violation_count]"
+puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
 OPENSTA
 sta -no_splash -exit "$OUT/sta.tcl" > "$OUT/sta.log" 2>&1
 
 #---- Figures
-# One line a path group: the worst setup (max) and hold (min) slack.
+# Cells and area, the design-rule counts, then one line a path group: the
+# worst setup (max) and hold (min) slack. A negative slack fails the script.
+# The netlist is unplaced and unbuffered, so high-fanout nets break the slew
+# and load limits until the flow repairs them; their slow edges are already
+# in the slack.
+awk '/ cells$/ { print "cells = " $1 } /Chip area/ { print "area_um2 = " $NF }' "$OUT/cells.rpt"
+grep -E "^max_(slew|capacitance)_violations = " "$OUT/sta.log"
 awk '
     /^Path Group:/ { group = $3 }
     /^Path Type:/  { type = $3 }

@@ -112,9 +112,14 @@ module loop_filter
         else        table_entry <= table_entry + 4'd1;
     end
 
+    // rounded, so the trims add no drift to the integral
+    logic signed [TABLE_WIDTH-1:0] trim_rounded;
+
+    assign trim_rounded = TABLE_WIDTH'((trim_product + (GAIN_WIDTH + CORRECTION_WIDTH + 1)'(128)) >>> 8);
+
     always_ff @(posedge clk) begin
-        if (table_entry[3]) trim_integral[table_entry[2:0]] <= TABLE_WIDTH'(trim_product >>> 8);
-        else                trim_sum[table_entry[2:0]]      <= TABLE_WIDTH'(trim_product >>> 8);
+        if (table_entry[3]) trim_integral[table_entry[2:0]] <= trim_rounded;
+        else                trim_sum[table_entry[2:0]]      <= trim_rounded;
     end
 
     //--------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 //------------------------------------------------------------------------------
-// tb_tdc_decode.sv  decoder and spacing-correction testbench
+// tb_tdc_decode.sv  decoder, spacing correction and loop filter tests
 //------------------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -58,8 +58,106 @@ module tb_tdc_decode;
         .correction (entries)
     );
 
+    //--------------------------------------------------------------------------
+    // Loop filter on its own
+    //--------------------------------------------------------------------------
+    logic                          filter_update = 1'b0, filter_preset = 1'b0, gear = 1'b0;
+    logic [15:0]                   kp = 16'(KP_DEFAULT), ki = 16'(KI_DEFAULT);
+    logic                          ff_load = 1'b0;
+    logic signed [FF_WIDTH-1:0]    ff_step = '0;
+    logic [7:0]                    tdc_phase = 8'h01;
+    logic [2:0]                    tdc_count = '0;
+    logic [7:0][CORRECTION_WIDTH-1:0] trims = '0;
+    logic signed [ERROR_WIDTH-1:0] offset_next = '0;
+    logic [9:0]                    fine;
+
+    loop_filter filter (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .clear       (1'b0),
+        .preset      (filter_preset),
+        .preset_fine (10'd512),
+        .update      (filter_update),
+        .settle      (1'b0),
+        .gear        (gear),
+        .kp          (kp),
+        .ki          (ki),
+        .ff_load     (ff_load),
+        .ff_step     (ff_step),
+        .phase_now   (tdc_phase),
+        .cnt_a       (tdc_count),
+        .cnt_b       (tdc_count),
+        .correction  (trims),
+        .offset_next (offset_next),
+        .fine        (fine)
+    );
+
     int passed = 0;
     int failed = 0;
+
+    // The reference integral and code follow the filter's equations in real
+    // numbers: gains, gear and offset act a cycle after they are presented,
+    // the TDC word and the feed-forward in the cycle they are presented. A
+    // feed-forward step outside the loop moves the integral and sets the code
+    // to it.
+    real integral_model;
+    int  filter_checks, filter_errors;
+
+    function automatic real clamp(input real value, input real low, input real high);
+        return (value < low) ? low : (value > high) ? high : value;
+    endfunction
+
+    // Called just after a rising edge; each cycle presents new inputs, models
+    // the update at the next rising edge and compares just after it.
+    task automatic filter_cycles(input int cycles, input bit random_gear, input bit check);
+        real kp_used, ki_used, offset_used, error_steps, base, fine_model;
+        bit  gear_used;
+        int  phase;
+        kp_used     = real'(kp) / 1024.0;
+        ki_used     = real'(ki) / 4096.0;
+        gear_used   = gear;
+        offset_used = real'(offset_next) / 256.0;
+        repeat (cycles) begin
+            if (random_gear && $urandom_range(0, 6) == 0) gear = !gear;
+            phase       = $urandom_range(0, 7);
+            tdc_phase   = 8'(1 << phase);
+            tdc_count   = 3'($urandom_range(0, 7));
+            ff_load     = ($urandom_range(0, 9) == 0);
+            ff_step     = FF_WIDTH'($signed($urandom_range(0, 25600)) - 12800);
+            offset_next = ERROR_WIDTH'($signed($urandom_range(0, 6000)) - 8064);
+
+            error_steps = real'(8 * tdc_count + phase) + real'($signed(trims[phase])) / 256.0
+                        + offset_used;
+            base        = clamp(integral_model, 0.0, 1023.0)
+                        + (ff_load ? real'(ff_step) / 256.0 : 0.0);
+            if (filter_update) begin
+                fine_model = base - (kp_used * (gear_used ? 2.0 : 1.0)
+                                     + ki_used * (gear_used ? 4.0 : 1.0)) * error_steps;
+                integral_model = base - ki_used * (gear_used ? 4.0 : 1.0) * error_steps;
+            end else begin
+                fine_model     = clamp(base, 0.0, 1023.0);
+                integral_model = fine_model;
+            end
+            fine_model = clamp($floor(fine_model + 0.5), 0.0, 1023.0);
+
+            @(posedge clk);
+            #1;
+            if (check) begin
+                filter_checks++;
+                if ((filter_update || ff_load) && real'(fine) != fine_model) filter_errors++;
+                if (real'(filter.integral) / 65536.0 - integral_model > 0.001
+                    || integral_model - real'(filter.integral) / 65536.0 > 0.001)
+                    filter_errors++;
+            end
+            // each cycle is judged on its own step, so rounding does not add up
+            integral_model = real'(filter.integral) / 65536.0;
+            kp_used     = real'(kp) / 1024.0;
+            ki_used     = real'(ki) / 4096.0;
+            gear_used   = gear;
+            offset_used = real'(offset_next) / 256.0;
+        end
+        ff_load = 1'b0;
+    endtask
 
     // phase p starts at p + offsets[p] steps of the period
     real   offsets [8];
@@ -247,6 +345,47 @@ module tb_tdc_decode;
         // spacing correction: a uniform TDC gives zero entries, planted
         // patterns come back within 0.015 step once the loop does not move
         // the samples
+        // loop filter against its equations: random codes, offsets, gear and
+        // feed-forward steps, then spacing trims, then feed-forward alone
+        // the trim tables take 16 cycles to fill after reset
+        @(negedge clk) rst_n = 1'b0;
+        @(negedge clk) rst_n = 1'b1;
+        repeat (20) @(negedge clk);
+        filter_preset = 1'b1;
+        @(negedge clk) filter_preset = 1'b0;
+        integral_model = 512.0;
+        filter_checks  = 0;
+        filter_errors  = 0;
+        @(posedge clk) #1;
+        filter_update = 1'b1;
+        filter_cycles(2, 1'b0, 1'b0);
+        filter_cycles(400, 1'b1, 1'b1);
+        report("filter_arithmetic", filter_errors == 0 && filter_checks == 400,
+               $sformatf("%0d cycles with gear and feed-forward, %0d off the model",
+                         filter_checks, filter_errors));
+
+        for (int p = 0; p < 8; p++) trims[p] = CORRECTION_WIDTH'(29 * p - 110);
+        filter_errors = 0;
+        filter_checks = 0;
+        gear          = 1'b1;
+        filter_cycles(20, 1'b0, 1'b0);
+        filter_cycles(100, 1'b0, 1'b1);
+        gear = 1'b0;
+        filter_cycles(20, 1'b0, 1'b0);
+        filter_cycles(100, 1'b0, 1'b1);
+        report("filter_trims", filter_errors == 0 && filter_checks == 200,
+               $sformatf("%0d cycles with spacing trims, geared and not, %0d off the model",
+                         filter_checks, filter_errors));
+        trims = '0;
+
+        filter_update = 1'b0;
+        filter_errors = 0;
+        filter_checks = 0;
+        filter_cycles(100, 1'b0, 1'b1);
+        report("filter_feed_forward_held", filter_errors == 0 && filter_checks == 100,
+               $sformatf("%0d cycles outside the loop, %0d off the model", filter_checks,
+                         filter_errors));
+
         foreach (planted[k]) begin
             foreach (offsets[p]) offsets[p] = planted[k][p];
             density_run(8.0 * 24248.0 / 65536.0, worst);
