@@ -230,6 +230,116 @@ typical corner unless a note says otherwise.
    When mmd_rst rose during a scheduled divider edge, the behavioural divider
    looped on ``#0``. The pending edge is now dropped when reset is seen.
 
+5.10 Half-cycle path from the TDC capture
+   The falling-edge capture fed the nearest-pattern search, the error sum,
+   two 17 x 13 multipliers and the clamps, which all had to settle in the
+   10 ns before the next rising edge. ``flow/timing.sh`` run on the landed
+   logic (Yosys with its default abc script, OpenSTA on ss_100C_1v60, unplaced,
+   5% derate) gave -46.1 ns on that path. The word is now decoded by a
+   256-entry table as it arrives and the gains' multiples of the code are
+   picked before the capture, while every term of the replica's wander and set
+   point is multiplied a cycle ahead. Only two four-operand sums and the code
+   clamp remain in the half cycle, and the integral is clamped where it is
+   read rather than where it is stored. The same run now gives +0.53 ns for
+   the half cycle and +1.06 ns from the TDC inputs (4 ns after REF) to the
+   falling edge.
+
+5.11 Prefix adders folded into ripple chains
+   With abc's default script the mapped adders were chains of maj3 cells, each
+   about 0.9 ns at ss_100C_1v60, whatever structure Yosys had built. The
+   timing script maps Yosys's Brent-Kung trees with a plain delay map
+   (``strash; map``) followed by sizing, which keeps them logarithmic. The
+   stock flow's own abc script does the same folding, so its synthesis needs
+   a care of the same kind.
+
+5.12 MASH carry chain on FDIV
+   The three accumulators of the MASH added in series within one FDIV cycle,
+   16.3 ns against 10 ns. Each stage now adds the registered residue of the
+   stage before, and the carries are delayed to match (Y = z^-2 F +
+   (1 - z^-1)^3 E3). The replica is the same module, so it stays matched, and
+   the FDIV domain has +1.85 ns.
+
+5.13 Reset recovery into the falling-edge flip-flops
+   One synchroniser flip-flop drove the asynchronous reset of every register,
+   and the falling-edge captures had half a cycle for it: the recovery check
+   missed by 5.1 ns. The captures now load on every falling
+   edge without a reset, and five reset branches, one a block, take the
+   synchronised reset on the falling edge, so each branch has half a cycle to
+   spread and every register still leaves reset on the same rising edge.
+   Recovery has +4.56 ns unbuffered. The unplaced netlist still breaks the
+   slew limit on 1,560 pins of high-fanout nets, the branches among them; the
+   flow's repair must buffer them, and their slow edges are already in the
+   slack.
+
+5.14 Locked code off the set point in fractional mode
+   The first 1 + MMD_LATENCY intervals after a loop close are set by the
+   sequencer and the next by the cleared MASH, so none of them carries F, and
+   the divider fell 3F periods behind the replica's ideal. The loop absorbed
+   that as phase, so the code locked near 31.5 + 24F and folded past 63 above
+   F = 0.7. The pipelined MASH adds two more such intervals. The lag of
+   (MMD_LATENCY + 4) F periods is now put back as whole periods in the three
+   MASH intervals (at most two each) and the replica starts with the rest. In
+   ``tb_fractional`` the raw code stays within 16 to 47 at N = 8 and 15 for F
+   from 0.01 to 0.99 with both latencies, and lock comes 3.6 to 4.2 us after
+   reset.
+
+5.15 First modulus clamped at N = 8
+   With MMD_LATENCY = 0 the sequencer asks for a first modulus of N - 8, which
+   the divider's lower limit of 4 raises at N = 8, so the first interval was 4
+   periods longer than the replica's lead assumed and the code locked near
+   zero. The replica now takes its start from the first modulus actually set.
+
+5.16 MASH sum not exact over 2^16 edges
+   For an odd F the second and third accumulators of a 16-bit MASH 1-1-1 do
+   not return after 2^16 edges, and the output summed to F + 1. For odd F the
+   second stage now takes half an LSB and the third a quarter LSB on every
+   edge (17 and 18-bit accumulators). Every accumulator then returns to zero,
+   the sum over any 2^16 outputs after the two of the pipeline fill is exactly
+   F, the output keeps -3 to +4, and the error lies under the 60 dB per decade
+   envelope for every code tested (``tests/test_mash.py``).
+
+5.17 Acquisition gear peaking
+   Four times kp and sixteen times ki gave 6.7 MHz and 3.3 dB at nominal KDCO
+   and 11.3 dB at twice KDCO, because the same damping holds only in
+   continuous time. The gear is now twice kp and four times ki for 48 cycles:
+   1.2 to 6.3 MHz and at most 3.3 dB of peaking from half to twice KDCO, and a
+   16-step phase error settles within 2 steps in half the cycles it takes
+   without the gear (model, ``tests/test_loop_gain.py``). In ``tb_loop`` the
+   fractional lock comes 2.0 us after loop close.
+
+5.18 Spacing correction biased by the loop
+   The code-density count assumes the sub-period phase at each REF edge is
+   spread evenly. In lock the proportional path moves each later sample by a
+   share of the last quantisation error, which depends on where that sample
+   fell in its step, so unequal steps are sampled unequally. Fed without a
+   loop, the correction meets 0.015 step with a 0.5-step planted pattern
+   (0.0023 step, ``tb_tdc_decode``). In fractional lock at 15.37 it leaves
+   0.007 step from a 0.05-step pattern but 0.023 to 0.025 step from a 0.5-step
+   one (``tb_fractional``, both latencies), which stays in as a listed miss.
+   Attempts: the plain count with phase 0 as reference (0.034 step); entries
+   free of their common part, which is only a phase offset (0.023 to 0.025
+   step); in a REF-rate Python model of the loop, a refinement by the mean
+   error of each phase (0.021 to 0.026 step) and first-order corrections for
+   the samples that the last proportional kick moved across an edge (worse).
+   With spacing errors of 0.1 step, about what the ``tdc`` bench reports, the
+   same testbench leaves 0.013 to 0.014 step, and the model says less DCO
+   noise than the testbench's leaves more, so the correction has little
+   margin even there.
+
+5.19 Testbench divider start raced the DCO update
+   In ``tb_fractional`` the divider model started in one process and fired in
+   another, both woken by the DCO update. Verilator woke them in the other
+   order, the first divider edge came a REF cycle late, and the replica was a
+   cycle out of step at N = 8. One process now starts, stops and fires the
+   divider.
+
+5.20 More Icarus 13 limits
+   Icarus rejects packed array parameters, unpacked array ports of tasks and
+   whole unpacked array assignments, so the phase table is eight 256-bit
+   constants and arrays are copied element by element. It also carries X
+   through the loop filter until its trim tables have filled, 16 cycles after
+   reset, which the unit tests wait for.
+
 6 Loop simulation
 -----------------
 

@@ -6,9 +6,9 @@ accelerator. It makes 0.4 to 0.8 GHz from a 50 MHz reference in steps of 50 MHz/
 DAC is divided by an extended 2/3-cell divider driven by a third-order MASH. A counter-assisted
 phase-sampling TDC measures the time from each divider edge to the reference in eighths of a DCO
 period, and a REF-clocked replica of the MASH cancels the divider's phase wander before the PI filter,
-so fractional mode keeps the loop of integer mode. For 32 reference cycles after each loop close
-the PI filter runs at four times its 1 MHz bandwidth with the same damping, which ends the pull-in
-in about 20 cycles.
+so fractional mode keeps the loop of integer mode. For 48 reference cycles after each loop close
+the PI filter runs at twice its proportional and four times its integral gain, which halves the
+pull-in.
 
 ## 1 Block diagram
 
@@ -64,8 +64,14 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Settling run: lock flag, frequency error over the last 64 cycles | 1, 48 ppm | 1, 200 ppm | `loop` bench, settling run (frequency at the output buffer ahead of the clock switch) | schematic |
 | Settling run: first phase error, lock flag after loop close | 13.5 LSB, 1.6 us | | `loop` bench, settling run | schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
+| Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
-| Logic testbenches | 55 passed, 0 failed | | `tb/run.sh` | logic |
+| MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
+| Fractional lock at N = 8 and 15, F = 0.01 to 0.99, both divider latencies: raw code, lock after reset | 16 to 47, 3.6 to 4.2 us | 12 to 51, 25 us | `tb/tb_fractional.sv` | logic, behavioural DCO |
+| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock | 0.007 / 0.023 to 0.025 step (0.5-step case a listed miss) | 0.015 step | `tb/tb_fractional.sv` | logic, behavioural DCO |
+| Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.06, +2.67, +1.85, +4.56 ns | 0 | `make timing` (not in CI) | Yosys netlist |
+| Logic cells, area before the flow | 16,345 cells, 121,270 um2 | | `make timing` (not in CI) | Yosys netlist |
+| Logic testbenches | 97 passed, 0 failed, 2 listed misses | | `tb/run.sh` | logic |
 
 
 ## 3 Using the repository
@@ -79,6 +85,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the logic for d_cosim and runs the transistor loop at the typical corner, printing its lock figures |
+| `make timing` | Synthesises the logic with Yosys and times it with OpenSTA on ss_100C_1v60 with a 5% derate (`flow/timing.sh`, `flow/semra.sdc`); not part of CI |
 | `make test` | What CI runs: builds everything, runs the Python and logic tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -90,6 +97,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | `benches/` | ngspice decks and command benches (`loop.py`, `dco.py`, `tdc.py`, `mmd.py`) |
 | `model/` | Behavioural DCO and divider for the settling run, the Python MASH and loop-gain model |
 | `tb/` | Logic testbenches (`tb/run.sh`) |
+| `flow/` | Synthesis and static timing script of the logic, and its SDC |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
 | `signoff/` | The sign-off configuration, the copy of the locked limits, and `pending` |
 | `doc/` | Design review record, design notes and CI time budget |
