@@ -25,25 +25,16 @@ module loop_filter
     output logic [9:0]                       fine
 );
 
-    // The error of a sample is e = position + offset, where position is the
-    // TDC code plus its phase's spacing correction and offset holds the
-    // replica's wander less the set point. The filter takes
-    //
-    //   integral' = integral - Ki e
-    //   fine      = round(integral' - Kp e)
-    //
-    // with Kp and Ki raised by the gear. Every term of offset is multiplied a
-    // cycle ahead. The code's own terms are picked from multiples of the gains
-    // as the TDC word arrives and captured on the falling edge, so the half
-    // cycle to the next rising edge holds only the last sums and clamps.
-    //
-    // Gains are Q.12 inside (kp arrives as Q6.10, ki as Q4.12), the integral
-    // is Q10.16 in fine codes, and gains, gear and products all take effect
-    // one cycle after they arrive, so every term of a sum uses the same ones.
-    localparam int GAIN_WIDTH    = 20;
+    // Every term of the offset is multiplied a cycle ahead, and the code's own
+    // terms are picked from multiples of the gains as the TDC word arrives and
+    // captured on the falling edge, so the half cycle before the next rising
+    // edge holds only the last sums. Gains, gear and products take effect one
+    // cycle after they arrive, so every term of a sum uses the same ones.
+    // Gains are Q.12 inside and the integral is Q10.16 in fine codes.
+    localparam int GAIN_WIDTH     = 20;
     localparam int MULTIPLE_WIDTH = GAIN_WIDTH + 3;
-    localparam int TABLE_WIDTH   = 20;
-    localparam int SUM_WIDTH     = 36;
+    localparam int TABLE_WIDTH    = 20;
+    localparam int SUM_WIDTH      = 36;
     localparam logic signed [SUM_WIDTH-1:0] INTEGRAL_MAX = SUM_WIDTH'(1023) <<< 16;
     localparam logic signed [SUM_WIDTH-1:0] HALF_CODE    = SUM_WIDTH'(1) <<< 15;
 
@@ -127,8 +118,8 @@ module loop_filter
     //--------------------------------------------------------------------------
     // gain x code = 8 gain x count + gain x phase, from eight multiples of
     // each gain. The odd multiples are registered a cycle ahead, so the
-    // falling-edge capture sees only muxes and one carry-save stage after
-    // them. Both counts are looked up while the phase is decoded.
+    // falling-edge capture sees only shifts and muxes after them. Both counts
+    // are looked up while the phase is decoded.
     logic [3:0][MULTIPLE_WIDTH-1:0] sum_odd, integral_odd;
 
     always_ff @(posedge clk) begin
