@@ -56,6 +56,7 @@ SET_UP_ORDER = ("FREQ", "LOOP", "PRESET", "TIMING", "CTRL")
 
 ADDR = {"CTRL": 0, "FREQ": 1, "LOOP": 2, "PRESET": 3, "TIMING": 4, "STATUS": 5, "DEBUG": 7}
 MODE = {"integer": 0, "fractional": 1}
+SKIP_CAL = 1 << 24                        # PRESET: start from its codes, no band search
 
 # cosim port map, in declaration order, each bus MSB first
 COSIM_INPUTS = (["clk_ref", "rst_n", "fdiv"]
@@ -300,6 +301,8 @@ PORT_BITS = {
              + ["d_mmd_rst", "d_bias_en", "d_dco_en", "d_byp_sel", "d_lock", "d_lol", "d_cal_fail"]),
     "rdata_hi": [f"d_rdata{i}" for i in range(16, 32)],
     "rdata_lo": [f"d_rdata{i}" for i in range(16)],
+    # warm-start straps, all low: a cold start
+    "warm": ["d_low"] * 21,
 }
 
 
@@ -398,7 +401,8 @@ def closed_loop_deck(env, title, dco_kind, mmd_kind, register_path):
         + " ".join(f"d_wdata{i}" for i in reversed(range(32))) + "] registers",
         f'.model registers d_source(input_file="{register_path.name}")']
     pins_in, pins_out = cosim_pins()
-    lines += [wrap("acosim [" + " ".join(pins_in) + "] [" + " ".join(pins_out) + "] logic"),
+    lines += ["alow d_low pulldown", ".model pulldown d_pulldown(load=1e-15)",
+              wrap("acosim [" + " ".join(pins_in) + "] [" + " ".join(pins_out) + "] logic"),
               f'.model logic d_cosim(simulation="{COSIM}" delay=0.4e-9 irreversible=1)',
               wrap("abridge_out [" + " ".join(f"d_{n}" for n in LOGIC_OUTPUTS + ["lock"]) + "] ["
                    + " ".join(LOGIC_OUTPUTS + ["lock_a"]) + "] from_logic"),
@@ -485,7 +489,7 @@ def settle_run(env, fit, dco_kind, mmd_kind):
     kp = round(0.080 * F_REF / (8 * kdco) * 1024)
     ki = round(0.0025 * F_REF / (8 * kdco) * 4096)
     preset = (band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16)
-              | (signed_field(PHASE_OFFSET, 4) << 20))
+              | (signed_field(PHASE_OFFSET, 4) << 20) | SKIP_CAL)
     writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, "fractional")
     reads = register_file(folder / "settle_registers.txt", writes, ADDR["DEBUG"])
     if mmd_kind != "transistor":
@@ -528,8 +532,8 @@ def step_run(env, fit):
     band, fine, kdco = fit
     kp = round(0.080 * F_REF / (8 * kdco) * 1024)
     ki = round(0.0025 * F_REF / (8 * kdco) * 4096)
-    writes = set_up_writes(STEP_N << 16, kp, ki, band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16),
-                           "integer")
+    writes = set_up_writes(STEP_N << 16, kp, ki,
+                           band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16) | SKIP_CAL, "integer")
     close_cycle = writes[-1][0] + BIAS_WAIT + DCO_WAIT + 4
     step_cycle = close_cycle + STEP_LEAD_CYCLES
     writes.append((step_cycle, ADDR["CTRL"], 1 | (MODE["integer"] << 1) | (1 << 4)))

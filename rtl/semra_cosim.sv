@@ -10,6 +10,7 @@ module semra_cosim (
     input  logic [5:0]  reg_ctl,
     input  logic [15:0] wdata_hi,
     input  logic [15:0] wdata_lo,
+    input  logic [20:0] warm,
     output logic [27:0] dout,
     output logic [15:0] rdata_hi,
     output logic [15:0] rdata_lo
@@ -24,6 +25,10 @@ module semra_cosim (
         .cnt_b     (din[16:14]),
         .early     (din[17]),
         .late      (din[18]),
+        .warm_start  (warm[0]),
+        .warm_band   (warm[6:1]),
+        .warm_fine   (warm[16:7]),
+        .warm_offset (warm[20:17]),
         .reg_addr  (reg_ctl[4:0]),
         .reg_we    (reg_ctl[5]),
         .reg_wdata ({wdata_hi, wdata_lo}),

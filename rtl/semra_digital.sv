@@ -6,7 +6,9 @@ module semra_digital
     import semra_pkg::*;
 #(
     parameter int MMD_LATENCY = 1,
-    parameter int LEAD        = 5,
+    // the first interval alone must carry the lead when MMD_LATENCY = 0, so
+    // it is kept short enough for N = 8
+    parameter int LEAD        = (MMD_LATENCY == 1) ? 5 : 1,
     parameter int START_EDGES = 3
 ) (
     input  logic        clk_ref,
@@ -17,6 +19,10 @@ module semra_digital
     input  logic [2:0]  cnt_b,
     input  logic        early,
     input  logic        late,
+    input  logic        warm_start,
+    input  logic [5:0]  warm_band,
+    input  logic [9:0]  warm_fine,
+    input  logic [3:0]  warm_offset,
     output logic [5:0]  band,
     output logic [9:0]  fine,
     output logic [4:0]  m,
@@ -45,46 +51,98 @@ module semra_digital
     );
 
     //--------------------------------------------------------------------------
+    // Warm start straps
+    //--------------------------------------------------------------------------
+    // The straps act while the reset is low and on the first REF cycle after
+    // it, when the registers, the band and the filter load them. The outputs
+    // follow the straps one cycle longer, so the hand-over to the sequencer's
+    // flip-flops has both sides high and cannot glitch. The reset pin itself
+    // also selects them, so they hold before the first REF edge has applied
+    // the reset to the flip-flops.
+    logic warm_first, warm_second;
+    logic warm_now, warm_keep;
+
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) begin
+            warm_first  <= 1'b1;
+            warm_second <= 1'b1;
+        end else begin
+            warm_first  <= 1'b0;
+            warm_second <= warm_first;
+        end
+    end
+
+    assign warm_now  = warm_first && warm_start;
+    assign warm_keep = (warm_second || !rst_n) && warm_start;
+
+    //--------------------------------------------------------------------------
     // Registers
     //--------------------------------------------------------------------------
-    logic        enable, apply, phase_step;
+    logic        enable, apply, phase_step, gear_off, frac_select, word_legal;
     logic [1:0]  mode;
     logic [15:0] freq_f;
     logic [4:0]  freq_n;
     logic [15:0] kp, ki;
+    logic [9:0]  kdco;
     logic [5:0]  preset_band;
     logic [9:0]  preset_fine;
     logic [3:0]  preset_step, preset_offset;
+    logic        skip_cal;
     logic [7:0]  bias_wait, dco_wait;
     logic [3:0]  state;
     logic [11:0] debug_error;
     logic [5:0]  code;
     logic        lol_event;
+    logic        cal_load, kdco_fail, calibrating, apply_pending;
+    logic [15:0] cal_kp, cal_ki;
+    logic [9:0]  cal_kdco, cal_fine;
+    logic [5:0]  cal_band;
+    logic [5:0]  band_q;
+    logic [9:0]  fine_q;
+    logic        bias_en_q, dco_en_q;
 
     semra_regs registers (
         .clk           (clk_ref),
         .rst_n         (rst_ref_n),
+        .warm_load     (warm_now),
+        .warm_band     (warm_band),
+        .warm_fine     (warm_fine),
+        .warm_offset   (warm_offset),
         .reg_addr      (reg_addr),
         .reg_wdata     (reg_wdata),
         .reg_we        (reg_we),
         .reg_rdata     (reg_rdata),
         .enable        (enable),
         .mode          (mode),
+        .frac_select   (frac_select),
         .apply         (apply),
         .phase_step    (phase_step),
+        .gear_off      (gear_off),
         .freq_f        (freq_f),
         .freq_n        (freq_n),
-        .kp            (kp),
-        .ki            (ki),
+        .word_legal    (word_legal),
         .preset_band   (preset_band),
         .preset_fine   (preset_fine),
         .preset_step   (preset_step),
         .preset_offset (preset_offset),
+        .skip_cal      (skip_cal),
         .bias_wait     (bias_wait),
         .dco_wait      (dco_wait),
+        .cal_load      (cal_load),
+        .cal_kp        (cal_kp),
+        .cal_ki        (cal_ki),
+        .cal_kdco      (cal_kdco),
+        .cal_band      (cal_band),
+        .cal_fine      (cal_fine),
+        .kp            (kp),
+        .ki            (ki),
+        .kdco          (kdco),
         .lock          (lock),
         .lol_event     (lol_event),
         .cal_fail      (cal_fail),
+        .kdco_fail     (kdco_fail),
+        .calibrating   (calibrating),
+        .apply_pending (apply_pending),
         .state         (state),
         .byp_sel       (byp_sel),
         .debug_error   (debug_error),
@@ -98,54 +156,84 @@ module semra_digital
     //--------------------------------------------------------------------------
     logic        div_run, div_reset_n, running, acquire, lock_raw;
     logic        filter_clear, filter_preset, filter_settle;
+    logic [9:0]  filter_preset_fine;
     logic [4:0]  n_active, m_start, m_nominal;
     logic [15:0] frac_active;
     logic        frac_mode_active;
     logic        step_toggle;
     logic [3:0]  step_periods;
+    logic        early_q, late_q;
 
     sequencer #(
         .MMD_LATENCY (MMD_LATENCY),
         .LEAD        (LEAD),
         .START_EDGES (START_EDGES)
     ) control (
-        .clk              (clk_ref),
-        .rst_n            (rst_ref_n),
-        .enable           (enable),
-        .mode             (mode),
-        .apply            (apply),
-        .phase_step       (phase_step),
-        .freq_n           (freq_n),
-        .freq_f           (freq_f),
-        .preset_band      (preset_band),
-        .preset_step      (preset_step),
-        .preset_offset    (preset_offset),
-        .bias_wait        (bias_wait),
-        .dco_wait         (dco_wait),
-        .lock_in          (lock_raw),
-        .lol_event        (lol_event),
-        .bias_en          (bias_en),
-        .dco_en           (dco_en),
-        .byp_sel          (byp_sel),
-        .div_run          (div_run),
-        .div_reset_n      (div_reset_n),
-        .band             (band),
-        .cal_fail         (cal_fail),
-        .lock             (lock),
-        .filter_clear     (filter_clear),
-        .filter_preset    (filter_preset),
-        .filter_settle    (filter_settle),
-        .running          (running),
-        .acquire          (acquire),
-        .n_active         (n_active),
-        .frac_active      (frac_active),
-        .frac_mode_active (frac_mode_active),
-        .m_start          (m_start),
-        .m_nominal        (m_nominal),
-        .step_toggle      (step_toggle),
-        .step_periods     (step_periods),
-        .state            (state)
+        .clk                (clk_ref),
+        .rst_n              (rst_ref_n),
+        .warm_now           (warm_now),
+        .warm_band          (warm_band),
+        .enable             (enable),
+        .mode               (mode),
+        .frac_select        (frac_select),
+        .apply              (apply),
+        .phase_step         (phase_step),
+        .gear_off           (gear_off),
+        .word_legal         (word_legal),
+        .freq_n             (freq_n),
+        .freq_f             (freq_f),
+        .preset_band        (preset_band),
+        .preset_fine        (preset_fine),
+        .preset_step        (preset_step),
+        .preset_offset      (preset_offset),
+        .skip_cal           (skip_cal),
+        .bias_wait          (bias_wait),
+        .dco_wait           (dco_wait),
+        .kdco               (kdco),
+        .code               (code),
+        .early              (early_q),
+        .late               (late_q),
+        .lock_in            (lock_raw),
+        .lol_event          (lol_event),
+        .fine               (fine_q),
+        .bias_en            (bias_en_q),
+        .dco_en             (dco_en_q),
+        .byp_sel            (byp_sel),
+        .div_run            (div_run),
+        .div_reset_n        (div_reset_n),
+        .band               (band_q),
+        .lock               (lock),
+        .cal_fail           (cal_fail),
+        .kdco_fail          (kdco_fail),
+        .calibrating        (calibrating),
+        .apply_pending      (apply_pending),
+        .state              (state),
+        .cal_load           (cal_load),
+        .cal_kp             (cal_kp),
+        .cal_ki             (cal_ki),
+        .cal_kdco           (cal_kdco),
+        .cal_band           (cal_band),
+        .cal_fine           (cal_fine),
+        .filter_clear       (filter_clear),
+        .filter_preset      (filter_preset),
+        .filter_preset_fine (filter_preset_fine),
+        .filter_settle      (filter_settle),
+        .running            (running),
+        .acquire            (acquire),
+        .n_active           (n_active),
+        .frac_active        (frac_active),
+        .frac_mode_active   (frac_mode_active),
+        .m_start            (m_start),
+        .m_nominal          (m_nominal),
+        .step_toggle        (step_toggle),
+        .step_periods       (step_periods)
     );
+
+    // the straps hold the DCO controls through the reset
+    assign bias_en = bias_en_q || warm_keep;
+    assign dco_en  = dco_en_q || warm_keep;
+    assign band    = warm_keep ? warm_band : band_q;
+    assign fine    = warm_keep ? warm_fine : fine_q;
 
     assign mmd_rst = !div_run;
 
@@ -168,7 +256,6 @@ module semra_digital
     // TDC decode and phase error
     //--------------------------------------------------------------------------
     logic signed [10:0] position;
-    logic               early_q, late_q;
     logic signed [15:0] error;
     logic               sample_valid;
 
@@ -215,15 +302,15 @@ module semra_digital
         .clk         (clk_ref),
         .rst_n       (rst_ref_n),
         .clear       (filter_clear),
-        .preset      (filter_preset),
-        .preset_fine (preset_fine),
+        .preset      (filter_preset || warm_now),
+        .preset_fine (warm_now ? warm_fine : filter_preset_fine),
         .update      (loop_active),
         .settle      (filter_settle),
         .acquire     (acquire),
         .error       (error),
         .kp          (kp),
         .ki          (ki),
-        .fine        (fine)
+        .fine        (fine_q)
     );
 
     lock_detect detector (

@@ -17,8 +17,10 @@ package semra_pkg;
     //--------------------------------------------------------------------------
     localparam int unsigned BIAS_WAIT_DEFAULT = 75;
     localparam int unsigned DCO_WAIT_DEFAULT  = 16;
+    localparam int unsigned WARM_WAIT         = 1;
     localparam int unsigned CLOSE_CYCLES      = 4;
     localparam int unsigned SHUTDOWN_CYCLES   = 16;
+    localparam int unsigned SWITCH_CYCLES     = 2;
 
     //--------------------------------------------------------------------------
     // Acquisition gear
@@ -41,6 +43,42 @@ package semra_pkg;
     localparam int unsigned LOL_CYCLES        = 4;
 
     //--------------------------------------------------------------------------
+    // Frequency measurement
+    //--------------------------------------------------------------------------
+    // Count windows read the TDC's early and late flags with the divider at
+    // N. Drift windows read the TDC code with the divider at DRIFT_MODULUS,
+    // which keeps every interval inside the TDC's eight periods.
+    localparam int unsigned COUNT_CYCLES      = 32;
+    localparam int unsigned DRIFT_CYCLES      = 16;
+    localparam int unsigned GAIN_CYCLES       = 32;
+    localparam int unsigned SKIP_SAMPLES      = 3;
+    localparam logic [4:0]  DRIFT_MODULUS     = 5'd8;
+
+    //--------------------------------------------------------------------------
+    // Band search and gain normalisation
+    //--------------------------------------------------------------------------
+    // KDCO is held as the drift between fine codes 256 and 768 over a gain
+    // window, in TDC steps, which is KDCO in units of 50 MHz / 2^17 (381.5 Hz).
+    localparam logic [5:0]  BAND_START        = 6'd32;
+    localparam int unsigned LOCAL_STEPS       = 4;
+    localparam int          EDGE_LIMIT        = 96;      // 3 periods a cycle, in 1/32 period
+    localparam logic [9:0]  FINE_MID          = 10'd512;
+    localparam logic [9:0]  FINE_LOW          = 10'd256;
+    localparam logic [9:0]  FINE_HIGH         = 10'd768;
+    localparam int unsigned KDCO_NOMINAL      = 288;     // 110 kHz
+    localparam int unsigned KDCO_MIN          = 64;      // 24 kHz
+    localparam int unsigned KDCO_MAX          = 1023;    // 390 kHz
+    localparam int unsigned KP_NUMERATOR      = 1342177; // kp x KDCO, 0.080 x 2^17 x 1024 / 8
+    localparam int unsigned FINE_USABLE_MIN   = 32;
+    localparam int unsigned FINE_USABLE_MAX   = 991;
+
+    //--------------------------------------------------------------------------
+    // Fine code at either end in lock
+    //--------------------------------------------------------------------------
+    localparam int unsigned FINE_END_MARGIN   = 8;
+    localparam int unsigned FINE_END_CYCLES   = 16;
+
+    //--------------------------------------------------------------------------
     // Register addresses
     //--------------------------------------------------------------------------
     localparam logic [4:0] ADDR_CTRL   = 5'd0;
@@ -51,6 +89,7 @@ package semra_pkg;
     localparam logic [4:0] ADDR_STATUS = 5'd5;
     localparam logic [4:0] ADDR_CAL    = 5'd6;
     localparam logic [4:0] ADDR_DEBUG  = 5'd7;
+    localparam logic [4:0] ADDR_KDCO   = 5'd8;
 
     //--------------------------------------------------------------------------
     // Operating modes (CTRL.mode)
@@ -72,5 +111,7 @@ package semra_pkg;
     localparam logic [3:0] STATE_RUN         = 4'd6;
     localparam logic [3:0] STATE_HOLD        = 4'd7;
     localparam logic [3:0] STATE_SHUTDOWN    = 4'd8;
+    localparam logic [3:0] STATE_CAL_FAIL    = 4'd9;
+    localparam logic [3:0] STATE_WORD_CHANGE = 4'd10;
 
 endpackage

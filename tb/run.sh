@@ -1,7 +1,11 @@
 #!/usr/bin/env bash
 #------------------------------------------------------------------------------
-# run.sh  build and run the logic testbenches in Icarus and Verilator
+# run.sh  logic bench: Icarus and Verilator runs, figures for signoff
 #------------------------------------------------------------------------------
+# Prints every case as PASS or FAIL, then `failures = N` (failed cases of all
+# runs) and `unknown_outputs = N` (from the Icarus reset test). A build error,
+# a crash or a run without its summary line is counted as a failure and makes
+# the script exit non-zero, so no figure stands for a run that did not finish.
 set -u
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
@@ -16,77 +20,87 @@ for file in "$ROOT"/rtl/*.sv; do
     esac
 done
 
-passed=0
 failed=0
+broken=0
+unknown=""
 
-# count PASS and FAIL lines of one run, and fail a run that printed no summary
+#---- one run's PASS and FAIL lines; a run without a summary is broken
 tally() {
-    local name=$1 log=$2
+    local name=$1 log=$2 status=$3
     grep -E "^(PASS|FAIL) " "$log"
-    local pass fail
-    pass=$(grep -c "^PASS " "$log")
-    fail=$(grep -c "^FAIL " "$log")
-    if ! grep -qE "^[0-9]+ passed, [0-9]+ failed$" "$log"; then
-        echo "FAIL $name: no summary line (see below)"
+    failed=$((failed + $(grep -c "^FAIL " "$log")))
+    if [ "$status" -ne 0 ] || ! grep -qE "^[0-9]+ passed, [0-9]+ failed$" "$log"; then
+        echo "FAIL $name: exit status $status or no summary line (end of its log below)"
         tail -20 "$log"
-        fail=$((fail + 1))
+        failed=$((failed + 1))
+        broken=1
     fi
-    passed=$((passed + pass))
-    failed=$((failed + fail))
 }
 
 build_failed() {
-    echo "FAIL $1: build failed"
+    echo "FAIL $1: build failed (end of its log below)"
     tail -20 "$2"
     failed=$((failed + 1))
+    broken=1
 }
 
 #---- Icarus
 icarus() {
     local name=$1 top=$2; shift 2
-    local log="$WORK/$name.log"
+    local log="$WORK/$name.log" status
     echo "== icarus $name"
     if iverilog -g2012 -I "$ROOT/tb" -o "$WORK/$name.vvp" "$@" "${RTL[@]}" "$ROOT/tb/$top.sv" \
             > "$log" 2>&1; then
         vvp -n "$WORK/$name.vvp" > "$log" 2>&1
-        tally "icarus $name" "$log"
+        status=$?
+        tally "icarus $name" "$log" "$status"
     else
         build_failed "icarus $name" "$log"
     fi
 }
 
-#---- Verilator
+#---- Verilator, with the C++ unoptimised: the build costs far more than the run
 verilator_run() {
     local name=$1 top=$2; shift 2
-    local log="$WORK/$name.log"
+    local log="$WORK/$name.log" status
     echo "== verilator $name"
     if verilator --binary --timing --sched-zero-delay -Wno-fatal -Wno-lint -Wno-style \
-            --timescale 1ps/1fs -I"$ROOT/tb" --top-module "$top" -Mdir "$WORK/$name" \
+            --timescale 1ps/1fs -CFLAGS -O0 -I"$ROOT/tb" --top-module "$top" -Mdir "$WORK/$name" \
             "$@" "${RTL[@]}" "$ROOT/tb/$top.sv" > "$log" 2>&1; then
         "$WORK/$name/V$top" > "$log" 2>&1
-        tally "verilator $name" "$log"
+        status=$?
+        tally "verilator $name" "$log" "$status"
     else
         build_failed "verilator $name" "$log"
     fi
 }
 
 #---- cosim wrapper, as d_cosim builds it
-echo "== verilator cosim build"
-if verilator --cc -Wall -Wno-UNUSEDPARAM --top-module semra_cosim -Mdir "$WORK/cosim" \
+echo "== verilator cosim lint"
+if verilator --lint-only -Wall -Wno-UNUSEDPARAM --top-module semra_cosim \
         "${RTL[@]}" "$ROOT/rtl/semra_cosim.sv" > "$WORK/cosim.log" 2>&1; then
-    echo "PASS cosim_build: semra_cosim builds with verilator --cc, no warnings"
-    passed=$((passed + 1))
+    echo "PASS cosim_lint: semra_cosim passes verilator -Wall"
 else
-    build_failed "cosim_build" "$WORK/cosim.log"
+    build_failed "cosim_lint" "$WORK/cosim.log"
 fi
 
+#---- reset test, which gives unknown_outputs
+icarus reset tb_reset
+unknown=$(sed -n 's/^unknown outputs: \([0-9]*\)$/\1/p' "$WORK/reset.log")
+if [ -z "$unknown" ]; then
+    echo "FAIL reset: no unknown-output count"
+    failed=$((failed + 1))
+    broken=1
+fi
+
+#---- decoder and the closed-loop bench; the divider of the IP has latency 1
+MODEL="$ROOT/tb/tb_analog.sv"
 icarus         tdc_decode tb_tdc_decode
 verilator_run  tdc_decode tb_tdc_decode
-icarus         reset      tb_reset
-icarus         loop_lat1  tb_loop -P tb_loop.MMD_LATENCY=1
-icarus         loop_lat0  tb_loop -P tb_loop.MMD_LATENCY=0
-verilator_run  loop_lat1  tb_loop -GMMD_LATENCY=1
-verilator_run  loop_lat0  tb_loop -GMMD_LATENCY=0
+icarus         logic_lat1 tb_logic "$MODEL" -P tb_logic.MMD_LATENCY=1
+icarus         logic_lat0 tb_logic "$MODEL" -P tb_logic.MMD_LATENCY=0
+verilator_run  logic_lat1 tb_logic "$MODEL" -GMMD_LATENCY=1
 
-echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ]
+echo "failures = $failed"
+echo "unknown_outputs = ${unknown:-1}"
+[ "$broken" -eq 0 ]
