@@ -8,9 +8,9 @@ RTL     := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(s
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim models pytest logic signoff test loop loop-outer clean
+.PHONY: all cosim models model pytest logic signoff test loop loop-outer clean
 
-all: cosim models
+all: cosim models model
 
 #---- logic for ngspice d_cosim
 # vlnggen names the library after its first .v argument, so the sources are
@@ -34,6 +34,19 @@ models: $(BUILD)/cosim/mmd_behavioural.vvp
 $(BUILD)/cosim/mmd_behavioural.vvp: model/mmd_behavioural.sv
 	mkdir -p $(BUILD)/cosim
 	iverilog -g2012 -o $@ $<
+
+#---- real-number model around the logic, read by the model bench
+# The fit is read at run time, so the bench never rebuilds it.
+MODEL_SV := model/semra_analog_model.sv model/semra_model_top.sv
+MODEL_RTL := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(sort $(wildcard rtl/*.sv)))
+
+model: $(BUILD)/model/Vsemra_model_top
+
+$(BUILD)/model/Vsemra_model_top: $(MODEL_RTL) $(MODEL_SV)
+	rm -rf $(BUILD)/model && mkdir -p $(BUILD)/model
+	verilator --binary --timing --sched-zero-delay -O3 -Wno-fatal -Wno-lint -Wno-style \
+	  --timescale 1ps/1fs --top-module semra_model_top -Mdir $(BUILD)/model \
+	  $(MODEL_RTL) $(MODEL_SV) > $(BUILD)/model.log 2>&1 || (tail -30 $(BUILD)/model.log; exit 1)
 
 #---- tests
 pytest:

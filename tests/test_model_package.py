@@ -1,0 +1,143 @@
+#-------------------------------------------------------------------------------
+# test_model_package.py  real-number model: fit file, Icarus and Verilator runs
+#-------------------------------------------------------------------------------
+import subprocess
+
+import numpy as np
+import pytest
+
+from model import fit_file
+
+FIT = "tests/cases/semra_fit_tt.txt"
+SOURCES = ["model/semra_analog_model.sv", "model/semra_model_top.sv"]
+
+
+def rtl_files(repo):
+    files = sorted(p for p in (repo / "rtl").glob("*.sv")
+                   if p.name not in ("semra_pkg.sv", "semra_cosim.sv"))
+    return [str(repo / "rtl/semra_pkg.sv")] + [str(p) for p in files]
+
+
+@pytest.fixture(scope="module")
+def icarus(repo, tmp_path_factory):
+    out = tmp_path_factory.mktemp("icarus") / "top.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(out)] + rtl_files(repo)
+                            + [str(repo / s) for s in SOURCES], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out
+
+
+def run_model(command, repo, *args):
+    result = subprocess.run(command + list(args), cwd=repo, capture_output=True, text=True,
+                            timeout=300)
+    values = {}
+    for line in result.stdout.splitlines():
+        words = line.split(" = ")
+        if len(words) == 2:
+            values[words[0].strip()] = words[1].strip()
+    return result, values
+
+
+def lock_args(repo, tmp, name):
+    fit = fit_file.read_fit(repo / FIT)
+    band, code = fit_file.band_for(fit, 0.8e9)
+    return [f"+semra_fit={FIT}", "+cycles=400", f"+preset_band={band}",
+            f"+preset_fine={round(code)}", "+clk_out_on=0", f"+trace={tmp / name}"]
+
+
+#===============================================================================
+# Fit file
+#===============================================================================
+def test_committed_fit_reads():
+    fit = fit_file.read_fit(FIT)
+    assert fit["corner"] == "tt"
+    assert len(fit["table"]) == 64
+    assert fit_file.frequency(fit, 0, 1023) > fit_file.frequency(fit, 63, 1023)
+
+
+def test_bank_fit_recovers_a_known_bank():
+    weights = np.array([0.05, 0.11, 0.2, 0.43, 0.85, 1.7])
+    drive = np.array([1.0e-9, -0.16e-9, 0.03e-9])
+    points = []
+    for band in (0, 1, 2, 4, 8, 16, 32, 63):
+        for fine in (0, 512, 1023):
+            x = fine / 1023
+            cap = fit_file.node_capacitance(band, weights)
+            points.append((band, fine, 1.0 / (cap * (drive @ [1, x, x * x]))))
+    fitted = fit_file.fit_bank(points)
+    assert np.allclose(fitted["weights"], weights, rtol=1e-6)
+    assert fitted["error"] < 1e-9
+    table = fit_file.bank_table(fitted["weights"], fitted["drive"])
+    expected = 1.0 / (fit_file.node_capacitance(37, weights) * drive.sum())
+    assert fit_file.table_frequency(table[37], 1023) == pytest.approx(expected, rel=1e-12)
+
+
+def test_bank_fit_needs_every_bit():
+    points = [(band, fine, 1e9 / (1 + band * 0.05)) for band in (0, 1, 3, 7, 15, 31)
+              for fine in (0, 512, 1023)]
+    with pytest.raises(fit_file.FitError, match="bit"):
+        fit_file.fit_bank(points)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("end\n", "", "no end"),
+    ("tdc_threshold 7 7.000000\n", "", "tdc_threshold"),
+    ("dco_band 63", "dco_band 64", "dco_band"),
+    ("mmd_delay_ps", "mmd_dleay_ps", "unknown key"),
+    ("tdc_threshold 3 3.000000", "tdc_threshold 3 1.500000", "rise"),
+    ("format 1", "format 2", "format"),
+])
+def test_garbled_fit_fails(tmp_path, old, new, message):
+    text = open(FIT).read()
+    assert old in text
+    path = tmp_path / "fit.txt"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(fit_file.FitError, match=message):
+        fit_file.read_fit(path)
+
+
+def test_missing_fit_fails(tmp_path):
+    with pytest.raises(fit_file.FitError):
+        fit_file.read_fit(tmp_path / "none.txt")
+
+
+#===============================================================================
+# Simulators
+#===============================================================================
+def test_icarus_locks_at_800_mhz(repo, icarus, tmp_path):
+    result, values = run_model(["vvp", "-n", str(icarus)], repo, *lock_args(repo, tmp_path, "i.txt"))
+    assert result.returncode == 0, result.stdout[-2000:]
+    assert values["assertion_failures"] == "0"
+    assert 0 < int(values["lock_cycle"]) < 300
+    assert values["lol_events"] == "0"
+    rows = np.loadtxt(tmp_path / "i.txt")
+    locked = rows[rows[:, 8] == 1]
+    tau = locked[:, 4]
+    assert len(locked) > 50
+    assert abs(np.mean(tau) - 32.0) < 0.5
+    phase = locked[:, 2]
+    assert np.allclose(np.diff(phase), 16.0, atol=0.05)
+
+
+@pytest.mark.parametrize("old, new", [("end\n", ""), ("dco_band 12 ", "dco_band 12 x")])
+def test_icarus_rejects_garbled_fit(repo, icarus, tmp_path, old, new):
+    path = tmp_path / "fit.txt"
+    path.write_text(open(repo / FIT).read().replace(old, new, 1))
+    result, _ = run_model(["vvp", "-n", str(icarus)], repo, f"+semra_fit={path}", "+cycles=10")
+    assert "FATAL" in result.stdout + result.stderr
+    assert "assertion_failures" not in result.stdout
+
+
+def test_icarus_rejects_missing_fit(repo, icarus, tmp_path):
+    result, _ = run_model(["vvp", "-n", str(icarus)], repo, f"+semra_fit={tmp_path / 'none.txt'}",
+                          "+cycles=10")
+    assert "cannot open fit file" in result.stdout + result.stderr
+
+
+def test_verilator_matches_icarus(repo, icarus, tmp_path):
+    binary = repo / "build/model/Vsemra_model_top"
+    assert binary.exists(), "build/model/Vsemra_model_top is missing: run make model first"
+    first, _ = run_model(["vvp", "-n", str(icarus)], repo, *lock_args(repo, tmp_path, "i.txt"))
+    second, _ = run_model([str(binary)], repo, *lock_args(repo, tmp_path, "v.txt"))
+    assert first.returncode == 0 and second.returncode == 0
+    assert (tmp_path / "i.txt").read_text() == (tmp_path / "v.txt").read_text()
