@@ -37,6 +37,10 @@ module semra_model_top;
         .cnt_b     (cnt_b),
         .early     (early),
         .late      (late),
+        .warm_start  (1'b0),
+        .warm_band   (6'd0),
+        .warm_fine   (10'd0),
+        .warm_offset (4'd0),
         .band      (band),
         .fine      (fine),
         .m         (m),
@@ -210,7 +214,8 @@ module semra_model_top;
 
         write_register(ADDR_FREQ, freq_word(freq_n, freq_f));
         if (kp >= 0 && ki >= 0) write_register(ADDR_LOOP, {16'(ki), 16'(kp)});
-        if (preset_band >= 0) write_register(ADDR_PRESET, {16'd0, 10'(preset_fine), 6'(preset_band)});
+        // PRESET bit 24 starts from these codes without the band search
+        if (preset_band >= 0) write_register(ADDR_PRESET, {7'd0, 1'b1, 8'd0, 10'(preset_fine), 6'(preset_band)});
         write_register(ADDR_CTRL, {29'd0, 2'(mode), 1'b1});
 
         fork
