@@ -52,13 +52,18 @@ module phase_error
     // REF cycle. It starts at LEAD, the lead of the first intervals, so the
     // code locks on the set point. A DCO on frequency then reads
     // e = 8 LEAD - 31.5 at the first sample (8.5 steps with LEAD = 5), and the
-    // PRESET offset adds to it as error.
+    // PRESET offset adds to it as error. The first 2 + MMD_LATENCY intervals
+    // carry no MASH term, so W would hold -(2 + MMD_LATENCY) F on average and
+    // the code would lock that far above the set point; the start value
+    // takes it out.
     logic signed [23:0] wander;
+    logic signed [23:0] wander_start;
     logic signed [23:0] deviation;
     logic signed [6:0]  interval_offset;
     logic        [15:0] frac_used;
 
-    assign frac_used = frac_mode ? frac : 16'd0;
+    assign frac_used    = frac_mode ? frac : 16'd0;
+    assign wander_start = (24'(LEAD) <<< 16) + 24'((2 + MMD_LATENCY) * frac_used);
 
     always_comb begin
         if (index == 2'd0)
@@ -77,7 +82,7 @@ module phase_error
             index        <= 2'd0;
             sample_valid <= 1'b0;
         end else if (!div_run) begin
-            wander       <= 24'(LEAD) <<< 16;
+            wander       <= wander_start;
             index        <= 2'd0;
             sample_valid <= 1'b0;
         end else begin
