@@ -9,6 +9,7 @@
 set -u
 
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
+cd "$ROOT"    # the model opens its fit files from here
 WORK=$(mktemp -d "${TMPDIR:-/tmp}/semra_tb.XXXXXX")
 trap 'rm -rf "$WORK"' EXIT
 
@@ -93,13 +94,13 @@ if [ -z "$unknown" ]; then
     broken=1
 fi
 
-#---- decoder and the closed-loop bench; the divider of the IP has latency 1
-MODEL="$ROOT/tb/tb_analog.sv"
+#---- decoder, then the closed-loop bench around the model package, whose
+#---- divider has the IP's latency of 1; the bench's own model covers latency 0
+MODEL="$ROOT/model/semra_analog_model.sv"
 icarus         tdc_decode tb_tdc_decode
-verilator_run  tdc_decode tb_tdc_decode
-icarus         logic_lat1 tb_logic "$MODEL" -P tb_logic.MMD_LATENCY=1
-icarus         logic_lat0 tb_logic "$MODEL" -P tb_logic.MMD_LATENCY=0
-verilator_run  logic_lat1 tb_logic "$MODEL" -GMMD_LATENCY=1
+icarus         logic_lat1 tb_logic "$MODEL"
+verilator_run  logic_lat1 tb_logic "$MODEL"
+icarus         logic_lat0 tb_logic -DSEMRA_TB_ANALOG "$ROOT/tb/tb_analog.sv" -P tb_logic.MMD_LATENCY=0
 
 echo "failures = $failed"
 echo "unknown_outputs = ${unknown:-1}"

@@ -7,7 +7,7 @@ module tb_analog #(
     parameter int MMD_LATENCY = 1,
     parameter int START_EDGES = 3
 ) (
-    input  logic       ref_clk,
+    input  logic       clk_ref,
     input  logic [5:0] band,
     input  logic [9:0] fine,
     input  logic [4:0] m,
@@ -50,8 +50,6 @@ module tb_analog #(
     int unsigned random_state   = 32'h5E3A_0001;
     int          interval_glitch = 0;        // extra CKV periods forced into one interval
     bit          clock_output   = 1'b0;      // make CLK_OUT edges
-    bit          align_request  = 1'b0;      // put the next REF edge at align_phase
-    real         align_phase    = 0.0;
 
     function automatic real frequency_of(input int band_code, input real fine_code);
         real f;
@@ -90,13 +88,7 @@ module tb_analog #(
         return phase_base + frequency * ($realtime - time_base);
     endfunction
 
-    always @(posedge ref_clk) begin
-        if (align_request && frequency > 0.0) begin
-            phase_base    = phase_now();
-            phase_base    = $floor(phase_base) + align_phase;
-            time_base     = $realtime;
-            align_request = 1'b0;
-        end
+    always @(posedge clk_ref) begin
         #(UPDATE_PS);
         if (ramp_per_cycle > 0.0 && temperature < ramp_end)
             temperature = temperature + ramp_per_cycle;
@@ -182,7 +174,7 @@ module tb_analog #(
         late  = 1'b0;
     end
 
-    always @(posedge ref_clk) begin
+    always @(posedge clk_ref) begin
         real        phase_ref, last_phase;
         int         total, since;
         logic [7:0] phases;
@@ -235,10 +227,10 @@ module tb_analog #(
         end
     end
 
-    always @(negedge ref_clk)   ref_enable <= byp_sel && !dco_enable;
+    always @(negedge clk_ref)   ref_enable <= byp_sel && !dco_enable;
     always @(negedge dco_clock) dco_enable <= !byp_sel && !ref_enable;
 
-    assign clk_out = clock_output ? ((ref_clk && ref_enable) || (dco_clock && dco_enable))
-                                  : (byp_sel && ref_clk);
+    assign clk_out = clock_output ? ((clk_ref && ref_enable) || (dco_clock && dco_enable))
+                                  : (byp_sel && clk_ref);
 
 endmodule

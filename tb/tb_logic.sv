@@ -39,10 +39,17 @@ module tb_logic;
         .MMD_LATENCY (MMD_LATENCY)
     ) dut (.*);
 
+    // The model package's semra_analog_model has a divider of latency 1, as
+    // the IP. With SEMRA_TB_ANALOG the bench's own tb_analog stands in, which
+    // also has latency 0.
+`ifdef SEMRA_TB_ANALOG
     tb_analog #(
         .MMD_LATENCY (MMD_LATENCY)
     ) model (
-        .ref_clk (clk_ref),
+`else
+    semra_analog_model model (
+`endif
+        .clk_ref (clk_ref),
         .band    (band),
         .fine    (fine),
         .m       (m),
@@ -62,39 +69,144 @@ module tb_logic;
     always #(T_REF_PS / 2.0) clk_ref = ~clk_ref;
 
     //--------------------------------------------------------------------------
-    // Model corners
+    // Model corners and knobs
     //--------------------------------------------------------------------------
-    // Ranges as the dco bench's schematic figures: 0.21 to 1.07 GHz at tt,
-    // 0.17 to 0.97 at ss_hot and 0.28 to 1.18 at ff_cold.
+    // The typical fit is the model package's. The outer corners are stand-ins
+    // written by tb/logic_fits.py with the dco bench's schematic ranges: 0.17
+    // to 0.97 GHz at ss_hot and 0.28 to 1.18 GHz at ff_cold.
     task automatic set_corner(input string corner);
+`ifdef SEMRA_TB_ANALOG
         model.kdco_scale     = 1.0;
         model.temperature    = 25.0;
         model.ramp_per_cycle = 0.0;
         model.offset_hz      = 0.0;
         model.clock_output   = 1'b0;
         if (corner == "ss_hot") begin
-            model.f_top = 0.915e9; model.band_step = 0.0644; model.span = 0.12;
+            model.f_top = 0.915e9; model.band_step = 0.0644; model.span = 0.13;
         end else if (corner == "ff_cold") begin
             model.f_top = 1.093e9; model.band_step = 0.0411; model.span = 0.16;
+        end else if (corner == "slow") begin
+            model.f_top = 0.448e9; model.band_step = 0.0537; model.span = 0.15;
+        end else if (corner == "fast") begin
+            model.f_top = 2.985e9; model.band_step = 0.0537; model.span = 0.15;
         end else begin
             model.f_top = 0.995e9; model.band_step = 0.0537; model.span = 0.15;
         end
+`else
+        if (corner == "tt") model.read_fit("tests/cases/semra_fit_tt.txt");
+        else                model.read_fit({"tests/cases/logic_fit_", corner, ".txt"});
+        model.kdco_scale         = 1.0;
+        model.temp_offset_c      = 0.0;
+        model.temp_ramp_c_per_us = 0.0;
+        model.ref_step_ps        = 0.0;
+        model.ref_step_at_ps     = -1.0;
+        model.clk_out_on         = 1'b0;
+`endif
     endtask
 
-    function automatic real band_mid(input int band_code);
-        return model.frequency_of(band_code, 512.0);
+    task automatic set_kdco_scale(input real scale);
+        model.kdco_scale = scale;
+    endtask
+
+    function automatic real temperature_now();
+`ifdef SEMRA_TB_ANALOG
+        return model.temperature;
+`else
+        return model.temperature_now();
+`endif
     endfunction
 
-    // fine code at which a band gives f, from the model's own law
+    task automatic set_temperature(input real degrees);
+`ifdef SEMRA_TB_ANALOG
+        model.ramp_per_cycle = 0.0;
+        model.temperature    = degrees;
+`else
+        model.temp_ramp_c_per_us = 0.0;
+        model.temp_offset_c      = degrees - model.fit_temp_c;
+`endif
+    endtask
+
+    // a linear ramp to `degrees` over `cycles` REF cycles from now
+    task automatic start_ramp(input real degrees, input int cycles);
+        real start, rate;
+        start = temperature_now();
+`ifdef SEMRA_TB_ANALOG
+        model.ramp_end       = degrees;
+        model.ramp_per_cycle = (degrees - start) / real'(cycles);
+`else
+        rate = (degrees - start) / (real'(cycles) * T_REF_PS * 1.0e-6);
+        model.temp_ramp_c_per_us = rate;
+        model.temp_offset_c      = start - model.fit_temp_c - rate * $realtime * 1.0e-6;
+`endif
+    endtask
+
+    // the DCO one fine code slower at its present codes
+    task automatic slow_by_one_code();
+`ifdef SEMRA_TB_ANALOG
+        model.offset_hz = model.offset_hz - kdco_of(band);
+`else
+        model.temp_offset_c = model.temp_offset_c
+                            - kdco_of(band) / frequency_of(band, real'(fine)) / model.temp_coeff;
+`endif
+    endtask
+
+    // one divider interval that misses its REF edge: eight extra CKV periods,
+    // or one TDC sample taken three DCO periods before the divider edge
+    task automatic force_late();
+`ifdef SEMRA_TB_ANALOG
+        model.interval_glitch = 8;
+`else
+        @(negedge clk_ref);
+        model.ref_step_ps    = -(real'(dut.code) / 8.0 + 3.0) * 1.0e12 / frequency_of(band, real'(fine));
+        model.ref_step_at_ps = $realtime;
+        @(negedge clk_ref);
+        model.ref_step_ps    = 0.0;
+        model.ref_step_at_ps = -1.0;
+`endif
+    endtask
+
+    task automatic clock_output(input bit on);
+`ifdef SEMRA_TB_ANALOG
+        model.clock_output = on;
+`else
+        model.clk_out_on = on;
+`endif
+    endtask
+
+    // the model's frequency of band b at a fine code, now
+    function automatic real frequency_of(input int band_code, input real fine_code);
+`ifdef SEMRA_TB_ANALOG
+        return model.frequency_of(band_code, fine_code);
+`else
+        real f, f_mid;
+        f     = 1.0 / (model.band_a[band_code] + fine_code * (model.band_b[band_code]
+                       + fine_code * model.band_c[band_code]));
+        f_mid = 1.0 / (model.band_a[band_code] + 512.0 * (model.band_b[band_code]
+                       + 512.0 * model.band_c[band_code]));
+        f     = f_mid + model.kdco_scale * (f - f_mid);
+        return f * (1.0 + model.temp_coeff * (model.temperature_now() - model.fit_temp_c));
+`endif
+    endfunction
+
+    // fine code at which a band gives f, by bisection on the model's law
     function automatic real code_for(input int band_code, input real f);
-        real low, high;
-        low  = model.frequency_of(band_code, 0.0);
-        high = model.frequency_of(band_code, 1023.0);
-        return 1023.0 * (f - low) / (high - low);
+        real low, high, middle;
+        bit  rising;
+        low    = 0.0;
+        high   = 1023.0;
+        rising = frequency_of(band_code, 1023.0) > frequency_of(band_code, 0.0);
+        for (int i = 0; i < 40; i++) begin
+            middle = 0.5 * (low + high);
+            if ((frequency_of(band_code, middle) < f) == rising) low = middle;
+            else                                                   high = middle;
+        end
+        if (f < frequency_of(band_code, 0.0) && rising)     return -1.0;
+        if (f > frequency_of(band_code, 1023.0) && rising)  return 1024.0;
+        return 0.5 * (low + high);
     endfunction
 
     function automatic real kdco_of(input int band_code);
-        return (model.frequency_of(band_code, 768.0) - model.frequency_of(band_code, 256.0)) / 512.0;
+        return (frequency_of(band_code, 768.0) - frequency_of(band_code, 256.0)) / 512.0;
     endfunction
 
     function automatic int nearest_band(input real f);
@@ -336,34 +448,36 @@ module tb_logic;
     //--------------------------------------------------------------------------
     // Warm start (review D16)
     //--------------------------------------------------------------------------
-    // The straps carry the band and fine code of 0.8 GHz and the DCO sits on
-    // the phase at which the loop locks, so the first sample that the loop
-    // uses must read the set point, or two periods low with warm_offset = +2.
-    task automatic case_warm_start(input int offset);
-        int  b, code_first, enables_dropped, gear_seen, calibrated, cycles_to_first;
-        real target, error_first;
-        bit  first_seen, presets_held;
+    // A cold start locks at 0.8 GHz, and a reset with warm_start high then
+    // carries that band and the locked fine code in the straps. The DCO runs
+    // on through the reset, as a saved ring state would, so it sits on the
+    // phase at which the loop locked, and the first sample that the loop uses
+    // must read the set point, or two periods low with warm_offset = +2.
+    task automatic warm_restart(input int offset, output int enables_dropped, output bit presets_held);
+        int taken;
         set_corner("tt");
-        target      = 16.0 * F_REF_HZ;
-        b           = nearest_band(target);
-        warm_band   = 6'(b);
-        warm_fine   = 10'($rtoi(code_for(b, target) + 0.5));
+        cold_start(16, 0.0, MODE_INTEGER);
+        wait_lock(1500, taken);
+        observe(64);
+        warm_band   = band;
+        warm_fine   = 10'($rtoi(fine_mean() + 0.5));
         warm_offset = 4'(offset);
-        model.offset_hz = target - model.frequency_of(b, real'(warm_fine));
-        model.jitter_rms = 0.0;
-
-        warm_start = 1'b1;
+        warm_start  = 1'b1;
         @(negedge clk_ref);
         rst_n = 1'b0;
-        model.align_phase   = 0.94;
-        model.align_request = 1'b1;
         wait_cycles(3);
         enables_dropped = (!bias_en || !dco_en) ? 1 : 0;
         presets_held    = (band == warm_band) && (fine == warm_fine);
         @(negedge clk_ref);
         rst_n        = 1'b1;
         release_time = $realtime;
+    endtask
 
+    task automatic case_warm_start(input int offset);
+        int  code_first, enables_dropped, gear_seen, calibrated, cycles_to_first;
+        real error_first;
+        bit  first_seen, presets_held;
+        warm_restart(offset, enables_dropped, presets_held);
         first_seen      = 1'b0;
         gear_seen       = 0;
         calibrated      = 0;
@@ -396,11 +510,10 @@ module tb_logic;
             report($sformatf("warm_start_offset_%0d", offset),
                    first_seen && (code_first == 31 - 8 * offset || code_first == 32 - 8 * offset)
                    && error_first <= -8.0 * real'(offset) + 1.0 && error_first >= -8.0 * real'(offset) - 1.0
-                   && enables_dropped == 0 && gear_seen == 0,
+                   && enables_dropped == 0 && presets_held && gear_seen == 0 && calibrated == 0,
                    $sformatf("first used sample %0d REF cycles after reset, code %0d, e %.2f steps (%0d periods asked)",
                              cycles_to_first, code_first, error_first, offset));
-        warm_start       = 1'b0;
-        model.jitter_rms = 0.01;
+        warm_start = 1'b0;
     endtask
 
     //--------------------------------------------------------------------------
@@ -409,24 +522,17 @@ module tb_logic;
     // A longer interval lowers the code by 16 steps, e goes negative and the
     // DCO must speed up, so fine rises. The reverse for -2.
     task automatic case_phase_steps();
-        int    b, taken, fine_before, fine_after, code_before, code_low, code_high;
-        real   target, error_low, error_high;
-        bit    ok;
+        int    taken, fine_before, fine_after, code_before, code_low, code_high, dropped;
+        real   error_low, error_high;
+        bit    ok, held;
         string step_name;
-        set_corner("tt");
-        target      = 16.0 * F_REF_HZ;
-        b           = nearest_band(target);
-        warm_band   = 6'(b);
-        warm_fine   = 10'($rtoi(code_for(b, target) + 0.5));
-        warm_offset = 4'd0;
-        warm_start  = 1'b1;
-        reset_logic();
+        warm_restart(0, dropped, held);
         wait_lock(400, taken);
         warm_start = 1'b0;
         for (int direction = 0; direction < 2; direction++) begin
             int step_periods;
             step_periods = direction == 0 ? 2 : -2;
-            write_register(ADDR_PRESET, preset_word(b, warm_fine, step_periods, 0, 1'b1));
+            write_register(ADDR_PRESET, preset_word(warm_band, warm_fine, step_periods, 0, 1'b1));
             wait_cycles(8);
             fine_before = fine;
             code_before = dut.code;
@@ -470,20 +576,20 @@ module tb_logic;
     // search and normalisation times, CLK_OUT on REF until lock, the target
     // in the middle 60% of the chosen band, KDCO within 10% of the model's,
     // gains scaled to it, and the mean fine code on the target.
-    task automatic cold_start_case(input string corner, input int n, input real f,
-                                   input logic [1:0] mode, input real kdco_scale,
-                                   input string name, input bit integer_checks);
+    task automatic cold_start_case(input string corner, input int n, input real kdco_scale);
         int          taken, chosen, kdco_count, kp_used;
         real         target, lock_us, search_us, gain_us, code_target, kdco_error, gain_error;
         real         fine_error, window_low, window_high;
         logic [31:0] cal_word, kdco_word;
         bit          ok;
-        string       details;
+        string       details, name;
+        if (kdco_scale == 1.0) name = $sformatf("cold_start_%s_%0d_mhz", corner, n * 50);
+        else                   name = $sformatf("gain_norm_kdco_x%0.1f", kdco_scale);
         set_corner(corner);
-        model.kdco_scale = kdco_scale;
-        target = (real'(n) + f) * F_REF_HZ;
+        set_kdco_scale(kdco_scale);
+        target = real'(n) * F_REF_HZ;
         clear_counts();
-        cold_start(n, f, mode);
+        cold_start(n, 0.0, MODE_INTEGER);
         wait_lock(1500, taken);
         lock_us   = us_since(release_time);
         search_us = real'(search_cycles) * T_REF_PS / 1.0e6;
@@ -507,15 +613,14 @@ module tb_logic;
              && kdco_error <= 0.1 && kdco_error >= -0.1 && gain_error <= 0.1 && gain_error >= -0.1
              && fine_error <= 2.0 && fine_error >= -2.0 && locked_cycles >= 290
              && slips_active == 0 && error_max <= 2.0 && kdco_word[15:10] == 6'(chosen);
-        if (integer_checks)
-            ok = ok && code_31 && code_32 && error_zero == 0 && error_off_half == 0;
+        // review R2: the error is never 0 and the code dithers across 31.5
+        ok = ok && code_31 && code_32 && error_zero == 0 && error_off_half == 0;
         details = $sformatf("lock %.2f us (search %.2f, gain %.2f), band %0d with the target at code %.0f, KDCO %.1f kHz (%.1f%%), kp %0d (kp x KDCO %.1f%%), fine %.2f codes from target, max |e| %.2f",
                             lock_us, search_us, gain_us, chosen, code_target,
                             real'(kdco_count) * KDCO_LSB / 1.0e3, kdco_error * 100.0, kp_used,
                             gain_error * 100.0, fine_error, error_max);
-        if (integer_checks)
-            details = {details, $sformatf(", codes 31 %b 32 %b, |e| other than 0.5 in %0d of %0d",
-                                          code_31, code_32, error_off_half, locked_cycles)};
+        details = {details, $sformatf(", codes 31 %b 32 %b, |e| other than 0.5 in %0d of %0d",
+                                      code_31, code_32, error_off_half, locked_cycles)};
         report(name, ok, details);
     endtask
 
@@ -555,7 +660,7 @@ module tb_logic;
         wait_cycles(100);
 
         write_register(ADDR_CTRL, ctrl_word(MODE_HOLD, 1'b0, 1'b0));
-        model.offset_hz = -kdco_of(band);
+        slow_by_one_code();
         clear_counts();
         wait_cycles(2500);
         hold_ok = lol_events == 0 && closes == 0 && dut.state == STATE_HOLD && !lock && !byp_sel;
@@ -569,9 +674,8 @@ module tb_logic;
                $sformatf("hold held %b, lock back %.2f us after leaving hold, max |e| %.2f steps, lol %b",
                          hold_ok, lock_us, error_max, lol));
 
-        // eight extra CKV periods in one interval make a late sample
         clear_counts();
-        model.interval_glitch = 8;
+        force_late();
         wait_cycles(4);
         wait_lock(1000, taken);
         lock_us = real'(taken + 4) * T_REF_PS / 1.0e6;
@@ -581,9 +685,8 @@ module tb_logic;
         write_register(ADDR_STATUS, 32'h2);
         read_register(ADDR_STATUS, status);
         report("forced_late", ok && !lol && status[1] == 1'b0 && status[0] == 1'b1,
-               $sformatf("lol set, %0d loop close, lock back %.2f us after the slip, max |e| %.2f steps, lol cleared %b",
-                         closes, lock_us, error_max, !lol));
-        model.offset_hz = 0.0;
+               $sformatf("late seen %0d, lol events %0d, loop closes %0d, lock back %.2f us after the slip, max |e| %.2f steps, lol cleared %b",
+                         slips_active, lol_events, closes, lock_us, error_max, !lol));
     endtask
 
     //--------------------------------------------------------------------------
@@ -696,7 +799,7 @@ module tb_logic;
             f_now  = leg == 0 ? f_from : f_to;
             n_next = leg == 0 ? n_to   : n_from;
             f_next = leg == 0 ? f_to   : f_from;
-            model.clock_output = 1'b1;
+            clock_output(1'b1);
             wait_cycles(20);
             clear_counts();
             arm_periods();
@@ -708,7 +811,7 @@ module tb_logic;
             lock_us = us_since(start);
             wait_cycles(20);
             period_armed = 1'b0;
-            model.clock_output = 1'b0;
+            clock_output(1'b0);
             period_new   = 1.0e12 / ((real'(n_next) + f_next) * F_REF_HZ);
             period_old   = 1.0e12 / ((real'(n_now) + f_now) * F_REF_HZ);
             period_short = period_new < period_old ? period_new : period_old;
@@ -788,7 +891,7 @@ module tb_logic;
 
         // an apply during the loop close that follows a late
         clear_counts();
-        model.interval_glitch = 8;
+        force_late();
         wait_state(STATE_LOOP_CLOSE, 50, taken);
         write_register(ADDR_FREQ, freq_word(12, 0.3));
         write_register(ADDR_CTRL, ctrl_word(MODE_FRACTIONAL, 1'b1, 1'b0));
@@ -808,39 +911,55 @@ module tb_logic;
     //--------------------------------------------------------------------------
     // Temperature drift to the end of the fine range (case C1)
     //--------------------------------------------------------------------------
+    // The loop starts at -40 C from PRESET codes that put 0.6 GHz at the
+    // highest fine code up to 820 in any band, so the fitted drift to 125 C
+    // runs the fine code into its top end. The band search must then run with CLK_OUT on REF and the loop
+    // lock again.
     task automatic case_drift_ramp();
-        int  taken, lock_low_end;
+        int  taken, b;
+        real target;
         bit  ok;
         set_corner("tt");
-        model.temperature = -40.0;
-        cold_start(12, 0.0, MODE_INTEGER);
+        set_temperature(-40.0);
+        target = 12.0 * F_REF_HZ;
+        b = 0;
+        for (int candidate = 0; candidate < 64; candidate++)
+            if (code_for(candidate, target) <= 820.0
+                && code_for(candidate, target) > code_for(b, target))
+                b = candidate;
+        warm_start = 1'b0;
+        reset_logic();
+        wait_cycles(3);
+        write_register(ADDR_FREQ, freq_word(12, 0.0));
+        write_register(ADDR_PRESET, preset_word(b, $rtoi(code_for(b, target) + 0.5), 0, 0, 1'b1));
+        write_register(ADDR_CTRL, ctrl_word(MODE_INTEGER, 1'b0, 1'b0));
         wait_lock(1500, taken);
         wait_cycles(50);
         clear_counts();
-        model.ramp_end       = 125.0;
-        model.ramp_per_cycle = 165.0 / 10000.0;
+        start_ramp(125.0, 10000);
         wait_cycles(10000);
-        model.ramp_per_cycle = 0.0;
+        set_temperature(125.0);
         wait_lock(1500, taken);
         observe(200);
         ok = searches >= 1 && bypass_clear == 0 && taken >= 0 && locked_cycles >= 190
-             && error_max <= 2.0;
+             && error_max <= 2.0 && fine > 10'd32 && fine < 10'd991;
         report("drift_ramp_c1", ok,
-               $sformatf("-40 to %.0f C over 200 us: %0d band searches, %0d lol events, CLK_OUT on the DCO during calibration %0d cycles, locked at the end %b, band %0d fine %0d",
-                         model.temperature, searches, lol_events, bypass_clear, lock, band, fine));
+               $sformatf("-40 to %.0f C over 200 us from band %0d: %0d band searches, %0d lol events, CLK_OUT on the DCO during calibration %0d cycles, locked at the end %b, band %0d fine %0d",
+                         temperature_now(), b, searches, lol_events, bypass_clear, lock, band, fine));
     endtask
 
     //--------------------------------------------------------------------------
     // Calibration that cannot succeed
     //--------------------------------------------------------------------------
-    task automatic case_cal_fail(input string name, input real f_top_scale, input real kdco_scale,
-                                 input int n, input bit kdco_expected);
+    // A DCO that stops short of the target at either end (stand-in fits
+    // written by tb/logic_fits.py), a dead DAC and a reversed one.
+    task automatic case_cal_fail(input string name, input string corner, input real kdco_scale,
+                                 input int n, input bit kdco_expected, input bit retry);
         int          taken;
         logic [31:0] status;
         bit          ok;
-        set_corner("tt");
-        model.f_top      = model.f_top * f_top_scale;
-        model.kdco_scale = kdco_scale;
+        set_corner(corner);
+        set_kdco_scale(kdco_scale);
         cold_start(n, 0.0, MODE_INTEGER);
         wait_state(STATE_CAL_FAIL, 1500, taken);
         wait_cycles(50);
@@ -850,22 +969,18 @@ module tb_logic;
         report(name, ok,
                $sformatf("state %0d, cal_fail %b, kdco_fail %b, band %0d, fine %0d, byp_sel %b, lock %b, divider held %b",
                          dut.state, cal_fail, status[12], band, fine, byp_sel, lock, mmd_rst));
-    endtask
-
-    task automatic case_cal_retry();
-        int taken;
-        bit ok;
-        // a failed start, the model mended, then an apply
-        case_cal_fail("cal_fail_dead_dac", 1.0, 0.02, 12, 1'b1);
-        model.kdco_scale = 1.0;
-        write_register(ADDR_CTRL, ctrl_word(MODE_INTEGER, 1'b1, 1'b0));
-        wait_lock(1500, taken);
-        ok = taken >= 0 && !cal_fail;
-        report("cal_retry_after_apply", ok, $sformatf("lock %0d cycles after the apply", taken));
-        write_register(ADDR_CTRL, 32'h0);
-        wait_cycles(SHUTDOWN_CYCLES + 4);
-        report("cal_fail_shutdown", dut.state == STATE_OFF && !dco_en && !bias_en && byp_sel,
-               $sformatf("state %0d after enable dropped", dut.state));
+        if (retry) begin
+            // the model mended, then an apply
+            set_kdco_scale(1.0);
+            write_register(ADDR_CTRL, ctrl_word(MODE_INTEGER, 1'b1, 1'b0));
+            wait_lock(1500, taken);
+            report("cal_retry_after_apply", taken >= 0 && !cal_fail,
+                   $sformatf("lock %0d cycles after the apply", taken));
+            write_register(ADDR_CTRL, 32'h0);
+            wait_cycles(SHUTDOWN_CYCLES + 4);
+            report("cal_fail_shutdown", dut.state == STATE_OFF && !dco_en && !bias_en && byp_sel,
+                   $sformatf("state %0d after enable dropped", dut.state));
+        end
     endtask
 
     //--------------------------------------------------------------------------
@@ -962,12 +1077,12 @@ module tb_logic;
 
     // enable dropped in each state: the logic must reach OFF with every
     // output off and CLK_OUT on REF, and stay there
-    task automatic case_enable_drop(input logic [3:0] wanted, input string name);
+    task automatic case_enable_drop(input logic [3:0] wanted);
         int  taken;
         bit  ok;
         set_corner("tt");
         if (wanted == STATE_CAL_FAIL) begin
-            model.kdco_scale = 0.02;
+            set_kdco_scale(0.02);
             cold_start(12, 0.0, MODE_INTEGER);
         end else if (wanted == STATE_HOLD || wanted == STATE_WORD_CHANGE
                   || wanted == STATE_RUN || wanted == STATE_LOOP_CLOSE) begin
@@ -994,70 +1109,68 @@ module tb_logic;
              && !lock && band == 6'd0 && fine == 10'd0;
         wait_cycles(100);
         ok = ok && dut.state == STATE_OFF && !dco_en;
-        report({"enable_drop_", name}, ok,
+        report($sformatf("enable_drop_state_%0d", wanted), ok,
                $sformatf("reached state %0d, now state %0d, bias_en %b dco_en %b byp_sel %b mmd_rst %b",
                          wanted, dut.state, bias_en, dco_en, byp_sel, mmd_rst));
-        model.kdco_scale = 1.0;
+        set_kdco_scale(1.0);
     endtask
 
     //--------------------------------------------------------------------------
     // Cases
     //--------------------------------------------------------------------------
-    real fractions [6] = '{0.01, 0.37, 0.5, 0.7, 0.8, 0.99};
+    // Each case task is called from one place, in a loop over its table,
+    // because Verilator copies a task into every call site.
+    string       cold_corner [11] = '{"tt", "tt", "tt", "ss_hot", "ss_hot", "ss_hot",
+                                      "ff_cold", "ff_cold", "ff_cold", "tt", "tt"};
+    int          cold_n      [11] = '{8, 12, 16, 8, 12, 16, 8, 12, 16, 12, 12};
+    real         cold_scale  [11] = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 0.7, 1.4};
+    real         fractions   [6]  = '{0.01, 0.37, 0.5, 0.7, 0.8, 0.99};
+    int          switch_n    [4]  = '{8, 15, 8, 15};
+    real         switch_f    [4]  = '{0.9, 0.99, 0.9, 0.99};
+    int          step_n      [2]  = '{12, 15};
+    real         step_from   [2]  = '{0.0, 0.5};
+    real         step_to     [2]  = '{0.3, 0.1};
+    int          change_from [2]  = '{8, 14};
+    int          change_to   [2]  = '{9, 16};
+    real         change_f    [2]  = '{0.2, 0.0};
+    string       fail_name   [4]  = '{"cal_fail_target_above_bands", "cal_fail_target_below_bands",
+                                      "cal_fail_reversed_dac", "cal_fail_dead_dac"};
+    string       fail_corner [4]  = '{"slow", "fast", "tt", "tt"};
+    real         fail_scale  [4]  = '{1.0, 1.0, -1.0, 0.02};
+    int          fail_n      [4]  = '{16, 8, 12, 12};
+    logic [3:0]  drop_state  [9]  = '{STATE_BIAS_WAIT, STATE_DCO_WAIT, STATE_BAND_SEARCH,
+                                      STATE_GAIN_CAL, STATE_LOOP_CLOSE, STATE_RUN, STATE_HOLD,
+                                      STATE_WORD_CHANGE, STATE_CAL_FAIL};
 
     initial begin
         #1 rst_n = 1'b0;
 
-        case_warm_start(0);
-        case_warm_start(2);
+        for (int index = 0; index < 2; index++) case_warm_start(2 * index);
         case_phase_steps();
 
-        cold_start_case("tt",      8,  0.0, MODE_INTEGER, 1.0, "cold_start_tt_0p4",      1'b1);
-        cold_start_case("tt",      12, 0.0, MODE_INTEGER, 1.0, "cold_start_tt_0p6",      1'b1);
-        cold_start_case("tt",      16, 0.0, MODE_INTEGER, 1.0, "cold_start_tt_0p8",      1'b1);
-        cold_start_case("ss_hot",  8,  0.0, MODE_INTEGER, 1.0, "cold_start_ss_hot_0p4",  1'b1);
-        cold_start_case("ss_hot",  12, 0.0, MODE_INTEGER, 1.0, "cold_start_ss_hot_0p6",  1'b1);
-        cold_start_case("ss_hot",  16, 0.0, MODE_INTEGER, 1.0, "cold_start_ss_hot_0p8",  1'b1);
-        cold_start_case("ff_cold", 8,  0.0, MODE_INTEGER, 1.0, "cold_start_ff_cold_0p4", 1'b1);
-        cold_start_case("ff_cold", 12, 0.0, MODE_INTEGER, 1.0, "cold_start_ff_cold_0p6", 1'b1);
-        cold_start_case("ff_cold", 16, 0.0, MODE_INTEGER, 1.0, "cold_start_ff_cold_0p8", 1'b1);
-        cold_start_case("tt",      12, 0.0, MODE_INTEGER, 0.7, "gain_norm_kdco_x0p7",    1'b1);
-        cold_start_case("tt",      12, 0.0, MODE_INTEGER, 1.4, "gain_norm_kdco_x1p4",    1'b1);
-
-        foreach (fractions[index]) begin
-            fractional_case(8, fractions[index]);
-            fractional_case(15, fractions[index]);
-        end
+        for (int index = 0; index < 11; index++)
+            cold_start_case(cold_corner[index], cold_n[index], cold_scale[index]);
+        for (int index = 0; index < 12; index++)
+            fractional_case(index % 2 == 0 ? 8 : 15, fractions[index / 2]);
 
         case_hold_and_slip();
-        case_mode_switches(8, 0.9, 1'b0);
-        case_mode_switches(15, 0.99, 1'b0);
-        case_mode_switches(8, 0.9, 1'b1);
-        case_mode_switches(15, 0.99, 1'b1);
-        case_word_step(12, 0.0, 0.3);
-        case_word_step(15, 0.5, 0.1);
-        case_band_change(8, 0.0, 9, 0.2);
-        case_band_change(14, 0.0, 16, 0.0);
+        for (int index = 0; index < 4; index++)
+            case_mode_switches(switch_n[index], switch_f[index], index >= 2);
+        for (int index = 0; index < 2; index++)
+            case_word_step(step_n[index], step_from[index], step_to[index]);
+        for (int index = 0; index < 2; index++)
+            case_band_change(change_from[index], 0.0, change_to[index], change_f[index]);
         case_bypass();
         case_pending_apply();
         case_drift_ramp();
 
-        case_cal_fail("cal_fail_target_above_bands", 0.45, 1.0, 16, 1'b0);
-        case_cal_fail("cal_fail_target_below_bands", 3.0,  1.0, 8,  1'b0);
-        case_cal_fail("cal_fail_reversed_dac",       1.0, -1.0, 12, 1'b1);
-        case_cal_retry();
+        for (int index = 0; index < 4; index++)
+            case_cal_fail(fail_name[index], fail_corner[index], fail_scale[index], fail_n[index],
+                          index >= 2, index == 3);
 
         case_bad_words();
         case_write_during_cal();
-        case_enable_drop(STATE_BIAS_WAIT,   "bias_wait");
-        case_enable_drop(STATE_DCO_WAIT,    "dco_wait");
-        case_enable_drop(STATE_BAND_SEARCH, "band_search");
-        case_enable_drop(STATE_GAIN_CAL,    "gain_cal");
-        case_enable_drop(STATE_LOOP_CLOSE,  "loop_close");
-        case_enable_drop(STATE_RUN,         "run");
-        case_enable_drop(STATE_HOLD,        "hold");
-        case_enable_drop(STATE_WORD_CHANGE, "word_change");
-        case_enable_drop(STATE_CAL_FAIL,    "cal_fail");
+        for (int index = 0; index < 9; index++) case_enable_drop(drop_state[index]);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
