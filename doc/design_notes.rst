@@ -230,6 +230,60 @@ typical corner unless a note says otherwise.
    When mmd_rst rose during a scheduled divider edge, the behavioural divider
    looped on ``#0``. The pending edge is now dropped when reset is seen.
 
+5.30 First sample one period above the set point
+   With a divider latency of one, the value on m at the release sets the
+   first two intervals, so their lead is odd, and with the DCO on the phase
+   at which it had locked, the first samples after a loop close read one
+   period (8 steps) above the set point. A warm start could therefore not
+   start on the set point. Every loop close now sends LEAD - 4 periods, plus
+   PRESET.offset, through the phase-step handshake at the release, and the
+   loop waits for the sample after that interval. In the logic bench
+   (tb/run.sh) the first sample used after a warm start reads code 31 or
+   32, and 15 with warm_offset = +2.
+
+5.31 Straps lost before the first REF edge
+   In the d_cosim run the Verilator model applied its asynchronous reset
+   only at the first REF edge, so with warm_start high the enables stayed
+   low for the first 10 ns, a quarter of the 40 ns in which a saved ring
+   state decays. The reset pin now also selects the straps for the DCO
+   controls, and in a small digital d_cosim deck (not a project bench) the
+   enables are high 0.4 ns after time 0.
+
+5.32 Divider latency 0 at N = 8
+   With MMD_LATENCY = 0 the first interval alone carries the lead, and a
+   lead of five periods asks for a first modulus of N - 8, below the
+   divider's 4 for N under 12, so the cold starts at 0.4 GHz never locked.
+   For latency 0 the lead is now one period and the alignment of note 5.30
+   takes three periods off a later interval.
+
+5.33 Fractional code locked 24F steps high (review D1)
+   The first three intervals after a loop close carry no MASH term (the two
+   set by m at the release and the one after the MASH's first output, which
+   is always 0), while the wander subtracts F for each, so it held -3F
+   periods on average and the code locked near 31.5 + 24F. At F = 0.8 and
+   0.99 the MASH wander then folded the code past 63. The wander now starts
+   at LEAD + (2 + MMD_LATENCY) F, and the logic bench's raw codes at N = 8
+   and 15 and F from 0.01 to 0.99 lie within 17 to 46.
+
+5.34 Icarus and Verilator apart in the logic bench
+   The bench's divider started on the DCO update event in one process and
+   stepped in another, and the two simulators woke them in a different
+   order, so the first interval and some results differed. One process now
+   starts, stops and steps the divider, and the checks sample 1 ps after
+   the falling REF edge, where the TDC word that the loop uses next has been
+   captured. Icarus and Verilator then give the same PASS and FAIL lines.
+
+5.35 Verilator build time of the logic bench
+   Verilator copies a task into every place that calls it, and the bench
+   called its case tasks with literal arguments, about 40 times: 23 MB of
+   C++ and 110 CPU seconds to build at -O0. Each case task is now called
+   from one loop over a table, which gives 9 MB and 55 s.
+
+5.36 A forced late that was not late
+   Moving one reference sample five DCO periods early did not make a late
+   sample in fractional lock, because the raw code sat near 46 steps there.
+   The bench now moves the sample by the present code plus three periods.
+
 6 Loop simulation
 -----------------
 
