@@ -271,7 +271,7 @@ typical corner unless a note says otherwise.
    order, so the first interval and some results differed. One process now
    starts, stops and steps the divider, and the checks sample 1 ps after
    the falling REF edge, where the TDC word that the loop uses next has been
-   captured. Icarus and Verilator then give the same PASS and FAIL lines.
+   captured. Icarus and Verilator then pass and fail the same cases.
 
 5.35 Verilator build time of the logic bench
    Verilator copies a task into every place that calls it, and the bench

@@ -140,6 +140,7 @@ module calibration
     logic               step_up;
     logic               local_first;
     logic [2:0]         local_steps;
+    logic               edge_checked;
     logic [15:0]        result_size, best_size;
     logic               crossed;
     logic [5:0]         next_band;
@@ -149,8 +150,9 @@ module calibration
     assign best_size   = best_error[15] ? 16'(-best_error) : best_error;
     assign crossed     = step_up ? (meter_result <= 0) : (meter_result >= 0);
     assign next_band   = step_up ? band + 6'd1 : band - 6'd1;
+    // an edge count costs one local step, which keeps the search within 8 us
     assign can_step    = (step_up ? (band != 6'd63) : (band != 6'd0))
-                      && (local_steps != 3'(LOCAL_STEPS));
+                      && (local_steps != (edge_checked ? 3'(LOCAL_STEPS - 1) : 3'(LOCAL_STEPS)));
 
     logic [5:0] sar_next;
 
@@ -169,7 +171,8 @@ module calibration
             best_error  <= '0;
             step_up     <= 1'b0;
             local_first <= 1'b0;
-            local_steps <= '0;
+            local_steps  <= '0;
+            edge_checked <= 1'b0;
             error_low   <= '0;
             error_high  <= '0;
             delta       <= '0;
@@ -197,8 +200,9 @@ module calibration
                         bit_index  <= 3'd5;
                         band       <= BAND_START;
                         fine_load  <= 1'b1;
-                        fine_value <= FINE_MID;
-                        kdco_fail  <= 1'b0;
+                        fine_value   <= FINE_MID;
+                        kdco_fail    <= 1'b0;
+                        edge_checked <= 1'b0;
                     end
 
                 //---- coarse: SAR by edge count
@@ -226,6 +230,7 @@ module calibration
                     step <= EDGE_WAIT;
                 EDGE_WAIT:
                     if (meter_done) begin
+                        edge_checked <= 1'b1;
                         if ((band == 6'd0  && meter_result < -16'(EDGE_LIMIT))
                          || (band == 6'd63 && meter_result >  16'(EDGE_LIMIT)))
                             step <= FAILED;

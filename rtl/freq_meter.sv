@@ -37,7 +37,7 @@ module freq_meter
     // sign. A drift window adds the TDC code's advance less 8 (N + F), wrapped
     // to +-32 steps, so it reads 8 K (R - N - F) in steps over K cycles when
     // R is within 4 of N + F.
-    typedef enum logic [2:0] {IDLE, RESTART, SKIP, MEASURE, FINISH} phase_t;
+    typedef enum logic [1:0] {IDLE, RESTART, SKIP, MEASURE} phase_t;
 
     phase_t            phase;
     logic [5:0]        remaining;
@@ -50,7 +50,30 @@ module freq_meter
 
     assign modulus = drift_mode ? DRIFT_MODULUS : target_n;
     assign hold    = (phase == RESTART);
-    assign run     = (phase == SKIP) || (phase == MEASURE) || (phase == FINISH);
+    assign run     = (phase == SKIP) || (phase == MEASURE);
+
+    //--------------------------------------------------------------------------
+    // TDC word, registered
+    //--------------------------------------------------------------------------
+    // The word comes from the falling-edge capture, so it is registered here
+    // first to keep the meter off the half-cycle path into the filter. Every
+    // sample is one cycle later, and the skip count allows for it.
+    logic [5:0] code_q;
+    logic       early_q, late_q, run_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code_q  <= '0;
+            early_q <= 1'b0;
+            late_q  <= 1'b0;
+            run_q   <= 1'b0;
+        end else begin
+            code_q  <= code;
+            early_q <= early;
+            late_q  <= late;
+            run_q   <= div_run;
+        end
+    end
 
     //--------------------------------------------------------------------------
     // Per-sample terms
@@ -61,25 +84,30 @@ module freq_meter
     logic [10:0]       edge_add;
 
     assign advance_nominal = {target_n[2:0], target_f[15:13]};
-    assign advance_raw     = code - last_code - advance_nominal;
+    assign advance_raw     = code_q - last_code - advance_nominal;
     assign advance         = $signed(advance_raw);
-    assign edge_add        = late  ? 11'd0
-                           : early ? {5'd0, target_n, 1'b0}
-                           :         {6'd0, target_n};
+    assign edge_add        = late_q  ? 11'd0
+                           : early_q ? {5'd0, target_n, 1'b0}
+                           :           {6'd0, target_n};
 
     //--------------------------------------------------------------------------
     // Results
     //--------------------------------------------------------------------------
-    // The fraction of 8 F left out of the wrapped advance comes off at the
-    // end: K frac(8F) steps, in 1/16 step.
+    // The results take the sums with the last sample in them, so they are
+    // ready on the edge of that sample. The fraction of 8 F left out of the
+    // wrapped advance comes off at the end: K frac(8F) steps, in 1/16 step.
+    logic        [10:0]     edge_next;
+    logic signed [10:0]     drift_next;
     logic signed [15:0] count_result;
     logic signed [15:0] drift_result;
     logic        [8:0]  drift_fraction;
 
-    assign count_result   = $signed({5'd0, edge_sum}) - $signed({6'd0, target_n, 5'd0})
+    assign edge_next      = edge_sum + edge_add;
+    assign drift_next     = drift_sum + 11'(advance);
+    assign count_result   = $signed({5'd0, edge_next}) - $signed({6'd0, target_n, 5'd0})
                           - $signed({11'd0, target_f[15:11]});
     assign drift_fraction = long_mode ? target_f[12:4] : {1'b0, target_f[12:5]};
-    assign drift_result   = ($signed({{1{drift_sum[10]}}, drift_sum, 4'd0}))
+    assign drift_result   = ($signed({{1{drift_next[10]}}, drift_next, 4'd0}))
                           - $signed({7'd0, drift_fraction});
 
     //--------------------------------------------------------------------------
@@ -124,27 +152,25 @@ module freq_meter
 
                 // the first intervals after the release are not the modulus
                 SKIP:
-                    if (div_run) begin
+                    if (run_q) begin
                         if (skipped == 2'(SKIP_SAMPLES - 1)) phase <= MEASURE;
                         skipped <= skipped + 2'd1;
                     end
 
                 MEASURE: begin
-                    last_code <= code;
+                    last_code <= code_q;
                     if (drift_mode && !have_base) begin
                         have_base <= 1'b1;
                     end else begin
-                        if (drift_mode) drift_sum <= drift_sum + 11'(advance);
-                        else            edge_sum  <= edge_sum + edge_add;
+                        drift_sum <= drift_next;
+                        edge_sum  <= edge_next;
                         remaining <= remaining - 6'd1;
-                        if (remaining == 6'd1) phase <= FINISH;
+                        if (remaining == 6'd1) begin
+                            phase  <= IDLE;
+                            done   <= 1'b1;
+                            result <= drift_mode ? drift_result : count_result;
+                        end
                     end
-                end
-
-                FINISH: begin
-                    phase  <= IDLE;
-                    done   <= 1'b1;
-                    result <= drift_mode ? drift_result : count_result;
                 end
 
                 default:

@@ -63,7 +63,8 @@ module phase_error
     logic        [15:0] frac_used;
 
     assign frac_used    = frac_mode ? frac : 16'd0;
-    assign wander_start = (24'(LEAD) <<< 16) + 24'((2 + MMD_LATENCY) * frac_used);
+    assign wander_start = (24'(LEAD) <<< 16) + 24'({frac_used, 1'b0})
+                        + ((MMD_LATENCY == 1) ? 24'(frac_used) : 24'd0);
 
     always_comb begin
         if (index == 2'd0)
