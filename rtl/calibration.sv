@@ -163,28 +163,28 @@ module calibration
     //--------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step        <= IDLE;
-            band        <= BAND_START;
-            sar_band    <= '0;
-            bit_index   <= '0;
-            best_band   <= '0;
-            best_error  <= '0;
-            step_up     <= 1'b0;
-            local_first <= 1'b0;
+            step         <= IDLE;
+            band         <= BAND_START;
+            sar_band     <= '0;
+            bit_index    <= '0;
+            best_band    <= '0;
+            best_error   <= '0;
+            step_up      <= 1'b0;
+            local_first  <= 1'b0;
             local_steps  <= '0;
             edge_checked <= 1'b0;
-            error_low   <= '0;
-            error_high  <= '0;
-            delta       <= '0;
-            fine_load   <= 1'b0;
-            fine_value  <= FINE_MID;
-            done        <= 1'b0;
-            fail        <= 1'b0;
-            kdco_fail   <= 1'b0;
-            kdco        <= 10'(KDCO_NOMINAL);
-            kp          <= 16'(KP_DEFAULT);
-            ki          <= 16'(KI_DEFAULT);
-            fine_target <= FINE_MID;
+            error_low    <= '0;
+            error_high   <= '0;
+            delta        <= '0;
+            fine_load    <= 1'b0;
+            fine_value   <= FINE_MID;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+            kdco_fail    <= 1'b0;
+            kdco         <= 10'(KDCO_NOMINAL);
+            kp           <= 16'(KP_DEFAULT);
+            ki           <= 16'(KI_DEFAULT);
+            fine_target  <= FINE_MID;
         end else begin
             fine_load <= 1'b0;
             done      <= 1'b0;

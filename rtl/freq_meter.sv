@@ -39,14 +39,14 @@ module freq_meter
     // R is within 4 of N + F.
     typedef enum logic [1:0] {IDLE, RESTART, SKIP, MEASURE} phase_t;
 
-    phase_t            phase;
-    logic [5:0]        remaining;
-    logic [1:0]        skipped;
-    logic              have_base;
-    logic [5:0]        last_code;
-    logic [10:0]       edge_sum;
+    phase_t             phase;
+    logic        [5:0]  remaining;
+    logic        [1:0]  skipped;
+    logic               have_base;
+    logic        [5:0]  last_code;
+    logic        [10:0] edge_sum;
     logic signed [10:0] drift_sum;
-    logic              drift_mode, long_mode;
+    logic               drift_mode, long_mode;
 
     assign modulus = drift_mode ? DRIFT_MODULUS : target_n;
     assign hold    = (phase == RESTART);
@@ -96,8 +96,8 @@ module freq_meter
     // The results take the sums with the last sample in them, so they are
     // ready on the edge of that sample. The fraction of 8 F left out of the
     // wrapped advance comes off at the end: K frac(8F) steps, in 1/16 step.
-    logic        [10:0]     edge_next;
-    logic signed [10:0]     drift_next;
+    logic        [10:0] edge_next;
+    logic signed [10:0] drift_next;
     logic signed [15:0] count_result;
     logic signed [15:0] drift_result;
     logic        [8:0]  drift_fraction;

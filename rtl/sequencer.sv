@@ -99,7 +99,7 @@ module sequencer
     // through the phase-step handshake at the release, put the samples on the
     // set point. They reach the interval that ends ALIGN_CYCLES + 1 REF edges
     // after the release, and the loop waits for the sample of that edge.
-    localparam int ALIGN_CYCLES = 4 + MMD_LATENCY;
+    localparam int ALIGN_CYCLES  = 4 + MMD_LATENCY;
     localparam int ALIGN_PERIODS = LEAD - 4;
 
     function automatic logic [4:0] legal_modulus(input logic signed [7:0] value);
@@ -134,31 +134,31 @@ module sequencer
     logic       cal_searching, cal_normalising, cal_done, cal_failed;
 
     calibration calibrate (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (cal_start),
-        .abort       (cal_abort),
-        .target_n    (loop_n),
-        .target_f    (loop_f[15:4]),
-        .div_run     (div_run),
-        .code        (code),
-        .early       (early),
-        .late        (late),
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .start           (cal_start),
+        .abort           (cal_abort),
+        .target_n        (loop_n),
+        .target_f        (loop_f[15:4]),
+        .div_run         (div_run),
+        .code            (code),
+        .early           (early),
+        .late            (late),
         .div_hold        (cal_hold),
         .div_run_request (cal_run),
-        .div_modulus (cal_modulus),
-        .band        (cal_band_now),
-        .fine_load   (cal_fine_load),
-        .fine_value  (cal_fine_value),
-        .searching   (cal_searching),
-        .normalising (cal_normalising),
-        .done        (cal_done),
-        .fail        (cal_failed),
-        .kdco_fail   (kdco_fail),
-        .kdco        (cal_kdco),
-        .kp          (cal_kp),
-        .ki          (cal_ki),
-        .fine_target (cal_fine)
+        .div_modulus     (cal_modulus),
+        .band            (cal_band_now),
+        .fine_load       (cal_fine_load),
+        .fine_value      (cal_fine_value),
+        .searching       (cal_searching),
+        .normalising     (cal_normalising),
+        .done            (cal_done),
+        .fail            (cal_failed),
+        .kdco_fail       (kdco_fail),
+        .kdco            (cal_kdco),
+        .kp              (cal_kp),
+        .ki              (cal_ki),
+        .fine_target     (cal_fine)
     );
 
     assign cal_load = cal_done;
@@ -217,7 +217,7 @@ module sequencer
     assign acquire     = running && (gear_count < 6'(GEAR_CYCLES)) && !gear_off;
     assign release_now = (state == STATE_LOOP_CLOSE) && (count == 8'(CLOSE_CYCLES - 1));
     assign fine_at_end = (fine <= 10'(FINE_END_MARGIN)) || (fine >= 10'(1023 - FINE_END_MARGIN));
-    assign ff_in_band  = (ff_target >= 17'sd0 + $signed(17'(FINE_USABLE_MIN)))
+    assign ff_in_band  = (ff_target >= $signed(17'(FINE_USABLE_MIN)))
                       && (ff_target <= $signed(17'(FINE_USABLE_MAX)));
     assign calibrating = (state == STATE_BAND_SEARCH) || (state == STATE_GAIN_CAL);
 
@@ -280,8 +280,8 @@ module sequencer
     assign ff_fine_clamped = (ff_fine < 17'sd0)    ? 10'd0
                            : (ff_fine > 17'sd1023) ? 10'd1023
                            :                         ff_fine[9:0];
-    assign filter_clear  = (next_state == STATE_OFF);
-    assign filter_settle = !running;
+    assign filter_clear    = (next_state == STATE_OFF);
+    assign filter_settle   = !running;
 
     always_comb begin
         filter_preset      = 1'b0;
@@ -428,7 +428,7 @@ module sequencer
             if (state == STATE_WORD_CHANGE && ff_done) begin
                 ff_armed <= ff_in_band;
                 ff_step  <= 16'(ff_signed);
-            end else if (release_now) begin
+            end else if (release_now || next_state == STATE_SHUTDOWN) begin
                 ff_armed <= 1'b0;
             end
         end
