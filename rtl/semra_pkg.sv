@@ -36,6 +36,7 @@ package semra_pkg;
     //--------------------------------------------------------------------------
     // Phase error thresholds (1/16 TDC step)
     //--------------------------------------------------------------------------
+    localparam int          ERROR_FRACTION    = 4;
     localparam int          SETPOINT_X16      = 504;
     localparam int          LOCK_WINDOW_X16   = 32;
     localparam int          LOL_WINDOW_X16    = 256;

@@ -12,6 +12,7 @@ module tb_logic;
     localparam real T_REF_PS = 20000.0;
     localparam real F_REF_HZ = 50.0e6;
     localparam real KDCO_LSB = 50.0e6 / 131072.0;   // Hz a count of KDCO.kdco
+    localparam int  HALF_STEP = 1 << (ERROR_FRACTION - 1);
 
     //--------------------------------------------------------------------------
     // Logic and model
@@ -228,6 +229,10 @@ module tb_logic;
     //--------------------------------------------------------------------------
     // Monitors
     //--------------------------------------------------------------------------
+    function automatic real error_steps_now();
+        return real'(dut.error) / real'(1 << ERROR_FRACTION);
+    endfunction
+
     // Samples are taken where tick() takes them.
     int  cycle_count     = 0;
     int  searches        = 0;
@@ -261,11 +266,11 @@ module tb_logic;
         state_last = dut.state;
         if (collect && lock && dut.sample_valid) begin
             real error_steps;
-            error_steps = real'(dut.error) / 16.0;
+            error_steps = error_steps_now();
             locked_cycles++;
             fine_sum += real'(fine);
             if (dut.error == 0) error_zero++;
-            if (dut.error != 8 && dut.error != -8) error_off_half++;
+            if (dut.error != HALF_STEP && dut.error != -HALF_STEP) error_off_half++;
             if (error_steps > error_max)  error_max = error_steps;
             if (-error_steps > error_max) error_max = -error_steps;
             if (int'(dut.code) < code_min) code_min = dut.code;
@@ -494,7 +499,7 @@ module tb_logic;
             if (!first_seen && dut.loop_active) begin
                 first_seen      = 1'b1;
                 code_first      = dut.code;
-                error_first     = real'(dut.error) / 16.0;
+                error_first     = error_steps_now();
                 cycles_to_first = cycle + 1;
             end
         end
@@ -545,8 +550,8 @@ module tb_logic;
             write_register(ADDR_CTRL, ctrl_word(MODE_INTEGER, 1'b0, 1'b1) | 32'h20);
             for (int cycle = 0; cycle < 12; cycle++) begin
                 tick();
-                if (real'(dut.error) / 16.0 < error_low)  error_low  = real'(dut.error) / 16.0;
-                if (real'(dut.error) / 16.0 > error_high) error_high = real'(dut.error) / 16.0;
+                if (error_steps_now() < error_low)  error_low  = error_steps_now();
+                if (error_steps_now() > error_high) error_high = error_steps_now();
                 if (int'(dut.code) < code_low)  code_low  = dut.code;
                 if (int'(dut.code) > code_high) code_high = dut.code;
                 if (direction == 0 && int'(fine) > fine_after) fine_after = fine;
