@@ -10,11 +10,15 @@ TOP=semra_digital
 DERATE=0.05
 LIB_DIR=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/lib
 LIBERTY=$LIB_DIR/sky130_fd_sc_hd__ss_100C_1v60.lib
+PLATFORM=${FLOW_HOME:?FLOW_HOME is not set}/platforms/sky130hd
 
-for tool in yosys sta; do
+for tool in yosys openroad sta; do
     command -v "$tool" > /dev/null || { echo "timing.sh: $tool is not on PATH" >&2; exit 1; }
 done
-[ -f "$LIBERTY" ] || { echo "timing.sh: no Liberty file $LIBERTY" >&2; exit 1; }
+for file in "$LIBERTY" "$PLATFORM/lef/sky130_fd_sc_hd.tlef" "$PLATFORM/lef/sky130_fd_sc_hd_merged.lef" \
+            "$PLATFORM/make_tracks.tcl" "$PLATFORM/setRC.tcl"; do
+    [ -f "$file" ] || { echo "timing.sh: no $file" >&2; exit 1; }
+done
 
 SOURCES=("$ROOT/rtl/semra_pkg.sv")
 for file in "$ROOT"/rtl/*.sv; do
@@ -47,10 +51,32 @@ write_verilog -noattr -noexpr $OUT/$TOP.v
 YOSYS
 yosys -q -l "$OUT/synth.log" -s "$OUT/synth.ys" > /dev/null
 
+#---- Buffering
+# High-fanout nets, the reset branches among them, get their buffer trees
+# from the flow's own repair_design on a trial placement. The netlist is
+# then timed without the placement's wires.
+cat > "$OUT/buffer.tcl" <<OPENROAD
+read_lef $PLATFORM/lef/sky130_fd_sc_hd.tlef
+read_lef $PLATFORM/lef/sky130_fd_sc_hd_merged.lef
+read_liberty $LIBERTY
+read_verilog $OUT/$TOP.v
+link_design $TOP
+read_sdc $ROOT/flow/semra.sdc
+initialize_floorplan -utilization 40 -aspect_ratio 1 -core_space 5 -site unithd
+source $PLATFORM/make_tracks.tcl
+place_pins -hor_layers met3 -ver_layers met2 -random -random_seed 1
+global_placement -density 0.6 -skip_io
+source $PLATFORM/setRC.tcl
+estimate_parasitics -placement
+repair_design
+write_verilog $OUT/${TOP}_buffered.v
+OPENROAD
+openroad -no_splash -exit "$OUT/buffer.tcl" > "$OUT/buffer.log" 2>&1
+
 #---- Static timing
 cat > "$OUT/sta.tcl" <<OPENSTA
 read_liberty $LIBERTY
-read_verilog $OUT/$TOP.v
+read_verilog $OUT/${TOP}_buffered.v
 link_design $TOP
 read_sdc $ROOT/flow/semra.sdc
 set_timing_derate -late  [expr {1.0 + $DERATE}]
@@ -68,12 +94,11 @@ OPENSTA
 sta -no_splash -exit "$OUT/sta.tcl" > "$OUT/sta.log" 2>&1
 
 #---- Figures
-# Cells and area, the design-rule counts, then one line a path group: the
-# worst setup (max) and hold (min) slack. A negative slack fails the script.
-# The netlist is unplaced and unbuffered, so high-fanout nets break the slew
-# and load limits until the flow repairs them; their slow edges are already
-# in the slack.
+# Cells and area of the synthesis, buffers added, the design-rule counts,
+# then one line a path group: the worst setup (max) and hold (min) slack. A
+# negative slack fails the script.
 awk '/ cells$/ { print "cells = " $1 } /Chip area/ { print "area_um2 = " $NF }' "$OUT/cells.rpt"
+awk '/RSZ-0038/ { added = $4 } END { print "buffers_added = " (added == "" ? 0 : added) }' "$OUT/buffer.log"
 grep -E "^max_(slew|capacitance)_violations = " "$OUT/sta.log"
 awk '
     /^Path Group:/ { group = $3 }

@@ -60,14 +60,20 @@ module divider_ctrl
     // Start periods
     //--------------------------------------------------------------------------
     // The first three moduli after the release, set while the MASH output is
-    // still zero, each take up to two of the periods that put back the lag of
-    // the start (semra_pkg::start_periods). The replica adds the same.
-    logic [2:0] periods;
-    logic [1:0] edges;
-    logic [1:0] extra;
+    // still zero, take the whole periods that put back the lag of the start
+    // (semra_pkg::start_extra). The replica adds the same.
+    // The three values come from the static words alone; the edge count only
+    // picks one, which keeps the sums out of the FDIV cycle.
+    logic [15:0]     frac_used;
+    logic [1:0]      edges;
+    logic [2:0][1:0] extras;
+    logic [1:0]      extra;
 
-    assign periods = frac_mode ? start_periods(frac, MMD_LATENCY) : 3'd0;
-    assign extra   = (edges == 2'd3) ? 2'd0 : start_extra(periods, edges);
+    assign frac_used = frac_mode ? frac : 16'd0;
+    always_comb
+        for (int interval = 0; interval < 3; interval++)
+            extras[interval] = start_extra(frac_used, 1'(MMD_LATENCY), 2'(interval));
+    assign extra = (edges == 2'd3) ? 2'd0 : extras[edges];
 
     //--------------------------------------------------------------------------
     // Modulus register

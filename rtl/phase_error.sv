@@ -70,8 +70,8 @@ module phase_error
     logic signed [25:0] start;
 
     assign frac_used    = frac_mode ? frac : 16'd0;
-    assign periods      = start_periods(frac_used, MMD_LATENCY);
-    assign residual     = $signed({1'b0, start_lag(frac_used, MMD_LATENCY)})
+    assign periods      = start_periods(frac_used, 1'(MMD_LATENCY));
+    assign residual     = $signed({1'b0, start_lag(frac_used, 3'(MMD_LATENCY + 4))})
                         - $signed({1'b0, periods, 16'd0});
     assign short_first  = $signed({3'b000, n_word}) - $signed({3'b000, m_nominal}) - 8'(START_EDGES);
     assign short_second = (MMD_LATENCY == 1) ? $signed({3'b000, n_word}) - $signed({3'b000, m_nominal})
@@ -98,7 +98,7 @@ module phase_error
             interval_offset = $signed({2'b00, m_nominal}) - $signed({2'b00, n_word});
         else if (mash_interval < 3'd3)
             interval_offset = 7'(replica_y)
-                            + $signed({5'd0, start_extra(periods, mash_interval[1:0])});
+                            + $signed({5'd0, start_extra(frac_used, 1'(MMD_LATENCY), mash_interval[1:0])});
         else
             interval_offset = 7'(replica_y);
         deviation = (26'(interval_offset) <<< 16) - $signed({10'd0, frac_used});

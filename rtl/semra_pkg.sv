@@ -17,8 +17,10 @@ package semra_pkg;
     //--------------------------------------------------------------------------
     localparam int unsigned BIAS_WAIT_DEFAULT = 75;
     localparam int unsigned DCO_WAIT_DEFAULT  = 16;
+    localparam int unsigned WARM_WAIT         = 1;
     localparam int unsigned CLOSE_CYCLES      = 4;
     localparam int unsigned SHUTDOWN_CYCLES   = 16;
+    localparam int unsigned SWITCH_CYCLES     = 2;
 
     //--------------------------------------------------------------------------
     // Acquisition gear
@@ -67,22 +69,65 @@ package semra_pkg;
     //--------------------------------------------------------------------------
     // The first 1 + MMD_LATENCY intervals after a restart, the interval set by
     // the cleared MASH and the two of its pipeline fill carry no part of F.
-    // Their lag of (MMD_LATENCY + 4) x F periods is put back as whole periods,
-    // at most two in each of the three MASH intervals, and the replica starts
+    // Their lag of (MMD_LATENCY + 4) x F periods is put back as whole periods
+    // in the three MASH intervals, each adding what the lag has grown to by
+    // its end, rounded, less what the ones before added. The replica starts
     // with the rest, so the locked code sits on the set point for every F.
-    function automatic logic [18:0] start_lag(input logic [15:0] frac, input int latency);
-        start_lag = 19'(latency + 4) * {3'd0, frac};
+    function automatic logic [18:0] start_lag(input logic [15:0] frac, input logic [2:0] intervals);
+        start_lag = {16'd0, intervals} * {3'd0, frac};
     endfunction
 
-    function automatic logic [2:0] start_periods(input logic [15:0] frac, input int latency);
-        start_periods = 3'((start_lag(frac, latency) + 19'h08000) >> 16);
+    function automatic logic [2:0] start_rounded(input logic [15:0] frac, input logic [2:0] intervals);
+        start_rounded = 3'((start_lag(frac, intervals) + 19'h08000) >> 16);
     endfunction
 
-    function automatic logic [1:0] start_extra(input logic [2:0] periods, input logic [1:0] interval);
-        logic signed [4:0] left;
-        left = $signed({2'b00, periods}) - $signed({2'b00, interval, 1'b0});
-        start_extra = (left < 5'sd0) ? 2'd0 : (left > 5'sd2) ? 2'd2 : left[1:0];
+    function automatic logic [2:0] start_periods(input logic [15:0] frac, input logic latency);
+        start_periods = start_rounded(frac, 3'd4 + {2'd0, latency});
     endfunction
+
+    function automatic logic [1:0] start_extra(input logic [15:0] frac, input logic latency,
+                                               input logic [1:0] interval);
+        logic [2:0] earlier;
+        earlier     = (interval == 2'd0) ? 3'd0
+                    : start_rounded(frac, 3'd1 + {2'd0, latency} + {1'b0, interval});
+        start_extra = 2'(start_rounded(frac, 3'd2 + {2'd0, latency} + {1'b0, interval}) - earlier);
+    endfunction
+
+    //--------------------------------------------------------------------------
+    // Frequency measurement
+    //--------------------------------------------------------------------------
+    // Count windows read the TDC's early and late flags with the divider at
+    // N. Drift windows read the TDC code with the divider at DRIFT_MODULUS,
+    // which keeps every interval inside the TDC's eight periods.
+    localparam int unsigned COUNT_CYCLES      = 32;
+    localparam int unsigned DRIFT_CYCLES      = 16;
+    localparam int unsigned GAIN_CYCLES       = 32;
+    localparam int unsigned SKIP_SAMPLES      = 3;
+    localparam logic [4:0]  DRIFT_MODULUS     = 5'd8;
+
+    //--------------------------------------------------------------------------
+    // Band search and gain normalisation
+    //--------------------------------------------------------------------------
+    // KDCO is held as the drift between fine codes 256 and 768 over a gain
+    // window, in TDC steps, which is KDCO in units of 50 MHz / 2^17 (381.5 Hz).
+    localparam logic [5:0]  BAND_START        = 6'd32;
+    localparam int unsigned LOCAL_STEPS       = 4;
+    localparam int          EDGE_LIMIT        = 96;      // 3 periods a cycle, in 1/32 period
+    localparam logic [9:0]  FINE_MID          = 10'd512;
+    localparam logic [9:0]  FINE_LOW          = 10'd256;
+    localparam logic [9:0]  FINE_HIGH         = 10'd768;
+    localparam int unsigned KDCO_NOMINAL      = 288;     // 110 kHz
+    localparam int unsigned KDCO_MIN          = 64;      // 24 kHz
+    localparam int unsigned KDCO_MAX          = 1023;    // 390 kHz
+    localparam int unsigned KP_NUMERATOR      = 1342177; // kp x KDCO, 0.080 x 2^17 x 1024 / 8
+    localparam int unsigned FINE_USABLE_MIN   = 32;
+    localparam int unsigned FINE_USABLE_MAX   = 991;
+
+    //--------------------------------------------------------------------------
+    // Fine code at either end in lock
+    //--------------------------------------------------------------------------
+    localparam int unsigned FINE_END_MARGIN   = 8;
+    localparam int unsigned FINE_END_CYCLES   = 16;
 
     //--------------------------------------------------------------------------
     // Register addresses
@@ -95,6 +140,7 @@ package semra_pkg;
     localparam logic [4:0] ADDR_STATUS = 5'd5;
     localparam logic [4:0] ADDR_CAL    = 5'd6;
     localparam logic [4:0] ADDR_DEBUG  = 5'd7;
+    localparam logic [4:0] ADDR_KDCO   = 5'd8;
 
     //--------------------------------------------------------------------------
     // Operating modes (CTRL.mode)
@@ -116,5 +162,7 @@ package semra_pkg;
     localparam logic [3:0] STATE_RUN         = 4'd6;
     localparam logic [3:0] STATE_HOLD        = 4'd7;
     localparam logic [3:0] STATE_SHUTDOWN    = 4'd8;
+    localparam logic [3:0] STATE_CAL_FAIL    = 4'd9;
+    localparam logic [3:0] STATE_WORD_CHANGE = 4'd10;
 
 endpackage

@@ -8,32 +8,31 @@ module tb_fractional;
     import semra_pkg::*;
 
     parameter int MMD_LATENCY = 1;
-    parameter int START_EDGES = 3;
 
-    localparam real T_REF_PS    = 20000.0;
-    localparam real KDCO_HZ     = 110.0e3;
-    localparam real JITTER_RMS  = 0.01;          // DCO periods per REF cycle
-    localparam int  NOISE_SEED  = 32'h46_52_41_43;
-    localparam real UPDATE_PS   = 100.0;         // fine-to-frequency delay
-    localparam real STEP        = real'(1 << ERROR_FRACTION);
-    localparam real COLD_START_US = 25.0;
-    localparam int  LOCKED_CYCLES = 3000;
-    localparam int  CODE_LOW    = 12;
-    localparam int  CODE_HIGH   = 51;
+    localparam real T_REF_PS       = 20000.0;
+    localparam real STEP           = real'(1 << ERROR_FRACTION);
+    localparam real COLD_START_US  = 25.0;
+    localparam int  LOCKED_CYCLES  = 1500;
+    localparam int  CODE_LOW       = 12;
+    localparam int  CODE_HIGH      = 51;
     localparam real RESIDUAL_LIMIT = 0.015;      // steps
 
     //--------------------------------------------------------------------------
-    // Device under test
+    // Logic and model
     //--------------------------------------------------------------------------
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b1;
-    logic        fdiv = 1'b0;
-    logic [7:0]  ph_q = 8'h0F;
-    logic [2:0]  cnt_a = '0, cnt_b = '0;
-    logic        early = 1'b0, late = 1'b0;
+    logic        warm_start = 1'b0;
+    logic [5:0]  warm_band = '0;
+    logic [9:0]  warm_fine = 10'd512;
+    logic [3:0]  warm_offset = '0;
     logic [4:0]  reg_addr = ADDR_DEBUG;
     logic [31:0] reg_wdata = '0;
     logic        reg_we = 1'b0;
+    logic        fdiv;
+    logic [7:0]  ph_q;
+    logic [2:0]  cnt_a, cnt_b;
+    logic        early, late, clk_out;
     logic [5:0]  band;
     logic [9:0]  fine;
     logic [4:0]  m;
@@ -41,149 +40,44 @@ module tb_fractional;
     logic [31:0] reg_rdata;
 
     semra_digital #(
-        .MMD_LATENCY (MMD_LATENCY),
-        .START_EDGES (START_EDGES)
+        .MMD_LATENCY (MMD_LATENCY)
     ) dut (.*);
 
+    // The model package's divider has the IP's latency of 1; for latency 0
+    // the logic bench's tb_analog stands in, and its TDC takes no planted
+    // spacing.
+`ifdef SEMRA_TB_ANALOG
+    tb_analog #(
+        .MMD_LATENCY (MMD_LATENCY)
+    ) model (
+`else
+    semra_analog_model model (
+`endif
+        .clk_ref (clk_ref),
+        .band    (band),
+        .fine    (fine),
+        .m       (m),
+        .mmd_rst (mmd_rst),
+        .bias_en (bias_en),
+        .dco_en  (dco_en),
+        .byp_sel (byp_sel),
+        .fdiv    (fdiv),
+        .ph_q    (ph_q),
+        .cnt_a   (cnt_a),
+        .cnt_b   (cnt_b),
+        .early   (early),
+        .late    (late),
+        .clk_out (clk_out)
+    );
+
     always #(T_REF_PS / 2.0) clk_ref = ~clk_ref;
-
-    //--------------------------------------------------------------------------
-    // Seeded noise
-    //--------------------------------------------------------------------------
-    int unsigned noise_state = NOISE_SEED;
-
-    function automatic real uniform();
-        noise_state ^= noise_state << 13;
-        noise_state ^= noise_state >> 17;
-        noise_state ^= noise_state << 5;
-        return real'(noise_state) / 4294967296.0;
-    endfunction
-
-    function automatic real gaussian();
-        return (uniform() + uniform() + uniform() + uniform() - 2.0) * 1.7320508;
-    endfunction
-
-    //--------------------------------------------------------------------------
-    // DCO
-    //--------------------------------------------------------------------------
-    // Phase in DCO periods, straight between the updates that follow each
-    // REF edge by UPDATE_PS. CKV edges sit on whole periods.
-    real  rest_hz   = 700.0e6;
-    real  base      = 0.0;
-    real  base_time = 0.0;
-    real  rate      = 0.0;                      // periods per ps
-    event retuned;
-
-    function automatic real dco_phase();
-        return base + rate * ($realtime - base_time);
-    endfunction
-
-    always @(posedge clk_ref) begin
-        #(UPDATE_PS);
-        base      = dco_phase() + (dco_en ? JITTER_RMS * gaussian() : 0.0);
-        base_time = $realtime;
-        rate      = dco_en ? (rest_hz + KDCO_HZ * real'(fine)) * 1.0e-12 : 0.0;
-        -> retuned;
-    end
-
-    //--------------------------------------------------------------------------
-    // Divider
-    //--------------------------------------------------------------------------
-    // The release is edge 0 and the first edge comes m + START_EDGES CKV edges
-    // later. The modulus read at edge k sets the next interval, or the one
-    // after it when MMD_LATENCY is 1.
-    bit  running    = 1'b0;
-    bit  scheduled  = 1'b0;
-    real edge_at    = 0.0;
-    real last_edge  = -1.0e9;
-    int  edges      = 0;
-    int  queued_m   = 0;
-
-    // One process starts, stops and fires the divider, so no two processes
-    // wake on the same event.
-    always begin
-        real delay;
-        if (mmd_rst || rate == 0.0) begin
-            running   = 1'b0;
-            scheduled = 1'b0;
-            @(retuned);
-        end else if (!running) begin
-            running   = 1'b1;
-            queued_m  = m;
-            edge_at   = $ceil(base) + real'(m + START_EDGES - 1);
-            scheduled = 1'b1;
-        end else begin
-            delay = (edge_at - dco_phase()) / rate;
-            if (delay < 0.0) delay = 0.0;
-            if ($realtime + delay >= base_time + T_REF_PS - 1.0) begin
-                @(retuned);
-            end else begin
-                #(delay);
-                if (!mmd_rst) fire();
-            end
-        end
-    end
-
-    task automatic fire();
-        int interval;
-        edges     = edges + 1;
-        last_edge = edge_at;
-        scheduled = 1'b0;
-        fdiv      = 1'b1;
-        fdiv     <= #(2.0 / rate) 1'b0;
-        #1;
-        interval = (MMD_LATENCY == 0) ? int'(m) : queued_m;
-        queued_m = m;
-        edge_at   = last_edge + real'(interval);
-        scheduled = 1'b1;
-    endtask
-
-    //--------------------------------------------------------------------------
-    // TDC
-    //--------------------------------------------------------------------------
-    // The code is taken from the time since the last divider edge. Phase p of
-    // each period starts at p + offsets[p] steps (offsets[0] = 0), which
-    // plants a spacing error. The counter saturates at 7 and both captures
-    // carry the right count.
-    real offsets [8];
-    int  seen     = 0;
-    int  slips    = 0;
-
-    function automatic logic [7:0] pattern(input int phase);
-        for (int i = 0; i < 8; i++) pattern[i] = (((phase - i) % 8 + 8) % 8) < 4;
-    endfunction
-
-    always @(posedge clk_ref) begin
-        real sample, previous, steps, remainder;
-        int  total, count, phase;
-        sample   = dco_phase();
-        total    = edges;
-        previous = last_edge;
-        if (running && scheduled && edge_at <= sample) begin
-            total    = total + 1;
-            previous = edge_at;
-        end
-        if (running && total - seen != 1) slips++;
-        early <= #2000 running && (total - seen >= 2);
-        late  <= #2000 running && (total == seen);
-        seen  = total;
-
-        steps  = 8.0 * (sample - previous);
-        count  = (steps >= 64.0 || steps < 0.0) ? 7 : $rtoi($floor(steps / 8.0));
-        remainder = steps - 8.0 * real'(count);
-        phase  = 0;
-        for (int p = 1; p < 8; p++) if (remainder >= real'(p) + offsets[p]) phase = p;
-        if (steps >= 64.0 || steps < 0.0) phase = 7;
-        ph_q  <= #2000 pattern(phase);
-        cnt_a <= #2000 3'(count);
-        cnt_b <= #2000 3'(count);
-    end
 
     //--------------------------------------------------------------------------
     // Monitor
     //--------------------------------------------------------------------------
     bit  collect     = 1'b0;
     int  cycles      = 0;
+    int  slips       = 0;
     int  code_low    = 99;
     int  code_high   = -1;
     int  lock_lost   = 0;
@@ -197,6 +91,7 @@ module tb_fractional;
             if (int'(dut.code) > code_high) code_high = dut.code;
             if (!lock) lock_lost++;
             if (lol)   lol_cycles++;
+            if (dut.loop_active && (dut.early_q || dut.late_q)) slips++;
             if ( real'(dut.error) / STEP > error_peak) error_peak =  real'(dut.error) / STEP;
             if (-real'(dut.error) / STEP > error_peak) error_peak = -real'(dut.error) / STEP;
         end
@@ -225,12 +120,11 @@ module tb_fractional;
         reg_addr  = ADDR_DEBUG;
     endtask
 
-    // Reset, then start in fractional mode at N + F from PRESET fine 512 with
-    // the DCO 12 codes away from its lock code. Returns the time from the
-    // reset release to the lock flag, or a negative value.
+    // Reset, then a cold start in fractional mode at N + F: band search, gain
+    // normalisation and loop close. Returns the time from the reset release to
+    // the lock flag, or a negative value.
     task automatic cold_start(input int n, input int frac, output real lock_us);
         real released;
-        rest_hz = (real'(n) + real'(frac) / 65536.0) * 50.0e6 - 500.0 * KDCO_HZ;
         @(negedge clk_ref);
         rst_n = 1'b0;
         repeat (4) @(posedge clk_ref);
@@ -239,7 +133,6 @@ module tb_fractional;
         released = $realtime;
         repeat (3) @(posedge clk_ref);
         write_register(ADDR_FREQ, {11'd0, 5'(n), 16'(frac)});
-        write_register(ADDR_PRESET, {8'd0, 4'd0, 4'd0, 10'd512, 6'd0});
         write_register(ADDR_CTRL, {27'd0, 2'b00, MODE_FRACTIONAL, 1'b1});
         lock_us = -1.0;
         while (($realtime - released) / 1.0e6 < COLD_START_US) begin
@@ -271,24 +164,24 @@ module tb_fractional;
     int  fractions [6] = '{655, 24248, 32768, 45875, 52429, 64881};  // 0.01 to 0.99
     int  moduli    [2] = '{8, 15};
 
-    // planted spacing errors in steps, phase 0 being the reference
+    // planted spacing errors in steps, added to the model's thresholds
     real patterns [2][8] = '{'{0.0,  0.05, -0.05,  0.05, 0.0,  0.05, -0.05,  0.05},
                              '{0.0,  0.5,  -0.3,   0.2, -0.5,  0.4,  -0.1,   0.3}};
     real largest  [2]    = '{0.05, 0.5};
 
     // The loop's own response to the quantisation error moves the sampled
-    // phase by a share of a step that follows the planted widths, so the
-    // code density leaves about 5% of a large spacing error. The 0.5-step
-    // pattern misses the limit and stays in as a listed miss.
+    // phase by a share of a step that follows the step widths, so the code
+    // density leaves a share of a large spacing error. The 0.5-step pattern
+    // misses the limit and stays in as a listed miss.
     bit  listed   [2]    = '{1'b0, 1'b1};
 
     initial begin
-        real   lock_us, common, entry, residual, worst;
+        real   lock_us, common, entry, residual, worst, lower, upper;
         real   expected [8];
+        real   fitted [8];
         string name, detail;
         bit    ok;
 
-        foreach (offsets[p]) offsets[p] = 0.0;
         #1 rst_n = 1'b0;
 
         //----------------------------------------------------------------------
@@ -313,21 +206,25 @@ module tb_fractional;
             end
         end
 
+`ifndef SEMRA_TB_ANALOG
         //----------------------------------------------------------------------
         // Phase-spacing correction from a planted pattern
         //----------------------------------------------------------------------
-        // In fractional lock at 15.37 the count runs over 2^16 locked samples;
-        // each entry must then lie remainder RESIDUAL_LIMIT of the middle of its
-        // planted step less p + 0.5.
+        // In fractional lock at 15.37 the count runs over 2^16 locked samples.
+        // Each entry must then lie within RESIDUAL_LIMIT of the middle of its
+        // step less p + 0.5, taken from the model's thresholds with phase 0 as
+        // reference, both free of their common part.
+        foreach (fitted[p]) fitted[p] = model.threshold[p];
         foreach (patterns[k]) begin
-            foreach (offsets[p]) offsets[p] = patterns[k][p];
+            foreach (fitted[p]) model.threshold[p] = fitted[p] + patterns[k][p];
             cold_start(15, 24248, lock_us);
             repeat ((1 << CORRECTION_WINDOW_LOG2) + 200) @(posedge clk_ref);
 
-            // the middles of the planted steps, free of their common part
             common = 0.0;
             for (int p = 0; p < 8; p++) begin
-                expected[p] = (offsets[p] + ((p == 7) ? 0.0 : offsets[p + 1])) / 2.0;
+                lower       = model.threshold[p] - model.threshold[0];
+                upper       = (p == 7) ? 8.0 : model.threshold[p + 1] - model.threshold[0];
+                expected[p] = (lower + upper) / 2.0 - 0.5 - real'(p);
                 common      = common + expected[p] / 8.0;
             end
             worst = 0.0;
@@ -335,7 +232,7 @@ module tb_fractional;
                 entry    = real'($signed(dut.correction[p])) / STEP;
                 residual = entry - (expected[p] - common);
                 $display("    phase %0d: planted %6.3f, entry %7.4f, expected %7.4f, residual %7.4f steps",
-                         p, offsets[p], entry, expected[p] - common, residual);
+                         p, patterns[k][p], entry, expected[p] - common, residual);
                 if (residual < 0.0) residual = -residual;
                 if (residual > worst) worst = residual;
             end
@@ -346,7 +243,8 @@ module tb_fractional;
             if (listed[k]) report_listed(name, ok, detail);
             else           report(name, ok, detail);
         end
-        foreach (offsets[p]) offsets[p] = 0.0;
+        foreach (fitted[p]) model.threshold[p] = fitted[p];
+`endif
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

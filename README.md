@@ -67,11 +67,11 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
-| Fractional lock at N = 8 and 15, F = 0.01 to 0.99, both divider latencies: raw code, lock after reset | 16 to 47, 3.6 to 4.2 us | 12 to 51, 25 us | `tb/tb_fractional.sv` | logic, behavioural DCO |
-| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock | 0.007 / 0.023 to 0.025 step (0.5-step case a listed miss) | 0.015 step | `tb/tb_fractional.sv` | logic, behavioural DCO |
-| Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.06, +2.67, +1.85, +4.56 ns | 0 | `make timing` (not in CI) | Yosys netlist |
-| Logic cells, area before the flow | 16,345 cells, 121,270 um2 | | `make timing` (not in CI) | Yosys netlist |
-| Logic testbenches | 97 passed, 0 failed, 2 listed misses | | `tb/run.sh` | logic |
+| Fractional cold start at N = 8 and 15, F = 0.01 to 0.99, both divider latencies: raw code, lock after reset | 16 to 47, 11.9 to 12.5 us | 12 to 51, 25 us | `tb/tb_fractional.sv` | logic around the model package (latency 1) and the logic bench's model (latency 0) |
+| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock | 0.003 / 0.031 step (0.5-step case a listed miss) | 0.015 step | `tb/tb_fractional.sv` | logic around the model package |
+| Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.31, +3.73, +1.85, +7.33 ns | 0 | `make timing` (not in CI) | Yosys netlist, buffered by repair_design |
+| Logic cells, area before the flow | 21,040 cells, 154,468 um2 | | `make timing` (not in CI) | Yosys netlist |
+| Logic bench and datapath testbenches | 252 cases passed, failures = 0, 1 listed miss | 0 | `tb/run.sh` | logic |
 
 
 ## 3 Using the repository
@@ -85,7 +85,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the logic for d_cosim and runs the transistor loop at the typical corner, printing its lock figures |
-| `make timing` | Synthesises the logic with Yosys and times it with OpenSTA on ss_100C_1v60 with a 5% derate (`flow/timing.sh`, `flow/semra.sdc`); not part of CI |
+| `make timing` | Synthesises the logic with Yosys, buffers its high-fanout nets with OpenROAD's repair_design on a trial placement, and times it unplaced with OpenSTA on ss_100C_1v60 with a 5% derate (`flow/timing.sh`, `flow/semra.sdc`); not part of CI |
 | `make test` | What CI runs: builds everything, runs the Python and logic tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests import and calls `make test`.
