@@ -323,8 +323,9 @@ typical corner unless a note says otherwise.
    loop, the correction meets 0.015 step with a 0.5-step planted pattern
    (0.0023 step, ``tb_tdc_decode``). In fractional lock at 15.37 around the
    model package, with the pattern added to its thresholds, it leaves
-   0.003 step from a 0.05-step pattern but 0.031 step from a 0.5-step one
-   (``tb_fractional``), which stays in as a listed miss. Attempts, the first
+   0.003 step from a 0.05-step pattern but 0.027 (Icarus) to 0.031 step
+   (Verilator) from a 0.5-step one (``tb_fractional``), which stays in as a
+   listed miss. Attempts, the first
    three with the testbench's own DCO before the model package landed: the
    plain count with phase 0 as reference (0.034 step); entries free of their
    common part, which is only a phase offset (0.023 to 0.025 step); in a
