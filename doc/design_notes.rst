@@ -312,8 +312,10 @@ typical corner unless a note says otherwise.
    continuous time. The gear is now twice kp and four times ki for 48 cycles:
    1.2 to 6.3 MHz and at most 3.3 dB of peaking from half to twice KDCO, and a
    16-step phase error settles within 2 steps in half the cycles it takes
-   without the gear (model, ``tests/test_loop_gain.py``). In ``tb_loop`` the
-   fractional lock comes 2.0 us after loop close.
+   without the gear (model, ``tests/test_loop_gain.py``). In the behavioural
+   loop bench of that time (``tb_loop``, before the logic bench replaced it)
+   the fractional lock came 2.0 us after loop close, against 2.7 us without
+   the gear.
 
 5.18 Spacing correction biased by the loop
    The code-density count assumes the sub-period phase at each REF edge is
