@@ -37,6 +37,8 @@ NOISE_POINTS_PER_DECADE = 5
 NOISE_START = 1e3
 OFFSETS = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
 REPORT_OFFSET = 1e6
+FM_FIT_LOW = 3e5
+FM_FIT_HIGH = 1e7
 
 GROUPS = ("ring", "main source", "DAC", "bias chain")
 KINDS = ("white", "flicker")
@@ -464,6 +466,26 @@ class NoiseResult:
         slope = np.polyfit(logs[near], np.log10(values[near]), 1)[0]
         return float(slope)
 
+    def frequency_noise(self, group=None, kind=None):
+        """One-sided frequency noise S_f(f) = 2 f^2 L(f), in Hz^2/Hz at offsets_hz."""
+        return 2.0 * self.offsets_hz ** 2 * self.total(group, kind)
+
+    def fm_terms(self, low=FM_FIT_LOW, high=FM_FIT_HIGH):
+        """White and flicker FM, S_f = white + flicker / f, fitted from low to high.
+
+        Returns (white in Hz^2/Hz, flicker in Hz^2). The filtered reference
+        chain falls faster than 1/f, so the fit holds only over its range.
+        """
+        band = (self.offsets_hz >= low) & (self.offsets_hz <= high)
+        if band.sum() < 2:
+            raise NoiseError("too few offsets for the FM fit")
+        offsets = self.offsets_hz[band]
+        target = self.frequency_noise()[band]
+        # relative error, so every offset counts alike
+        design = np.column_stack([np.ones_like(offsets), 1.0 / offsets]) / target[:, None]
+        solution, *_ = np.linalg.lstsq(design, np.ones_like(offsets), rcond=None)
+        return float(max(solution[0], 0.0)), float(max(solution[1], 0.0))
+
     def figures(self):
         out = {"carrier_ghz": self.carrier_hz / 1e9,
                "l_1mhz_dbc": self.at(REPORT_OFFSET),
@@ -475,6 +497,7 @@ class NoiseResult:
             out[f"l_1mhz_{key}_dbc"] = self.at(REPORT_OFFSET, group)
             for kind in KINDS:
                 out[f"l_1mhz_{key}_{kind}_dbc"] = self.at(REPORT_OFFSET, group, kind)
+        out["fm_white_hz2"], out["fm_flicker_hz2"] = self.fm_terms()
         out["power_mw"] = self.power_mw
         return out
 

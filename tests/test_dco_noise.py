@@ -238,3 +238,18 @@ def test_missing_header_or_netlist_fails(tmp_path):
     with pytest.raises(dn.NoiseError):
         dn.measure(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), 5, 512,
                    str(tmp_path / "run"))
+
+
+def test_fm_terms_recover_white_and_flicker():
+    offsets = np.array(dn.OFFSETS)
+    white, flicker = 300.0, 4e7
+    level = (white + flicker / offsets) / (2 * offsets ** 2)
+    result = dn.NoiseResult(5, 512, 0.8e9, 1.0, offsets,
+                            {("ring", "white"): level * 0.25, ("main source", "flicker"): level * 0.75})
+    assert result.frequency_noise() == pytest.approx(white + flicker / offsets)
+    fitted = result.fm_terms()
+    assert fitted[0] == pytest.approx(white, rel=1e-6)
+    assert fitted[1] == pytest.approx(flicker, rel=1e-6)
+    assert result.at(1e6) == pytest.approx(10 * math.log10(level[4]))
+    with pytest.raises(dn.NoiseError):
+        result.fm_terms(low=2e6, high=2.5e6)
