@@ -3,11 +3,474 @@
 # fit_corner.py  block fits at a corner for the real-number model
 #-------------------------------------------------------------------------------
 import argparse
+import os
+import re
+import resource
+import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit_file  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+             / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SOURCE_OHMS = 100
+EDGE_S = 70e-12
+
+# Operating-point hints, as the loop bench gives its fit decks: without them
+# the operating point at ff_cold does not converge.
+NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbias)=1.0"
+           " v(xdco.xdac.pmain)=0.6 v(xdco.xdac.nref)=0.95 v(xdco.xdac.pfine)=0.6 v(xdco.vring)=1.3")
+
+#===============================================================================
+# DCO plan
+#===============================================================================
+# vring follows the ring current and hardly the band (within 6 mV over the
+# bank at tt), so one run serves the whole fit: a settle in the 0.8 GHz band,
+# the three fine codes there, then bits 0, 1 and 4 alone and the empty and
+# full banks at mid code, which fix the three unit weights of the bank. The
+# step from fine 1023 back to 512 gives the DAC's time constant.
+FIT_BAND = 4
+BANK_BANDS = (0, 1, 2, 16, 63)
+FIT_CODES = (0, 512, 1023)
+VRING_SETTLE_S = 50e-9        # the rest of the start drift is fitted and removed
+CODE_SETTLE_S = 8e-9
+SETTLE_CYCLES = 3
+MEASURE_CYCLES = 6
+STEP_CYCLES = 16
+TIME_STEP_S = 20e-12          # 50 steps a period at 1 GHz
+SLOW_MARGIN = 1.3             # windows are planned this much longer than nominal
+DRIFT_DEGREES = 20.0          # second temperature for the drift term
+DRIFT_SETTLE_S = 25e-9        # vring preset from the main run
+
+
+class CornerError(Exception):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+#===============================================================================
+# ngspice
+#===============================================================================
+def run_deck(folder, name, text):
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = (folder / f"{name}.log").read_text()
+    lower = text.lower()
+    failed = ("timestep too small", "singular matrix", "no such model", "could not find",
+              "unable to open", "source stepping failed", "error:")
+    if os.waitstatus_to_exitcode(status) != 0 or any(word in lower for word in failed):
+        raise CornerError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
+    return usage.ru_utime + usage.ru_stime
+
+
+def read_columns(path, count):
+    """wrdata output: time and value pairs for `count` vectors, as arrays."""
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise CornerError(f"cannot read {path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * count or len(data) < 10:
+        raise CornerError(f"{path} has {data.shape} values, expected {2 * count} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def crossings(time, value, level=0.0, rising=True):
+    sign = 1.0 if rising else -1.0
+    above = sign * (value - level) > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def levels(prefix, width, code, vdd):
+    return [f"v{prefix}{k} {prefix}{k}_s 0 {vdd if (code >> k) & 1 else 0}\n"
+            f"r{prefix}{k} {prefix}{k}_s {prefix}{k} {SOURCE_OHMS}" for k in range(width)]
+
+
+def pwl_bits(prefix, width, segments, vdd):
+    """Bits that take the code of each (start_s, code) segment, with real edges."""
+    rows = []
+    for k in range(width):
+        level = lambda code: vdd if (code >> k) & 1 else 0.0
+        points = [(0.0, level(segments[0][1]))]
+        for (_, before), (start, code) in zip(segments, segments[1:]):
+            if level(before) != level(code):
+                points += [(start, level(before)), (start + EDGE_S, level(code))]
+        if len(points) == 1:
+            points.append((1.0, points[0][1]))
+        text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        rows += [f"v{prefix}{k} {prefix}{k}_s 0 pwl({text})",
+                 f"r{prefix}{k} {prefix}{k}_s {prefix}{k} {SOURCE_OHMS}"]
+    return rows
+
+
+def ring_kick():
+    return ".ic " + " ".join(f"v(ph{i})={1.2 if i < 4 else 0}" for i in range(8))
+
+
+def dco_fixture(env, extra=()):
+    """Bias, DCO and the ring's real next stages: four d2s_buffer inputs and the TDC."""
+    phases = " ".join(f"ph{i}" for i in range(8))
+    bands = " ".join(f"band{k}" for k in range(6))
+    fines = " ".join(f"fine{k}" for k in range(10))
+    rows = [f".include {env['header']}", f".include {env['netlist']}"]
+    rows += list(extra)
+    rows += [f".include {ROOT / 'cells/dco.spice'}",
+             "vdda vdda 0 {vdd}",
+             "xbias vdda 0 vdda pbias nbias bias",
+             f"xdco vdda 0 pbias vdda {bands}",
+             f"+ {fines}",
+             f"+ {phases} dco",
+             "xd2s_out vdda 0 ph0 ph4 clk_v d2s_buffer",
+             "xd2s_ckv vdda 0 ph2 ph6 ckv d2s_buffer",
+             "xd2s_dum1 vdda 0 ph1 ph5 dummy1 d2s_buffer",
+             "xd2s_dum3 vdda 0 ph3 ph7 dummy3 d2s_buffer",
+             "xload_v clk_v 0 0 vdda vdda clk_v_x sky130_fd_sc_hd__inv_2",
+             "xload_1 dummy1 0 0 vdda vdda dummy1_x sky130_fd_sc_hd__inv_2",
+             "xload_3 dummy3 0 0 vdda vdda dummy3_x sky130_fd_sc_hd__inv_2"]
+    return rows
+
+
+def kit_include(env):
+    text = Path(env["netlist"]).read_text().lower()
+    return [] if ".subckt sky130_fd_sc_hd__inv_2 " in text else [f".include {KIT_CELLS}"]
+
+
+#===============================================================================
+# DCO runs
+#===============================================================================
+def nominal_period(band, fine):
+    return 1.0 / fit_file.table_frequency(nominal_fit()[band], fine)
+
+
+def dco_plan():
+    """Segments of the main run: (band, fine, start, measure, cycles)."""
+    rows = [(FIT_BAND, 512, VRING_SETTLE_S, MEASURE_CYCLES),
+            (FIT_BAND, 0, CODE_SETTLE_S, MEASURE_CYCLES),
+            (FIT_BAND, 1023, CODE_SETTLE_S, MEASURE_CYCLES),
+            (FIT_BAND, 512, 0.0, STEP_CYCLES)]
+    rows += [(band, 512, None, MEASURE_CYCLES) for band in BANK_BANDS]
+    plan, start = [], 0.0
+    for band, fine, settle, cycles in rows:
+        period = nominal_period(band, fine) * SLOW_MARGIN
+        lead = SETTLE_CYCLES * period if settle is None else settle
+        end = start + lead + (cycles + 1) * period
+        plan.append(dict(band=band, fine=fine, start=start, measure=start + lead, end=end,
+                         cycles=cycles))
+        start = end
+    return plan
+
+
+def dco_deck(env, plan, tag, temp=None, vring=None):
+    vdd = env["vdd"]
+    rows = [f"* model fit, {tag}"] + dco_fixture(env, kit_include(env))
+    if temp is not None:
+        rows.append(f".option temp={temp:.3f}")
+    rows += ["xtdc vdda 0 " + " ".join(f"ph{i}" for i in range(8)) + " 0 0 "
+             + " ".join(f"q{i}" for i in range(8)) + " a0 a1 a2 b0 b1 b2 early late tdc"]
+    rows += pwl_bits("band", 6, [(p["start"], p["band"]) for p in plan], vdd)
+    rows += pwl_bits("fine", 10, [(p["start"], p["fine"]) for p in plan], vdd)
+    kick = ring_kick() + (f" v(xdco.vring)={vring:.4f}" if vring else "")
+    stop = plan[-1]["end"]
+    rows += [kick, NODESET, ".options method=trap klu",
+             ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}",
+             "let dif = v(ph0) - v(ph4)",
+             f"wrdata {tag}.txt dif v(xdco.vring)", ".endc", ".end"]
+    cpu = run_deck(env["dir"], tag, "\n".join(rows) + "\n")
+    time, (dif, vring_wave) = read_columns(env["dir"] / f"{tag}.txt", 2)
+    edges = crossings(time, dif)
+    for p in plan:
+        inside = edges[(edges > p["measure"]) & (edges < p["end"])]
+        if len(inside) < p["cycles"] + 1:
+            raise CornerError(f"{tag}: band {p['band']} fine {p['fine']}: "
+                              f"{len(inside) - 1} periods seen, {p['cycles']} needed")
+        p["edges"] = inside
+        inside = inside[:p["cycles"] + 1]
+        p["hz"] = p["cycles"] / (inside[-1] - inside[0])
+        window = (time > p["measure"]) & (time < p["end"])
+        p["vring"] = float(np.mean(vring_wave[window]))
+        log(f"  {tag}: band {p['band']:2d} fine {p['fine']:4d}: {p['hz'] / 1e6:8.2f} MHz, "
+            f"vring {p['vring']:.3f} V")
+    return edges, cpu
+
+
+def dac_response(before, after, step_at):
+    """Time constant of the period after a fine step, from the ring's edge times.
+
+    The period before the step is taken as flat; after it, each period is
+    fitted by p(t) = p1 + (p0 - p1) exp(-t / tau) over a grid of tau.
+    """
+    if len(before) < 3 or len(after) < 12:
+        raise CornerError("too few edges around the fine step")
+    p0 = float(np.mean(np.diff(before)))
+    mids = (after[1:] + after[:-1]) / 2 - step_at
+    periods = np.diff(after)
+    best = None
+    for tau in np.geomspace(2e-12, 50e-9, 400):
+        shape = np.exp(-mids / tau)
+        p1 = float(np.sum((1 - shape) * (periods - p0 * shape)) / np.sum((1 - shape) ** 2))
+        error = float(np.sum((p1 + (p0 - p1) * shape - periods) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, p1)
+    _, tau, p1 = best
+    return dict(tau_s=tau, before_hz=1 / p0, after_hz=1 / p1)
+
+
+def start_drift(edges, start, stop):
+    """Relative period drift p(t) / p_final - 1 = A exp(-t / tau) after the start.
+
+    Fitted to the periods from 10 ns to the end of the first segment, so
+    later segments can be corrected for what remains of it.
+    """
+    inside = edges[(edges > 10e-9) & (edges < stop)]
+    mids, periods = (inside[1:] + inside[:-1]) / 2 - start, np.diff(inside)
+    best = None
+    for tau in np.geomspace(5e-9, 200e-9, 200):
+        shape = np.exp(-mids / tau)
+        basis = np.stack([np.ones_like(shape), shape], axis=1)
+        (final, amplitude), *_ = np.linalg.lstsq(basis, periods, rcond=None)
+        error = float(np.sum((final + amplitude * shape - periods) ** 2))
+        if best is None or error < best[0]:
+            best = (error, tau, amplitude / final)
+    return dict(tau_s=best[1], share=best[2])
+
+
+def remove_drift(plan, drift):
+    for p in plan:
+        middle = (p["edges"][0] + p["edges"][p["cycles"]]) / 2
+        p["hz"] *= 1.0 + drift["share"] * np.exp(-middle / drift["tau_s"])
+
+
+def fit_dco(env):
+    """Bank fit, temperature drift and DAC time constant at the corner."""
+    plan = dco_plan()
+    edges, cpu = dco_deck(env, plan, "dco_fit")
+    drift = start_drift(edges, 0.0, plan[0]["end"])
+    remove_drift(plan, drift)
+    log(f"start drift: {drift['share'] * 100:.3f}% of the period, time constant "
+        f"{drift['tau_s'] * 1e9:.0f} ns")
+    points = [(p["band"], p["fine"], p["hz"]) for p in plan if p["cycles"] == MEASURE_CYCLES]
+    bank = fit_file.fit_bank(points)
+    log(f"bank fit: weights {np.round(bank['weights'], 4)}, worst error {bank['error'] * 100:.3f}%")
+
+    high, step = plan[2], plan[3]
+    before = high["edges"][high["edges"] < step["start"]]
+    after = edges[(edges > step["start"]) & (edges < step["end"])]
+    dac = dac_response(before[-4:], after, step["start"])
+
+    mid = plan[0]
+    drift_plan = [dict(band=FIT_BAND, fine=512, start=0.0, measure=DRIFT_SETTLE_S,
+                       end=DRIFT_SETTLE_S + (MEASURE_CYCLES + 1) * nominal_period(FIT_BAND, 512)
+                       * SLOW_MARGIN, cycles=MEASURE_CYCLES)]
+    _, used = dco_deck(env, drift_plan, "dco_warm", temp=env["temp"] + DRIFT_DEGREES,
+                       vring=mid["vring"])
+    cpu += used
+    remove_drift(drift_plan, drift)
+    coefficient = (drift_plan[0]["hz"] / step["hz"] - 1) / DRIFT_DEGREES
+    log(f"drift {coefficient * 1e6:.0f} ppm/C, DAC time constant {dac['tau_s'] * 1e12:.0f} ps")
+    return dict(points=points, bank=bank, temp_coeff=coefficient, dac=dac, cpu_s=cpu,
+                vring=mid["vring"], band_hz=step["hz"], start=drift)
+
+
+#===============================================================================
+# TDC and divider run
+#===============================================================================
+# One run with the IP's blocks around the TDC: the ring near 0.8 GHz, the
+# divider clocked from its d2s_buffer at a fixed modulus, and REF through the
+# kit clock buffer. REF edges 1.5 ring periods apart move against the ring
+# by 1/128 of a period, so the even and odd edges each lay out half a period
+# and together one period of sampler transitions in steps of 0.125 code.
+# Every output drives a kit buffer, as in the IP.
+TDC_POINTS = 64
+TDC_START_S = 12e-9           # vring preset from the DCO run
+TDC_MODULUS = 16
+RESET_RELEASE_S = 4.3e-9
+TDC_OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
+               + [f"cntb{i}" for i in range(3)] + ["early", "late"])
+
+
+def tdc_deck(env, band, vring, period):
+    vdd = env["vdd"]
+    phases = " ".join(f"ph{i}" for i in range(8))
+    rows = ["* model fit, TDC and divider"] + dco_fixture(env, kit_include(env))
+    rows += [f".include {ROOT / 'cells/mmd.spice'}"]
+    rows += levels("band", 6, band, vdd) + levels("fine", 10, 512, vdd)
+    rows += levels("m", 5, TDC_MODULUS, vdd)
+    rows += [f"vrst rst_s 0 pwl(0 {vdd} {RESET_RELEASE_S:.4e} {vdd} {RESET_RELEASE_S + EDGE_S:.4e} 0)",
+             f"rrst rst_s rst {SOURCE_OHMS}",
+             "xmmd vdda 0 ckv m0 m1 m2 m3 m4 rst fdiv mmd",
+             "xq_fdiv fdiv 0 0 vdda vdda fdiv_q sky130_fd_sc_hd__buf_2"]
+    spacing = 1.5 * period + period / (2 * TDC_POINTS)
+    first = TDC_START_S
+    edges = []
+    for k in range(TDC_POINTS + 1):
+        rise = first + k * spacing
+        edges += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + 0.75 * period, vdd),
+                  (rise + 0.75 * period + EDGE_S, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in [(0.0, 0.0)] + edges)
+    rows += [f"vref ref_s 0 pwl({text})", f"rref ref_s ref_in {SOURCE_OHMS}",
+             "xrefbuf ref_in 0 0 vdda vdda ref sky130_fd_sc_hd__clkbuf_4",
+             "xrefq ref 0 0 vdda vdda ref_q sky130_fd_sc_hd__buf_2",
+             f"xtdc vdda 0 {phases} ref fdiv " + " ".join(TDC_OUTPUTS) + " tdc"]
+    rows += [f"xq_{name} {name} 0 0 vdda vdda {name}_q sky130_fd_sc_hd__buf_2" for name in TDC_OUTPUTS]
+    stop = first + (TDC_POINTS + 1) * spacing + period
+    rows += [ring_kick() + f" v(xdco.vring)={vring:.4f}", NODESET, ".options method=trap klu",
+             ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}",
+             "let dif = v(ph0) - v(ph4)", "let dif26 = v(ph2) - v(ph6)",
+             "wrdata tdc_fit.txt dif dif26 v(ref) v(fdiv) v(rst) "
+             + " ".join(f"v({name})" for name in TDC_OUTPUTS), ".endc", ".end"]
+    cpu = run_deck(env["dir"], "tdc_fit", "\n".join(rows) + "\n")
+    return cpu
+
+
+def decode_phase(bits):
+    """Phase 0 to 7 from the eight sampler bits, or None for an illegal pattern."""
+    for phase in range(8):
+        pattern = [1 if (i - phase - 1) % 8 >= 4 else 0 for i in range(8)]
+        if list(bits) == pattern:
+            return phase
+    return None
+
+
+def thresholds_from(subs, phases):
+    """Sub-period position (codes) at which the decoded phase becomes each of 0 to 7.
+
+    subs are sample positions in codes within one period (0 to 8), phases the
+    decoded phase at each. The threshold lies midway between the last sample
+    of phase p - 1 and the first of phase p, in sorted order.
+    """
+    order = np.argsort(subs)
+    subs, phases = np.asarray(subs)[order], np.asarray(phases)[order]
+    subs = np.append(subs, subs[0] + 8.0)
+    phases = np.append(phases, phases[0])
+    found = {}
+    for k in range(len(subs) - 1):
+        if phases[k + 1] != phases[k]:
+            if phases[k + 1] != (phases[k] + 1) % 8 or phases[k + 1] in found:
+                raise CornerError(f"phase goes from {phases[k]} to {phases[k + 1]} near "
+                                  f"{subs[k]:.2f} codes")
+            found[int(phases[k + 1])] = ((subs[k] + subs[k + 1]) / 2) % 8.0
+    if sorted(found) != list(range(8)):
+        raise CornerError(f"transitions found into phases {sorted(found)} only")
+    raw = np.array([found[p] for p in range(8)])
+    raw = np.where(raw - np.arange(8) > 4, raw - 8, raw)
+    raw = np.where(raw - np.arange(8) < -4, raw + 8, raw)
+    # a common offset only moves every code alike, so it is removed
+    return raw - np.mean(raw - np.arange(8))
+
+
+def fit_tdc(env, band, vring, frequency):
+    period = 1.0 / frequency
+    cpu = tdc_deck(env, band, vring, period)
+    vdd = env["vdd"]
+    count = 5 + len(TDC_OUTPUTS)
+    time, columns = read_columns(env["dir"] / "tdc_fit.txt", count)
+    dif, dif26, ref, fdiv, rst = columns[:5]
+    outputs = dict(zip(TDC_OUTPUTS, columns[5:]))
+    ring = crossings(time, dif)
+    ckv = crossings(time, dif26)
+    ref_up = crossings(time, ref, vdd / 2)
+    launches = crossings(time, fdiv, vdd / 2)
+    release = crossings(time, rst, vdd / 2, rising=False)
+    if len(ref_up) != TDC_POINTS + 1:
+        raise CornerError(f"{len(ref_up)} reference edges seen, {TDC_POINTS + 1} planned")
+    if len(launches) < 4 or len(release) != 1:
+        raise CornerError("the divider did not start")
+
+    subs, phases, latest = [], [], 0.0
+    for k, rise in enumerate(ref_up[:-1]):
+        before = ring[ring <= rise]
+        after = ring[ring > rise]
+        if not len(before) or not len(after):
+            continue
+        subs.append(8.0 * (rise - before[-1]) / (after[0] - before[-1]))
+        read_at = ref_up[k + 1] - 50e-12
+        bits = [int(np.interp(read_at, time, outputs[f"phq{i}"]) > vdd / 2) for i in range(8)]
+        phase = decode_phase(bits)
+        if phase is None:
+            raise CornerError(f"illegal sampler pattern {bits} at {rise * 1e9:.2f} ns")
+        phases.append(phase)
+        for name in TDC_OUTPUTS:
+            moves = np.concatenate([crossings(time, outputs[name], vdd / 2, True),
+                                    crossings(time, outputs[name], vdd / 2, False)])
+            moves = moves[(moves > rise) & (moves < ref_up[k + 1])]
+            if len(moves):
+                latest = max(latest, float(moves.max() - rise))
+    thresholds = thresholds_from(subs, phases)
+
+    # divider: fdiv after its launching CKV edge, and the first edge after reset
+    delays = []
+    for launch in launches:
+        earlier = ckv[ckv < launch]
+        delays.append(launch - earlier[-1])
+    first_count = int(np.count_nonzero((ckv > release[0]) & (ckv <= launches[0] - min(delays) / 2)))
+    intervals = [int(np.count_nonzero((ckv > a) & (ckv <= b))) for a, b in zip(launches, launches[1:])]
+    if any(i != TDC_MODULUS for i in intervals):
+        raise CornerError(f"divider intervals {intervals}, modulus {TDC_MODULUS}")
+    log(f"TDC thresholds {np.round(thresholds, 3)}, latest output {latest * 1e9:.2f} ns; "
+        f"fdiv {np.mean(delays) * 1e12:.0f} ps after CKV, first edge on CKV edge {first_count}")
+    return dict(thresholds=thresholds, out_s=latest, mmd_delay_s=float(np.mean(delays)),
+                first_edge=first_count, cpu_s=cpu)
+
+
+#===============================================================================
+# The fit
+#===============================================================================
+def dco_noise(env, band, fine):
+    """DCO noise as white-FM and flicker-FM frequency noise, or the placeholder.
+
+    model/dco_noise.py measures the DCO from .noise at the cycle's bias points
+    and the ISF. Until it is in the project the plan's figure stands in, and
+    the fit says so.
+    """
+    try:
+        import dco_noise  # noqa: F401
+    except ImportError:
+        return dict(white_hz2=NOMINAL["noise_white_hz2"], flicker_hz2=NOMINAL["noise_flicker_hz2"],
+                    placeholder=1, cpu_s=0.0)
+    raise CornerError("model/dco_noise.py is present but its interface is not read yet")
+
+
+def fit_corner(env, out):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    dco = fit_dco(env)
+    table = fit_file.bank_table(dco["bank"]["weights"], dco["bank"]["drive"])
+    fit = dict(table=table)
+    band, code = fit_file.band_for(dict(table=table), 0.8e9, low=0.0, high=1.0)
+    tdc = fit_tdc(env, band, dco["vring"], fit_file.table_frequency(table[band], 512))
+    noise = dco_noise(env, band, round(code))
+    values = dict(fref_hz=50e6, temp_c=env["temp"], dco_temp_coeff=dco["temp_coeff"],
+                  dco_tau_ps=dco["dac"]["tau_s"] * 1e12, dco_start_ps=NOMINAL["dco_start_ps"],
+                  dco_start_drift=dco["start"]["share"], dco_start_tau_ps=dco["start"]["tau_s"] * 1e12,
+                  bias_settle_ps=NOMINAL["bias_settle_ps"], tdc_out_ps=tdc["out_s"] * 1e12,
+                  mmd_delay_ps=tdc["mmd_delay_s"] * 1e12, mmd_ckv_phase=0.25,
+                  noise_white_hz2=noise["white_hz2"], noise_flicker_hz2=noise["flicker_hz2"],
+                  noise_placeholder=noise["placeholder"])
+    notes = [f"Written by model/fit_corner.py from schematic block runs at corner {env['corner']}.",
+             f"Bank fit worst error {dco['bank']['error'] * 100:.3f}% over {len(dco['points'])} points.",
+             "The ring start delay and the bias settling time are the block benches' figures."]
+    if noise["placeholder"]:
+        notes.append("The DCO noise is a placeholder, not a measurement.")
+    fit_file.write_fit(out, env["corner"], values, table, tdc["thresholds"], notes)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
+    return dict(dco=dco, tdc=tdc, noise=noise, fit=fit_file.read_fit(out), cpu_s=cpu)
+
 
 #===============================================================================
 # Nominal fit
@@ -37,16 +500,42 @@ def nominal_fit():
     return fit_file.bank_table(weights, drive)
 
 
+#===============================================================================
+# Main
+#===============================================================================
+def environment():
+    try:
+        env = dict(corner=os.environ["SIGNOFF_CORNER"], header=os.environ["SIGNOFF_HEADER"],
+                   netlist=os.environ["SIGNOFF_NETLIST"], dir=Path(os.environ["SIGNOFF_DIR"]),
+                   vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        raise CornerError(f"sign-off environment incomplete: {error}") from None
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    env["header"] = os.path.abspath(env["header"])
+    env["netlist"] = os.path.abspath(env["netlist"])
+    return env
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the real-number model at a corner.")
     parser.add_argument("--nominal", metavar="OUT", help="write the nominal typical fit and stop")
+    parser.add_argument("--out", metavar="OUT", help="fit file to write from the corner's simulations")
     args = parser.parse_args(argv)
     if args.nominal:
         fit_file.write_fit(args.nominal, "tt", NOMINAL, nominal_fit(), [float(i) for i in range(8)],
                            notes=["Written by model/fit_corner.py --nominal from nominal block values,",
                                   "not from a simulation. The DCO noise is a placeholder."])
         return 0
-    parser.error("nothing to do")
+    if not args.out:
+        parser.error("give --nominal or --out")
+    try:
+        env = environment()
+        result = fit_corner(env, Path(args.out))
+        log(f"fit written to {args.out} in {result['cpu_s'] / 60:.1f} CPU minutes")
+    except (CornerError, fit_file.FitError) as error:
+        log(f"fit_corner.py: {error}")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -37,47 +37,57 @@ def bank_design_matrix(bands, count=6):
     return np.array([[(int(b) >> k) & 1 for k in range(count)] for b in bands], dtype=float)
 
 
+# Bits 0 and 1 have a switch of their own for each unit group, and bits 2 to
+# 5 share one switch between four units, so those four bits carry one unit
+# weight. Each column of GROUPS maps a unit weight to the six bits.
+GROUPS = np.array([[1, 0, 0], [0, 2, 0], [0, 0, 4], [0, 0, 8], [0, 0, 16], [0, 0, 32]], dtype=float)
+
+
 def fit_bank(points):
     """Band weights and drive coefficients from (band, fine, frequency_hz).
 
     1/f = C(band) / G(fine) with C = 1 + sum(bit_k w_k) and 1/G(fine) a
     quadratic in fine. The product is bilinear, so the fit alternates two
-    linear least-squares steps until the weights settle.
+    linear least-squares steps until the weights settle. The worst relative
+    error over the points is returned, because the bank is not exactly
+    additive: an open bit's floating bottom plate moves with the swing.
     """
     rows = [(int(b), int(x), float(f)) for b, x, f in points]
-    if len(rows) < 9:
-        raise FitError(f"{len(rows)} points, the bank fit needs at least 9")
+    if len(rows) < 7:
+        raise FitError(f"{len(rows)} points, the bank fit needs at least 7")
     for b, x, f in rows:
         if not (0 <= b < BANDS and 0 <= x <= FINE_MAX and math.isfinite(f) and f > 0):
             raise FitError(f"bad point band {b} fine {x} frequency {f}")
     bands = np.array([r[0] for r in rows])
     fines = np.array([r[1] for r in rows], dtype=float) / FINE_MAX
     period = 1.0 / np.array([r[2] for r in rows])
-    bits = bank_design_matrix(bands)
-    used = bits.any(axis=0)
+    groups = bank_design_matrix(bands) @ GROUPS
+    used = groups.any(axis=0)
     if not used.all():
-        missing = [k for k in range(6) if not used[k]]
-        raise FitError(f"no measured band sets bit(s) {missing}")
+        missing = [k for k in range(3) if not used[k]]
+        raise FitError(f"no measured band sets a bit of unit group(s) {missing}")
+    if len(set(bands)) < 5:
+        raise FitError("the bank fit needs five bands")
     if len(set(np.round(fines * FINE_MAX).astype(int))) < 3:
         raise FitError("the bank fit needs three fine codes")
 
-    weights = np.array([2.0 ** k for k in range(6)]) * 0.05
+    units = np.full(3, 0.05)
     drive = np.zeros(3)
     for _ in range(200):
-        cap = 1.0 + bits @ weights
+        cap = 1.0 + groups @ units
         basis = np.stack([cap, cap * fines, cap * fines ** 2], axis=1)
         drive, *_ = np.linalg.lstsq(basis, period, rcond=None)
         inverse_g = drive[0] + drive[1] * fines + drive[2] * fines ** 2
-        basis = bits * inverse_g[:, None]
-        new, *_ = np.linalg.lstsq(basis, period - inverse_g, rcond=None)
-        if np.max(np.abs(new - weights)) < 1e-12:
-            weights = new
+        new, *_ = np.linalg.lstsq(groups * inverse_g[:, None], period - inverse_g, rcond=None)
+        if np.max(np.abs(new - units)) < 1e-13:
+            units = new
             break
-        weights = new
-    cap = 1.0 + bits @ weights
+        units = new
+    weights = GROUPS @ units
+    cap = 1.0 + groups @ units
     model = cap * (drive[0] + drive[1] * fines + drive[2] * fines ** 2)
     error = float(np.max(np.abs(model / period - 1.0)))
-    return dict(weights=weights, drive=drive, error=error)
+    return dict(weights=weights, units=units, drive=drive, error=error)
 
 
 def bank_table(weights, drive):

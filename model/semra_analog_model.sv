@@ -61,6 +61,7 @@ module semra_analog_model #(
     real   tone_hz [0:15];
     real   tone_ps [0:15];
     int    tones               = 0;
+    real   tone_at_ps          = 0.0;
     real   white_scale         = 1.0;
     real   flicker_scale       = 1.0;
     bit    noise_on            = 1'b1;
@@ -193,6 +194,7 @@ module semra_analog_model #(
         if ($value$plusargs("flicker_scale=%f", value))      flicker_scale      = value;
         if ($value$plusargs("noise_on=%f", value))           noise_on           = value != 0.0;
         if ($value$plusargs("clk_out_on=%f", value))         clk_out_on         = value != 0.0;
+        if ($value$plusargs("tone_at_ps=%f", value))         tone_at_ps         = value;
         if ($value$plusargs("tones=%s", text))               read_tones(text);
     endtask
 
@@ -524,8 +526,9 @@ module semra_analog_model #(
     function automatic real reference_offset(input real at);
         real offset;
         offset = (ref_step_at_ps >= 0.0 && at >= ref_step_at_ps) ? ref_step_ps : 0.0;
-        for (int i = 0; i < tones; i++)
-            offset += tone_ps[i] * $sin(TWO_PI * tone_hz[i] * at * 1.0e-12);
+        if (at >= tone_at_ps)
+            for (int i = 0; i < tones; i++)
+                offset += tone_ps[i] * $sin(TWO_PI * tone_hz[i] * (at - tone_at_ps) * 1.0e-12);
         return offset;
     endfunction
 

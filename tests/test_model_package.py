@@ -56,10 +56,10 @@ def test_committed_fit_reads():
 
 
 def test_bank_fit_recovers_a_known_bank():
-    weights = np.array([0.05, 0.11, 0.2, 0.43, 0.85, 1.7])
+    weights = fit_file.GROUPS @ np.array([0.05, 0.055, 0.049])
     drive = np.array([1.0e-9, -0.16e-9, 0.03e-9])
     points = []
-    for band in (0, 1, 2, 4, 8, 16, 32, 63):
+    for band in (0, 1, 2, 4, 16, 63):
         for fine in (0, 512, 1023):
             x = fine / 1023
             cap = fit_file.node_capacitance(band, weights)
@@ -73,9 +73,9 @@ def test_bank_fit_recovers_a_known_bank():
 
 
 def test_bank_fit_needs_every_bit():
-    points = [(band, fine, 1e9 / (1 + band * 0.05)) for band in (0, 1, 3, 7, 15, 31)
+    points = [(band, fine, 1e9 / (1 + band * 0.05)) for band in (2, 4, 6, 8, 16)
               for fine in (0, 512, 1023)]
-    with pytest.raises(fit_file.FitError, match="bit"):
+    with pytest.raises(fit_file.FitError, match="group"):
         fit_file.fit_bank(points)
 
 
