@@ -8,7 +8,7 @@ RTL     := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(s
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim models model pytest logic signoff test loop loop-outer clean
+.PHONY: all cosim models model pytest logic signoff test loop loop-outer corners-wide clean
 
 all: cosim models model
 
@@ -72,6 +72,10 @@ loop: all
 loop-outer: all
 	LOOP_OUTER_SETTLE=1 signoff sim signoff/semra.toml loop --corner ss_hot --out build/signoff/loop_ss_hot
 	LOOP_OUTER_SETTLE=1 signoff sim signoff/semra.toml loop --corner ff_cold --out build/signoff/loop_ff_cold
+
+# model fits and runs at the slow-cold and fast-hot crossings (not part of CI)
+corners-wide: model
+	$(PYTHON) model/corners_wide.py
 
 clean:
 	rm -rf $(BUILD)

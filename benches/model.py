@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import fit_corner  # noqa: E402
 import fit_file  # noqa: E402
 import measure  # noqa: E402
+import noise_budget  # noqa: E402
 
 BINARY = ROOT / "build/model/Vsemra_model_top"
 FREF = 50e6
@@ -240,14 +241,23 @@ def main():
     failures += int(values["assertion_failures"])
     figure("spur_dbc", level, 4)
 
-    # A placeholder DCO noise gives no jitter figure that a row may judge.
+    # Jitter is an estimate from the DCO noise of the fit (.noise at the
+    # cycle's bias points and the ISF) and the TDC's quantiser, never from a
+    # noiseless run. A placeholder DCO noise gives no figure that a row judges.
     placeholder = result["noise"]["placeholder"]
-    for word, mode, name in ((( 16, 0), 0, "jitter_int_ps"), (FRACTIONAL_WORD, 1, "jitter_frac_ps")):
+    jitters = {}
+    for word, mode, name in (((16, 0), 0, "jitter_int_ps"), (FRACTIONAL_WORD, 1, "jitter_frac_ps")):
         jitter, values = jitter_run(env, fit, word, mode, name)
         failures += int(values["assertion_failures"])
+        jitters[name] = jitter
         figure(name.replace("_ps", "_placeholder_ps") if placeholder else name, jitter * 1e12, 4)
-    quantiser, _ = jitter_run(env, fit, (16, 0), 0, "jitter_tdc_only", ["+noise_on=0"])
-    figure("jitter_tdc_only_ps", quantiser * 1e12, 4)
+
+    budget = noise_budget.budget(fit, 16, NOISE_SETTLE + JITTER_CYCLES)
+    say(noise_budget.report(budget, jitters["jitter_int_ps"]))
+    for row in budget["rows"]:
+        figure(f"budget_{row['key']}_ps", row["share"] * 1e12, 3)
+    figure("budget_rss_ps", budget["rss"] * 1e12, 3)
+    figure("budget_agreement_pct", noise_budget.agreement_pct(budget, jitters["jitter_int_ps"]), 3)
 
     figure("assertion_failures", failures)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -46,7 +46,6 @@ STEP_CYCLES = 16
 TIME_STEP_S = 20e-12          # 50 steps a period at 1 GHz
 SLOW_MARGIN = 1.3             # windows are planned this much longer than nominal
 DRIFT_DEGREES = 20.0          # second temperature for the drift term
-DRIFT_SETTLE_S = 25e-9        # vring preset from the main run
 
 
 class CornerError(Exception):
@@ -252,6 +251,7 @@ def start_drift(edges, start, stop):
 
 def remove_drift(plan, drift):
     for p in plan:
+        p["raw_hz"] = p["hz"]
         middle = (p["edges"][0] + p["edges"][p["cycles"]]) / 2
         p["hz"] *= 1.0 + drift["share"] * np.exp(-middle / drift["tau_s"])
 
@@ -273,15 +273,13 @@ def fit_dco(env):
     after = edges[(edges > step["start"]) & (edges < step["end"])]
     dac = dac_response(before[-4:], after, step["start"])
 
+    # The warm run starts as the main run does, so the start drift cancels
+    # between their first segments.
     mid = plan[0]
-    drift_plan = [dict(band=FIT_BAND, fine=512, start=0.0, measure=DRIFT_SETTLE_S,
-                       end=DRIFT_SETTLE_S + (MEASURE_CYCLES + 1) * nominal_period(FIT_BAND, 512)
-                       * SLOW_MARGIN, cycles=MEASURE_CYCLES)]
-    _, used = dco_deck(env, drift_plan, "dco_warm", temp=env["temp"] + DRIFT_DEGREES,
-                       vring=mid["vring"])
+    drift_plan = [dict(mid, edges=None)]
+    _, used = dco_deck(env, drift_plan, "dco_warm", temp=env["temp"] + DRIFT_DEGREES)
     cpu += used
-    remove_drift(drift_plan, drift)
-    coefficient = (drift_plan[0]["hz"] / step["hz"] - 1) / DRIFT_DEGREES
+    coefficient = (drift_plan[0]["hz"] / mid["raw_hz"] - 1) / DRIFT_DEGREES
     log(f"drift {coefficient * 1e6:.0f} ppm/C, DAC time constant {dac['tau_s'] * 1e12:.0f} ps")
     return dict(points=points, bank=bank, temp_coeff=coefficient, dac=dac, cpu_s=cpu,
                 vring=mid["vring"], band_hz=step["hz"], start=drift)
@@ -292,10 +290,10 @@ def fit_dco(env):
 #===============================================================================
 # One run with the IP's blocks around the TDC: the ring near 0.8 GHz, the
 # divider clocked from its d2s_buffer at a fixed modulus, and REF through the
-# kit clock buffer. REF edges 1.5 ring periods apart move against the ring
-# by 1/128 of a period, so the even and odd edges each lay out half a period
-# and together one period of sampler transitions in steps of 0.125 code.
-# Every output drives a kit buffer, as in the IP.
+# kit clock buffer. REF edges two ring periods apart move against the ring
+# by 1/64 of a period, so one period of sampler transitions is laid out in
+# steps of 0.125 code, each edge next to the last as in the tdc bench's
+# vernier. Every output drives a kit buffer, as in the IP.
 TDC_POINTS = 64
 TDC_START_S = 12e-9           # vring preset from the DCO run
 TDC_MODULUS = 16
@@ -315,13 +313,12 @@ def tdc_deck(env, band, vring, period):
              f"rrst rst_s rst {SOURCE_OHMS}",
              "xmmd vdda 0 ckv m0 m1 m2 m3 m4 rst fdiv mmd",
              "xq_fdiv fdiv 0 0 vdda vdda fdiv_q sky130_fd_sc_hd__buf_2"]
-    spacing = 1.5 * period + period / (2 * TDC_POINTS)
+    spacing = 2 * period + period / TDC_POINTS
     first = TDC_START_S
     edges = []
     for k in range(TDC_POINTS + 1):
         rise = first + k * spacing
-        edges += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + 0.75 * period, vdd),
-                  (rise + 0.75 * period + EDGE_S, 0.0)]
+        edges += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + period, vdd), (rise + period + EDGE_S, 0.0)]
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in [(0.0, 0.0)] + edges)
     rows += [f"vref ref_s 0 pwl({text})", f"rref ref_s ref_in {SOURCE_OHMS}",
              "xrefbuf ref_in 0 0 vdda vdda ref sky130_fd_sc_hd__clkbuf_4",
@@ -456,7 +453,7 @@ def fit_corner(env, out):
     noise = dco_noise(env, band, round(code))
     values = dict(fref_hz=50e6, temp_c=env["temp"], dco_temp_coeff=dco["temp_coeff"],
                   dco_tau_ps=dco["dac"]["tau_s"] * 1e12, dco_start_ps=NOMINAL["dco_start_ps"],
-                  dco_start_drift=dco["start"]["share"], dco_start_tau_ps=dco["start"]["tau_s"] * 1e12,
+                  dco_start_drift=-dco["start"]["share"], dco_start_tau_ps=dco["start"]["tau_s"] * 1e12,
                   bias_settle_ps=NOMINAL["bias_settle_ps"], tdc_out_ps=tdc["out_s"] * 1e12,
                   mmd_delay_ps=tdc["mmd_delay_s"] * 1e12, mmd_ckv_phase=0.25,
                   noise_white_hz2=noise["white_hz2"], noise_flicker_hz2=noise["flicker_hz2"],

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+#-------------------------------------------------------------------------------
+# corners_wide.py  model bench at the crossing corners, outside CI
+#-------------------------------------------------------------------------------
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+CELLS = ("dco_core", "fine_dac", "bias", "tdc", "mmd_tspc", "mmd_cell", "mmd_ctrl", "d2s_buffer",
+         "clk_switch")
+
+# The crossings that the configuration's corners leave out: slow devices
+# with the low supply but cold, and fast devices with the high supply but
+# hot. Resistors and capacitors follow the devices, as in ss_hot and ff_cold.
+CORNERS = {
+    "ss_cold": dict(process="ss", vdd=1.71, temp=-40, rescap="high"),
+    "ff_hot": dict(process="ff", vdd=1.89, temp=125, rescap="low"),
+}
+
+
+def header_text(name, corner):
+    process, rescap = corner["process"], corner["rescap"]
+    models = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+    lines = [f"* {name}, written by model/corners_wide.py",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {PDK}/continuous/parameters_fet_{process}.spice",
+             f".include {PDK}/continuous/parameters_res_{rescap}.spice",
+             f".include {PDK}/continuous/parameters_cap_{rescap}.spice"]
+    lines += [f".include {PDK}/continuous/models_{model}.spice" for model in models]
+    lines += [f".include {PDK}/corners/{process}.spice",
+              f".include {PDK}/corners/{process}/specialized_cells.spice",
+              f".include {PDK}/rescap/res_{rescap}__cap_{rescap}.spice",
+              f".include {PDK}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+              ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, out):
+    corner = CORNERS[name]
+    folder = out / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text(header_text(name, corner))
+    (folder / "netlist.sp").write_text("".join((ROOT / f"cells/{cell}.spice").read_text() + "\n"
+                                               for cell in CELLS))
+    env = dict(os.environ, SIGNOFF_CORNER=name, SIGNOFF_HEADER=str(folder / "header.sp"),
+               SIGNOFF_NETLIST=str(folder / "netlist.sp"), SIGNOFF_DIR=str(folder / "run"),
+               SIGNOFF_VDD=str(corner["vdd"]), SIGNOFF_TEMP=str(corner["temp"]),
+               SIGNOFF_PROCESS=corner["process"])
+    result = subprocess.run([sys.executable, str(ROOT / "benches/model.py")], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    (folder / "model.out").write_text(result.stdout)
+    (folder / "model.err").write_text(result.stderr)
+    print(f"==== {name} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C): "
+          f"exit {result.returncode}")
+    print(result.stdout, end="")
+    if result.returncode != 0:
+        print(result.stderr[-2000:], end="")
+    return result.returncode
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the model bench at the crossing corners.")
+    parser.add_argument("--out", default=str(ROOT / "build/corners_wide"))
+    parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.corners if name not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corners {unknown}; known: {sorted(CORNERS)}")
+    status = 0
+    for name in args.corners:
+        status |= run(name, Path(args.out))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
