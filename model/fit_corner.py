@@ -178,8 +178,10 @@ def dco_plan():
 def dco_deck(env, plan, tag, temp=None, vring=None):
     vdd = env["vdd"]
     rows = [f"* model fit, {tag}"] + dco_fixture(env, kit_include(env))
+    # .option temp leaves the header's .temp card in force, so a second card,
+    # which wins, sets the warm run's temperature.
     if temp is not None:
-        rows.append(f".option temp={temp:.3f}")
+        rows.append(f".temp {temp:.3f}")
     rows += ["xtdc vdda 0 " + " ".join(f"ph{i}" for i in range(8)) + " 0 0 "
              + " ".join(f"q{i}" for i in range(8)) + " a0 a1 a2 b0 b1 b2 early late tdc"]
     rows += pwl_bits("band", 6, [(p["start"], p["band"]) for p in plan], vdd)
