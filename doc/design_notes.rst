@@ -333,3 +333,230 @@ typical corner unless a note says otherwise.
    all three corners, and the loop bench now fails a run whose source
    stepping failed or whose register writes do not read back.
 
+
+7 Model
+-------
+
+The real-number model ``semra_analog_model`` (``model/semra_analog_model.sv``)
+stands for the DCO, the TDC, the divider and the output select on the logic
+side of ``semra_analog``. ``semra_model_top`` wraps it around the real
+``semra_digital`` with a REF source and the register writes of a run. It
+builds in Icarus and in Verilator (``--binary --timing``), and both give the
+same trace bit for bit (``tests/test_model_package.py``). ``make model`` builds
+the Verilator binary once, and every run reads its fit file and knobs at run
+time. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk_ref
+     - in
+     - REF as the logic sees it; the TDC samples on its rising edge
+   * - band[5:0], fine[9:0]
+     - in
+     - DCO codes, read 100 ps after each REF edge
+   * - m[4:0], mmd_rst
+     - in
+     - divider modulus and asynchronous divider reset
+   * - bias_en, dco_en, byp_sel
+     - in
+     - enables and output select
+   * - fdiv
+     - out
+     - divider output, mmd_delay_ps after its launching CKV edge
+   * - ph_q[7:0], cnt_a[2:0], cnt_b[2:0], early, late
+     - out
+     - TDC word, changing tdc_out_ps after REF
+   * - clk_out
+     - out
+     - DCO or REF through a glitch-free select
+
+The DCO holds its phase in periods as a real number, with ph0 rising at each
+integer. Its frequency comes from the fit's period table, a + b x + c x^2
+seconds at fine code x for each band, times the temperature drift term. After
+each update it moves to the new value with the DAC's time constant, and a
+seeded noise term is held for the REF cycle. The divider launches on CKV
+edges (phase n + 0.25), follows the first-edge rule of ``cells/mmd.spice``
+(CKV edge m + 3 after the reset, each interval set by the m found one CKV
+period before its launch edge) and clears the TDC counter on the next ph0.
+The TDC applies the eight fitted thresholds, counts ph0 edges to a
+saturating 7, and takes its two captures on the first ph6 and the first ph2
+after REF, as ``cells/tdc.spice`` does. The noise sequences come from a local
+xorshift, so Icarus and Verilator draw the same numbers.
+
+The fit file holds the keys listed below, one a line, with one ``dco_band``
+row a band and one ``tdc_threshold`` row a phase. A missing, doubled or
+unknown key, a cut-short file and thresholds out of order are fatal in the
+model and in ``model/fit_file.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - dco_band B a b c
+     - period of band B at fine code x, a + b x + c x^2 seconds
+   * - dco_temp_coeff
+     - relative frequency change per degree C
+   * - dco_tau_ps
+     - time constant of the frequency after a fine-code step
+   * - dco_start_ps, dco_start_drift, dco_start_tau_ps
+     - ring start after enable, and the frequency drift after start
+   * - bias_settle_ps
+     - bias_en to a running DCO
+   * - tdc_threshold P t
+     - position (TDC steps in a period) where the phase code becomes P
+   * - tdc_out_ps
+     - latest TDC output change after REF
+   * - mmd_delay_ps, mmd_ckv_phase
+     - fdiv after its launching CKV edge, and that edge's phase
+   * - noise_white_hz2, noise_flicker_hz2
+     - DCO frequency noise, S(f) = h0 + h1 / f one-sided, Hz^2/Hz
+   * - noise_placeholder
+     - 1 while the DCO noise is not a measurement
+
+The knobs are plusargs, and a testbench may also set the same variables
+hierarchically. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Knob
+     - Effect
+   * - +semra_fit=FILE
+     - fit file (default ``tests/cases/semra_fit_tt.txt``)
+   * - +noise_seed=N, +noise_on, +white_scale, +flicker_scale
+     - DCO noise sequence and its terms
+   * - +kdco_scale=S
+     - scales each band's frequency about fine code 512
+   * - +temp_offset_c, +temp_ramp_c_per_us
+     - temperature step and ramp from the fit's temperature
+   * - +ref_step_ps, +ref_step_at_ps
+     - reference phase step seen by the TDC
+   * - +tones=FILE, +tone_at_ps
+     - up to 16 sinusoidal reference phase modulations (Hz and ps a line)
+   * - +clk_out_on=0
+     - stops the output clock, which long runs do not need
+
+``semra_model_top`` asserts, on every REF cycle in lock, that the TDC's ideal
+code lies within 0 to 63, the fine code is off its ends, the modulus lies
+within 5 to 20 and the sample saw exactly one divider edge. With +hold_lock=1
+a lock flag that drops after it was first raised is a failure too.
+
+7.1 The corner fit
+   ``model/fit_corner.py`` simulates the blocks through ``$SIGNOFF_HEADER``
+   and ``$SIGNOFF_NETLIST`` and writes the fit into ``$SIGNOFF_DIR``. One DCO
+   run, with the ring loaded by four d2s_buffer inputs and the TDC, settles
+   for 50 ns in band 4, measures fine codes 0, 512 and 1023 there, then
+   bands 0, 1, 2, 16 and 63 at code 512. The step back from 1023 to 512
+   gives the DAC's time constant (0.88 ns at tt), and a second run 20 C
+   warmer gives the drift term. The band bank is fitted as f = G(fine) /
+   C(band), with C = 1 + the unit weights of the set bits: bits 0 and 1
+   each carry their own unit weight, and bits 2 to 5, which share one
+   switch between four MIM units, one weight between them. One run of the
+   TDC with the divider (modulus 16) and the ring near 0.8 GHz sweeps REF
+   across one ring period in steps of 0.125 code, two periods apart, and
+   gives the eight thresholds, the latest output change and the divider's
+   delay from its CKV edge. ``model/dco_noise.py`` is not in the project
+   yet, so the fit carries the plan's -92 dBc/Hz at 1 MHz with a 200 kHz
+   flicker corner as a placeholder, and the bench prints jitter only under
+   names that no row judges (``jitter_int_placeholder_ps``).
+
+7.2 Bandwidth and peaking
+   The reference phase is modulated by sixteen tones from 0.05 to 3 MHz,
+   each a whole number of periods in a 4096-cycle window, at 0.8 TDC steps
+   each. The tones add to about 2.3 steps rms, so the error crosses many
+   thresholds on every cycle and the quantiser acts as a unit gain plus
+   noise that does not correlate with any tone. Each tone's transfer is the
+   DFT of the DCO's phase at its bin over the DFT of the modulation. The
+   -3 dB point is interpolated between the tones that bracket it, and the
+   peak from a quartic through the five tones around the largest. On a
+   second-order loop with 1.7 to 2.6 dB of peaking the reader is within 3% in
+   bandwidth and 0.1 dB in peaking (``tests/test_measure.py``). A step
+   response was not used, because with a 0.125-period quantiser a step small
+   enough to stay linear is a few steps, and the response is then read
+   through the quantiser's dither.
+
+7.3 Settling, spur and jitter
+   The settling time runs from the FREQ and apply writes to the last
+   16-cycle window whose mean frequency, from the DCO's own phase, lies
+   outside 200 ppm of the new word. The spur is read from the DCO phase at
+   the REF edges over 256 repeats of the 64-cycle pattern of F = 1/64, as
+   20 log10(b / 2) for a phase tone of b radians. It therefore sees
+   sidebands up to 25 MHz only. Jitter is the DCO phase at the REF edges,
+   less N + F periods a cycle, integrated from 10 kHz to 25 MHz over 50,000
+   cycles after a 1,500-cycle settle, by Welch averaging of 16384-point Hann
+   segments.
+
+7.4 Noise budget
+   ``model/noise_budget.py`` runs a REF-rate model of the integer loop with
+   the fitted thresholds, the logic's default gains and one cycle of
+   latency. For small errors the quantiser acts as a bang-bang detector, so
+   taking one source out changes the loop: with the nominal typical fit a
+   linear detector gives 14.2 ps where the quantiser gives 9.6 ps. The budget therefore
+   linearises the loop at the detector's effective gain, the regression of
+   its output on its input in the full run (6.4 times the linear gain at
+   tt), and passes each source's recorded sequence through that loop: the
+   quantisation error left over, the DAC's rounding, and the DCO's white
+   and flicker FM terms. The plot ``doc/noise_budget_tt.png`` adds the
+   sources one by one (``python3 model/noise_budget.py --fit
+   tests/cases/semra_fit_tt.txt --png doc/noise_budget_tt.png``).
+
+7.5 Divider restarted by its own release
+   The first model restarted its divider a few ns after every release of
+   mmd_rst. The process that runs the divider woke on the falling edge before
+   the block that counts releases, took the old count, and then saw it change
+   and started again from a later phase, so the first sample read late and
+   the logic ran loss of lock. The divider now waits for a release count that
+   only the reset's own block moves.
+
+7.6 Output clock stuck at one time
+   The output clock waited for the phase of its next edge, and the wake-up,
+   rounded to 1 fs, could land a hair before it. The next edge was then the
+   same one, and the simulation looped at one time. Each edge now follows
+   from the last one by half a period.
+
+7.7 Icarus limits in the model
+   Icarus cannot switch on a string, so the fit keys are compared in turn,
+   and its ``$isunknown`` is not trusted (note 5.4), so the checks use an XOR
+   reduction compared with ``1'bx``.
+
+7.8 Cost of the DCO fit
+   The first DCO fit measured eight bands at three codes each, 120 ns of
+   settling per code, in windows sized for the slowest band, and took 857
+   CPU seconds for one code (1.0 us simulated at 0.85 s a ns on a loaded
+   machine). vring moves by 6 mV over the whole bank, so one run now serves
+   all codes and bands. The settle is 50 ns, and the rest of the start drift
+   (0.6% of the period with a 37 ns time constant at tt) is fitted from the
+   first segment and removed from the later ones.
+
+7.9 Band bank not quite additive
+   A bank with one weight for each bit fits the eight tt bands of the first
+   run within 0.07%, except band 0 at 0.36%: the open bits' floating bottom
+   plates swing with the ring, so the bank is not exactly additive. The
+   three-weight bank fits the same points within 0.36% and needs three bank
+   bands instead of seven.
+
+7.10 Temperature option ignored
+   The first warm run set ``.option temp`` after the header's ``.temp 25``
+   card, which kept the card's temperature, and the drift came out 0 ppm/C.
+   A second ``.temp`` card wins, and the warm run now uses one.
+
+7.11 TDC thresholds depend on the REF spacing
+   With REF edges 1.5 ring periods apart the tt thresholds differed from a
+   sweep two periods apart by up to 0.17 step (phase 5: 5.10 against 5.27),
+   because each sampler decision depends on the one before it. The fit uses
+   two periods, as the tdc bench's vernier does. Neither is the 20 ns of the
+   loop, so the fitted nonlinearity is known to about 0.1 step, and the spur
+   moves by about 1 dB for 0.1 step on one threshold.
+
+7.12 Fractional words above F = 0.7 in the model
+   The model shows the logic's fractional offset: the locked code sits near
+   31.5 + 24F steps, so with the MASH wander on top it passes 63 for F above
+   about 0.7. After a word step to 15.96 x REF the code sat near 55, the TDC
+   code passed 63 in lock (an assertion), and lock never returned; the
+   fractional jitter run at 15.9 x REF passed 63 too. The fix belongs to the
+   logic, and the model adds nothing of its own here.

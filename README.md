@@ -79,6 +79,8 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the logic for d_cosim and runs the transistor loop at the typical corner, printing its lock figures |
+| `make model` | Builds the real-number model around the logic (`semra_model_top`) with Verilator, once; the `model` bench reads its fit at run time |
+| `make corners-wide` | Fits and runs the model at the slow-cold and fast-hot crossings, outside CI (design notes, section 7) |
 | `make test` | What CI runs: builds everything, runs the Python and logic tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs what the tests import and calls `make test`.
@@ -87,8 +89,8 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 |---|---|
 | `cells/` | One SPICE subcircuit a block; `dco.spice`, `mmd.spice` and `semra_analog.spice` are parents |
 | `rtl/` | Synthesisable SystemVerilog of the logic, and the d_cosim wrapper `semra_cosim` |
-| `benches/` | ngspice decks and command benches (`loop.py`, `dco.py`, `tdc.py`, `mmd.py`) |
-| `model/` | Behavioural DCO and divider for the settling run, the Python MASH and loop-gain model |
+| `benches/` | ngspice decks and command benches (`loop.py`, `model.py`, `dco.py`, `tdc.py`, `mmd.py`) |
+| `model/` | Behavioural DCO and divider for the settling run, the real-number model package and its corner fit, the Python MASH, loop-gain model and noise budget |
 | `tb/` | Logic testbenches (`tb/run.sh`) |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
 | `signoff/` | The sign-off configuration, the copy of the locked limits, and `pending` |
