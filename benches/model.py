@@ -88,6 +88,16 @@ def run_model(env, tag, args):
     return values, trace
 
 
+def check_window(data, window, need_lock):
+    """A measurement window in which the loop ran on: one divider edge a sample, and lock held."""
+    clears = data["clears"][window]
+    if np.any(clears != 1):
+        raise measure.MeasureError(f"{int(np.sum(clears != 1))} samples with an early or late divider "
+                                   "edge in the window (the loop closed again)")
+    if need_lock and np.any(data["lock"][window] != 1):
+        raise measure.MeasureError("the lock flag dropped in the window")
+
+
 def word_hz(word):
     n, f = word
     return (n + f / 65536) * FREF
@@ -130,6 +140,7 @@ def transfer_run(env, fit, n, scale):
                              + preset(fit, f_dco))
     data = measure.read_trace(trace)
     window = slice(len(data["cycle"]) - TONE_RECORD, len(data["cycle"]))
+    check_window(data, window, need_lock=False)
     output = measure.phase_error(data["dco_phase"][window], n)
     reference = -data["ref_offset_ps"][window] * 1e-12 * f_dco
     gains = measure.transfer(output, reference, bins)
@@ -184,6 +195,7 @@ def jitter_run(env, fit, word, mode, tag, extra=()):
                                          f"+cycles={cycles}", "+clk_out_on=0"]
                               + preset(fit, f_dco) + list(extra))
     data = measure.read_trace(trace)
+    check_window(data, slice(NOISE_SETTLE, None), need_lock=True)
     error = measure.phase_error(data["dco_phase"][NOISE_SETTLE:], f_dco / FREF)
     return measure.rms_jitter(error, f_dco), values
 
@@ -195,6 +207,7 @@ def spur_run(env, fit):
                                             "+mode=1", f"+cycles={cycles}", "+clk_out_on=0",
                                             "+noise_on=0"] + preset(fit, f_dco))
     data = measure.read_trace(trace)
+    check_window(data, slice(-SPUR_CYCLES, None), need_lock=True)
     error = measure.phase_error(data["dco_phase"][-SPUR_CYCLES:], f_dco / FREF)
     level, harmonic = measure.spur_dbc(error, SPUR_REPEAT)
     say(f"spur: largest at {harmonic} x {FREF / SPUR_REPEAT / 1e3:.2f} kHz, {level:.1f} dBc")
@@ -221,6 +234,10 @@ def main():
     failures = 0
     model_started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    def failed(name, error):
+        say(f"{name}: {error}")
+        print(f"{name} = failed: {error}", flush=True)
+
     for n in TARGETS_N:
         lock_time, values = cold_start(env, n)
         failures += int(values["assertion_failures"])
@@ -228,7 +245,12 @@ def main():
 
     for n in TARGETS_N:
         for scale in KDCO_SCALES:
-            bandwidth, peaking, values = transfer_run(env, fit, n, scale)
+            try:
+                bandwidth, peaking, values = transfer_run(env, fit, n, scale)
+            except measure.MeasureError as error:
+                failed("bw_mhz", f"{n} x REF, KDCO x{scale}: {error}")
+                failed("peaking_db", f"{n} x REF, KDCO x{scale}: {error}")
+                continue
             figure("bw_mhz", bandwidth / 1e6, 4)
             figure("peaking_db", peaking, 3)
 
@@ -237,9 +259,12 @@ def main():
         figure("step_settle_us", settled, 4)
         figure("step_min_period_ratio", ratio, 4)
 
-    level, values = spur_run(env, fit)
-    failures += int(values["assertion_failures"])
-    figure("spur_dbc", level, 4)
+    try:
+        level, values = spur_run(env, fit)
+        failures += int(values["assertion_failures"])
+        figure("spur_dbc", level, 4)
+    except measure.MeasureError as error:
+        failed("spur_dbc", error)
 
     # Jitter is an estimate from the DCO noise of the fit (.noise at the
     # cycle's bias points and the ISF) and the TDC's quantiser, never from a
@@ -247,17 +272,25 @@ def main():
     placeholder = result["noise"]["placeholder"]
     jitters = {}
     for word, mode, name in (((16, 0), 0, "jitter_int_ps"), (FRACTIONAL_WORD, 1, "jitter_frac_ps")):
-        jitter, values = jitter_run(env, fit, word, mode, name)
+        shown = name.replace("_ps", "_placeholder_ps") if placeholder else name
+        try:
+            jitter, values = jitter_run(env, fit, word, mode, name)
+        except measure.MeasureError as error:
+            failed(shown, error)
+            continue
         failures += int(values["assertion_failures"])
         jitters[name] = jitter
-        figure(name.replace("_ps", "_placeholder_ps") if placeholder else name, jitter * 1e12, 4)
+        figure(shown, jitter * 1e12, 4)
 
     budget = noise_budget.budget(fit, 16, NOISE_SETTLE + JITTER_CYCLES)
-    say(noise_budget.report(budget, jitters["jitter_int_ps"]))
+    say(noise_budget.report(budget, jitters.get("jitter_int_ps")))
     for row in budget["rows"]:
         figure(f"budget_{row['key']}_ps", row["share"] * 1e12, 3)
     figure("budget_rss_ps", budget["rss"] * 1e12, 3)
-    figure("budget_agreement_pct", noise_budget.agreement_pct(budget, jitters["jitter_int_ps"]), 3)
+    if "jitter_int_ps" in jitters:
+        figure("budget_agreement_pct", noise_budget.agreement_pct(budget, jitters["jitter_int_ps"]), 3)
+    else:
+        failed("budget_agreement_pct", "no time-domain jitter to compare with")
 
     figure("assertion_failures", failures)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -31,12 +31,14 @@ NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbi
 # DCO plan
 #===============================================================================
 # vring follows the ring current and hardly the band (within 6 mV over the
-# bank at tt), so one run serves the whole fit: a settle in the 0.8 GHz band,
-# the three fine codes there, then bits 0, 1 and 4 alone and the empty and
-# full banks at mid code, which fix the three unit weights of the bank. The
-# step from fine 1023 back to 512 gives the DAC's time constant.
-FIT_BAND = 4
-BANK_BANDS = (0, 1, 2, 16, 63)
+# bank at tt), so one run serves the whole fit: a settle in the empty bank,
+# then bands that only ever add bits, because a bit that opens leaves a
+# floating bottom plate that takes many cycles to pump up. The three fine
+# codes are taken in band 7, and the step from fine 1023 back to 512 gives
+# the DAC's time constant. Bands 0, 1, 3 and 7 to 63 fix the three unit
+# weights of the bank.
+FIT_BAND = 7
+BANK_BANDS = (0, 1, 3, 7, 31, 63)
 FIT_CODES = (0, 512, 1023)
 VRING_SETTLE_S = 50e-9        # the rest of the start drift is fitted and removed
 CODE_SETTLE_S = 8e-9
@@ -159,11 +161,13 @@ def nominal_period(band, fine):
 
 def dco_plan():
     """Segments of the main run: (band, fine, start, measure, cycles)."""
-    rows = [(FIT_BAND, 512, VRING_SETTLE_S, MEASURE_CYCLES),
-            (FIT_BAND, 0, CODE_SETTLE_S, MEASURE_CYCLES),
-            (FIT_BAND, 1023, CODE_SETTLE_S, MEASURE_CYCLES),
-            (FIT_BAND, 512, 0.0, STEP_CYCLES)]
-    rows += [(band, 512, None, MEASURE_CYCLES) for band in BANK_BANDS]
+    rows = [(BANK_BANDS[0], 512, VRING_SETTLE_S, MEASURE_CYCLES)]
+    for band in BANK_BANDS[1:]:
+        rows.append((band, 512, None, MEASURE_CYCLES))
+        if band == FIT_BAND:
+            rows += [(FIT_BAND, 0, CODE_SETTLE_S, MEASURE_CYCLES),
+                     (FIT_BAND, 1023, CODE_SETTLE_S, MEASURE_CYCLES),
+                     (FIT_BAND, 512, 0.0, STEP_CYCLES)]
     plan, start = [], 0.0
     for band, fine, settle, cycles in rows:
         period = nominal_period(band, fine) * SLOW_MARGIN
@@ -236,7 +240,8 @@ def start_drift(edges, start, stop):
     """Relative period drift p(t) / p_final - 1 = A exp(-t / tau) after the start.
 
     Fitted to the periods from 10 ns to the end of the first segment, so
-    later segments can be corrected for what remains of it.
+    later segments can be corrected for what remains of it. The fitted final
+    period comes back too.
     """
     inside = edges[(edges > 10e-9) & (edges < stop)]
     mids, periods = (inside[1:] + inside[:-1]) / 2 - start, np.diff(inside)
@@ -247,8 +252,8 @@ def start_drift(edges, start, stop):
         (final, amplitude), *_ = np.linalg.lstsq(basis, periods, rcond=None)
         error = float(np.sum((final + amplitude * shape - periods) ** 2))
         if best is None or error < best[0]:
-            best = (error, tau, amplitude / final)
-    return dict(tau_s=best[1], share=best[2])
+            best = (error, tau, amplitude / final, final)
+    return dict(tau_s=best[1], share=best[2], final_s=best[3])
 
 
 def remove_drift(plan, drift):
@@ -270,21 +275,23 @@ def fit_dco(env):
     bank = fit_file.fit_bank(points)
     log(f"bank fit: weights {np.round(bank['weights'], 4)}, worst error {bank['error'] * 100:.3f}%")
 
-    high, step = plan[2], plan[3]
+    index = next(k for k, p in enumerate(plan) if p["cycles"] == STEP_CYCLES)
+    high, step = plan[index - 1], plan[index]
     before = high["edges"][high["edges"] < step["start"]]
     after = edges[(edges > step["start"]) & (edges < step["end"])]
     dac = dac_response(before[-4:], after, step["start"])
 
-    # The warm run starts as the main run does, so the start drift cancels
-    # between their first segments.
-    mid = plan[0]
-    drift_plan = [dict(mid, edges=None)]
-    _, used = dco_deck(env, drift_plan, "dco_warm", temp=env["temp"] + DRIFT_DEGREES)
+    # The warm run repeats the first segment, and each run's final period
+    # is taken from its own fitted start drift.
+    first = plan[0]
+    drift_plan = [dict(first, edges=None)]
+    warm_edges, used = dco_deck(env, drift_plan, "dco_warm", temp=env["temp"] + DRIFT_DEGREES)
     cpu += used
-    coefficient = (drift_plan[0]["hz"] / mid["raw_hz"] - 1) / DRIFT_DEGREES
+    warm = start_drift(warm_edges, 0.0, first["end"])
+    coefficient = (drift["final_s"] / warm["final_s"] - 1) / DRIFT_DEGREES
     log(f"drift {coefficient * 1e6:.0f} ppm/C, DAC time constant {dac['tau_s'] * 1e12:.0f} ps")
     return dict(points=points, bank=bank, temp_coeff=coefficient, dac=dac, cpu_s=cpu,
-                vring=mid["vring"], band_hz=step["hz"], start=drift)
+                vring=step["vring"], band_hz=step["hz"], start=drift)
 
 
 #===============================================================================
@@ -368,9 +375,7 @@ def thresholds_from(subs, phases):
         raise CornerError(f"transitions found into phases {sorted(found)} only")
     raw = np.array([found[p] for p in range(8)])
     raw = np.where(raw - np.arange(8) > 4, raw - 8, raw)
-    raw = np.where(raw - np.arange(8) < -4, raw + 8, raw)
-    # a common offset only moves every code alike, so it is removed
-    return raw - np.mean(raw - np.arange(8))
+    return np.where(raw - np.arange(8) < -4, raw + 8, raw)
 
 
 def fit_tdc(env, band, vring, frequency):
@@ -391,7 +396,7 @@ def fit_tdc(env, band, vring, frequency):
     if len(launches) < 4 or len(release) != 1:
         raise CornerError("the divider did not start")
 
-    subs, phases, latest = [], [], 0.0
+    subs, phases, offsets, latest = [], [], [], 0.0
     for k, rise in enumerate(ref_up[:-1]):
         before = ring[ring <= rise]
         after = ring[ring > rise]
@@ -404,6 +409,13 @@ def fit_tdc(env, band, vring, frequency):
         if phase is None:
             raise CornerError(f"illegal sampler pattern {bits} at {rise * 1e9:.2f} ns")
         phases.append(phase)
+        capture = "cntb" if phase < 4 else "cnta"
+        count = sum(int(np.interp(read_at, time, outputs[f"{capture}{i}"]) > vdd / 2) << i
+                    for i in range(3))
+        launched = launches[launches < rise]
+        code = 8 * count + phase
+        if len(launched) and 8 <= code <= 48:
+            offsets.append(8.0 * (rise - launched[-1]) / (after[0] - before[-1]) - code - 0.5)
         for name in TDC_OUTPUTS:
             moves = np.concatenate([crossings(time, outputs[name], vdd / 2, True),
                                     crossings(time, outputs[name], vdd / 2, False)])
@@ -421,10 +433,19 @@ def fit_tdc(env, band, vring, frequency):
     intervals = [int(np.count_nonzero((ckv > a) & (ckv <= b))) for a, b in zip(launches, launches[1:])]
     if any(i != TDC_MODULUS for i in intervals):
         raise CornerError(f"divider intervals {intervals}, modulus {TDC_MODULUS}")
+
+    # The code's zero lies `zero` steps after fdiv, on an edge of the
+    # counter's clock, so that clock's phase in the ring period follows.
+    if len(offsets) < 10:
+        raise CornerError(f"only {len(offsets)} samples place the code against fdiv")
+    zero = float(np.median(offsets))
+    measured = 1.0 / float(np.median(np.diff(ring)))
+    counter_phase = (0.25 + float(np.mean(delays)) * measured + zero / 8.0) % 1.0
     log(f"TDC thresholds {np.round(thresholds, 3)}, latest output {latest * 1e9:.2f} ns; "
-        f"fdiv {np.mean(delays) * 1e12:.0f} ps after CKV, first edge on CKV edge {first_count}")
+        f"fdiv {np.mean(delays) * 1e12:.0f} ps after CKV, first edge on CKV edge {first_count}; "
+        f"code zero {zero:.2f} steps after fdiv, counter clock at {counter_phase:.3f} of a period")
     return dict(thresholds=thresholds, out_s=latest, mmd_delay_s=float(np.mean(delays)),
-                first_edge=first_count, cpu_s=cpu)
+                first_edge=first_count, counter_phase=counter_phase, zero=zero, cpu_s=cpu)
 
 
 #===============================================================================
@@ -459,7 +480,7 @@ def fit_corner(env, out):
                   bias_settle_ps=NOMINAL["bias_settle_ps"], tdc_out_ps=tdc["out_s"] * 1e12,
                   mmd_delay_ps=tdc["mmd_delay_s"] * 1e12, mmd_ckv_phase=0.25,
                   noise_white_hz2=noise["white_hz2"], noise_flicker_hz2=noise["flicker_hz2"],
-                  noise_placeholder=noise["placeholder"])
+                  noise_placeholder=noise["placeholder"], tdc_counter_phase=tdc["counter_phase"])
     notes = [f"Written by model/fit_corner.py from schematic block runs at corner {env['corner']}.",
              f"Bank fit worst error {dco['bank']['error'] * 100:.3f}% over {len(dco['points'])} points.",
              "The ring start delay and the bias settling time are the block benches' figures."]
@@ -482,7 +503,7 @@ NOMINAL = dict(fref_hz=50e6, temp_c=25.0, dco_temp_coeff=-3e-4, dco_tau_ps=0.0,
                dco_start_ps=5000.0, dco_start_drift=-0.007, dco_start_tau_ps=40000.0,
                bias_settle_ps=550000.0, tdc_out_ps=2000.0, mmd_delay_ps=400.0,
                mmd_ckv_phase=0.25, noise_white_hz2=1262.0, noise_flicker_hz2=2.52e8,
-               noise_placeholder=1)
+               noise_placeholder=1, tdc_counter_phase=0.0)
 NOMINAL_TOP_HZ = 1.07e9
 NOMINAL_LOW_HZ = 0.21e9
 NOMINAL_DRIVE = (1.0, -0.15, 0.02)

@@ -13,7 +13,7 @@ FORMAT = 1
 SCALARS = ("fref_hz", "temp_c", "dco_temp_coeff", "dco_tau_ps", "dco_start_ps",
            "dco_start_drift", "dco_start_tau_ps", "bias_settle_ps", "tdc_out_ps",
            "mmd_delay_ps", "mmd_ckv_phase", "noise_white_hz2", "noise_flicker_hz2",
-           "noise_placeholder")
+           "noise_placeholder", "tdc_counter_phase")
 
 
 class FitError(Exception):

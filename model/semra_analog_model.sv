@@ -44,7 +44,7 @@ module semra_analog_model #(
     real   start_ps, start_drift, start_tau_ps;
     real   bias_settle_ps;
     real   tdc_out_ps;
-    real   mmd_delay_ps, ckv_phase;
+    real   mmd_delay_ps, ckv_phase, counter_phase;
     real   white_hz2, flicker_hz2;
     int    noise_placeholder;
 
@@ -74,7 +74,7 @@ module semra_analog_model #(
         $fatal(1, "semra_analog_model: %s", text);
     endfunction
 
-    localparam int KEYS = 15;
+    localparam int KEYS = 16;
 
     // Icarus cannot switch on a string, so the keys are compared in turn.
     function automatic int key_index(input string key);
@@ -94,6 +94,7 @@ module semra_analog_model #(
         names[12] = "noise_white_hz2";
         names[13] = "noise_flicker_hz2";
         names[14] = "noise_placeholder";
+        names[15] = "tdc_counter_phase";
         for (int i = 0; i < KEYS; i++)
             if (key == names[i]) return i;
         return -1;
@@ -173,11 +174,13 @@ module semra_analog_model #(
         white_hz2         = values[12];
         flicker_hz2       = values[13];
         noise_placeholder = int'(values[14]);
+        counter_phase     = values[15];
 
         for (int i = 1; i < 8; i++)
             if (threshold[i] <= threshold[i - 1] || threshold[i] - threshold[i - 1] > 2.0)
                 fit_error("tdc thresholds must rise by 0 to 2 steps");
         if (white_hz2 < 0.0 || flicker_hz2 < 0.0) fit_error("negative noise");
+        if (counter_phase < 0.0 || counter_phase >= 1.0) fit_error("tdc_counter_phase must lie in 0 to 1");
         if (start_tau_ps <= 0.0 || dco_tau_ps < 0.0 || tdc_out_ps <= 0.0 || tdc_out_ps > 4000.0)
             fit_error("start time constant, DAC time constant or TDC output delay out of range");
     endtask
@@ -435,7 +438,8 @@ module semra_analog_model #(
     // Launch edges sit on CKV edges, at phase n + ckv_phase. After mmd_rst
     // falls the first launch is CKV edge m + 3, and each interval is the m
     // found one CKV period before the edge that starts it. fdiv follows a
-    // launch by mmd_delay_ps, and the TDC counter clears on the next ph0.
+    // launch by mmd_delay_ps, and the TDC counter clears on the next edge of
+    // its own clock, at phase n + counter_phase.
     real    launch_phase  = 0.0;
     real    origin [0:7];
     int     origins       = 0;
@@ -452,7 +456,9 @@ module semra_analog_model #(
     endfunction
 
     function automatic real origin_of(input real launch);
-        return $ceil(launch + mmd_delay_ps * 1.0e-12 * frequency_at($realtime) - 1.0e-9);
+        real arrival;
+        arrival = launch + mmd_delay_ps * 1.0e-12 * frequency_at($realtime) - counter_phase;
+        return $ceil(arrival - 1.0e-9) + counter_phase;
     endfunction
 
     real release_time  = 0.0;
@@ -514,9 +520,9 @@ module semra_analog_model #(
     // TDC
     //==========================================================================
     // Sampler i reads 1 from threshold i to threshold i + 4 of each period,
-    // and its complement is phase i + 4. The 3-bit counter counts ph0 edges
-    // after its clear and saturates at 7. Capture B takes the counter on the
-    // first ph6 after REF, capture A the ph4 shadow on the first ph2 after it.
+    // and its complement is phase i + 4. The 3-bit counter counts its clock's
+    // edges after the clear and saturates at 7. Capture B takes the counter
+    // on the first ph6 after REF, capture A the ph4 shadow on the first ph2.
     real tdc_phase    = 0.0;       // phase at the last sample
     real tdc_tau      = 0.0;       // steps from the last clear to the sample
     int  tdc_code     = 0;         // ideal code, floor of tdc_tau, for checks
@@ -587,8 +593,9 @@ module semra_analog_model #(
         at = $realtime + ref_offset;
         if (ref_offset > 0.0) #(ref_offset);
         sampled  = phase_at(at);
-        strobe_b = $floor(sampled - 0.75) + 1.75;
-        strobe_a = $floor(sampled - 0.25) + 1.25;
+        // the strobes come from the counter's clock domain, so they move with it
+        strobe_b = $floor(sampled - counter_phase - 0.75) + 1.75 + counter_phase;
+        strobe_a = $floor(sampled - counter_phase - 0.25) + 1.25 + counter_phase;
         phases   = sampled_phases(sampled);
         count_b  = counter_at(strobe_b);
         count_a  = counter_at(strobe_a - 0.75);
