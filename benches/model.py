@@ -103,9 +103,18 @@ def word_hz(word):
     return (n + f / 65536) * FREF
 
 
+# The runs that start from preset codes also close the loop two DCO periods
+# late, as the loop bench does, so the first samples read 16 to 32 steps
+# early. The logic's own restart puts the first sample near code 0, where a
+# divider edge that arrives a little late reads as a missing one (design
+# notes, section 7).
+PRESET_OFFSET = -2
+
+
 def preset(fit, target_hz):
     band, code = fit_file.band_for(fit, target_hz)
-    return [f"+preset_band={band}", f"+preset_fine={int(round(code))}"]
+    return [f"+preset_band={band}", f"+preset_fine={int(round(code))}",
+            f"+preset_offset={PRESET_OFFSET}"]
 
 
 #===============================================================================
@@ -169,7 +178,8 @@ def step_run(env, fit):
             f"+freq_n={first[0]}", f"+freq_f={first[1]}", "+mode=1", f"+cycles={cycles}",
             f"+word_at={at}", f"+word_n={second[0]}", f"+word_f={second[1]}", "+noise_on=0",
             f"+window_from={at}", f"+window_to={cycles}", f"+preset_band={band}",
-            f"+preset_fine={int(round(codes[0 if name == 'up' else 1]))}"])
+            f"+preset_fine={int(round(codes[0 if name == 'up' else 1]))}",
+            f"+preset_offset={PRESET_OFFSET}"])
         data = measure.read_trace(trace)
         target = word_hz(second)
         # the word reaches the logic on the write after word_at

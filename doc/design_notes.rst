@@ -560,3 +560,29 @@ a lock flag that drops after it was first raised is a failure too.
    code passed 63 in lock (an assertion), and lock never returned; the
    fractional jitter run at 15.9 x REF passed 63 too. The fix belongs to the
    logic, and the model adds nothing of its own here.
+
+7.13 The counter's clock is not ph0
+   The first fit placed the TDC's counter clears on the ph0 edge after fdiv
+   and removed the common offset of the sampler thresholds. The TDC run gives
+   the code's zero against fdiv as well (0.75 steps before the fdiv crossing
+   at tt, 3.0 steps before it at ss_hot, both in the time of REF at the
+   TDC's input), and with the thresholds as measured that puts the counter's
+   clock at 0.82 of a ring period at tt and 0.75 at ss_hot, where the fit
+   had assumed 0. The fit now keeps the raw thresholds and writes the
+   counter's phase (``tdc_counter_phase``), and the model takes its strobes
+   in that clock's domain, as the TDC takes them from the shifted nodes.
+
+7.14 First sample after loop close at the edge of the TDC's range
+   The logic's restart places the first TDC sample near code 0 (an error of
+   8 LEAD - 31.5 steps). With the divider's delay (0.84 ns from the ring's
+   ph2 crossing to fdiv at tt, 1.10 ns at ss_hot) and the counter's phase of
+   note 7.13, the model's first sample after a loop close came 3.4 steps
+   before the code's zero at ss_hot (band 1, fine 556, 0.8 GHz) and in one
+   tt run at 0.75 GHz (band 4, fine 445), depending on where the release
+   falls in the ring period. That sample reads as a missing divider edge,
+   its saturated code drives the fine code down, the next sample sees two
+   edges, and each loop close repeats it until the fine code sits at 0. The
+   transistor step run at ss_hot also read code 0 and lost lock, which this
+   may explain; that was not checked. The fix belongs to the restart (the plan's phase-aligned restart puts
+   the first code near the set point); meanwhile the model bench closes its
+   preset runs two periods late (PRESET.offset = -2), as the loop bench does.

@@ -302,16 +302,29 @@ def fit_dco(env):
 # kit clock buffer. REF edges two ring periods apart move against the ring
 # by 1/64 of a period, so one period of sampler transitions is laid out in
 # steps of 0.125 code, each edge next to the last as in the tdc bench's
-# vernier. Every output drives a kit buffer, as in the IP.
+# vernier. Every output drives a kit buffer, as in the IP. Two periods
+# between edges make the vernier 16 times as sensitive to the ring's period
+# as its step, so the run starts as the DCO run does, in a band that run
+# measured, and the edges follow that band's measured period and the start
+# drift fitted there.
 TDC_POINTS = 64
-TDC_START_S = 12e-9           # vring preset from the DCO run
+TDC_START_S = 12e-9
 TDC_MODULUS = 16
 RESET_RELEASE_S = 4.3e-9
 TDC_OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
                + [f"cntb{i}" for i in range(3)] + ["early", "late"])
 
 
-def tdc_deck(env, band, vring, period):
+def reference_edges(period, drift, count, spacing):
+    """Times at which the ring, started at 0 with the fitted drift, has moved
+    on by `spacing` periods from the first edge at TDC_START_S."""
+    grid = np.linspace(0.0, TDC_START_S + (count + 2) * spacing * period * 1.05, 200001)
+    phase = (grid - drift["share"] * drift["tau_s"] * (1 - np.exp(-grid / drift["tau_s"]))) / period
+    first = np.interp(TDC_START_S, grid, phase)
+    return np.interp(first + spacing * np.arange(count), phase, grid)
+
+
+def tdc_deck(env, band, period, drift):
     vdd = env["vdd"]
     phases = " ".join(f"ph{i}" for i in range(8))
     rows = ["* model fit, TDC and divider"] + dco_fixture(env, kit_include(env))
@@ -322,11 +335,8 @@ def tdc_deck(env, band, vring, period):
              f"rrst rst_s rst {SOURCE_OHMS}",
              "xmmd vdda 0 ckv m0 m1 m2 m3 m4 rst fdiv mmd",
              "xq_fdiv fdiv 0 0 vdda vdda fdiv_q sky130_fd_sc_hd__buf_2"]
-    spacing = 2 * period + period / TDC_POINTS
-    first = TDC_START_S
     edges = []
-    for k in range(TDC_POINTS + 1):
-        rise = first + k * spacing
+    for rise in reference_edges(period, drift, TDC_POINTS + 1, 2 + 1 / TDC_POINTS):
         edges += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + period, vdd), (rise + period + EDGE_S, 0.0)]
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in [(0.0, 0.0)] + edges)
     rows += [f"vref ref_s 0 pwl({text})", f"rref ref_s ref_in {SOURCE_OHMS}",
@@ -334,8 +344,8 @@ def tdc_deck(env, band, vring, period):
              "xrefq ref 0 0 vdda vdda ref_q sky130_fd_sc_hd__buf_2",
              f"xtdc vdda 0 {phases} ref fdiv " + " ".join(TDC_OUTPUTS) + " tdc"]
     rows += [f"xq_{name} {name} 0 0 vdda vdda {name}_q sky130_fd_sc_hd__buf_2" for name in TDC_OUTPUTS]
-    stop = first + (TDC_POINTS + 1) * spacing + period
-    rows += [ring_kick() + f" v(xdco.vring)={vring:.4f}", NODESET, ".options method=trap klu",
+    stop = edges[-1][0] + 2 * period
+    rows += [ring_kick(), NODESET, ".options method=trap klu",
              ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}",
              "let dif = v(ph0) - v(ph4)", "let dif26 = v(ph2) - v(ph6)",
              "wrdata tdc_fit.txt dif dif26 v(ref) v(fdiv) v(rst) "
@@ -378,9 +388,9 @@ def thresholds_from(subs, phases):
     return np.where(raw - np.arange(8) < -4, raw + 8, raw)
 
 
-def fit_tdc(env, band, vring, frequency):
+def fit_tdc(env, band, frequency, drift):
     period = 1.0 / frequency
-    cpu = tdc_deck(env, band, vring, period)
+    cpu = tdc_deck(env, band, period, drift)
     vdd = env["vdd"]
     count = 5 + len(TDC_OUTPUTS)
     time, columns = read_columns(env["dir"] / "tdc_fit.txt", count)
@@ -471,9 +481,11 @@ def fit_corner(env, out):
     dco = fit_dco(env)
     table = fit_file.bank_table(dco["bank"]["weights"], dco["bank"]["drive"])
     fit = dict(table=table)
-    band, code = fit_file.band_for(dict(table=table), 0.8e9, low=0.0, high=1.0)
-    tdc = fit_tdc(env, band, dco["vring"], fit_file.table_frequency(table[band], 512))
-    noise = dco_noise(env, band, round(code))
+    measured = {b: hz for b, x, hz in dco["points"] if x == 512}
+    band = min(measured, key=lambda b: abs(measured[b] - 0.8e9))
+    tdc = fit_tdc(env, band, measured[band], dco["start"])
+    noise_band, code = fit_file.band_for(dict(table=table), 0.8e9)
+    noise = dco_noise(env, noise_band, round(code))
     values = dict(fref_hz=50e6, temp_c=env["temp"], dco_temp_coeff=dco["temp_coeff"],
                   dco_tau_ps=dco["dac"]["tau_s"] * 1e12, dco_start_ps=NOMINAL["dco_start_ps"],
                   dco_start_drift=-dco["start"]["share"], dco_start_tau_ps=dco["start"]["tau_s"] * 1e12,

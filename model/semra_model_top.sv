@@ -82,6 +82,7 @@ module semra_model_top;
     int freq_f        = 0;
     int preset_band   = -1;
     int preset_fine   = 512;
+    int preset_offset = 0;
     int kp            = -1;
     int ki            = -1;
     int word_at       = -1;
@@ -100,6 +101,7 @@ module semra_model_top;
         void'($value$plusargs("freq_f=%d", freq_f));
         void'($value$plusargs("preset_band=%d", preset_band));
         void'($value$plusargs("preset_fine=%d", preset_fine));
+        void'($value$plusargs("preset_offset=%d", preset_offset));
         void'($value$plusargs("kp=%d", kp));
         void'($value$plusargs("ki=%d", ki));
         void'($value$plusargs("word_at=%d", word_at));
@@ -210,7 +212,8 @@ module semra_model_top;
 
         write_register(ADDR_FREQ, freq_word(freq_n, freq_f));
         if (kp >= 0 && ki >= 0) write_register(ADDR_LOOP, {16'(ki), 16'(kp)});
-        if (preset_band >= 0) write_register(ADDR_PRESET, {16'd0, 10'(preset_fine), 6'(preset_band)});
+        if (preset_band >= 0)
+            write_register(ADDR_PRESET, {8'd0, 4'(preset_offset), 4'd0, 10'(preset_fine), 6'(preset_band)});
         write_register(ADDR_CTRL, {29'd0, 2'(mode), 1'b1});
 
         fork
