@@ -238,7 +238,8 @@ def main():
     figure("fit_cpu_min", result["cpu_s"] / 60, 3)
     figure("dco_fit_error_pct", result["dco"]["bank"]["error"] * 100, 3)
     figure("kdco_khz_800", fit_file.kdco(fit, *fit_file.band_for(fit, 0.8e9)) / 1e3, 4)
-    figure("tdc_inl_lsb", float(np.max(np.abs(fit["thresholds"] - np.arange(8)))), 3)
+    offsets = np.asarray(fit["thresholds"]) - np.arange(8)
+    figure("tdc_inl_lsb", float(np.max(np.abs(offsets - offsets.mean()))), 3)
     figure("noise_placeholder", result["noise"]["placeholder"])
 
     failures = 0

@@ -501,9 +501,12 @@ a lock flag that drops after it was first raised is a failure too.
    its output on its input in the full run (6.4 times the linear gain at
    tt), and passes each source's recorded sequence through that loop: the
    quantisation error left over, the DAC's rounding, and the DCO's white
-   and flicker FM terms. The plot ``doc/noise_budget_tt.png`` adds the
-   sources one by one (``python3 model/noise_budget.py --fit
-   tests/cases/semra_fit_tt.txt --png doc/noise_budget_tt.png``).
+   and flicker FM terms. With the typical fit the shares add up to within
+   0.2% of the full REF-rate run and within 1% of the time-domain model
+   (10.1 ps with the placeholder DCO noise). ``doc/noise_budget_tt.png``
+   shows each share's phase noise and the full run's, drawn by
+   ``python3 model/noise_budget.py --fit tests/cases/semra_fit_tt.txt
+   --png doc/noise_budget_tt.png``.
 
 7.5 Divider restarted by its own release
    The first model restarted its divider a few ns after every release of

@@ -153,7 +153,8 @@ def budget(fit, ratio=16, cycles=50000, gains=None, seed=SEED_BUDGET):
                                                                    else key]
         phase_psd = np.concatenate(([0.0], psd[1:] * np.abs(response) ** 2))
         power = measure.integrate(freqs, phase_psd, 10e3, 25e6)
-        rows.append(dict(key=key, name=name, origin=origin, share=math.sqrt(power) / f_dco))
+        rows.append(dict(key=key, name=name, origin=origin, share=math.sqrt(power) / f_dco,
+                         freqs=freqs, psd=phase_psd))
     rss = math.sqrt(sum(row["share"] ** 2 for row in rows))
     return dict(rows=rows, full=full, rss=rss, gain=gain, series=series)
 
@@ -180,34 +181,48 @@ def agreement_pct(result, time_domain):
 #===============================================================================
 # Plot
 #===============================================================================
-def plot(fit, ratio, cycles, path, seed=SEED_BUDGET):
-    """Phase noise of the locked loop as the sources are added one by one."""
+def smoothed(freqs, psd, edges):
+    """Mean of a PSD in each band between `edges`, at the bands' centres."""
+    centres, values = [], []
+    for low, high in zip(edges[:-1], edges[1:]):
+        inside = (freqs >= low) & (freqs < high)
+        if inside.any():
+            centres.append(math.sqrt(low * high))
+            values.append(psd[inside].mean())
+    return np.array(centres), np.array(values)
+
+
+def plot(result, fit, ratio, path):
+    """Phase noise of the locked loop by source, and of the full run."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     f_dco = ratio * FREF
-    gains = default_gains()
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=110)
-    flags = dict(tdc=True, dac=False, white=False, flicker=False)
-    for key, name, _ in SOURCES:
-        flags[key] = True
-        series = loop_run(fit, ratio, cycles, gains, seed=seed, **flags)
-        error = measure.phase_error(series + ratio * np.arange(len(series)), ratio)
-        freqs, psd = measure.spectrum(error)
-        keep = (freqs >= 10e3) & (freqs <= 25e6)
-        level = 10 * np.log10(np.maximum(psd[keep], 1e-30) * (2 * np.pi) ** 2 / 2)
-        jitter = measure.rms_jitter(error, f_dco) * 1e12
-        axes.semilogx(freqs[keep], level, label=f"+ {name} ({jitter:.1f} ps)")
+    edges = np.geomspace(10e3, 25e6, 61)
+    figure, axes = plt.subplots(figsize=(6.0, 3.8), dpi=100)
+
+    def level(psd):
+        return 10 * np.log10(np.maximum(psd, 1e-30) * (2 * np.pi) ** 2 / 2)
+
+    for row in result["rows"]:
+        x, y = smoothed(row["freqs"], row["psd"], edges)
+        axes.semilogx(x, level(y), label=f"{row['name']} ({row['share'] * 1e12:.1f} ps)")
+    series = result["series"]
+    freqs, psd = measure.spectrum(measure.phase_error(series + ratio * np.arange(len(series)), ratio))
+    x, y = smoothed(freqs, psd, edges)
+    axes.semilogx(x, level(y), "k", linewidth=1.5,
+                  label=f"loop, every source ({result['full'] * 1e12:.1f} ps)")
     offset = np.geomspace(10e3, 25e6, 200)
     values = fit["values"]
     free = (values["noise_white_hz2"] + values["noise_flicker_hz2"] / offset) / (2 * offset ** 2)
-    axes.semilogx(offset, 10 * np.log10(free), "k--", label="free-running DCO")
+    axes.semilogx(offset, 10 * np.log10(free), "k--", linewidth=0.8, label="free-running DCO")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     note = ", DCO noise a placeholder" if values["noise_placeholder"] else ""
-    axes.set_title(f"Locked loop at {f_dco / 1e9:.2f} GHz, integer mode, REF-rate model, "
-                   f"fit {fit['corner']}{note}", fontsize=8)
+    axes.set_title(f"{f_dco / 1e9:.2f} GHz integer mode, REF-rate model, fit {fit['corner']}{note}",
+                   fontsize=8)
+    axes.set_ylim(-170, -50)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -238,7 +253,7 @@ def main(argv=None):
     if time_domain:
         print(f"agreement: {agreement_pct(result, time_domain):.1f}% (limit {AGREEMENT_PCT:.0f}%)")
     if args.png:
-        plot(fit, args.ratio, args.cycles, args.png)
+        plot(result, fit, args.ratio, args.png)
     return 0
 
 
