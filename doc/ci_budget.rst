@@ -55,6 +55,14 @@ figures are schematic.
      - the same run; its printed ``settle_cpu_min`` (124) also counted the
        step run, which ended while it ran, and the bench now takes each run's
        own resource usage
+   * - ``model``, fits (DCO run of 270 ns, warm run, TDC and divider run)
+       and 23 model runs
+     - 8.5 min (fits), 0.07 min (model runs)
+     - 9.2 min (ss_hot), 10.6 min (ff_cold) for the fits; model runs
+       under 0.1 min
+     - ``fit_cpu_min`` and ``model_cpu_s`` printed by ``signoff sim ...
+       model`` at each corner, one corner at a time on a machine shared with
+       other runs; over its 8-minute share
    * - ``tests/`` (pytest) and ``tb/run.sh``
      - 3 s and about 2 min
      - none

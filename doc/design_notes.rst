@@ -460,7 +460,9 @@ a lock flag that drops after it was first raised is a failure too.
    TDC with the divider (modulus 16) and the ring near 0.8 GHz sweeps REF
    across one ring period in steps of 0.125 code, two periods apart, and
    gives the eight thresholds, the latest output change and the divider's
-   delay from its CKV edge. ``model/dco_noise.py`` is not in the project
+   delay from its CKV edge. The committed typical fit
+   (``tests/cases/semra_fit_tt.txt``) is the one that ``signoff sim
+   signoff/semra.toml model --corner tt`` wrote. ``model/dco_noise.py`` is not in the project
    yet, so the fit carries the plan's -92 dBc/Hz at 1 MHz with a 200 kHz
    flicker corner as a placeholder, and the bench prints jitter only under
    names that no row judges (``jitter_int_placeholder_ps``).
@@ -589,3 +591,71 @@ a lock flag that drops after it was first raised is a failure too.
    may explain; that was not checked. The fix belongs to the restart (the plan's phase-aligned restart puts
    the first code near the set point); meanwhile the model bench closes its
    preset runs two periods late (PRESET.offset = -2), as the loop bench does.
+
+7.15 DCO frequency rises with temperature
+   The warm runs of the fit (20 C above the corner, same start) gave
+   +1570 ppm/C at tt, +496 ppm/C at ss_hot and +2435 ppm/C at ff_cold, so
+   the ring speeds up by 3% from 25 to 45 C at tt. At a DCO gain of about
+   0.015% of the frequency a code, that is about 10 fine codes a degree, and
+   the fine span of one band covers about 90 C. Where it comes from (the
+   bias's resistor or the ring's devices) was not looked into. The model
+   carries the term, and the temperature ramp knob exercises it.
+
+7.16 Results
+   The table below gives the ``model`` bench's figures from ``signoff sim
+   signoff/semra.toml model --corner C`` at each corner. All are model
+   figures on fits from schematic block runs, with the logic's default gains
+   (no gain normalisation or band search in the logic yet) and the
+   placeholder DCO noise; the jitter figures are therefore printed under
+   placeholder names and no row judges them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - Bandwidth at 0.4 / 0.6 / 0.8 GHz (KDCO x1.0)
+        - 0.61 / 0.83 / 1.09 MHz
+        - 0.51 / 0.71 / 0.89 MHz
+        - 0.64 / 0.89 / 1.18 MHz
+      * - Peaking at 0.4 / 0.6 / 0.8 GHz (KDCO x1.0)
+        - 2.88 / 2.29 / 1.81 dB
+        - 3.26 / 2.52 / 2.15 dB
+        - 2.80 / 2.02 / 1.70 dB
+      * - Cold start from reset to lock, 0.4 / 0.6 / 0.8 GHz
+        - none in 50 us
+        - none / none / 3.71 us
+        - none in 50 us
+      * - Word step settling, up / down
+        - none in 10 us / 0.70 us
+        - none in 10 us / 0.88 us
+        - none in 10 us / 0.70 us
+      * - Shortest output period over the new period, up / down
+        - 0.977 / 0.953
+        - 0.988 / 0.952
+        - 0.971 / 0.953
+      * - Fractional spur at F = 1/64
+        - -37.9 dBc
+        - -37.8 dBc
+        - -32.8 dBc
+      * - Integer jitter at 0.8 GHz, placeholder DCO noise
+        - 10.1 ps
+        - 9.35 ps
+        - 10.6 ps
+      * - Noise budget, rss of the shares, and its distance from that
+        - 10.1 ps, 0.4%
+        - 9.23 ps, 1.3%
+        - 10.6 ps, 0.6%
+      * - Fits and whole bench, CPU minutes (machine shared with other runs)
+        - 8.5, 8.6
+        - 9.2, 9.3
+        - 10.6, 10.7
+
+   The fractional runs near 0.8 GHz (15.9 x REF) lost lock at every corner
+   (note 7.12), so no fractional jitter was measured. The fractional spur at
+   ff_cold misses -35 dBc because the thresholds of phases 4 to 7 sit about
+   0.1 step below those of phases 0 to 3, a pattern that repeats every
+   period and so lands on the 781 kHz fundamental, inside the loop. The
+   phase-spacing correction in the logic is meant to remove it.
