@@ -450,10 +450,11 @@ a lock flag that drops after it was first raised is a failure too.
    ``model/fit_corner.py`` simulates the blocks through ``$SIGNOFF_HEADER``
    and ``$SIGNOFF_NETLIST`` and writes the fit into ``$SIGNOFF_DIR``. One DCO
    run, with the ring loaded by four d2s_buffer inputs and the TDC, settles
-   for 50 ns in band 4, measures fine codes 0, 512 and 1023 there, then
-   bands 0, 1, 2, 16 and 63 at code 512. The step back from 1023 to 512
-   gives the DAC's time constant (0.88 ns at tt), and a second run 20 C
-   warmer gives the drift term. The band bank is fitted as f = G(fine) /
+   for 50 ns in band 0 and then steps through bands 1, 3, 7, 31 and 63 at
+   code 512, taking fine codes 0 and 1023 in band 7 on the way, so that no
+   bank bit ever opens. The step back from 1023 to 512 gives the DAC's time
+   constant (0.86 ns at tt, 1.14 ns at ss_hot, 0.80 ns at ff_cold), and a
+   second run 20 C warmer gives the drift term. The band bank is fitted as f = G(fine) /
    C(band), with C = 1 + the unit weights of the set bits: bits 0 and 1
    each carry their own unit weight, and bits 2 to 5, which share one
    switch between four MIM units, one weight between them. One run of the
@@ -543,7 +544,10 @@ a lock flag that drops after it was first raised is a failure too.
    run within 0.07%, except band 0 at 0.36%: the open bits' floating bottom
    plates swing with the ring, so the bank is not exactly additive. The
    three-weight bank fits the same points within 0.36% and needs three bank
-   bands instead of seven.
+   bands instead of seven. A bit that opens leaves a floating bottom plate
+   that takes many cycles to pump up: with bands that opened bit 2 before
+   band 0 the ss_hot fit missed band 0 by 1.9%, so the run now only adds
+   bits (worst error 0.25% at tt, 1.0% at ss_hot, 0.08% at ff_cold).
 
 7.10 Temperature option ignored
    The first warm run set ``.option temp`` after the header's ``.temp 25``

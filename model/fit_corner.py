@@ -217,23 +217,23 @@ def dco_deck(env, plan, tag, temp=None, vring=None):
 def dac_response(before, after, step_at):
     """Time constant of the period after a fine step, from the ring's edge times.
 
-    The period before the step is taken as flat; after it, each period is
-    fitted by p(t) = p1 + (p0 - p1) exp(-t / tau) over a grid of tau.
+    Each period after the step is fitted by p(t) = p1 + A exp(-t / tau) over
+    a grid of tau, with p1 and A free, so the decay alone sets tau.
     """
     if len(before) < 3 or len(after) < 12:
         raise CornerError("too few edges around the fine step")
-    p0 = float(np.mean(np.diff(before)))
     mids = (after[1:] + after[:-1]) / 2 - step_at
     periods = np.diff(after)
     best = None
     for tau in np.geomspace(2e-12, 50e-9, 400):
         shape = np.exp(-mids / tau)
-        p1 = float(np.sum((1 - shape) * (periods - p0 * shape)) / np.sum((1 - shape) ** 2))
-        error = float(np.sum((p1 + (p0 - p1) * shape - periods) ** 2))
+        basis = np.stack([np.ones_like(shape), shape], axis=1)
+        (final, amplitude), *_ = np.linalg.lstsq(basis, periods, rcond=None)
+        error = float(np.sum((final + amplitude * shape - periods) ** 2))
         if best is None or error < best[0]:
-            best = (error, tau, p1)
-    _, tau, p1 = best
-    return dict(tau_s=tau, before_hz=1 / p0, after_hz=1 / p1)
+            best = (error, tau, final)
+    _, tau, final = best
+    return dict(tau_s=tau, before_hz=1 / float(np.mean(np.diff(before))), after_hz=1 / final)
 
 
 def start_drift(edges, start, stop):
