@@ -561,6 +561,11 @@ a lock flag that drops after it was first raised is a failure too.
    two periods, as the tdc bench's vernier does. Neither is the 20 ns of the
    loop, so the fitted nonlinearity is known to about 0.1 step, and the spur
    moves by about 1 dB for 0.1 step on one threshold.
+   With edges two periods apart, a period error of 0.1% moves every edge by
+   0.016 code, an eighth of the step. A sweep planned from the bank table,
+   with the ring still in its start drift, covered only 5.3 of the 8 codes
+   at tt and failed. The edges now follow the measured period of a band
+   that the DCO run measured and the start drift fitted there.
 
 7.12 Fractional words above F = 0.7 in the model
    The model shows the logic's fractional offset: the locked code sits near
