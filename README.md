@@ -64,6 +64,10 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Settling run: lock flag, frequency error over the last 64 cycles | 1, 48 ppm | 1, 200 ppm | `loop` bench, settling run (frequency at the output buffer ahead of the clock switch) | schematic |
 | Settling run: first phase error, lock flag after loop close | 13.5 LSB, 1.6 us | | `loop` bench, settling run | schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
+| Bandwidth, peaking at 0.8 GHz, default gains (tt, ss_hot, ff_cold) | 1.09, 0.89, 1.18 MHz; 1.81, 2.15, 1.70 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
+| Bandwidth, peaking at 0.4 GHz, default gains (tt) | 0.61 MHz, 2.88 dB (no gain normalisation yet) | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model |
+| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -37.9, -37.8, -32.8 dBc | -35 dBc | `model` bench | model |
+| Integer jitter at 0.8 GHz with a placeholder DCO noise (tt) | 10.1 ps; budget 10.1 ps (TDC 6.7, DAC 1.7, thermal 7.1, flicker 1.8) | 15 ps | `model` bench, `model/noise_budget.py` | model, DCO noise not measured |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | Logic testbenches | 55 passed, 0 failed | | `tb/run.sh` | logic |
 
