@@ -237,7 +237,10 @@ def main():
     fit = result["fit"]
     figure("fit_cpu_min", result["cpu_s"] / 60, 3)
     figure("dco_fit_error_pct", result["dco"]["bank"]["error"] * 100, 3)
-    figure("kdco_khz_800", fit_file.kdco(fit, *fit_file.band_for(fit, 0.8e9)) / 1e3, 4)
+    try:
+        figure("kdco_khz_800", fit_file.kdco(fit, *fit_file.band_for(fit, 0.8e9)) / 1e3, 4)
+    except fit_file.FitError as error:
+        print(f"kdco_khz_800 = failed: {error}", flush=True)
     offsets = np.asarray(fit["thresholds"]) - np.arange(8)
     figure("tdc_inl_lsb", float(np.max(np.abs(offsets - offsets.mean()))), 3)
     figure("noise_placeholder", result["noise"]["placeholder"])
@@ -258,14 +261,20 @@ def main():
         for scale in KDCO_SCALES:
             try:
                 bandwidth, peaking, values = transfer_run(env, fit, n, scale)
-            except measure.MeasureError as error:
+            except (measure.MeasureError, fit_file.FitError) as error:
                 failed("bw_mhz", f"{n} x REF, KDCO x{scale}: {error}")
                 failed("peaking_db", f"{n} x REF, KDCO x{scale}: {error}")
                 continue
             figure("bw_mhz", bandwidth / 1e6, 4)
             figure("peaking_db", peaking, 3)
 
-    for settled, ratio, values in step_run(env, fit):
+    try:
+        steps = step_run(env, fit)
+    except (measure.MeasureError, fit_file.FitError, BenchError) as error:
+        steps = []
+        for name in ("step_settle_us", "step_min_period_ratio"):
+            failed(name, error)
+    for settled, ratio, values in steps:
         failures += int(values["assertion_failures"])
         figure("step_settle_us", settled, 4)
         figure("step_min_period_ratio", ratio, 4)
@@ -274,7 +283,7 @@ def main():
         level, values = spur_run(env, fit)
         failures += int(values["assertion_failures"])
         figure("spur_dbc", level, 4)
-    except measure.MeasureError as error:
+    except (measure.MeasureError, fit_file.FitError) as error:
         failed("spur_dbc", error)
 
     # Jitter is an estimate from the DCO noise of the fit (.noise at the
@@ -286,22 +295,27 @@ def main():
         shown = name.replace("_ps", "_placeholder_ps") if placeholder else name
         try:
             jitter, values = jitter_run(env, fit, word, mode, name)
-        except measure.MeasureError as error:
+        except (measure.MeasureError, fit_file.FitError) as error:
             failed(shown, error)
             continue
         failures += int(values["assertion_failures"])
         jitters[name] = jitter
         figure(shown, jitter * 1e12, 4)
 
-    budget = noise_budget.budget(fit, 16, NOISE_SETTLE + JITTER_CYCLES)
-    say(noise_budget.report(budget, jitters.get("jitter_int_ps")))
-    for row in budget["rows"]:
-        figure(f"budget_{row['key']}_ps", row["share"] * 1e12, 3)
-    figure("budget_rss_ps", budget["rss"] * 1e12, 3)
-    if "jitter_int_ps" in jitters:
-        figure("budget_agreement_pct", noise_budget.agreement_pct(budget, jitters["jitter_int_ps"]), 3)
-    else:
-        failed("budget_agreement_pct", "no time-domain jitter to compare with")
+    try:
+        budget = noise_budget.budget(fit, 16, NOISE_SETTLE + JITTER_CYCLES)
+    except (fit_file.FitError, noise_budget.BudgetError) as error:
+        failed("budget_rss_ps", error)
+        budget = None
+    if budget:
+        say(noise_budget.report(budget, jitters.get("jitter_int_ps")))
+        for row in budget["rows"]:
+            figure(f"budget_{row['key']}_ps", row["share"] * 1e12, 3)
+        figure("budget_rss_ps", budget["rss"] * 1e12, 3)
+        if "jitter_int_ps" in jitters:
+            figure("budget_agreement_pct", noise_budget.agreement_pct(budget, jitters["jitter_int_ps"]), 3)
+        else:
+            failed("budget_agreement_pct", "no time-domain jitter to compare with")
 
     figure("assertion_failures", failures)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -262,7 +262,8 @@ def start_drift(edges, start, stop):
 def remove_drift(plan, drift):
     for p in plan:
         p["raw_hz"] = p["hz"]
-        middle = (p["edges"][0] + p["edges"][p["cycles"]]) / 2
+        used = p["edges"][:p["cycles"] + 1]
+        middle = (used[0] + used[-1]) / 2
         p["hz"] *= 1.0 + drift["share"] * np.exp(-middle / drift["tau_s"])
 
 
@@ -487,7 +488,12 @@ def fit_corner(env, out):
     measured = {b: hz for b, x, hz in dco["points"] if x == 512}
     band = min(measured, key=lambda b: abs(measured[b] - 0.8e9))
     tdc = fit_tdc(env, band, measured[band], dco["start"])
-    noise_band, code = fit_file.band_for(dict(table=table), 0.8e9)
+    try:
+        noise_band, code = fit_file.band_for(dict(table=table), 0.8e9)
+    except fit_file.FitError:
+        noise_band, code = band, 1023
+        log(f"no band reaches 0.8 GHz within its fine span; the DCO noise is taken at band {band}, "
+            "fine 1023")
     noise = dco_noise(env, noise_band, round(code))
     values = dict(fref_hz=50e6, temp_c=env["temp"], dco_temp_coeff=dco["temp_coeff"],
                   dco_tau_ps=dco["dac"]["tau_s"] * 1e12, dco_start_ps=NOMINAL["dco_start_ps"],
