@@ -668,3 +668,61 @@ a lock flag that drops after it was first raised is a failure too.
    0.1 step below those of phases 0 to 3, a pattern that repeats every
    period and so lands on the 781 kHz fundamental, inside the loop. The
    phase-spacing correction in the logic is meant to remove it.
+
+7.17 Crossing corners
+   ``make corners-wide`` runs the same bench at the two crossings that the
+   configuration's corners leave out, with a kit header written by
+   ``model/corners_wide.py`` (resistors and capacitors follow the devices, as
+   in ss_hot and ff_cold). They are not part of CI. The table below gives
+   their figures; all are model figures on schematic block fits with the
+   logic's default gains and the placeholder DCO noise.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold (ss, 1.71 V, -40 C)
+        - ff_hot (ff, 1.89 V, 125 C)
+      * - DCO range from the bank fit, lowest / highest
+        - 0.112 / 0.683 GHz
+        - 0.357 / 1.258 GHz
+      * - Temperature drift, DAC time constant
+        - +3397 ppm/C, 1.17 ns
+        - +176 ppm/C, 0.80 ns
+      * - Divider delay from CKV, first edge after reset
+        - 1.15 ns, CKV edge 19 (m + 3)
+        - 0.66 ns, CKV edge 18 (m + 2)
+      * - Bandwidth / peaking at 0.4 GHz (KDCO x1.0)
+        - 0.70 MHz / 2.58 dB
+        - 0.50 MHz / 3.46 dB
+      * - Bandwidth / peaking at 0.6 GHz (KDCO x1.0)
+        - 0.99 MHz / 1.97 dB
+        - 0.68 MHz / 2.57 dB
+      * - Bandwidth / peaking at 0.8 GHz (KDCO x1.0)
+        - failed: no band reaches 0.8 GHz
+        - 0.84 MHz / 2.07 dB
+      * - Cold start, 0.4 / 0.6 / 0.8 GHz
+        - none / 3.67 us / none
+        - none in 50 us
+      * - Word step settling up / down, shortest period ratio
+        - failed: no band holds 0.76 to 0.80 GHz
+        - none in 10 us / 1.0 us, 0.981 / 0.953
+      * - Fractional spur at F = 1/64
+        - failed: no band holds 0.75 GHz
+        - -39.4 dBc
+      * - Integer jitter at 0.8 GHz, placeholder DCO noise
+        - failed: no band reaches 0.8 GHz
+        - 9.24 ps (budget 9.17 ps)
+      * - Fits and whole bench, CPU minutes
+        - 7.9, 7.9
+        - 8.9, 8.9
+
+   At ss_cold the ring reaches only 0.68 GHz in its top band at full fine
+   code, so the output range misses 0.8 GHz there. The ring is slower cold
+   (note 7.15) as well as with slow devices and the low supply, and the
+   ss_hot corner, whose heat speeds the ring up, hides it. That is a finding
+   for the DCO, not for the model. The first ss_cold run failed in the fit
+   itself, because its windows, planned for 1.3 times the typical period,
+   held five periods of band 0 where six were required; three now suffice.
+   At ff_hot the first divider edge after reset came on CKV edge m + 2, one
+   earlier than the model's rule, which the divider's synchroniser allows.
