@@ -726,3 +726,15 @@ a lock flag that drops after it was first raised is a failure too.
    held five periods of band 0 where six were required; three now suffice.
    At ff_hot the first divider edge after reset came on CKV edge m + 2, one
    earlier than the model's rule, which the divider's synchroniser allows.
+
+7.18 Planted fault for the model rows
+   ``tests/faults/tdc_sampler_width.patch`` draws the ph1 input device of
+   TDC sampler 1 1.5 um wide where its partner is 1 um, and the
+   ``[[fault]]`` entry expects ``fractional_spur`` to fail. On a patched copy
+   at tt (``signoff sim signoff/semra.toml model --corner tt``, outside CI)
+   the fit's thresholds of phases 1 and 5 moved by about 0.06 to 0.09 step
+   against the others, and the spur rose from -37.9 to -33.8 dBc. The
+   faults check needs the row met at every corner without the patch, which
+   ff_cold does not yet give (note 7.16). The phase-spacing correction may
+   also remove a static threshold error like this one, and the fault would
+   then need a new aim.
