@@ -2,7 +2,6 @@
 #-------------------------------------------------------------------------------
 # model.py  corner fit, then the real-number model around the logic
 #-------------------------------------------------------------------------------
-import os
 import resource
 import subprocess
 import sys

@@ -4,7 +4,6 @@
 #-------------------------------------------------------------------------------
 import argparse
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -39,7 +38,6 @@ NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbi
 # weights of the bank.
 FIT_BAND = 7
 BANK_BANDS = (0, 1, 3, 7, 31, 63)
-FIT_CODES = (0, 512, 1023)
 VRING_SETTLE_S = 50e-9        # the rest of the start drift is fitted and removed
 CODE_SETTLE_S = 8e-9
 SETTLE_CYCLES = 3
@@ -180,7 +178,7 @@ def dco_plan():
     return plan
 
 
-def dco_deck(env, plan, tag, temp=None, vring=None):
+def dco_deck(env, plan, tag, temp=None):
     vdd = env["vdd"]
     rows = [f"* model fit, {tag}"] + dco_fixture(env, kit_include(env))
     # .option temp leaves the header's .temp card in force, so a second card,
@@ -191,9 +189,8 @@ def dco_deck(env, plan, tag, temp=None, vring=None):
              + " ".join(f"q{i}" for i in range(8)) + " a0 a1 a2 b0 b1 b2 early late tdc"]
     rows += pwl_bits("band", 6, [(p["start"], p["band"]) for p in plan], vdd)
     rows += pwl_bits("fine", 10, [(p["start"], p["fine"]) for p in plan], vdd)
-    kick = ring_kick() + (f" v(xdco.vring)={vring:.4f}" if vring else "")
     stop = plan[-1]["end"]
-    rows += [kick, NODESET, ".options method=trap klu",
+    rows += [ring_kick(), NODESET, ".options method=trap klu",
              ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}",
              "let dif = v(ph0) - v(ph4)",
              f"wrdata {tag}.txt dif v(xdco.vring)", ".endc", ".end"]
