@@ -38,7 +38,7 @@ COLD_CYCLES = 2500                  # 50 us
 # in the 4096-cycle window, at 0.8 TDC steps each (about 2.3 steps rms in all).
 TONE_RECORD = 4096
 TONE_STEPS = 0.8
-TONE_START = 1500                   # lock comes within about 300 cycles of loop close
+TONE_START = 1500                   # a cold start locks within 25 us (1250 cycles)
 TONE_LEAD = 512                     # cycles of modulation before the window
 
 # Word steps
@@ -102,18 +102,10 @@ def word_hz(word):
     return (n + f / 65536) * FREF
 
 
-# The runs that start from preset codes also close the loop two DCO periods
-# late, as the loop bench does, so the first samples read 16 to 32 steps
-# early. The logic's own restart puts the first sample near code 0, where a
-# divider edge that arrives a little late reads as a missing one (design
-# notes, section 7).
-PRESET_OFFSET = -2
-
-
-def preset(fit, target_hz):
-    band, code = fit_file.band_for(fit, target_hz)
-    return [f"+preset_band={band}", f"+preset_fine={int(round(code))}",
-            f"+preset_offset={PRESET_OFFSET}"]
+def in_range(fit, target_hz):
+    """Fails the figure early when no band of the fit holds the target."""
+    fit_file.band_for(fit, target_hz, low=0.0, high=1.0)
+    return []
 
 
 #===============================================================================
@@ -145,7 +137,7 @@ def transfer_run(env, fit, n, scale):
     values, trace = run_model(env, tag, [f"+freq_n={n}", "+mode=0", f"+cycles={cycles}",
                                          "+clk_out_on=0", "+noise_on=0", f"+kdco_scale={scale}",
                                          f"+tones={tones}", f"+tone_at_ps={(TONE_START + 4.5) * T_REF * 1e12:.1f}"]
-                             + preset(fit, f_dco))
+                             + in_range(fit, f_dco))
     data = measure.read_trace(trace)
     window = slice(len(data["cycle"]) - TONE_RECORD, len(data["cycle"]))
     check_window(data, window, need_lock=False)
@@ -164,11 +156,8 @@ def transfer_run(env, fit, n, scale):
 #===============================================================================
 def step_run(env, fit):
     low, high = word_hz(STEP_LOW), word_hz(STEP_HIGH)
-    band, _ = fit_file.band_for(fit, (low * high) ** 0.5, low=0.0, high=1.0)
-    row = fit["table"][band]
-    codes = [fit_file.fine_for(row, f) for f in (low, high)]
-    if not all(0 <= c <= 1023 for c in codes):
-        raise BenchError(f"no single band holds {low / 1e6:.1f} and {high / 1e6:.1f} MHz")
+    in_range(fit, low)
+    in_range(fit, high)
     results = []
     for name, first, second in (("up", STEP_LOW, STEP_HIGH), ("down", STEP_HIGH, STEP_LOW)):
         at = STEP_SETTLE
@@ -176,9 +165,7 @@ def step_run(env, fit):
         values, trace = run_model(env, f"step_{name}", [
             f"+freq_n={first[0]}", f"+freq_f={first[1]}", "+mode=1", f"+cycles={cycles}",
             f"+word_at={at}", f"+word_n={second[0]}", f"+word_f={second[1]}", "+noise_on=0",
-            f"+window_from={at}", f"+window_to={cycles}", f"+preset_band={band}",
-            f"+preset_fine={int(round(codes[0 if name == 'up' else 1]))}",
-            f"+preset_offset={PRESET_OFFSET}"])
+            f"+window_from={at}", f"+window_to={cycles}"])
         data = measure.read_trace(trace)
         target = word_hz(second)
         # the word reaches the logic on the write after word_at
@@ -202,7 +189,7 @@ def jitter_run(env, fit, word, mode, tag, extra=()):
     cycles = NOISE_SETTLE + JITTER_CYCLES
     values, trace = run_model(env, tag, [f"+freq_n={word[0]}", f"+freq_f={word[1]}", f"+mode={mode}",
                                          f"+cycles={cycles}", "+clk_out_on=0"]
-                              + preset(fit, f_dco) + list(extra))
+                              + in_range(fit, f_dco) + list(extra))
     data = measure.read_trace(trace)
     check_window(data, slice(NOISE_SETTLE, None), need_lock=True)
     error = measure.phase_error(data["dco_phase"][NOISE_SETTLE:], f_dco / FREF)
@@ -214,7 +201,7 @@ def spur_run(env, fit):
     cycles = NOISE_SETTLE + SPUR_CYCLES
     values, trace = run_model(env, "spur", [f"+freq_n={SPUR_WORD[0]}", f"+freq_f={SPUR_WORD[1]}",
                                             "+mode=1", f"+cycles={cycles}", "+clk_out_on=0",
-                                            "+noise_on=0"] + preset(fit, f_dco))
+                                            "+noise_on=0"] + in_range(fit, f_dco))
     data = measure.read_trace(trace)
     check_window(data, slice(-SPUR_CYCLES, None), need_lock=True)
     error = measure.phase_error(data["dco_phase"][-SPUR_CYCLES:], f_dco / FREF)

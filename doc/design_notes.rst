@@ -230,6 +230,182 @@ typical corner unless a note says otherwise.
    When mmd_rst rose during a scheduled divider edge, the behavioural divider
    looped on ``#0``. The pending edge is now dropped when reset is seen.
 
+5.10 Half-cycle path from the TDC capture
+   The falling-edge capture fed the nearest-pattern search, the error sum,
+   two 17 x 13 multipliers and the clamps, which all had to settle in the
+   10 ns before the next rising edge. A first version of ``flow/timing.sh``
+   (Yosys with its default abc script, no buffering, OpenSTA on
+   ss_100C_1v60, unplaced, 5% derate) gave -46.1 ns on that path for the
+   landed logic, and the final script still gives -25.2 ns there and
+   -10.0 ns on the REF-to-REF paths. The word is now decoded by a 256-entry
+   table as it arrives and the gains' multiples of the code are picked
+   before the capture, while every term of the replica's wander and set point
+   is multiplied a cycle ahead. Only two four-operand sums and the code clamp
+   remain in the half cycle, and the integral is clamped where it is read
+   rather than where it is stored. The final script gives +0.53 ns for the
+   half cycle, +1.31 ns from the TDC inputs (4 ns after REF) to the falling
+   edge and +3.73 ns REF to REF.
+
+5.11 Prefix adders folded into ripple chains
+   With abc's default script the mapped adders were chains of maj3 cells, each
+   about 0.9 ns at ss_100C_1v60, whatever structure Yosys had built. The
+   timing script maps Yosys's Brent-Kung trees with a plain delay map
+   (``strash; map``) followed by sizing, which keeps them logarithmic. The
+   stock flow's own abc script does the same folding, so its synthesis needs
+   a care of the same kind.
+
+5.12 MASH carry chain on FDIV
+   The three accumulators of the MASH added in series within one FDIV cycle,
+   16.3 ns against 10 ns with ripple adders and 9.5 ns with prefix adders.
+   Each stage now adds the registered residue of the stage before, and the
+   carries are delayed to match (Y = z^-2 F + (1 - z^-1)^3 E3). The replica
+   is the same module, so it stays matched, and the FDIV domain has
+   +1.85 ns.
+
+5.13 Reset recovery into the falling-edge flip-flops
+   One synchroniser flip-flop drove the asynchronous reset of every register,
+   and the falling-edge captures had half a cycle for it: the recovery check
+   missed by 5.1 ns. The captures now load on every falling edge without a
+   reset, and five reset branches, one a block, take the synchronised reset
+   on the falling edge, so each branch has half a cycle to spread and every
+   register still leaves reset on the same rising edge. The sequencer's
+   branch alone drives 442 flip-flops, which no synthesis step buffers, so
+   the timing script has the flow's repair_design buffer the high-fanout
+   nets on a trial placement before it times the netlist unplaced. Recovery
+   then has +7.33 ns, and no pin breaks the slew or load limits.
+
+5.14 Locked code off the set point in fractional mode
+   The first 1 + MMD_LATENCY intervals after a loop close are set by the
+   sequencer and the next by the cleared MASH, so none of them carries F, and
+   the divider fell 3F periods behind the replica's ideal. The loop absorbed
+   that as phase, so the code locked near 31.5 + 24F and folded past 63 above
+   F = 0.7. The pipelined MASH adds two more such intervals. The lag of
+   (MMD_LATENCY + 4) F periods is now put back as whole periods in the three
+   MASH intervals (at most two each) and the replica starts with the rest,
+   which replaces the start value of note 5.33. Each MASH interval adds what
+   the lag has grown to by its end, rounded, less what the ones before
+   added: the first spreading, up to two periods an interval, ran one
+   period ahead of the lag at N = 15, F = 0.99 with latency 0 and made early
+   and late samples in the logic bench. Around the model package
+   (``tb_fractional``, latency 1, and the logic bench's own model for
+   latency 0) the raw code stays within 16 to 47 at N = 8 and 15 for F from
+   0.01 to 0.99, and cold starts lock 11.9 to 12.5 us after reset.
+
+5.15 First modulus clamped at N = 8
+   With MMD_LATENCY = 0 the sequencer asks for a first modulus of N - 8, which
+   the divider's lower limit of 4 raises at N = 8, so the first interval was 4
+   periods longer than the replica's lead assumed and the code locked near
+   zero. The replica now takes its start from the first modulus actually set.
+
+5.16 MASH sum not exact over 2^16 edges
+   For an odd F the second and third accumulators of a 16-bit MASH 1-1-1 do
+   not return after 2^16 edges, and the output summed to F + 1. For odd F the
+   second stage now takes half an LSB and the third a quarter LSB on every
+   edge (17 and 18-bit accumulators). Every accumulator then returns to zero,
+   the sum over any 2^16 outputs after the two of the pipeline fill is exactly
+   F, the output keeps -3 to +4, and the error lies under the 60 dB per decade
+   envelope for every code tested (``tests/test_mash.py``).
+
+5.17 Acquisition gear peaking
+   Four times kp and sixteen times ki gave 6.7 MHz and 3.3 dB at nominal KDCO
+   and 11.3 dB at twice KDCO, because the same damping holds only in
+   continuous time. The gear is now twice kp and four times ki for 48 cycles:
+   1.2 to 6.3 MHz and at most 3.3 dB of peaking from half to twice KDCO, and a
+   16-step phase error settles within 2 steps in half the cycles it takes
+   without the gear (model, ``tests/test_loop_gain.py``). In the behavioural
+   loop bench of that time (``tb_loop``, before the logic bench replaced it)
+   the fractional lock came 2.0 us after loop close, against 2.7 us without
+   the gear.
+
+5.18 Spacing correction biased by the loop
+   The code-density count assumes the sub-period phase at each REF edge is
+   spread evenly. In lock the proportional path moves each later sample by a
+   share of the last quantisation error, which depends on where that sample
+   fell in its step, so unequal steps are sampled unequally. Fed without a
+   loop, the correction meets 0.015 step with a 0.5-step planted pattern
+   (0.0023 step, ``tb_tdc_decode``). In fractional lock at 15.37 around the
+   model package, with the pattern added to its thresholds, it leaves
+   0.003 step from a 0.05-step pattern but 0.027 (Icarus) to 0.031 step
+   (Verilator) from a 0.5-step one (``tb_fractional``), which stays in as a
+   listed miss. Attempts, the first
+   three with the testbench's own DCO before the model package landed: the
+   plain count with phase 0 as reference (0.034 step); entries free of their
+   common part, which is only a phase offset (0.023 to 0.025 step); in a
+   REF-rate Python model of the loop, a refinement by the mean error of each
+   phase (0.021 to 0.026 step) and first-order corrections for the samples
+   that the last proportional kick moved across an edge (worse). With
+   spacing errors of 0.1 step, about what the ``tdc`` bench reports, two
+   patterns around the model leave 0.014 and 0.015 step, so the correction
+   has no margin even there.
+
+5.19 Testbench divider start raced the DCO update
+   In the first ``tb_fractional``, around its own DCO, the divider model
+   started in one process and fired in another, both woken by the DCO
+   update. Verilator woke them in the other order, the first divider edge
+   came a REF cycle late, and the replica was a cycle out of step at N = 8.
+   One process then started, stopped and fired the divider. The testbench
+   now closes the loop around the model package instead.
+
+5.20 More Icarus 13 limits
+   Icarus rejects packed array parameters, unpacked array ports of tasks and
+   whole unpacked array assignments, so the phase table is eight 256-bit
+   constants and arrays are copied element by element. It also carries X
+   through the loop filter until its trim tables have filled, 16 cycles after
+   reset, which the unit tests wait for.
+5.30 First sample one period above the set point
+   With a divider latency of one, the value on m at the release sets the
+   first two intervals, so their lead is odd, and with the DCO on the phase
+   at which it had locked, the first samples after a loop close read one
+   period (8 steps) above the set point. A warm start could therefore not
+   start on the set point. Every loop close now sends LEAD - 4 periods, plus
+   PRESET.offset, through the phase-step handshake at the release, and the
+   loop waits for the sample after that interval. In the logic bench
+   (tb/run.sh) the first sample used after a warm start reads code 31 or
+   32, and 15 with warm_offset = +2.
+
+5.31 Straps lost before the first REF edge
+   In the d_cosim run the Verilator model applied its asynchronous reset
+   only at the first REF edge, so with warm_start high the enables stayed
+   low for the first 10 ns, a quarter of the 40 ns in which a saved ring
+   state decays. The reset pin now also selects the straps for the DCO
+   controls, and in a small digital d_cosim deck (not a project bench) the
+   enables are high 0.4 ns after time 0.
+
+5.32 Divider latency 0 at N = 8
+   With MMD_LATENCY = 0 the first interval alone carries the lead, and a
+   lead of five periods asks for a first modulus of N - 8, below the
+   divider's 4 for N under 12, so the cold starts at 0.4 GHz never locked.
+   For latency 0 the lead is now one period and the alignment of note 5.30
+   takes three periods off a later interval.
+
+5.33 Fractional code locked 24F steps high (review D1)
+   The first three intervals after a loop close carry no MASH term (the two
+   set by m at the release and the one after the MASH's first output, which
+   is always 0), while the wander subtracts F for each, so it held -3F
+   periods on average and the code locked near 31.5 + 24F. At F = 0.8 and
+   0.99 the MASH wander then folded the code past 63. The wander now starts
+   at LEAD + (2 + MMD_LATENCY) F, and the logic bench's raw codes at N = 8
+   and 15 and F from 0.01 to 0.99 lie within 17 to 46.
+
+5.34 Icarus and Verilator apart in the logic bench
+   The bench's divider started on the DCO update event in one process and
+   stepped in another, and the two simulators woke them in a different
+   order, so the first interval and some results differed. One process now
+   starts, stops and steps the divider, and the checks sample 1 ps after
+   the falling REF edge, where the TDC word that the loop uses next has been
+   captured. Icarus and Verilator then pass and fail the same cases.
+
+5.35 Verilator build time of the logic bench
+   Verilator copies a task into every place that calls it, and the bench
+   called its case tasks with literal arguments, about 40 times: 23 MB of
+   C++ and 110 CPU seconds to build at -O0. Each case task is now called
+   from one loop over a table, which gives 9 MB and 55 s.
+
+5.36 A forced late that was not late
+   Moving one reference sample five DCO periods early did not make a late
+   sample in fractional lock, because the raw code sat near 46 steps there.
+   The bench now moves the sample by the present code plus three periods.
+
 6 Loop simulation
 -----------------
 

@@ -22,6 +22,7 @@ SETTLE = 2000
 AGREEMENT_PCT = 15.0
 SEED_BUDGET = 31415926
 
+# The gains are those that the logic's DCO gain normalisation sets.
 # The loop is far from linear: for small errors the quantiser acts as a
 # bang-bang detector. The budget linearises it the usual way: the run with
 # every source gives the detector's effective gain (its output's regression
@@ -42,6 +43,23 @@ class BudgetError(Exception):
 #===============================================================================
 # Gains
 #===============================================================================
+PROPORTIONAL = 0.080           # share of the phase error removed a cycle
+INTEGRAL_RATIO = 32            # kp over ki, as the logic's normalisation sets them
+
+
+def normalised_gains(fit, ratio):
+    """Gains after the logic's DCO gain normalisation, in fine codes per TDC step.
+
+    The logic measures KDCO between fine codes 256 and 768 of the band it
+    chose and sets kp to 0.080 of the error a cycle, ki to kp / 32.
+    """
+    band, _ = fit_file.band_for(fit, ratio * FREF)
+    row = fit["table"][band]
+    kdco = (fit_file.table_frequency(row, 768) - fit_file.table_frequency(row, 256)) / 512
+    kp = PROPORTIONAL * FREF / (8 * kdco)
+    return kp, kp / INTEGRAL_RATIO
+
+
 def default_gains():
     """KP_DEFAULT and KI_DEFAULT of the logic, in fine codes per TDC step."""
     text = (ROOT / "rtl/semra_pkg.sv").read_text()
@@ -137,7 +155,7 @@ def budget(fit, ratio=16, cycles=50000, gains=None, seed=SEED_BUDGET):
     """Jitter of the full REF-rate run, and each source's share in the linearised loop (s)."""
     if cycles < SETTLE + 16384:
         raise BudgetError(f"{cycles} cycles leave too little after the {SETTLE}-cycle settle")
-    kp, ki = default_gains() if gains is None else gains
+    kp, ki = normalised_gains(fit, ratio) if gains is None else gains
     f_dco = ratio * FREF
     series, trace, kdco = loop_run(fit, ratio, cycles, (kp, ki), seed=seed, record=True)
     full = measure.rms_jitter(measure.phase_error(series + ratio * np.arange(len(series)), ratio), f_dco)
