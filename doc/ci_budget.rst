@@ -57,8 +57,8 @@ figures are schematic.
        own resource usage
    * - ``model``, fits (DCO run of 270 ns, warm run, TDC and divider run)
        and 23 model runs
-     - 8.5 min (fits), 0.07 min (model runs)
-     - 9.2 min (ss_hot), 10.6 min (ff_cold) for the fits; model runs
+     - 8.1 min (fits), 0.07 min (model runs)
+     - 7.8 min (ss_hot), 11.0 min (ff_cold) for the fits; model runs
        under 0.1 min
      - ``fit_cpu_min`` and ``model_cpu_s`` printed by ``signoff sim ...
        model`` at each corner, one corner at a time on a machine shared with

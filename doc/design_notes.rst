@@ -744,12 +744,12 @@ a lock flag that drops after it was first raised is a failure too.
    that the DCO run measured and the start drift fitted there.
 
 7.12 Fractional words above F = 0.7 in the model
-   The model shows the logic's fractional offset: the locked code sits near
-   31.5 + 24F steps, so with the MASH wander on top it passes 63 for F above
-   about 0.7. After a word step to 15.96 x REF the code sat near 55, the TDC
-   code passed 63 in lock (an assertion), and lock never returned; the
-   fractional jitter run at 15.9 x REF passed 63 too. The fix belongs to the
-   logic, and the model adds nothing of its own here.
+   Before the logic's replica start moved to the actual first modulus, the
+   model showed its fractional offset: the locked code sat near 31.5 + 24F
+   steps, so with the MASH wander on top it passed 63 for F above about 0.7.
+   After a word step to 15.96 x REF the code sat near 55, the TDC code passed
+   63 in lock (an assertion), and lock never returned; the fractional jitter
+   run at 15.9 x REF passed 63 too. With the current logic both lock.
 
 7.13 The counter's clock is not ph0
    The first fit placed the TDC's counter clears on the ph0 edge after fdiv
@@ -763,7 +763,7 @@ a lock flag that drops after it was first raised is a failure too.
    in that clock's domain, as the TDC takes them from the shifted nodes.
 
 7.14 First sample after loop close at the edge of the TDC's range
-   The logic's restart places the first TDC sample near code 0 (an error of
+   The logic's restart placed the first TDC sample near code 0 (an error of
    8 LEAD - 31.5 steps). With the divider's delay (0.84 ns from the ring's
    ph2 crossing to fdiv at tt, 1.10 ns at ss_hot) and the counter's phase of
    note 7.13, the model's first sample after a loop close came 3.4 steps
@@ -773,9 +773,11 @@ a lock flag that drops after it was first raised is a failure too.
    its saturated code drives the fine code down, the next sample sees two
    edges, and each loop close repeats it until the fine code sits at 0. The
    transistor step run at ss_hot also read code 0 and lost lock, which this
-   may explain; that was not checked. The fix belongs to the restart (the plan's phase-aligned restart puts
-   the first code near the set point); meanwhile the model bench closes its
-   preset runs two periods late (PRESET.offset = -2), as the loop bench does.
+   may explain; that was not checked. The bench closed its preset runs two
+   periods late (PRESET.offset = -2) while the logic's restart still did
+   this. The current logic calibrates from reset and spreads its first
+   periods, the bench now starts every run from reset with the offset at 0,
+   and no run at tt, ss_hot or ff_cold showed the missing edge.
 
 7.15 DCO frequency rises with temperature
    The warm runs of the fit (20 C above the corner, same start) gave
@@ -788,11 +790,12 @@ a lock flag that drops after it was first raised is a failure too.
 
 7.16 Results
    The table below gives the ``model`` bench's figures from ``signoff sim
-   signoff/semra.toml model --corner C`` at each corner. All are model
-   figures on fits from schematic block runs, with the logic's default gains
-   (no gain normalisation or band search in the logic yet) and the
-   placeholder DCO noise; the jitter figures are therefore printed under
-   placeholder names and no row judges them.
+   signoff/semra.toml model --corner C`` at each corner, with the logic's own
+   cold start (band search, gain normalisation, feed-forward and the TDC's
+   phase-spacing correction). All are model figures on fits from schematic
+   block runs with the placeholder DCO noise, so the jitter figures are
+   printed under placeholder names and no row judges them. Each range runs
+   over the three frequencies and the three DCO gain scales.
 
    .. list-table::
       :header-rows: 1
@@ -801,49 +804,50 @@ a lock flag that drops after it was first raised is a failure too.
         - tt
         - ss_hot
         - ff_cold
-      * - Bandwidth at 0.4 / 0.6 / 0.8 GHz (KDCO x1.0)
-        - 0.61 / 0.83 / 1.09 MHz
-        - 0.51 / 0.71 / 0.89 MHz
-        - 0.64 / 0.89 / 1.18 MHz
-      * - Peaking at 0.4 / 0.6 / 0.8 GHz (KDCO x1.0)
-        - 2.88 / 2.29 / 1.81 dB
-        - 3.26 / 2.52 / 2.15 dB
-        - 2.80 / 2.02 / 1.70 dB
+      * - Bandwidth, 0.4 to 0.8 GHz, KDCO x0.9 to x1.1
+        - 0.99 to 1.03 MHz
+        - 1.01 to 1.03 MHz
+        - 0.99 to 1.00 MHz
+      * - Peaking, same runs
+        - 1.84 to 1.91 dB
+        - 1.81 to 1.97 dB
+        - 1.86 to 1.93 dB
       * - Cold start from reset to lock, 0.4 / 0.6 / 0.8 GHz
-        - none in 50 us
-        - none / none / 3.71 us
-        - none in 50 us
+        - 12.4 / 12.0 / 12.5 us
+        - 12.1 / 12.8 / 13.3 us
+        - 11.9 / 11.9 / 12.0 us
       * - Word step settling, up / down
-        - none in 10 us / 0.70 us
-        - none in 10 us / 0.88 us
-        - none in 10 us / 0.70 us
+        - 1.80 / 1.64 us
+        - 1.80 / 1.68 us
+        - 1.44 / 1.44 us
       * - Shortest output period over the new period, up / down
-        - 0.977 / 0.953
-        - 0.988 / 0.952
-        - 0.971 / 0.953
+        - 0.990 / 0.952
+        - 0.990 / 0.952
+        - 0.999 / 0.952
       * - Fractional spur at F = 1/64
-        - -37.9 dBc
-        - -37.8 dBc
-        - -32.8 dBc
-      * - Integer jitter at 0.8 GHz, placeholder DCO noise
-        - 10.1 ps
-        - 9.35 ps
-        - 10.6 ps
-      * - Noise budget, rss of the shares, and its distance from that
-        - 10.1 ps, 0.4%
-        - 9.23 ps, 1.3%
-        - 10.6 ps, 0.6%
+        - -35.9 dBc
+        - -37.4 dBc
+        - -33.1 dBc
+      * - Integer / fractional (15.9 x REF) jitter, placeholder DCO noise
+        - 9.94 / 15.7 ps
+        - 9.83 / 15.5 ps
+        - 10.1 / 16.0 ps
+      * - Noise budget, rss of the shares, and its distance from the
+          time-domain figure
+        - 9.64 ps, 3.0%
+        - 9.64 ps, 1.9%
+        - 9.81 ps, 2.8%
       * - Fits and whole bench, CPU minutes (machine shared with other runs)
-        - 8.5, 8.6
-        - 9.2, 9.3
-        - 10.6, 10.7
+        - 8.1, 8.2
+        - 7.8, 7.9
+        - 11.0, 11.1
 
-   The fractional runs near 0.8 GHz (15.9 x REF) lost lock at every corner
-   (note 7.12), so no fractional jitter was measured. The fractional spur at
-   ff_cold misses -35 dBc because the thresholds of phases 4 to 7 sit about
-   0.1 step below those of phases 0 to 3, a pattern that repeats every
-   period and so lands on the 781 kHz fundamental, inside the loop. The
-   phase-spacing correction in the logic is meant to remove it.
+   No run lost lock. The fractional spur at ff_cold misses -35 dBc: the
+   thresholds of phases 4 to 7 sit about 0.1 step below those of phases 0 to
+   3, a pattern that repeats every period and lands on the 781 kHz
+   fundamental, inside the loop, and the logic's spacing correction leaves
+   enough of it for -33.1 dBc. Before the calibration logic was merged, the
+   default gains gave 0.47 to 0.66 MHz and up to 3.6 dB at 0.4 GHz.
 
 7.17 Crossing corners
    ``make corners-wide`` runs the same bench at the two crossings that the
@@ -851,7 +855,9 @@ a lock flag that drops after it was first raised is a failure too.
    ``model/corners_wide.py`` (resistors and capacitors follow the devices, as
    in ss_hot and ff_cold). They are not part of CI. The table below gives
    their figures; all are model figures on schematic block fits with the
-   logic's default gains and the placeholder DCO noise.
+   placeholder DCO noise, run before the logic's calibration was merged, so
+   with its default gains and without band search. They were not run again
+   with the current logic.
 
    .. list-table::
       :header-rows: 1

@@ -64,10 +64,11 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Settling run: lock flag, frequency error over the last 64 cycles | 1, 48 ppm | 1, 200 ppm | `loop` bench, settling run (frequency at the output buffer ahead of the clock switch) | schematic |
 | Settling run: first phase error, lock flag after loop close | 13.5 LSB, 1.6 us | | `loop` bench, settling run | schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
-| Bandwidth, peaking at 0.8 GHz, default gains (tt, ss_hot, ff_cold) | 1.09, 0.89, 1.18 MHz; 1.81, 2.15, 1.70 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
-| Bandwidth, peaking at 0.4 GHz, default gains (tt) | 0.61 MHz, 2.88 dB (no gain normalisation yet) | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model |
-| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -37.9, -37.8, -32.8 dBc | -35 dBc | `model` bench | model |
-| Integer jitter at 0.8 GHz with a placeholder DCO noise (tt) | 10.1 ps; budget 10.1 ps (TDC 6.7, DAC 1.7, thermal 7.1, flicker 1.8) | 15 ps | `model` bench, `model/noise_budget.py` | model, DCO noise not measured |
+| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.99 to 1.03 MHz, 1.81 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
+| Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 12.0 to 12.5, 12.1 to 13.3, 11.9 to 12.0 us | 25 us | `model` bench | model |
+| 5% word step: settling, shortest period over the new one | 1.44 to 1.80 us, 0.952 | 5 us, 0.9 | `model` bench | model |
+| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -35.9, -37.4, -33.1 dBc | -35 dBc | `model` bench | model |
+| Integer jitter at 0.8 GHz with a placeholder DCO noise (tt) | 9.9 ps; budget 9.6 ps (TDC 6.1, DAC 1.7, thermal 7.1, flicker 1.9) | 15 ps | `model` bench, `model/noise_budget.py` | model, DCO noise not measured |
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
