@@ -672,20 +672,21 @@ a lock flag that drops after it was first raised is a failure too.
 
 7.4 Noise budget
    ``model/noise_budget.py`` runs a REF-rate model of the integer loop with
-   the fitted thresholds, the logic's default gains and one cycle of
-   latency. For small errors the quantiser acts as a bang-bang detector, so
+   the fitted thresholds, the gains that the logic's normalisation sets
+   (0.080 of the error a cycle at the KDCO between fine codes 256 and 768,
+   the integral a 32nd of it) and one cycle of latency. For small errors the quantiser acts as a bang-bang detector, so
    taking one source out changes the loop: with the nominal typical fit a
    linear detector gives 14.2 ps where the quantiser gives 9.6 ps. The budget therefore
    linearises the loop at the detector's effective gain, the regression of
    its output on its input in the full run (6.4 times the linear gain at
    tt), and passes each source's recorded sequence through that loop: the
    quantisation error left over, the DAC's rounding, and the DCO's white
-   and flicker FM terms. With the typical fit the shares add up to within
-   0.2% of the full REF-rate run and within 1% of the time-domain model
-   (10.1 ps with the placeholder DCO noise). ``doc/noise_budget_tt.png``
-   shows each share's phase noise and the full run's, drawn by
-   ``python3 model/noise_budget.py --fit tests/cases/semra_fit_tt.txt
-   --png doc/noise_budget_tt.png``.
+   and flicker FM terms. With the typical fit the shares' rss (9.64 ps with
+   the placeholder DCO noise) lies 2% below the full REF-rate run (9.84 ps)
+   and 3% below the time-domain model (9.94 ps). ``doc/noise_budget_tt.png``
+   shows each share's phase noise and the full run's, drawn by ``python3
+   model/noise_budget.py --fit tests/cases/semra_fit_tt.txt --png
+   doc/noise_budget_tt.png``.
 
 7.5 Divider restarted by its own release
    The first model restarted its divider a few ns after every release of
