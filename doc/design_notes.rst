@@ -912,12 +912,13 @@ a lock flag that drops after it was first raised is a failure too.
 
 7.18 Planted fault for the model rows
    ``tests/faults/tdc_sampler_width.patch`` draws the ph1 input device of
-   TDC sampler 1 1.5 um wide where its partner is 1 um, and the
-   ``[[fault]]`` entry expects ``fractional_spur`` to fail. On a patched copy
-   at tt (``signoff sim signoff/semra.toml model --corner tt``, outside CI)
-   the fit's thresholds of phases 1 and 5 moved by about 0.06 to 0.09 step
-   against the others, and the spur rose from -37.9 to -33.8 dBc. The
-   faults check needs the row met at every corner without the patch, which
-   ff_cold does not yet give (note 7.16). The phase-spacing correction may
-   also remove a static threshold error like this one, and the fault would
-   then need a new aim.
+   TDC sampler 1 4 um wide where its partner is 1 um, and the ``[[fault]]``
+   entry expects ``fractional_spur`` to fail. The first version, 1.5 um,
+   moved the thresholds of phases 1 and 5 by 0.06 to 0.09 step and the tt
+   spur from -37.9 to -33.8 dBc before the logic's spacing correction was
+   merged, but with the correction the same fit gave -35.8 dBc against
+   -35.9 dBc without the fault. At 4 um, on a patched copy at tt
+   (``signoff sim signoff/semra.toml model --corner tt``, outside CI), the
+   phase-1 threshold moved by 0.24 step and the spur rose from -35.9 to
+   -34.2 dBc, a miss by 0.8 dB. The faults check needs the row met at every
+   corner without the patch, which ff_cold does not yet give (note 7.16).
