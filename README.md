@@ -70,6 +70,11 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Settling run: lock flag, frequency error over the last 64 cycles | 1, 48 ppm | 1, 200 ppm | `loop` bench, settling run (frequency at the output buffer ahead of the clock switch) | schematic |
 | Settling run: first phase error, lock flag after loop close | 13.5 LSB, 1.6 us | | `loop` bench, settling run | schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
+| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.99 to 1.03 MHz, 1.81 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
+| Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 12.0 to 12.5, 12.1 to 13.3, 11.9 to 12.0 us | 25 us | `model` bench | model |
+| 5% word step: settling, shortest period over the new one | 1.44 to 1.80 us, 0.952 | 5 us, 0.9 | `model` bench | model |
+| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -35.9, -37.4, -33.1 dBc | -35 dBc | `model` bench | model |
+| Integer jitter at 0.8 GHz with a placeholder DCO noise (tt) | 9.9 ps; budget 9.6 ps (TDC 6.1, DAC 1.7, thermal 7.1, flicker 1.9) | 15 ps | `model` bench, `model/noise_budget.py` | model, DCO noise not measured |
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
@@ -92,6 +97,8 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 |---|---|
 | `make loop` | Builds the logic for d_cosim and runs the transistor loop at the typical corner, printing its lock figures |
 | `python3 model/dco_noise.py --band B --code C` | DCO phase noise by device group from `.noise` and the ISF, inside a signoff command bench (or with `--header` and `--netlist`) |
+| `make model` | Builds the real-number model around the logic (`semra_model_top`) with Verilator, once; the `model` bench reads its fit at run time |
+| `make corners-wide` | Fits and runs the model at the slow-cold and fast-hot crossings, outside CI (design notes, section 7) |
 | `make timing` | Synthesises the logic with Yosys, buffers its high-fanout nets with OpenROAD's repair_design on a trial placement, and times it unplaced with OpenSTA on ss_100C_1v60 with a 5% derate (`flow/timing.sh`, `flow/semra.sdc`); not part of CI |
 | `make test` | What CI runs: builds everything, runs the Python and logic tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
@@ -101,8 +108,8 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 |---|---|
 | `cells/` | One SPICE subcircuit a block; `dco.spice`, `mmd.spice` and `semra_analog.spice` are parents |
 | `rtl/` | Synthesisable SystemVerilog of the logic, and the d_cosim wrapper `semra_cosim` |
-| `benches/` | ngspice decks and command benches (`loop.py`, `dco.py`, `tdc.py`, `mmd.py`) |
-| `model/` | Behavioural DCO and divider for the settling run, the Python MASH and loop-gain model, the DCO noise measurement |
+| `benches/` | ngspice decks and command benches (`loop.py`, `model.py`, `dco.py`, `tdc.py`, `mmd.py`) |
+| `model/` | Behavioural DCO and divider for the settling run, the real-number model package and its corner fit, the Python MASH, loop-gain model, noise budget and DCO noise measurement |
 | `tb/` | Logic testbenches (`tb/run.sh`) |
 | `flow/` | Synthesis and static timing script of the logic, and its SDC |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
