@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# mmd.py  divider bench, periods, retiming margin and power
+# mmd.py  divider bench at 1.1 times the corner's top DCO frequency
 #-------------------------------------------------------------------------------
 import os
 import re
@@ -16,21 +16,39 @@ trapezoid = getattr(np, "trapezoid", None) or np.trapz
 #===============================================================================
 # Settings
 #===============================================================================
-F_TEST_HZ      = 1.1e9      # later 1.1 times the DCO's highest frequency at the corner
+TEST_RATIO     = 1.1        # divider clock over the corner's top DCO frequency
 F_POWER_HZ     = 0.8e9
-EDGE_S         = 60e-12     # source edges ahead of the kit clock buffer
-RESET_EDGES    = 48         # ckv periods with rst high before release
+EDGE_S         = 60e-12     # edges of the m and rst sources ahead of their kit buffers
+SOURCE_OHMS    = 100
+RESET_EDGES    = 16         # ckv periods with rst high before release
 RESET_PHASE    = 0.37       # rst falls this far into a ckv period
 START_MODULUS  = 16
 SEQUENCE       = [16, 15, 16, 8, 7, 8, 20, 5, 20]
 LATENCY        = 1          # m stable after fdiv edge k sets interval k+1 to k+2
 START_EXTRA    = 3          # first fdiv follows ckv edge M + 3 after rst falls
-M_EARLY_S      = 1.5e-9     # m changes after the launch edge, after fdiv at every corner
-M_LATE_S       = 3.3e-9     # and within 3 ns of fdiv at every corner
-M_SETTLE_S     = 3e-9
+M_EARLY        = 1.65       # CKV periods from the launch edge to an m change: after fdiv,
+M_LATE         = 3.63       # and late in the interval (1.5 and 3.3 ns at 1.1 GHz)
+M_SETTLE       = 3.9        # CKV periods after fdiv at which the check reads m
 TIME_STEP_S    = 80e-12
 
-ROOT = Path.cwd()
+# Top frequency: band 0 at full fine code, the ring loaded by the four
+# d2s_buffers and the TDC as at the top level, 50 steps a period.
+TOP_BAND       = 0
+TOP_FINE       = 1023
+START_S        = 12e-9
+SETTLE_S       = 12e-9
+TOP_CYCLES     = 8
+STEPS_PER_CYCLE = 50
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# KLU, 1 Tohm from every node and hints for the bias and the DAC references
+# let the ring's operating point converge at every corner.
+OPTIONS = "method=trap klu rshunt=1e12"
+NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbias)=1.0"
+           " v(xdco.xdac.pmain)=0.6 v(xdco.xdac.nref)=0.95 v(xdco.xdac.pfine)=0.6 v(xdco.vring)=1.3")
 
 
 def log(*args):
@@ -40,7 +58,7 @@ def log(*args):
 #===============================================================================
 # Period check
 #===============================================================================
-def check_periods(ckv_rises, fdiv_rises, m_at, latency=LATENCY, settle=M_SETTLE_S):
+def check_periods(ckv_rises, fdiv_rises, m_at, latency=LATENCY, settle=3e-9):
     """Return (k, expected, measured) for every fdiv interval that the rule predicts.
 
     The interval from fdiv edge k + latency to k + latency + 1 must hold exactly the
@@ -79,6 +97,94 @@ def falling_edges(time, value, threshold):
 
 
 #===============================================================================
+# Top DCO frequency
+#===============================================================================
+def run(work, title, text):
+    (work / ".spiceinit").write_text(SPICEINIT)
+    (work / f"{title}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{title}.sp"], cwd=work, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (work / f"{title}.log").write_text(output)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {title}, see {work / (title + '.log')}")
+    for line in output.splitlines():
+        if "error" in line.lower() and "no error" not in line.lower():
+            raise RuntimeError(f"ngspice reported on {title}: {line.strip()}")
+    data = np.loadtxt(work / f"{title}.txt", skiprows=1)
+    (work / f"{title}.txt").unlink()
+    return data
+
+
+def ring_deck(header, netlist, library, vdd, stop, step, vring=None):
+    """The DCO at its top code with the loads it has in the IP, the TDC idle."""
+    phases = " ".join(f"ph{i}" for i in range(8))
+    bands = " ".join(f"band{k}" for k in range(6))
+    fines = " ".join(f"fine{k}" for k in range(10))
+    outputs = " ".join(f"tq{k}" for k in range(16))
+    rows = ["* mmd bench, top DCO frequency", f".include {header}", f".include {library}",
+            f".include {netlist}"]
+    rows += [f".include {ROOT / 'cells/dco.spice'}", "", f"vsup vdda 0 {vdd}", "vss vssa 0 0"]
+    levels = {f"band{k}": (TOP_BAND >> k) & 1 for k in range(6)}
+    levels.update({f"fine{k}": (TOP_FINE >> k) & 1 for k in range(10)})
+    levels.update({"bias_en": 1, "dco_en": 1, "ref": 0, "fdiv": 0})
+    for name, level in levels.items():
+        rows += [f"v{name} {name}_s 0 {vdd if level else 0}", f"r{name} {name}_s {name} {SOURCE_OHMS}"]
+    rows += [
+        "xbias vdda vssa bias_en pbias nbias bias",
+        f"xdco vdda vssa pbias dco_en {bands} {fines} {phases} dco",
+        "xd2s_out vdda vssa ph0 ph4 clk_v d2s_buffer",
+        "xd2s_ckv vdda vssa ph2 ph6 ckv d2s_buffer",
+        "xd2s_dum1 vdda vssa ph1 ph5 dummy1 d2s_buffer",
+        "xd2s_dum3 vdda vssa ph3 ph7 dummy3 d2s_buffer",
+        "xload_v clk_v vssa vssa vdda vdda clk_v_x sky130_fd_sc_hd__inv_2",
+        "xload_c ckv vssa vssa vdda vdda ckv_x sky130_fd_sc_hd__inv_2",
+        "xload_1 dummy1 vssa vssa vdda vdda dummy1_x sky130_fd_sc_hd__inv_2",
+        "xload_3 dummy3 vssa vssa vdda vdda dummy3_x sky130_fd_sc_hd__inv_2",
+        f"xtdc vdda vssa {phases} ref fdiv {outputs} tdc",
+    ]
+    # ramp at vdda keeps the DAC's gate filters bypassed, as after en in the IP
+    ic = ".ic " + " ".join(f"v(ph{i})={1.2 if i < 4 else 0}" for i in range(8)) + f" v(xdco.xdac.ramp)={vdd:.4g}"
+    rows += [ic + ("" if vring is None else f" v(xdco.vring)={vring:.4f}"), NODESET, f".options {OPTIONS}",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
+             f"wrdata ring.txt v(ph2) v(ph6) v(xdco.vring)", ".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def ring_figures(data, start):
+    """Period, and the level and edge time of ph2 and ph6, after start."""
+    time = data[:, 0]
+    keep = time >= start
+    time, ph2, ph6 = time[keep], data[keep, 1], data[keep, 2]
+    edges = rising_edges(time, ph2 - ph6, 0.0)
+    if len(edges) < 4:
+        raise RuntimeError("the ring did not run at its top code")
+    period = float(np.mean(np.diff(edges)))
+    low, high = float(np.min(ph2)), float(np.max(ph2))
+    up = rising_edges(time, ph2, low + 0.2 * (high - low))
+    top = rising_edges(time, ph2, low + 0.8 * (high - low))
+    if len(up) < 2 or len(top) < 2:
+        raise RuntimeError("ring edges not found")
+    top = np.array([top[top > t][0] for t in up if np.any(top > t)])
+    edge = float(np.median(top - up[: len(top)])) / 0.6
+    return period, low, high, edge
+
+
+def top_frequency(work, header, netlist, library, vdd):
+    """The corner's top DCO frequency, and the ring's swing and edge time there.
+
+    A plain start gives vring, and a second run preset to it settles for
+    SETTLE_S and measures TOP_CYCLES periods.
+    """
+    data = run(work, "ring", ring_deck(header, netlist, library, vdd, START_S, 1e-9 / STEPS_PER_CYCLE))
+    period, *_ = ring_figures(data, START_S - 6e-9)
+    vring = float(np.mean(data[data[:, 0] > START_S - 3e-9, 3]))
+    stop = SETTLE_S + TOP_CYCLES * period
+    data = run(work, "ring", ring_deck(header, netlist, library, vdd, stop, period / STEPS_PER_CYCLE, vring))
+    return ring_figures(data, SETTLE_S)
+
+
+#===============================================================================
 # Stimulus
 #===============================================================================
 class Schedule:
@@ -104,30 +210,32 @@ class Schedule:
         return value
 
 
-def plan(vdd):
+def plan(vdd, f_test):
     s = Schedule()
-    t_test = 1.0 / F_TEST_HZ
+    t_test = 1.0 / f_test
     t0 = 0.5e-9
 
-    # reset, start and the test sequence at F_TEST_HZ
+    # reset, start and the test sequence at f_test
     moduli = list(range(5, 21))
     sequence = moduli + SEQUENCE + [START_MODULUS]
     launch = RESET_EDGES + START_MODULUS + START_EXTRA
     launches = [launch, launch + START_MODULUS]
     for m in sequence[:-1]:
         launches.append(launches[-1] + m)
-    s.clock(t0, launches[-1] + 1, F_TEST_HZ)
+    s.clock(t0, launches[-1] + 1, f_test)
     s.rst_fall = t0 + (RESET_EDGES + RESET_PHASE) * t_test
     launch_times = [s.ckv[i] for i in launches]
 
     # m set after fdiv k shapes the interval from fdiv k + 1
     for k, m in enumerate(sequence):
-        delay = M_EARLY_S if k % 2 == 0 else M_LATE_S
+        delay = (M_EARLY if k % 2 == 0 else M_LATE) * t_test
         s.m_changes.append((launch_times[k] + delay, m))
     split = 1 + len(moduli)
     s.phases.append(("moduli", launch_times[1], launch_times[split]))
     s.phases.append(("sequence", launch_times[split], launch_times[split + len(SEQUENCE)]))
     s.test_end = s.ckv[launches[-1]]
+    s.f_test = f_test
+    s.settle = M_SETTLE * t_test
 
     # power over one whole interval of START_MODULUS at F_POWER_HZ
     t_power = 1.0 / F_POWER_HZ
@@ -138,12 +246,16 @@ def plan(vdd):
     return s
 
 
-def pwl_clock(s):
-    points = ["0 0"]
-    for t, half in zip(s.ckv, s.half):
-        points.append("%.5e 0 %.5e %.4g" % (t, t + EDGE_S, s.vdd))
-        points.append("%.5e %.4g %.5e 0" % (t + half, s.vdd, t + half + EDGE_S))
-    return "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+def ring_drive(s, low, high, edge):
+    """ph2 and ph6 as the ring drives them, with its swing and edge time, in antiphase."""
+    rows = []
+    for name, first, second in (("ph2", low, high), ("ph6", high, low)):
+        points = [(0.0, first)]
+        for t, half in zip(s.ckv, s.half):
+            points += [(t, first), (t + edge, second), (t + half, second), (t + half + edge, first)]
+        text = "\n+ ".join(" ".join("%.5e %.4g" % pt for pt in points[i:i + 4]) for i in range(0, len(points), 4))
+        rows += ["v%s %s_s 0 pwl(%s)" % (name, name, text), "r%s %s_s %s %d" % (name, name, name, SOURCE_OHMS)]
+    return rows
 
 
 def pwl_bit(s, bit):
@@ -162,13 +274,12 @@ def pwl_bit(s, bit):
 #===============================================================================
 def kit_cells(texts, netlist, target):
     """Copy the kit cells that the decks use and the leaf netlist lacks."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     used = set()
     for text in texts:
         used |= set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", text))
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
     wanted = used - defined
-    blocks = re.findall(r"(^\.subckt\s+(\S+).*?^\.ends.*?$)", library.read_text(), re.M | re.S)
+    blocks = re.findall(r"(^\.subckt\s+(\S+).*?^\.ends.*?$)", KIT.read_text(), re.M | re.S)
     found = {name: block for block, name in blocks if name in wanted}
     missing = wanted - set(found)
     if missing:
@@ -176,7 +287,7 @@ def kit_cells(texts, netlist, target):
     target.write_text("* kit cells for the mmd bench\n" + "\n".join(found[name] for name in sorted(found)) + "\n")
 
 
-def deck(s, header, netlist, library):
+def deck(s, header, netlist, library, drive):
     rst = "0 {v} {a:.5e} {v} {b:.5e} 0".format(v=s.vdd, a=s.rst_fall, b=s.rst_fall + EDGE_S)
     lines = [
         "* mmd bench",
@@ -185,13 +296,14 @@ def deck(s, header, netlist, library):
         ".include %s" % netlist,
         ".include %s" % (ROOT / "cells/mmd.spice"),
         "",
-        "* supplies, the buffers sit on their own digital rail",
+        "* supplies, the divider alone on vdda, the buffers on their own rails",
         "vdd  vdda 0 %.4g" % s.vdd,
+        "vdb  vddb 0 %.4g" % s.vdd,
         "vdl  vddl 0 %.4g" % s.vdd,
         "",
-        "* ckv through a kit clock buffer",
-        "vck  cks 0 pwl(%s)" % pwl_clock(s),
-        "xbc  cks 0 0 vddl vddl ckv sky130_fd_sc_hd__clkbuf_4",
+        "* ckv from ring-like phases through the IP's d2s_buffer",
+    ] + ring_drive(s, *drive) + [
+        "xck  vddb 0 ph2 ph6 ckv d2s_buffer",
         "",
         "* rst and m from kit buffers",
         "vrs  rsts 0 pwl(%s)" % rst,
@@ -206,13 +318,12 @@ def deck(s, header, netlist, library):
         "xdut vdda 0 ckv m0 m1 m2 m3 m4 rst fdiv mmd",
         "xld  fdiv 0 0 vddl vddl fdivl sky130_fd_sc_hd__buf_2",
         "",
-        ".option method=trap reltol=1e-2",
+        ".options %s" % OPTIONS,
         ".tran %.3g %.5e" % (TIME_STEP_S, s.stop),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "rusage all",
         "wrdata mmd.txt v(ckv) v(fdiv) v(rst) v(xdut.xctrl.mo0) v(xdut.xctrl.ckr) v(xdut.xctrl.moving) i(vdd)",
         ".endc",
         ".end",
@@ -233,15 +344,16 @@ def figures(s, data):
     if len(rst_fall) != 1:
         raise RuntimeError("rst did not fall exactly once")
     rst_fall = rst_fall[0]
+    period = 1.0 / s.f_test
 
     # parked state before release
     moving = data[:, 6]
-    before = (time > rst_fall - 2 / F_TEST_HZ) & (time < rst_fall)
+    before = (time > rst_fall - 2 * period) & (time < rst_fall)
     if np.any(moving[before] > half):
         raise RuntimeError("divider was not parked when rst fell")
 
     # start edges
-    test = fdiv[fdiv < s.test_end + 0.5 / F_TEST_HZ + 1e-9]
+    test = fdiv[fdiv < s.test_end + 0.5 * period + 1e-9]
     if len(test) < 3:
         raise RuntimeError("fdiv did not start")
     start_edges = int(np.count_nonzero((ckv > rst_fall) & (ckv < test[0])))
@@ -249,7 +361,7 @@ def figures(s, data):
     log("fdiv after its launch edge: %.3f to %.3f ns" % (1e9 * np.min(test - launch), 1e9 * np.max(test - launch)))
 
     # periods against the latency rule
-    results = check_periods(ckv[ckv < s.test_end + 3e-9], test, s.m_at)
+    results = check_periods(ckv[ckv < s.test_end + 3 * period], test, s.m_at, settle=s.settle)
     wrong = {}
     sequence_wrong = 0
     for k, expected, measured in results:
@@ -266,7 +378,6 @@ def figures(s, data):
         raise RuntimeError("moduli 5 to 20 were not all checked")
 
     # retiming margin at the flip-flop pins
-    period = 1.0 / F_TEST_HZ
     clock = rising_edges(time, data[:, 5], half)
     clock = clock[(clock > rst_fall) & (clock < s.test_end)]
     mo = np.concatenate([rising_edges(time, data[:, 4], half), falling_edges(time, data[:, 4], half)])
@@ -293,46 +404,35 @@ def figures(s, data):
 # Main
 #===============================================================================
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    work = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        work = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        log("sign-off environment incomplete:", error)
+        return 1
     work.mkdir(parents=True, exist_ok=True)
 
-    s = plan(vdd)
-    text = deck(s, header, netlist, work / "kit.spice")
     try:
-        kit_cells([text, (ROOT / "cells/mmd.spice").read_text()], netlist, work / "kit.spice")
-    except (OSError, RuntimeError) as error:
-        log("kit cells:", error)
-        return 1
-    (work / "mmd.sp").write_text(text)
-    if not (work / ".spiceinit").exists():
-        (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-
-    result = subprocess.run(["ngspice", "-b", "mmd.sp"], cwd=work,
-                            stdout=open(work / "mmd.log", "w"), stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_s = cpu.ru_utime + cpu.ru_stime
-    if result.returncode != 0 or not (work / "mmd.txt").exists():
-        log("ngspice failed, see", work / "mmd.log")
-        return 1
-    if "error" in (work / "mmd.log").read_text().lower():
-        log("ngspice reported an error, see", work / "mmd.log")
-        return 1
-
-    # waveforms stay out of the project tree
-    data = np.loadtxt(work / "mmd.txt", skiprows=1)
-    (work / "mmd.txt").unlink()
-    try:
+        library = work / "kit.spice"
+        kit_cells([ring_deck(header, netlist, library, vdd, 1e-9, 1e-12), "sky130_fd_sc_hd__buf_2"], netlist,
+                  library)
+        period, low, high, edge = top_frequency(work, header, netlist, library, vdd)
+        log("top DCO period %.4f ns, ph2 from %.3f to %.3f V, edge %.1f ps" % (period * 1e9, low, high, edge * 1e12))
+        s = plan(vdd, TEST_RATIO / period)
+        data = run(work, "mmd", deck(s, header, netlist, library, (low, high, edge)))
         values = figures(s, data)
-    except (RuntimeError, ValueError) as error:
-        log("measurement failed:", error)
+    except (OSError, RuntimeError, ValueError) as error:
+        log("mmd bench failed:", error)
         return 1
 
-    values["cpu_s"] = cpu_s
-    for name in ["wrong_moduli", "wrong_periods_sequence", "retime_margin_pct", "start_edges",
-                 "power_uw", "cpu_s"]:
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    values["f_top_ghz"] = 1e-9 / period
+    values["f_test_ghz"] = s.f_test * 1e-9
+    values["cpu_s"] = cpu.ru_utime + cpu.ru_stime
+    for name in ["f_top_ghz", "f_test_ghz", "wrong_moduli", "wrong_periods_sequence", "retime_margin_pct",
+                 "start_edges", "power_uw", "cpu_s"]:
         value = values[name]
         print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
     return 0

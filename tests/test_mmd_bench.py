@@ -69,3 +69,49 @@ def test_garbled_input_fails(garble):
         fdiv = fdiv + 1e-6
     with pytest.raises(ValueError):
         mmd.check_periods(ckv, fdiv, m_at)
+
+
+# ---- ring figures at the top code
+
+def ring_wave(period, low, high, edge, cycles=12, step=2e-12):
+    """ph2 and ph6 as trapezoids in antiphase, with linear edges of the given length."""
+    time = np.arange(0, cycles * period, step)
+    phase = (time % period) / period
+    rise = np.clip(phase * period / edge, 0, 1)
+    fall = np.clip((phase - 0.5) * period / edge, 0, 1)
+    ph2 = low + (high - low) * np.where(phase < 0.5, rise, 1 - fall)
+    ph6 = low + high - ph2
+    return np.column_stack([time, ph2, ph6, np.full_like(time, 1.3)])
+
+
+def test_ring_figures_read_period_swing_and_edge():
+    period, low, high, edge = mmd.ring_figures(ring_wave(0.8e-9, 0.05, 1.35, 100e-12), 1e-9)
+    assert period == pytest.approx(0.8e-9, rel=1e-3)
+    assert (low, high) == pytest.approx((0.05, 1.35), abs=1e-3)
+    assert edge == pytest.approx(100e-12, rel=0.03)
+
+
+def test_ring_figures_follow_a_slower_ring():
+    period, *_, edge = mmd.ring_figures(ring_wave(1.6e-9, 0.0, 1.2, 200e-12), 1e-9)
+    assert period == pytest.approx(1.6e-9, rel=1e-3)
+    assert edge == pytest.approx(200e-12, rel=0.03)
+
+
+def test_ring_figures_fail_without_a_running_ring():
+    still = ring_wave(0.8e-9, 0.05, 1.35, 100e-12)
+    still[:, 1] = 0.7
+    still[:, 2] = 0.6
+    with pytest.raises(RuntimeError):
+        mmd.ring_figures(still, 1e-9)
+    with pytest.raises(RuntimeError):
+        mmd.ring_figures(ring_wave(0.8e-9, 0.05, 1.35, 100e-12)[:100], 0.0)
+
+
+def test_plan_scales_the_modulus_changes_with_the_clock():
+    launch = mmd.RESET_EDGES + mmd.START_MODULUS + mmd.START_EXTRA
+    for frequency in (1.0e9, 1.4e9):
+        s = mmd.plan(1.8, frequency)
+        assert s.m_changes[1][0] - s.ckv[launch] == pytest.approx(mmd.M_EARLY / frequency)
+        assert s.m_changes[2][0] - s.ckv[launch + mmd.START_MODULUS] == pytest.approx(mmd.M_LATE / frequency)
+        assert s.settle == pytest.approx(mmd.M_SETTLE / frequency)
+        assert s.ckv[1] - s.ckv[0] == pytest.approx(1 / frequency)
