@@ -66,7 +66,7 @@ signoff: all
 	done; \
 	echo "==== signoff/pending"; cat signoff/pending; exit $$status
 
-test: all pytest logic signoff
+test: all pytest signoff
 
 #---- the transistor loop at typical
 loop: all

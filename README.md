@@ -100,7 +100,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | `make model` | Builds the real-number model around the logic (`semra_model_top`) with Verilator, once; the `model` bench reads its fit at run time |
 | `make corners-wide` | Fits and runs the model at the slow-cold and fast-hot crossings, outside CI (design notes, section 7) |
 | `make timing` | Synthesises the logic with Yosys, buffers its high-fanout nets with OpenROAD's repair_design on a trial placement, and times it unplaced with OpenSTA on ss_100C_1v60 with a 5% derate (`flow/timing.sh`, `flow/semra.sdc`); not part of CI |
-| `make test` | What CI runs: builds everything, runs the Python and logic tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make test` | What CI runs: builds everything, runs the Python tests, then `signoff run` on each configuration in `signoff/` (whose `logic` bench runs `tb/run.sh`), and prints `signoff/pending` |
 
 `.ci/run` installs what the tests import and calls `make test`.
 
