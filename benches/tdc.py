@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# tdc.py  TDC transfer sweep on the DCO and divider output stage
+# tdc.py  TDC transfer sweep, phase thresholds and output timing
 #-------------------------------------------------------------------------------
 import os
 import resource
@@ -13,7 +13,10 @@ import numpy as np
 #===============================================================================
 # Settings
 #===============================================================================
-BAND             = 4          # near 0.8 GHz at tt, mid fine code
+TARGET_HZ        = 0.8e9      # the ring runs at the slowest band that reaches it
+BAND_GUESS       = 3          # first band of the search, where the ring settles
+BAND_PROBE       = 9          # second band, for the slope of the period over the band
+SEGMENT_S        = 4e-9       # time at the second band
 FINE             = 512
 STEPS_PER_CYCLE  = 36
 EDGE_S           = 60e-12
@@ -21,38 +24,50 @@ SOURCE_OHMS      = 100
 START_S          = 12e-9      # plain start, for the running vring and a first period
 SETTLE_S         = 12e-9      # ring settling with vring preset
 CALIBRATE_CYCLES = 12
-PERIOD_GUESS_S   = 1.2e-9     # only for the first run's step
 
-# With 11 periods between fdiv edges and references 2 periods apart, the
-# vernier lays 11 interleaved lines of points across the transfer. 116 points
-# 0.077 codes apart make neighbouring lines overlap while the step holds to
-# 0.006 codes. The ring period drifts more than that at some corners, so a
-# short fill run places any code that still falls between the lines.
-START_SUB        = -0.2       # first vernier reference, in codes after a ph0 edge
-VERNIER_STEP     = 0.077      # codes a reference edge moves against the ring
-VERNIER_POINTS   = 116
-VERNIER_SPACING  = 2          # DCO periods between vernier reference edges
-VERNIER_MODULUS  = 11         # DCO periods between fdiv edges in the vernier
+# The divider divides by 10 during the sweep, so codes 0 to 79 follow each
+# divider edge. References 2.5 periods and 0.22 code apart fall on four lines
+# 20 codes apart, and each line moves 0.88 code a visit, so 104 references
+# cover codes 0 to 80 without a gap even if the ring's period drifts by 0.15%
+# over the sweep, and their sub-positions spread over the period. References
+# stay high and low for 1.25 periods, which the strobes a period after the
+# reference and the retimer reset need.
+MODULUS          = 10
+SPACING          = 2.5        # DCO periods between references
+VERNIER_STEP     = 0.22       # codes a reference moves against the ring
+VERNIER_POINTS   = 104
+FIRST_SUB        = 0.3        # codes after a ph0 edge
+LEAD_CYCLES      = 20         # from the end of settling to the first reference
+EARLY_GAP        = 24         # DCO periods before the last reference, two divider edges
 HIGH_MARGIN      = 0.6        # codes kept clear of a saturation edge when judging
 LOW_MARGIN       = 0.6
+CLEAR_LAG        = 3.0        # codes from code zero to the clear, which the flags see
+CLEAR_SPREAD     = 1.5        # codes either side of it where a flag may go either way
 SAME_POSITION    = 0.05       # codes; closer neighbours may read in either order
-FILL_SPACING     = 3          # DCO periods between reference edges of a fill run
 FILL_LIMIT       = 8          # more missing codes than this are a fault, not a gap
 VDD_SHARE_HIGH   = 0.8
 VDD_SHARE_LOW    = 0.2
 
-# Flag sequence in DCO periods: fdiv launches, then (cycle, codes after ph0,
-# kind) for each reference edge. None places the edge between an fdiv edge
-# and the counter clear that follows it.
-SEQUENCE_FDIV = [0, 11, 19, 23, 31, 47]
-SEQUENCE_REFS = [(3, 2, "settle"), (8, 4, "late"), (11, None, "below"), (16, 4, "normal"),
-                 (26, 2, "early"), (30, 5.5, "before"), (41, 2, "high"), (47, 0.5, "top")]
+# Phase thresholds: a coarse pass of references one period and a quarter code
+# apart, then a fine pass inside each bracket. The samplers need neither the
+# strobes nor the retimers, so the references can come every period.
+COARSE_STEP      = 0.25
+COARSE_POINTS    = 33
+FINE_POINTS      = 4          # per threshold
 
 OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
            + [f"cntb{i}" for i in range(3)] + ["early", "late"])
+GROUPS = {"phq": OUTPUTS[:8], "cnta": OUTPUTS[8:11], "cntb": OUTPUTS[11:14], "flag": OUTPUTS[14:]}
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-ROOT = Path.cwd()
+ROOT = Path(__file__).resolve().parents[1]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# KLU, 1 Tohm from every node and hints for the bias and the DAC references
+# let the operating point converge at ff_cold, where gmin and source stepping
+# fail without them.
+OPTIONS = "method=trap klu rshunt=1e12"
+NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbias)=1.0"
+           " v(xdco.xdac.pmain)=0.6 v(xdco.xdac.nref)=0.95 v(xdco.xdac.pfine)=0.6 v(xdco.vring)=1.3")
 
 
 class BenchError(Exception):
@@ -147,6 +162,89 @@ def flag_errors(cases):
     return count
 
 
+def locate(reference, edges, zero):
+    """Code position of a reference after the divider edge whose clear it follows.
+
+    reference and edges are in periods, zero is the code at which counting
+    starts after an edge. The latest edge that leaves the position at zero or
+    above is taken, so a reference that the TDC samples just before a clear
+    belongs to the interval before it. None when no edge qualifies.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or not np.isfinite(reference):
+        raise ValueError("edge and reference times must be finite")
+    positions = 8 * (reference - edges) - zero
+    valid = positions[positions >= 0]
+    return float(valid.min()) if len(valid) else None
+
+
+#===============================================================================
+# Phase thresholds
+#===============================================================================
+def threshold_brackets(samples):
+    """Bracket the eight phase thresholds from (sub-position, phase bits) pairs.
+
+    A sub-position is in codes after a ph0 edge, 0 to 8. Phase bit p rises
+    where the sampler for pair p decides for phase p, and the bracket for
+    threshold p is the pair of neighbouring sub-positions (cyclic) across
+    which bit p goes from 0 to 1. Each bit must rise exactly once.
+    """
+    if samples is None or len(samples) < 8:
+        raise ValueError("too few samples to bracket eight thresholds")
+    rows = []
+    for entry in samples:
+        try:
+            sub, bits = entry
+            bits = [int(bit) for bit in bits]
+        except (TypeError, ValueError):
+            raise ValueError(f"malformed sample {entry!r}")
+        sub = float(sub)
+        if not np.isfinite(sub) or len(bits) != 8 or any(bit not in (0, 1) for bit in bits):
+            raise ValueError(f"malformed sample {entry!r}")
+        rows.append((sub % 8, bits))
+    rows.sort(key=lambda row: row[0])
+    brackets = []
+    for p in range(8):
+        found = []
+        for i, (sub, bits) in enumerate(rows):
+            next_sub, next_bits = rows[(i + 1) % len(rows)]
+            if bits[p] == 0 and next_bits[p] == 1:
+                found.append((sub, next_sub + 8 if next_sub < sub else next_sub))
+        if len(found) != 1:
+            raise ValueError(f"phase bit {p} rises {len(found)} times over the period")
+        brackets.append(found[0])
+    return brackets
+
+
+def fine_targets(brackets, count=FINE_POINTS):
+    """Sub-positions that split each bracket into count + 1 equal parts."""
+    targets = []
+    for low, high in brackets:
+        if not high > low:
+            raise ValueError(f"empty bracket {low}, {high}")
+        targets += [(low + (high - low) * (k + 1) / (count + 1)) % 8 for k in range(count)]
+    return sorted(targets)
+
+
+def estimate_thresholds(samples):
+    """Thresholds at the bracket centres, as an ascending ladder, and the largest half-width."""
+    brackets = threshold_brackets(samples)
+    centres = np.array([(low + high) / 2 for low, high in brackets])
+    centres = centres - 8 * np.round((centres - np.arange(8) - centres[0]) / 8)
+    centres = centres - 8 * np.round(np.mean(centres - np.arange(8)) / 8)
+    return centres, float(max(high - low for low, high in brackets) / 2)
+
+
+def nonlinearity(thresholds):
+    """Threshold errors against an even ladder, in steps, with their mean removed."""
+    values = np.asarray(thresholds, dtype=float)
+    if values.shape != (8,) or not np.all(np.isfinite(values)):
+        raise ValueError("eight finite thresholds are needed")
+    offsets = values - np.arange(8)
+    offsets = offsets - 8 * np.round((offsets - offsets[0]) / 8)
+    return offsets - offsets.mean()
+
+
 #===============================================================================
 # Waveforms
 #===============================================================================
@@ -190,28 +288,34 @@ def ring_edges(wave):
     return crossings(wave["time"], wave["v(ph0)"] - wave["v(ph4)"], 0.0)
 
 
-def local_period(edges, time):
-    index = int(np.clip(np.searchsorted(edges, time), 2, len(edges) - 2))
-    return (edges[index + 1] - edges[index - 2]) / 3
+def bit(wave, name, time, vdd):
+    value = float(np.interp(time, wave["time"], wave[f"v({name})"]))
+    if value > VDD_SHARE_HIGH * vdd:
+        return 1
+    if value < VDD_SHARE_LOW * vdd:
+        return 0
+    return None
 
 
 #===============================================================================
 # Deck
 #===============================================================================
-def fixture(env):
+def fixture(env, band, divider=True):
     vdd = env["vdd"]
     phases = " ".join(f"ph{i}" for i in range(8))
     bands = " ".join(f"band{k}" for k in range(6))
     fines = " ".join(f"fine{k}" for k in range(10))
+    ms = " ".join(f"m{k}" for k in range(5))
     rows = [f".include {env['header']}", f".include {env['netlist']}"]
     if ".subckt sky130_fd_sc_hd__buf_2 " not in Path(env["netlist"]).read_text().lower():
         rows.append(f".include {KIT}")
-    rows += [f".include {ROOT / 'cells/dco.spice'}", "",
+    rows += [f".include {ROOT / 'cells/dco.spice'}", f".include {ROOT / 'cells/mmd.spice'}", "",
              f"vsup vdda 0 {vdd}", "vss vssa 0 0"]
 
     # static controls
-    levels = {f"band{k}": (BAND >> k) & 1 for k in range(6)}
+    levels = {f"band{k}": (band >> k) & 1 for k in range(6)}
     levels.update({f"fine{k}": (FINE >> k) & 1 for k in range(10)})
+    levels.update({f"m{k}": (MODULUS >> k) & 1 for k in range(5)})
     levels.update({"bias_en": 1, "dco_en": 1})
     for name, level in levels.items():
         rows += [f"v{name} {name}_s 0 {vdd if level else 0}",
@@ -228,18 +332,14 @@ def fixture(env):
         "xload_v clk_v vssa vssa vdda vdda clk_v_x sky130_fd_sc_hd__inv_2",
         "xload_1 dummy1 vssa vssa vdda vdda dummy1_x sky130_fd_sc_hd__inv_2",
         "xload_3 dummy3 vssa vssa vdda vdda dummy3_x sky130_fd_sc_hd__inv_2",
-    ]
-
-    # The divider's own clock gate and retiming flop launch fdiv from ckv, and
-    # a source sets which ckv edges launch it.
-    rows += [
-        "", "xfd_gate ckv vdda vssa vssa vdda vdda fd_clock sky130_fd_sc_hd__dlclkp_4",
-        "rfd_d fd_s fd_d 100",
-        "xfd_flop fd_clock fd_d vdda vssa vssa vdda vdda fdiv sky130_fd_sc_hd__dfrtp_2",
         "xq_fdiv fdiv vssa vssa vdda vdda fdiv_q sky130_fd_sc_hd__buf_2",
     ]
+    if divider:
+        rows.append(f"xmmd vdda vssa ckv {ms} mmd_rst fdiv mmd")
+    else:
+        rows += [f"vfdiv fdiv_s 0 0", f"rfdiv fdiv_s fdiv {SOURCE_OHMS}"]
 
-    # reference through the kit clock buffer
+    # reference through the kit clock buffer, outputs into the logic's buffers
     rows += [
         "", "rref ref_s ref_in 100",
         "xrefbuf ref_in vssa vssa vdda vdda ref sky130_fd_sc_hd__clkbuf_4",
@@ -248,7 +348,9 @@ def fixture(env):
     ]
     rows += [f"xq_{name} {name} vssa vssa vdda vdda {name}_q sky130_fd_sc_hd__buf_2"
              for name in OUTPUTS]
-    rows.append(".ic " + " ".join(f"v(ph{i})={1.2 if i < 4 else 0}" for i in range(8)))
+    # ramp at vdda keeps the DAC's gate filters bypassed, as after en in the IP
+    rows.append(".ic " + " ".join(f"v(ph{i})={1.2 if i < 4 else 0}" for i in range(8))
+                + f" v(xdco.xdac.ramp)={vdd:.4g}")
     return rows
 
 
@@ -264,14 +366,17 @@ def pwl(name, node, edges, vdd, start_high=False):
     return [f"v{name} {node} 0 pwl({text})"]
 
 
-def deck(env, title, ref_edges, fd_edges, stop, step, vring=None, saved=()):
-    rows = [f"* tdc bench, {title}"] + fixture(env)
+def deck(env, title, band, ref_edges, release, stop, step, vring=None, saved=(), divider=True):
+    """A run with the divider held in reset until release (None: held throughout)."""
+    rows = [f"* tdc bench, {title}"] + fixture(env, band, divider)
     if vring is not None:
         rows[-1] += f" v(xdco.vring)={vring:.4f}"
     rows += pwl("ref", "ref_s", ref_edges, env["vdd"])
-    rows += pwl("fd", "fd_s", fd_edges, env["vdd"])
-    saved = " ".join([f"v({name})" for name in ["ref", "fdiv", "ph0", "ph4"] + OUTPUTS] + list(saved))
-    rows += [".options method=trap", ".control", "set filetype=binary",
+    rows += pwl("rst", "mmd_rst_s", [] if release is None else [release], env["vdd"], start_high=True)
+    rows.append(f"rmmd_rst mmd_rst_s mmd_rst {SOURCE_OHMS}")
+    names = ["ref", "fdiv", "ph0", "ph4"] + OUTPUTS + [f"{name}_q" for name in OUTPUTS]
+    saved = " ".join([f"v({name})" for name in names] + list(saved))
+    rows += [NODESET, f".options {OPTIONS}", ".control", "set filetype=binary",
              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
              f"write {title}.raw {saved}", ".endc", ".end"]
     return "\n".join(rows) + "\n"
@@ -294,35 +399,85 @@ def run_deck(env, title, text):
 
 
 #===============================================================================
-# Plan
+# Ring start, band and calibration
 #===============================================================================
-def start(env):
-    """Ring period and vring after a short start, from the plain operating point."""
-    wave = run_deck(env, "start", deck(env, "start", [], [], START_S,
-                                       PERIOD_GUESS_S / STEPS_PER_CYCLE, saved=["v(xdco.vring)"]))
+def band_sources(env, segments):
+    """Band bits that step through (start time, band) segments."""
+    vdd, rows = env["vdd"], []
+    for k in range(6):
+        level = [((band >> k) & 1) * vdd for _, band in segments]
+        points = [(0.0, level[0])]
+        for (when, _), before, after in zip(segments[1:], level[:-1], level[1:]):
+            if before != after:
+                points += [(when, before), (when + EDGE_S, after)]
+        text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        rows.append(f"vband{k} band{k}_s 0 pwl({text})")
+    return rows
+
+
+def start(env, bands):
+    """Period and vring at each band, from a plain start at the first one.
+
+    The first band runs for START_S, which brings vring near its running
+    level, and each later band for SEGMENT_S, which is long enough for the
+    ring's frequency but not for vring, so only the first band's vring is
+    returned.
+    """
+    segments = [(0.0, bands[0])] + [(START_S + k * SEGMENT_S, band) for k, band in enumerate(bands[1:])]
+    stop = START_S + (len(bands) - 1) * SEGMENT_S
+    title = f"start{bands[0]}"
+    text = deck(env, title, bands[0], [], None, stop, 1.0e-9 / STEPS_PER_CYCLE, saved=["v(xdco.vring)"])
+    if len(bands) > 1:
+        text = "\n".join(row for row in text.split("\n") if not row.startswith("vband"))
+        text = text.replace(".endc\n.end\n", ".endc\n" + "\n".join(band_sources(env, segments)) + "\n.end\n")
+    wave = run_deck(env, title, text)
     edges = ring_edges(wave)
-    if len(edges) < 4:
-        raise BenchError("the ring did not start")
-    window = wave["time"] > START_S - 3e-9
-    vring = float(np.mean(wave["v(xdco.vring)"][window]))
-    return float(np.mean(np.diff(edges[-3:]))), vring
+    periods = {}
+    for k, (begin, band) in enumerate(segments):
+        end = segments[k + 1][0] if k + 1 < len(segments) else stop
+        inside = edges[(edges > max(begin + 0.7e-9, end - 3e-9)) & (edges < end)]
+        if len(inside) < 2:
+            raise BenchError(f"the ring did not run in band {band}")
+        periods[band] = float(np.mean(np.diff(inside[-3:])))
+    window = (wave["time"] > START_S - 3e-9) & (wave["time"] < START_S)
+    return periods, float(np.mean(wave["v(xdco.vring)"][window]))
 
 
-def calibrate(env, period, vring):
-    """Ring period under reference activity, its edge phase and the fdiv launch.
+def choose_band(env):
+    """A band whose frequency at fine code FINE is at or just above TARGET_HZ, with its vring.
+
+    The period grows nearly linearly with the band, so two bands in one run
+    place the target, and a start run at the band found confirms it.
+    """
+    periods, vring = start(env, [BAND_GUESS, BAND_PROBE])
+    measured = {BAND_GUESS: (periods[BAND_GUESS], vring)}
+    slope = (periods[BAND_PROBE] - periods[BAND_GUESS]) / (BAND_PROBE - BAND_GUESS)
+    if not slope > 0:
+        raise BenchError(f"the period does not grow with the band: {periods}")
+    band = int(np.clip(np.floor(BAND_GUESS + (1 / TARGET_HZ - periods[BAND_GUESS]) / slope), 0, 63))
+    while band >= 0:
+        if band not in measured:
+            found, vring = start(env, [band])
+            measured[band] = (found[band], vring)
+        if measured[band][0] * TARGET_HZ <= 1:
+            return band, measured[band][0], measured[band][1]
+        band -= 1
+    raise BenchError(f"no band reaches {TARGET_HZ / 1e9:.2f} GHz at fine {FINE}")
+
+
+def calibrate(env, band, period, vring):
+    """Ring period under reference activity, with vring preset and the divider held.
 
     vring starts at its running level, so that the large fine DAC mirror is
     not kicked at start-up and the ring settles within SETTLE_S.
     """
     stop = SETTLE_S + CALIBRATE_CYCLES * period
     refs = []
-    for k in range(CALIBRATE_CYCLES // VERNIER_SPACING + 2):
-        rise = SETTLE_S + (VERNIER_SPACING * k - 2) * period
-        refs += [rise, rise + VERNIER_SPACING * period / 2]
-    launch_at = SETTLE_S + 3.5 * period
+    for k in range(CALIBRATE_CYCLES // 3 + 1):
+        rise = SETTLE_S + (3 * k - 2) * period
+        refs += [rise, rise + 1.5 * period]
     step = period / STEPS_PER_CYCLE
-    wave = run_deck(env, "calibrate", deck(env, "calibrate", refs, [launch_at, launch_at + 2 * period],
-                                           stop, step, vring=vring))
+    wave = run_deck(env, "calibrate", deck(env, "calibrate", band, refs, None, stop, step, vring=vring))
     edges = ring_edges(wave)
     edges = edges[edges > SETTLE_S - period]
     if len(edges) < CALIBRATE_CYCLES - 2:
@@ -333,238 +488,273 @@ def calibrate(env, period, vring):
     pairs = (edges[2:] - edges[:-2]) / 2
     slope, level = np.polyfit(edges[1:-1], pairs, 1)
     period = float(level + slope * edges[-1])
-    fdiv = crossings(wave["time"], wave["v(fdiv)"], env["vdd"] / 2)
-    if len(fdiv) != 1:
-        raise BenchError("calibration fdiv edge not seen")
-    launch = (fdiv[0] - edges[edges < fdiv[0]][-1]) / period * 8
-    seen = crossings(wave["time"], wave["v(ref)"], env["vdd"] / 2)
-    sent = np.array(refs[0::2][: len(seen)]) + EDGE_S / 2
-    delay = float(np.median(seen - sent))
-    log(f"ring period {period * 1e9:.4f} ns, fdiv {launch:.2f} codes after a ph0 edge, "
-        f"reference buffer {delay * 1e12:.0f} ps, vring {vring:.3f} V")
-
-    def predict(count):
-        return edges[-1] + period * np.arange(1, count + 1)
-    return dict(predict=predict, period=period, launch=launch, vring=vring, step=step, delay=delay,
-                refs=refs, fds=[launch_at, launch_at + 2 * period])
+    delay = buffer_delay(wave, refs, env["vdd"])
+    log(f"band {band}, ring period {period * 1e9:.4f} ns, reference buffer {delay * 1e12:.0f} ps, "
+        f"vring {vring:.3f} V")
+    return dict(period=period, vring=vring, step=step, delay=delay, band=band)
 
 
-def plan(predict, period, launch):
-    """Reference and fdiv edges: the flag sequence, then the vernier."""
-    base = 2
-    start = base + SEQUENCE_FDIV[-1] + 5
-    span = VERNIER_SPACING * VERNIER_POINTS + VERNIER_MODULUS
-    ring = predict(start + span + VERNIER_MODULUS)
-
-    def edge(cycle, sub=0.0):
-        return ring[cycle - 1] + sub * (ring[cycle] - ring[cycle - 1]) / 8
-
-    # fdiv leaves on the ckv edge after fd_d rises, so fd_d moves at ph6
-    def launch_edges(cycle, width=2):
-        return [edge(cycle - 1, 6), edge(cycle - 1 + width, 6)]
-
-    refs, fds = [], []
-    for cycle in SEQUENCE_FDIV:
-        fds += launch_edges(base + cycle)
-    for cycle, sub, mark in SEQUENCE_REFS:
-        if sub is None:
-            # between an fdiv edge and the clear that follows it
-            cycle, sub = cycle + int((launch + 3) // 8), (launch + 3) % 8
-        rise = edge(base + cycle, sub)
-        refs += [rise, rise + 1.5 * period]
-
-    # vernier: every count meets every phase, and the phase moves by a step
-    for cycle in range(start, start + span, VERNIER_MODULUS):
-        fds += launch_edges(cycle, 4)
-    for k in range(VERNIER_POINTS):
-        rise = edge(start + 1 + VERNIER_SPACING * k, START_SUB + VERNIER_STEP * k)
-        refs += [rise, rise + (VERNIER_SPACING + VERNIER_STEP / 8) * period / 2]
-    return refs, fds, refs[-1] + 3 * period
+def buffer_delay(wave, planned, vdd):
+    """Time from the start of a planned source edge to the reference at the TDC."""
+    seen = crossings(wave["time"], wave["v(ref)"], vdd / 2)
+    sent = np.asarray(planned[0::2][: len(seen)])
+    if len(seen) != len(planned) // 2:
+        raise BenchError(f"{len(seen)} reference edges seen, {len(planned) // 2} planned")
+    return float(np.median(seen - sent))
 
 
 #===============================================================================
-# Measure
+# Transfer sweep
 #===============================================================================
-def bit(wave, name, time, vdd):
-    value = float(np.interp(time, wave["time"], wave[f"v({name})"]))
-    if value > VDD_SHARE_HIGH * vdd:
-        return 1
-    if value < VDD_SHARE_LOW * vdd:
-        return 0
-    return None
+def plan(cal):
+    """Reference edges of the sweep and the divider release."""
+    period = cal["period"]
+    lines = MODULUS / SPACING
+    if abs(lines - round(lines)) > 1e-9:
+        raise BenchError(f"references {SPACING} periods apart do not fall on lines at modulus {MODULUS}")
+    release = SETTLE_S + 2 * period
+    first = SETTLE_S + (LEAD_CYCLES + FIRST_SUB / 8) * period - cal["delay"]
+    rises = [first + k * (SPACING + VERNIER_STEP / 8) * period for k in range(VERNIER_POINTS)]
+    rises.append(rises[-1] + (EARLY_GAP + 0.45) * period)
+    refs = []
+    for rise in rises:
+        refs += [rise, rise + SPACING / 2 * period]
+    return refs, release, refs[-1] + 2 * period
 
 
-def read_outputs(wave, time, vdd):
-    values = {name: bit(wave, name, time, vdd) for name in OUTPUTS}
-    if any(value is None for value in values.values()):
-        return None
-    return values
-
-
-def sample(wave, env, refs_rise, ring, fdiv):
-    """One row a reference edge: position, reading and output timing."""
+def sample(wave, env, rises, ring):
+    """Outputs read just before the next reference, and their changes after this one."""
     vdd = env["vdd"]
+    changes = {}
+    for name in OUTPUTS:
+        trace = wave[f"v({name}_q)"]
+        changes[name] = np.sort(np.concatenate([crossings(wave["time"], trace, vdd / 2, True),
+                                                crossings(wave["time"], trace, vdd / 2, False)]))
     rows = []
-    changes = {name: np.sort(np.concatenate([
-        crossings(wave["time"], wave[f"v({name})"], vdd / 2, True),
-        crossings(wave["time"], wave[f"v({name})"], vdd / 2, False)])) for name in OUTPUTS}
-    for k, rise in enumerate(refs_rise):
-        after = refs_rise[k + 1] if k + 1 < len(refs_rise) else wave["time"][-1]
-        period = local_period(ring, rise)
-        before_edges = ring[ring <= rise]
-        last_fdiv = fdiv[fdiv <= rise]
-        if not len(before_edges) or not len(last_fdiv):
+    for k, rise in enumerate(rises):
+        after = rises[k + 1] if k + 1 < len(rises) else wave["time"][-1]
+        before = ring[ring <= rise]
+        if len(before) < 3:
             rows.append(None)
             continue
-        sub = (rise - before_edges[-1]) / period * 8
-        x = (rise - last_fdiv[-1]) / period * 8
-        next_fdiv = fdiv[fdiv > rise]
-        ahead = (next_fdiv[0] - rise) / period * 8 if len(next_fdiv) else np.inf
-        outputs = read_outputs(wave, after - 30e-12, vdd)
-        moves = [t - rise for name in OUTPUTS for t in changes[name] if rise < t < after]
-        rows.append(dict(rise=rise, sub=sub, x=x, ahead=ahead, period=period,
-                         outputs=outputs, moves=moves))
+        index = len(before) - 1
+        low, high = index - 2, min(index + 2, len(ring) - 1)
+        period = (ring[high] - ring[low]) / (high - low)
+        values = {name: bit(wave, f"{name}_q", after - 30e-12, vdd) for name in OUTPUTS}
+        moves = {group: [t - rise for name in names for t in changes[name] if rise < t < after]
+                 for group, names in GROUPS.items()}
+        rows.append(dict(rise=rise, period=period, sub=(rise - before[-1]) / period * 8,
+                         values=values, moves=moves))
     return rows
 
 
 def reading_of(row):
-    out = row["outputs"]
-    if out is None:
-        return None
-    phase, count, code = decode([out[f"phq{i}"] for i in range(8)],
-                                [out[f"cnta{i}"] for i in range(3)],
-                                [out[f"cntb{i}"] for i in range(3)])
-    return phase, count, code, out["late"], out["early"]
+    values = row["values"]
+    if any(value is None for value in values.values()):
+        raise ValueError("an output is between logic levels")
+    phase, count, code = decode([values[f"phq{i}"] for i in range(8)],
+                                [values[f"cnta{i}"] for i in range(3)],
+                                [values[f"cntb{i}"] for i in range(3)])
+    return phase, count, code, values["late"], values["early"]
 
 
-def evaluate(env, wave, planned):
+def check_divider(fdiv, period, modulus=MODULUS):
+    """Fail unless every divider interval is modulus ring periods."""
+    intervals = np.round(np.diff(np.asarray(fdiv, dtype=float)) / period)
+    if len(intervals) < 1 or not np.all(np.isfinite(intervals)):
+        raise BenchError("no divider interval to check")
+    if np.any(intervals != modulus):
+        raise BenchError(f"the divider gave intervals of {sorted(set(intervals.astype(int).tolist()))} "
+                         f"periods, the sweep is planned for {modulus}")
+
+
+def evaluate(env, wave):
     vdd = env["vdd"]
     ring = ring_edges(wave)
     fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
-    ref_rise = crossings(wave["time"], wave["v(ref)"], vdd / 2)
-    if len(ref_rise) != planned:
-        raise BenchError(f"{len(ref_rise)} reference edges seen, {planned} planned")
-    rows = sample(wave, env, ref_rise, ring, fdiv)
-    sequence = rows[: len(SEQUENCE_REFS)]
-    vernier = rows[len(SEQUENCE_REFS):]
+    rises = crossings(wave["time"], wave["v(ref)"], vdd / 2)
+    if len(fdiv) < 3:
+        raise BenchError("the divider did not run")
     period = float(np.median(np.diff(ring)))
+    check_divider(fdiv, period)
+    rows = sample(wave, env, rises, ring)
 
     invalid = 0
-    decoded = []
-    for row in sequence + vernier:
-        try:
-            decoded.append(None if row is None else reading_of(row))
-        except ValueError as error:
-            log(f"unreadable outputs: {error}")
-            decoded.append(None)
-        invalid += int(decoded[-1] is None)
-    read_sequence, read_vernier = decoded[: len(sequence)], decoded[len(sequence):]
+    readings = []
+    for row in rows:
+        reading = None
+        if row is not None and row["rise"] > fdiv[0]:
+            try:
+                reading = reading_of(row)
+            except ValueError as error:
+                log(f"unreadable outputs at {row['rise'] * 1e9:.3f} ns: {error}")
+                invalid += 1
+        readings.append(reading)
 
-    # offset of the code against the time since fdiv
-    offsets = [row["x"] - (r[2] + 0.5) for row, r in zip(vernier, read_vernier)
-               if r is not None and 8 <= r[2] <= 55]
+    # code zero against the divider edge
+    offsets = []
+    for row, reading in zip(rows, readings):
+        if reading is None:
+            continue
+        x = 8 * (row["rise"] - fdiv[fdiv <= row["rise"]][-1]) / period
+        if 8 <= reading[2] <= 55:
+            offsets.append(x - (reading[2] + 0.5))
     if len(offsets) < 10:
-        raise BenchError("too few in-range vernier points to place the transfer")
+        raise BenchError("too few in-range points to place the transfer")
     zero = float(np.median(offsets))
     log(f"code zero lies {zero:.2f} codes after fdiv")
 
-    points = []
-    for row, r in zip(vernier, read_vernier):
-        if r is None:
-            continue
-        position = row["x"] - zero
-        if LOW_MARGIN <= position <= 64 - HIGH_MARGIN:
-            points.append((position, r[2]))
-        elif position >= 64 + HIGH_MARGIN:
-            points.append((position, 64 if r[1] == 7 else r[2]))
-
-    # flag sequence: expected flags from the clears that the TDC has seen
-    clears = fdiv + zero * period / 8
-    cases = []
+    points, cases, subs = [], [], []
+    clears = fdiv / period
     previous = None
-    for row, r, (_, _, mark) in zip(sequence, read_sequence, SEQUENCE_REFS):
-        if row is None or r is None:
-            previous = row
+    for row, reading in zip(rows, readings):
+        if reading is None:
+            previous = None
             continue
-        if previous is not None and mark != "settle":
-            seen = int(np.count_nonzero((clears > previous["rise"]) & (clears <= row["rise"])))
-            cases.append((int(seen == 0), int(seen >= 2), r[3], r[4]))
-            log(f"{mark:7s} x={row['x']:7.2f} code={r[2]:2d} late={r[3]} early={r[4]} clears={seen}")
-        position = row["x"] - zero
-        if mark in ("below", "before"):
-            points.append((min(position, -LOW_MARGIN) if position < 0 or row["ahead"] < 16
-                           else position, -1 if r[3] else r[2]))
-        elif position >= 64 + HIGH_MARGIN:
-            points.append((position, 64 if r[1] == 7 else r[2]))
+        near = 8 * (row["rise"] - fdiv) / period - zero
+        position = locate(row["rise"] / period, clears, zero)
+        if position is None:
+            continue
+        if np.any(np.abs(near) < LOW_MARGIN):
+            pass
         elif LOW_MARGIN <= position <= 64 - HIGH_MARGIN:
-            points.append((position, r[2]))
-        previous = row
+            points.append((position, reading[2]))
+        elif position >= 64 + HIGH_MARGIN:
+            points.append((position, 64 if reading[1] == 7 else reading[2]))
+        subs.append((row["sub"], [row["values"][f"phq{i}"] for i in range(8)]))
 
-    flags = flag_errors(cases)
+        # A clear that may fall on either side of a flag read is not judged.
+        unsure = bool(np.any(np.abs(near - CLEAR_LAG) < CLEAR_SPREAD))
+        if previous is not None and not unsure and not previous[1]:
+            seen = int(np.count_nonzero((previous[0] <= CLEAR_LAG) & (near > CLEAR_LAG)))
+            cases.append((int(seen == 0), int(seen >= 2), reading[3], reading[4]))
+        previous = (near, unsure)
 
-    # phase transitions over one period from the vernier
-    order = sorted((row["sub"] % 8, r[0]) for row, r in zip(vernier, read_vernier) if r is not None)
-    order.append((order[0][0] + 8, order[0][1]))
-    edges = {}
-    for (s0, p0), (s1, p1) in zip(order[:-1], order[1:]):
-        if p1 == (p0 + 1) % 8:
-            edges.setdefault(p1, ((s0 + s1) / 2) % 8)
-    if len(edges) != 8:
-        raise BenchError(f"phase transitions found for {sorted(edges)} only")
-    position = np.array([edges[p] for p in range(8)])
-    position = np.where(position - np.arange(8) > 4, position - 8, position)
-    width = np.diff(np.append(position, position[0] + 8))
-    dnl = np.max(np.abs(width - 1))
-    inl_line = position - np.arange(8)
-    inl = np.max(np.abs(inl_line - inl_line.mean()))
-
-    moves = [t for row in vernier + sequence if row for t in row["moves"]]
-    timing = [t for row in sequence if row for t in row["moves"]]
-    return dict(points=points, flags=flags, invalid=invalid, zero=zero, dnl=dnl, inl=inl,
-                late=max(timing) if timing else None, early=min(moves) if moves else None)
+    return dict(points=points, cases=cases, invalid=invalid, zero=zero, subs=subs, rows=rows,
+                fdiv=fdiv, period=period)
 
 
-def fill(env, cal, zero, codes):
-    """Place one reference edge in the middle of each listed code.
+def phase_steps(samples):
+    """Largest code width error and threshold error over the period, in steps."""
+    thresholds, _ = estimate_thresholds(samples)
+    width = np.diff(np.append(thresholds, thresholds[0] + 8))
+    return float(np.max(np.abs(width - 1))), float(np.max(np.abs(nonlinearity(thresholds))))
 
-    The run repeats the calibration stimulus first, so that its ring edges
-    are those measured there, and the new edges follow within a few periods.
+
+def fill(env, cal, sweep, codes, release):
+    """Place one reference in the middle of each listed code.
+
+    The run repeats the sweep's start, so that its divider edges fall where
+    the sweep's did. Each divider interval takes as many of the codes as the
+    reference spacing allows.
     """
-    period, launch = cal["period"], cal["launch"]
-    ring = cal["predict"](40 + 12 * len(codes))
-    groups = []
-    for code in codes:
-        for group in groups:
-            if code - group[-1] >= 8 * FILL_SPACING:
-                group.append(code)
-                break
-        else:
-            groups.append([code])
-    refs, fds, cycle = list(cal["refs"]), list(cal["fds"]), 3
-    for group in groups:
-        fds += [ring[cycle - 2] + 6 * period / 8, ring[cycle] + 6 * period / 8]
-        for code in group:
-            rise = ring[cycle - 1] + (launch + zero + code + 0.5) * period / 8 - cal["delay"]
-            refs += [rise, rise + 1.5 * period]
-        cycle += int((launch + zero + group[-1]) // 8) + 4
-    wave = run_deck(env, "fill", deck(env, "fill", refs, fds, refs[-1] + 3 * period,
+    period, zero = sweep["period"], sweep["zero"]
+    edges = sweep["fdiv"]
+    left = sorted(codes)
+    refs, last = [], -np.inf
+    for edge in edges:
+        for code in list(left):
+            rise = edge + (zero + code + 0.5) * period / 8 - sweep["delay"]
+            if rise - last >= SPACING * period:
+                refs += [rise, rise + SPACING / 2 * period]
+                last = rise
+                left.remove(code)
+        if not left:
+            break
+    if left:
+        raise BenchError("the fill run ran out of divider edges")
+    wave = run_deck(env, "fill", deck(env, "fill", cal["band"], refs, release, refs[-1] + 2 * period,
                                       cal["step"], vring=cal["vring"]))
-    ring_seen = ring_edges(wave)
     fdiv = crossings(wave["time"], wave["v(fdiv)"], env["vdd"] / 2)
-    ref_rise = crossings(wave["time"], wave["v(ref)"], env["vdd"] / 2)
-    if len(ref_rise) != len(refs) // 2:
-        raise BenchError(f"{len(ref_rise)} reference edges seen in the fill run, {len(refs) // 2} planned")
-    rows = sample(wave, env, ref_rise, ring_seen, fdiv)[len(cal["refs"]) // 2:]
+    rises = crossings(wave["time"], wave["v(ref)"], env["vdd"] / 2)
+    if len(rises) != len(refs) // 2:
+        raise BenchError(f"{len(rises)} reference edges seen in the fill run, {len(refs) // 2} planned")
     points = []
-    for row in rows:
+    for row in sample(wave, env, rises, ring_edges(wave)):
         try:
             reading = reading_of(row)
-        except ValueError as error:
+        except (ValueError, TypeError) as error:
             raise BenchError(f"unreadable outputs in the fill run: {error}")
-        if reading is None:
-            raise BenchError("unreadable outputs in the fill run")
-        points.append((row["x"] - zero, reading[2]))
+        position = locate(row["rise"] / period, fdiv / period, zero)
+        if position is None:
+            raise BenchError("a fill reference came before the first divider edge")
+        points.append((position, reading[2]))
     return points
+
+
+#===============================================================================
+# Phase thresholds for the model
+#===============================================================================
+def threshold_pass(env, cal, targets, title, ring=None, delay=0.0):
+    """One run with a reference at each target sub-position, a period or more apart.
+
+    Without ring edges the references follow the start period. With the ring
+    edges and buffer delay of an earlier pass, which this run repeats until
+    its first reference, they land on their targets.
+    """
+    period = cal["period"]
+    if ring is None:
+        ring = SETTLE_S + period * np.arange(4 * len(targets) + 16)
+    ring = np.asarray(ring)
+    first = int(np.searchsorted(ring, SETTLE_S)) + 2
+    refs, cycle, previous = [], first, None
+    for target in targets:
+        cycle += 1 if previous is None or target > previous else 2
+        edge = ring[cycle] if cycle < len(ring) else ring[-1] + (cycle - len(ring) + 1) * period
+        refs += [edge + target * period / 8 - delay, edge + target * period / 8 - delay + period / 2]
+        previous = target
+    wave = run_deck(env, title, deck(env, title, cal["band"], refs, None, refs[-1] + 1.5 * period,
+                                     cal["step"], vring=cal["vring"], divider=False))
+    edges = ring_edges(wave)
+    rises = crossings(wave["time"], wave["v(ref)"], env["vdd"] / 2)
+    if len(rises) != len(targets):
+        raise BenchError(f"{len(rises)} reference edges seen in {title}, {len(targets)} planned")
+    samples = []
+    for k, rise in enumerate(rises):
+        after = rises[k + 1] if k + 1 < len(rises) else wave["time"][-1]
+        before, later = edges[edges <= rise], edges[edges > rise]
+        if not len(before) or not len(later):
+            raise BenchError(f"{title}: a reference lies outside the ring edges")
+        bits = [bit(wave, f"phq{i}", after - 30e-12, env["vdd"]) for i in range(8)]
+        if any(value is None for value in bits):
+            raise BenchError(f"{title}: a phase output is between logic levels")
+        samples.append(((rise - before[-1]) / (later[0] - before[-1]) * 8, bits))
+    return samples, edges, buffer_delay(wave, refs, env["vdd"])
+
+
+def phase_thresholds(header, netlist, folder, vdd, band=None):
+    """Measure the eight phase thresholds of the TDC over one DCO period.
+
+    Runs the DCO, its loads and the TDC at a corner (the header's) and returns
+    a dict: thresholds (eight positions, in steps after the ring's ph0 edge as
+    the reference reaches the TDC, where phases 0 to 7 begin), nonlinearity
+    (their errors against an even ladder, mean removed, in steps), resolution
+    (largest half-width of a final bracket, in steps), period_s, band and
+    cpu_s. The band defaults to the one the transfer sweep uses, at or just
+    above TARGET_HZ at fine code FINE.
+    """
+    env = dict(header=str(Path(header).resolve()), netlist=str(Path(netlist).resolve()),
+               dir=Path(folder).resolve(), vdd=float(vdd))
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if band is None:
+        band, period, vring = choose_band(env)
+    else:
+        periods, vring = start(env, [band])
+        period = periods[band]
+    cal = dict(period=period, vring=vring, step=period / STEPS_PER_CYCLE, band=band)
+    coarse = [(0.5 * COARSE_STEP + k * COARSE_STEP) % 8 for k in range(COARSE_POINTS)]
+    samples, ring, delay = threshold_pass(env, cal, coarse, "coarse")
+    brackets = threshold_brackets(samples)
+    fine, _, _ = threshold_pass(env, cal, fine_targets(brackets), "fine", ring, delay)
+    thresholds, resolution = estimate_thresholds(samples + fine)
+    settled = ring[ring > SETTLE_S]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return dict(thresholds=[float(t) for t in thresholds],
+                nonlinearity=[float(e) for e in nonlinearity(thresholds)],
+                resolution=resolution,
+                period_s=float(np.mean(np.diff(settled))), band=band,
+                cpu_s=after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime)
 
 
 #===============================================================================
@@ -582,29 +772,40 @@ def environment():
 
 def main():
     env = environment()
-    period, vring = start(env)
-    cal = calibrate(env, period, vring)
-    refs, fds, stop = plan(cal["predict"], cal["period"], cal["launch"])
-    wave = run_deck(env, "sweep", deck(env, "sweep", refs, fds, stop,
-                                       cal["period"] / STEPS_PER_CYCLE, vring=vring))
-    result = evaluate(env, wave, len(refs) // 2)
-    missing = sorted(set(range(64)) - {reading for _, reading in result["points"]})
+    band, period, vring = choose_band(env)
+    cal = calibrate(env, band, period, vring)
+    refs, release, stop = plan(cal)
+    wave = run_deck(env, "sweep", deck(env, "sweep", band, refs, release, stop, cal["step"],
+                                       vring=vring))
+    sweep = evaluate(env, wave)
+    sweep["delay"] = cal["delay"]
+    missing = sorted(set(range(64)) - {reading for _, reading in sweep["points"]})
     if 0 < len(missing) <= FILL_LIMIT:
         log(f"codes {missing} fell between vernier lines, placing them again")
-        result["points"] += fill(env, cal, result["zero"], missing)
-    faults = transfer_errors(result["points"])
-    log(f"faults {faults}, flag mismatches {result['flags']}, unreadable {result['invalid']}")
-    result["errors"] = faults["total"] + result["flags"] + result["invalid"]
-    result["codes"] = len({reading for _, reading in result["points"] if 0 <= reading <= 63})
+        sweep["points"] += fill(env, cal, sweep, missing, release)
+    faults = transfer_errors(sweep["points"])
+    flags = flag_errors(sweep["cases"])
+    log(f"faults {faults}, flag mismatches {flags} of {len(sweep['cases'])}, "
+        f"unreadable {sweep['invalid']}")
+    dnl, inl = phase_steps(sweep["subs"])
 
-    figure("transfer_errors", result["errors"])
-    figure("codes_seen", result["codes"])
-    figure("dnl_max_lsb", f"{result['dnl']:.3f}")
-    figure("inl_max_lsb", f"{result['inl']:.3f}")
-    if result["late"] is None or result["early"] is None:
-        raise BenchError("no output edges after the reference")
-    figure("t_out_late_ns", f"{result['late'] * 1e9:.3f}")
-    figure("t_out_early_ns", f"{result['early'] * 1e9:.3f}")
+    timing = {group: [t for row in sweep["rows"] if row for t in row["moves"][group]]
+              for group in GROUPS}
+    if any(not values for values in timing.values()):
+        raise BenchError("an output group never changed after a reference")
+    everything = [t for values in timing.values() for t in values]
+
+    figure("transfer_errors", faults["total"] + flags + sweep["invalid"])
+    figure("codes_seen", len({reading for _, reading in sweep["points"] if 0 <= reading <= 63}))
+    figure("f_ghz", f"{1e-9 / sweep['period']:.4f}")
+    figure("band", band)
+    figure("dnl_max_lsb", f"{dnl:.3f}")
+    figure("inl_max_lsb", f"{inl:.3f}")
+    figure("t_out_late_ns", f"{max(everything) * 1e9:.3f}")
+    figure("t_out_early_ns", f"{min(everything) * 1e9:.3f}")
+    for group, values in timing.items():
+        figure(f"t_{group}_late_ns", f"{max(values) * 1e9:.3f}")
+        figure(f"t_{group}_early_ns", f"{min(values) * 1e9:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", f"{usage.ru_utime + usage.ru_stime:.0f}")
 

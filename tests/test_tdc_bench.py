@@ -4,6 +4,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "tdc.py"
@@ -107,3 +108,140 @@ def test_flag_errors():
         tdc.flag_errors([(1, 0, 1)])
     with pytest.raises(ValueError):
         tdc.flag_errors(None)
+
+
+# ---- divider edge association
+
+def test_locate_takes_the_edge_whose_clear_came_first():
+    edges = [0.0, 10.0, 20.0]
+    assert tdc.locate(12.5, edges, 1.0) == pytest.approx(19.0)
+    assert tdc.locate(20.1, edges, 1.0) == pytest.approx(79.8)
+    assert tdc.locate(20.2, edges, 1.0) == pytest.approx(0.6)
+    assert tdc.locate(0.05, edges, 1.0) is None
+
+
+def test_locate_rejects_garbled_times():
+    with pytest.raises(ValueError):
+        tdc.locate(5.0, [0.0, float("nan")], 1.0)
+    with pytest.raises(ValueError):
+        tdc.locate(float("inf"), [0.0], 1.0)
+
+
+# ---- phase thresholds
+
+LADDER = [0.32, 1.27, 2.41, 3.33, 4.37, 5.22, 6.31, 7.38]
+
+
+def bits_at(sub, thresholds):
+    """Sampler outputs at a sub-position: bit p is set from threshold p to p + 4."""
+    sub %= 8
+    bits = []
+    for p in range(8):
+        start, stop = thresholds[p] % 8, thresholds[(p + 4) % 8] % 8
+        inside = start <= sub < stop if start < stop else (sub >= start or sub < stop)
+        bits.append(int(inside))
+    return bits
+
+
+def sweep(thresholds, step=0.1, first=0.05):
+    return [(first + step * k, bits_at(first + step * k, thresholds)) for k in range(int(8 / step))]
+
+
+def test_brackets_hold_each_threshold():
+    brackets = tdc.threshold_brackets(sweep(LADDER))
+    for (low, high), true in zip(brackets, LADDER):
+        assert low < true < high or low < true + 8 < high
+        assert high - low == pytest.approx(0.1)
+
+
+def test_brackets_ignore_sample_order():
+    samples = sweep(LADDER)
+    assert tdc.threshold_brackets(samples[::-1]) == tdc.threshold_brackets(samples)
+
+
+def test_thresholds_wrap_below_the_ph0_edge():
+    ladder = [7.9, 0.95, 1.9, 2.95, 3.9, 4.85, 5.9, 6.95]
+    thresholds, resolution = tdc.estimate_thresholds(sweep(ladder, step=0.05, first=0.025))
+    assert thresholds[0] == pytest.approx(-0.1, abs=0.026)
+    assert np.all(np.diff(thresholds) > 0.8)
+    assert resolution == pytest.approx(0.025)
+
+
+def test_estimates_match_the_ladder():
+    thresholds, resolution = tdc.estimate_thresholds(sweep(LADDER, step=0.02, first=0.01))
+    assert np.max(np.abs(thresholds - np.array(LADDER))) <= resolution + 1e-9
+    assert resolution == pytest.approx(0.01)
+
+
+def test_fine_targets_split_each_bracket():
+    assert tdc.fine_targets([(1.0, 1.5)], count=4) == pytest.approx([1.1, 1.2, 1.3, 1.4])
+    wrapped = tdc.fine_targets([(7.8, 8.3)], count=4)
+    assert wrapped == pytest.approx([0.0, 0.1, 0.2, 7.9])
+    with pytest.raises(ValueError):
+        tdc.fine_targets([(2.0, 2.0)])
+
+
+def test_nonlinearity_of_known_ladders():
+    assert np.allclose(tdc.nonlinearity(np.arange(8) + 0.7), 0)
+    error = tdc.nonlinearity(np.arange(8) + np.array([0, 0, 0, 0.2, 0, -0.2, 0, 0]))
+    assert error == pytest.approx([0, 0, 0, 0.2, 0, -0.2, 0, 0])
+    wrapped = tdc.nonlinearity(np.array(LADDER) - np.array([8, 0, 0, 0, 0, 0, 0, 0]))
+    assert wrapped == pytest.approx(tdc.nonlinearity(LADDER))
+    swapped = list(LADDER)
+    swapped[2], swapped[3] = swapped[3], swapped[2]
+    assert np.max(np.abs(tdc.nonlinearity(swapped))) > 0.8
+
+
+def test_phase_steps_pick_the_worst_code_in_either_order():
+    wide_first = [0.0, 1.3, 2.3, 3.3, 4.3, 5.15, 6.0, 7.0]
+    narrow_first = [0.0, 0.85, 1.85, 2.85, 3.85, 5.15, 6.0, 7.0]
+    dnl, inl = tdc.phase_steps(sweep(wide_first, step=0.01, first=0.005))
+    assert dnl == pytest.approx(0.3, abs=0.011)
+    assert inl == pytest.approx(0.169, abs=0.011)
+    dnl, _ = tdc.phase_steps(sweep(narrow_first, step=0.01, first=0.005))
+    assert dnl == pytest.approx(0.3, abs=0.011)
+
+
+@pytest.mark.parametrize("samples", [
+    None,
+    [],
+    [(0.5, [1, 0, 0, 0, 1, 1, 1, 1])] * 3,
+    [(k * 0.5, [0] * 8) for k in range(16)],
+    [(k * 0.5, [1, 1, 1, 1, 0, 0, 0]) for k in range(16)],
+    [(k * 0.5, [1, 1, 1, 1, 0, 0, 0, 2]) for k in range(16)],
+    [(float("nan"), [1, 1, 1, 1, 0, 0, 0, 0])] * 16,
+])
+def test_garbled_threshold_samples_fail(samples):
+    with pytest.raises(ValueError):
+        tdc.threshold_brackets(samples)
+
+
+def test_a_bit_that_rises_twice_fails():
+    samples = sweep(LADDER)
+    sub, bits = samples[5]
+    samples[5] = (sub, [1 - bits[0]] + bits[1:])
+    with pytest.raises(ValueError):
+        tdc.threshold_brackets(samples)
+
+
+# ---- divider and plan checks
+
+def test_divider_intervals_must_match_the_modulus():
+    period = 1.25e-9
+    tdc.check_divider(20e-9 + 10 * period * np.arange(6), period)
+    with pytest.raises(tdc.BenchError):
+        tdc.check_divider(20e-9 + 9 * period * np.arange(6), period)
+    with pytest.raises(tdc.BenchError):
+        tdc.check_divider([20e-9, 20e-9 + 10 * period, 20e-9 + 21 * period], period)
+    with pytest.raises(tdc.BenchError):
+        tdc.check_divider([20e-9], period)
+
+
+def test_plan_rejects_a_spacing_off_the_lines(monkeypatch):
+    cal = dict(period=1.25e-9, delay=0.1e-9)
+    refs, release, stop = tdc.plan(cal)
+    assert len(refs) == 2 * (tdc.VERNIER_POINTS + 1)
+    assert refs[0] > release and stop > refs[-1]
+    monkeypatch.setattr(tdc, "SPACING", 2.25)
+    with pytest.raises(tdc.BenchError):
+        tdc.plan(cal)
