@@ -209,6 +209,19 @@ typical corner unless a note says otherwise.
    the time the logic allows. An output buffer with a long first inverter puts
    fdiv 0.29 to 0.53 ns after the launch edge over the corners.
 
+3.7 Divider bench below the corner's top frequency
+   The ``mmd`` bench divided at a fixed 1.1 GHz from a kit clock buffer with
+   60 ps edges, with a loosened ``reltol``. The bench now starts the DCO at
+   band 0 and fine code 1023 with the loads it has in the IP (four
+   d2s_buffers and the TDC), measures the period in a second run preset to
+   the first run's vring, and divides at 1.1 times that frequency. ckv comes
+   from a d2s_buffer whose inputs copy the measured swing and edge time of
+   ph2 and ph6, and the modulus changes move with the clock period. With these
+   loads the top frequency is 0.986 GHz at tt and 1.073 GHz at ff_cold, below
+   the 1.07 and 1.18 GHz that the ``dco`` bench gives with 3 fF a phase. The
+   divider is unchanged and divides every modulus and sequence correctly at
+   1.085 and 1.18 GHz (runs ``mmd_tt3`` and ``mmd_ff1``).
+
 4 TDC
 -----
 
@@ -272,6 +285,49 @@ typical corner unless a note says otherwise.
    to 63 would fold back. Capture A samples a copy of the counter taken on
    ph[4], half a period later, so neither capture needs a correction and the
    full range 0 to 63 is kept.
+
+4.11 Samplers and strobes in two timing domains
+   The lean TDC of note 4.6 had lost the fix of note 4.1. Its samplers read
+   the raw ring phases, while the counter, the fdiv latch and the capture
+   strobes ran from the level-shifted nodes about 1.6 codes later, the
+   captures were clocked straight from the ratioed nodes ls2 and ls6, and
+   cnta and cntb were dynamic nodes without keepers. Near one phase the
+   capture window shrank to a runt and a stale count was read, which fits
+   the count of note 4.9 and the 2 transfer errors at tt and at ss_hot. The
+   TDC now has one ratioed shifter on each of the four ring pairs and the
+   samplers read the shifted nodes, so a phase boundary, a count edge and a
+   strobe all carry the same shifter delay. Six clock buffers (ck0, ck1,
+   ck2, ck4, ck5, ck6) drive every clocked gate, and ls3 and ls7 carry a
+   gate of a buffer's area, so the eight ring nodes are loaded alike. The
+   counter counts ck1, fdiv is sampled on ck2, the shadow copies the count
+   from ck5 to ck0, and capture B takes the counter at the first ck6 edge
+   after ref_d5 and capture A the shadow at the first ck2 edge. Each capture
+   is a static latch, open from ref_d3 to its strobe, whose feedback holds
+   the count while it is shut. The ``tdc`` bench reads no transfer error at
+   tt, ss_hot or ff_cold (runs ``tdc_tt5``, ``tdc_ss5``, ``tdc_ff5``). The
+   cell grew from 232 to 294 devices, so its cost in the loop deck grows by
+   about a quarter (note 4.6). The ss_hot step run of the ``loop`` bench,
+   whose codes 0, 0, 57, 0, 59 against 16 due point to the same stale
+   count, has not been repeated with this cell.
+
+4.12 Bench divider planned for the wrong modulus
+   The ``tdc`` bench now runs the real divider, clocked through the IP's
+   d2s_buffer, at the slowest band that reaches 0.8 GHz. Two runs of an
+   intermediate bench read 35 and 24 codes missing at tt and ff_cold,
+   because its modulus was 9 while the references were laid out for 10, so
+   they fell on lines 2.3 codes apart. The bench now fails when the
+   reference spacing does not divide the modulus or when a divider interval
+   differs from it.
+
+4.13 Gate filters at the start of the benches
+   With the fine_dac of note 1.8 an operating point with en high leaves the
+   gate filters engaged, and the ring's start then leaves the DAC gates off
+   by a few mV for some microseconds.
+   The ``tdc`` and ``mmd`` benches start with the filter's ramp node at vdda,
+   as the ``dco`` bench does, so the diodes set the gates as after en in the
+   IP. The ``mmd`` bench's first ring run also missed the ring, because it
+   looked for four edges in the last 3 ns at about 1 GHz, and now looks in
+   the last 6 ns.
 
 5 Logic
 -------
