@@ -55,10 +55,11 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer (tt, ss_hot, ff_cold) | 0.007, 0.009, 0.004% | 0.02% | `dco` bench | schematic |
 | DCO phase noise L(1 MHz) near 0.8 GHz (tt, ss_hot, ff_cold) | -98.3, -101.4, -96.8 dBc/Hz | -92 dBc/Hz (noise budget) | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
 | L(1 MHz) at tt by group: ring, main source, DAC, bias chain | -105.2, -104.7, -112.6, -101.0 dBc/Hz | | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
-| Divider, wrong moduli 5 to 20 at 1.1 GHz | 0 at every corner | 0 | `mmd` bench | schematic |
+| Divider, wrong moduli 5 to 20 at 1.1 times the top DCO frequency, ckv from a d2s_buffer (1.085, 0.996, 1.18 GHz at tt, ss_hot, ff_cold) | 0 at every corner | 0 | `mmd` bench | schematic |
 | Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
-| TDC transfer errors (tt, ss_hot, ff_cold) | 2, 2, 0 | 0 | `tdc` bench | schematic |
-| TDC DNL / INL of the phase steps | 0.10 / 0.07 LSB | | `tdc` bench | schematic |
+| TDC transfer errors near 0.81 GHz, real divider (tt, ss_hot, ff_cold) | 0, 0, 0 | 0 | `tdc` bench | schematic |
+| TDC DNL / INL of the phase steps (tt, ss_hot, ff_cold) | 0.04 / 0.04, 0.13 / 0.12, 0.11 / 0.07 LSB | | `tdc` bench | schematic |
+| TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.73 ns, 0.18 ns | | `tdc` bench | schematic |
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
