@@ -217,10 +217,16 @@ typical corner unless a note says otherwise.
    the first run's vring, and divides at 1.1 times that frequency. ckv comes
    from a d2s_buffer whose inputs copy the measured swing and edge time of
    ph2 and ph6, and the modulus changes move with the clock period. With these
-   loads the top frequency is 0.986 GHz at tt and 1.073 GHz at ff_cold, below
-   the 1.07 and 1.18 GHz that the ``dco`` bench gives with 3 fF a phase. The
+   loads the top frequency is 0.986, 0.906 and 1.073 GHz at tt, ss_hot and
+   ff_cold, below the 1.07, 0.97 and 1.18 GHz that the ``dco`` bench gives
+   with 3 fF a phase. The
    divider is unchanged and divides every modulus and sequence correctly at
-   1.085 and 1.18 GHz (runs ``mmd_tt3`` and ``mmd_ff1``).
+   1.085, 0.996 and 1.18 GHz at tt, ss_hot and ff_cold (runs ``mmd_tt5``,
+   ``mmd_ss1``, ``mmd_ff1``). The bench takes 148, 113 and 177 CPU s there,
+   over its one-minute share. The two ring runs (32 ns of the DCO with its
+   loads and the TDC) take about a third of it and the divider run of about
+   370 CKV periods the rest, and the rst hold before release is now 16 CKV
+   periods instead of 48.
 
 4 TDC
 -----
@@ -328,6 +334,17 @@ typical corner unless a note says otherwise.
    IP. The ``mmd`` bench's first ring run also missed the ring, because it
    looked for four edges in the last 3 ns at about 1 GHz, and now looks in
    the last 6 ns.
+
+4.14 tdc bench over its CPU share
+   With the real divider and 104 references near 0.81 GHz, the ``tdc`` bench
+   took 700, 635 and 941 CPU s at tt, ss_hot and ff_cold (runs ``tdc_tt5``,
+   ``tdc_ss5``, ``tdc_ff5``, with six to seven other ngspice runs on the
+   machine), where main's bench had taken 574 s at tt in an earlier run on
+   the same machine. The sweep deck simulates about 400 ns. Short 30 ns
+   copies of the tt sweep deck took 43 s as built, 36 s without the divider
+   and 29 s without the TDC, so the DCO with its loads and the kit buffers
+   cost about two thirds of every simulated ns. The sweep length is set by
+   the vernier's coverage of codes 0 to 80, and it has not been shortened.
 
 5 Logic
 -------
