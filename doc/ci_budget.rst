@@ -30,20 +30,25 @@ figures are schematic.
      - ``cpu_s`` printed by ``signoff sim`` at each corner, with about six
        other ngspice runs on the machine; the bench before these cases took
        6.8, 6.8 and 6.6 min in similar conditions, against 3.6 min in CI
-   * - ``tdc`` (16-period sweep, vernier and fill runs)
-     - 4.1 min
-     - 4.2 min (ss_hot), 6.3 min (ff_cold)
-     - ``cpu_s`` printed by ``signoff sim`` at each corner, six benches at once
+   * - ``tdc`` (band search, calibration, 104-reference sweep with the real
+       divider, fill run)
+     - 11.7 min
+     - 10.6 min (ss_hot), 15.7 min (ff_cold)
+     - ``cpu_s`` printed by ``signoff sim`` at each corner, with six to seven
+       other ngspice runs on the machine; the bench before this one took
+       9.6 min at tt on the same machine against 4.1 min in CI
    * - ``model/dco_noise.py`` near 0.8 GHz (30 kicks, 16 bias points), part
        of the ``model`` bench's fit
      - 1.7 min
      - 1.3 min (ss_hot), 1.2 min (ff_cold)
      - ``noise_cpu_s`` printed by the tool, with about six other ngspice
        runs on the machine
-   * - ``mmd`` (moduli 5 to 20 and the crossing sequence)
-     - 0.7 min
-     - 0.6 min (ss_hot), 1.1 min (ff_cold)
-     - ``cpu_s`` printed in an earlier CI run (the divider is unchanged since)
+   * - ``mmd`` (top DCO frequency, then moduli 5 to 20 and the crossing
+       sequence at 1.1 times it)
+     - 2.5 min
+     - 1.9 min (ss_hot), 2.9 min (ff_cold)
+     - ``cpu_s`` printed by ``signoff sim`` at each corner, with six to seven
+       other ngspice runs on the machine
    * - ``bias``, ``d2s``, ``clk_switch`` decks
      - under 1 min each
      - under 1 min each
