@@ -48,12 +48,16 @@ FILL_LIMIT       = 8          # more missing codes than this are a fault, not a 
 VDD_SHARE_HIGH   = 0.8
 VDD_SHARE_LOW    = 0.2
 
-# Phase thresholds: a coarse pass of references one period and a quarter code
-# apart, then a fine pass inside each bracket. The samplers need neither the
-# strobes nor the retimers, so the references can come every period.
+# Phase thresholds: a coarse pass of references a quarter code apart, then a
+# fine pass inside each bracket, with references every period. The divider
+# loads ckv but stays in reset, because with it running the references that
+# fall near its clear read either way over up to 0.1 step.
 COARSE_STEP      = 0.25
 COARSE_POINTS    = 33
 FINE_POINTS      = 4          # per threshold
+FIT_SPACING      = 1          # DCO periods between references
+FIT_HIGH         = 0.5        # DCO periods each reference stays high
+MIXED_SPAN       = 0.15       # codes over which one threshold may read either way
 
 OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
            + [f"cntb{i}" for i in range(3)] + ["early", "late"])
@@ -187,7 +191,11 @@ def threshold_brackets(samples):
     A sub-position is in codes after a ph0 edge, 0 to 8. Phase bit p rises
     where the sampler for pair p decides for phase p, and the bracket for
     threshold p is the pair of neighbouring sub-positions (cyclic) across
-    which bit p goes from 0 to 1. Each bit must rise exactly once.
+    which bit p goes from 0 to 1. Samples within MIXED_SPAN codes of each
+    other may read either way, because a threshold moves by a few hundredths
+    of a step with the activity of the divider and the TDC, and such a group counts
+    as one rise or fall whose bracket spans it. Each bit must then rise once
+    and fall once.
     """
     if samples is None or len(samples) < 8:
         raise ValueError("too few samples to bracket eight thresholds")
@@ -205,14 +213,27 @@ def threshold_brackets(samples):
     rows.sort(key=lambda row: row[0])
     brackets = []
     for p in range(8):
-        found = []
+        changes = []
         for i, (sub, bits) in enumerate(rows):
             next_sub, next_bits = rows[(i + 1) % len(rows)]
-            if bits[p] == 0 and next_bits[p] == 1:
-                found.append((sub, next_sub + 8 if next_sub < sub else next_sub))
-        if len(found) != 1:
-            raise ValueError(f"phase bit {p} rises {len(found)} times over the period")
-        brackets.append(found[0])
+            if bits[p] != next_bits[p]:
+                changes.append([sub, next_sub + 8 if next_sub < sub else next_sub, next_bits[p] - bits[p]])
+        groups = []
+        for low, high, sign in changes:
+            if groups and low - groups[-1][1] <= MIXED_SPAN:
+                groups[-1][2] = high
+                groups[-1][3] += sign
+            else:
+                groups.append([low, high, high, sign])
+        if len(groups) > 1 and groups[0][0] + 8 - groups[-1][1] <= MIXED_SPAN:
+            last = groups.pop()
+            groups[0] = [last[0], last[1], groups[0][2] + 8, groups[0][3] + last[3]]
+        rises = [group for group in groups if group[3] == 1]
+        if len(rises) != 1 or len(groups) != 2 or sorted(group[3] for group in groups) != [-1, 1]:
+            raise ValueError(f"phase bit {p} does not rise and fall once over the period")
+        low, high = rises[0][0], rises[0][2]
+        shift = 8 * np.floor(low / 8)
+        brackets.append((float(low - shift), float(high - shift)))
     return brackets
 
 
@@ -300,7 +321,7 @@ def bit(wave, name, time, vdd):
 #===============================================================================
 # Deck
 #===============================================================================
-def fixture(env, band, divider=True):
+def fixture(env, band):
     vdd = env["vdd"]
     phases = " ".join(f"ph{i}" for i in range(8))
     bands = " ".join(f"band{k}" for k in range(6))
@@ -334,10 +355,7 @@ def fixture(env, band, divider=True):
         "xload_3 dummy3 vssa vssa vdda vdda dummy3_x sky130_fd_sc_hd__inv_2",
         "xq_fdiv fdiv vssa vssa vdda vdda fdiv_q sky130_fd_sc_hd__buf_2",
     ]
-    if divider:
-        rows.append(f"xmmd vdda vssa ckv {ms} mmd_rst fdiv mmd")
-    else:
-        rows += [f"vfdiv fdiv_s 0 0", f"rfdiv fdiv_s fdiv {SOURCE_OHMS}"]
+    rows.append(f"xmmd vdda vssa ckv {ms} mmd_rst fdiv mmd")
 
     # reference through the kit clock buffer, outputs into the logic's buffers
     rows += [
@@ -366,9 +384,9 @@ def pwl(name, node, edges, vdd, start_high=False):
     return [f"v{name} {node} 0 pwl({text})"]
 
 
-def deck(env, title, band, ref_edges, release, stop, step, vring=None, saved=(), divider=True):
+def deck(env, title, band, ref_edges, release, stop, step, vring=None, saved=()):
     """A run with the divider held in reset until release (None: held throughout)."""
-    rows = [f"* tdc bench, {title}"] + fixture(env, band, divider)
+    rows = [f"* tdc bench, {title}"] + fixture(env, band)
     if vring is not None:
         rows[-1] += f" v(xdco.vring)={vring:.4f}"
     rows += pwl("ref", "ref_s", ref_edges, env["vdd"])
@@ -686,7 +704,7 @@ def fill(env, cal, sweep, codes, release):
 # Phase thresholds for the model
 #===============================================================================
 def threshold_pass(env, cal, targets, title, ring=None, delay=0.0):
-    """One run with a reference at each target sub-position, a period or more apart.
+    """One run with a reference at each target sub-position, FIT_SPACING periods or more apart.
 
     Without ring edges the references follow the start period. With the ring
     edges and buffer delay of an earlier pass, which this run repeats until
@@ -694,17 +712,17 @@ def threshold_pass(env, cal, targets, title, ring=None, delay=0.0):
     """
     period = cal["period"]
     if ring is None:
-        ring = SETTLE_S + period * np.arange(4 * len(targets) + 16)
+        ring = SETTLE_S + period * np.arange((FIT_SPACING + 2) * len(targets) + 16)
     ring = np.asarray(ring)
     first = int(np.searchsorted(ring, SETTLE_S)) + 2
     refs, cycle, previous = [], first, None
     for target in targets:
-        cycle += 1 if previous is None or target > previous else 2
+        cycle += FIT_SPACING if previous is None or target > previous else FIT_SPACING + 1
         edge = ring[cycle] if cycle < len(ring) else ring[-1] + (cycle - len(ring) + 1) * period
-        refs += [edge + target * period / 8 - delay, edge + target * period / 8 - delay + period / 2]
+        refs += [edge + target * period / 8 - delay, edge + target * period / 8 - delay + FIT_HIGH * period]
         previous = target
     wave = run_deck(env, title, deck(env, title, cal["band"], refs, None, refs[-1] + 1.5 * period,
-                                     cal["step"], vring=cal["vring"], divider=False))
+                                     cal["step"], vring=cal["vring"]))
     edges = ring_edges(wave)
     rises = crossings(wave["time"], wave["v(ref)"], env["vdd"] / 2)
     if len(rises) != len(targets):
@@ -725,13 +743,13 @@ def threshold_pass(env, cal, targets, title, ring=None, delay=0.0):
 def phase_thresholds(header, netlist, folder, vdd, band=None):
     """Measure the eight phase thresholds of the TDC over one DCO period.
 
-    Runs the DCO, its loads and the TDC at a corner (the header's) and returns
-    a dict: thresholds (eight positions, in steps after the ring's ph0 edge as
-    the reference reaches the TDC, where phases 0 to 7 begin), nonlinearity
-    (their errors against an even ladder, mean removed, in steps), resolution
-    (largest half-width of a final bracket, in steps), period_s, band and
-    cpu_s. The band defaults to the one the transfer sweep uses, at or just
-    above TARGET_HZ at fine code FINE.
+    Runs the DCO, its loads and the TDC at a corner (the header's), with the
+    divider held in reset, and returns a dict: thresholds (eight positions, in steps
+    after the ring's ph0 edge as the reference reaches the TDC, where phases
+    0 to 7 begin), nonlinearity (their errors against an even ladder, mean
+    removed, in steps), resolution (largest half-width of a final bracket,
+    in steps), period_s, band and cpu_s. The band defaults to the one the
+    transfer sweep uses, at or just above TARGET_HZ at fine code FINE.
     """
     env = dict(header=str(Path(header).resolve()), netlist=str(Path(netlist).resolve()),
                dir=Path(folder).resolve(), vdd=float(vdd))

@@ -245,3 +245,33 @@ def test_plan_rejects_a_spacing_off_the_lines(monkeypatch):
     monkeypatch.setattr(tdc, "SPACING", 2.25)
     with pytest.raises(tdc.BenchError):
         tdc.plan(cal)
+
+
+# ---- thresholds that read either way over a few hundredths of a code
+
+def test_a_mixed_threshold_is_one_wide_bracket():
+    samples = sweep(LADDER, step=0.02, first=0.01)
+    index = next(k for k, (sub, _) in enumerate(samples) if sub > LADDER[2] + 0.05)
+    sub, bits = samples[index]
+    samples[index] = (sub, bits[:2] + [0] + bits[3:6] + [1] + bits[7:])
+    brackets = tdc.threshold_brackets(samples)
+    low, high = brackets[2]
+    assert low < LADDER[2] < high
+    assert high - low == pytest.approx(0.08, abs=0.005)
+    clean = tdc.threshold_brackets(sweep(LADDER, step=0.02, first=0.01))
+    assert clean[2][1] - clean[2][0] == pytest.approx(0.02)
+    assert brackets[3] == clean[3]
+
+
+def test_a_mixed_threshold_across_the_ph0_edge():
+    ladder = [7.95, 0.95, 1.9, 2.95, 3.9, 4.85, 5.9, 6.95]
+    samples = sweep(ladder, step=0.02, first=0.01)
+    index = next(k for k, (sub, _) in enumerate(samples) if sub > 0.01)
+    sub, bits = samples[index]
+    samples[index] = (sub, [0] + bits[1:4] + [1] + bits[5:])
+    low, high = tdc.threshold_brackets(samples)[0]
+    assert low < 7.95 < high
+    assert high - low == pytest.approx(0.12, abs=0.005)
+    thresholds, resolution = tdc.estimate_thresholds(samples)
+    assert thresholds[0] == pytest.approx(-0.01, abs=0.005)
+    assert resolution == pytest.approx(0.06, abs=0.005)
