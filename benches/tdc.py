@@ -50,14 +50,14 @@ VDD_SHARE_LOW    = 0.2
 
 # Phase thresholds: a coarse pass of references a quarter code apart, then a
 # fine pass inside each bracket, with references every period. The divider
-# loads ckv but stays in reset, because with it running the references that
-# fall near its clear read either way over up to 0.1 step.
+# loads ckv but stays in reset. Running, it cost a fifth more CPU at tt and
+# brought the thresholds no nearer the sweep's.
 COARSE_STEP      = 0.25
 COARSE_POINTS    = 33
 FINE_POINTS      = 4          # per threshold
 FIT_SPACING      = 1          # DCO periods between references
 FIT_HIGH         = 0.5        # DCO periods each reference stays high
-MIXED_SPAN       = 0.15       # codes over which one threshold may read either way
+MIXED_SPAN       = 0.18       # codes over which one threshold may read either way
 
 OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
            + [f"cntb{i}" for i in range(3)] + ["early", "late"])
@@ -192,10 +192,10 @@ def threshold_brackets(samples):
     where the sampler for pair p decides for phase p, and the bracket for
     threshold p is the pair of neighbouring sub-positions (cyclic) across
     which bit p goes from 0 to 1. Samples within MIXED_SPAN codes of each
-    other may read either way, because a threshold moves by a few hundredths
-    of a step with the activity of the divider and the TDC, and such a group counts
-    as one rise or fall whose bracket spans it. Each bit must then rise once
-    and fall once.
+    other may read either way, because at ff_cold a threshold moves by up to
+    0.15 step from one reference to another, and such a group counts as one
+    rise or fall whose bracket spans it. Each bit must then rise once and
+    fall once.
     """
     if samples is None or len(samples) < 8:
         raise ValueError("too few samples to bracket eight thresholds")

@@ -346,6 +346,23 @@ typical corner unless a note says otherwise.
    cost about two thirds of every simulated ns. The sweep length is set by
    the vernier's coverage of codes 0 to 80, and it has not been shortened.
 
+4.15 Phase thresholds that move at ff_cold
+   The lean threshold fit (``phase_thresholds`` in the ``tdc`` bench) places
+   a reference every DCO period, first a quarter code apart and then four
+   more inside each bracket, with the divider loading ckv but held in reset.
+   At tt and ss_hot its thresholds lie inside or within 0.06 step of the
+   brackets that the transfer sweep gives (runs ``fit_tt3`` and
+   ``fit_ss7``). At ff_cold they do not settle. The threshold of phase 2 lay
+   between 1.64 and 1.71 steps after the ph0 edge in the sweep and between
+   1.78 and 1.89 steps in five fits that differed in the reference timing
+   (every period or every second period, high for half a period or one) and
+   in whether the divider ran, and within one fit single samples read either
+   way over up to 0.15 step. With the divider running the fit took a fifth
+   more CPU at tt and matched the sweep no better. The cause is not found; the
+   spread is of the order of one time step (a 36th of a period, 0.22 step).
+   The fit brackets a threshold whose samples read either way over less than
+   0.18 step across all of them, so its resolution figure shows the spread.
+
 5 Logic
 -------
 
