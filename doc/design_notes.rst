@@ -627,8 +627,8 @@ each update it moves to the new value with the DAC's time constant, and a
 seeded noise term is held for the REF cycle. The divider launches on CKV
 edges (phase n + 0.25), follows the first-edge rule of ``cells/mmd.spice``
 (CKV edge m + 3 after the reset, each interval set by the m found one CKV
-period before its launch edge) and clears the TDC counter on the next ph0.
-The TDC applies the eight fitted thresholds, counts ph0 edges to a
+period before its launch edge) and clears the TDC counter on the edge of the
+counter's clock nearest to the fdiv arrival (note 7.19). The TDC applies the eight fitted thresholds, counts ph0 edges to a
 saturating 7, and takes its two captures on the first ph6 and the first ph2
 after REF, as ``cells/tdc.spice`` does. The noise sequences come from a local
 xorshift, so Icarus and Verilator draw the same numbers.
@@ -992,3 +992,35 @@ a lock flag that drops after it was first raised is a failure too.
    phase-1 threshold moved by 0.24 step and the spur rose from -35.9 to
    -34.2 dBc, a miss by 0.8 dB. The faults check needs the row met at every
    corner without the patch, which ff_cold does not yet give (note 7.16).
+
+7.19 Warm start a period off the transistors
+   After the typical fit was refitted from the block runs, the logic bench's
+   warm start read code 23 at its first used sample with warm_offset 0, and
+   7 with +2, where the loop bench's transistor step run reads 13 to 15 with
+   +2 (loop branch, note 6.17). The model was a whole period late. The
+   divider was not the cause: the tt TDC run puts its first edge on CKV edge
+   19 (m + 3), as the model does. The counter was. The TDC run measures the
+   code's zero against the fdiv crossing directly (1.04 steps before it at
+   tt, 3.06 before at ss_hot, 0.41 after at ff_cold), but the fit kept only
+   its phase in the ring period (``tdc_counter_phase``, 0.78 at tt), and the
+   model put the clear on the first counter edge after the fdiv arrival,
+   6.9 steps after it at tt. In ``cells/tdc.spice`` fdiv is sampled on ck0
+   and the code counts from the ph0 edge ahead of that sample, so the zero
+   may lie before the crossing. The model now takes the counter edge nearest
+   to the arrival, which gives the measured zero at all three corners
+   (-1.06 steps at tt, band 3, fine 512, in ``tests/cases/tdc_zero_tb.sv``).
+   The logic's alignment constant was not changed. The logic bench's
+   stand-in fits for its outer corners had been written before the
+   counter's phase was a key, so the model stopped on them with a fatal
+   error after the tt cases; ``tb/logic_fits.py`` wrote them again with
+   the phase at 0. With the committed tt fit ``bash tb/run.sh`` now reads
+   code 31 (e -0.5 steps) with warm_offset 0 and 16 with +2, and ends with
+   failures = 0.
+
+   At ss_hot and ff_hot the TDC run puts the divider's first edge on CKV
+   edge 18 (m + 2), which the synchroniser allows, while the model keeps
+   m + 3. The fit file has no key for it, so at those corners the model's
+   first interval after a release is one period longer than the
+   transistors' for now. The logic's phase-aligned close takes that as
+   8 steps of first error, and the cold-start figures include it.
+

@@ -438,8 +438,14 @@ module semra_analog_model #(
     // Launch edges sit on CKV edges, at phase n + ckv_phase. After mmd_rst
     // falls the first launch is CKV edge m + 3, and each interval is the m
     // found one CKV period before the edge that starts it. fdiv follows a
-    // launch by mmd_delay_ps, and the TDC counter clears on the next edge of
-    // its own clock, at phase n + counter_phase.
+    // launch by mmd_delay_ps, and the code's zero (the counter's clear) falls
+    // on the edge of the counter's clock, at phase n + counter_phase, that
+    // lies nearest to the fdiv arrival.
+    //
+    // The nearest edge, not the next one: cells/tdc.spice samples fdiv on ck0
+    // and its code counts from the ph0 edge ahead of that, so the schematic's
+    // zero lies 0.38 period before to 0.05 period after the arrival (fit runs
+    // at tt, ss_hot and ff_cold). The next edge put it one period late.
     real    launch_phase  = 0.0;
     real    origin [0:7];
     int     origins       = 0;
@@ -458,7 +464,7 @@ module semra_analog_model #(
     function automatic real origin_of(input real launch);
         real arrival;
         arrival = launch + mmd_delay_ps * 1.0e-12 * frequency_at($realtime) - counter_phase;
-        return $ceil(arrival - 1.0e-9) + counter_phase;
+        return $floor(arrival + 0.5) + counter_phase;
     endfunction
 
     real release_time  = 0.0;

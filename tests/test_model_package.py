@@ -144,3 +144,57 @@ def test_verilator_matches_icarus(repo, icarus, tmp_path):
     second, _ = run_model([str(binary)], repo, *lock_args(repo, tmp_path, "v.txt"))
     assert first.returncode == 0 and second.returncode == 0
     assert (tmp_path / "i.txt").read_text() == (tmp_path / "v.txt").read_text()
+
+
+#===============================================================================
+# Code zero against fdiv
+#===============================================================================
+@pytest.fixture(scope="module")
+def zero_bench(repo, tmp_path_factory):
+    out = tmp_path_factory.mktemp("zero") / "zero.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(out), str(repo / SOURCES[0]),
+                             str(repo / "tests/cases/tdc_zero_tb.sv")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out
+
+
+def zero_steps(repo, bench, fit_path):
+    result = subprocess.run(["vvp", "-n", str(bench), f"+semra_fit={fit_path}", "+band=3", "+fine=512"],
+                            cwd=repo, capture_output=True, text=True, timeout=120)
+    values = [float(line.split("=")[1]) for line in result.stdout.splitlines()
+              if line.startswith("zero =")]
+    assert len(values) == 8, result.stdout[-2000:]
+    return values
+
+
+def arrival_fraction(fit):
+    frequency = fit_file.frequency(fit, 3, 512)
+    return (fit["values"]["mmd_ckv_phase"] + fit["values"]["mmd_delay_ps"] * 1e-12 * frequency) % 1.0
+
+
+def test_code_zero_of_the_committed_fit(repo, zero_bench):
+    # The tt TDC run put the code's zero 1.04 steps ahead of the fdiv
+    # crossing; a clear on the next counter edge would read about +6.9.
+    fit = fit_file.read_fit(repo / FIT)
+    expected = 8.0 * (fit["values"]["tdc_counter_phase"] - arrival_fraction(fit))
+    values = zero_steps(repo, zero_bench, repo / FIT)
+    assert -1.3 < expected < -0.8
+    assert np.allclose(values, expected, atol=0.05)
+
+
+@pytest.mark.parametrize("shift", [-0.4, 0.4])
+def test_code_zero_on_the_nearest_counter_edge(repo, zero_bench, tmp_path, shift):
+    fit = fit_file.read_fit(repo / FIT)
+    phase = (arrival_fraction(fit) + shift) % 1.0
+    path = tmp_path / "fit.txt"
+    text = re.sub(r"tdc_counter_phase\s+\S+", f"tdc_counter_phase {phase:.9f}", (repo / FIT).read_text())
+    path.write_text(text)
+    values = zero_steps(repo, zero_bench, path)
+    assert np.allclose(values, 8.0 * shift, atol=0.05)
+
+
+def test_code_zero_bench_needs_a_fit(repo, zero_bench, tmp_path):
+    result = subprocess.run(["vvp", "-n", str(zero_bench), f"+semra_fit={tmp_path / 'none.txt'}"],
+                            cwd=repo, capture_output=True, text=True, timeout=60)
+    assert "cannot open fit file" in result.stdout + result.stderr
+    assert "zero =" not in result.stdout
