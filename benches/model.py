@@ -229,7 +229,11 @@ def main():
         print(f"kdco_khz_800 = failed: {error}", flush=True)
     offsets = np.asarray(fit["thresholds"]) - np.arange(8)
     figure("tdc_inl_lsb", float(np.max(np.abs(offsets - offsets.mean()))), 3)
-    figure("noise_placeholder", result["noise"]["placeholder"])
+    noise = result["noise"]
+    figure("dco_l_1mhz_dbc", noise["l_1mhz_dbc"], 4)
+    figure("dco_white_fm_hz2", noise["white_hz2"], 4)
+    figure("dco_flicker_fm_hz2", noise["flicker_hz2"], 4)
+    figure("noise_cpu_min", noise["cpu_s"] / 60, 3)
 
     failures = 0
     model_started = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -272,24 +276,22 @@ def main():
     except (measure.MeasureError, fit_file.FitError) as error:
         failed("spur_dbc", error)
 
-    # Jitter is an estimate from the DCO noise of the fit (.noise at the
-    # cycle's bias points and the ISF) and the TDC's quantiser, never from a
-    # noiseless run. A placeholder DCO noise gives no figure that a row judges.
-    placeholder = result["noise"]["placeholder"]
+    # Jitter is an estimate from simulated sensitivities and device noise:
+    # the DCO noise of the fit (.noise at the cycle's bias points and the ISF)
+    # and the TDC's quantiser, never a noiseless run.
     jitters = {}
     for word, mode, name in (((16, 0), 0, "jitter_int_ps"), (FRACTIONAL_WORD, 1, "jitter_frac_ps")):
-        shown = name.replace("_ps", "_placeholder_ps") if placeholder else name
         try:
             jitter, values = jitter_run(env, fit, word, mode, name)
         except (measure.MeasureError, fit_file.FitError) as error:
-            failed(shown, error)
+            failed(name, error)
             continue
         failures += int(values["assertion_failures"])
         jitters[name] = jitter
-        figure(shown, jitter * 1e12, 4)
+        figure(name, jitter * 1e12, 4)
 
     try:
-        budget = noise_budget.budget(fit, 16, NOISE_SETTLE + JITTER_CYCLES)
+        budget = noise_budget.budget(fit, 16, NOISE_SETTLE + JITTER_CYCLES, split=noise["split"])
     except (fit_file.FitError, noise_budget.BudgetError) as error:
         failed("budget_rss_ps", error)
         budget = None

@@ -287,6 +287,7 @@ def fit_dco(env):
     first = plan[0]
     drift_plan = [dict(first, edges=None)]
     warm_edges, used = dco_deck(env, drift_plan, "dco_warm", temp=env["temp"] + DRIFT_DEGREES)
+    log(f"DCO run {cpu / 60:.2f}, warm run {used / 60:.2f} CPU minutes")
     cpu += used
     warm = start_drift(warm_edges, 0.0, first["end"])
     coefficient = (drift["final_s"] / warm["final_s"] - 1) / DRIFT_DEGREES
@@ -346,6 +347,8 @@ def tdc_deck(env, band, period, drift):
              f"xtdc vdda 0 {phases} ref fdiv " + " ".join(TDC_OUTPUTS) + " tdc"]
     rows += [f"xq_{name} {name} 0 0 vdda vdda {name}_q sky130_fd_sc_hd__buf_2" for name in TDC_OUTPUTS]
     stop = edges[-1][0] + 2 * period
+    # The DCO run's 20 ps step stays, although the ring's own period would
+    # allow 25 ps: at 25 ps the phase-0 threshold moved by 0.21 step at tt.
     rows += [ring_kick(), NODESET, ".options method=trap klu",
              ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}",
              "let dif = v(ph0) - v(ph4)", "let dif26 = v(ph2) - v(ph6)",
@@ -463,18 +466,47 @@ def fit_tdc(env, band, frequency, drift):
 # The fit
 #===============================================================================
 def dco_noise(env, band, fine):
-    """DCO noise as white-FM and flicker-FM frequency noise, or the placeholder.
+    """DCO frequency noise at one band and fine code, from model/dco_noise.py.
 
-    model/dco_noise.py measures the DCO from .noise at the cycle's bias points
-    and the ISF. Until it is in the project the plan's figure stands in, and
-    the fit says so.
+    Returns the white and flicker FM terms of the fit and each device
+    group's share of each term.
     """
+    import dco_noise as noise_tool
     try:
-        import dco_noise  # noqa: F401
-    except ImportError:
-        return dict(white_hz2=NOMINAL["noise_white_hz2"], flicker_hz2=NOMINAL["noise_flicker_hz2"],
-                    placeholder=1, cpu_s=0.0)
-    raise CornerError("model/dco_noise.py is present but its interface is not read yet")
+        result = noise_tool.measure(env["header"], env["netlist"], band, fine,
+                                    str(env["dir"] / "dco_noise"), vdd=env["vdd"])
+        white, flicker = result.fm_terms()
+    except noise_tool.NoiseError as error:
+        raise CornerError(f"DCO noise at band {band}, fine {fine}: {error}") from None
+    if not (white > 0 and flicker >= 0):
+        raise CornerError(f"DCO noise at band {band}, fine {fine}: white FM {white}, flicker FM {flicker}")
+    split = group_split(result, noise_tool.GROUPS, noise_tool.FM_FIT_LOW, noise_tool.FM_FIT_HIGH)
+    figures = result.figures()
+    log(f"DCO noise at band {band}, fine {fine}, {result.carrier_hz / 1e9:.4f} GHz: "
+        f"L(1 MHz) {figures['l_1mhz_dbc']:.1f} dBc/Hz, white FM {white:.4g} Hz^2/Hz, "
+        f"flicker FM {flicker:.4g} Hz^2, {result.cpu_s / 60:.2f} CPU minutes")
+    for group, shares in split.items():
+        log(f"  {group:<12} white {shares['white'] * 100:5.1f}%  flicker {shares['flicker'] * 100:5.1f}%")
+    return dict(white_hz2=white, flicker_hz2=flicker, placeholder=0, split=split, band=band,
+                fine=fine, carrier_hz=result.carrier_hz, l_1mhz_dbc=figures["l_1mhz_dbc"],
+                cpu_s=result.cpu_s)
+
+
+def group_split(result, groups, low, high):
+    """Each group's share of the white and of the flicker frequency noise over
+    the FM fit's offsets; each kind's shares add to 1."""
+    inside = (result.offsets_hz >= low) & (result.offsets_hz <= high)
+    if not inside.any():
+        raise CornerError("no offsets inside the FM fit's range")
+    split = {group: {} for group in groups}
+    for kind in ("white", "flicker"):
+        total = float(np.sum(result.frequency_noise(kind=kind)[inside]))
+        if not total > 0:
+            raise CornerError(f"no {kind} frequency noise")
+        for group in groups:
+            part = float(np.sum(result.frequency_noise(group=group, kind=kind)[inside]))
+            split[group][kind] = part / total
+    return split
 
 
 def fit_corner(env, out):
@@ -501,10 +533,11 @@ def fit_corner(env, out):
                   noise_placeholder=noise["placeholder"], tdc_counter_phase=tdc["counter_phase"])
     notes = [f"Written by model/fit_corner.py from schematic block runs at corner {env['corner']}.",
              f"Bank fit worst error {dco['bank']['error'] * 100:.3f}% over {len(dco['points'])} points.",
-             "The ring start delay and the bias settling time are the block benches' figures."]
-    if noise["placeholder"]:
-        notes.append("The DCO noise is a placeholder, not a measurement.")
+             "The ring start delay and the bias settling time are the block benches' figures.",
+             f"DCO noise from model/dco_noise.py at band {noise['band']}, fine {noise['fine']} "
+             f"({noise['carrier_hz'] / 1e9:.4f} GHz), L(1 MHz) {noise['l_1mhz_dbc']:.1f} dBc/Hz."]
     fit_file.write_fit(out, env["corner"], values, table, tdc["thresholds"], notes)
+    fit_file.write_noise_split(out, noise["split"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
     return dict(dco=dco, tdc=tdc, noise=noise, fit=fit_file.read_fit(out), cpu_s=cpu)

@@ -1,6 +1,7 @@
 #-------------------------------------------------------------------------------
 # fit_file.py  model fit file: band bank model, writer and reader
 #-------------------------------------------------------------------------------
+import json
 import math
 from pathlib import Path
 
@@ -188,6 +189,49 @@ def read_fit(path):
         raise FitError(f"{path}: thresholds must rise by 0 to 2 steps")
     return dict(corner=corner, values=values, table=[table[b] for b in range(BANDS)],
                 thresholds=[thresholds[i] for i in range(8)])
+
+
+#===============================================================================
+# DCO noise by device group
+#===============================================================================
+# Each device group's share of the white and of the flicker FM term goes in a
+# file beside the fit (semra_fit_tt.txt: semra_fit_tt_noise.json), because the
+# model needs only the totals.
+NOISE_GROUPS = ("ring", "main source", "DAC", "bias chain")
+
+
+def noise_split_path(fit_path):
+    fit_path = Path(fit_path)
+    return fit_path.with_name(fit_path.stem + "_noise.json")
+
+
+def write_noise_split(fit_path, split):
+    check_noise_split(split, fit_path)
+    noise_split_path(fit_path).write_text(json.dumps(split, indent=1, sort_keys=True) + "\n")
+
+
+def read_noise_split(fit_path):
+    path = noise_split_path(fit_path)
+    try:
+        split = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise FitError(f"{path}: {error}") from None
+    check_noise_split(split, path)
+    return split
+
+
+def check_noise_split(split, where):
+    if not isinstance(split, dict) or sorted(split) != sorted(NOISE_GROUPS):
+        raise FitError(f"{where}: the noise split needs the groups {list(NOISE_GROUPS)}")
+    for kind in ("white", "flicker"):
+        shares = []
+        for group in NOISE_GROUPS:
+            value = split[group].get(kind) if isinstance(split[group], dict) else None
+            if not isinstance(value, (int, float)) or not 0.0 <= value <= 1.0:
+                raise FitError(f"{where}: {group} {kind} share {value!r} is not within 0 to 1")
+            shares.append(value)
+        if abs(sum(shares) - 1.0) > 1e-3:
+            raise FitError(f"{where}: the {kind} shares add to {sum(shares):.4f}, not 1")
 
 
 #===============================================================================

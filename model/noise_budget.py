@@ -151,8 +151,16 @@ def loop_transfers(freqs, gain, kp, ki, kdco, fref=FREF):
                 noise=(1 / fref) / denominator)
 
 
-def budget(fit, ratio=16, cycles=50000, gains=None, seed=SEED_BUDGET):
-    """Jitter of the full REF-rate run, and each source's share in the linearised loop (s)."""
+def budget(fit, ratio=16, cycles=50000, gains=None, seed=SEED_BUDGET, split=None):
+    """Jitter of the full REF-rate run, and each source's share in the linearised loop (s).
+
+    With split (each device group's share of the white and of the flicker FM
+    term, from model/dco_noise.py), the DCO's rows are given by group. A
+    group's share of a term scales that term's jitter by its square root,
+    because every group of a kind has the same spectrum.
+    """
+    if split is not None:
+        fit_file.check_noise_split(split, "noise split")
     if cycles < SETTLE + 16384:
         raise BudgetError(f"{cycles} cycles leave too little after the {SETTLE}-cycle settle")
     kp, ki = normalised_gains(fit, ratio) if gains is None else gains
@@ -171,21 +179,31 @@ def budget(fit, ratio=16, cycles=50000, gains=None, seed=SEED_BUDGET):
                                                                    else key]
         phase_psd = np.concatenate(([0.0], psd[1:] * np.abs(response) ** 2))
         power = measure.integrate(freqs, phase_psd, 10e3, 25e6)
-        rows.append(dict(key=key, name=name, origin=origin, share=math.sqrt(power) / f_dco,
-                         freqs=freqs, psd=phase_psd))
+        row = dict(key=key, name=name, origin=origin, share=math.sqrt(power) / f_dco,
+                   freqs=freqs, psd=phase_psd, group=None)
+        if split is None or key not in ("white", "flicker"):
+            rows.append(row)
+            continue
+        for group in fit_file.NOISE_GROUPS:
+            part = split[group][key]
+            rows.append(dict(row, key=f"{key}_{group.replace(' ', '_').lower()}",
+                             name=f"{name}, {group}", origin=f"{origin}, {group} devices",
+                             share=row["share"] * math.sqrt(part), psd=phase_psd * part, group=group))
     rss = math.sqrt(sum(row["share"] ** 2 for row in rows))
     return dict(rows=rows, full=full, rss=rss, gain=gain, series=series)
 
 
 def report(result, time_domain=None):
-    lines = [f"{'source':<20} {'share ps':>9}  origin"]
+    width = max(20, max(len(row["name"]) for row in result["rows"]))
+    lines = ["Estimates from simulated sensitivities and device noise, 10 kHz to 25 MHz",
+             f"{'source':<{width}} {'share ps':>9}  origin"]
     for row in result["rows"]:
-        lines.append(f"{row['name']:<20} {row['share'] * 1e12:9.2f}  {row['origin']}")
-    lines.append(f"{'rss of the shares':<20} {result['rss'] * 1e12:9.2f}  detector gain "
+        lines.append(f"{row['name']:<{width}} {row['share'] * 1e12:9.2f}  {row['origin']}")
+    lines.append(f"{'rss of the shares':<{width}} {result['rss'] * 1e12:9.2f}  detector gain "
                  f"{result['gain']:.2f} of the linear one")
-    lines.append(f"{'REF-rate loop model':<20} {result['full'] * 1e12:9.2f}  every source at once")
+    lines.append(f"{'REF-rate loop model':<{width}} {result['full'] * 1e12:9.2f}  every source at once")
     if time_domain is not None:
-        lines.append(f"{'time-domain model':<20} {time_domain * 1e12:9.2f}  "
+        lines.append(f"{'time-domain model':<{width}} {time_domain * 1e12:9.2f}  "
                      "semra_model_top around the logic")
     return "\n".join(lines)
 
@@ -223,9 +241,16 @@ def plot(result, fit, ratio, path):
     def level(psd):
         return 10 * np.log10(np.maximum(psd, 1e-30) * (2 * np.pi) ** 2 / 2)
 
+    # the DCO's white and flicker rows of one device group as one curve
+    curves = {}
     for row in result["rows"]:
-        x, y = smoothed(row["freqs"], row["psd"], edges)
-        axes.semilogx(x, level(y), label=f"{row['name']} ({row['share'] * 1e12:.1f} ps)")
+        name = f"DCO, {row['group']}" if row["group"] else row["name"]
+        psd, power = curves.get(name, (0.0, 0.0))
+        curves[name] = (psd + row["psd"], power + row["share"] ** 2)
+    freqs = result["rows"][0]["freqs"]
+    for name, (psd, power) in curves.items():
+        x, y = smoothed(freqs, psd, edges)
+        axes.semilogx(x, level(y), label=f"{name} ({math.sqrt(power) * 1e12:.1f} ps)")
     series = result["series"]
     freqs, psd = measure.spectrum(measure.phase_error(series + ratio * np.arange(len(series)), ratio))
     x, y = smoothed(freqs, psd, edges)
@@ -237,9 +262,9 @@ def plot(result, fit, ratio, path):
     axes.semilogx(offset, 10 * np.log10(free), "k--", linewidth=0.8, label="free-running DCO")
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    note = ", DCO noise a placeholder" if values["noise_placeholder"] else ""
-    axes.set_title(f"{f_dco / 1e9:.2f} GHz integer mode, REF-rate model, fit {fit['corner']}{note}",
-                   fontsize=8)
+    note = "DCO noise a placeholder" if values["noise_placeholder"] else "schematic DCO noise"
+    axes.set_title(f"{f_dco / 1e9:.2f} GHz integer mode, REF-rate model, fit {fit['corner']}, {note}; "
+                   "estimates", fontsize=8)
     axes.set_ylim(-170, -50)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
@@ -260,7 +285,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         fit = fit_file.read_fit(args.fit)
-        result = budget(fit, args.ratio, args.cycles)
+        split = None if fit["values"]["noise_placeholder"] else fit_file.read_noise_split(args.fit)
+        result = budget(fit, args.ratio, args.cycles, split=split)
     except (fit_file.FitError, BudgetError, measure.MeasureError, ValueError, OSError) as error:
         print(f"noise_budget.py: {error}", file=sys.stderr)
         return 1

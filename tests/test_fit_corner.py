@@ -97,3 +97,32 @@ def test_reference_edges_follow_the_drift():
     ring = drifting_edges(period, drift["share"], drift["tau_s"], 400)
     phase = np.interp(edges, ring, np.arange(len(ring)))
     assert np.allclose(np.diff(phase), spacing, atol=2e-3)
+
+
+class FakeNoise:
+    """Frequency noise of known groups: ring white 3, DAC white 1, main source flicker only."""
+    offsets_hz = np.array([1e4, 3e5, 1e6, 1e7, 3e7])
+
+    def frequency_noise(self, group=None, kind=None):
+        levels = {("ring", "white"): 3.0, ("DAC", "white"): 1.0, ("main source", "flicker"): 2.0}
+        total = np.zeros(self.offsets_hz.size)
+        for (g, k), level in levels.items():
+            if (group is None or g == group) and (kind is None or k == kind):
+                total = total + level * (1e6 / self.offsets_hz if k == "flicker" else 1.0)
+        # a point outside the fit's range that must not count
+        total[0] *= 100.0
+        return total
+
+
+def test_group_split_of_known_noise():
+    groups = ("ring", "main source", "DAC", "bias chain")
+    split = fit_corner.group_split(FakeNoise(), groups, 3e5, 1e7)
+    assert split["ring"]["white"] == pytest.approx(0.75)
+    assert split["DAC"]["white"] == pytest.approx(0.25)
+    assert split["main source"]["flicker"] == pytest.approx(1.0)
+    assert split["bias chain"] == {"white": 0.0, "flicker": 0.0}
+
+
+def test_group_split_needs_offsets_in_range():
+    with pytest.raises(fit_corner.CornerError):
+        fit_corner.group_split(FakeNoise(), ("ring",), 1e8, 1e9)

@@ -66,3 +66,49 @@ def test_missing_and_garbled_fit_fail(tmp_path, capsys):
     garbled.write_text(open(FIT).read().replace("noise_white_hz2", "noise_white"))
     assert noise_budget.main(["--fit", str(garbled)]) == 1
     assert "noise_budget.py" in capsys.readouterr().err
+
+
+#===============================================================================
+# DCO rows by device group
+#===============================================================================
+SPLIT = {"ring": {"white": 0.64, "flicker": 0.1}, "main source": {"white": 0.25, "flicker": 0.7},
+         "DAC": {"white": 0.09, "flicker": 0.15}, "bias chain": {"white": 0.02, "flicker": 0.05}}
+
+
+def test_budget_split_by_device_group(fit):
+    whole = noise_budget.budget(fit, 16, 30000)
+    split = noise_budget.budget(fit, 16, 30000, split=SPLIT)
+    shares = {row["key"]: row["share"] for row in split["rows"]}
+    white = next(row["share"] for row in whole["rows"] if row["key"] == "white")
+    flicker = next(row["share"] for row in whole["rows"] if row["key"] == "flicker")
+    # a group's share of the power scales the jitter by its square root
+    assert shares["white_ring"] == pytest.approx(0.8 * white, rel=1e-9)
+    assert shares["white_main_source"] == pytest.approx(0.5 * white, rel=1e-9)
+    assert shares["flicker_main_source"] == pytest.approx(math.sqrt(0.7) * flicker, rel=1e-9)
+    assert shares["flicker_bias_chain"] < shares["flicker_dac"] < shares["flicker_main_source"]
+    assert split["rss"] == pytest.approx(whole["rss"], rel=1e-9)
+    assert len(split["rows"]) == 10
+    assert all("devices" in row["origin"] for row in split["rows"][2:])
+
+
+@pytest.mark.parametrize("change", ["missing group", "over one", "negative"])
+def test_garbled_split_fails(fit, change):
+    split = {group: dict(shares) for group, shares in SPLIT.items()}
+    if change == "missing group":
+        del split["DAC"]
+    elif change == "over one":
+        split["ring"]["white"] = 0.9
+    else:
+        split["ring"]["flicker"] = -0.1
+    # noise_budget imports fit_file from model/, so its error class is that module's
+    with pytest.raises(noise_budget.fit_file.FitError):
+        noise_budget.budget(fit, 16, 30000, split=split)
+
+
+def test_split_file_written_and_read_back(tmp_path):
+    path = tmp_path / "semra_fit_x.txt"
+    fit_file.write_noise_split(path, SPLIT)
+    assert (tmp_path / "semra_fit_x_noise.json").exists()
+    assert fit_file.read_noise_split(path) == SPLIT
+    with pytest.raises(fit_file.FitError):
+        fit_file.read_noise_split(tmp_path / "other.txt")
