@@ -662,7 +662,8 @@ model and in ``model/fit_file.py``.
    * - noise_white_hz2, noise_flicker_hz2
      - DCO frequency noise, S(f) = h0 + h1 / f one-sided, Hz^2/Hz
    * - noise_placeholder
-     - 1 while the DCO noise is not a measurement
+     - 1 while the DCO noise is not a measurement (the stand-in fits of
+       the logic bench and the nominal fit)
 
 The knobs are plusargs, and a testbench may also set the same variables
 hierarchically. They are listed below.
@@ -709,10 +710,9 @@ a lock flag that drops after it was first raised is a failure too.
    gives the eight thresholds, the latest output change and the divider's
    delay from its CKV edge. The committed typical fit
    (``tests/cases/semra_fit_tt.txt``) is the one that ``signoff sim
-   signoff/semra.toml model --corner tt`` wrote. ``model/dco_noise.py`` is not in the project
-   yet, so the fit carries the plan's -92 dBc/Hz at 1 MHz with a 200 kHz
-   flicker corner as a placeholder, and the bench prints jitter only under
-   names that no row judges (``jitter_int_placeholder_ps``).
+   signoff/semra.toml model --corner tt`` wrote. The DCO noise comes from
+   ``model/dco_noise.py`` at the band and fine code that the 0.8 GHz runs
+   use (note 7.20).
 
 7.2 Bandwidth and peaking
    The reference phase is modulated by sixteen tones from 0.05 to 3 MHz,
@@ -751,11 +751,15 @@ a lock flag that drops after it was first raised is a failure too.
    its output on its input in the full run (6.4 times the linear gain at
    tt), and passes each source's recorded sequence through that loop: the
    quantisation error left over, the DAC's rounding, and the DCO's white
-   and flicker FM terms. With the typical fit the shares' rss (9.64 ps with
-   the placeholder DCO noise) lies 2% below the full REF-rate run (9.84 ps)
-   and 3% below the time-domain model (9.94 ps). ``doc/noise_budget_tt.png``
-   shows each share's phase noise and the full run's, drawn by ``python3
-   model/noise_budget.py --fit tests/cases/semra_fit_tt.txt --png
+   and flicker FM terms. Each DCO term is split into the four device groups
+   of ``model/dco_noise.py`` by that group's share of the term, which the
+   fit writes beside the fit file (``semra_fit_tt_noise.json``). Every
+   figure of the budget is an estimate from simulated sensitivities and
+   device noise. With the typical fit the shares' rss (6.96 ps) lies 3.8%
+   below the time-domain model (7.22 ps). ``doc/noise_budget_tt.png`` shows
+   each share's phase noise (a group's white and flicker terms as one
+   curve) and the full run's, drawn by ``python3 model/noise_budget.py
+   --fit tests/cases/semra_fit_tt.txt --cycles 51500 --png
    doc/noise_budget_tt.png``.
 
 7.5 Divider restarted by its own release
@@ -863,10 +867,11 @@ a lock flag that drops after it was first raised is a failure too.
    The table below gives the ``model`` bench's figures from ``signoff sim
    signoff/semra.toml model --corner C`` at each corner, with the logic's own
    cold start (band search, gain normalisation, feed-forward and the TDC's
-   phase-spacing correction). All are model figures on fits from schematic
-   block runs with the placeholder DCO noise, so the jitter figures are
-   printed under placeholder names and no row judges them. Each range runs
-   over the three frequencies and the three DCO gain scales.
+   phase-spacing correction), the counter rule of note 7.19 and the DCO
+   noise measured in the fit (note 7.20). All are model figures on fits
+   from schematic block runs, and every jitter figure is an estimate from
+   simulated sensitivities and device noise. Each range runs over the three
+   frequencies and the three DCO gain scales.
 
    .. list-table::
       :header-rows: 1
@@ -876,48 +881,52 @@ a lock flag that drops after it was first raised is a failure too.
         - ss_hot
         - ff_cold
       * - Bandwidth, 0.4 to 0.8 GHz, KDCO x0.9 to x1.1
-        - 0.99 to 1.03 MHz
-        - 1.01 to 1.03 MHz
-        - 0.99 to 1.00 MHz
+        - 0.97 to 1.01 MHz
+        - 0.98 to 1.03 MHz
+        - 1.00 to 1.01 MHz
       * - Peaking, same runs
-        - 1.84 to 1.91 dB
-        - 1.81 to 1.97 dB
-        - 1.86 to 1.93 dB
+        - 1.83 to 1.95 dB
+        - 1.79 to 1.97 dB
+        - 1.85 to 1.94 dB
       * - Cold start from reset to lock, 0.4 / 0.6 / 0.8 GHz
-        - 12.4 / 12.0 / 12.5 us
-        - 12.1 / 12.8 / 13.3 us
-        - 11.9 / 11.9 / 12.0 us
+        - 12.4 / 11.9 / 12.0 us
+        - 11.9 / 12.0 / 12.7 us
+        - 12.4 / 11.9 / 11.9 us
       * - Word step settling, up / down
-        - 1.80 / 1.64 us
-        - 1.80 / 1.68 us
-        - 1.44 / 1.44 us
+        - 1.64 / 1.30 us
+        - 1.50 / 1.22 us
+        - 1.56 / 1.08 us
       * - Shortest output period over the new period, up / down
-        - 0.990 / 0.952
-        - 0.990 / 0.952
         - 0.999 / 0.952
+        - 0.999 / 0.952
+        - 0.998 / 0.952
       * - Fractional spur at F = 1/64
-        - -35.9 dBc
-        - -37.4 dBc
-        - -33.1 dBc
-      * - Integer / fractional (15.9 x REF) jitter, placeholder DCO noise
-        - 9.94 / 15.7 ps
-        - 9.83 / 15.5 ps
-        - 10.1 / 16.0 ps
+        - -37.1 dBc
+        - -38.5 dBc
+        - -33.6 dBc
+      * - DCO noise: band, fine, L(1 MHz) in the noise tool's fixture
+        - 3, 591, -97.5 dBc/Hz
+        - 1, 612, -100.2 dBc/Hz
+        - 6, 549, -96.2 dBc/Hz
+      * - Integer jitter at 0.8 GHz / fractional jitter at 15.9 x REF
+        - 7.22 / 10.2 ps
+        - 6.96 / 8.96 ps
+        - 7.43 / 10.9 ps
       * - Noise budget, rss of the shares, and its distance from the
           time-domain figure
-        - 9.64 ps, 3.0%
-        - 9.64 ps, 1.9%
-        - 9.81 ps, 2.8%
+        - 6.95 ps, 3.8%
+        - 6.79 ps, 2.5%
+        - 7.30 ps, 1.7%
       * - Fits and whole bench, CPU minutes (machine shared with other runs)
-        - 8.1, 8.2
-        - 7.8, 7.9
-        - 11.0, 11.1
+        - 13.0, 13.1
+        - 12.0, 12.1
+        - 14.1, 14.2
 
    No run lost lock. The fractional spur at ff_cold misses -35 dBc: the
    thresholds of phases 4 to 7 sit about 0.1 step below those of phases 0 to
    3, a pattern that repeats every period and lands on the 781 kHz
    fundamental, inside the loop, and the logic's spacing correction leaves
-   enough of it for -33.1 dBc. Before the calibration logic was merged, the
+   enough of it for -33.6 dBc. Before the calibration logic was merged, the
    default gains gave 0.47 to 0.66 MHz and up to 3.6 dB at 0.4 GHz.
 
 7.17 Crossing corners
@@ -925,10 +934,12 @@ a lock flag that drops after it was first raised is a failure too.
    configuration's corners leave out, with a kit header written by
    ``model/corners_wide.py`` (resistors and capacitors follow the devices, as
    in ss_hot and ff_cold). They are not part of CI. The table below gives
-   their figures; all are model figures on schematic block fits with the
-   placeholder DCO noise, run before the logic's calibration was merged, so
-   with its default gains and without band search. They were not run again
-   with the current logic.
+   their figures from the run with the current logic (band search, gain
+   normalisation, feed-forward, spacing correction), the counter rule of
+   note 7.19 and the DCO noise in the fit (note 7.20). All are model figures
+   on schematic block fits, and the jitter figures are estimates from
+   simulated sensitivities and device noise. Runs that fail print
+   ``failed`` with their reason, and those failures are listed too.
 
    .. list-table::
       :header-rows: 1
@@ -937,48 +948,58 @@ a lock flag that drops after it was first raised is a failure too.
         - ss_cold (ss, 1.71 V, -40 C)
         - ff_hot (ff, 1.89 V, 125 C)
       * - DCO range from the bank fit, lowest / highest
-        - 0.112 / 0.683 GHz
-        - 0.357 / 1.258 GHz
+        - 0.112 / 0.679 GHz
+        - 0.356 / 1.254 GHz
       * - Temperature drift, DAC time constant
-        - +3397 ppm/C, 1.17 ns
-        - +176 ppm/C, 0.80 ns
+        - +3390 ppm/C, 1.06 ns
+        - +176 ppm/C, 0.86 ns
       * - Divider delay from CKV, first edge after reset
         - 1.15 ns, CKV edge 19 (m + 3)
         - 0.66 ns, CKV edge 18 (m + 2)
-      * - Bandwidth / peaking at 0.4 GHz (KDCO x1.0)
-        - 0.70 MHz / 2.58 dB
-        - 0.50 MHz / 3.46 dB
-      * - Bandwidth / peaking at 0.6 GHz (KDCO x1.0)
-        - 0.99 MHz / 1.97 dB
-        - 0.68 MHz / 2.57 dB
-      * - Bandwidth / peaking at 0.8 GHz (KDCO x1.0)
-        - failed: no band reaches 0.8 GHz
-        - 0.84 MHz / 2.07 dB
+      * - Bandwidth / peaking at 0.4 GHz (KDCO x0.9 to x1.1)
+        - 1.01 MHz / 1.79 to 1.88 dB
+        - 1.00 to 1.02 MHz / 1.92 to 1.94 dB
+      * - Bandwidth / peaking at 0.6 GHz
+        - 1.00 MHz / 1.88 to 1.95 dB
+        - 0.99 to 1.00 MHz / 1.88 to 1.95 dB
+      * - Bandwidth / peaking at 0.8 GHz
+        - failed: no band holds 0.8 GHz
+        - 0.97 to 0.98 MHz / 1.88 to 1.96 dB
       * - Cold start, 0.4 / 0.6 / 0.8 GHz
-        - none / 3.67 us / none
-        - none in 50 us
+        - 12.0 / 12.7 us / no lock in 50 us
+        - 12.5 / 11.9 / 12.1 us
       * - Word step settling up / down, shortest period ratio
-        - failed: no band holds 0.76 to 0.80 GHz
-        - none in 10 us / 1.0 us, 0.981 / 0.953
+        - failed: no band holds 0.76 GHz
+        - not settled in 10 us / 1.30 us, 1.050 / 0.952
       * - Fractional spur at F = 1/64
         - failed: no band holds 0.75 GHz
-        - -39.4 dBc
-      * - Integer jitter at 0.8 GHz, placeholder DCO noise
-        - failed: no band reaches 0.8 GHz
-        - 9.24 ps (budget 9.17 ps)
+        - -33.5 dBc
+      * - DCO noise: band, fine, carrier in the noise tool, L(1 MHz)
+        - 0, 1023, 0.762 GHz, -97.5 dBc/Hz
+        - 15, 594, 0.871 GHz, -99.1 dBc/Hz
+      * - Integer / fractional jitter
+        - failed: no band holds 0.8 GHz
+        - 6.91 / 9.50 ps (budget 6.85 ps, 0.9%)
       * - Fits and whole bench, CPU minutes
-        - 7.9, 7.9
-        - 8.9, 8.9
+        - 14.5, 14.5
+        - 12.0, 12.0
 
    At ss_cold the ring reaches only 0.68 GHz in its top band at full fine
    code, so the output range misses 0.8 GHz there. The ring is slower cold
    (note 7.15) as well as with slow devices and the low supply, and the
-   ss_hot corner, whose heat speeds the ring up, hides it. That is a finding
-   for the DCO, not for the model. The first ss_cold run failed in the fit
-   itself, because its windows, planned for 1.3 times the typical period,
-   held five periods of band 0 where six were required; three now suffice.
-   At ff_hot the first divider edge after reset came on CKV edge m + 2, one
-   earlier than the model's rule, which the divider's synchroniser allows.
+   ss_hot corner, whose heat speeds the ring up, hides it. That is the
+   ring's range, a finding for the DCO redesign, not for the model. With no
+   band for 0.8 GHz the fit takes the DCO noise at band 0, fine 1023. At
+   ff_hot the word step up (15.2 to 15.96 x REF) did not settle within
+   10 us, as in the run before the calibration logic, its shortest period
+   was 1.050 of the new one, and the spur at F = 1/64 reads -33.5 dBc,
+   above the -35 dBc that the corners in CI are held to. Neither was looked
+   into further in this round. The first ss_cold run, long ago, failed in
+   the fit itself, because its windows, planned for 1.3 times the typical
+   period, held five periods of band 0 where six were required; three now
+   suffice. At ff_hot the first divider edge after reset came on CKV edge
+   m + 2, one earlier than the model's rule, which the divider's
+   synchroniser allows (note 7.19).
 
 7.18 Planted fault for the model rows
    ``tests/faults/tdc_sampler_width.patch`` draws the ph1 input device of
@@ -1023,4 +1044,117 @@ a lock flag that drops after it was first raised is a failure too.
    first interval after a release is one period longer than the
    transistors' for now. The logic's phase-aligned close takes that as
    8 steps of first error, and the cold-start figures include it.
+
+7.20 DCO noise in the fit
+   The corner fit calls ``model/dco_noise.py`` (``measure``) at the band and
+   fine code that ``model/fit_file.py`` picks for 0.8 GHz from the bank fit,
+   the same rule by which the bench's 0.8 GHz runs place their start. The
+   white and flicker FM terms, fitted from 0.3 to 10 MHz, become the fit's
+   ``noise_white_hz2`` and ``noise_flicker_hz2``, and each device group's
+   share of each term goes into the file beside the fit. The placeholder
+   path of the fit and its stub are gone; a failed noise run fails the fit.
+   The model's seeded white and flicker sequences take their size from
+   these two terms, and the jitter runs (1,500 cycles to settle, then
+   50,000 REF cycles) print ``jitter_int_ps`` and ``jitter_frac_ps``.
+
+   The table below gives the tt figures of ``signoff sim
+   signoff/semra.toml model --corner tt``. They are model figures on
+   schematic block fits, and every jitter figure is an estimate from
+   simulated sensitivities and device noise.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+      * - Noise run: band, fine code, carrier in the noise tool's fixture
+        - 3, 591, 0.884 GHz
+      * - L(1 MHz), white FM, flicker FM
+        - -97.5 dBc/Hz, 68.3 Hz^2/Hz, 3.18e8 Hz^2
+      * - Shares of the white / flicker term: ring, main source, DAC, bias
+          chain
+        - 8.7 / 5.5%, 13.8 / 13.6%, 2.5 / 0.9%, 75.0 / 80.0%
+      * - Integer jitter at 0.8 GHz, fractional jitter at 15.9 x REF
+        - 7.22 ps, 10.22 ps
+      * - Budget: TDC quantisation, fine-DAC steps
+        - 5.92 ps, 2.40 ps
+      * - Budget: DCO white FM, ring / main source / DAC / bias chain
+        - 0.56 / 0.70 / 0.30 / 1.63 ps
+      * - Budget: DCO flicker FM, ring / main source / DAC / bias chain
+        - 0.46 / 0.73 / 0.19 / 1.76 ps
+      * - rss of the shares, distance from the time-domain figure
+        - 6.95 ps, 3.8%
+      * - Noise run, CPU minutes
+        - 1.73
+
+   The TDC's quantisation dominates, and of the DCO's own noise the bias
+   chain gives three quarters. Note that the noise tool loads each ring
+   phase with the dco bench's 3 fF stand-in, where the fit's runs load it
+   with the d2s_buffers and the TDC. At band 3, fine 591 its ring runs at
+   0.884 GHz, 10% above the 0.80 GHz of the fit. A ring's frequency noise
+   scales about as the square of its frequency, so the terms are about 20%
+   high for the loaded ring, and the DCO shares of the jitter about 10%
+   high, which moves the integer figure by about 0.1 ps. The terms were
+   not scaled.
+
+7.21 Temperature drift and lock
+   At tt the fitted drift is +1566 ppm/C (band 0, a warm run 20 C above the
+   corner), and one band's fine span is 15.1% of its frequency in the tt
+   fit (fine 0 to 1023, the same in every band), so a band covers about
+   97 C of drift. A band chosen at calibration near mid-span holds lock for
+   about 48 C either way, less the margin that the logic keeps from the
+   ends. Over -40 to 125 C the frequency at fixed codes moves by about 26%,
+   1.7 fine spans, so no single band holds lock over the whole range. The
+   logic has no band change in lock: the fine code runs into its end, lock
+   is lost, and the band search runs again with CLK_OUT on REF. The logic
+   bench's case C1 shows that. Around the model package (latency 1) it reads
+   the committed tt fit, so it ramps with the fitted drift: from -40 to
+   125 C over 200 us it made two band searches and locked again (band 8 to
+   band 14, fine 235). The latency 0 run of the same case uses the logic
+   bench's own DCO in ``tb/tb_analog.sv`` with -800 ppm/C, the opposite
+   sign, and made two band searches as well. A clock that must stay locked
+   through a temperature change of more than about 48 C needs either a
+   wider fine span, a lower drift or a band step in lock, which is a matter
+   for the DCO and the logic.
+
+7.22 Cost of the fit
+   With the DCO noise in it the fit took 12.0 to 14.1 CPU minutes a corner
+   (the whole bench 12.1 to 14.2), against 8 in the plan. The model runs
+   cost seconds, so the fit is the bench's cost. The fit now logs each
+   run's CPU time. At ff_cold, on a machine shared with other runs, the DCO
+   run of 270 ns took 4.4 minutes, the warm run of 59 ns 1.3, the TDC and
+   divider run of 179 ns 6.3 and the noise run 2.2; at ss_hot the DCO and
+   warm runs took 4.5 and 0.9, and the noise run 1.7.
+
+   The TDC run was tried with its step at the ring's own period over 50
+   (25 ps at 0.79 GHz, ``model/fit_corner.py``'s ``fit_tdc`` alone on the tt
+   DCO run's data, outside CI). It cost 4.6 CPU minutes, but the phase-0
+   threshold moved from -1.52 to -1.74 steps, the latest output change from
+   1.26 to 1.02 ns and the code's zero from -1.01 to -0.57 steps, so the
+   20 ps step stays. The same comparison says that the thresholds of the
+   20 ps run may themselves be some hundredths of a step to a tenth of a
+   step from a converged figure; a run at 15 ps was not made. Fewer REF
+   points would coarsen the thresholds (0.125 code apart now), and the DCO
+   run's windows are already at six periods. No cut that keeps the
+   accuracy was found in this round. The tdc bench's lean threshold fit,
+   once it is on main, is the candidate to replace the model's TDC run.
+
+7.23 Typical fit refitted with the current cells
+   ``tests/cases/semra_fit_tt.txt`` and ``semra_fit_tt_noise.json`` are now
+   the fit that ``signoff sim signoff/semra.toml model --corner tt`` wrote
+   with the current cells and the DCO noise measured (white FM 68.3 instead
+   of the placeholder's 1262 Hz^2/Hz). The cells had moved since the last
+   refit (the fine DAC's gate filters among them): band 3 at fine 512 runs
+   at 788.7 MHz instead of 791.7 MHz, the DAC time constant is 0.93 ns
+   instead of 0.86 ns, and the thresholds moved by up to 0.10 step. Around
+   this fit the logic bench passes every case, but the fractional
+   testbench's spacing correction leaves 0.0169 step from the planted
+   0.05-step pattern (0.015 allowed), where the former fit gave 0.0086. The
+   cause was checked with the same Verilator build and the fit's two parts
+   swapped: the new thresholds with the placeholder noise gave 0.0126 step,
+   the former thresholds with the measured noise 0.0095 step, and only the
+   two together miss. Less DCO noise dithers the loop less, so the code
+   density follows the loop's own response to the quantisation error more
+   closely. The case stays in as a listed miss, with the 0.5-step case
+   (0.034 step), and the miss is open in ``signoff/pending``.
 

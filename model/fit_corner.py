@@ -455,6 +455,7 @@ def fit_tdc(env, band, frequency, drift):
     zero = float(np.median(offsets))
     measured = 1.0 / float(np.median(np.diff(ring)))
     counter_phase = (0.25 + float(np.mean(delays)) * measured + zero / 8.0) % 1.0
+    log(f"TDC and divider run {cpu / 60:.2f} CPU minutes")
     log(f"TDC thresholds {np.round(thresholds, 3)}, latest output {latest * 1e9:.2f} ns; "
         f"fdiv {np.mean(delays) * 1e12:.0f} ps after CKV, first edge on CKV edge {first_count}; "
         f"code zero {zero:.2f} steps after fdiv, counter clock at {counter_phase:.3f} of a period")

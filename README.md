@@ -70,19 +70,19 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Settling run: lock flag, frequency error over the last 64 cycles | 1, 48 ppm | 1, 200 ppm | `loop` bench, settling run (frequency at the output buffer ahead of the clock switch) | schematic |
 | Settling run: first phase error, lock flag after loop close | 13.5 LSB, 1.6 us | | `loop` bench, settling run | schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
-| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.99 to 1.03 MHz, 1.81 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
-| Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 12.0 to 12.5, 12.1 to 13.3, 11.9 to 12.0 us | 25 us | `model` bench | model |
-| 5% word step: settling, shortest period over the new one | 1.44 to 1.80 us, 0.952 | 5 us, 0.9 | `model` bench | model |
-| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -35.9, -37.4, -33.1 dBc | -35 dBc | `model` bench | model |
-| Integer jitter at 0.8 GHz with a placeholder DCO noise (tt) | 9.9 ps; budget 9.6 ps (TDC 6.1, DAC 1.7, thermal 7.1, flicker 1.9) | 15 ps | `model` bench, `model/noise_budget.py` | model, DCO noise not measured |
+| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.97 to 1.03 MHz, 1.79 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
+| Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 11.9 to 12.4, 11.9 to 12.7, 11.9 to 12.4 us | 25 us | `model` bench | model |
+| 5% word step: settling, shortest period over the new one | 1.08 to 1.64 us, 0.952 | 5 us, 0.9 | `model` bench | model |
+| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -37.1, -38.5, -33.6 dBc | -35 dBc | `model` bench | model |
+| Integer jitter at 0.8 GHz, fractional at 15.9 x REF (tt; ss_hot, ff_cold) | 7.2 ps, 10.2 ps; 7.0 and 7.4 ps integer; budget 7.0 ps at tt (TDC 5.9, DAC 2.4, DCO 2.7, of which the bias chain 2.4) | 15 ps, 50 ps (stretch) | `model` bench, `model/noise_budget.py` | model, estimate from simulated sensitivities and device noise (`model/dco_noise.py` in the fit) |
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
 | Fractional cold start at N = 8 and 15, F = 0.01 to 0.99, both divider latencies: raw code, lock after reset | 16 to 47, 11.9 to 12.5 us | 12 to 51, 25 us | `tb/tb_fractional.sv` | logic around the model package (latency 1) and the logic bench's model (latency 0) |
-| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock | 0.003 / 0.027 to 0.031 step (0.5-step case a listed miss) | 0.015 step | `tb/tb_fractional.sv` | logic around the model package |
+| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock | 0.017 / 0.034 step (both listed misses with the refitted typical fit) | 0.015 step | `tb/tb_fractional.sv` | logic around the model package |
 | Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.31, +3.73, +1.85, +7.33 ns | 0 | `make timing` (not in CI) | Yosys netlist, buffered by repair_design |
 | Logic cells, area before the flow | 21,040 cells, 154,468 um2 | | `make timing` (not in CI) | Yosys netlist |
-| Logic bench and datapath testbenches | 252 cases passed, failures = 0, 1 listed miss | 0 | `tb/run.sh` | logic |
+| Logic bench and datapath testbenches | 251 cases passed, failures = 0, 2 listed misses | 0 | `tb/run.sh` | logic |
 
 
 ## 3 Using the repository
