@@ -700,7 +700,7 @@ a lock flag that drops after it was first raised is a failure too.
    for 50 ns in band 0 and then steps through bands 1, 3, 7, 31 and 63 at
    code 512, taking fine codes 0 and 1023 in band 7 on the way, so that no
    bank bit ever opens. The step back from 1023 to 512 gives the DAC's time
-   constant (0.86 ns at tt, 1.14 ns at ss_hot, 0.80 ns at ff_cold), and a
+   constant (0.93 ns at tt, 1.26 ns at ss_hot, 0.65 ns at ff_cold), and a
    second run 20 C warmer gives the drift term. The band bank is fitted as f = G(fine) /
    C(band), with C = 1 + the unit weights of the set bits: bits 0 and 1
    each carry their own unit weight, and bits 2 to 5, which share one
@@ -856,10 +856,10 @@ a lock flag that drops after it was first raised is a failure too.
 
 7.15 DCO frequency rises with temperature
    The warm runs of the fit (20 C above the corner, same start) gave
-   +1570 ppm/C at tt, +496 ppm/C at ss_hot and +2435 ppm/C at ff_cold, so
+   +1566 ppm/C at tt, +498 ppm/C at ss_hot and +2435 ppm/C at ff_cold, so
    the ring speeds up by 3% from 25 to 45 C at tt. At a DCO gain of about
    0.015% of the frequency a code, that is about 10 fine codes a degree, and
-   the fine span of one band covers about 90 C. Where it comes from (the
+   the fine span of one band covers about 97 C (note 7.21). Where it comes from (the
    bias's resistor or the ring's devices) was not looked into. The model
    carries the term, and the temperature ramp knob exercises it.
 
@@ -1034,9 +1034,10 @@ a lock flag that drops after it was first raised is a failure too.
    stand-in fits for its outer corners had been written before the
    counter's phase was a key, so the model stopped on them with a fatal
    error after the tt cases; ``tb/logic_fits.py`` wrote them again with
-   the phase at 0. With the committed tt fit ``bash tb/run.sh`` now reads
-   code 31 (e -0.5 steps) with warm_offset 0 and 16 with +2, and ends with
-   failures = 0.
+   the phase at 0. With the tt fit then committed ``bash tb/run.sh`` read
+   code 31 (e -0.5 steps) with warm_offset 0 and 16 with +2, and ended
+   with failures = 0. With the refitted tt fit of note 7.23 it reads 32
+   (e +0.5 steps) and 16.
 
    At ss_hot and ff_hot the TDC run puts the divider's first edge on CKV
    edge 18 (m + 2), which the synchroniser allows, while the model keeps
@@ -1110,7 +1111,7 @@ a lock flag that drops after it was first raised is a failure too.
    bench's case C1 shows that. Around the model package (latency 1) it reads
    the committed tt fit, so it ramps with the fitted drift: from -40 to
    125 C over 200 us it made two band searches and locked again (band 8 to
-   band 14, fine 235). The latency 0 run of the same case uses the logic
+   band 14, fine 263). The latency 0 run of the same case uses the logic
    bench's own DCO in ``tb/tb_analog.sv`` with -800 ppm/C, the opposite
    sign, and made two band searches as well. A clock that must stay locked
    through a temperature change of more than about 48 C needs either a

@@ -55,6 +55,7 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer (tt, ss_hot, ff_cold) | 0.007, 0.009, 0.004% | 0.02% | `dco` bench | schematic |
 | DCO phase noise L(1 MHz) near 0.8 GHz (tt, ss_hot, ff_cold) | -98.3, -101.4, -96.8 dBc/Hz | -92 dBc/Hz (noise budget) | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
 | L(1 MHz) at tt by group: ring, main source, DAC, bias chain | -105.2, -104.7, -112.6, -101.0 dBc/Hz | | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
+| DCO noise in the model fit at its 0.8 GHz band and code: L(1 MHz), white / flicker FM (tt, ss_hot, ff_cold) | -97.5, -100.2, -96.2 dBc/Hz; 68, 66, 55 Hz^2/Hz / 3.2e8, 1.7e8, 4.1e8 Hz^2 | | `model` bench (`model/dco_noise.py` in the fit) | schematic, estimate from .noise and the ISF; the tool's ring runs 10% fast on its load stand-in |
 | Divider, wrong moduli 5 to 20 at 1.1 GHz | 0 at every corner | 0 | `mmd` bench | schematic |
 | Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
 | TDC transfer errors (tt, ss_hot, ff_cold) | 2, 2, 0 | 0 | `tdc` bench | schematic |
