@@ -1132,13 +1132,27 @@ a lock flag that drops after it was first raised is a failure too.
    DCO run's data, outside CI). It cost 4.6 CPU minutes, but the phase-0
    threshold moved from -1.52 to -1.74 steps, the latest output change from
    1.26 to 1.02 ns and the code's zero from -1.01 to -0.57 steps, so the
-   20 ps step stays. The same comparison says that the thresholds of the
-   20 ps run may themselves be some hundredths of a step to a tenth of a
-   step from a converged figure; a run at 15 ps was not made. Fewer REF
-   points would coarsen the thresholds (0.125 code apart now), and the DCO
-   run's windows are already at six periods. No cut that keeps the
-   accuracy was found in this round. The tdc bench's lean threshold fit,
-   once it is on main, is the candidate to replace the model's TDC run.
+   20 ps step stays. The same run at 15 ps (6.8 CPU minutes) gave
+   thresholds within 0.05 step of the 20 ps run's for phases 0 to 6 and
+   0.10 step above it for phase 7, and the code's zero at -0.71 steps, so
+   the thresholds of the 20 ps run carry an error of a few hundredths to a
+   tenth of a step from the time step alone. That is the size of the
+   spacing pattern behind the ff_cold spur (note 7.16). Fewer REF points
+   would coarsen the thresholds (0.125 code apart now).
+
+   A leaner DCO plan was tried on the tt data as well (``fit_dco`` alone,
+   outside CI): four measured periods a window instead of six and a 30 ns
+   settle in band 0 instead of 50 ns cut the DCO run from 270 to 212 ns
+   and the two runs to 4.4 CPU minutes (3.7 and 0.7). The bank's
+   frequencies moved by at most 0.04% (the bank model's own error is
+   0.25%), the drift by 0.2% (+1569 ppm/C) and the DAC time constant by
+   2.6% (0.95 ns), but the start drift's time constant fell from 26 to
+   17 ns, because its window shrank with the settle. It saves about one
+   CPU minute a corner, and it was not taken in this round, because the
+   bench was not run again at the three corners with it. No cut found here
+   reaches the plan's 8 minutes. The tdc bench's lean threshold fit, once
+   it is on main, is the candidate to replace the model's TDC run, which is
+   the largest part.
 
 7.23 Typical fit refitted with the current cells
    ``tests/cases/semra_fit_tt.txt`` and ``semra_fit_tt_noise.json`` are now
