@@ -45,7 +45,8 @@ pending.
        ±10%.
      - ``tests/test_loop_gain.py`` computes the closed loop from KP_DEFAULT
        and KI_DEFAULT in ``rtl/semra_pkg.sv`` with KDCO at 0.9, 1.0 and 1.1 of
-       nominal. The model rows at 0.4, 0.6 and 0.8 GHz are not built yet.
+       nominal. The ``model`` bench measures ``bandwidth`` and ``peaking`` at
+       0.4, 0.6 and 0.8 GHz, KDCO x0.9 to x1.1, at tt, ss_hot and ff_cold.
    * - R2
      - high
      - In integer mode the DCO jitter (about 0.6 ps per REF cycle) is tiny
@@ -56,9 +57,10 @@ pending.
        error is never 0 and the loop dithers across one threshold, for about
        9 to 11 ps before DCO noise. The jitter figure is taken from a
        time-domain run with the quantiser, not from a formula.
-     - ``tb/tb_loop.sv`` case ``integer_lock_800M`` counts samples with an
-       error of 0 over 1,000 locked cycles. The time-domain jitter run with
-       the quantiser is not built yet.
+     - The logic bench's ``cold_start_*`` cases assert that codes 31 and 32
+       both appear in integer lock and that every error is exactly 0.5 step
+       over 300 cycles. The ``model`` bench's ``jitter_integer`` run is the
+       time-domain run with the quantiser.
    * - R3
      - high
      - A single counter capture on REF retimed by CKV decides on the CKV edge
@@ -85,10 +87,11 @@ pending.
        stopped), both MASHes are cleared, the restart is phase-aligned and
        the replica starts on the matching REF cycle. ``lol`` stays sticky for
        firmware while ``lock`` returns by itself.
-     - ``tb/tb_loop.sv`` cases ``hold_1ms`` (fractional lock at F = 0.37,
-       Hold for 1 ms with the DCO one code slow, relock within 8 µs) and
-       ``slip_recovery`` (one forced ``late``). The model comparison of the
-       two MASH states is not built yet.
+     - Logic bench cases ``hold_50us`` (fractional lock at F = 0.37, Hold
+       for 2,500 cycles with the DCO one code slow, relock within 8 µs) and
+       ``forced_late`` (one forced ``late``, one loop close, lock back within
+       8 µs). A comparison of the two MASH states in the model is not built
+       yet.
    * - R5
      - high
      - A switch from integer to fractional mode changes the ratio by F (up
@@ -98,9 +101,9 @@ pending.
      - A mode change between integer and fractional with nonzero F is
        handled as a frequency-word change of ±F, with feed-forward, a band
        check and an aligned replica start.
-     - ``tb/tb_loop.sv`` case ``mode_to_integer`` covers one switch, from
-       fractional to integer at N = 15. The switches at (N = 8, F = 0.9) and
-       (N = 15, F = 0.99) in both orders are not built yet.
+     - Logic bench cases ``mode_*``: switches at (N = 8, F = 0.9) and
+       (N = 15, F = 0.99) in both directions, in lock and during the loop
+       close.
    * - R6
      - high
      - The spur budget at F = 1/64 left out TDC quantisation. The sub-period
@@ -113,7 +116,11 @@ pending.
        count in fractional mode) must hold the residual within 0.015 step
        (2.3 ps at 0.8 GHz). If it cannot, the design is changed and the
        limit is kept.
-     - Not built yet.
+     - ``rtl/tdc_correct.sv``. ``tb/tb_fractional.sv`` plants spacing
+       errors in fractional lock and prints the residual (the 0.5-step
+       pattern is a listed miss, see ``signoff/pending``). The ``model``
+       bench's ``fractional_spur`` run at F = 1/64 with the fitted
+       thresholds at every corner.
    * - R7
      - high
      - If the transistor settling run is replaced by the two-run form, the
@@ -126,11 +133,11 @@ pending.
        The settling run is on transistors wherever it fits in 30 minutes at
        the corner, and otherwise uses a behavioural DCO and MMD fitted there.
        Every figure names its run.
-     - ``benches/loop.py`` makes the transistor step run
-       (``step_code_jump``, ``step_count_ok``, ``step_sign_ok`` and
-       ``power_mw``) and prints ``settle_on_transistors`` with the CPU
-       minutes of each run. An agreement figure against the model is not
-       built yet.
+     - ``benches/loop.py``: the transistor step run started in lock with
+       the warm start (``step_code_error_lsb``, ``step_correction_ratio``,
+       ``samples_after_step``, ``power_mw``), the model run from the same
+       start (``agreement``), and the settling run with
+       ``settle_on_transistors`` and the CPU minutes of each run.
    * - R8
      - medium
      - The TDC word window (valid until 1.5 ns after the next REF) holds only
@@ -141,8 +148,10 @@ pending.
        middle of a window in which every TDC output is stable (all changes
        fall within 4 ns after REF). The SDC gives each TDC input its real
        delays from the ``tdc`` bench.
-     - ``benches/tdc.py`` prints ``t_out_late_ns`` and ``t_out_early_ns`` at
-       every corner. The SDC and the flow's timing rows are not built yet.
+     - ``benches/tdc.py`` prints the latest and earliest output change
+       after REF at every corner. ``flow/semra.sdc`` states the TDC inputs'
+       delays and ``make timing`` times the logic at ss_100C_1v60 (not in
+       CI). The flow's timing rows are not built yet.
    * - R9
      - medium
      - The duty budget gave all of ±4% to ``d2s_buffer``, but the row is
@@ -153,8 +162,8 @@ pending.
        ``clk_switch`` is built from NAND gating and clock inverters whose
        rise and fall delays differ by less than 20 ps.
      - ``benches/d2s.sp`` and ``benches/clk_switch.sp`` print the duty
-       figures at every corner. The ten mismatch samples are not built
-       yet.
+       figures at every corner. The ``duty`` bench at CLK_OUT and its ten
+       mismatch samples are not built yet.
    * - R10
      - medium
      - A word change that leaves the band restarted the band search from mid
@@ -162,7 +171,10 @@ pending.
        output periods as short as 0.64 of the new period.
      - CLK_OUT is moved to REF by the glitch-free ``clk_switch`` for every
        band search (cold start and band change) until lock.
-     - Not built yet.
+     - Logic bench cases ``band_change_*`` (``byp_sel`` on REF through the
+       search, lock back). The model case with the shortest output period
+       at each corner and the glitch-free ``clk_switch`` are not built
+       yet.
    * - R11
      - medium
      - A 16-period TDC sweep, a DCO fit of every band and code, an ISF at 200
@@ -173,9 +185,9 @@ pending.
        kicks. The full transistor lock is a make target with a recorded
        result where it exceeds 30 minutes, ``minutes`` is set on long
        benches and a CI time budget is kept in ``doc/``.
-     - ``.ci/run`` prints its wall time, ``signoff/semra.toml`` sets
-       ``minutes`` on the benches and the transistor loop is the ``make loop``
-       target. The CI budget table is not built yet.
+     - ``.ci/run`` prints its wall and CPU time, ``signoff/semra.toml`` sets
+       ``minutes`` on the benches and ``doc/ci_budget.rst`` gives each
+       bench's CPU minutes at each corner.
    * - R12
      - medium
      - A 5-bit binary MIM bank with 7% steps and a fine span capped near 15%
@@ -187,8 +199,9 @@ pending.
        at most 5%, with a tuning ratio of at least 3.6 at every corner. The
        band search is a 6-step SAR.
      - ``benches/dco.py`` prints ``tuning_ratio``, ``overlap_min_pct`` and
-       ``top_step_pct`` at every corner on the schematic. The extracted run
-       and the SAR band search are not built yet.
+       ``top_step_pct`` at every corner on the schematic. The SAR band
+       search is in ``rtl/calibration.sv`` and every logic bench cold start
+       runs it. The extracted run is not built yet.
    * - C1
      - high
      - The band search can leave the target at 80% of a 14% fine span, so
@@ -202,7 +215,11 @@ pending.
        the fine margin. When ``fine`` saturates, move CLK_OUT to REF and
        repeat the band search. A model case locks at one temperature
        extreme and ramps to the other.
-     - Not built yet.
+     - Logic bench case ``drift_ramp_c1``: lock at -40 °C in the band that
+       leaves the least fine margin, then a ramp to 125 °C over 200 µs with
+       the fit's drift. It passes with at least one new band search, CLK_OUT
+       on REF through every search, and lock at the end with ``fine``
+       inside 32 to 991.
    * - C2
      - high
      - Moduli 8 to 15 bypass the fourth divider cell and 16 to 31 use it,
@@ -254,8 +271,9 @@ pending.
        and loop close are masked, and the state shown by ``lock`` is
        defined. They are re-armed after the loop-close step on exit. A Hold
        of at least 1 ms is tested.
-     - ``tb/tb_loop.sv`` case ``hold_1ms`` (no ``lol`` and no loop close
-       over 50,000 REF cycles of Hold).
+     - Logic bench case ``hold_50us`` (no ``lol`` and no loop close over
+       2,500 REF cycles of Hold with the DCO one code slow). The 1 ms Hold
+       is not run in the present logic bench.
 
 3. State of the Cases
 =====================
@@ -270,8 +288,11 @@ The state of each case C1 to C5 is given below.
      - State
      - Basis
    * - C1
-     - not built yet
-     - The band search is still a placeholder in ``rtl/sequencer.sv``.
+     - fixed in the logic
+     - When ``fine`` saturates in RUN the sequencer moves CLK_OUT to REF and
+       repeats the band search. ``drift_ramp_c1`` passes under Icarus and
+       Verilator around the model package. The DCO's drift over temperature
+       against its fine span is judged on the drawn core.
    * - C2
      - fixed
      - A bypassed divider cell is held in reset, which is the state every
@@ -292,10 +313,13 @@ The state of each case C1 to C5 is given below.
        2.92 (ff_cold) on the schematic. The project's own row
        ``ring_common_mode_start`` holds it under 100 ns at every corner.
    * - C5
-     - fixed
-     - ``tb/tb_loop.sv`` case ``hold_1ms`` passes under Icarus and Verilator
-       at both divider latencies, with ``lol`` low and no loop close through
-       1 ms of Hold.
+     - fixed, tested over 50 µs
+     - In Hold the ``early``, ``late`` and phase-error triggers are masked.
+       The logic bench's ``hold_50us`` holds 2,500 REF cycles with the DCO
+       one code slow and passes under Icarus and Verilator. The 1 ms Hold of
+       the fix is not run in the present logic bench; at one code slow the
+       phase passes 16 steps after about 18 µs, so the 50 µs run already
+       crosses the point where an unmasked trigger fires.
 
 4. Loop Gain Check
 ==================
