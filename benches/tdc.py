@@ -57,6 +57,7 @@ COARSE_POINTS    = 33
 FINE_POINTS      = 4          # per threshold
 FIT_SPACING      = 1          # DCO periods between references
 FIT_HIGH         = 0.5        # DCO periods each reference stays high
+FIT_STEPS        = 72         # time steps a DCO period; 36 moved thresholds by 0.2 step at ff_cold
 MIXED_SPAN       = 0.18       # codes over which one threshold may read either way
 
 OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
@@ -192,10 +193,10 @@ def threshold_brackets(samples):
     where the sampler for pair p decides for phase p, and the bracket for
     threshold p is the pair of neighbouring sub-positions (cyclic) across
     which bit p goes from 0 to 1. Samples within MIXED_SPAN codes of each
-    other may read either way, because at ff_cold a threshold moves by up to
-    0.15 step from one reference to another, and such a group counts as one
-    rise or fall whose bracket spans it. Each bit must then rise once and
-    fall once.
+    other may read either way, because with 36 time steps a period a
+    threshold at ff_cold moved by up to 0.15 step from one reference to
+    another, and such a group counts as one rise or fall whose bracket spans
+    it. Each bit must then rise once and fall once.
     """
     if samples is None or len(samples) < 8:
         raise ValueError("too few samples to bracket eight thresholds")
@@ -740,7 +741,7 @@ def threshold_pass(env, cal, targets, title, ring=None, delay=0.0):
     return samples, edges, buffer_delay(wave, refs, env["vdd"])
 
 
-def phase_thresholds(header, netlist, folder, vdd, band=None):
+def phase_thresholds(header, netlist, folder, vdd, band=None, steps=FIT_STEPS):
     """Measure the eight phase thresholds of the TDC over one DCO period.
 
     Runs the DCO, its loads and the TDC at a corner (the header's), with the
@@ -749,7 +750,8 @@ def phase_thresholds(header, netlist, folder, vdd, band=None):
     0 to 7 begin), nonlinearity (their errors against an even ladder, mean
     removed, in steps), resolution (largest half-width of a final bracket,
     in steps), period_s, band and cpu_s. The band defaults to the one the
-    transfer sweep uses, at or just above TARGET_HZ at fine code FINE.
+    transfer sweep uses, at or just above TARGET_HZ at fine code FINE, and
+    steps is the number of time steps a DCO period.
     """
     env = dict(header=str(Path(header).resolve()), netlist=str(Path(netlist).resolve()),
                dir=Path(folder).resolve(), vdd=float(vdd))
@@ -760,7 +762,7 @@ def phase_thresholds(header, netlist, folder, vdd, band=None):
     else:
         periods, vring = start(env, [band])
         period = periods[band]
-    cal = dict(period=period, vring=vring, step=period / STEPS_PER_CYCLE, band=band)
+    cal = dict(period=period, vring=vring, step=period / steps, band=band)
     coarse = [(0.5 * COARSE_STEP + k * COARSE_STEP) % 8 for k in range(COARSE_POINTS)]
     samples, ring, delay = threshold_pass(env, cal, coarse, "coarse")
     brackets = threshold_brackets(samples)

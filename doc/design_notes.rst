@@ -346,22 +346,25 @@ typical corner unless a note says otherwise.
    cost about two thirds of every simulated ns. The sweep length is set by
    the vernier's coverage of codes 0 to 80, and it has not been shortened.
 
-4.15 Phase thresholds that move at ff_cold
+4.15 Phase thresholds that moved at ff_cold
    The lean threshold fit (``phase_thresholds`` in the ``tdc`` bench) places
    a reference every DCO period, first a quarter code apart and then four
    more inside each bracket, with the divider loading ckv but held in reset.
-   At tt and ss_hot its thresholds lie inside or within 0.06 step of the
-   brackets that the transfer sweep gives (runs ``fit_tt3`` and
-   ``fit_ss7``). At ff_cold they do not settle. The threshold of phase 2 lay
-   between 1.64 and 1.71 steps after the ph0 edge in the sweep and between
-   1.78 and 1.89 steps in five fits that differed in the reference timing
-   (every period or every second period, high for half a period or one) and
-   in whether the divider ran, and within one fit single samples read either
-   way over up to 0.15 step. With the divider running the fit took a fifth
-   more CPU at tt and matched the sweep no better. The cause is not found; the
-   spread is of the order of one time step (a 36th of a period, 0.22 step).
-   The fit brackets a threshold whose samples read either way over less than
-   0.18 step across all of them, so its resolution figure shows the spread.
+   With the sweep's step of a 36th of a period (34 ps) its thresholds lay
+   inside or within 0.06 step of the sweep's brackets at tt and ss_hot (runs
+   ``fit_tt3`` and ``fit_ss7``), but at ff_cold they did not settle. The
+   threshold of phase 2 lay between 1.64 and 1.71 steps after the ph0 edge
+   in the sweep and between 1.78 and 1.89 steps in five fits that differed
+   in the reference timing and in whether the divider ran, and within one
+   fit single samples read either way over up to 0.15 step. The same fit
+   with a 72nd of a period (17 ps, run ``fit_ff7``) gave clean brackets
+   (largest half-width 0.027 step), an even ladder within 0.035 step and
+   thresholds 0.09 to 0.18 step later than the sweep's, in 392 CPU s. The
+   time step, not the TDC, made the spread, so the fit now uses 72 steps a
+   period, and the DNL and INL that the sweep prints at 36 steps carry
+   errors of up to about 0.2 step at ff_cold. A threshold whose samples
+   read either way over less than 0.18 step is still bracketed across all
+   of them, so its resolution figure shows any spread.
 
 5 Logic
 -------
