@@ -59,7 +59,7 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Divider, wrong moduli 5 to 20 at 1.1 times the top DCO frequency, ckv from a d2s_buffer (1.085, 0.996, 1.18 GHz at tt, ss_hot, ff_cold) | 0 at every corner | 0 | `mmd` bench | schematic |
 | Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
 | TDC transfer errors near 0.81 GHz, real divider (tt, ss_hot, ff_cold) | 0, 0, 0 | 0 | `tdc` bench | schematic |
-| TDC DNL / INL of the phase steps (tt, ss_hot, ff_cold) | 0.04 / 0.04, 0.13 / 0.12, 0.11 / 0.07 LSB | | `tdc` bench | schematic |
+| TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.04 / 0.04, 0.13 / 0.12, 0.11 / 0.07 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench | schematic |
 | TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.73 ns, 0.18 ns | | `tdc` bench | schematic |
 | TDC phase thresholds, largest nonlinearity at 72 steps a period (ff_cold) | 0.035 step | | `phase_thresholds` in `benches/tdc.py`, not in CI | schematic |
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
