@@ -32,7 +32,7 @@ figures are schematic.
        6.8, 6.8 and 6.6 min in similar conditions, against 3.6 min in CI
    * - ``tdc`` (band search, calibration, 104-reference sweep with the real
        divider, fill run)
-     - 11.7 min
+     - 10.3 and 11.7 min in two runs
      - 10.6 min (ss_hot), 15.7 min (ff_cold)
      - ``cpu_s`` printed by ``signoff sim`` at each corner, with six to seven
        other ngspice runs on the machine; the bench before this one took
