@@ -338,10 +338,9 @@ typical corner unless a note says otherwise.
 4.14 tdc bench over its CPU share
    With the real divider and 104 references near 0.81 GHz, the ``tdc`` bench
    took 700, 635 and 941 CPU s at tt, ss_hot and ff_cold (runs ``tdc_tt5``,
-   ``tdc_ss5``, ``tdc_ff5``, and 616 s in a second run at tt, ``tdc_tt6``,
-   with six to seven other ngspice runs on the
-   machine), where main's bench had taken 574 s at tt in an earlier run on
-   the same machine. The sweep deck simulates about 400 ns. Short 30 ns
+   ``tdc_ss5``, ``tdc_ff5``) and 616 s in a second run at tt (``tdc_tt6``),
+   with six to seven other ngspice runs on the machine. Main's bench had
+   taken 574 s at tt in an earlier run on the same machine. The sweep deck simulates about 400 ns. Short 30 ns
    copies of the tt sweep deck took 43 s as built, 36 s without the divider
    and 29 s without the TDC, so the DCO with its loads and the kit buffers
    cost about two thirds of every simulated ns. The sweep length is set by
