@@ -361,7 +361,10 @@ typical corner unless a note says otherwise.
    (largest half-width 0.027 step), an even ladder within 0.035 step and
    thresholds 0.09 to 0.18 step later than the sweep's, in 392 CPU s. The
    time step, not the TDC, made the spread, so the fit now uses 72 steps a
-   period, and the DNL and INL that the sweep prints at 36 steps carry
+   period. At tt and ss_hot it then gives an even ladder within 0.026 and
+   0.044 step in 307 and 302 CPU s (runs ``fit_tt4`` and ``fit_ss8``), over
+   the one or two CPU minutes planned for it. The DNL and INL that the
+   sweep prints at 36 steps carry
    errors of up to about 0.2 step at ff_cold. A threshold whose samples
    read either way over less than 0.18 step is still bracketed across all
    of them, so its resolution figure shows any spread.

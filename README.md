@@ -61,7 +61,7 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | TDC transfer errors near 0.81 GHz, real divider (tt, ss_hot, ff_cold) | 0, 0, 0 | 0 | `tdc` bench | schematic |
 | TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.04 / 0.04, 0.13 / 0.12, 0.11 / 0.07 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench | schematic |
 | TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.73 ns, 0.18 ns | | `tdc` bench | schematic |
-| TDC phase thresholds, largest nonlinearity at 72 steps a period (ff_cold) | 0.035 step | | `phase_thresholds` in `benches/tdc.py`, not in CI | schematic |
+| TDC phase thresholds, largest nonlinearity at 72 time steps a period (tt, ss_hot, ff_cold) | 0.026, 0.044, 0.035 step | | `phase_thresholds` in `benches/tdc.py`, not in CI | schematic |
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
