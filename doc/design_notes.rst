@@ -364,10 +364,10 @@ typical corner unless a note says otherwise.
    period. At tt and ss_hot it then gives an even ladder within 0.026 and
    0.044 step in 307 and 302 CPU s (runs ``fit_tt4`` and ``fit_ss8``), over
    the one or two CPU minutes planned for it. The DNL and INL that the
-   sweep prints at 36 steps carry
-   errors of up to about 0.2 step at ff_cold. A threshold whose samples
-   read either way over less than 0.18 step is still bracketed across all
-   of them, so its resolution figure shows any spread.
+   sweep prints at 36 steps carry errors of up to about 0.2 step at
+   ff_cold. A threshold whose samples read either way over less than 0.18
+   step is still bracketed across all of them, so its resolution figure
+   shows any spread.
 
 5 Logic
 -------
