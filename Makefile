@@ -8,7 +8,7 @@ RTL     := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(s
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim models model pytest logic signoff test loop loop-outer clean
+.PHONY: all cosim models model pytest logic signoff test loop loop-settle loop-fault-fine clean
 
 all: cosim models model
 
@@ -64,14 +64,26 @@ signoff: all
 
 test: all pytest logic signoff
 
-#---- the transistor loop at typical
+#---- the loop bench at typical, as CI runs it at each corner
 loop: all
-	signoff sim signoff/semra.toml loop --corner tt
+	signoff sim signoff/semra.toml loop --corner tt --out $(BUILD)/signoff/loop_tt
 
-# behavioural settling runs at the outer corners (not part of CI)
-loop-outer: all
-	LOOP_OUTER_SETTLE=1 signoff sim signoff/semra.toml loop --corner ss_hot --out build/signoff/loop_ss_hot
-	LOOP_OUTER_SETTLE=1 signoff sim signoff/semra.toml loop --corner ff_cold --out build/signoff/loop_ff_cold
+# The whole settling run on transistors at typical, outside CI, because it
+# takes longer than one run may in CI. Its result is recorded in the README.
+loop-settle: all
+	LOOP_SETTLE=transistor LOOP_RUNS=settle \
+	  signoff sim signoff/semra.toml loop --corner tt --out $(BUILD)/signoff/loop_settle_tt
+
+# The step run in a copy whose analog top reverses the fine bus, outside CI;
+# step_correction must fail there. The copy borrows this tree's build folder.
+FAULT_COPY := $(BUILD)/fault_fine_bus
+loop-fault-fine: all
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	rsync -a --exclude build --exclude .git ./ $(FAULT_COPY)/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/fine_bus_reversed.patch
+	ln -s $(abspath $(BUILD)) $(FAULT_COPY)/build
+	cd $(FAULT_COPY) && LOOP_RUNS=step \
+	  signoff sim signoff/semra.toml loop --corner tt --out $(abspath $(BUILD))/signoff/loop_fault_fine_tt
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# loop.py  closed-loop settling and step runs
+# loop.py  closed-loop step and settling runs
 #------------------------------------------------------------------------------
+import csv
 import os
 import subprocess
 import sys
@@ -15,46 +16,59 @@ ROOT = Path.cwd()
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build/cosim/semra_cosim.so"
 MMD_MODEL = ROOT / "build/cosim/mmd_behavioural.vvp"
+ANALOG_TOP = ROOT / "cells/semra_analog.spice"
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-REF_DELAY = 10e-9
 SET_POINT = 31.5
+STEPS_PER_PERIOD = 50                     # time steps a DCO period, for every frequency figure
 
+# ---- settling run
 SETTLE_N, SETTLE_F = 15, 24248            # N + F = 15.37 (F = 0.37 x 2^16, rounded)
-STEP_N = 16                               # 0.8 GHz, integer mode
-PHASE_OFFSET = -2                         # periods at loop close: the first samples read 16 to 32 steps early
-PHASE_STEP = 2                            # periods added to one divider interval
-# REF cycles. The bias settles in about 0.55 us at tt. DCO_WAIT is the
-# product's default, which leaves vring (time constant about 40 ns) settled
-# well before the loop closes.
-BIAS_WAIT, DCO_WAIT = 32, 16
-SETTLE_MAX_US = 5.0                       # the run stops at the lock flag, or here
+SETTLE_OFFSET = -2                        # periods at loop close: the first used samples read 16 steps high
+SETTLE_MAX_CYCLES = 220
 HOLD_CYCLES = 64
-STEP_LEAD_CYCLES = 40                     # after the acquisition gear (32 cycles) has ended
-STEP_CYCLES = 32
-
-# Closed-loop time step limit. At 50 ps (26 steps a period at 0.77 GHz) the DCO's
-# frequency stays within 0.1% of a 2 ps run, and 25 ps doubles the CPU time.
-STEP_LIMIT = "50p"
-
-# KLU solves the closed-loop deck about 2.5 times faster than Sparse 1.3.
-# bypass=1 is left out: with it the fit decks settled on an operating point
-# that is no solution (208 mA from vdda), and the ring then failed to start.
-# Without it the closed-loop operating point, where the disabled DCO leaves
-# nets on off devices alone, failed at tt and ss_hot; 1 Tohm from every node
-# to ground (1.8 pA at most) lets it converge at all three corners.
-OPTIONS = "method=trap klu rshunt=1e12"
-
-# Operating-point hints for the fit decks, whose bias and DCO start together.
-# Without them the operating point at ff_cold does not converge.
-NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbias)=1.0"
-           " v(xdco.xdac.pmain)=0.6 v(xdco.xdac.nref)=0.95 v(xdco.xdac.pfine)=0.6 v(xdco.vring)=1.3")
-
+REF_DELAY = 10e-9
 FIRST_WRITE = 4                           # REF cycle of the first register write
 SET_UP_ORDER = ("FREQ", "LOOP", "PRESET", "TIMING", "CTRL")
 
-ADDR = {"CTRL": 0, "FREQ": 1, "LOOP": 2, "PRESET": 3, "TIMING": 4, "STATUS": 5, "DEBUG": 7}
+# ---- step run
+STEP_N = 16                               # 0.8 GHz, integer mode, the warm start's word
+STEP_PERIODS = 2                          # warm_offset: added to the interval ahead of the first used sample
+# The warm start's loop close adds LEAD - 4 periods to the same interval, so
+# the samples before it read that many periods above the set point.
+ALIGN_PERIODS = 1
+SAMPLES_AFTER = 12
+STEP_EDGES = 28                           # REF edges in the run; the first used sample is that of edge 13
+STEP_REF_DELAY = 6e-9
+RELEASE_AT = 1e-9                         # rst_n rises before the first REF edge
+GAIN_WRITE_EDGE = 4
+HOLD_AFTER_REF = 1.5e-9                   # reset levels held past the logic's first evaluation
+# REF rises this share of a DCO period after a rising output edge of the
+# saved ring, which puts the samples ahead of the step in the middle of a code
+# half a step below their target (set at tt).
+ARM_PHASE = 0.25
+
+# ---- settled DCO runs
+SETTLE_START = 110e-9                     # vring settles with a time constant of about 40 ns
+STATE_SETTLE = 30e-9                      # after a code change from a saved state
+SETTLE_PERIODS = 20
+# bands and segment lengths of the band run, fast bands first
+BAND_SEGMENTS = ((0, 12e-9), (4, 12e-9), (8, 14e-9), (16, 20e-9))
+
+OPTIONS = "method=trap klu rshunt=1e12"
+# Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole deck,
+# which tripled the time points of the transistor loop. xtrtol keeps the
+# default that every block bench runs with.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset xtrtol=7\n"
+
+# Operating-point hints for decks whose bias and DCO start together.
+# Without them the operating point at ff_cold does not converge.
+NODESET = (".nodeset v(xa.xbias.ncore)=0.65 v(xa.xbias.pcore)=0.55 v(xa.pbias)=0.32 v(xa.nbias)=1.0"
+           " v(xa.xdco.xdac.pmain)=0.6 v(xa.xdco.xdac.nref)=0.95 v(xa.xdco.xdac.pfine)=0.6"
+           " v(xa.xdco.vring)=1.3")
+
+ADDR = {"CTRL": 0, "FREQ": 1, "LOOP": 2, "PRESET": 3, "TIMING": 4, "STATUS": 5, "CAL": 6, "DEBUG": 7}
 MODE = {"integer": 0, "fractional": 1}
 SKIP_CAL = 1 << 24                        # PRESET: start from its codes, no band search
 
@@ -64,7 +78,12 @@ COSIM_INPUTS = (["clk_ref", "rst_n", "fdiv"]
                 + [f"cntb{i}" for i in range(3)] + ["early", "late"])
 LOGIC_OUTPUTS = ([f"band{i}" for i in range(6)] + [f"fine{i}" for i in range(10)]
                  + [f"m{i}" for i in range(5)] + ["mmd_rst", "bias_en", "dco_en", "byp_sel"])
-STATUS_OUTPUTS = ["lock", "lol", "cal_fail"]
+
+# Blocks of the analog top that the settled DCO runs keep, so their nodes
+# carry the same names as in the closed loop. The DCO itself is placed by the
+# bench with its own port order, so a wiring fault in the top is not fitted.
+RING_BLOCKS = ("xbias", "xd2s_out", "xd2s_ckv", "xd2s_dum1", "xd2s_dum3", "xtdc",
+               "xdum1_load", "xdum3_load")
 
 
 class BenchError(Exception):
@@ -92,18 +111,24 @@ def environment():
         raise BenchError(f"{missing} is not set; run through signoff")
 
 
-# ---- ngspice runs
+def step_limit(frequency):
+    return f"{1 / (STEPS_PER_PERIOD * frequency) * 1e12:.2f}p"
 
+
+#==============================================================================
+# ngspice runs
+#==============================================================================
 def ngspice(deck_text, name, folder, stops=0):
-    """Run one deck. A deck that pauses on `stop when` conditions and resumes
-    prints an interruption, and sometimes an iteration-limit line, for each
-    stop met, so those fail a run only beyond that count."""
+    """Run one deck and return its log and CPU seconds. A deck that pauses on
+    `stop when` conditions and resumes prints an interruption, and sometimes
+    an iteration-limit line, for each stop met, so those fail a run only
+    beyond that count."""
+    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
-    # the step and settling runs overlap, so CPU time is taken from this
-    # child's own resource usage rather than from os.times()
+    # runs overlap, so CPU time is taken from this child's own resource usage
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT, text=True)
@@ -112,7 +137,7 @@ def ngspice(deck_text, name, folder, stops=0):
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text()
     if run_failed(text, returncode, stops):
-        raise BenchError(f"ngspice failed on {name}; see {folder / (name + '.log')}")
+        raise BenchError(f"ngspice failed on {name}; see {log}")
     return text, cpu
 
 
@@ -138,39 +163,6 @@ def measured(text, name):
     raise BenchError(f"ngspice printed no value for {name}")
 
 
-def deck_head(env, title, dco_kind, mmd_kind):
-    lines = [f"* {title}",
-             f".include {env['header']}",
-             f".include {env['netlist']}",
-             f".include {KIT_CELLS}"]
-    lines += [f".include {ROOT / 'cells/dco.spice'}" if dco_kind == "transistor"
-              else f".include {ROOT / 'model/dco_behavioural.spice'}"]
-    lines += [f".include {ROOT / 'cells/mmd.spice'}" if mmd_kind == "transistor"
-              else f".include {ROOT / 'model/mmd_behavioural.spice'}"]
-    if dco_kind != "transistor":
-        lines += [f".include {env['dir'] / 'dco_fit.spice'}",
-                  ".subckt dco vdda vssa pbias en " + " ".join(f"band{i}" for i in range(6))
-                  + " " + " ".join(f"fine{i}" for i in range(10)) + " " + " ".join(f"ph{i}" for i in range(8)),
-                  "xmodel vdda vssa pbias en " + " ".join(f"band{i}" for i in range(6))
-                  + " " + " ".join(f"fine{i}" for i in range(10)) + " " + " ".join(f"ph{i}" for i in range(8))
-                  + " dco_behavioural", ".ends dco"]
-    if mmd_kind != "transistor":
-        lines += [".subckt mmd vdda vssa ckv m0 m1 m2 m3 m4 rst fdiv",
-                  "xmodel vdda vssa ckv m0 m1 m2 m3 m4 rst fdiv mmd_behavioural", ".ends mmd"]
-    lines += [f".include {ROOT / 'cells/semra_analog.spice'}",
-              "vdda vdda 0 {vdd}",
-              "vddd vddd 0 {vdd}",
-              "cload clk_out 0 100f"]
-    return lines
-
-
-def analog_instance():
-    ports = (["vdda", "0", "vddd", "ref_in", "clk_out"] + LOGIC_OUTPUTS + ["ref_q", "fdiv_q"]
-             + [f"phq{i}_q" for i in range(8)] + [f"cnta{i}_q" for i in range(3)]
-             + [f"cntb{i}_q" for i in range(3)] + ["early_q", "late_q"])
-    return wrap("xa " + " ".join(ports) + " semra_analog")
-
-
 def wrap(line, width=100):
     words, out, current = line.split(), [], ""
     for word in words:
@@ -183,112 +175,296 @@ def wrap(line, width=100):
     return "\n".join(out)
 
 
-# ---- lean fit of the DCO in place
+def includes(env):
+    return [f".include {env['header']}", f".include {env['netlist']}", f".include {KIT_CELLS}"]
 
-def ring_kick(prefix=""):
+
+#==============================================================================
+# Settled DCO runs
+#==============================================================================
+def ring_blocks():
+    """The ring's blocks and loads as the analog top places them."""
+    lines, keep = [], False
+    for line in ANALOG_TOP.read_text().splitlines():
+        if line.startswith("+"):
+            if keep:
+                lines.append(line)
+            continue
+        keep = line.split()[0] in RING_BLOCKS if line.strip() and not line.startswith("*") else False
+        if keep:
+            lines.append(line)
+    if sum(1 for line in lines if not line.startswith("+")) != len(RING_BLOCKS):
+        raise BenchError(f"{ANALOG_TOP} does not place every block of {', '.join(RING_BLOCKS)}")
+    return lines
+
+
+def ring_top():
+    """The ring of the analog top with the same instance and net names, its
+    controls as ports and the reference and divider input of the TDC held."""
+    ports = (["vdda", "vssa", "bias_en_a", "dco_en_a"] + [f"band{i}_a" for i in range(6)]
+             + [f"fine{i}_a" for i in range(10)] + ["ref", "fdiv"])
+    dco = (["xdco", "vdda", "vssa", "pbias", "dco_en_a"] + [f"band{i}_a" for i in range(6)]
+           + [f"fine{i}_a" for i in range(10)] + [f"ph{i}" for i in range(8)] + ["dco"])
+    return ([wrap(".subckt ring_top " + " ".join(ports)), wrap(" ".join(dco))] + ring_blocks()
+            + [".ends ring_top"])
+
+
+def ring_kick():
     """Start the ring from one differential state, as the dco bench does."""
     high = {0, 1, 2, 3}
-    return ".ic " + " ".join(f"v({prefix}ph{i})={1.2 if i in high else 0}" for i in range(8))
+    return ".ic " + " ".join(f"v(xa.ph{i})={1.2 if i in high else 0}" for i in range(8))
 
 
-def frequency_run(env, band, fine, folder, tag, settled=False):
-    """DCO frequency with the ring loaded as in the top: TDC samplers and four
-    d2s_buffer inputs, the reference and divider held still.
+def fit_deck(env, title, band_levels, fine, stop, store_from, state_folder=None):
+    """A deck of the ring loaded as in the top: TDC samplers and four
+    d2s_buffer inputs, the reference and divider held still. band_levels
+    gives each band bit's source; the ring starts from its kick or from the
+    last point of a saved state."""
+    levels = (["vdda", "vdda"] + [f"band_bit{i}" for i in range(6)]
+              + ["vdda" if (fine >> i) & 1 else "0" for i in range(10)] + ["0", "0"])
+    lines = [f"* {title}"] + includes(env)
+    lines += [f".include {ROOT / 'cells/dco.spice'}"] + ring_top()
+    lines += ["vdda vdda 0 {vdd}"] + [f"vband{i} band_bit{i} 0 {level}" for i, level in enumerate(band_levels)]
+    lines += [wrap("xa vdda 0 " + " ".join(levels) + " ring_top")]
+    lines += state_lines(state_folder) if state_folder else [ring_kick(), NODESET]
+    lines += [f".options {OPTIONS}", f".tran 20p {stop:.4e} {store_from:.4e} {step_limit(0.8e9)}"]
+    return lines
 
-    vring settles with a time constant of about 40 ns after the start, which
-    moves the frequency by about 0.7%, so the runs that set the preset codes
-    and the gain measure 20 periods from 110 ns on. The band search only needs
-    the order of the bands, so its runs measure six periods from the start."""
-    if settled:
-        stop, start, first, last = "170n", " td=110n", 1, 21
-    else:
-        stop, start, first, last = "32n", "", 3, 9
+
+def band_run(env, folder, cpu_total):
+    """Frequencies of a few bands at fine 512 in one run, the band switched
+    every segment. The band search only needs their order, so each segment
+    reads its periods from 2.5 ns after the switch."""
     vdd = env["vdd"]
-    band_levels = " ".join("vdda" if (band >> i) & 1 else "0" for i in range(6))
-    fine_levels = " ".join("vdda" if (fine >> i) & 1 else "0" for i in range(10))
-    phases = " ".join(f"ph{i}" for i in range(8))
-    lines = [f"* loop fit band {band} fine {fine}",
-             f".include {env['header']}",
-             f".include {env['netlist']}",
-             f".include {KIT_CELLS}",
-             f".include {ROOT / 'cells/dco.spice'}",
-             "vdda vdda 0 {vdd}",
-             "xbias vdda 0 vdda pbias nbias bias",
-             wrap(f"xdco vdda 0 pbias vdda {band_levels} {fine_levels} {phases} dco"),
-             "xd2s_out vdda 0 ph0 ph4 clk_v d2s_buffer",
-             "xd2s_ckv vdda 0 ph2 ph6 ckv d2s_buffer",
-             "xd2s_dum1 vdda 0 ph1 ph5 dummy1 d2s_buffer",
-             "xd2s_dum3 vdda 0 ph3 ph7 dummy3 d2s_buffer",
-             wrap(f"xtdc vdda 0 {phases} 0 0 " + " ".join(f"q{i}" for i in range(8))
-                  + " a0 a1 a2 b0 b1 b2 early late tdc"),
-             ring_kick(), NODESET, f".options {OPTIONS}",
-             ".control", f"tran 20p {stop} 0 25p",
-             f"meas tran t0 when v(clk_v)={vdd / 2} rise={first}{start}",
-             f"meas tran t1 when v(clk_v)={vdd / 2} rise={last}{start}",
-             f"let freq = {last - first}/(t1-t0)", "print freq", ".endc", ".end"]
+    times, bits = [0.0], [[0] * 6]
+    for band, length in BAND_SEGMENTS:
+        times.append(times[-1] + length)
+        bits.append([(band >> i) & 1 for i in range(6)])
+    sources = []
+    for i in range(6):
+        points = []
+        for index, (band, _) in enumerate(BAND_SEGMENTS):
+            level = vdd * ((band >> i) & 1)
+            points += [f"{times[index] + (20e-12 if index else 0):.4e} {level}",
+                       f"{times[index + 1]:.4e} {level}"]
+        sources.append("pwl(" + " ".join(points) + ")")
+    lines = fit_deck(env, "loop band run", sources, 512, times[-1], 0.0)
+    lines += [".save v(xa.clk_v)", ".control", "run", "wrdata band_run.txt v(xa.clk_v)", ".endc", ".end"]
+    _, cpu = ngspice("\n".join(lines) + "\n", "band_run", folder)
+    cpu_total[0] += cpu
+    rows = waves.read_table(folder / "band_run.txt")
+    edges = waves.crossings([row[0] for row in rows], [row[1] for row in rows], vdd / 2)
+    found = []
+    for index, (band, _) in enumerate(BAND_SEGMENTS):
+        start = times[index] + (5e-9 if index == 0 else 2.5e-9)
+        found.append((band, waves.fitted_frequency(waves.edges_between(edges, start, times[index + 1]))))
+    return found
+
+
+def band_for(found, target):
+    """The highest band whose fine 512 still lies above target, from 1/f
+    interpolated linearly in the band between the measured ones."""
+    found = sorted(found)
+    if target >= found[0][1]:
+        return found[0][0]
+    for (b0, f0), (b1, f1) in zip(found, found[1:]):
+        if f1 <= target:
+            return int(b0 + (b1 - b0) * (1 / target - 1 / f0) / (1 / f1 - 1 / f0))
+    (b0, f0), (b1, f1) = found[-2:]
+    return min(63, int(b0 + (b1 - b0) * (1 / target - 1 / f0) / (1 / f1 - 1 / f0)))
+
+
+def frequency_run(env, band, fine, folder, tag, state_folder=None, save_state=False):
+    """Settled DCO frequency at one band and fine code. From the kick, vring
+    needs about 110 ns; from a saved state at a nearby code it needs
+    STATE_SETTLE. A run that saves its state keeps every node from the start
+    of its measurement and writes them out, and its last point starts the
+    next run."""
+    vdd = env["vdd"]
+    start = STATE_SETTLE if state_folder else SETTLE_START
+    stop = start + (SETTLE_PERIODS + 2) / 0.6e9
+    band_levels = ["{vdd}" if (band >> i) & 1 else "0" for i in range(6)]
+    lines = fit_deck(env, f"loop fit band {band} fine {fine}", band_levels, fine, stop,
+                     start if save_state else 0.0, state_folder)
+    lines += [".save all" if save_state else ".save v(xa.clk_v)", ".control", "run",
+              f"meas tran t0 when v(xa.clk_v)={vdd / 2} rise=1 td={start:.4e}",
+              f"meas tran t1 when v(xa.clk_v)={vdd / 2} rise={1 + SETTLE_PERIODS} td={start:.4e}",
+              f"let freq = {SETTLE_PERIODS}/(t1-t0)", "print freq"]
+    if save_state:
+        lines += ["wrdata state_edges.txt v(xa.clk_v)", "write state.raw"]
+    lines += [".endc", ".end"]
     text, cpu = ngspice("\n".join(lines) + "\n", tag, folder)
     return measured(text, "freq"), cpu
 
 
-def fit_target(env, target, folder, cpu_total, points):
-    band = 0
-    for bit in reversed(range(6)):
-        trial = band | (1 << bit)
-        frequency, cpu = frequency_run(env, trial, 512, folder, f"fit_{int(target/1e6)}_b{trial}")
+def quadratic(samples):
+    """(a, b, c) of a + b*x + c*x^2 through three (fine, frequency) points."""
+    (x0, y0), (x1, y1), (x2, y2) = samples
+    slope01, slope12 = (y1 - y0) / (x1 - x0), (y2 - y1) / (x2 - x1)
+    c = (slope12 - slope01) / (x2 - x0)
+    b = slope01 - c * (x0 + x1)
+    return y0 - x0 * (b + c * x0), b, c
+
+
+def solve_fine(coefficients, target):
+    """Fine code where the quadratic reaches `target`, and its slope there."""
+    a, b, c = coefficients
+    fine = 512.0
+    for _ in range(30):
+        slope = b + 2 * c * fine
+        if not slope > 0:
+            raise BenchError("the fitted frequency does not rise with the fine code")
+        fine -= (a + fine * (b + c * fine) - target) / slope
+    return fine, b + 2 * c * fine
+
+
+def band_fit(env, band, folder, cpu_total, points):
+    """Settled frequencies at fine 256, 512 and 768 of one band: 512 from the
+    kick, with its state saved, and the other two from that state."""
+    state = folder / f"state_b{band}"
+    middle, cpu = frequency_run(env, band, 512, state, "fine512", save_state=True)
+    cpu_total[0] += cpu
+    samples = [(512, middle)]
+    for fine in (256, 768):
+        frequency, cpu = frequency_run(env, band, fine, folder / f"b{band}_f{fine}", f"fine{fine}",
+                                       state_folder=state)
         cpu_total[0] += cpu
-        points.append((trial, 512, frequency))
-        if frequency > target:
-            band = trial
-    low, cpu = frequency_run(env, band, 256, folder, f"fit_{int(target/1e6)}_lo", settled=True)
-    cpu_total[0] += cpu
-    high, cpu = frequency_run(env, band, 768, folder, f"fit_{int(target/1e6)}_hi", settled=True)
-    cpu_total[0] += cpu
-    points += [(band, 256, low), (band, 768, high)]
-    kdco = (high - low) / 512
-    if not kdco > 0:
-        raise BenchError(f"frequency does not rise with the fine code in band {band}")
-    fine = round(256 + (target - low) / kdco)
-    if not 0 <= fine <= 1023:
-        raise BenchError(f"{target/1e6:.1f} MHz lies outside band {band}'s fine range (code {fine})")
-    say(f"fit {target/1e6:.2f} MHz: band {band}, fine {fine}, KDCO {kdco/1e3:.1f} kHz")
-    return band, fine, kdco
+        samples.append((fine, frequency))
+    samples.sort()
+    points += [(band, fine, hz) for fine, hz in samples]
+    return samples, state
 
 
-def fit_step_target(env, first, target, folder, cpu_total, points):
-    """The step run's codes, in the settling run's band when it reaches."""
-    band, fine, kdco = first
-    settle_target = (SETTLE_N + SETTLE_F / 65536) * F_REF
-    guess = round(fine + (target - settle_target) / kdco)
-    if not 64 <= guess <= 960:
-        return fit_target(env, target, folder, cpu_total, points)
-    frequency, cpu = frequency_run(env, band, guess, folder, f"fit_{int(target / 1e6)}_check", settled=True)
-    cpu_total[0] += cpu
-    points.append((band, guess, frequency))
-    fine = round(guess + (target - frequency) / kdco)
-    if not 0 <= fine <= 1023:
-        raise BenchError(f"{target / 1e6:.1f} MHz lies outside band {band}'s fine range (code {fine})")
-    say(f"fit {target / 1e6:.2f} MHz: band {band}, fine {fine}, KDCO {kdco / 1e3:.1f} kHz")
-    return band, fine, kdco
+def fit_band_for(env, target, folder, cpu_total, points, found, fits):
+    """Band and fine code of target, the gain there and the band's fit.
+    A band already fitted serves when the code lies within 64 to 960; a code
+    outside that moves the band toward the code's side."""
+    for band, (samples, _) in fits.items():
+        fine, gain = solve_fine(quadratic(samples), target)
+        if 64 <= fine <= 960:
+            say(f"fit {target/1e6:.2f} MHz: band {band}, fine {fine:.1f}, KDCO {gain/1e3:.2f} kHz")
+            return band, fine, gain
+    band = band_for(found, target)
+    for _ in range(3):
+        if band not in fits:
+            fits[band] = band_fit(env, band, folder, cpu_total, points)
+        samples, state = fits[band]
+        fine, gain = solve_fine(quadratic(samples), target)
+        if 64 <= fine <= 960:
+            say(f"fit {target/1e6:.2f} MHz: band {band}, fine {fine:.1f}, KDCO {gain/1e3:.2f} kHz")
+            return band, fine, gain
+        band = min(63, band + 1) if fine < 64 else max(0, band - 1)
+    raise BenchError(f"{target/1e6:.1f} MHz lies in no band's fine range 64 to 960")
 
 
-def write_fit_table(env, band, points, cpu_total):
-    """Three codes of the settling band for the behavioural DCO."""
-    chosen = {fine: hz for b, fine, hz in points if b == band}
-    if 512 not in chosen:
-        chosen[512], cpu = frequency_run(env, band, 512, env["dir"], "fit_mid", settled=True)
+def step_state(env, band, fine, gain, state, folder, cpu_total, points):
+    """The step run's start: the ring at the preset code of 0.8 GHz, run on
+    from the band's saved state and saved again."""
+    target = STEP_N * F_REF
+    code = round(fine)
+    for attempt in range(2):
+        frequency, cpu = frequency_run(env, band, code, folder / "state", f"state{attempt}",
+                                       state_folder=state, save_state=True)
         cpu_total[0] += cpu
-    rows = sorted(chosen.items())[:1] + sorted(chosen.items())[-2:] if len(chosen) > 3 else sorted(chosen.items())
-    csv = env["dir"] / "dco_points.csv"
-    csv.write_text("band,fine,frequency_hz\n" + "".join(f"{band},{fine},{hz:.6e}\n" for fine, hz in rows))
-    result = subprocess.run([sys.executable, str(ROOT / "model/fit_dco.py"), "--points", str(csv),
+        error = (target - frequency) / gain
+        if abs(error) <= 1.5:
+            break
+        code = round(code + error)
+    else:
+        raise BenchError(f"the state runs did not reach 0.8 GHz ({frequency/1e6:.3f} MHz at code {code})")
+    points.append((band, code, frequency))
+    say(f"state 800.00 MHz: band {band}, fine {code}, {frequency/1e6:.4f} MHz")
+    return {"band": band, "fine": code, "kdco": gain, "frequency": frequency, "state": folder / "state"}
+
+
+def write_fit_table(env, band, samples):
+    """The band's three settled codes for the behavioural DCO."""
+    table = env["dir"] / "dco_points.csv"
+    table.write_text("band,fine,frequency_hz\n" + "".join(f"{band},{fine},{hz:.6e}\n" for fine, hz in samples))
+    result = subprocess.run([sys.executable, str(ROOT / "model/fit_dco.py"), "--points", str(table),
                              "--band", str(band), "--out", str(env["dir"] / "dco_fit.spice")],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("fit_dco.py failed: " + result.stderr.strip())
 
 
-# ---- d_cosim pin order
+#==============================================================================
+# Saved state
+#==============================================================================
+def state_lines(state_folder):
+    """.ic lines that start the closed loop from the last point of the state
+    run. Its ring blocks carry the same names under xa as in the analog top,
+    so every node under xa carries over; device-internal nodes do not."""
+    last = waves.read_raw_last(state_folder / "state.raw")
+    lines = [f".ic v({name})={value:.6g}" for name, value in sorted(last.items())
+             if name.startswith("xa.") and "#" not in name]
+    if len(lines) < 100:
+        raise BenchError(f"only {len(lines)} nodes of the state run carry over to the loop deck")
+    return lines
 
+
+#==============================================================================
+# Register writes through a d_source
+#==============================================================================
+def register_file(path, writes, reads, debug_address, ref_delay, release):
+    """writes: [(edge, address, value)], each landing on REF edge `edge`
+    (edge 0 rises at ref_delay); reads: [(edge, address)], each address
+    held on the bus for the cycle before that edge."""
+    rows = ["* time rst_n reg_we reg_addr[4:0] reg_wdata[31:0]"]
+
+    def row(when, reset, we, address, data):
+        bits = [reset, we] + [(address >> i) & 1 for i in reversed(range(5))] \
+            + [(data >> i) & 1 for i in reversed(range(32))]
+        rows.append(f"{when:.6e} " + " ".join(f"{bit}s" for bit in bits))
+
+    events = sorted([(edge, 1, address, value) for edge, address, value in writes]
+                    + [(edge, 0, address, 0) for edge, address in reads])
+    row(0.0, 0, 0, debug_address, 0)
+    row(release, 1, 0, debug_address, 0)
+    for edge, we, address, value in events:
+        row(ref_delay + (edge - 0.5) * T_REF, 1, we, address, value)
+        row(ref_delay + (edge + 0.25) * T_REF, 1, 0, debug_address, 0)
+    path.write_text("\n".join(rows) + "\n")
+
+
+def set_up_writes(freq_word, kp, ki, preset, timing, mode):
+    """The start-up writes, CTRL last. The reset synchroniser releases the
+    registers on the second REF edge after rst_n, so the first write waits
+    for the edge after that."""
+    values = {"FREQ": freq_word, "LOOP": (ki << 16) | kp, "PRESET": preset, "TIMING": timing,
+              "CTRL": 1 | (MODE[mode] << 1)}
+    return [(FIRST_WRITE + index, ADDR[name], values[name]) for index, name in enumerate(SET_UP_ORDER)]
+
+
+def read_backs(writes):
+    """Each written register but CTRL, read in turn after the last write."""
+    last = max(edge for edge, _, _ in writes)
+    checked = [(address, value) for _, address, value in writes if address != ADDR["CTRL"]]
+    return [(last + 1 + index, address, value) for index, (address, value) in enumerate(checked)]
+
+
+def check_read_back(wires, reads, ref_delay):
+    names = [f"d_rdata{i}" for i in reversed(range(32))]
+    for edge, address, expected in reads:
+        seen = waves.bus_at(wires, names, ref_delay + edge * T_REF)
+        if seen != expected:
+            raise BenchError(f"register {address} reads {seen:#x} where {expected:#x} was written")
+
+
+def signed_field(value, width):
+    return value & ((1 << width) - 1)
+
+
+def loop_gains(kdco):
+    """LOOP register gains for the plan's 0.080 and 0.0025 a cycle."""
+    kp = round(0.080 * F_REF / (8 * kdco) * 1024)
+    ki = round(0.0025 * F_REF / (8 * kdco) * 4096)
+    return kp, ki
+
+
+#==============================================================================
+# d_cosim pin order
+#==============================================================================
 # Each port bit of semra_cosim, LSB first, as a digital node of the deck.
 PORT_BITS = {
     "din": (["d_clk_ref", "d_rst_n", "d_fdiv"] + [f"d_phq{i}" for i in range(8)]
@@ -301,8 +477,7 @@ PORT_BITS = {
              + ["d_mmd_rst", "d_bias_en", "d_dco_en", "d_byp_sel", "d_lock", "d_lol", "d_cal_fail"]),
     "rdata_hi": [f"d_rdata{i}" for i in range(16, 32)],
     "rdata_lo": [f"d_rdata{i}" for i in range(16)],
-    # warm-start straps, all low: a cold start
-    "warm": ["d_low"] * 21,
+    "warm": [f"d_warm{i}" for i in range(21)],
 }
 
 
@@ -336,288 +511,428 @@ def cosim_pins():
     return order
 
 
-# ---- register writes through a d_source
-
-def register_file(path, writes, debug_address):
-    """writes: [(cycle, address, value)]; each lands on the REF edge of `cycle`.
-
-    Each address of the start-up writes but CTRL is read back for one cycle
-    after them, so a write that was lost shows in the record. Returns the
-    read-backs as [(cycle, address, expected)]."""
-    rows = ["* time rst_n reg_we reg_addr[4:0] reg_wdata[31:0]"]
-
-    def row(when, reset, we, address, data):
-        bits = [reset, we] + [(address >> i) & 1 for i in reversed(range(5))] \
-            + [(data >> i) & 1 for i in reversed(range(32))]
-        rows.append(f"{when:.6e} " + " ".join(f"{bit}s" for bit in bits))
-
-    set_up = writes[:len(SET_UP_ORDER)]
-    last = set_up[-1][0]
-    checked = [(address, value) for _, address, value in set_up if address != ADDR["CTRL"]]
-    reads = [(last + 1 + index, address, value) for index, (address, value) in enumerate(checked)]
-    events = sorted([(cycle, 1, address, value) for cycle, address, value in writes]
-                    + [(cycle, 0, address, 0) for cycle, address, _ in reads])
-    row(0.0, 0, 0, debug_address, 0)
-    row(REF_DELAY + 1.5 * T_REF, 1, 0, debug_address, 0)
-    for cycle, we, address, value in events:
-        row(REF_DELAY + (cycle - 0.5) * T_REF, 1, we, address, value)
-        row(REF_DELAY + (cycle + 0.25) * T_REF, 1, 0, debug_address, 0)
-    path.write_text("\n".join(rows) + "\n")
-    return reads
+def reset_levels(band=0, fine=0, start=False):
+    """Logic outputs while the logic is held in reset, by port bit."""
+    levels = {f"band{i}": (band >> i) & 1 for i in range(6)}
+    levels.update({f"fine{i}": (fine >> i) & 1 for i in range(10)})
+    levels.update({f"m{i}": (STEP_N >> i) & 1 for i in range(5)})
+    levels.update({"mmd_rst": 1, "bias_en": int(start), "dco_en": int(start), "byp_sel": 1})
+    return levels
 
 
-def set_up_writes(freq_word, kp, ki, preset, mode):
-    """The start-up writes, CTRL last. The reset synchroniser releases the
-    registers on the second REF edge after rst_n, so the first write waits
-    for the edge after that."""
-    values = {"FREQ": freq_word, "LOOP": (ki << 16) | kp, "PRESET": preset,
-              "TIMING": BIAS_WAIT | (DCO_WAIT << 8), "CTRL": 1 | (MODE[mode] << 1)}
-    return [(FIRST_WRITE + index, ADDR[name], values[name]) for index, name in enumerate(SET_UP_ORDER)]
+def reset_hold(levels):
+    """d_cosim drives every output low until the logic's first evaluation,
+    which comes 0.4 ns after the first REF edge, and a bias or DCO enable
+    that drops for those few ns restarts the bias and the ring from scratch.
+    An OR with a pulse that ends past that edge gives the blocks the logic's
+    reset levels from the first point on; the logic drives the same levels
+    by then. Returns the gate lines and the digital net of each output."""
+    nets = {name: f"d_{name}" for name in LOGIC_OUTPUTS}
+    lines = ['ahold [d_hold] hold_pulse', '.model hold_pulse d_source(input_file="reset_hold.txt")',
+             ".model hold_or d_or(rise_delay=1e-12 fall_delay=1e-12 input_load=1e-15)"]
+    for name in LOGIC_OUTPUTS:
+        if levels[name]:
+            lines.append(f"ahold_{name} [d_{name} d_hold] d_{name}_held hold_or")
+            nets[name] = f"d_{name}_held"
+    return lines, nets
 
 
-def check_read_back(vcd, reads):
-    wires = waves.read_vcd(vcd)
-    names = [f"d_rdata{i}" for i in reversed(range(32))]
-    for cycle, address, expected in reads:
-        seen = waves.bus_at(wires, names, REF_DELAY + cycle * T_REF)
-        if seen != expected:
-            raise BenchError(f"register {address} reads {seen:#x} after the write of {expected:#x}")
-
-
-def signed_field(value, width):
-    return value & ((1 << width) - 1)
-
-
-def closed_loop_deck(env, title, dco_kind, mmd_kind, register_path):
-    lines = deck_head(env, title, dco_kind, mmd_kind)
-    lines += [f"vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY} 100p 100p {T_REF/2 - 100e-12} {T_REF})",
-              "rref ref_src ref_in 50",
-              analog_instance()]
-    inputs_q = ["ref_q", "fdiv_q"] + [f"{name}_q" for name in COSIM_INPUTS[3:]]
-    lines += [wrap("abridge_in [" + " ".join(inputs_q) + "] [" + " ".join(
-        "d_" + n for n in ["clk_ref", "fdiv"] + COSIM_INPUTS[3:]) + "] to_logic"),
-        ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
-        f"aregs [d_rst_n d_we " + " ".join(f"d_addr{i}" for i in reversed(range(5))) + " "
-        + " ".join(f"d_wdata{i}" for i in reversed(range(32))) + "] registers",
-        f'.model registers d_source(input_file="{register_path.name}")']
-    pins_in, pins_out = cosim_pins()
-    lines += ["alow d_low pulldown", ".model pulldown d_pulldown(load=1e-15)",
-              wrap("acosim [" + " ".join(pins_in) + "] [" + " ".join(pins_out) + "] logic"),
-              f'.model logic d_cosim(simulation="{COSIM}" delay=0.4e-9 irreversible=1)',
-              wrap("abridge_out [" + " ".join(f"d_{n}" for n in LOGIC_OUTPUTS + ["lock"]) + "] ["
-                   + " ".join(LOGIC_OUTPUTS + ["lock_a"]) + "] from_logic"),
-              ".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)",
-              "rlock lock_a 0 1meg",
-              # only what the figures need, so a 5 us run stays small
-              ".save v(clk_out) v(xa.clk_v) v(lock_a) i(vdda)"]
+def warm_straps(band=0, fine=0, offset=0, start=False):
+    """warm[20:0] = {offset, fine, band, start} as d_pullup and d_pulldown."""
+    value = int(start) | (band << 1) | (fine << 7) | (signed_field(offset, 4) << 17)
+    lines = [".model strap_high d_pullup(load=1e-15)", ".model strap_low d_pulldown(load=1e-15)"]
+    for bit in range(21):
+        lines.append(f"awarm{bit} d_warm{bit} {'strap_high' if (value >> bit) & 1 else 'strap_low'}")
     return lines
 
 
-def settle_control(env, t_max, vcd):
-    """Stop two REF cycles after the lock flag rises, or at t_max.
-
-    The lock flag rises after 64 cycles within the lock window, so the last
-    64 cycles of the run are the ones that the figures judge."""
-    return [f".tran 20p {t_max:.4e} 0 {STEP_LIMIT}", f".options {OPTIONS}",
-            ".control",
-            f"stop when v(lock_a) > {env['vdd'] / 2}",
-            "run",
-            "let locked_at = time[length(time)-1]",
-            "print locked_at",
-            f"let end_at = locked_at + {2 * T_REF:.4e}",
-            'set end_text = "$&end_at"',
-            "delete all",
-            "stop when time > $end_text",
-            "resume",
-            "let ended_at = time[length(time)-1]",
-            "print ended_at",
-            f"eprvcd {RECORD} > {vcd}",
-            "wrdata clk_v.txt v(xa.clk_v)",
-            ".endc", ".end"]
-
-
-def step_control(t_step, t_end, vcd):
-    return [f".tran 20p {t_end:.4e} 0 {STEP_LIMIT}", f".options {OPTIONS}",
-            ".control", "run",
-            f"meas tran vdda_avg avg i(vdda) from={t_step:.4e} to={t_end:.4e}",
-            "let ended_at = time[length(time)-1]",
-            "print ended_at",
-            f"eprvcd {RECORD} > {vcd}",
-            ".endc", ".end"]
+#==============================================================================
+# Closed-loop deck
+#==============================================================================
+def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps, levels):
+    lines = [f"* {title}"] + includes(env)
+    if kind == "transistor":
+        lines += [f".include {ROOT / 'cells/dco.spice'}", f".include {ROOT / 'cells/mmd.spice'}"]
+    else:
+        phases = " ".join(f"ph{i}" for i in range(8))
+        bits = " ".join(f"band{i}" for i in range(6)) + " " + " ".join(f"fine{i}" for i in range(10))
+        lines += [f".include {ROOT / 'model/dco_behavioural.spice'}",
+                  f".include {ROOT / 'model/mmd_behavioural.spice'}",
+                  f".include {env['dir'] / 'dco_fit.spice'}",
+                  wrap(f".subckt dco vdda vssa pbias en {bits} {phases}"),
+                  wrap(f"xmodel vdda vssa pbias en {bits} {phases} dco_behavioural"), ".ends dco",
+                  ".subckt mmd vdda vssa ckv m0 m1 m2 m3 m4 rst fdiv",
+                  "xmodel vdda vssa ckv m0 m1 m2 m3 m4 rst fdiv mmd_behavioural", ".ends mmd"]
+    lines += [f".include {ANALOG_TOP}",
+              "vdda vdda 0 {vdd}",
+              "vddd vddd 0 {vdd}",
+              "cload clk_out 0 100f",
+              f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {T_REF/2 - 100e-12} {T_REF})",
+              "rref ref_src ref_in 50"]
+    ports = (["vdda", "0", "vddd", "ref_in", "clk_out"] + LOGIC_OUTPUTS + ["ref_q", "fdiv_q"]
+             + [f"{name}_q" for name in COSIM_INPUTS[3:]])
+    lines += [wrap("xa " + " ".join(ports) + " semra_analog")]
+    inputs_q = ["ref_q", "fdiv_q"] + [f"{name}_q" for name in COSIM_INPUTS[3:]]
+    lines += [wrap("abridge_in [" + " ".join(inputs_q) + "] [" + " ".join(
+        "d_" + name for name in ["clk_ref", "fdiv"] + COSIM_INPUTS[3:]) + "] to_logic"),
+        ".model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+        wrap("aregs [d_rst_n d_we " + " ".join(f"d_addr{i}" for i in reversed(range(5))) + " "
+             + " ".join(f"d_wdata{i}" for i in reversed(range(32))) + "] registers"),
+        f'.model registers d_source(input_file="{register_path.name}")']
+    lines += straps
+    (folder / "reset_hold.txt").write_text(f"0 1s\n{ref_delay + HOLD_AFTER_REF:.4e} 0s\n")
+    hold, nets = reset_hold(levels)
+    lines += hold
+    pins_in, pins_out = cosim_pins()
+    lines += [wrap("acosim [" + " ".join(pins_in) + "] [" + " ".join(pins_out) + "] logic"),
+              f'.model logic d_cosim(simulation="{COSIM}" delay=0.4e-9 irreversible=1)',
+              wrap("abridge_out [" + " ".join([nets[name] for name in LOGIC_OUTPUTS] + ["d_lock"]) + "] ["
+                   + " ".join(LOGIC_OUTPUTS + ["lock_a"]) + "] from_logic"),
+              ".model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1e-15)",
+              "rlock lock_a 0 1meg"]
+    return lines
 
 
 RECORD = " ".join(["d_clk_ref", "d_lock", "d_lol", "d_mmd_rst"] + [f"d_rdata{i}" for i in reversed(range(32))])
 
 
-# ---- reading the logic's DEBUG word per REF cycle
+#==============================================================================
+# DEBUG words
+#==============================================================================
+def debug_words(wires, edges, bus_edges=()):
+    """The DEBUG word just before each REF edge, as {error, fine, code}.
 
-def debug_trace(path):
-    wires = waves.read_vcd(path)
+    At edge k the word holds the error and fine code registered at edge k-1
+    from the TDC sample of edge k-2, and the raw code captured on the falling
+    edge after edge k-1, which is the sample of edge k-1. Words of the edges
+    in bus_edges carry a register write or read-back instead."""
     names = [f"d_rdata{i}" for i in reversed(range(32))]
-    edges = waves.rising_times(wires["d_clk_ref"])
-    if len(edges) < 10:
-        raise BenchError(f"only {len(edges)} REF edges in {path}")
-    trace = []
-    for edge in edges[1:]:
+    words = []
+    for index, edge in enumerate(edges):
         word = waves.bus_at(wires, names, edge)
         error = word & 0xFFF
         if error & 0x800:
             error -= 0x1000
-        trace.append({"time": edge, "error": error / 16, "fine": (word >> 12) & 0x3FF,
-                      "code": (word >> 22) & 0x3F,
+        words.append({"error": error / 16, "fine": (word >> 12) & 0x3FF, "code": (word >> 22) & 0x3F,
                       "lock": waves.value_at(wires["d_lock"], edge) == "1",
-                      "mmd_rst": waves.value_at(wires["d_mmd_rst"], edge) == "1"})
-    return trace
+                      "lol": waves.value_at(wires["d_lol"], edge) == "1",
+                      "mmd_rst": waves.value_at(wires["d_mmd_rst"], edge) == "1",
+                      "valid": index not in bus_edges})
+    return words
 
 
-def loop_start(trace):
-    for index in range(1, len(trace)):
-        if trace[index - 1]["mmd_rst"] and not trace[index]["mmd_rst"]:
-            return index
-    raise BenchError("the divider was never released (no loop close seen)")
+def samples(words, edges):
+    """Per TDC sample j (REF edge j): its raw code, the error the loop
+    computed from it and the fine code it set, applied from edge j + 1."""
+    out = []
+    for j in range(len(words) - 2):
+        out.append({"time": edges[j], "code": words[j + 1]["code"], "error": words[j + 2]["error"],
+                    "fine": words[j + 2]["fine"], "lock": words[j + 2]["lock"],
+                    "lol": words[j + 2]["lol"], "released": not words[j]["mmd_rst"],
+                    "valid": words[j + 1]["valid"] and words[j + 2]["valid"]})
+    return out
 
 
 def rms(values):
     return (sum(value * value for value in values) / len(values)) ** 0.5
 
 
-# ---- the two runs
+#==============================================================================
+# Step run
+#==============================================================================
+UPDATE_DELAY = 0.6e-9                     # logic delay, bridge edge and buffer after a REF edge
+SETTLE_ALLOWANCE = 2e-9                   # after a fine update, before f_after is read
 
-def settle_run(env, fit, dco_kind, mmd_kind):
-    folder = env["dir"]
+
+def step_figures(trace, edges, supply, preset_fine, kp, kdco, vdd):
+    """Figures of the step run from its samples (see samples()), the rising
+    edge times at the output buffer and the supply current [(time, amps)].
+
+    The first used sample is the one whose fine code differs from the
+    preset. The sample before it was taken with the divider running and the
+    same fine code, so the code change between the two holds the step and
+    the warm start's alignment periods alone."""
+    if len(trace) < 3:
+        raise BenchError(f"only {len(trace)} TDC samples in the step run")
+    used = next((j for j, sample in enumerate(trace) if sample["valid"] and sample["fine"] != preset_fine),
+                None)
+    if used is None:
+        raise BenchError("the loop never moved the fine code: no used sample")
+    if used < 5 or not trace[used - 1]["released"] or not trace[used - 1]["valid"]:
+        raise BenchError(f"the first used sample {used} has no sample before it with the divider running")
+    if used + 2 > len(trace):
+        raise BenchError("the run ends at the first used sample")
+    before, first = trace[used - 1], trace[used]
+    change = first["code"] - before["code"]
+    code_error = abs(change + 8 * ALIGN_PERIODS + 8 * STEP_PERIODS)
+    landing = before["code"] - 8 * ALIGN_PERIODS - SET_POINT
+
+    # one REF cycle each side of the first fine update
+    update = trace[used + 1]["time"] + UPDATE_DELAY
+    f_before = waves.fitted_frequency(waves.edges_between(edges, update - T_REF + 1e-9, update))
+    f_after = waves.fitted_frequency(waves.edges_between(edges, update + SETTLE_ALLOWANCE, update + T_REF))
+    asked = -kp / 1024 * first["error"] * kdco
+    if asked == 0:
+        raise BenchError("the first used sample reads no phase error")
+    ratio = (f_after - f_before) / asked
+
+    start, stop = trace[used - 4]["time"], trace[used]["time"]
+    window = [amps for time, amps in supply if start <= time < stop]
+    if len(window) < 10:
+        raise BenchError("too few supply points before the first used sample")
+    power = -sum(window) / len(window) * vdd
+
+    after = trace[used:]
+    return {
+        "step_code_error_lsb": code_error,
+        "step_correction_ratio": ratio,
+        "samples_after_step": len(after) - 1,
+        "power_mw": power * 1e3,
+        "step_code_change": change,
+        "step_landing_lsb": landing,
+        "step_first_error_lsb": first["error"],
+        "step_f_before_mhz": f_before / 1e6,
+        "step_f_after_mhz": f_after / 1e6,
+        "step_fine_change": after[0]["fine"] - preset_fine,
+        "trajectory": [(index, sample["error"], sample["code"], sample["fine"])
+                       for index, sample in enumerate(after)],
+    }
+
+
+def arm_ref_delay(state_folder, state_end, period):
+    """Delay of the first REF edge so that it falls ARM_PHASE of a period
+    after a rising output edge of the ring, which runs on from the state."""
+    rows = waves.read_table(state_folder / "state_edges.txt")
+    times = [row[0] for row in rows]
+    values = [row[1] for row in rows]
+    crossings = waves.crossings(times, values, max(values) / 2)
+    if len(crossings) < 5:
+        raise BenchError("too few output edges in the state run to place REF")
+    last = crossings[-1] - state_end
+    count = -(-(STEP_REF_DELAY - last) // period)
+    return last + count * period + ARM_PHASE * period - 50e-12
+
+
+def step_run(env, fit, kind="transistor", folder_name="step"):
+    folder = env["dir"] / folder_name
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+    band, fine, kdco = fit["band"], fit["fine"], fit["kdco"]
+    kp, ki = loop_gains(kdco)
+    state_end = waves.read_raw_last(fit["state"] / "state.raw")["time"]
+    ref_delay = arm_ref_delay(fit["state"], state_end, 1 / fit["frequency"])
+    writes = [(GAIN_WRITE_EDGE, ADDR["LOOP"], (ki << 16) | kp)]
+    reads = [(GAIN_WRITE_EDGE + 2, ADDR["CAL"], (ki << 16) | kp)]
+    register_file(folder / "step_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
+                  ADDR["DEBUG"], ref_delay, RELEASE_AT)
+    straps = warm_straps(band, fine, STEP_PERIODS, start=True)
+    lines = closed_loop_deck(env, "loop step run", kind, folder, Path("step_registers.txt"), ref_delay,
+                             straps, reset_levels(band, fine, start=True))
+    lines += state_lines(fit["state"])
+    t_end = ref_delay + STEP_EDGES * T_REF + 2e-9
+    lines += [".save v(xa.clk_v) i(vdda)", f".tran 20p {t_end:.4e} 0 {step_limit(STEP_N * F_REF)}",
+              f".options {OPTIONS}", ".control", "run",
+              f"eprvcd {RECORD} > step.vcd",
+              "wrdata step_clk_v.txt v(xa.clk_v)",
+              "wrdata step_supply.txt i(vdda)",
+              ".endc", ".end"]
+    text, cpu = ngspice("\n".join(lines) + "\n", "step", folder)
+    wires = waves.read_vcd(folder / "step.vcd")
+    check_read_back(wires, reads, ref_delay)
+    edges = waves.rising_times(wires["d_clk_ref"])
+    bus = {edge for edge, _, _ in writes} | {edge for edge, _, _ in reads}
+    trace = samples(debug_words(wires, edges, bus), edges)
+    rows = waves.read_table(folder / "step_clk_v.txt")
+    clock_edges = waves.crossings([row[0] for row in rows], [row[1] for row in rows], vdd / 2)
+    supply = [(row[0], row[1]) for row in waves.read_table(folder / "step_supply.txt")]
+    result = step_figures(trace, clock_edges, supply, fine, kp, kdco, vdd)
+    with open(folder / "step_trajectory.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sample", "error_lsb", "code", "fine"])
+        writer.writerows(result["trajectory"])
+    result["step_cpu_min"] = cpu / 60
+    result["kp"], result["ki"] = kp, ki
+    return result
+
+
+#==============================================================================
+# Settling run
+#==============================================================================
+# With the behavioural DCO and divider the bias, the d2s dummies that load a
+# transistor ring alike, and the kit buffers that feed only the two models are
+# left out of the analog top; the models take the logic's levels directly.
+# The reference buffer, the TDC with its output buffers, both d2s_buffers and
+# the clock switch stay as transistors.
+MODEL_FED = [f"band{i}" for i in range(6)] + [f"fine{i}" for i in range(10)] + \
+    [f"m{i}" for i in range(5)] + ["mmd_rst", "dco_en", "bias_en"]
+MODEL_FREE_BLOCKS = ("xbias", "xd2s_dum1", "xd2s_dum3", "xdum1_load", "xdum3_load")
+
+
+def behavioural_top(folder):
+    """The analog top for the behavioural settling run, written from
+    cells/semra_analog.spice so the two never drift apart."""
+    dropped = {f"xb_{name}" for name in MODEL_FED} | set(MODEL_FREE_BLOCKS)
+    out, skip = [], False
+    for line in ANALOG_TOP.read_text().splitlines():
+        if line.startswith("+"):
+            if not skip:
+                out.append(line)
+            continue
+        words = line.split()
+        skip = bool(words) and not line.startswith("*") and words[0] in dropped
+        if skip:
+            continue
+        out.append(line)
+    text = "\n".join(out) + "\n"
+    for name in MODEL_FED:
+        text = text.replace(f" {name}_a ", f" {name} ").replace(f" {name}_a\n", f" {name}\n")
+    leftover = {word for word in text.split() if word.endswith("_a") and word[:-2] in MODEL_FED}
+    if leftover:
+        raise BenchError(f"behavioural top keeps buffered nets: {' '.join(sorted(leftover))}")
+    path = folder / "semra_analog_behavioural.spice"
+    path.write_text(text)
+    return path
+
+
+def settle_figures(trace, edges, target):
+    """Figures of the settling run: the last HOLD_CYCLES samples are those
+    that qualified the lock flag."""
+    released = [j for j, sample in enumerate(trace) if sample["released"]]
+    if not released:
+        raise BenchError("the divider was never released (no loop close seen)")
+    used = [j for j in released if trace[j]["valid"] and trace[j]["fine"] != trace[released[0]]["fine"]]
+    start = used[0] - 1 if used else released[0]
+    locked = [j for j, sample in enumerate(trace) if sample["lock"]]
+    end = locked[0] if locked else len(trace) - 1
+    window = trace[max(start, end - HOLD_CYCLES + 1):end + 1]
+    if len(window) < HOLD_CYCLES:
+        raise BenchError(f"only {len(window)} samples after the loop close")
+    frequency = waves.fitted_frequency(waves.edges_between(edges, window[0]["time"], window[-1]["time"]))
+    return {
+        "phase_error_lsb": rms([sample["error"] for sample in window]),
+        "freq_error_ppm": abs(frequency / target - 1) * 1e6,
+        "lock_flag": int(trace[-1]["lock"]),
+        "initial_phase_error_lsb": max(abs(sample["error"]) for sample in trace[start:start + 3]),
+        "lock_time_us": (trace[locked[0]]["time"] - trace[start]["time"]) * 1e6 if locked else -1,
+        "trajectory": [(index, sample["error"], sample["code"], sample["fine"])
+                       for index, sample in enumerate(trace[start:])],
+    }
+
+
+def settle_run(env, fit, kind):
+    folder = env["dir"] / f"settle_{kind}"
+    folder.mkdir(parents=True, exist_ok=True)
     band, fine, kdco = fit
-    kp = round(0.080 * F_REF / (8 * kdco) * 1024)
-    ki = round(0.0025 * F_REF / (8 * kdco) * 4096)
-    preset = (band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16)
-              | (signed_field(PHASE_OFFSET, 4) << 20) | SKIP_CAL)
-    writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, "fractional")
-    reads = register_file(folder / "settle_registers.txt", writes, ADDR["DEBUG"])
-    if mmd_kind != "transistor":
+    kp, ki = loop_gains(kdco)
+    preset = band | (fine << 6) | (signed_field(SETTLE_OFFSET, 4) << 20) | SKIP_CAL
+    # the bias and the transistor ring need their product waits; the models do not
+    timing = (32 | (16 << 8)) if kind == "transistor" else (2 | (2 << 8))
+    writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, timing, "fractional")
+    reads = read_backs(writes)
+    register_file(folder / "settle_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
+                  ADDR["DEBUG"], REF_DELAY, REF_DELAY + 1.5 * T_REF)
+    if kind != "transistor":
         # Icarus opens the divider model by a path relative to the run folder
         link = folder / "build"
         if not link.exists():
             link.symlink_to(ROOT / "build")
-    lines = closed_loop_deck(env, "loop settling run", dco_kind, mmd_kind, Path("settle_registers.txt"))
-    lines += settle_control(env, SETTLE_MAX_US * 1e-6, "settle.vcd")
-    text, cpu = ngspice("\n".join(lines) + "\n", "settle", folder, stops=2)
-    check_read_back(folder / "settle.vcd", reads)
-    trace = debug_trace(folder / "settle.vcd")
-    start = loop_start(trace)
-    window = trace[-HOLD_CYCLES:]
-    errors = [entry["error"] for entry in window]
-    # CLK_OUT carries REF until the lock flag rises, so the frequency is read
-    # at the output buffer ahead of the clock switch.
-    rows = waves.read_table(folder / "clk_v.txt")
-    t_from = window[0]["time"]
-    times = [row[0] for row in rows if row[0] >= t_from]
-    values = [row[1] for row in rows if row[0] >= t_from]
-    edges = waves.crossings(times, values, env["vdd"] / 2)
+    lines = closed_loop_deck(env, "loop settling run", kind, folder, Path("settle_registers.txt"), REF_DELAY,
+                             warm_straps(), reset_levels())
+    if kind != "transistor":
+        top = behavioural_top(folder)
+        lines = [line.replace(f".include {ANALOG_TOP}", f".include {top}") for line in lines]
     target = (SETTLE_N + SETTLE_F / 65536) * F_REF
-    frequency = waves.fitted_frequency(edges)
-    locked = [index for index, entry in enumerate(trace) if entry["lock"]]
-    first_errors = [entry["error"] for entry in trace[start:start + 3]]
-    return {
-        "phase_error_lsb": rms(errors),
-        "freq_error_ppm": abs(frequency / target - 1) * 1e6,
-        "lock_flag": int(trace[-1]["lock"]),
-        "initial_phase_error_lsb": max(abs(error) for error in first_errors),
-        "lock_time_us": (trace[locked[0]]["time"] - trace[start]["time"]) * 1e6 if locked else -1,
-        "settle_cpu_min": cpu / 60,
-        "trace": trace,
-    }
+    t_max = REF_DELAY + SETTLE_MAX_CYCLES * T_REF
+    lines += [".save v(xa.clk_v) v(lock_a)", f".tran 20p {t_max:.4e} 0 {step_limit(target)}",
+              f".options {OPTIONS}", ".control",
+              f"stop when v(lock_a) > {env['vdd'] / 2}",
+              "run",
+              "let locked_at = time[length(time)-1]",
+              f"let end_at = locked_at + {2.5 * T_REF:.4e}",
+              'set end_text = "$&end_at"',
+              "delete all",
+              "stop when time > $end_text",
+              "resume",
+              f"eprvcd {RECORD} > settle.vcd",
+              "wrdata settle_clk_v.txt v(xa.clk_v)",
+              ".endc", ".end"]
+    text, cpu = ngspice("\n".join(lines) + "\n", "settle", folder, stops=2)
+    wires = waves.read_vcd(folder / "settle.vcd")
+    check_read_back(wires, reads, REF_DELAY)
+    edges = waves.rising_times(wires["d_clk_ref"])
+    bus = {edge for edge, _, _ in writes} | {edge for edge, _, _ in reads}
+    trace = samples(debug_words(wires, edges, bus), edges)
+    rows = waves.read_table(folder / "settle_clk_v.txt")
+    clock_edges = waves.crossings([row[0] for row in rows], [row[1] for row in rows], env["vdd"] / 2)
+    result = settle_figures(trace, clock_edges, target)
+    with open(folder / "settle_trajectory.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sample", "error_lsb", "code", "fine"])
+        writer.writerows(result["trajectory"])
+    result["settle_cpu_min"] = cpu / 60
+    return result
 
 
-def step_run(env, fit):
-    folder = env["dir"]
-    band, fine, kdco = fit
-    kp = round(0.080 * F_REF / (8 * kdco) * 1024)
-    ki = round(0.0025 * F_REF / (8 * kdco) * 4096)
-    writes = set_up_writes(STEP_N << 16, kp, ki,
-                           band | (fine << 6) | (signed_field(PHASE_STEP, 4) << 16) | SKIP_CAL, "integer")
-    close_cycle = writes[-1][0] + BIAS_WAIT + DCO_WAIT + 4
-    step_cycle = close_cycle + STEP_LEAD_CYCLES
-    writes.append((step_cycle, ADDR["CTRL"], 1 | (MODE["integer"] << 1) | (1 << 4)))
-    reads = register_file(folder / "step_registers.txt", writes, ADDR["DEBUG"])
-    t_step = REF_DELAY + step_cycle * T_REF
-    t_end = t_step + (STEP_CYCLES + 1) * T_REF
-    lines = closed_loop_deck(env, "loop step run", "transistor", "transistor", Path("step_registers.txt"))
-    lines += step_control(t_step, t_end, "step.vcd")
-    text, cpu = ngspice("\n".join(lines) + "\n", "step", folder)
-    check_read_back(folder / "step.vcd", reads)
-    trace = debug_trace(folder / "step.vcd")
-    start = loop_start(trace)
-    before = [entry for entry in trace if entry["time"] < t_step]
-    after = [entry for entry in trace if entry["time"] > t_step + T_REF]
-    if start >= len(before) - 4:
-        raise BenchError("the loop closed too late for the step")
-    if len(after) < STEP_CYCLES - 2:
-        raise BenchError(f"only {len(after)} cycles after the step")
-    # the step crosses into the divider's domain, so it shows a few cycles late
-    code_before = before[-1]["code"]
-    code_jump = min(entry["code"] - code_before for entry in after[:8])
-    fine_before = before[-1]["fine"]
-    fine_move = max((entry["fine"] - fine_before for entry in after[:12]), key=abs)
-    # a later divider edge lowers the code, so the DCO must speed up: fine rises
-    sign_ok = int(code_jump < 0 and fine_move > 0)
-    count_ok = int(abs(code_jump - (-8 * PHASE_STEP)) <= 2)
-    power = -measured(text, "vdda_avg") * env["vdd"] * 1e3
-    return {
-        "step_code_jump": code_jump,
-        "step_count_ok": count_ok,
-        "step_sign_ok": sign_ok,
-        "step_fine_move": fine_move,
-        "step_start_error_lsb": max(abs(entry["error"]) for entry in before[-4:]),
-        "step_final_error_lsb": abs(after[-1]["error"]),
-        "power_mw": power,
-        "step_cpu_min": cpu / 60,
-    }
-
-
+#==============================================================================
+# Bench
+#==============================================================================
 def main():
     env = environment()
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim first")
     folder = env["dir"]
+    # make loop-settle puts the settling run on transistors; the fault run
+    # outside CI makes the step run alone
+    settle_kind = os.environ.get("LOOP_SETTLE", "behavioural")
+    runs = os.environ.get("LOOP_RUNS", "step settle").split()
+    if settle_kind not in ("behavioural", "transistor") or not set(runs) <= {"step", "settle"}:
+        raise BenchError("LOOP_SETTLE is behavioural or transistor; LOOP_RUNS lists step and settle")
+
     cpu_fit = [0.0]
     points = []
-    fit_settle = fit_target(env, (SETTLE_N + SETTLE_F / 65536) * F_REF, folder, cpu_fit, points)
-    fit_step = fit_step_target(env, fit_settle, STEP_N * F_REF, folder, cpu_fit, points)
-    figure("band_768", fit_settle[0])
-    figure("fine_768", fit_settle[1])
-    figure("kdco_khz_768", round(fit_settle[2] / 1e3, 2))
-    figure("band_800", fit_step[0])
-    figure("fine_800", fit_step[1])
-    figure("fit_cpu_min", round(cpu_fit[0] / 60, 2))
-
-    # The step and settling runs are independent ngspice runs of one thread
-    # each, so they run side by side to halve the bench's wall time. At ss_hot
-    # and ff_cold the settling run (behavioural DCO and divider) is left out of
-    # CI until that path is validated; LOOP_OUTER_SETTLE=1 (make loop-outer)
-    # runs it.
-    on_transistors = env["corner"] == "tt"
-    settle_here = on_transistors or os.environ.get("LOOP_OUTER_SETTLE") == "1"
-    if settle_here and not on_transistors:
-        write_fit_table(env, fit_settle[0], points, cpu_fit)
+    fits = {}
+    settle_target = (SETTLE_N + SETTLE_F / 65536) * F_REF
+    found = band_run(env, folder, cpu_fit)
+    band, fine, gain = fit_band_for(env, settle_target, folder, cpu_fit, points, found, fits)
+    settle_fit = (band, round(fine), gain)
+    step_fitted = None
+    if "step" in runs:
+        band, fine, gain = fit_band_for(env, STEP_N * F_REF, folder, cpu_fit, points, found, fits)
+        step_fitted = step_state(env, band, fine, gain, fits[band][1], folder, cpu_fit, points)
+    if "settle" in runs and settle_kind == "behavioural":
         if not MMD_MODEL.exists():
             raise BenchError(f"{MMD_MODEL} is missing; run make models first")
-    kind = "transistor" if on_transistors else "behavioural"
+        write_fit_table(env, settle_fit[0], fits[settle_fit[0]][0])
+    figure("band_768", settle_fit[0])
+    figure("fine_768", settle_fit[1])
+    figure("kdco_khz_768", round(settle_fit[2] / 1e3, 3))
+    if step_fitted:
+        figure("band_800", step_fitted["band"])
+        figure("fine_800", step_fitted["fine"])
+        figure("kdco_khz_800", round(step_fitted["kdco"] / 1e3, 3))
+    figure("fit_cpu_min", round(cpu_fit[0] / 60, 2))
+
+    # the two runs are single-threaded ngspice processes, so they run side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
-        step_job = pool.submit(step_run, env, fit_step)
-        settle_job = pool.submit(settle_run, env, fit_settle, kind, kind) if settle_here else None
-        step = step_job.result()
+        step_job = pool.submit(step_run, env, step_fitted) if step_fitted else None
+        settle_job = pool.submit(settle_run, env, settle_fit, settle_kind) if "settle" in runs else None
+        step = step_job.result() if step_job else None
         settle = settle_job.result() if settle_job else None
 
-    for name in ("step_code_jump", "step_count_ok", "step_sign_ok", "step_fine_move",
-                 "step_start_error_lsb", "step_final_error_lsb", "step_cpu_min"):
-        figure(name, round(step[name], 3))
-    figure("power_mw", round(step["power_mw"], 3))
-    if settle is None:
-        say(f"no settling run at {env['corner']}: it runs at tt, or with LOOP_OUTER_SETTLE=1")
-        return
-    figure("settle_on_transistors", int(on_transistors))
-    for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
-                 "lock_time_us", "settle_cpu_min"):
-        figure(name, round(settle[name], 3))
+    total = cpu_fit[0] / 60
+    if step:
+        for name in ("step_code_error_lsb", "step_correction_ratio", "samples_after_step", "power_mw",
+                     "step_code_change", "step_landing_lsb", "step_first_error_lsb", "step_fine_change",
+                     "step_f_before_mhz", "step_f_after_mhz", "kp", "ki", "step_cpu_min"):
+            figure(name, round(step[name], 4))
+        total += step["step_cpu_min"]
+    if settle:
+        figure("settle_on_transistors", int(settle_kind == "transistor"))
+        for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
+                     "lock_time_us", "settle_cpu_min"):
+            figure(name, round(settle[name], 3))
+        total += settle["settle_cpu_min"]
+    figure("loop_cpu_min", round(total, 2))
 
 
 if __name__ == "__main__":

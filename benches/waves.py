@@ -2,9 +2,10 @@
 # waves.py  waveform readers and edge measurements for benches
 #------------------------------------------------------------------------------
 """Small readers for ngspice output: VCD of digital nodes, wrdata tables,
-edge times and frequency by straight-line fit."""
+binary raw files, edge times and frequency by straight-line fit."""
 
 import math
+import struct
 
 
 class WaveError(Exception):
@@ -151,3 +152,62 @@ def fitted_frequency(edges):
     if not period > 0 or math.isnan(period):
         raise WaveError("edge times do not increase")
     return 1.0 / period
+
+
+def edges_between(edges, start, stop):
+    """Edge times within [start, stop)."""
+    if not stop > start:
+        raise WaveError(f"empty window {start:.4g} to {stop:.4g} s")
+    return [time for time in edges if start <= time < stop]
+
+
+# ---- binary raw files (ngspice write)
+
+def read_raw_last(path):
+    """{vector name: value} at the last point of a real binary raw file.
+
+    Node voltages are keyed by the bare node name, so v(xa.ph0) and xa.ph0
+    both come back as xa.ph0."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise WaveError(f"no raw file at {path}: {error}")
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise WaveError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    reading = False
+    for line in header:
+        if reading:
+            words = line.split()
+            if len(words) < 3:
+                raise WaveError(f"unparsed variable line in {path}: {line}")
+            names.append(words[1])
+            continue
+        if line.startswith("Variables:"):
+            reading = True
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise WaveError(f"{path} holds complex data")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise WaveError(f"{path} gives no variable or point count")
+    if count != len(names) or count == 0 or points == 0:
+        raise WaveError(f"{path} lists {len(names)} of {count} variables and {points} points")
+    body = data[marker + len(b"Binary:\n"):]
+    row = 8 * count
+    if len(body) != row * points:
+        raise WaveError(f"{path} holds {len(body)} data bytes, expected {row * points}")
+    values = struct.unpack(f"<{count}d", body[-row:])
+    last = {}
+    for name, value in zip(names, values):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        last[name] = value
+    return last

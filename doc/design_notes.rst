@@ -387,3 +387,84 @@ typical corner unless a note says otherwise.
    all three corners, and the loop bench now fails a run whose source
    stepping failed or whose register writes do not read back.
 
+
+6.13 XSPICE lowers trtol for the whole deck
+   Any XSPICE device makes ngspice cut the truncation-error factor trtol from
+   its default of 7 to 1 for the whole circuit (its log says "Reducing trtol
+   to 1 for xspice 'A' devices"). This was the main cost of the closed loop.
+   In profiling copies of the loop deck at tt (DCO at band 3, fine 581, 50 ps
+   step cap, loop open, outside CI) 200 ns took 13,500 accepted and 5,500
+   rejected time points (14.8 ps a step) and 2.7 CPU s per simulated ns. The
+   same deck with ``set xtrtol=7`` took 4,300 and 340 points (47 ps) and
+   1.0 s per ns, and with the loop closed 0.98 s per ns against 2.8. The
+   analog top alone with static codes and no XSPICE device took 4,600 and 920
+   points (0.92 s per ns), and one adc_bridge added to it, its outputs
+   unused, took 14,500 and 6,200 points (2.6 s per ns). A five-stage test
+   ring of kit devices stepped 4,500 times in 200 ns alone and 14,400 times
+   with any XSPICE instance beside it, a bridge on a DC node or a digital
+   source driving a gate. Every loop deck now sets ``xtrtol=7``, the value
+   every block bench runs with.
+
+   The step run's deck was run from the same saved state with both values
+   at the same 25 ps cap, to 310 ns (outside CI). With trtol 7 the DCO ran
+   101 to 164 ppm below the trtol 1 run in windows from 10 to 280 ns
+   (138 ppm over the whole span, within 0.02%), and 347 ppm below it in the
+   cycle after the first fine update. The logic read the same TDC codes,
+   phase errors and fine codes at every used sample but one, the second
+   sample after the step, which read 13 against 14; the REF edges had drifted
+   48 ps apart by then. trtol 3 ran 460 to 710 ppm below trtol 1 and differed
+   in eight of sixteen samples, so the frequency at this cap moves by a few
+   hundred ppm with any change of the step pattern, and trtol 7 is the
+   closest of the three to trtol 1.
+
+6.14 What the rest of the loop deck costs
+   With trtol restored the loop deck steps at its cap except within about
+   1 ns after each REF edge, where the TDC's samplers, pulse generators and
+   the reference buffer add about 16 points a REF cycle (2% at 25 ps). The
+   analog top without XSPICE shows the same, so the logic boundary (d_cosim
+   outputs, bridge edges, d_source) adds no time points of its own. The
+   cost is set by the device count, the points and the Newton iterations:
+
+   * About 4 to 6 us of CPU a device and iteration on this machine under
+     load. The kit's models carry a body-resistance network, five circuit
+     equations a device.
+   * 5.2 Newton iterations a point with the ring running at 25 ps steps,
+     3.5 with it stopped. abstol or vntol a hundred times looser changed
+     them by less than 4% (diagnostic runs only), and ``rshunt`` not at
+     all, so no near-floating node in the divider or the TDC drives them.
+   * Saving every node instead of four vectors changed neither the points
+     nor the CPU time beyond the machine's load noise.
+   * The divider's 188 devices add 22% to the DCO deck at a 25 ps cap and
+     58% at 50 ps, at the same time points, about in proportion to its
+     devices. The threefold cost noted for it in the review was not found.
+   * The 50-steps rule (25 ps at 0.8 GHz) doubles the points against the
+     former 50 ps cap.
+
+   At tt the closed loop now costs about 1.4 CPU s a simulated ns and the
+   DCO deck of the fits about 0.5 to 0.7, on a machine with six to eight
+   busy cores.
+
+6.15 Logic outputs low until the first REF edge
+   d_cosim drives every output low until the logic's first evaluation, which
+   comes 0.4 ns after the first REF edge. A step run started from a saved
+   state therefore had bias_en, dco_en, band and fine low for its first
+   7 ns: pbias rose to 1.65 V, the ring fell to 245 MHz at 160 ns and came
+   back to 0.8 GHz only after 400 ns, and the first loop close read codes
+   18, 27, 9 and 60, where 39 was due, and set lol. Each logic output whose
+   reset level is high now passes an XSPICE OR with a pulse that ends 1.5 ns
+   after the first REF edge, by which time the logic drives the same level.
+   The ring then keeps its 1.25 ns period from the first point.
+
+6.16 Slow settling of the DCO at a fixed code
+   In the fit deck at band 3, fine 581 (tt, started from the ring kick, run
+   to 800 ns outside CI) the frequency over 50 ns windows read +3490 ppm at
+   100 ns, +358 at 150, -745 at 250, -387 at 450 and -4 at 700 ns against
+   its value over 650 to 800 ns. vring moved by +-5 mV over the same time
+   while pbias, pmain and pfine stayed within 0.1 mV from 150 ns on. Two runs
+   of the same deck that differ only in their stop time started differently
+   (+1.3% and -0.4% at 50 ns). A frequency read from 110 ns on is therefore
+   off by up to about 0.1% at this code, and the step run's DCO drifted by
+   +0.08% over its 600 ns. Its cause lies in the DCO and is not isolated.
+   The loop bench takes its gains from the slope between codes, which both
+   runs share, and reads the step's frequency change across one REF cycle,
+   so neither figure carries the drift.

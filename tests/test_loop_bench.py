@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
-# test_loop_bench.py  loop bench register file and run checks
+# test_loop_bench.py  loop bench registers, deck parts and figures
 #------------------------------------------------------------------------------
+import struct
 import sys
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
+import waves  # noqa: E402
 
 STOPPED = """4 : condition met: stop  when v(lock_a) > 0.9
 doAnalyses: Too many iterations without convergence
@@ -18,6 +20,12 @@ doAnalyses: pause requested
 
 simulation interrupted
 """
+
+PRESET = 581
+KP = 4299
+KDCO = 119.1e3
+VDD = 1.8
+REF0 = 6e-9
 
 
 def rdata_vcd(path, samples):
@@ -37,36 +45,44 @@ def rdata_vcd(path, samples):
     path.write_text("\n".join(lines) + "\n")
 
 
+#==============================================================================
+# Registers
+#==============================================================================
 def test_set_up_writes_wait_for_reset_release():
-    writes = loop.set_up_writes(15 << 16, 100, 7, 3, "fractional")
+    writes = loop.set_up_writes(15 << 16, 100, 7, 3, 0x1002, "fractional")
     assert [address for _, address, _ in writes] == [1, 2, 3, 4, 0]
     # the synchroniser releases on the edge of cycle 3, so nothing lands there
-    assert min(cycle for cycle, _, _ in writes) == 4
+    assert min(edge for edge, _, _ in writes) == 4
+    assert writes[3][2] == 0x1002
     assert writes[-1][2] == 1 | (1 << 1)
 
 
 def test_register_file_reads_back_all_but_ctrl(tmp_path):
-    writes = loop.set_up_writes(15 << 16 | 24248, 100, 7, 3, "integer")
-    reads = loop.register_file(tmp_path / "registers.txt", writes + [(90, 0, 0x11)], 7)
-    assert [(cycle, address) for cycle, address, _ in reads] == [(9, 1), (10, 2), (11, 3), (12, 4)]
+    writes = loop.set_up_writes(15 << 16 | 24248, 100, 7, 3, 0x1002, "integer")
+    reads = loop.read_backs(writes)
+    assert [(edge, address) for edge, address, _ in reads] == [(9, 1), (10, 2), (11, 3), (12, 4)]
     assert reads[1][2] == (7 << 16) | 100
+    loop.register_file(tmp_path / "registers.txt", writes, [(edge, address) for edge, address, _ in reads],
+                       7, loop.REF_DELAY, 40e-9)
     rows = (tmp_path / "registers.txt").read_text().splitlines()
-    assert len(rows) == 1 + 2 + 2 * (6 + 4)
+    assert len(rows) == 1 + 2 + 2 * (5 + 4)
+    # a write is set up half a cycle ahead of its edge
+    assert float(rows[3].split()[0]) == pytest.approx(loop.REF_DELAY + 3.5 * loop.T_REF)
 
 
 def test_read_back_passes_and_fails(tmp_path):
-    writes = loop.set_up_writes(0x000F5EB8, 4654, 582, 0x2F1C3, "fractional")
-    reads = loop.register_file(tmp_path / "registers.txt", writes, 7)
+    writes = loop.set_up_writes(0x000F5EB8, 4654, 582, 0x2F1C3, 0x1002, "fractional")
+    reads = loop.read_backs(writes)
     good = tmp_path / "good.vcd"
-    rdata_vcd(good, [(loop.REF_DELAY + cycle * loop.T_REF, value) for cycle, _, value in reads])
-    loop.check_read_back(good, reads)
+    rdata_vcd(good, [(loop.REF_DELAY + edge * loop.T_REF, value) for edge, _, value in reads])
+    loop.check_read_back(waves.read_vcd(good), reads, loop.REF_DELAY)
 
     # FREQ still at its reset word, as when a write is lost
     bad = tmp_path / "bad.vcd"
-    rdata_vcd(bad, [(loop.REF_DELAY + cycle * loop.T_REF, 0x00100000 if address == 1 else value)
-                    for cycle, address, value in reads])
+    rdata_vcd(bad, [(loop.REF_DELAY + edge * loop.T_REF, 0x00100000 if address == 1 else value)
+                    for edge, address, value in reads])
     with pytest.raises(loop.BenchError, match="register 1"):
-        loop.check_read_back(bad, reads)
+        loop.check_read_back(waves.read_vcd(bad), reads, loop.REF_DELAY)
 
 
 def test_run_failed_counts_stops():
@@ -78,3 +94,219 @@ def test_run_failed_counts_stops():
     assert loop.run_failed("all fine\n", 1, 0)
     assert not loop.run_failed("all fine\n", 0, 0)
     assert loop.run_failed("Warning: source stepping failed\n", 0, 0)
+
+
+def test_warm_straps_bit_order():
+    lines = loop.warm_straps(band=3, fine=581, offset=2, start=True)
+    high = {int(line.split()[0][len("awarm"):]) for line in lines if line.endswith("strap_high")}
+    value = 1 | (3 << 1) | (581 << 7) | (2 << 17)
+    assert high == {bit for bit in range(21) if (value >> bit) & 1}
+    # a negative offset is two's complement in four bits
+    lines = loop.warm_straps(offset=-2)
+    high = {int(line.split()[0][len("awarm"):]) for line in lines if line.endswith("strap_high")}
+    assert high == {18, 19, 20}
+
+
+#==============================================================================
+# Deck parts
+#==============================================================================
+def test_ring_top_names_match_the_analog_top():
+    lines = loop.ring_top()
+    names = [line.split()[0] for line in lines if not line.startswith(("+", "."))]
+    assert sorted(names) == sorted(("xdco",) + loop.RING_BLOCKS)
+    # the TDC keeps its reference and divider nets, held by the deck
+    assert any(line.startswith("xtdc") and " ref fdiv" in line for line in lines)
+
+
+def test_behavioural_top_drops_model_buffers(tmp_path):
+    text = loop.behavioural_top(tmp_path).read_text()
+    for name in loop.MODEL_FED:
+        assert f"xb_{name} " not in text
+        assert f"{name}_a" not in text
+    for block in loop.MODEL_FREE_BLOCKS:
+        assert f"\n{block} " not in text
+    for kept in ("xtdc", "xrefbuf", "xq_phq0", "xd2s_out", "xd2s_ckv", "xswitch", "xb_byp_sel"):
+        assert f"\n{kept} " in text
+
+
+def raw_file(path, names, rows):
+    header = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+def test_raw_last_point_and_state_lines(tmp_path):
+    names = ["time", "v(xa.ph0)", "xa.xdco.vring", "v(vdda)"] + [f"v(xa.n{i})" for i in range(120)]
+    rows = [[0.0, 0.1, 1.2, 1.8] + [0.0] * 120, [1e-9, 0.7, 1.3, 1.8] + [float(i) for i in range(120)]]
+    raw_file(tmp_path / "state.raw", names, rows)
+    last = waves.read_raw_last(tmp_path / "state.raw")
+    assert last["xa.ph0"] == 0.7 and last["time"] == 1e-9 and last["xa.xdco.vring"] == 1.3
+    lines = loop.state_lines(tmp_path)
+    assert ".ic v(xa.ph0)=0.7" in lines and not any("vdda" in line for line in lines)
+
+    raw_file(tmp_path / "short.raw", names, rows)
+    data = (tmp_path / "short.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-8])
+    with pytest.raises(waves.WaveError):
+        waves.read_raw_last(tmp_path / "short.raw")
+    with pytest.raises(waves.WaveError):
+        waves.read_raw_last(tmp_path / "absent.raw")
+
+
+def test_quadratic_and_solve_fine():
+    law = (700e6, 130e3, -11.0)
+    points = [(fine, law[0] + fine * (law[1] + law[2] * fine)) for fine in (256, 581, 768)]
+    coefficients = loop.quadratic(points)
+    assert coefficients == pytest.approx(law, rel=1e-9)
+    fine, slope = loop.solve_fine(coefficients, 800e6)
+    assert law[0] + fine * (law[1] + law[2] * fine) == pytest.approx(800e6, rel=1e-12)
+    assert slope == pytest.approx(law[1] + 2 * law[2] * fine)
+    with pytest.raises(loop.BenchError):
+        loop.solve_fine((900e6, -130e3, 0.0), 800e6)
+
+
+#==============================================================================
+# DEBUG words and samples
+#==============================================================================
+def test_samples_align_code_error_and_fine():
+    words = [{"error": 0.0, "fine": PRESET, "code": 0, "lock": False, "lol": False, "mmd_rst": True,
+              "valid": True} for _ in range(6)]
+    words[2]["code"] = 39                 # sample of edge 1
+    words[3]["error"] = -16.5             # sample of edge 1, registered at edge 2
+    words[3]["fine"] = 647
+    trace = loop.samples(words, [REF0 + k * loop.T_REF for k in range(6)])
+    assert len(trace) == 4
+    assert trace[1]["code"] == 39 and trace[1]["error"] == -16.5 and trace[1]["fine"] == 647
+    assert trace[0]["code"] == 0 and trace[0]["fine"] == PRESET
+    # a register read on the bus spoils the samples that take that word
+    words[3]["valid"] = False
+    trace = loop.samples(words, [REF0 + k * loop.T_REF for k in range(6)])
+    assert [sample["valid"] for sample in trace] == [True, False, False, True]
+
+
+#==============================================================================
+# Step figures
+#==============================================================================
+def step_case(used=15, total=30, pre_code=39, first_code=15, first_error=-16.5, share=0.9,
+              fine_step=66, current=-1.65e-3):
+    trace = []
+    for j in range(total):
+        released = j >= 3
+        if j < used:
+            code, error, fine = pre_code, 0.0, PRESET
+        else:
+            code, error, fine = (first_code, first_error, PRESET + fine_step) if j == used else (20, -10.0, 640)
+        trace.append({"time": REF0 + j * loop.T_REF, "code": code, "error": error, "fine": fine,
+                      "lock": False, "lol": False, "released": released, "valid": True})
+    asked = -KP / 1024 * first_error * KDCO
+    f_before = 800.0e6
+    f_after = f_before + share * asked
+    update = trace[used + 1]["time"] + loop.UPDATE_DELAY
+    edges, time = [], 0.3e-9
+    while time < REF0 + total * loop.T_REF:
+        edges.append(time)
+        time += 1 / (f_before if time < update else f_after)
+    supply = [(index * 25e-12, current) for index in range(int((REF0 + total * loop.T_REF) / 25e-12))]
+    return trace, edges, supply
+
+
+def test_step_figures_known_answer():
+    trace, edges, supply = step_case()
+    result = loop.step_figures(trace, edges, supply, PRESET, KP, KDCO, VDD)
+    assert result["step_code_error_lsb"] == 0
+    assert result["step_code_change"] == -24
+    assert result["step_landing_lsb"] == pytest.approx(-0.5)
+    assert result["step_correction_ratio"] == pytest.approx(0.9, abs=0.01)
+    assert result["samples_after_step"] == 14
+    assert result["power_mw"] == pytest.approx(1.65 * 1.8, rel=1e-6)
+    assert result["trajectory"][0] == (0, -16.5, 15, PRESET + 66)
+
+
+def test_step_figures_skip_register_cycles():
+    trace, edges, supply = step_case()
+    # a read-back word early in the run carries another register's fine field
+    trace[4] = dict(trace[4], fine=97, valid=False)
+    result = loop.step_figures(trace, edges, supply, PRESET, KP, KDCO, VDD)
+    assert result["step_code_change"] == -24 and result["samples_after_step"] == 14
+
+
+def test_step_figures_catch_half_step_and_wrong_sign():
+    # one period where two were asked
+    trace, edges, supply = step_case(first_code=23)
+    assert loop.step_figures(trace, edges, supply, PRESET, KP, KDCO, VDD)["step_code_error_lsb"] == 8
+    # a DCO that slows where it must speed up
+    trace, edges, supply = step_case(share=-0.9)
+    ratio = loop.step_figures(trace, edges, supply, PRESET, KP, KDCO, VDD)["step_correction_ratio"]
+    assert ratio == pytest.approx(-0.9, abs=0.01)
+    # twice the asked change reads 2, not 1
+    trace, edges, supply = step_case(share=2.0)
+    ratio = loop.step_figures(trace, edges, supply, PRESET, KP, KDCO, VDD)["step_correction_ratio"]
+    assert ratio == pytest.approx(2.0, abs=0.02)
+
+
+def test_step_figures_fail_on_missing_input():
+    trace, edges, supply = step_case()
+    # the loop never moved: no used sample
+    still = [dict(sample, fine=PRESET) for sample in trace]
+    with pytest.raises(loop.BenchError, match="no used sample"):
+        loop.step_figures(still, edges, supply, PRESET, KP, KDCO, VDD)
+    # no output edges around the update
+    with pytest.raises(waves.WaveError):
+        loop.step_figures(trace, [], supply, PRESET, KP, KDCO, VDD)
+    # no supply record
+    with pytest.raises(loop.BenchError, match="supply"):
+        loop.step_figures(trace, edges, [], PRESET, KP, KDCO, VDD)
+    # the divider not yet running ahead of the first used sample
+    early = step_case(used=3)[0]
+    with pytest.raises(loop.BenchError, match="divider"):
+        loop.step_figures(early, edges, supply, PRESET, KP, KDCO, VDD)
+    with pytest.raises(loop.BenchError):
+        loop.step_figures(trace[:2], edges, supply, PRESET, KP, KDCO, VDD)
+
+
+#==============================================================================
+# Settling figures
+#==============================================================================
+def settle_case(errors, lock_at, frequency):
+    trace = []
+    for j, error in enumerate(errors):
+        trace.append({"time": loop.REF_DELAY + j * loop.T_REF, "code": 31, "error": error,
+                      "fine": 325 if j < 12 else 330, "lock": j >= lock_at, "lol": False,
+                      "released": j >= 10, "valid": True})
+    end = loop.REF_DELAY + len(errors) * loop.T_REF
+    edges = [index / frequency for index in range(int(end * frequency))]
+    return trace, edges
+
+
+def test_settle_figures_known_answer():
+    target = 768.5e6
+    errors = [0.0] * 11 + [16.0, 12.0, 8.0] + [3.0] * 10 + [0.5, -0.5] * 40
+    trace, edges = settle_case(errors, lock_at=len(errors) - 2, frequency=target * (1 + 50e-6))
+    result = loop.settle_figures(trace, edges, target)
+    assert result["phase_error_lsb"] == pytest.approx(0.5)
+    assert result["freq_error_ppm"] == pytest.approx(50, abs=0.5)
+    assert result["lock_flag"] == 1
+    assert result["initial_phase_error_lsb"] == 16.0
+
+
+def test_settle_figures_fail_without_loop_close():
+    trace, edges = settle_case([0.0] * 100, lock_at=200, frequency=768.5e6)
+    unreleased = [dict(sample, released=False) for sample in trace]
+    with pytest.raises(loop.BenchError, match="released"):
+        loop.settle_figures(unreleased, edges, 768.5e6)
+    with pytest.raises(loop.BenchError, match="samples"):
+        loop.settle_figures(trace[:40], edges, 768.5e6)
+
+
+def test_band_for_interpolates_one_over_f():
+    # 1/f linear in the band: f(b) = 1 / (1 ns + b * 0.06 ns)
+    found = [(band, 1 / (1e-9 + band * 0.06e-9)) for band in (0, 4, 8, 16)]
+    # 0.8 GHz sits at band 4.17, so band 4 is the highest still above it
+    assert loop.band_for(found, 0.8e9) == 4
+    assert loop.band_for(found, 1.2e9) == 0
+    # beyond the last band the line is extended
+    assert loop.band_for(found, 1 / (1e-9 + 20.5 * 0.06e-9)) == 20
+    # order of the measured bands does not matter
+    assert loop.band_for(list(reversed(found)), 0.8e9) == 4
