@@ -8,9 +8,9 @@ RTL     := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(s
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim models model pytest logic signoff test loop loop-settle loop-fault-fine clean
+.PHONY: all cosim models model loop-model pytest logic signoff test loop loop-settle loop-fault-fine clean
 
-all: cosim models model
+all: cosim models model loop-model
 
 #---- logic for ngspice d_cosim
 # vlnggen names the library after its first .v argument, so the sources are
@@ -47,6 +47,16 @@ $(BUILD)/model/Vsemra_model_top: $(MODEL_RTL) $(MODEL_SV)
 	verilator --binary --timing --sched-zero-delay -O3 -Wno-fatal -Wno-lint -Wno-style \
 	  --timescale 1ps/1fs --top-module semra_model_top -Mdir $(BUILD)/model \
 	  $(MODEL_RTL) $(MODEL_SV) > $(BUILD)/model.log 2>&1 || (tail -30 $(BUILD)/model.log; exit 1)
+
+#---- the model around the logic, for the loop bench's agreement run
+loop-model: $(BUILD)/loop_model/Vloop_model_top
+
+$(BUILD)/loop_model/Vloop_model_top: $(MODEL_RTL) model/semra_analog_model.sv benches/loop_model_top.sv
+	rm -rf $(BUILD)/loop_model && mkdir -p $(BUILD)/loop_model
+	verilator --binary --timing --sched-zero-delay -O3 -Wno-fatal -Wno-lint -Wno-style \
+	  --timescale 1ps/1fs --top-module loop_model_top -Mdir $(BUILD)/loop_model \
+	  $(MODEL_RTL) model/semra_analog_model.sv benches/loop_model_top.sv \
+	  > $(BUILD)/loop_model.log 2>&1 || (tail -30 $(BUILD)/loop_model.log; exit 1)
 
 #---- tests
 pytest:

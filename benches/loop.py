@@ -549,7 +549,7 @@ def warm_straps(band=0, fine=0, offset=0, start=False):
 #==============================================================================
 # Closed-loop deck
 #==============================================================================
-def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps, levels):
+def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps, levels, swing=1.2):
     lines = [f"* {title}"] + includes(env)
     if kind == "transistor":
         lines += [f".include {ROOT / 'cells/dco.spice'}", f".include {ROOT / 'cells/mmd.spice'}"]
@@ -560,7 +560,8 @@ def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps,
                   f".include {ROOT / 'model/mmd_behavioural.spice'}",
                   f".include {env['dir'] / 'dco_fit.spice'}",
                   wrap(f".subckt dco vdda vssa pbias en {bits} {phases}"),
-                  wrap(f"xmodel vdda vssa pbias en {bits} {phases} dco_behavioural"), ".ends dco",
+                  wrap(f"xmodel vdda vssa pbias en {bits} {phases} dco_behavioural"
+                       f" vswing={swing:.4f}"), ".ends dco",
                   ".subckt mmd vdda vssa ckv m0 m1 m2 m3 m4 rst fdiv",
                   "xmodel vdda vssa ckv m0 m1 m2 m3 m4 rst fdiv mmd_behavioural", ".ends mmd"]
     lines += [f".include {ANALOG_TOP}",
@@ -644,14 +645,9 @@ UPDATE_DELAY = 0.6e-9                     # logic delay, bridge edge and buffer 
 SETTLE_ALLOWANCE = 2e-9                   # after a fine update, before f_after is read
 
 
-def step_figures(trace, edges, supply, preset_fine, kp, kdco, vdd):
-    """Figures of the step run from its samples (see samples()), the rising
-    edge times at the output buffer and the supply current [(time, amps)].
-
-    The first used sample is the one whose fine code differs from the
-    preset. The sample before it was taken with the divider running and the
-    same fine code, so the code change between the two holds the step and
-    the warm start's alignment periods alone."""
+def first_used(trace, preset_fine):
+    """Index of the first used sample: the first whose fine code differs from
+    the preset, with a sample before it taken with the divider running."""
     if len(trace) < 3:
         raise BenchError(f"only {len(trace)} TDC samples in the step run")
     used = next((j for j, sample in enumerate(trace) if sample["valid"] and sample["fine"] != preset_fine),
@@ -662,6 +658,21 @@ def step_figures(trace, edges, supply, preset_fine, kp, kdco, vdd):
         raise BenchError(f"the first used sample {used} has no sample before it with the divider running")
     if used + 2 > len(trace):
         raise BenchError("the run ends at the first used sample")
+    return used
+
+
+def trajectory(trace, used):
+    return [(index, sample["error"], sample["code"], sample["fine"]) for index, sample in enumerate(trace[used:])]
+
+
+def step_figures(trace, edges, supply, preset_fine, kp, kdco, vdd):
+    """Figures of the step run from its samples (see samples()), the rising
+    edge times at the output buffer and the supply current [(time, amps)].
+
+    The sample before the first used one was taken with the divider running
+    and the same fine code, so the code change between the two holds the
+    step and the warm start's alignment periods alone."""
+    used = first_used(trace, preset_fine)
     before, first = trace[used - 1], trace[used]
     change = first["code"] - before["code"]
     code_error = abs(change + 8 * ALIGN_PERIODS + 8 * STEP_PERIODS)
@@ -694,8 +705,8 @@ def step_figures(trace, edges, supply, preset_fine, kp, kdco, vdd):
         "step_f_before_mhz": f_before / 1e6,
         "step_f_after_mhz": f_after / 1e6,
         "step_fine_change": after[0]["fine"] - preset_fine,
-        "trajectory": [(index, sample["error"], sample["code"], sample["fine"])
-                       for index, sample in enumerate(after)],
+        "step_pre_code": before["code"],
+        "trajectory": trajectory(trace, used),
     }
 
 
@@ -752,7 +763,107 @@ def step_run(env, fit, kind="transistor", folder_name="step"):
         writer.writerows(result["trajectory"])
     result["step_cpu_min"] = cpu / 60
     result["kp"], result["ki"] = kp, ki
+    result["ref_delay"] = ref_delay
     return result
+
+
+#==============================================================================
+# Agreement with the model
+#==============================================================================
+MODEL_TOP = ROOT / "build/loop_model/Vloop_model_top"
+
+
+def write_model_fit(path, env, band, samples):
+    """A fit file for the real-number model from this bench's own fit: the
+    period law through the band's three settled codes (every band gets the
+    same law; the run never leaves the band), ideal TDC thresholds, the DCO
+    running from the first update, no noise."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit_file
+    periods = [(fine, 1 / hz) for fine, hz in samples]
+    law = quadratic(periods)
+    values = dict(fref_hz=F_REF, temp_c=float(os.environ.get("SIGNOFF_TEMP", "25")), dco_temp_coeff=0.0,
+                  dco_tau_ps=0.0, dco_start_ps=1.0, dco_start_drift=0.0, dco_start_tau_ps=1.0,
+                  bias_settle_ps=0.0, tdc_out_ps=2000.0, mmd_delay_ps=400.0, mmd_ckv_phase=0.25,
+                  noise_white_hz2=0.0, noise_flicker_hz2=0.0, noise_placeholder=1)
+    fit_file.write_fit(path, env["corner"], values, [law] * 64, [float(i) for i in range(8)],
+                       notes=["Written by benches/loop.py from its own settled DCO runs for the",
+                              f"agreement of the step run; band {band} alone is fitted."])
+
+
+def model_trace(path):
+    """Words of the model run's trace, as debug_words() gives them."""
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 7:
+            raise BenchError(f"unparsed model trace line: {line}")
+        try:
+            edge, time, word = int(fields[0]), float(fields[1]) * 1e-12, int(fields[2])
+            reset, lock, lol = (int(fields[3]), int(fields[4]), int(fields[5]))
+            tau = float(fields[6])
+        except ValueError:
+            raise BenchError(f"unparsed model trace line: {line}")
+        error = word & 0xFFF
+        if error & 0x800:
+            error -= 0x1000
+        rows.append(({"error": error / 16, "fine": (word >> 12) & 0x3FF, "code": (word >> 22) & 0x3F,
+                      "lock": lock == 1, "lol": lol == 1, "mmd_rst": reset == 1,
+                      "valid": edge != GAIN_WRITE_EDGE}, time, tau))
+    if len(rows) < 10:
+        raise BenchError(f"the model run traced {len(rows)} REF edges")
+    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+
+
+def model_run(env, fit, kp, ki, ref_delay, shift, folder, tag):
+    fit_path = folder / "model_fit.txt"
+    trace = folder / f"{tag}.txt"
+    command = [str(MODEL_TOP), f"+semra_fit={fit_path}", f"+band={fit['band']}", f"+fine={fit['fine']}",
+               f"+offset={STEP_PERIODS}", f"+kp={kp}", f"+ki={ki}", f"+edges={STEP_EDGES}",
+               f"+gain_edge={GAIN_WRITE_EDGE}", f"+ref_delay_ps={ref_delay * 1e12:.3f}",
+               f"+release_ps={RELEASE_AT * 1e12:.3f}", f"+ref_step_ps={shift * 1e12:.3f}",
+               "+ref_step_at_ps=0", "+noise_on=0", f"+trace={trace}"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{tag}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the model run failed; see {folder / (tag + '.log')}")
+    return model_trace(trace)
+
+
+def agreement_figures(transistor, model):
+    """Largest difference of the two phase-error trajectories over the
+    samples from the step on, as a share of the step (16 steps)."""
+    count = min(len(transistor), len(model))
+    if count < SAMPLES_AFTER + 1:
+        raise BenchError(f"only {count} samples to compare after the step")
+    worst = max(abs(a[1] - b[1]) for a, b in zip(transistor[:count], model[:count]))
+    return 100 * worst / (8 * STEP_PERIODS)
+
+
+def model_agreement(env, fit, step):
+    """The model from the same start: same straps, gains and REF timing, its
+    TDC reference shifted so the samples ahead of the step read the same code
+    as on transistors, near its middle."""
+    if not MODEL_TOP.exists():
+        raise BenchError(f"{MODEL_TOP} is missing; run make loop-model first")
+    folder = env["dir"] / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_model_fit(folder / "model_fit.txt", env, fit["band"], fit["samples"])
+    period = 1 / fit["frequency"]
+    shift = 0.0
+    for attempt in range(2):
+        words, times, taus = model_run(env, fit, step["kp"], step["ki"], step["ref_delay"], shift, folder,
+                                       f"model{attempt}")
+        trace = samples(words, times)
+        used = first_used(trace, fit["fine"])
+        # the tau read before edge used + 1 is that of the sample before the step
+        miss = step["step_pre_code"] + 0.5 - taus[used]
+        if abs(miss) <= 0.25:
+            break
+        shift += miss * period / 8
+    return agreement_figures(step["trajectory"], trajectory(trace, used)), shift
 
 
 #==============================================================================
@@ -819,7 +930,8 @@ def settle_figures(trace, edges, target):
     }
 
 
-def settle_run(env, fit, kind):
+def settle_run(env, fit, kind, swing=1.2):
+    """swing: the ring's high level, which the behavioural phases take."""
     folder = env["dir"] / f"settle_{kind}"
     folder.mkdir(parents=True, exist_ok=True)
     band, fine, kdco = fit
@@ -837,7 +949,7 @@ def settle_run(env, fit, kind):
         if not link.exists():
             link.symlink_to(ROOT / "build")
     lines = closed_loop_deck(env, "loop settling run", kind, folder, Path("settle_registers.txt"), REF_DELAY,
-                             warm_straps(), reset_levels())
+                             warm_straps(), reset_levels(), swing)
     if kind != "transistor":
         top = behavioural_top(folder)
         lines = [line.replace(f".include {ANALOG_TOP}", f".include {top}") for line in lines]
@@ -899,6 +1011,7 @@ def main():
     if "step" in runs:
         band, fine, gain = fit_band_for(env, STEP_N * F_REF, folder, cpu_fit, points, found, fits)
         step_fitted = step_state(env, band, fine, gain, fits[band][1], folder, cpu_fit, points)
+        step_fitted["samples"] = fits[band][0]
     if "settle" in runs and settle_kind == "behavioural":
         if not MMD_MODEL.exists():
             raise BenchError(f"{MMD_MODEL} is missing; run make models first")
@@ -915,11 +1028,18 @@ def main():
     # the two runs are single-threaded ngspice processes, so they run side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
         step_job = pool.submit(step_run, env, step_fitted) if step_fitted else None
-        settle_job = pool.submit(settle_run, env, settle_fit, settle_kind) if "settle" in runs else None
+        # the behavioural phases swing to vring, as the ring does
+        swing = waves.read_raw_last(fits[settle_fit[0]][1] / "state.raw")["xa.xdco.vring"]
+        settle_job = (pool.submit(settle_run, env, settle_fit, settle_kind, swing)
+                      if "settle" in runs else None)
         step = step_job.result() if step_job else None
         settle = settle_job.result() if settle_job else None
 
     total = cpu_fit[0] / 60
+    if step and MODEL_TOP.exists():
+        agreement, shift = model_agreement(env, step_fitted, step)
+        figure("agreement_pct", round(agreement, 2))
+        figure("model_ref_shift_ps", round(shift * 1e12, 1))
     if step:
         for name in ("step_code_error_lsb", "step_correction_ratio", "samples_after_step", "power_mw",
                      "step_code_change", "step_landing_lsb", "step_first_error_lsb", "step_fine_change",

@@ -468,3 +468,19 @@ typical corner unless a note says otherwise.
    The loop bench takes its gains from the slope between codes, which both
    runs share, and reads the step's frequency change across one REF cycle,
    so neither figure carries the drift.
+
+6.17 Step run started in lock
+   The step run starts from the fit's state run at the preset code (bias,
+   vring and ring settled 147 ns from the kick, every node of the ring, the
+   TDC and the d2s_buffers saved at its last point). The node voltages are
+   read back with ``.ic``, so the operating point holds them and solves the
+   rest of the deck (divider held in reset, kit buffers, logic side). The
+   logic starts with warm_start, the strap offset of +2 periods as the step,
+   and the LOOP gains from the fitted DCO gain. REF is placed a quarter of a
+   DCO period after an output edge of the saved ring. At tt the divider is
+   released at REF edge 9, the samples of edges 10 to 12 read code 37 and
+   the first used sample, that of edge 13, reads 13: a change of -24 steps,
+   of which -8 are the warm start's alignment period and -16 the step. The
+   landing two and a half steps below the set point came from the DCO's
+   drift after the state (note 6.16) and the REF placement, which is now a
+   quarter period later.

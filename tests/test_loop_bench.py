@@ -310,3 +310,28 @@ def test_band_for_interpolates_one_over_f():
     assert loop.band_for(found, 1 / (1e-9 + 20.5 * 0.06e-9)) == 20
     # order of the measured bands does not matter
     assert loop.band_for(list(reversed(found)), 0.8e9) == 4
+
+
+def test_agreement_known_answer():
+    transistor = [(k, -16.5 + k, 15 + k, 650) for k in range(14)]
+    # the model lags by one step at sample 5 only: 1/16 of the step
+    model = [(k, -16.5 + k - (1.0 if k == 5 else 0.0), 15 + k, 650) for k in range(14)]
+    assert loop.agreement_figures(transistor, model) == pytest.approx(100 / 16)
+    # the order of the two runs does not matter
+    assert loop.agreement_figures(model, transistor) == pytest.approx(100 / 16)
+    with pytest.raises(loop.BenchError):
+        loop.agreement_figures(transistor[:5], model)
+
+
+def test_model_trace_reader(tmp_path):
+    word = (15 << 22) | (653 << 12) | ((-264) & 0xFFF)
+    lines = ["# edge time_ps rdata mmd_rst lock lol tdc_tau"]
+    lines += [f"{k} {6000 + k * 20000:.1f} {word} 0 0 0 15.25" for k in range(12)]
+    (tmp_path / "trace.txt").write_text("\n".join(lines) + "\n")
+    words, times, taus = loop.model_trace(tmp_path / "trace.txt")
+    assert words[0]["code"] == 15 and words[0]["fine"] == 653 and words[0]["error"] == -16.5
+    assert times[1] == pytest.approx(26e-9) and taus[0] == 15.25
+    assert not words[loop.GAIN_WRITE_EDGE]["valid"]
+    (tmp_path / "bad.txt").write_text("\n".join(lines[:5] + ["7 x 1 0 0 0 1.0"]) + "\n")
+    with pytest.raises(loop.BenchError):
+        loop.model_trace(tmp_path / "bad.txt")
