@@ -226,7 +226,10 @@ def fit_deck(env, title, band_levels, fine, stop, store_from, state_folder=None)
     lines += [f".include {ROOT / 'cells/dco.spice'}"] + ring_top()
     lines += ["vdda vdda 0 {vdd}"] + [f"vband{i} band_bit{i} 0 {level}" for i, level in enumerate(band_levels)]
     lines += [wrap("xa vdda 0 " + " ".join(levels) + " ring_top")]
-    lines += state_lines(state_folder) if state_folder else [ring_kick(), NODESET]
+    # a start from the kick is a start just after en, with the DAC's gate
+    # filters bypassed; a saved state carries the bypass ramp on
+    lines += state_lines(state_folder) if state_folder else [ring_kick(), ".ic v(xa.xdco.xdac.ramp)={vdd}",
+                                                             NODESET]
     lines += [f".options {OPTIONS}", f".tran 20p {stop:.4e} {store_from:.4e} {step_limit(0.8e9)}"]
     return lines
 

@@ -69,6 +69,76 @@ typical corner unless a note says otherwise.
    the same decks. The ``dco`` bench with the new cell gives the range,
    overlap and common-mode start figures of the README.
 
+1.9 Reference chain noise
+   With the gates of xmain and the DAC sources on their diodes, the DCO
+   noise measurement (``model/dco_noise.py``) gave L(1 MHz) = -74.5, -79.5
+   and -73.1 dBc/Hz near 0.8 GHz at tt, ss_hot and ff_cold. The bias core
+   and the 10 uA reference copy (xbias.xn1, xrdio and xmsnk lead), carried
+   into xmain by a mirror ratio of 57, gave -74.9 dBc/Hz at tt on their own,
+   and the ring itself -104.9 dBc/Hz. The gates now sit behind
+   res_xhigh_po resistors of 530 and 740 kohm into their own gate
+   capacitance. The pole, read from the noise runs, lies near 50 kHz at tt
+   rather than the 100 kHz of the plan, because at 100 kHz the chain alone
+   would still give about -94 dBc/Hz at ff_cold. The same measurement now
+   gives -98.3, -101.4 and -96.8 dBc/Hz (table in the README). The largest
+   part left is the filtered chain at ff_cold (-98.7 dBc/Hz), and the ring
+   gives -104 to -106 dBc/Hz at every corner, so no current was added to
+   the ring or its sources.
+
+1.10 PMOS filter bypass never conducted
+   The first filtered cell shorted the resistors with PMOS switches while
+   en was low. The gates sit near 0.6 V, because the kit's long PMOS needs
+   about 1.2 V of gate drive at 2 uA a unit, so the switches never turned
+   on. In a stand-alone start-up deck gmain stayed 0.18 V above pmain and
+   the ring ran at a third of its frequency. The bypasses are NMOS
+   switches.
+
+1.11 Filter engaged before the diodes settled
+   With the bypass opened by a ramp about 120 ns after en, the charge that
+   the en edge pulls out of the DAC gates was still being replaced through
+   pfine, and 19 mV were left on gfine. At tt in band 32 the ring then
+   drifted by 1% over 2 us while the filter removed it. The bypasses now
+   stay fully on until a ramp of 0.5 uA into 0.8 pF crosses an inverter
+   threshold, 1.4, 1.7 and 1.8 us after en at ff_cold, tt and ss_hot, when
+   the gates are within 0.01 mV of their diodes. Opening the switches left
+   0.21 mV on the gates at ss_hot. Half-width dummy switches on the gate
+   side now take back that charge, which leaves 0.05 to 0.09 mV at the
+   three corners, a step of about 0.05% in the ring current. These figures
+   come from stand-alone schematic decks that start like the product (not
+   project benches). The ring still starts 3.9 to 10.2 ns after en at the
+   three corners (``en_start_ns`` of the ``dco`` bench, bands 0 and 63).
+
+1.12 Logic supply ripple on the main source gate
+   xcomp coupled en, a kit buffer output on vddd, straight into the gate of
+   xmain. With 20 mV (amplitude) of 6.25 MHz ripple on that buffer's supply
+   the ``dco`` bench measured 0.33% peak frequency deviation near 0.8 GHz at
+   tt, against 0.02%. xcomp and xdump are now driven from ena, a copy of en
+   made by two inverters on vdda, and the same case gives 0.004 to 0.009%
+   at the three corners (row ``supply_ripple_fm``).
+
+1.13 Too few steps a period in the dco bench
+   The ``dco`` bench set its step limit from the mean period of a group of
+   points, which left about 38 steps a period at the fastest point, under
+   the project's 50. The limit now follows the fastest point with slack for
+   its estimate, and a group whose fastest point got fewer than 50 steps is
+   run again with a wider margin. Four periods are measured at each point
+   instead of ten. On the shared machine, with about six ngspice runs at
+   once, the bench took 338 to 366 CPU seconds a corner with its new cases,
+   against 394 to 410 s before these changes.
+
+1.14 Gates frozen at the operating point in bench runs
+   A bench deck that starts from an operating point with en high has the
+   filters engaged from the start, and the ring's own start then moves feed
+   and couples charge into the gates, which the filters hold for some us.
+   The noise run at tt read its carrier 0.3% low that way, and a ``dco``
+   bench run that started so read the span of band 5 at tt 2.5% short (a
+   code change couples charge into gfine through the switched cells, which
+   the filter now removes over a few us instead of the diode within about
+   100 ns, so a fast code step reaches the ring about 2.5% short). The
+   sweep, common-mode start and noise decks now hold ramp at vdda at the
+   start, as after en in the IP, so the diodes set the gates while the ring
+   runs. The ripple case keeps the filters engaged.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
@@ -230,6 +300,128 @@ typical corner unless a note says otherwise.
    When mmd_rst rose during a scheduled divider edge, the behavioural divider
    looped on ``#0``. The pending edge is now dropped when reset is seen.
 
+5.10 Half-cycle path from the TDC capture
+   The falling-edge capture fed the nearest-pattern search, the error sum,
+   two 17 x 13 multipliers and the clamps, which all had to settle in the
+   10 ns before the next rising edge. A first version of ``flow/timing.sh``
+   (Yosys with its default abc script, no buffering, OpenSTA on
+   ss_100C_1v60, unplaced, 5% derate) gave -46.1 ns on that path for the
+   landed logic, and the final script still gives -25.2 ns there and
+   -10.0 ns on the REF-to-REF paths. The word is now decoded by a 256-entry
+   table as it arrives and the gains' multiples of the code are picked
+   before the capture, while every term of the replica's wander and set point
+   is multiplied a cycle ahead. Only two four-operand sums and the code clamp
+   remain in the half cycle, and the integral is clamped where it is read
+   rather than where it is stored. The final script gives +0.53 ns for the
+   half cycle, +1.31 ns from the TDC inputs (4 ns after REF) to the falling
+   edge and +3.73 ns REF to REF.
+
+5.11 Prefix adders folded into ripple chains
+   With abc's default script the mapped adders were chains of maj3 cells, each
+   about 0.9 ns at ss_100C_1v60, whatever structure Yosys had built. The
+   timing script maps Yosys's Brent-Kung trees with a plain delay map
+   (``strash; map``) followed by sizing, which keeps them logarithmic. The
+   stock flow's own abc script does the same folding, so its synthesis needs
+   a care of the same kind.
+
+5.12 MASH carry chain on FDIV
+   The three accumulators of the MASH added in series within one FDIV cycle,
+   16.3 ns against 10 ns with ripple adders and 9.5 ns with prefix adders.
+   Each stage now adds the registered residue of the stage before, and the
+   carries are delayed to match (Y = z^-2 F + (1 - z^-1)^3 E3). The replica
+   is the same module, so it stays matched, and the FDIV domain has
+   +1.85 ns.
+
+5.13 Reset recovery into the falling-edge flip-flops
+   One synchroniser flip-flop drove the asynchronous reset of every register,
+   and the falling-edge captures had half a cycle for it: the recovery check
+   missed by 5.1 ns. The captures now load on every falling edge without a
+   reset, and five reset branches, one a block, take the synchronised reset
+   on the falling edge, so each branch has half a cycle to spread and every
+   register still leaves reset on the same rising edge. The sequencer's
+   branch alone drives 442 flip-flops, which no synthesis step buffers, so
+   the timing script has the flow's repair_design buffer the high-fanout
+   nets on a trial placement before it times the netlist unplaced. Recovery
+   then has +7.33 ns, and no pin breaks the slew or load limits.
+
+5.14 Locked code off the set point in fractional mode
+   The first 1 + MMD_LATENCY intervals after a loop close are set by the
+   sequencer and the next by the cleared MASH, so none of them carries F, and
+   the divider fell 3F periods behind the replica's ideal. The loop absorbed
+   that as phase, so the code locked near 31.5 + 24F and folded past 63 above
+   F = 0.7. The pipelined MASH adds two more such intervals. The lag of
+   (MMD_LATENCY + 4) F periods is now put back as whole periods in the three
+   MASH intervals (at most two each) and the replica starts with the rest,
+   which replaces the start value of note 5.33. Each MASH interval adds what
+   the lag has grown to by its end, rounded, less what the ones before
+   added: the first spreading, up to two periods an interval, ran one
+   period ahead of the lag at N = 15, F = 0.99 with latency 0 and made early
+   and late samples in the logic bench. Around the model package
+   (``tb_fractional``, latency 1, and the logic bench's own model for
+   latency 0) the raw code stays within 16 to 47 at N = 8 and 15 for F from
+   0.01 to 0.99, and cold starts lock 11.9 to 12.5 us after reset.
+
+5.15 First modulus clamped at N = 8
+   With MMD_LATENCY = 0 the sequencer asks for a first modulus of N - 8, which
+   the divider's lower limit of 4 raises at N = 8, so the first interval was 4
+   periods longer than the replica's lead assumed and the code locked near
+   zero. The replica now takes its start from the first modulus actually set.
+
+5.16 MASH sum not exact over 2^16 edges
+   For an odd F the second and third accumulators of a 16-bit MASH 1-1-1 do
+   not return after 2^16 edges, and the output summed to F + 1. For odd F the
+   second stage now takes half an LSB and the third a quarter LSB on every
+   edge (17 and 18-bit accumulators). Every accumulator then returns to zero,
+   the sum over any 2^16 outputs after the two of the pipeline fill is exactly
+   F, the output keeps -3 to +4, and the error lies under the 60 dB per decade
+   envelope for every code tested (``tests/test_mash.py``).
+
+5.17 Acquisition gear peaking
+   Four times kp and sixteen times ki gave 6.7 MHz and 3.3 dB at nominal KDCO
+   and 11.3 dB at twice KDCO, because the same damping holds only in
+   continuous time. The gear is now twice kp and four times ki for 48 cycles:
+   1.2 to 6.3 MHz and at most 3.3 dB of peaking from half to twice KDCO, and a
+   16-step phase error settles within 2 steps in half the cycles it takes
+   without the gear (model, ``tests/test_loop_gain.py``). In the behavioural
+   loop bench of that time (``tb_loop``, before the logic bench replaced it)
+   the fractional lock came 2.0 us after loop close, against 2.7 us without
+   the gear.
+
+5.18 Spacing correction biased by the loop
+   The code-density count assumes the sub-period phase at each REF edge is
+   spread evenly. In lock the proportional path moves each later sample by a
+   share of the last quantisation error, which depends on where that sample
+   fell in its step, so unequal steps are sampled unequally. Fed without a
+   loop, the correction meets 0.015 step with a 0.5-step planted pattern
+   (0.0023 step, ``tb_tdc_decode``). In fractional lock at 15.37 around the
+   model package, with the pattern added to its thresholds, it leaves
+   0.003 step from a 0.05-step pattern but 0.027 (Icarus) to 0.031 step
+   (Verilator) from a 0.5-step one (``tb_fractional``), which stays in as a
+   listed miss. Attempts, the first
+   three with the testbench's own DCO before the model package landed: the
+   plain count with phase 0 as reference (0.034 step); entries free of their
+   common part, which is only a phase offset (0.023 to 0.025 step); in a
+   REF-rate Python model of the loop, a refinement by the mean error of each
+   phase (0.021 to 0.026 step) and first-order corrections for the samples
+   that the last proportional kick moved across an edge (worse). With
+   spacing errors of 0.1 step, about what the ``tdc`` bench reports, two
+   patterns around the model leave 0.014 and 0.015 step, so the correction
+   has no margin even there.
+
+5.19 Testbench divider start raced the DCO update
+   In the first ``tb_fractional``, around its own DCO, the divider model
+   started in one process and fired in another, both woken by the DCO
+   update. Verilator woke them in the other order, the first divider edge
+   came a REF cycle late, and the replica was a cycle out of step at N = 8.
+   One process then started, stopped and fired the divider. The testbench
+   now closes the loop around the model package instead.
+
+5.20 More Icarus 13 limits
+   Icarus rejects packed array parameters, unpacked array ports of tasks and
+   whole unpacked array assignments, so the phase table is eight 256-bit
+   constants and arrays are copied element by element. It also carries X
+   through the loop filter until its trim tables have filled, 16 cycles after
+   reset, which the unit tests wait for.
 5.30 First sample one period above the set point
    With a divider latency of one, the value on m at the release sets the
    first two intervals, so their lead is odd, and with the DCO on the phase

@@ -43,9 +43,10 @@
 //                                                       range
 //  6     CAL     [15:0]   kp            r       4654    proportional gain in use
 //                [31:16]  ki            r       582     integral gain in use
-//  7     DEBUG   [11:0]   error         r       0       phase error, signed, 1/16 step
-//                [21:12]  fine          r       0       fine code
-//                [27:22]  code          r       0       raw TDC code
+//  7     DEBUG   [15:0]   error         r       0       phase error, signed, 1/256 step,
+//                                                       held at +-128 steps
+//                [25:16]  fine          r       0       fine code
+//                [31:26]  code          r       0       raw TDC code
 //  8     KDCO    [9:0]    kdco          r       288     fine-code gain in use, in
 //                                                       50 MHz / 2^17 (381.5 Hz)
 //                [15:10]  band          r       0       band of the last calibration
@@ -120,7 +121,7 @@ module semra_regs
     input  logic        apply_pending,
     input  logic [3:0]  state,
     input  logic        byp_sel,
-    input  logic [11:0] debug_error,
+    input  logic [15:0] debug_error,
     input  logic [9:0]  debug_fine,
     input  logic [5:0]  debug_code,
     output logic        lol
@@ -264,7 +265,7 @@ module semra_regs
             ADDR_TIMING: reg_rdata = {16'd0, dco_wait, bias_wait};
             ADDR_STATUS: reg_rdata = status_word;
             ADDR_CAL:    reg_rdata = {ki, kp};
-            ADDR_DEBUG:  reg_rdata = {4'd0, debug_code, debug_fine, debug_error};
+            ADDR_DEBUG:  reg_rdata = {debug_code, debug_fine, debug_error};
             ADDR_KDCO:   reg_rdata = {6'd0, kdco_fine, kdco_band, kdco};
             default:     reg_rdata = 32'd0;
         endcase

@@ -73,5 +73,6 @@ icarus         tdc_decode tb_tdc_decode
 icarus         logic_lat1 tb_logic "$MODEL"
 verilator_run  logic_lat1_verilator tb_logic "$MODEL"
 icarus         logic_lat0 tb_logic -DSEMRA_TB_ANALOG "$ROOT/tb/tb_analog.sv" -P tb_logic.MMD_LATENCY=0
+verilator_run fractional_lat1 tb_fractional "$MODEL"; verilator_run fractional_lat0 tb_fractional -DSEMRA_TB_ANALOG "$ROOT/tb/tb_analog.sv" -GMMD_LATENCY=0
 
 python3 "$ROOT/tb/summary.py" "$RUNS"
