@@ -26,10 +26,10 @@ STEPS_PER_PERIOD = 50                     # time steps a DCO period, for every f
 # ---- settling run
 SETTLE_N, SETTLE_F = 15, 24248            # N + F = 15.37 (F = 0.37 x 2^16, rounded)
 SETTLE_OFFSET = -2                        # periods at loop close: the first used samples read 16 steps high
-SETTLE_MAX_CYCLES = 220
+SETTLE_MAX_CYCLES = 200
 HOLD_CYCLES = 64
 REF_DELAY = 10e-9
-FIRST_WRITE = 4                           # REF cycle of the first register write
+FIRST_WRITE = 2                           # REF edge of the first register write, rst_n rising at RELEASE_AT
 SET_UP_ORDER = ("FREQ", "LOOP", "PRESET", "TIMING", "CTRL")
 
 # ---- step run
@@ -228,7 +228,7 @@ def fit_deck(env, title, band_levels, fine, stop, store_from, state_folder=None)
     lines += [wrap("xa vdda 0 " + " ".join(levels) + " ring_top")]
     # a start from the kick is a start just after en, with the DAC's gate
     # filters bypassed; a saved state carries the bypass ramp on
-    lines += state_lines(state_folder) if state_folder else [ring_kick(), ".ic v(xa.xdco.xdac.ramp)={vdd}",
+    lines += state_lines(state_folder) if state_folder else [ring_kick(), f".ic v(xa.xdco.xdac.ramp)={env['vdd']}",
                                                              NODESET]
     lines += [f".options {OPTIONS}", f".tran 20p {stop:.4e} {store_from:.4e} {step_limit(0.8e9)}"]
     return lines
@@ -433,7 +433,7 @@ def register_file(path, writes, reads, debug_address, ref_delay, release):
 def set_up_writes(freq_word, kp, ki, preset, timing, mode):
     """The start-up writes, CTRL last. The reset synchroniser releases the
     registers on the second REF edge after rst_n, so the first write waits
-    for the edge after that."""
+    for the edge after that (note 6.10)."""
     values = {"FREQ": freq_word, "LOOP": (ki << 16) | kp, "PRESET": preset, "TIMING": timing,
               "CTRL": 1 | (MODE[mode] << 1)}
     return [(FIRST_WRITE + index, ADDR[name], values[name]) for index, name in enumerate(SET_UP_ORDER)]
@@ -945,7 +945,7 @@ def settle_run(env, fit, kind, swing=1.2):
     writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, timing, "fractional")
     reads = read_backs(writes)
     register_file(folder / "settle_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
-                  ADDR["DEBUG"], REF_DELAY, REF_DELAY + 1.5 * T_REF)
+                  ADDR["DEBUG"], REF_DELAY, RELEASE_AT)
     if kind != "transistor":
         # Icarus opens the divider model by a path relative to the run folder
         link = folder / "build"

@@ -51,8 +51,8 @@ def rdata_vcd(path, samples):
 def test_set_up_writes_wait_for_reset_release():
     writes = loop.set_up_writes(15 << 16, 100, 7, 3, 0x1002, "fractional")
     assert [address for _, address, _ in writes] == [1, 2, 3, 4, 0]
-    # the synchroniser releases on the edge of cycle 3, so nothing lands there
-    assert min(edge for edge, _, _ in writes) == 4
+    # rst_n rises before edge 0 and the synchroniser releases on edge 1
+    assert min(edge for edge, _, _ in writes) == 2
     assert writes[3][2] == 0x1002
     assert writes[-1][2] == 1 | (1 << 1)
 
@@ -60,14 +60,14 @@ def test_set_up_writes_wait_for_reset_release():
 def test_register_file_reads_back_all_but_ctrl(tmp_path):
     writes = loop.set_up_writes(15 << 16 | 24248, 100, 7, 3, 0x1002, "integer")
     reads = loop.read_backs(writes)
-    assert [(edge, address) for edge, address, _ in reads] == [(9, 1), (10, 2), (11, 3), (12, 4)]
+    assert [(edge, address) for edge, address, _ in reads] == [(7, 1), (8, 2), (9, 3), (10, 4)]
     assert reads[1][2] == (7 << 16) | 100
     loop.register_file(tmp_path / "registers.txt", writes, [(edge, address) for edge, address, _ in reads],
                        7, loop.REF_DELAY, 40e-9)
     rows = (tmp_path / "registers.txt").read_text().splitlines()
     assert len(rows) == 1 + 2 + 2 * (5 + 4)
     # a write is set up half a cycle ahead of its edge
-    assert float(rows[3].split()[0]) == pytest.approx(loop.REF_DELAY + 3.5 * loop.T_REF)
+    assert float(rows[3].split()[0]) == pytest.approx(loop.REF_DELAY + 1.5 * loop.T_REF)
 
 
 def test_read_back_passes_and_fails(tmp_path):
