@@ -52,6 +52,7 @@ ARM_PHASE = 0.25
 # ---- settled DCO runs
 SETTLE_START = 110e-9                     # vring settles with a time constant of about 40 ns
 STATE_SETTLE = 30e-9                      # after a code change from a saved state
+STATE_CODES = 4                           # the step state's code may miss 0.8 GHz by this much
 SETTLE_PERIODS = 20
 # bands and segment lengths of the band run, fast bands first
 BAND_SEGMENTS = ((0, 12e-9), (4, 12e-9), (8, 14e-9), (16, 20e-9))
@@ -362,7 +363,9 @@ def fit_band_for(env, target, folder, cpu_total, points, found, fits):
 
 def step_state(env, band, fine, gain, state, folder, cpu_total, points):
     """The step run's start: the ring at the preset code of 0.8 GHz, run on
-    from the band's saved state and saved again."""
+    from the band's saved state and saved again. A short run after a code
+    change reads the frequency to about 0.05% (note 6.16), so a code within
+    STATE_CODES of the target stands; further off, the code is moved once."""
     target = STEP_N * F_REF
     code = round(fine)
     for attempt in range(2):
@@ -370,7 +373,7 @@ def step_state(env, band, fine, gain, state, folder, cpu_total, points):
                                        state_folder=state, save_state=True)
         cpu_total[0] += cpu
         error = (target - frequency) / gain
-        if abs(error) <= 1.5:
+        if abs(error) <= STATE_CODES:
             break
         code = round(code + error)
     else:

@@ -663,16 +663,52 @@ typical corner unless a note says otherwise.
 
 6.17 Step run started in lock
    The step run starts from the fit's state run at the preset code (bias,
-   vring and ring settled 147 ns from the kick, every node of the ring, the
+   vring and ring run on from a settled state, every node of the ring, the
    TDC and the d2s_buffers saved at its last point). The node voltages are
    read back with ``.ic``, so the operating point holds them and solves the
    rest of the deck (divider held in reset, kit buffers, logic side). The
    logic starts with warm_start, the strap offset of +2 periods as the step,
-   and the LOOP gains from the fitted DCO gain. REF is placed a quarter of a
-   DCO period after an output edge of the saved ring. At tt the divider is
-   released at REF edge 9, the samples of edges 10 to 12 read code 37 and
-   the first used sample, that of edge 13, reads 13: a change of -24 steps,
-   of which -8 are the warm start's alignment period and -16 the step. The
-   landing two and a half steps below the set point came from the DCO's
-   drift after the state (note 6.16) and the REF placement, which is now a
-   quarter period later.
+   and the LOOP gains from the fitted DCO gain. REF rises a quarter of a DCO
+   period after an output edge of the saved ring. At tt the divider is
+   released at REF edge 9, the samples of edges 10 to 12 read code 39 and
+   the first used sample, that of edge 13, reads 15: a change of -24 steps,
+   of which -8 are the warm start's alignment period and -16 the step. With
+   REF on the output edge instead, the samples read 37 and 13, 2.5 steps low,
+   so the landing follows the REF placement and the DCO's drift after the
+   state (note 6.16), while the code change does not.
+
+6.18 Behavioural settling run
+   With the whole analog top around the behavioural DCO and divider (627
+   MOSFETs) the settling run cost 0.93 to 1.0 CPU s a simulated ns at 26 ps
+   steps (tt, profiling copy). Its top now leaves out what only feeds the
+   two models or loads a transistor ring alike: the bias, the band, fine,
+   modulus, divider-reset and enable buffers, and the d2s dummies. The REF
+   buffer, the TDC with its output buffers, both d2s_buffers and the clock
+   switch stay, 416 MOSFETs at 0.42 s per ns. The bench writes that top from
+   ``cells/semra_analog.spice`` at each run.
+
+   The behavioural phases first swung to 1.2 V, where the ring swings to
+   vring (1.34 V at tt). At tt the loop pulled in within 30 REF cycles, but
+   five single samples after that read 8 to 25 steps off, each restarting
+   the 64-cycle lock count: the lock flag came 3.5 us after the loop close
+   and the run took 30.6 CPU minutes. With the phases swinging to the state
+   run's vring, the same start gave no such sample, the flag came 1.64 us
+   after the loop close, and the run took 15.7 CPU minutes (rms error
+   0.46 LSB, 98 ppm). The TDC's counter captures lose their margin when the
+   phases swing 10% lower, which the review's finding D6 predicts for the
+   captures clocked from the ratioed level-shifter nodes.
+
+   In both runs the acquisition gear turned a first error of 17.5 steps into
+   a fine-code step of about 300 codes, which clipped the code at 0 for four
+   REF cycles and grew the error to 24.6 steps before the pull-in.
+
+6.19 Fine bus reversed in the analog top
+   A copy whose analog top wires fine0 to fine9 into the DCO in reverse
+   order (``tests/faults/fine_bus_reversed.patch``, ``make loop-fault-fine``,
+   run loop_fault_fine_tt at tt, outside CI, with the fine_dac before its
+   gate filters) read the preset code 581 as 649, so the DCO ran at
+   808.7 MHz. The samples ahead of the step read 7.5 steps above their
+   target and the first used sample -7.5 steps. The proportional step of
+   +33 codes took the DCO from 808.71 to 780.94 MHz, so
+   ``step_correction_ratio`` read -7.41 against 0.75 to 1.33 and the row
+   fails; ``step_code_error_lsb`` read 1, within its limit.

@@ -87,3 +87,21 @@ def test_table(tmp_path):
         waves.read_table(write(tmp_path, "u.txt", " 0 1\n 1e-9 abc\n"))
     with pytest.raises(waves.WaveError):
         waves.read_table(write(tmp_path, "v.txt", ""))
+
+
+def test_edges_between():
+    edges = [1e-9, 2e-9, 3e-9, 4e-9]
+    assert waves.edges_between(edges, 2e-9, 4e-9) == [2e-9, 3e-9]
+    assert waves.edges_between(edges, 5e-9, 6e-9) == []
+    with pytest.raises(waves.WaveError):
+        waves.edges_between(edges, 3e-9, 3e-9)
+
+
+def test_raw_last_rejects_text_and_complex(tmp_path):
+    write(tmp_path, "ascii.raw", "Title: x\nNo. Variables: 1\nNo. Points: 1\nVariables:\n 0 time time\nValues:\n0 0\n")
+    with pytest.raises(waves.WaveError):
+        waves.read_raw_last(tmp_path / "ascii.raw")
+    header = "Title: x\nFlags: complex\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\nBinary:\n"
+    (tmp_path / "complex.raw").write_bytes(header.encode() + bytes(16))
+    with pytest.raises(waves.WaveError):
+        waves.read_raw_last(tmp_path / "complex.raw")
