@@ -4,6 +4,7 @@
 #------------------------------------------------------------------------------
 import csv
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -52,7 +53,7 @@ ARM_PHASE = 0.25
 # ---- settled DCO runs
 SETTLE_START = 110e-9                     # vring settles with a time constant of about 40 ns
 STATE_SETTLE = 30e-9                      # after a code change from a saved state
-STATE_CODES = 4                           # the step state's code may miss 0.8 GHz by this much
+STATE_CODES = 8                           # the step state's code may miss 0.8 GHz by this much
 SETTLE_PERIODS = 20
 # bands and segment lengths of the band run, fast bands first
 BAND_SEGMENTS = ((0, 12e-9), (4, 12e-9), (8, 14e-9), (16, 20e-9))
@@ -363,9 +364,10 @@ def fit_band_for(env, target, folder, cpu_total, points, found, fits):
 
 def step_state(env, band, fine, gain, state, folder, cpu_total, points):
     """The step run's start: the ring at the preset code of 0.8 GHz, run on
-    from the band's saved state and saved again. A short run after a code
-    change reads the frequency to about 0.05% (note 6.16), so a code within
-    STATE_CODES of the target stands; further off, the code is moved once."""
+    from the band's saved state and saved again. Runs after a code change
+    of 256 read the frequency to about 0.1% (note 6.16), so the code from
+    their quadratic may miss by a few codes; one within STATE_CODES of the
+    target stands (0.1% at 0.8 GHz), and further off the code is moved once."""
     target = STEP_N * F_REF
     code = round(fine)
     for attempt in range(2):
@@ -606,6 +608,32 @@ RECORD = " ".join(["d_clk_ref", "d_lock", "d_lol", "d_mmd_rst"] + [f"d_rdata{i}"
 #==============================================================================
 # DEBUG words
 #==============================================================================
+def debug_format(package=ROOT / "rtl/semra_pkg.sv"):
+    """(error fraction bits, error width) of the DEBUG word, from the logic's
+    package, so the bench follows a change of the error format. DEBUG holds
+    the error from bit 0, the fine code above it and the raw code on top."""
+    values = {}
+    try:
+        text = Path(package).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {package}: {error}")
+    for name in ("ERROR_FRACTION", "DEBUG_ERROR_WIDTH"):
+        found = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if not found:
+            raise BenchError(f"{package} defines no {name}")
+        values[name] = int(found.group(1))
+    if values["DEBUG_ERROR_WIDTH"] + 16 != 32:
+        raise BenchError(f"DEBUG holds {values['DEBUG_ERROR_WIDTH']} error bits, the bench reads 16")
+    return values["ERROR_FRACTION"], values["DEBUG_ERROR_WIDTH"]
+
+
+def decode_debug(word, fraction, width):
+    error = word & ((1 << width) - 1)
+    if error >> (width - 1):
+        error -= 1 << width
+    return error / (1 << fraction), (word >> width) & 0x3FF, (word >> (width + 10)) & 0x3F
+
+
 def debug_words(wires, edges, bus_edges=()):
     """The DEBUG word just before each REF edge, as {error, fine, code}.
 
@@ -613,14 +641,12 @@ def debug_words(wires, edges, bus_edges=()):
     from the TDC sample of edge k-2, and the raw code captured on the falling
     edge after edge k-1, which is the sample of edge k-1. Words of the edges
     in bus_edges carry a register write or read-back instead."""
+    fraction, width = debug_format()
     names = [f"d_rdata{i}" for i in reversed(range(32))]
     words = []
     for index, edge in enumerate(edges):
-        word = waves.bus_at(wires, names, edge)
-        error = word & 0xFFF
-        if error & 0x800:
-            error -= 0x1000
-        words.append({"error": error / 16, "fine": (word >> 12) & 0x3FF, "code": (word >> 22) & 0x3F,
+        error, fine, code = decode_debug(waves.bus_at(wires, names, edge), fraction, width)
+        words.append({"error": error, "fine": fine, "code": code,
                       "lock": waves.value_at(wires["d_lock"], edge) == "1",
                       "lol": waves.value_at(wires["d_lol"], edge) == "1",
                       "mmd_rst": waves.value_at(wires["d_mmd_rst"], edge) == "1",
@@ -799,6 +825,7 @@ def write_model_fit(path, env, band, samples):
 
 def model_trace(path):
     """Words of the model run's trace, as debug_words() gives them."""
+    fraction_width = debug_format()
     rows = []
     for line in Path(path).read_text().splitlines():
         if line.startswith("#") or not line.strip():
@@ -812,10 +839,8 @@ def model_trace(path):
             tau = float(fields[6])
         except ValueError:
             raise BenchError(f"unparsed model trace line: {line}")
-        error = word & 0xFFF
-        if error & 0x800:
-            error -= 0x1000
-        rows.append(({"error": error / 16, "fine": (word >> 12) & 0x3FF, "code": (word >> 22) & 0x3F,
+        error, fine, code = decode_debug(word, *fraction_width)
+        rows.append(({"error": error, "fine": fine, "code": code,
                       "lock": lock == 1, "lol": lol == 1, "mmd_rst": reset == 1,
                       "valid": edge != GAIN_WRITE_EDGE}, time, tau))
     if len(rows) < 10:

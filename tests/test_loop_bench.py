@@ -323,8 +323,28 @@ def test_agreement_known_answer():
         loop.agreement_figures(transistor[:5], model)
 
 
+def debug_word(error, fine, code):
+    fraction, width = loop.debug_format()
+    return (code << (width + 10)) | (fine << width) | (round(error * (1 << fraction)) & ((1 << width) - 1))
+
+
+def test_debug_format_follows_the_package(tmp_path):
+    fraction, width = loop.debug_format()
+    assert loop.decode_debug(debug_word(-16.5, 653, 15), fraction, width) == (-16.5, 653, 15)
+    assert loop.decode_debug(debug_word(7.25, 1023, 63), fraction, width) == (7.25, 1023, 63)
+    # a package in 1/16 step with a 16-bit field reads a sixteenth as one
+    package = tmp_path / "pkg.sv"
+    package.write_text("localparam int ERROR_FRACTION = 4;\nlocalparam int DEBUG_ERROR_WIDTH = 16;\n")
+    assert loop.decode_debug(0x0010, *loop.debug_format(package)) == (1.0, 0, 0)
+    package.write_text("localparam int ERROR_FRACTION = 4;\n")
+    with pytest.raises(loop.BenchError, match="DEBUG_ERROR_WIDTH"):
+        loop.debug_format(package)
+    with pytest.raises(loop.BenchError):
+        loop.debug_format(tmp_path / "absent.sv")
+
+
 def test_model_trace_reader(tmp_path):
-    word = (15 << 22) | (653 << 12) | ((-264) & 0xFFF)
+    word = debug_word(-16.5, 653, 15)
     lines = ["# edge time_ps rdata mmd_rst lock lol tdc_tau"]
     lines += [f"{k} {6000 + k * 20000:.1f} {word} 0 0 0 15.25" for k in range(12)]
     (tmp_path / "trace.txt").write_text("\n".join(lines) + "\n")

@@ -90,7 +90,9 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the logic for d_cosim and runs the transistor loop at the typical corner, printing its lock figures |
+| `make loop` | Builds the logic and runs the `loop` bench at the typical corner as CI does: the DCO fit, the step run on transistors from a saved state, the settling run with the behavioural DCO and divider, and the model's step run for the agreement |
+| `make loop-settle` | The whole settling run on transistors at the typical corner, outside CI (over an hour of CPU) |
+| `make loop-fault-fine` | The step run in a copy whose analog top reverses the fine bus (`tests/faults/fine_bus_reversed.patch`), outside CI; `step_correction` must fail |
 | `python3 model/dco_noise.py --band B --code C` | DCO phase noise by device group from `.noise` and the ISF, inside a signoff command bench (or with `--header` and `--netlist`) |
 | `make timing` | Synthesises the logic with Yosys, buffers its high-fanout nets with OpenROAD's repair_design on a trial placement, and times it unplaced with OpenSTA on ss_100C_1v60 with a 5% derate (`flow/timing.sh`, `flow/semra.sdc`); not part of CI |
 | `make test` | What CI runs: builds everything, runs the Python and logic tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
