@@ -805,15 +805,16 @@ def step_run(env, fit, kind="transistor", folder_name="step"):
 MODEL_TOP = ROOT / "build/loop_model/Vloop_model_top"
 
 
-def write_model_fit(path, env, band, samples):
+def write_model_fit(path, env, band, samples, fine, frequency):
     """A fit file for the real-number model from this bench's own fit: the
-    period law through the band's three settled codes (every band gets the
-    same law; the run never leaves the band), ideal TDC thresholds, the DCO
-    running from the first update, no noise."""
+    period law through the band's three settled codes, moved to give
+    `frequency` at `fine` (every band gets the same law; the run never
+    leaves the band), ideal TDC thresholds, the DCO running from the first
+    update, no noise."""
     sys.path.insert(0, str(ROOT / "model"))
     import fit_file
-    periods = [(fine, 1 / hz) for fine, hz in samples]
-    law = quadratic(periods)
+    a, b, c = quadratic([(code, 1 / hz) for code, hz in samples])
+    law = (a + 1 / frequency - (a + fine * (b + c * fine)), b, c)
     values = dict(fref_hz=F_REF, temp_c=float(os.environ.get("SIGNOFF_TEMP", "25")), dco_temp_coeff=0.0,
                   dco_tau_ps=0.0, dco_start_ps=1.0, dco_start_drift=0.0, dco_start_tau_ps=1.0,
                   bias_settle_ps=0.0, tdc_out_ps=2000.0, mmd_delay_ps=400.0, mmd_ckv_phase=0.25,
@@ -874,15 +875,18 @@ def agreement_figures(transistor, model):
 
 
 def model_agreement(env, fit, step):
-    """The model from the same start: same straps, gains and REF timing, its
-    TDC reference shifted so the samples ahead of the step read the same code
-    as on transistors, near its middle."""
+    """The model from the same start: same straps, gains, REF timing and DCO
+    frequency, its TDC reference shifted so the samples ahead of the step
+    read the same code as on transistors, near its middle."""
     if not MODEL_TOP.exists():
         raise BenchError(f"{MODEL_TOP} is missing; run make loop-model first")
     folder = env["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    write_model_fit(folder / "model_fit.txt", env, fit["band"], fit["samples"])
-    period = 1 / fit["frequency"]
+    # the DCO drifts on after the state run (note 6.16), so the model runs at
+    # the frequency that the transistor DCO showed ahead of the step
+    write_model_fit(folder / "model_fit.txt", env, fit["band"], fit["samples"], fit["fine"],
+                    step["step_f_before_mhz"] * 1e6)
+    period = 1 / (step["step_f_before_mhz"] * 1e6)
     shift = 0.0
     for attempt in range(2):
         words, times, taus = model_run(env, fit, step["kp"], step["ki"], step["ref_delay"], shift, folder,
