@@ -83,13 +83,14 @@ loop: all
 	signoff sim signoff/semra.toml loop --corner tt --out $(BUILD)/signoff/loop_tt
 
 # The whole settling run on transistors at typical, outside CI, because it
-# takes longer than one run may in CI; its copy of the configuration gives
-# the bench three hours. Its result is recorded in the README.
+# takes longer than one run may in CI, beside a behavioural one with the same
+# waits; its copy of the configuration gives the bench three hours. Its
+# result is recorded in the README.
 loop-settle: all
 	mkdir -p $(BUILD)/signoff
 	sed 's/^minutes = 60$$/minutes = 180/' signoff/semra.toml > $(BUILD)/signoff/loop_settle.toml
 	grep -q "^minutes = 180" $(BUILD)/signoff/loop_settle.toml
-	LOOP_SETTLE=transistor LOOP_RUNS=settle \
+	LOOP_SETTLE=compare LOOP_RUNS=settle \
 	  signoff sim $(BUILD)/signoff/loop_settle.toml loop --corner tt --out $(BUILD)/signoff/loop_settle_tt
 
 # The step run in a copy whose analog top reverses the fine bus, outside CI;

@@ -965,15 +965,17 @@ def settle_figures(trace, edges, target):
     }
 
 
-def settle_run(env, fit, kind, swing=1.2):
-    """swing: the ring's high level, which the behavioural phases take."""
+def settle_run(env, fit, kind, swing=1.2, product_waits=False):
+    """swing: the ring's high level, which the behavioural phases take.
+    product_waits gives a behavioural run the transistor run's waits, so the
+    two start alike."""
     folder = env["dir"] / f"settle_{kind}"
     folder.mkdir(parents=True, exist_ok=True)
     band, fine, kdco = fit
     kp, ki = loop_gains(kdco)
     preset = band | (fine << 6) | (signed_field(SETTLE_OFFSET, 4) << 20) | SKIP_CAL
     # the bias and the transistor ring need their product waits; the models do not
-    timing = (32 | (16 << 8)) if kind == "transistor" else (2 | (2 << 8))
+    timing = (32 | (16 << 8)) if kind == "transistor" or product_waits else (2 | (2 << 8))
     writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, timing, "fractional")
     reads = read_backs(writes)
     register_file(folder / "settle_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
@@ -1028,12 +1030,15 @@ def main():
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim first")
     folder = env["dir"]
-    # make loop-settle puts the settling run on transistors; the fault run
-    # outside CI makes the step run alone
+    # make loop-settle puts the settling run on transistors beside a
+    # behavioural one from the same start (compare); the fault run outside CI
+    # makes the step run alone
     settle_kind = os.environ.get("LOOP_SETTLE", "behavioural")
     runs = os.environ.get("LOOP_RUNS", "step settle").split()
-    if settle_kind not in ("behavioural", "transistor") or not set(runs) <= {"step", "settle"}:
-        raise BenchError("LOOP_SETTLE is behavioural or transistor; LOOP_RUNS lists step and settle")
+    if settle_kind not in ("behavioural", "transistor", "compare") or not set(runs) <= {"step", "settle"}:
+        raise BenchError("LOOP_SETTLE is behavioural, transistor or compare; LOOP_RUNS lists step and settle")
+    if settle_kind == "compare" and "step" in runs:
+        raise BenchError("LOOP_SETTLE=compare makes the two settling runs alone (LOOP_RUNS=settle)")
 
     cpu_fit = [0.0]
     points = []
@@ -1047,7 +1052,7 @@ def main():
         band, fine, gain = fit_band_for(env, STEP_N * F_REF, folder, cpu_fit, points, found, fits)
         step_fitted = step_state(env, band, fine, gain, fits[band][1], folder, cpu_fit, points)
         step_fitted["samples"] = fits[band][0]
-    if "settle" in runs and settle_kind == "behavioural":
+    if "settle" in runs and settle_kind != "transistor":
         if not MMD_MODEL.exists():
             raise BenchError(f"{MMD_MODEL} is missing; run make models first")
         write_fit_table(env, settle_fit[0], fits[settle_fit[0]][0])
@@ -1065,10 +1070,18 @@ def main():
         step_job = pool.submit(step_run, env, step_fitted) if step_fitted else None
         # the behavioural phases swing to vring, as the ring does
         swing = waves.read_raw_last(fits[settle_fit[0]][1] / "state.raw")["xa.xdco.vring"]
-        settle_job = (pool.submit(settle_run, env, settle_fit, settle_kind, swing)
+        settle_job = (pool.submit(settle_run, env, settle_fit,
+                                  "transistor" if settle_kind == "compare" else settle_kind, swing)
                       if "settle" in runs else None)
+        if settle_kind == "compare":
+            step_job = pool.submit(settle_run, env, settle_fit, "behavioural", swing, True)
         step = step_job.result() if step_job else None
         settle = settle_job.result() if settle_job else None
+    if settle_kind == "compare":
+        for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
+                     "lock_time_us", "settle_cpu_min"):
+            figure(f"{name}_behavioural", round(step[name], 3))
+        step = None
 
     total = cpu_fit[0] / 60
     if step and MODEL_TOP.exists():
@@ -1082,7 +1095,7 @@ def main():
             figure(name, round(step[name], 4))
         total += step["step_cpu_min"]
     if settle:
-        figure("settle_on_transistors", int(settle_kind == "transistor"))
+        figure("settle_on_transistors", int(settle_kind != "behavioural"))
         for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
                      "lock_time_us", "settle_cpu_min"):
             figure(name, round(settle[name], 3))
