@@ -712,3 +712,23 @@ typical corner unless a note says otherwise.
    +33 codes took the DCO from 808.71 to 780.94 MHz, so
    ``step_correction_ratio`` read -7.41 against 0.75 to 1.33 and the row
    fails; ``step_code_error_lsb`` read 1, within its limit.
+
+6.20 The ss_hot step run of the landed design
+   The landed bench's step run at ss_hot read codes 0, 0, 57, 0 and 59 after
+   the two-period step where 16 was due, and set lol. The counter reads 0,
+   or saturates at 7 (codes 56 to 63), only when the divider edge falls
+   after REF or more than eight periods before it, so the code had left the
+   TDC's range: the phase error ahead of the step was already more than 15
+   steps below the set point. That run started cold from a preset code about
+   115 codes (1.3%) high at ss_hot (note 6.7) and requested the step 40
+   cycles after the loop close, while the integrator was still removing
+   that frequency error; the run's trace was not kept and the run was not
+   repeated, so whether that error alone or also a TDC count error (review
+   D6) took the code there is not settled.
+
+   The step run of this bench at ss_hot (run loop_ss_hot1) starts from a
+   state at the preset code and lands through the warm start, so the step
+   meets a DCO within 0.15% of 0.8 GHz and a code on its target: the samples
+   ahead of the step read 41 and 42, the first used sample 18, a change of
+   -24 of which -16 is the step, and the loop pulled in with no early, late
+   or lol (``step_code_error_lsb`` 0, ``step_correction_ratio`` 0.95).
