@@ -648,18 +648,22 @@ typical corner unless a note says otherwise.
    The ring then keeps its 1.25 ns period from the first point.
 
 6.16 Slow settling of the DCO at a fixed code
-   In the fit deck at band 3, fine 581 (tt, started from the ring kick, run
-   to 800 ns outside CI) the frequency over 50 ns windows read +3490 ppm at
-   100 ns, +358 at 150, -745 at 250, -387 at 450 and -4 at 700 ns against
-   its value over 650 to 800 ns. vring moved by +-5 mV over the same time
-   while pbias, pmain and pfine stayed within 0.1 mV from 150 ns on. Two runs
-   of the same deck that differ only in their stop time started differently
-   (+1.3% and -0.4% at 50 ns). A frequency read from 110 ns on is therefore
-   off by up to about 0.1% at this code, and the step run's DCO drifted by
-   +0.08% over its 600 ns. Its cause lies in the DCO and is not isolated.
-   The loop bench takes its gains from the slope between codes, which both
-   runs share, and reads the step's frequency change across one REF cycle,
-   so neither figure carries the drift.
+   In the fit deck at band 3, fine 581 (tt, fine_dac before its gate
+   filters, started from the ring kick, run to 800 ns outside CI) the
+   frequency over 50 ns windows read +3490 ppm at 100 ns, +358 at 150, -745
+   at 250, -387 at 450 and -4 at 700 ns against its value over 650 to
+   800 ns. vring moved by +-5 mV over the same time while pbias, pmain and
+   pfine stayed within 0.1 mV from 150 ns on. Two runs of the same deck that
+   differ only in their stop time started differently (+1.3% and -0.4% at
+   50 ns). With the gate filters (their bypass on, as after en) the step
+   runs' DCO still rose by 0.06% at tt and 0.11% at ss_hot over the 260 ns
+   ahead of the step (runs loop_tt2 and loop_ss_hot1). Its cause lies in the
+   DCO and is not isolated. A frequency read in the first few hundred ns is
+   therefore off by up to about 0.1%, and the step run's DCO drifts on after
+   its state. The loop bench reads the step's frequency change across one
+   REF cycle and the gain from codes 512 apart, so neither figure carries
+   the drift, and the model of the agreement run takes the frequency that
+   the transistor DCO showed ahead of the step.
 
 6.17 Step run started in lock
    The step run starts from the fit's state run at the preset code (bias,
@@ -732,3 +736,30 @@ typical corner unless a note says otherwise.
    ahead of the step read 41 and 42, the first used sample 18, a change of
    -24 of which -16 is the step, and the loop pulled in with no early, late
    or lol (``step_code_error_lsb`` 0, ``step_correction_ratio`` 0.95).
+
+6.21 DCO response to a fine-code step
+   From the state of the fit at ss_hot (band 1, fine 512, run loop_ss_hot1)
+   two DCO decks ran 300 ns, one at fine 512 and one at 576 (outside CI);
+   their difference removes the drift of note 6.16. Over 10 ns windows the
+   gain read 73 kHz a code in the first 10 ns, 85 at 10 to 30 ns, 89 to 97 at
+   30 to 60 ns and 92 to 105 from 100 ns on (97 on average). The fit reads
+   the gain from codes 256 and 768, 30 to 63 ns after the jump from 512,
+   91 kHz a code at ss_hot, 6% below that average. The step run reads the
+   frequency change 2 to 20 ns after the update, where the DCO has made 80
+   to 85% of its change, and gave a ratio of 0.95 against the fitted gain,
+   0.89 against the 300 ns gain.
+
+6.22 Model agreement and the DCO's drift
+   The agreement run first gave the model the fit's frequency law as it
+   stood. At ss_hot (run loop_ss_hot1) the transistor DCO had drifted to
+   801.26 MHz ahead of the step (note 6.16) where the law gave 798.93 at the
+   preset code, so the model's phase fell behind during the pull-in and the
+   two trajectories were 4 steps apart 13 samples after the step (25%
+   against the 20% limit). The model's law is now moved to the frequency
+   that the transistor DCO showed in the REF cycle ahead of the step. The
+   bench's agreement code, rerun on the same step data outside CI, then gave
+   6.25% at ss_hot, and 6.25% at tt (run loop_tt2). A linear law of the
+   fitted gain gave the same 6.25% at ss_hot, and so did a gain 6% higher or
+   a drift of 3.5 MHz a us added to the model, so neither the gain's time
+   scale (note 6.21) nor the drift within the 260 ns of the comparison
+   moves the figure.
