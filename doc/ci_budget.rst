@@ -52,6 +52,14 @@ schematic, measured on the shared machine with six to eight busy cores.
      - 47.1 min
      - see section 2
      - ``signoff sim signoff/semra.toml loop --corner tt``, run loop_tt1
+   * - ``model``, fits (DCO run of 270 ns, warm run, TDC and divider run)
+       and 23 model runs
+     - 8.1 min (fits), 0.07 min (model runs)
+     - 7.8 min (ss_hot), 11.0 min (ff_cold) for the fits; model runs
+       under 0.1 min
+     - ``fit_cpu_min`` and ``model_cpu_s`` printed by ``signoff sim ...
+       model`` at each corner, one corner at a time on a machine shared with
+       other runs; over its 8-minute share
    * - ``tests/`` (pytest) and ``tb/run.sh``
      - under 1 min and about 3 min
      - none

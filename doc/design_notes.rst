@@ -763,3 +763,417 @@ typical corner unless a note says otherwise.
    a drift of 3.5 MHz a us added to the model, so neither the gain's time
    scale (note 6.21) nor the drift within the 260 ns of the comparison
    moves the figure.
+
+
+7 Model
+-------
+
+The real-number model ``semra_analog_model`` (``model/semra_analog_model.sv``)
+stands for the DCO, the TDC, the divider and the output select on the logic
+side of ``semra_analog``. ``semra_model_top`` wraps it around the real
+``semra_digital`` with a REF source and the register writes of a run. It
+builds in Icarus and in Verilator (``--binary --timing``), and both give the
+same trace bit for bit (``tests/test_model_package.py``). ``make model`` builds
+the Verilator binary once, and every run reads its fit file and knobs at run
+time. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - clk_ref
+     - in
+     - REF as the logic sees it; the TDC samples on its rising edge
+   * - band[5:0], fine[9:0]
+     - in
+     - DCO codes, read 100 ps after each REF edge
+   * - m[4:0], mmd_rst
+     - in
+     - divider modulus and asynchronous divider reset
+   * - bias_en, dco_en, byp_sel
+     - in
+     - enables and output select
+   * - fdiv
+     - out
+     - divider output, mmd_delay_ps after its launching CKV edge
+   * - ph_q[7:0], cnt_a[2:0], cnt_b[2:0], early, late
+     - out
+     - TDC word, changing tdc_out_ps after REF
+   * - clk_out
+     - out
+     - DCO or REF through a glitch-free select
+
+The DCO holds its phase in periods as a real number, with ph0 rising at each
+integer. Its frequency comes from the fit's period table, a + b x + c x^2
+seconds at fine code x for each band, times the temperature drift term. After
+each update it moves to the new value with the DAC's time constant, and a
+seeded noise term is held for the REF cycle. The divider launches on CKV
+edges (phase n + 0.25), follows the first-edge rule of ``cells/mmd.spice``
+(CKV edge m + 3 after the reset, each interval set by the m found one CKV
+period before its launch edge) and clears the TDC counter on the next ph0.
+The TDC applies the eight fitted thresholds, counts ph0 edges to a
+saturating 7, and takes its two captures on the first ph6 and the first ph2
+after REF, as ``cells/tdc.spice`` does. The noise sequences come from a local
+xorshift, so Icarus and Verilator draw the same numbers.
+
+The fit file holds the keys listed below, one a line, with one ``dco_band``
+row a band and one ``tdc_threshold`` row a phase. A missing, doubled or
+unknown key, a cut-short file and thresholds out of order are fatal in the
+model and in ``model/fit_file.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - dco_band B a b c
+     - period of band B at fine code x, a + b x + c x^2 seconds
+   * - dco_temp_coeff
+     - relative frequency change per degree C
+   * - dco_tau_ps
+     - time constant of the frequency after a fine-code step
+   * - dco_start_ps, dco_start_drift, dco_start_tau_ps
+     - ring start after enable, and the frequency drift after start
+   * - bias_settle_ps
+     - bias_en to a running DCO
+   * - tdc_threshold P t
+     - position (TDC steps in a period) where the phase code becomes P
+   * - tdc_out_ps
+     - latest TDC output change after REF
+   * - mmd_delay_ps, mmd_ckv_phase
+     - fdiv after its launching CKV edge, and that edge's phase
+   * - noise_white_hz2, noise_flicker_hz2
+     - DCO frequency noise, S(f) = h0 + h1 / f one-sided, Hz^2/Hz
+   * - noise_placeholder
+     - 1 while the DCO noise is not a measurement
+
+The knobs are plusargs, and a testbench may also set the same variables
+hierarchically. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Knob
+     - Effect
+   * - +semra_fit=FILE
+     - fit file (default ``tests/cases/semra_fit_tt.txt``)
+   * - +noise_seed=N, +noise_on, +white_scale, +flicker_scale
+     - DCO noise sequence and its terms
+   * - +kdco_scale=S
+     - scales each band's frequency about fine code 512
+   * - +temp_offset_c, +temp_ramp_c_per_us
+     - temperature step and ramp from the fit's temperature
+   * - +ref_step_ps, +ref_step_at_ps
+     - reference phase step seen by the TDC
+   * - +tones=FILE, +tone_at_ps
+     - up to 16 sinusoidal reference phase modulations (Hz and ps a line)
+   * - +clk_out_on=0
+     - stops the output clock, which long runs do not need
+
+``semra_model_top`` asserts, on every REF cycle in lock, that the TDC's ideal
+code lies within 0 to 63, the fine code is off its ends, the modulus lies
+within 5 to 20 and the sample saw exactly one divider edge. With +hold_lock=1
+a lock flag that drops after it was first raised is a failure too.
+
+7.1 The corner fit
+   ``model/fit_corner.py`` simulates the blocks through ``$SIGNOFF_HEADER``
+   and ``$SIGNOFF_NETLIST`` and writes the fit into ``$SIGNOFF_DIR``. One DCO
+   run, with the ring loaded by four d2s_buffer inputs and the TDC, settles
+   for 50 ns in band 0 and then steps through bands 1, 3, 7, 31 and 63 at
+   code 512, taking fine codes 0 and 1023 in band 7 on the way, so that no
+   bank bit ever opens. The step back from 1023 to 512 gives the DAC's time
+   constant (0.86 ns at tt, 1.14 ns at ss_hot, 0.80 ns at ff_cold), and a
+   second run 20 C warmer gives the drift term. The band bank is fitted as f = G(fine) /
+   C(band), with C = 1 + the unit weights of the set bits: bits 0 and 1
+   each carry their own unit weight, and bits 2 to 5, which share one
+   switch between four MIM units, one weight between them. One run of the
+   TDC with the divider (modulus 16) and the ring near 0.8 GHz sweeps REF
+   across one ring period in steps of 0.125 code, two periods apart, and
+   gives the eight thresholds, the latest output change and the divider's
+   delay from its CKV edge. The committed typical fit
+   (``tests/cases/semra_fit_tt.txt``) is the one that ``signoff sim
+   signoff/semra.toml model --corner tt`` wrote. ``model/dco_noise.py`` is not in the project
+   yet, so the fit carries the plan's -92 dBc/Hz at 1 MHz with a 200 kHz
+   flicker corner as a placeholder, and the bench prints jitter only under
+   names that no row judges (``jitter_int_placeholder_ps``).
+
+7.2 Bandwidth and peaking
+   The reference phase is modulated by sixteen tones from 0.05 to 3 MHz,
+   each a whole number of periods in a 4096-cycle window, at 0.8 TDC steps
+   each. The tones add to about 2.3 steps rms, so the error crosses many
+   thresholds on every cycle and the quantiser acts as a unit gain plus
+   noise that does not correlate with any tone. Each tone's transfer is the
+   DFT of the DCO's phase at its bin over the DFT of the modulation. The
+   -3 dB point is interpolated between the tones that bracket it, and the
+   peak from a quartic through the five tones around the largest. On a
+   second-order loop with 1.7 to 2.6 dB of peaking the reader is within 3% in
+   bandwidth and 0.1 dB in peaking (``tests/test_measure.py``). A step
+   response was not used, because with a 0.125-period quantiser a step small
+   enough to stay linear is a few steps, and the response is then read
+   through the quantiser's dither.
+
+7.3 Settling, spur and jitter
+   The settling time runs from the FREQ and apply writes to the last
+   16-cycle window whose mean frequency, from the DCO's own phase, lies
+   outside 200 ppm of the new word. The spur is read from the DCO phase at
+   the REF edges over 256 repeats of the 64-cycle pattern of F = 1/64, as
+   20 log10(b / 2) for a phase tone of b radians. It therefore sees
+   sidebands up to 25 MHz only. Jitter is the DCO phase at the REF edges,
+   less N + F periods a cycle, integrated from 10 kHz to 25 MHz over 50,000
+   cycles after a 1,500-cycle settle, by Welch averaging of 16384-point Hann
+   segments.
+
+7.4 Noise budget
+   ``model/noise_budget.py`` runs a REF-rate model of the integer loop with
+   the fitted thresholds, the gains that the logic's normalisation sets
+   (0.080 of the error a cycle at the KDCO between fine codes 256 and 768,
+   the integral a 32nd of it) and one cycle of latency. For small errors the quantiser acts as a bang-bang detector, so
+   taking one source out changes the loop: with the nominal typical fit a
+   linear detector gives 14.2 ps where the quantiser gives 9.6 ps. The budget therefore
+   linearises the loop at the detector's effective gain, the regression of
+   its output on its input in the full run (6.4 times the linear gain at
+   tt), and passes each source's recorded sequence through that loop: the
+   quantisation error left over, the DAC's rounding, and the DCO's white
+   and flicker FM terms. With the typical fit the shares' rss (9.64 ps with
+   the placeholder DCO noise) lies 2% below the full REF-rate run (9.84 ps)
+   and 3% below the time-domain model (9.94 ps). ``doc/noise_budget_tt.png``
+   shows each share's phase noise and the full run's, drawn by ``python3
+   model/noise_budget.py --fit tests/cases/semra_fit_tt.txt --png
+   doc/noise_budget_tt.png``.
+
+7.5 Divider restarted by its own release
+   The first model restarted its divider a few ns after every release of
+   mmd_rst. The process that runs the divider woke on the falling edge before
+   the block that counts releases, took the old count, and then saw it change
+   and started again from a later phase, so the first sample read late and
+   the logic ran loss of lock. The divider now waits for a release count that
+   only the reset's own block moves.
+
+7.6 Output clock stuck at one time
+   The output clock waited for the phase of its next edge, and the wake-up,
+   rounded to 1 fs, could land a hair before it. The next edge was then the
+   same one, and the simulation looped at one time. Each edge now follows
+   from the last one by half a period.
+
+7.7 Icarus limits in the model
+   Icarus cannot switch on a string, so the fit keys are compared in turn,
+   and its ``$isunknown`` is not trusted (note 5.4), so the checks use an XOR
+   reduction compared with ``1'bx``.
+
+7.8 Cost of the DCO fit
+   The first DCO fit measured eight bands at three codes each, 120 ns of
+   settling per code, in windows sized for the slowest band, and took 857
+   CPU seconds for one code (1.0 us simulated at 0.85 s a ns on a loaded
+   machine). vring moves by 6 mV over the whole bank, so one run now serves
+   all codes and bands. The settle is 50 ns, and the rest of the start drift
+   (0.6% of the period with a 37 ns time constant at tt) is fitted from the
+   first segment and removed from the later ones.
+
+7.9 Band bank not quite additive
+   A bank with one weight for each bit fits the eight tt bands of the first
+   run within 0.07%, except band 0 at 0.36%: the open bits' floating bottom
+   plates swing with the ring, so the bank is not exactly additive. The
+   three-weight bank fits the same points within 0.36% and needs three bank
+   bands instead of seven. A bit that opens leaves a floating bottom plate
+   that takes many cycles to pump up: with bands that opened bit 2 before
+   band 0 the ss_hot fit missed band 0 by 1.9%, so the run now only adds
+   bits (worst error 0.25% at tt, 1.0% at ss_hot, 0.08% at ff_cold).
+
+7.10 Temperature option ignored
+   The first warm run set ``.option temp`` after the header's ``.temp 25``
+   card, which kept the card's temperature, and the drift came out 0 ppm/C.
+   A second ``.temp`` card wins, and the warm run now uses one.
+
+7.11 TDC thresholds depend on the REF spacing
+   With REF edges 1.5 ring periods apart the tt thresholds differed from a
+   sweep two periods apart by up to 0.17 step (phase 5: 5.10 against 5.27),
+   because each sampler decision depends on the one before it. The fit uses
+   two periods, as the tdc bench's vernier does. Neither is the 20 ns of the
+   loop, so the fitted nonlinearity is known to about 0.1 step, and the spur
+   moves by about 1 dB for 0.1 step on one threshold.
+   With edges two periods apart, a period error of 0.1% moves every edge by
+   0.016 code, an eighth of the step. A sweep planned from the bank table,
+   with the ring still in its start drift, covered only 5.3 of the 8 codes
+   at tt and failed. The edges now follow the measured period of a band
+   that the DCO run measured and the start drift fitted there.
+
+7.12 Fractional words above F = 0.7 in the model
+   Before the logic's replica start moved to the actual first modulus, the
+   model showed its fractional offset: the locked code sat near 31.5 + 24F
+   steps, so with the MASH wander on top it passed 63 for F above about 0.7.
+   After a word step to 15.96 x REF the code sat near 55, the TDC code passed
+   63 in lock (an assertion), and lock never returned; the fractional jitter
+   run at 15.9 x REF passed 63 too. With the current logic both lock.
+
+7.13 The counter's clock is not ph0
+   The first fit placed the TDC's counter clears on the ph0 edge after fdiv
+   and removed the common offset of the sampler thresholds. The TDC run gives
+   the code's zero against fdiv as well (0.75 steps before the fdiv crossing
+   at tt, 3.0 steps before it at ss_hot, both in the time of REF at the
+   TDC's input), and with the thresholds as measured that puts the counter's
+   clock at 0.82 of a ring period at tt and 0.75 at ss_hot, where the fit
+   had assumed 0. The fit now keeps the raw thresholds and writes the
+   counter's phase (``tdc_counter_phase``), and the model takes its strobes
+   in that clock's domain, as the TDC takes them from the shifted nodes.
+
+7.14 First sample after loop close at the edge of the TDC's range
+   The logic's restart placed the first TDC sample near code 0 (an error of
+   8 LEAD - 31.5 steps). With the divider's delay (0.84 ns from the ring's
+   ph2 crossing to fdiv at tt, 1.10 ns at ss_hot) and the counter's phase of
+   note 7.13, the model's first sample after a loop close came 3.4 steps
+   before the code's zero at ss_hot (band 1, fine 556, 0.8 GHz) and in one
+   tt run at 0.75 GHz (band 4, fine 445), depending on where the release
+   falls in the ring period. That sample reads as a missing divider edge,
+   its saturated code drives the fine code down, the next sample sees two
+   edges, and each loop close repeats it until the fine code sits at 0. The
+   transistor step run at ss_hot also read code 0 and lost lock, which this
+   may explain; that was not checked. The bench closed its preset runs two
+   periods late (PRESET.offset = -2) while the logic's restart still did
+   this. The current logic calibrates from reset and spreads its first
+   periods, the bench now starts every run from reset with the offset at 0,
+   and no run at tt, ss_hot or ff_cold showed the missing edge.
+
+7.15 DCO frequency rises with temperature
+   The warm runs of the fit (20 C above the corner, same start) gave
+   +1570 ppm/C at tt, +496 ppm/C at ss_hot and +2435 ppm/C at ff_cold, so
+   the ring speeds up by 3% from 25 to 45 C at tt. At a DCO gain of about
+   0.015% of the frequency a code, that is about 10 fine codes a degree, and
+   the fine span of one band covers about 90 C. Where it comes from (the
+   bias's resistor or the ring's devices) was not looked into. The model
+   carries the term, and the temperature ramp knob exercises it.
+
+7.16 Results
+   The table below gives the ``model`` bench's figures from ``signoff sim
+   signoff/semra.toml model --corner C`` at each corner, with the logic's own
+   cold start (band search, gain normalisation, feed-forward and the TDC's
+   phase-spacing correction). All are model figures on fits from schematic
+   block runs with the placeholder DCO noise, so the jitter figures are
+   printed under placeholder names and no row judges them. Each range runs
+   over the three frequencies and the three DCO gain scales.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ff_cold
+      * - Bandwidth, 0.4 to 0.8 GHz, KDCO x0.9 to x1.1
+        - 0.99 to 1.03 MHz
+        - 1.01 to 1.03 MHz
+        - 0.99 to 1.00 MHz
+      * - Peaking, same runs
+        - 1.84 to 1.91 dB
+        - 1.81 to 1.97 dB
+        - 1.86 to 1.93 dB
+      * - Cold start from reset to lock, 0.4 / 0.6 / 0.8 GHz
+        - 12.4 / 12.0 / 12.5 us
+        - 12.1 / 12.8 / 13.3 us
+        - 11.9 / 11.9 / 12.0 us
+      * - Word step settling, up / down
+        - 1.80 / 1.64 us
+        - 1.80 / 1.68 us
+        - 1.44 / 1.44 us
+      * - Shortest output period over the new period, up / down
+        - 0.990 / 0.952
+        - 0.990 / 0.952
+        - 0.999 / 0.952
+      * - Fractional spur at F = 1/64
+        - -35.9 dBc
+        - -37.4 dBc
+        - -33.1 dBc
+      * - Integer / fractional (15.9 x REF) jitter, placeholder DCO noise
+        - 9.94 / 15.7 ps
+        - 9.83 / 15.5 ps
+        - 10.1 / 16.0 ps
+      * - Noise budget, rss of the shares, and its distance from the
+          time-domain figure
+        - 9.64 ps, 3.0%
+        - 9.64 ps, 1.9%
+        - 9.81 ps, 2.8%
+      * - Fits and whole bench, CPU minutes (machine shared with other runs)
+        - 8.1, 8.2
+        - 7.8, 7.9
+        - 11.0, 11.1
+
+   No run lost lock. The fractional spur at ff_cold misses -35 dBc: the
+   thresholds of phases 4 to 7 sit about 0.1 step below those of phases 0 to
+   3, a pattern that repeats every period and lands on the 781 kHz
+   fundamental, inside the loop, and the logic's spacing correction leaves
+   enough of it for -33.1 dBc. Before the calibration logic was merged, the
+   default gains gave 0.47 to 0.66 MHz and up to 3.6 dB at 0.4 GHz.
+
+7.17 Crossing corners
+   ``make corners-wide`` runs the same bench at the two crossings that the
+   configuration's corners leave out, with a kit header written by
+   ``model/corners_wide.py`` (resistors and capacitors follow the devices, as
+   in ss_hot and ff_cold). They are not part of CI. The table below gives
+   their figures; all are model figures on schematic block fits with the
+   placeholder DCO noise, run before the logic's calibration was merged, so
+   with its default gains and without band search. They were not run again
+   with the current logic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold (ss, 1.71 V, -40 C)
+        - ff_hot (ff, 1.89 V, 125 C)
+      * - DCO range from the bank fit, lowest / highest
+        - 0.112 / 0.683 GHz
+        - 0.357 / 1.258 GHz
+      * - Temperature drift, DAC time constant
+        - +3397 ppm/C, 1.17 ns
+        - +176 ppm/C, 0.80 ns
+      * - Divider delay from CKV, first edge after reset
+        - 1.15 ns, CKV edge 19 (m + 3)
+        - 0.66 ns, CKV edge 18 (m + 2)
+      * - Bandwidth / peaking at 0.4 GHz (KDCO x1.0)
+        - 0.70 MHz / 2.58 dB
+        - 0.50 MHz / 3.46 dB
+      * - Bandwidth / peaking at 0.6 GHz (KDCO x1.0)
+        - 0.99 MHz / 1.97 dB
+        - 0.68 MHz / 2.57 dB
+      * - Bandwidth / peaking at 0.8 GHz (KDCO x1.0)
+        - failed: no band reaches 0.8 GHz
+        - 0.84 MHz / 2.07 dB
+      * - Cold start, 0.4 / 0.6 / 0.8 GHz
+        - none / 3.67 us / none
+        - none in 50 us
+      * - Word step settling up / down, shortest period ratio
+        - failed: no band holds 0.76 to 0.80 GHz
+        - none in 10 us / 1.0 us, 0.981 / 0.953
+      * - Fractional spur at F = 1/64
+        - failed: no band holds 0.75 GHz
+        - -39.4 dBc
+      * - Integer jitter at 0.8 GHz, placeholder DCO noise
+        - failed: no band reaches 0.8 GHz
+        - 9.24 ps (budget 9.17 ps)
+      * - Fits and whole bench, CPU minutes
+        - 7.9, 7.9
+        - 8.9, 8.9
+
+   At ss_cold the ring reaches only 0.68 GHz in its top band at full fine
+   code, so the output range misses 0.8 GHz there. The ring is slower cold
+   (note 7.15) as well as with slow devices and the low supply, and the
+   ss_hot corner, whose heat speeds the ring up, hides it. That is a finding
+   for the DCO, not for the model. The first ss_cold run failed in the fit
+   itself, because its windows, planned for 1.3 times the typical period,
+   held five periods of band 0 where six were required; three now suffice.
+   At ff_hot the first divider edge after reset came on CKV edge m + 2, one
+   earlier than the model's rule, which the divider's synchroniser allows.
+
+7.18 Planted fault for the model rows
+   ``tests/faults/tdc_sampler_width.patch`` draws the ph1 input device of
+   TDC sampler 1 4 um wide where its partner is 1 um, and the ``[[fault]]``
+   entry expects ``fractional_spur`` to fail. The first version, 1.5 um,
+   moved the thresholds of phases 1 and 5 by 0.06 to 0.09 step and the tt
+   spur from -37.9 to -33.8 dBc before the logic's spacing correction was
+   merged, but with the correction the same fit gave -35.8 dBc against
+   -35.9 dBc without the fault. At 4 um, on a patched copy at tt
+   (``signoff sim signoff/semra.toml model --corner tt``, outside CI), the
+   phase-1 threshold moved by 0.24 step and the spur rose from -35.9 to
+   -34.2 dBc, a miss by 0.8 dB. The faults check needs the row met at every
+   corner without the patch, which ff_cold does not yet give (note 7.16).
