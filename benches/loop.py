@@ -818,7 +818,8 @@ def write_model_fit(path, env, band, samples, fine, frequency):
     values = dict(fref_hz=F_REF, temp_c=float(os.environ.get("SIGNOFF_TEMP", "25")), dco_temp_coeff=0.0,
                   dco_tau_ps=0.0, dco_start_ps=1.0, dco_start_drift=0.0, dco_start_tau_ps=1.0,
                   bias_settle_ps=0.0, tdc_out_ps=2000.0, mmd_delay_ps=400.0, mmd_ckv_phase=0.25,
-                  noise_white_hz2=0.0, noise_flicker_hz2=0.0, noise_placeholder=1)
+                  noise_white_hz2=0.0, noise_flicker_hz2=0.0, noise_placeholder=1,
+                  tdc_counter_phase=0.0)
     fit_file.write_fit(path, env["corner"], values, [law] * 64, [float(i) for i in range(8)],
                        notes=["Written by benches/loop.py from its own settled DCO runs for the",
                               f"agreement of the step run; band {band} alone is fitted."])
