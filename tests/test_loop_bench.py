@@ -355,3 +355,16 @@ def test_model_trace_reader(tmp_path):
     (tmp_path / "bad.txt").write_text("\n".join(lines[:5] + ["7 x 1 0 0 0 1.0"]) + "\n")
     with pytest.raises(loop.BenchError):
         loop.model_trace(tmp_path / "bad.txt")
+
+
+def test_model_fit_file_reads_back_at_the_step_frequency(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import fit_file
+    samples = [(256, 773.36e6), (512, 797.10e6), (768, 820.19e6)]
+    env = {"corner": "tt"}
+    path = tmp_path / "model_fit.txt"
+    loop.write_model_fit(path, env, 1, samples, 532, 801.2567e6)
+    fit = fit_file.read_fit(path)
+    assert fit_file.frequency(fit, 1, 532) == pytest.approx(801.2567e6, rel=1e-7)
+    assert fit_file.frequency(fit, 1, 768) > fit_file.frequency(fit, 1, 512)
+    assert fit["values"]["tdc_counter_phase"] == 0.0
