@@ -764,6 +764,52 @@ typical corner unless a note says otherwise.
    scale (note 6.21) nor the drift within the 260 ns of the comparison
    moves the figure.
 
+   The model package merged since then reads one more fit value, the phase
+   of the TDC counter's clock, and the bench's fit file lacked it, so every
+   agreement run stopped before the model started. The bench now writes 0,
+   which keeps the model's earlier counter timing beside the ideal
+   thresholds it already uses. The step run at ff_cold (run
+   loop_ff_cold_step) then gave 6.25%.
+
+6.23 Whole settling run on transistors at tt
+   ``make loop-settle`` (run loop_settle_tt) ran the settling run with the
+   whole analog top on transistors and the product waits. The first used
+   samples read 13.5 steps, the acquisition gear took the fine code from 320
+   to 199 and back, and the lock flag came 1.70 us after the loop close, at
+   2.99 us. Over the 64 samples that qualified the flag the rms phase error
+   was 0.84 LSB and the frequency from the output buffer's edges 395 ppm
+   off, against 200 ppm. Across that window the phase error still rose
+   from -1.7 to +0.9 steps as the integrator finished its pull-in. A line
+   through those samples gives 2.5 steps over 63 cycles, about 320 ppm, so
+   most of the figure is the tail of the pull-in seen by the TDC as well.
+   The run took 72.7 CPU minutes.
+
+   The bench stops 2.5 REF cycles after the flag and takes the 64 samples
+   that set it. The revised plan runs until the flag has held for 64 cycles
+   and fits the last 64, which would read the frequency after this tail at
+   the cost of 1.3 us more in every settling run. That change was not made
+   or run here.
+
+   The lock window's samples show a sawtooth of +0.039 steps a cycle with
+   a one-step drop every 25 cycles in the transistor and the behavioural
+   runs alike. It is the TDC's quantisation error against the replica
+   MASH's exact fraction (8F = 2.96 steps a cycle), not a frequency error.
+
+6.24 Behavioural settling run from the transistor run's start
+   Beside the transistor run, ``make loop-settle`` ran the behavioural top
+   with the same product waits. Its first used samples read 24.5 steps
+   where the transistor run read 13.5. The loop never locked. Its trace
+   repeated every ten REF cycles, with four samples of no error, codes of
+   56 to 63 (the counter at the top of its range) and the fine code about
+   4 codes lower each time. It ran to the 200-cycle bound, 78.8 CPU
+   minutes. The
+   CI settling runs use the short waits, and there the behavioural path
+   read first errors of 14.5 to 15.5 steps and locked at all three corners
+   (runs loop_ss_hot1, loop_ff_cold_settle). The difference therefore lies
+   in how the behavioural DCO and divider go through the long waits, and
+   it is not isolated. Until it is, the behavioural path is not validated
+   against transistors.
+
 
 7 Model
 -------
