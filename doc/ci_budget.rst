@@ -49,9 +49,10 @@ schematic, measured on the shared machine with six to eight busy cores.
      - under 1 min each
      - ``signoff sim`` at each corner
    * - ``loop`` (section 2)
-     - 47.1 min
-     - see section 2
-     - ``signoff sim signoff/semra.toml loop --corner tt``, run loop_tt1
+     - 44.2 min
+     - 44.3 min (ss_hot), 52.6 min (ff_cold)
+     - ``signoff sim signoff/semra.toml loop`` at each corner, runs named in
+       section 2; over its 15-minute share
    * - ``model``, fits (DCO run of 270 ns, warm run, TDC and divider run)
        and 23 model runs
      - 8.1 min (fits), 0.07 min (model runs)
@@ -71,7 +72,12 @@ schematic, measured on the shared machine with six to eight busy cores.
 The loop bench makes its runs in the order below; the step run and the
 settling run go side by side, so the bench's wall time is the fit's plus the
 longer of the two. The table gives each run's CPU minutes as the bench
-prints them (``fit_cpu_min``, ``step_cpu_min``, ``settle_cpu_min``).
+prints them (``fit_cpu_min``, ``step_cpu_min``, ``settle_cpu_min``), from
+runs loop_tt_step and loop_tt_settle at tt, loop_ss_hot1 at ss_hot, and
+loop_ff_cold_step and loop_ff_cold_settle at ff_cold. Runs that made the
+step or the settling run alone repeat the fit, and the fit given is that of
+the step run, which fits both bands. Every run shared the machine with six
+to eight other ngspice processes.
 
 .. list-table::
    :header-rows: 1
@@ -86,30 +92,34 @@ prints them (``fit_cpu_min``, ``step_cpu_min``, ``settle_cpu_min``).
        chosen band from the ring kick (147 ns, state saved), fine 256 and
        768 from that state (63 ns each), the step run's state at the code
        of 0.8 GHz (63 ns, saved again); DCO, d2s_buffers and TDC held still
-     - 3.75
-     -
-     -
+     - 4.5
+     - 5.9
+     - 6.9
    * - Step run
      - whole analog top on transistors from the saved state, logic warm
        start, 28 REF cycles (570 ns) at 25 ps steps
-     - 12.8
-     -
-     -
+     - 16.2
+     - 15.1
+     - 19.0
    * - Settling run
      - behavioural DCO and divider, TDC, d2s_buffers, clock switch and
        their kit buffers on transistors, fractional 15.37, until the lock
-       flag (3.5 us after loop close at tt) at 26 ps steps
-     - 30.6
-     -
-     -
+       flag (1.9 us after loop close at each corner) at 26 ps steps
+     - 23.5
+     - 23.3
+     - 26.7
    * - Whole bench
      -
-     - 47.1
-     -
-     -
+     - 44.2
+     - 44.3
+     - 52.6
 
-The whole settling run on transistors is not in CI: ``make loop-settle``
-makes it at tt (section 3 of the README gives its result and CPU time).
+The bench is three times over its share of 15 CPU minutes a corner at every
+corner, and no single run is over 30 minutes. The whole settling run on
+transistors is not in CI: ``make loop-settle`` made it at tt in 72.7 CPU
+minutes, beside a behavioural run with the same waits that took 78.8 CPU
+minutes to its 200-cycle bound without locking (run loop_settle_tt, design
+notes 6.23 and 6.24).
 
 3 What sets the loop's time
 ---------------------------
@@ -127,3 +137,9 @@ The settling run's length is set by the lock flag. At tt the loop pulled in
 within 30 REF cycles, but six single samples after that read 8 to 25 steps
 off (TDC count errors, review D6) and each restarted the 64-cycle lock count,
 so the run took 176 samples instead of about 95 and twice its CPU time.
+With the behavioural phases at the ring's swing (design note 6.18) no such
+sample appears, and the flag comes 1.9 us after the loop close at each
+corner. The settling run then costs 23 to 27 CPU minutes for 2.4 us, or
+0.6 to 0.7 CPU s a simulated ns, and the step run 1.6 to 2.0 CPU s a
+simulated ns at the outer corners against 1.35 at tt in an earlier run
+(loop_tt1), all on the loaded machine.

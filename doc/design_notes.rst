@@ -768,8 +768,8 @@ typical corner unless a note says otherwise.
    of the TDC counter's clock, and the bench's fit file lacked it, so every
    agreement run stopped before the model started. The bench now writes 0,
    which keeps the model's earlier counter timing beside the ideal
-   thresholds it already uses. The step run at ff_cold (run
-   loop_ff_cold_step) then gave 6.25%.
+   thresholds it already uses. The bench then gave 6.25% at tt, ss_hot and
+   ff_cold (runs loop_tt_step, loop_ss_hot_step, loop_ff_cold_step).
 
 6.23 Whole settling run on transistors at tt
    ``make loop-settle`` (run loop_settle_tt) ran the settling run with the

@@ -39,8 +39,10 @@ logic reads drives a kit buffer input (`cells/semra_analog.spice`).
 
 The table below gives the figures measured so far, each with the run that made it. All circuit
 figures are schematic (no block is drawn yet), at the typical corner unless noted; the loop-gain
-figures are model. The loop figures come from `signoff sim signoff/semra.toml loop --corner tt`,
-the same bench that CI runs. The full list of rows not yet met is `signoff/pending`, which CI prints.
+figures are model. The loop figures come from `signoff sim signoff/semra.toml loop --corner CORNER
+--out build/signoff/RUN`, the same bench that CI runs. Runs whose names end in `_step` or `_settle`
+made one of the bench's two runs alone (`LOOP_RUNS=step` or `LOOP_RUNS=settle`), after the same fit.
+The full list of rows not yet met is `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run | Kind |
 |---|---|---|---|---|
@@ -62,13 +64,16 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
-| Power of the analog blocks in lock at 0.8 GHz | 2.98 mW (1.655 mA) | 22 mW | `loop` bench, step run | schematic |
-| Phase step of 2 periods: code change, correction | -17 codes, fine +74 codes | right count and sign | `loop` bench, step run | schematic |
-| Phase step at ss_hot / ff_cold: code change, correction | code to 0 and loss of lock (TDC out of range) / -16 codes, fine +65 codes | right count and sign | `loop` bench, step run | schematic |
-| Power at ss_hot / ff_cold | 2.99 / 3.09 mW | | `loop` bench, step run | schematic |
-| Settling run at 15.37 x REF: rms phase error over the last 64 cycles | 0.44 LSB | 1 LSB | `loop` bench, settling run | schematic, whole loop on transistors |
-| Settling run: lock flag, frequency error over the last 64 cycles | 1, 48 ppm | 1, 200 ppm | `loop` bench, settling run (frequency at the output buffer ahead of the clock switch) | schematic |
-| Settling run: first phase error, lock flag after loop close | 13.5 LSB, 1.6 us | | `loop` bench, settling run | schematic |
+| Power of the analog blocks in lock at 0.8 GHz (tt, ss_hot, ff_cold) | 3.01, 2.93, 3.13 mW | 22 mW (tt) | `loop` bench, step run (runs loop_tt_step, loop_ss_hot1, loop_ff_cold_step) | schematic |
+| Two-period phase step at 0.8 GHz, code change less the -16 it must give (tt, ss_hot, ff_cold) | 0, 0, 0 LSB | 1 LSB | `loop` bench, step run from a saved state (same runs) | schematic |
+| Same step, DCO frequency change at the output buffer over the change the proportional gain asks for (tt, ss_hot, ff_cold) | 0.98, 0.95, 0.98 | 0.75 to 1.33 | `loop` bench, step run (same runs) | schematic |
+| Same step with the fine bus reversed in the analog top (tt) | -7.41 | 0.75 to 1.33, must fail | `make loop-fault-fine`, not in CI (run loop_fault_fine_tt) | schematic, fine_dac before its gate filters |
+| Model against transistors after the step, largest error difference over the step (tt, ss_hot, ff_cold) | 6.25, 6.25, 6.25% | 20% | `loop` bench, step run and the model from the same start (runs loop_tt_step, loop_ss_hot_step, loop_ff_cold_step) | model and schematic |
+| Settling run at N + F = 15.37: rms phase error over the 64 cycles that set the lock flag (tt, ss_hot, ff_cold) | 0.53, 0.50, 0.50 LSB | 1 LSB | `loop` bench, settling run (runs loop_tt_settle, loop_ss_hot1, loop_ff_cold_settle) | behavioural DCO and divider, the rest schematic |
+| Settling run: frequency error over the same cycles, lock flag (tt, ss_hot, ff_cold) | 160, 115, 134 ppm, 1 at each | 200 ppm, 1 | `loop` bench, settling run, frequency at the output buffer ahead of the clock switch (same runs) | behavioural DCO and divider, the rest schematic |
+| Settling run: first phase error, lock flag after loop close (tt, ss_hot, ff_cold) | 15.5, 15.5, 14.5 LSB; 1.92, 1.94, 1.94 us | | `loop` bench, settling run (same runs) | behavioural DCO and divider, the rest schematic |
+| Whole settling run on transistors at tt: first error, lock flag after loop close, rms error, frequency error | 13.5 LSB, 1.70 us, 0.84 LSB, 395 ppm | 1 LSB, 200 ppm | `make loop-settle`, not in CI (run loop_settle_tt, 72.7 CPU min) | schematic |
+| Behavioural settling run with the transistor run's waits (tt) | no lock in 200 cycles, first error 24.5 LSB | | `make loop-settle`, the same run | behavioural DCO and divider, the rest schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
 | Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.99 to 1.03 MHz, 1.81 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
 | Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 12.0 to 12.5, 12.1 to 13.3, 11.9 to 12.0 us | 25 us | `model` bench | model |
@@ -96,7 +101,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the logic and runs the `loop` bench at the typical corner as CI does: the DCO fit, the step run on transistors from a saved state, the settling run with the behavioural DCO and divider, and the model's step run for the agreement |
-| `make loop-settle` | The whole settling run on transistors at the typical corner, outside CI (over an hour of CPU) |
+| `make loop-settle` | The whole settling run on transistors at the typical corner beside a behavioural one from the same start, outside CI (about 75 CPU minutes each). It makes no step run, so `signoff sim` reports the step rows as not measured and the target ends with an error |
 | `make loop-fault-fine` | The step run in a copy whose analog top reverses the fine bus (`tests/faults/fine_bus_reversed.patch`), outside CI; `step_correction` must fail |
 | `python3 model/dco_noise.py --band B --code C` | DCO phase noise by device group from `.noise` and the ISF, inside a signoff command bench (or with `--header` and `--netlist`) |
 | `make model` | Builds the real-number model around the logic (`semra_model_top`) with Verilator, once; the `model` bench reads its fit at run time |
