@@ -8,9 +8,9 @@ RTL     := rtl/semra_pkg.sv $(filter-out rtl/semra_pkg.sv rtl/semra_cosim.sv,$(s
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim models model pytest logic timing signoff test loop loop-outer corners-wide clean
+.PHONY: all cosim models model loop-model pytest logic timing signoff test loop loop-settle loop-fault-fine corners-wide clean
 
-all: cosim models model
+all: cosim models model loop-model
 
 #---- logic for ngspice d_cosim
 # vlnggen names the library after its first .v argument, so the sources are
@@ -48,6 +48,16 @@ $(BUILD)/model/Vsemra_model_top: $(MODEL_RTL) $(MODEL_SV)
 	  --timescale 1ps/1fs --top-module semra_model_top -Mdir $(BUILD)/model \
 	  $(MODEL_RTL) $(MODEL_SV) > $(BUILD)/model.log 2>&1 || (tail -30 $(BUILD)/model.log; exit 1)
 
+#---- the model around the logic, for the loop bench's agreement run
+loop-model: $(BUILD)/loop_model/Vloop_model_top
+
+$(BUILD)/loop_model/Vloop_model_top: $(MODEL_RTL) model/semra_analog_model.sv benches/loop_model_top.sv
+	rm -rf $(BUILD)/loop_model && mkdir -p $(BUILD)/loop_model
+	verilator --binary --timing --sched-zero-delay -O3 -Wno-fatal -Wno-lint -Wno-style \
+	  --timescale 1ps/1fs --top-module loop_model_top -Mdir $(BUILD)/loop_model \
+	  $(MODEL_RTL) model/semra_analog_model.sv benches/loop_model_top.sv \
+	  > $(BUILD)/loop_model.log 2>&1 || (tail -30 $(BUILD)/loop_model.log; exit 1)
+
 #---- tests
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -68,14 +78,31 @@ signoff: all
 
 test: all pytest signoff
 
-#---- the transistor loop at typical
+#---- the loop bench at typical, as CI runs it at each corner
 loop: all
-	signoff sim signoff/semra.toml loop --corner tt
+	signoff sim signoff/semra.toml loop --corner tt --out $(BUILD)/signoff/loop_tt
 
-# behavioural settling runs at the outer corners (not part of CI)
-loop-outer: all
-	LOOP_OUTER_SETTLE=1 signoff sim signoff/semra.toml loop --corner ss_hot --out build/signoff/loop_ss_hot
-	LOOP_OUTER_SETTLE=1 signoff sim signoff/semra.toml loop --corner ff_cold --out build/signoff/loop_ff_cold
+# The whole settling run on transistors at typical, outside CI, because it
+# takes longer than one run may in CI, beside a behavioural one with the same
+# waits; its copy of the configuration gives the bench three hours. Its
+# result is recorded in the README.
+loop-settle: all
+	mkdir -p $(BUILD)/signoff
+	sed 's/^minutes = 60$$/minutes = 180/' signoff/semra.toml > $(BUILD)/signoff/loop_settle.toml
+	grep -q "^minutes = 180" $(BUILD)/signoff/loop_settle.toml
+	LOOP_SETTLE=compare LOOP_RUNS=settle \
+	  signoff sim $(BUILD)/signoff/loop_settle.toml loop --corner tt --out $(BUILD)/signoff/loop_settle_tt
+
+# The step run in a copy whose analog top reverses the fine bus, outside CI;
+# step_correction must fail there. The copy borrows this tree's build folder.
+FAULT_COPY := $(BUILD)/fault_fine_bus
+loop-fault-fine: all
+	rm -rf $(FAULT_COPY) && mkdir -p $(FAULT_COPY)
+	rsync -a --exclude build --exclude .git ./ $(FAULT_COPY)/
+	cd $(FAULT_COPY) && patch -p1 < tests/faults/fine_bus_reversed.patch
+	ln -s $(abspath $(BUILD)) $(FAULT_COPY)/build
+	cd $(FAULT_COPY) && LOOP_RUNS=step \
+	  signoff sim signoff/semra.toml loop --corner tt --out $(abspath $(BUILD))/signoff/loop_fault_fine_tt
 
 # model fits and runs at the slow-cold and fast-hot crossings (not part of CI)
 corners-wide: model

@@ -676,6 +676,237 @@ typical corner unless a note says otherwise.
    stepping failed or whose register writes do not read back.
 
 
+6.13 XSPICE lowers trtol for the whole deck
+   Any XSPICE device makes ngspice cut the truncation-error factor trtol from
+   its default of 7 to 1 for the whole circuit (its log says "Reducing trtol
+   to 1 for xspice 'A' devices"). This was the main cost of the closed loop.
+   In profiling copies of the loop deck at tt (DCO at band 3, fine 581, 50 ps
+   step cap, loop open, outside CI) 200 ns took 13,500 accepted and 5,500
+   rejected time points (14.8 ps a step) and 2.7 CPU s per simulated ns. The
+   same deck with ``set xtrtol=7`` took 4,300 and 340 points (47 ps) and
+   1.0 s per ns, and with the loop closed 0.98 s per ns against 2.8. The
+   analog top alone with static codes and no XSPICE device took 4,600 and 920
+   points (0.92 s per ns), and one adc_bridge added to it, its outputs
+   unused, took 14,500 and 6,200 points (2.6 s per ns). A five-stage test
+   ring of kit devices stepped 4,500 times in 200 ns alone and 14,400 times
+   with any XSPICE instance beside it, a bridge on a DC node or a digital
+   source driving a gate. Every loop deck now sets ``xtrtol=7``, the value
+   every block bench runs with.
+
+   The step run's deck was run from the same saved state with both values
+   at the same 25 ps cap, to 310 ns (outside CI). With trtol 7 the DCO ran
+   101 to 164 ppm below the trtol 1 run in windows from 10 to 280 ns
+   (138 ppm over the whole span, within 0.02%), and 347 ppm below it in the
+   cycle after the first fine update. The logic read the same TDC codes,
+   phase errors and fine codes at every used sample but one, the second
+   sample after the step, which read 13 against 14; the REF edges had drifted
+   48 ps apart by then. trtol 3 ran 460 to 710 ppm below trtol 1 and differed
+   in eight of sixteen samples, so the frequency at this cap moves by a few
+   hundred ppm with any change of the step pattern, and trtol 7 is the
+   closest of the three to trtol 1.
+
+6.14 What the rest of the loop deck costs
+   With trtol restored the loop deck steps at its cap except within about
+   1 ns after each REF edge, where the TDC's samplers, pulse generators and
+   the reference buffer add about 16 points a REF cycle (2% at 25 ps). The
+   analog top without XSPICE shows the same, so the logic boundary (d_cosim
+   outputs, bridge edges, d_source) adds no time points of its own. The
+   cost is set by the device count, the points and the Newton iterations:
+
+   * About 4 to 6 us of CPU a device and iteration on this machine under
+     load. The kit's models carry a body-resistance network, five circuit
+     equations a device.
+   * 5.2 Newton iterations a point with the ring running at 25 ps steps,
+     3.5 with it stopped. abstol or vntol a hundred times looser changed
+     them by less than 4% (diagnostic runs only), and ``rshunt`` not at
+     all, so no near-floating node in the divider or the TDC drives them.
+   * Saving every node instead of four vectors changed neither the points
+     nor the CPU time beyond the machine's load noise.
+   * The divider's 188 devices add 22% to the DCO deck at a 25 ps cap and
+     58% at 50 ps, at the same time points, about in proportion to its
+     devices. The threefold cost noted for it in the review was not found.
+   * The 50-steps rule (25 ps at 0.8 GHz) doubles the points against the
+     former 50 ps cap.
+
+   At tt the closed loop now costs about 1.4 CPU s a simulated ns and the
+   DCO deck of the fits about 0.5 to 0.7, on a machine with six to eight
+   busy cores.
+
+6.15 Logic outputs low until the first REF edge
+   d_cosim drives every output low until the logic's first evaluation, which
+   comes 0.4 ns after the first REF edge. A step run started from a saved
+   state therefore had bias_en, dco_en, band and fine low for its first
+   7 ns: pbias rose to 1.65 V, the ring fell to 245 MHz at 160 ns and came
+   back to 0.8 GHz only after 400 ns, and the first loop close read codes
+   18, 27, 9 and 60, where 39 was due, and set lol. Each logic output whose
+   reset level is high now passes an XSPICE OR with a pulse that ends 1.5 ns
+   after the first REF edge, by which time the logic drives the same level.
+   The ring then keeps its 1.25 ns period from the first point.
+
+6.16 Slow settling of the DCO at a fixed code
+   In the fit deck at band 3, fine 581 (tt, fine_dac before its gate
+   filters, started from the ring kick, run to 800 ns outside CI) the
+   frequency over 50 ns windows read +3490 ppm at 100 ns, +358 at 150, -745
+   at 250, -387 at 450 and -4 at 700 ns against its value over 650 to
+   800 ns. vring moved by +-5 mV over the same time while pbias, pmain and
+   pfine stayed within 0.1 mV from 150 ns on. Two runs of the same deck that
+   differ only in their stop time started differently (+1.3% and -0.4% at
+   50 ns). With the gate filters (their bypass on, as after en) the step
+   runs' DCO still rose by 0.06% at tt and 0.11% at ss_hot over the 260 ns
+   ahead of the step (runs loop_tt2 and loop_ss_hot1). Its cause lies in the
+   DCO and is not isolated. A frequency read in the first few hundred ns is
+   therefore off by up to about 0.1%, and the step run's DCO drifts on after
+   its state. The loop bench reads the step's frequency change across one
+   REF cycle and the gain from codes 512 apart, so neither figure carries
+   the drift, and the model of the agreement run takes the frequency that
+   the transistor DCO showed ahead of the step.
+
+6.17 Step run started in lock
+   The step run starts from the fit's state run at the preset code (bias,
+   vring and ring run on from a settled state, every node of the ring, the
+   TDC and the d2s_buffers saved at its last point). The node voltages are
+   read back with ``.ic``, so the operating point holds them and solves the
+   rest of the deck (divider held in reset, kit buffers, logic side). The
+   logic starts with warm_start, the strap offset of +2 periods as the step,
+   and the LOOP gains from the fitted DCO gain. REF rises a quarter of a DCO
+   period after an output edge of the saved ring. At tt the divider is
+   released at REF edge 9, the samples of edges 10 to 12 read code 39 and
+   the first used sample, that of edge 13, reads 15: a change of -24 steps,
+   of which -8 are the warm start's alignment period and -16 the step. With
+   REF on the output edge instead, the samples read 37 and 13, 2.5 steps low,
+   so the landing follows the REF placement and the DCO's drift after the
+   state (note 6.16), while the code change does not.
+
+6.18 Behavioural settling run
+   With the whole analog top around the behavioural DCO and divider (627
+   MOSFETs) the settling run cost 0.93 to 1.0 CPU s a simulated ns at 26 ps
+   steps (tt, profiling copy). Its top now leaves out what only feeds the
+   two models or loads a transistor ring alike: the bias, the band, fine,
+   modulus, divider-reset and enable buffers, and the d2s dummies. The REF
+   buffer, the TDC with its output buffers, both d2s_buffers and the clock
+   switch stay, 416 MOSFETs at 0.42 s per ns. The bench writes that top from
+   ``cells/semra_analog.spice`` at each run.
+
+   The behavioural phases first swung to 1.2 V, where the ring swings to
+   vring (1.34 V at tt). At tt the loop pulled in within 30 REF cycles, but
+   five single samples after that read 8 to 25 steps off, each restarting
+   the 64-cycle lock count: the lock flag came 3.5 us after the loop close
+   and the run took 30.6 CPU minutes. With the phases swinging to the state
+   run's vring, the same start gave no such sample, the flag came 1.64 us
+   after the loop close, and the run took 15.7 CPU minutes (rms error
+   0.46 LSB, 98 ppm). The TDC's counter captures lose their margin when the
+   phases swing 10% lower, which the review's finding D6 predicts for the
+   captures clocked from the ratioed level-shifter nodes.
+
+   In both runs the acquisition gear turned a first error of 17.5 steps into
+   a fine-code step of about 300 codes, which clipped the code at 0 for four
+   REF cycles and grew the error to 24.6 steps before the pull-in.
+
+6.19 Fine bus reversed in the analog top
+   A copy whose analog top wires fine0 to fine9 into the DCO in reverse
+   order (``tests/faults/fine_bus_reversed.patch``, ``make loop-fault-fine``,
+   run loop_fault_fine_tt at tt, outside CI, with the fine_dac before its
+   gate filters) read the preset code 581 as 649, so the DCO ran at
+   808.7 MHz. The samples ahead of the step read 7.5 steps above their
+   target and the first used sample -7.5 steps. The proportional step of
+   +33 codes took the DCO from 808.71 to 780.94 MHz, so
+   ``step_correction_ratio`` read -7.41 against 0.75 to 1.33 and the row
+   fails; ``step_code_error_lsb`` read 1, within its limit.
+
+6.20 The ss_hot step run of the landed design
+   The landed bench's step run at ss_hot read codes 0, 0, 57, 0 and 59 after
+   the two-period step where 16 was due, and set lol. The counter reads 0,
+   or saturates at 7 (codes 56 to 63), only when the divider edge falls
+   after REF or more than eight periods before it, so the code had left the
+   TDC's range: the phase error ahead of the step was already more than 15
+   steps below the set point. That run started cold from a preset code about
+   115 codes (1.3%) high at ss_hot (note 6.7) and requested the step 40
+   cycles after the loop close, while the integrator was still removing
+   that frequency error; the run's trace was not kept and the run was not
+   repeated, so whether that error alone or also a TDC count error (review
+   D6) took the code there is not settled.
+
+   The step run of this bench at ss_hot (run loop_ss_hot1) starts from a
+   state at the preset code and lands through the warm start, so the step
+   meets a DCO within 0.15% of 0.8 GHz and a code on its target: the samples
+   ahead of the step read 41 and 42, the first used sample 18, a change of
+   -24 of which -16 is the step, and the loop pulled in with no early, late
+   or lol (``step_code_error_lsb`` 0, ``step_correction_ratio`` 0.95).
+
+6.21 DCO response to a fine-code step
+   From the state of the fit at ss_hot (band 1, fine 512, run loop_ss_hot1)
+   two DCO decks ran 300 ns, one at fine 512 and one at 576 (outside CI);
+   their difference removes the drift of note 6.16. Over 10 ns windows the
+   gain read 73 kHz a code in the first 10 ns, 85 at 10 to 30 ns, 89 to 97 at
+   30 to 60 ns and 92 to 105 from 100 ns on (97 on average). The fit reads
+   the gain from codes 256 and 768, 30 to 63 ns after the jump from 512,
+   91 kHz a code at ss_hot, 6% below that average. The step run reads the
+   frequency change 2 to 20 ns after the update, where the DCO has made 80
+   to 85% of its change, and gave a ratio of 0.95 against the fitted gain,
+   0.89 against the 300 ns gain.
+
+6.22 Model agreement and the DCO's drift
+   The agreement run first gave the model the fit's frequency law as it
+   stood. At ss_hot (run loop_ss_hot1) the transistor DCO had drifted to
+   801.26 MHz ahead of the step (note 6.16) where the law gave 798.93 at the
+   preset code, so the model's phase fell behind during the pull-in and the
+   two trajectories were 4 steps apart 13 samples after the step (25%
+   against the 20% limit). The model's law is now moved to the frequency
+   that the transistor DCO showed in the REF cycle ahead of the step. The
+   bench's agreement code, rerun on the same step data outside CI, then gave
+   6.25% at ss_hot, and 6.25% at tt (run loop_tt2). A linear law of the
+   fitted gain gave the same 6.25% at ss_hot, and so did a gain 6% higher or
+   a drift of 3.5 MHz a us added to the model, so neither the gain's time
+   scale (note 6.21) nor the drift within the 260 ns of the comparison
+   moves the figure.
+
+   The model package merged since then reads one more fit value, the phase
+   of the TDC counter's clock, and the bench's fit file lacked it, so every
+   agreement run stopped before the model started. The bench now writes 0,
+   which keeps the model's earlier counter timing beside the ideal
+   thresholds it already uses. The bench then gave 6.25% at tt, ss_hot and
+   ff_cold (runs loop_tt_step, loop_ss_hot_step, loop_ff_cold_step).
+
+6.23 Whole settling run on transistors at tt
+   ``make loop-settle`` (run loop_settle_tt) ran the settling run with the
+   whole analog top on transistors and the product waits. The first used
+   samples read 13.5 steps, the acquisition gear took the fine code from 320
+   to 199 and back, and the lock flag came 1.70 us after the loop close, at
+   2.99 us. Over the 64 samples that qualified the flag the rms phase error
+   was 0.84 LSB and the frequency from the output buffer's edges 395 ppm
+   off, against 200 ppm. Across that window the phase error still rose
+   from -1.7 to +0.9 steps as the integrator finished its pull-in. A line
+   through those samples gives 2.5 steps over 63 cycles, about 320 ppm, so
+   most of the figure is the tail of the pull-in seen by the TDC as well.
+   The run took 72.7 CPU minutes.
+
+   The bench stops 2.5 REF cycles after the flag and takes the 64 samples
+   that set it. The revised plan runs until the flag has held for 64 cycles
+   and fits the last 64, which would read the frequency after this tail at
+   the cost of 1.3 us more in every settling run. That change was not made
+   or run here.
+
+   The lock window's samples show a sawtooth of +0.039 steps a cycle with
+   a one-step drop every 25 cycles in the transistor and the behavioural
+   runs alike. It is the TDC's quantisation error against the replica
+   MASH's exact fraction (8F = 2.96 steps a cycle), not a frequency error.
+
+6.24 Behavioural settling run from the transistor run's start
+   Beside the transistor run, ``make loop-settle`` ran the behavioural top
+   with the same product waits. Its first used samples read 24.5 steps
+   where the transistor run read 13.5. The loop never locked. Its trace
+   repeated every ten REF cycles, with four samples of no error, codes of
+   56 to 63 (the counter at the top of its range) and the fine code about
+   4 codes lower each time. It ran to the 200-cycle bound, 78.8 CPU
+   minutes. The
+   CI settling runs use the short waits, and there the behavioural path
+   read first errors of 14.5 to 15.5 steps and locked at all three corners
+   (runs loop_ss_hot1, loop_ff_cold_settle). The difference therefore lies
+   in how the behavioural DCO and divider go through the long waits, and
+   it is not isolated. Until it is, the behavioural path is not validated
+   against transistors.
+
+
 7 Model
 -------
 
