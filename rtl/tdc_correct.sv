@@ -5,7 +5,8 @@
 module tdc_correct
     import semra_pkg::*;
 #(
-    parameter int WINDOW_LOG2 = CORRECTION_WINDOW_LOG2
+    parameter int WINDOW_LOG2       = CORRECTION_WINDOW_LOG2,
+    parameter int FIRST_WINDOW_LOG2 = 8
 ) (
     input  logic                            clk,
     input  logic                            rst_n,
@@ -20,6 +21,12 @@ module tdc_correct
     // widths are summed from phase 0 into the lower edge of each phase, and
     // the entry for phase p is the middle of its step less p + 0.5, in 1/256
     // step. A uniform TDC gives zero everywhere.
+    //
+    // The first window after reset holds 2^FIRST_WINDOW_LOG2 samples and each
+    // later one twice the one before, up to 2^WINDOW_LOG2. The correction is
+    // then in use a few microseconds after lock instead of 1.3 ms, and the
+    // long windows still set its final accuracy. Counts of a short window are
+    // scaled to the long one, so the arithmetic below sees one size.
     localparam int COUNT_WIDTH = WINDOW_LOG2 + 1;
     localparam int SUM_WIDTH   = WINDOW_LOG2 + 3;
     localparam int SHIFT       = WINDOW_LOG2 - 3 - ERROR_FRACTION + 1;
@@ -43,7 +50,10 @@ module tdc_correct
     // Code density
     //--------------------------------------------------------------------------
     logic [COUNT_WIDTH-1:0] counts [8];
+    logic [COUNT_WIDTH-1:0] scaled;
     logic [WINDOW_LOG2-1:0] total;
+    logic [WINDOW_LOG2-1:0] last;
+    logic [4:0]             size;
     logic [2:0]             entry;
     logic [SUM_WIDTH-1:0]   below;
     logic [SUM_WIDTH+4:0]   weighted;
@@ -60,7 +70,10 @@ module tdc_correct
     logic signed [SUM_WIDTH+5:0] estimate;
     logic [CORRECTION_WIDTH-1:0] entry_value;
 
-    assign middle = $signed({2'd0, below, 4'd0} + {3'd0, SUM_WIDTH'(counts[entry]), 3'd0})
+    assign scaled = counts[entry] << (5'(WINDOW_LOG2) - size);
+    assign last   = WINDOW_LOG2'((1 << size) - 1);
+
+    assign middle = $signed({2'd0, below, 4'd0} + {3'd0, SUM_WIDTH'(scaled), 3'd0})
                   - $signed({1'b0, weighted})
                   + (SUM_WIDTH + 6)'(1 << (SHIFT + 2));
     assign estimate = (middle >>> (SHIFT + 3))
@@ -88,11 +101,12 @@ module tdc_correct
             entry      <= 3'd0;
             stage      <= SUM;
             primed     <= 1'b0;
+            size       <= 5'(FIRST_WINDOW_LOG2);
         end else begin
             case (stage)
                 COUNT: if (enable_q) begin
-                    total <= total + 1'b1;
-                    if (&total) stage <= SUM;
+                    total <= (total == last) ? '0 : total + 1'b1;
+                    if (total == last) stage <= SUM;
                 end
                 SUM: begin
                     entry <= entry + 3'd1;
@@ -104,6 +118,7 @@ module tdc_correct
                     if (entry == 3'd7) begin
                         stage  <= COUNT;
                         primed <= 1'b1;
+                        if (primed && size < 5'(WINDOW_LOG2)) size <= size + 5'd1;
                     end
                 end
             endcase
@@ -118,11 +133,11 @@ module tdc_correct
             SUM: begin
                 below    <= '0;
                 weighted <= ((entry == 3'd0) ? '0 : weighted)
-                          + (SUM_WIDTH + 5)'(counts[entry]) * (SUM_WIDTH + 5)'(15 - 2 * entry);
+                          + (SUM_WIDTH + 5)'(scaled) * (SUM_WIDTH + 5)'(15 - 2 * entry);
             end
             default: begin
                 counts[entry] <= '0;
-                below         <= below + SUM_WIDTH'(counts[entry]);
+                below         <= below + SUM_WIDTH'(scaled);
             end
         endcase
     end

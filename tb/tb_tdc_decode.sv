@@ -41,6 +41,8 @@ module tb_tdc_decode;
     //--------------------------------------------------------------------------
     // Fed with the phases of a sub-period position that steps by a fixed
     // fraction of a period each cycle, as in fractional mode without a loop.
+    // The windows grow from 2^8 samples, so the last full one ends after
+    // about 2^(WINDOW_LOG2 + 1) samples.
     localparam int WINDOW_LOG2 = 12;
 
     logic                             rst_n = 1'b0;
@@ -174,7 +176,7 @@ module tb_tdc_decode;
         repeat (20) @(negedge clk);
         position     = 0.1234;
         count_enable = 1'b1;
-        repeat ((1 << WINDOW_LOG2) + 40) begin
+        repeat ((1 << (WINDOW_LOG2 + 1)) + 80) begin
             phase = 0;
             for (int p = 1; p < 8; p++) if (position >= real'(p) + offsets[p]) phase = p;
             sample_phase = 3'(phase);
