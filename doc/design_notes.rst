@@ -476,6 +476,52 @@ typical corner unless a note says otherwise.
    sample in fractional lock, because the raw code sat near 46 steps there.
    The bench now moves the sample by the present code plus three periods.
 
+5.40 Spacing correction not in use during the spur run
+   The correction wrote its first entries after 2^16 locked samples, 1.3 ms
+   after lock, while the model bench's spur run ends 0.36 ms after reset. Every
+   model spur figure before this note was therefore taken with the entries at
+   zero, and so was the comparison of note 7.18 with and without the 1.5 um
+   fault. The first window now holds 2^8 samples and each later one twice the
+   one before, up to 2^16, with the counts of a short window scaled to the
+   long one. The first entries are written about 5.4 us after lock, and the
+   long windows still set the final accuracy. In ``tb_tdc_decode`` the correction
+   on its own leaves 0.0031 step from the 0.5-step pattern (0.0023 with one
+   window). With the entries in use the model spur at ff_cold went from
+   -33.1 to -38.1 dBc (note 7.40).
+
+5.41 Further attempts at an unbiased spacing estimate
+   Note 5.18 gives the bias and attempts 1 to 4. At F = 0.37 a sample lies
+   2.96 steps on from the one before, three bins on and 0.04 step back
+   within its bin, so the loop's proportional kicks follow a slow beat of the
+   quantisation error and the bins are sampled unevenly. Near F = 1/64 the
+   position moves 0.125 step a sample and the same happens more strongly. The
+   attempts below ran in a REF-rate Python model of the loop with DCO noise
+   (not part of the project). The figure is the worst entry error from the
+   0.5-step pattern of ``tb_fractional`` at F = 0.37 and near 1/64.
+
+   5. Thresholds tracked by stochastic approximation against the position
+      predicted from the replica's offset and the loop's known response to
+      past errors: 0.042 and 0.033 step, and 0.017 and 0.012 without DCO
+      noise. The DCO noise integrated over the prediction's memory is
+      missing from the prediction.
+   6. The plain count less the bias of a noiseless copy of the loop run on
+      the estimated thresholds: the iteration diverged at F = 0.37 (0.030,
+      0.014, 0.021 and 0.037 step over four windows) and stayed near 0.1
+      step near 1/64.
+   7. Each sample weighted by the phase advance to the next sample: with the
+      true advance, 0.004 instead of 0.025 step near 1/64 at the exact
+      entries, but 0.026 step unchanged at F = 0.37.
+   8. Attempt 5 with a tracker of the unpredicted phase, moved by half of
+      any excursion of the predicted position outside the bin of the code:
+      0.006 to 0.013 step at F = 0.37 and 0.001 to 0.013 step near 1/64
+      over the three patterns (0.05, 0.5 and the ff_cold half-period 0.1
+      step), with the thresholds averaged over the last 37k samples. With
+      the loop gain 20% off its normalised value the entries at the end of
+      the run were up to 0.039 step off. It was not built, because
+      it rests on the normalised gain and the density count does not.
+
+   The 0.5-step cases therefore stay listed misses of ``tb_fractional``.
+
 6 Loop simulation
 -----------------
 
@@ -916,8 +962,9 @@ a lock flag that drops after it was first raised is a failure too.
    No run lost lock. The fractional spur at ff_cold misses -35 dBc: the
    thresholds of phases 4 to 7 sit about 0.1 step below those of phases 0 to
    3, a pattern that repeats every period and lands on the 781 kHz
-   fundamental, inside the loop, and the logic's spacing correction leaves
-   enough of it for -33.1 dBc. Before the calibration logic was merged, the
+   fundamental, inside the loop, and gave -33.1 dBc because the logic's
+   spacing correction was not yet in use during the spur run (notes 5.40 and
+   7.40). Before the calibration logic was merged, the
    default gains gave 0.47 to 0.66 MHz and up to 3.6 dB at 0.4 GHz.
 
 7.17 Crossing corners
@@ -992,3 +1039,62 @@ a lock flag that drops after it was first raised is a failure too.
    phase-1 threshold moved by 0.24 step and the spur rose from -35.9 to
    -34.2 dBc, a miss by 0.8 dB. The faults check needs the row met at every
    corner without the patch, which ff_cold does not yet give (note 7.16).
+
+7.40 Fractional spur with the spacing correction in use
+   With the correction's first windows shortened (note 5.40) the entries are
+   in use from about 18 us after reset, well before the spur run's window.
+   The table below gives the spur at F = 1/64 from ``signoff sim
+   signoff/semra.toml model --corner C``. These are model figures on fits
+   from schematic block runs. The runs were made on a copy of the branch
+   without ``model/dco_noise.py``, so the fit took the placeholder DCO noise
+   as before that file landed, because the corner fit on this branch stops
+   at its DCO-noise stub. The spur run has the DCO noise off in any case.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Spur, entries at zero (note 7.16)
+        - Spur, entries in use
+        - Whole bench, CPU minutes
+      * - tt
+        - -35.9 dBc
+        - -38.1 dBc
+        - 10.3
+      * - ss_hot
+        - -37.4 dBc
+        - -38.2 dBc
+        - 9.7
+      * - ff_cold
+        - -33.1 dBc
+        - -38.1 dBc
+        - 13.4
+
+   The largest line is now the eighth harmonic of 781 kHz at every corner,
+   where before it was the fundamental at ff_cold. At F = 1/64 the position
+   within the period advances 0.125 step a sample, one step in eight
+   samples, so the quantisation error of equal steps repeats at 6.25 MHz
+   and sets the floor once the entries have removed the spacing pattern.
+   The windows of 2^10 to 2^13 samples end inside the spur window and
+   rewrite the entries there, so the figures include the steps they make.
+   The other rows of the bench did not move beyond their spread (bandwidth
+   0.97 to 1.03 MHz, peaking 1.79 to 1.95 dB, no loss of lock).
+
+7.41 Planted fault for the model rows, second version
+   With the correction in use (note 5.40) the 4 um sampler of note 7.18
+   moves the thresholds of phases 1 and 5 by about 0.24 step, which the
+   entries remove. In the REF-rate Python model of note 5.41 such a pattern
+   gives -38 dBc with the entries in use, against -34 dBc with them at
+   zero, so that fault can no longer move the row. It was not rerun in the
+   model bench. ``tests/faults/tdc_sampler_phase.patch`` replaces it: the
+   reference input of sampler 1 is wired to ph6 where it belongs on ph5, a
+   wrong net name in the schematic. Unequal steps stay unequal after the
+   correction, which only centres each step, so their quantisation error
+   repeats with the position's 64-sample cycle at F = 1/64. On a patched
+   copy at tt (``signoff sim signoff/semra.toml model --corner tt``, outside
+   CI, on the copy without ``model/dco_noise.py`` of note 7.40) the
+   thresholds of phases 1 and 5 moved by 0.50 and 0.56 step, the spur rose
+   from -38.1 to -32.0 dBc (the second harmonic of 781 kHz), a miss by
+   3.0 dB, and bandwidth and peaking stayed within their rows (0.98 to
+   1.01 MHz, 1.92 to 2.07 dB). ss_hot and ff_cold were not run with the
+   patch.

@@ -73,7 +73,7 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.99 to 1.03 MHz, 1.81 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
 | Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 12.0 to 12.5, 12.1 to 13.3, 11.9 to 12.0 us | 25 us | `model` bench | model |
 | 5% word step: settling, shortest period over the new one | 1.44 to 1.80 us, 0.952 | 5 us, 0.9 | `model` bench | model |
-| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -35.9, -37.4, -33.1 dBc | -35 dBc | `model` bench | model |
+| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -38.1, -38.2, -38.1 dBc | -35 dBc | `model` bench | model |
 | Integer jitter at 0.8 GHz with a placeholder DCO noise (tt) | 9.9 ps; budget 9.6 ps (TDC 6.1, DAC 1.7, thermal 7.1, flicker 1.9) | 15 ps | `model` bench, `model/noise_budget.py` | model, DCO noise not measured |
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
