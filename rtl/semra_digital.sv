@@ -289,10 +289,13 @@ module semra_digital
         .late_q     (late_q)
     );
 
+    // The code density needs the sub-period positions nF spread over the
+    // period. A word whose low eleven bits are zero gives 32 positions or
+    // fewer (none at F = 0), too few to measure a step, so it is not counted.
     tdc_correct spacing (
         .clk        (clk_ref),
         .rst_n      (rst_branch_n[4]),
-        .enable     (lock_raw && frac_mode_active),
+        .enable     (lock_raw && frac_mode_active && |frac_active[10:0]),
         .phase      (code[2:0]),
         .correction (correction)
     );

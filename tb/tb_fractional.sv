@@ -16,6 +16,8 @@ module tb_fractional;
     localparam int  CODE_LOW       = 12;
     localparam int  CODE_HIGH      = 51;
     localparam real RESIDUAL_LIMIT = 0.015;      // steps
+    localparam int  READ_LOG2      = 15;
+    localparam int  READ_CYCLES    = 1 << (READ_LOG2 + 2);
 
     //--------------------------------------------------------------------------
     // Logic and model
@@ -169,14 +171,21 @@ module tb_fractional;
                              '{0.0,  0.5,  -0.3,   0.2, -0.5,  0.4,  -0.1,   0.3}};
     real largest  [2]    = '{0.05, 0.5};
 
+    int  spacing_moduli   [2] = '{8, 15};
+    int  spacing_fractions[2] = '{24248, 1024};             // 0.37 and 1/64
+
     // The loop's own response to the quantisation error moves the sampled
     // phase by a share of a step that follows the step widths, so the code
     // density leaves a share of a large spacing error. The 0.5-step pattern
-    // misses the limit and stays in as a listed miss.
-    bit  listed   [2]    = '{1'b0, 1'b1};
+    // misses the limit and stays in as a listed miss. At F = 1/64 the samples
+    // fall on 64 positions a period, 8 a step, which only the loop's noise
+    // spreads, so both patterns there are listed misses as well.
+    bit  listed [2][2][2] = '{'{'{1'b0, 1'b1}, '{1'b1, 1'b1}},
+                              '{'{1'b0, 1'b1}, '{1'b1, 1'b1}}};
 
     initial begin
         real   lock_us, common, entry, residual, worst, lower, upper;
+        int    waited;
         real   expected [8];
         real   fitted [8];
         string name, detail;
@@ -210,38 +219,51 @@ module tb_fractional;
         //----------------------------------------------------------------------
         // Phase-spacing correction from a planted pattern
         //----------------------------------------------------------------------
-        // In fractional lock at 15.37 the count runs over 2^16 locked samples.
-        // Each entry must then lie within RESIDUAL_LIMIT of the middle of its
-        // step less p + 0.5, taken from the model's thresholds with phase 0 as
-        // reference, both free of their common part.
+        // In fractional lock at N = 8 and 15 and F = 0.37 and 1/64 the windows
+        // grow from 2^8 locked samples, and the entries are read once the
+        // window of 2^READ_LOG2 has been written. Each entry must then lie
+        // within RESIDUAL_LIMIT of the middle of its step less p + 0.5, taken
+        // from the model's thresholds with phase 0 as reference, both free of
+        // their common part.
         foreach (fitted[p]) fitted[p] = model.threshold[p];
-        foreach (patterns[k]) begin
-            foreach (fitted[p]) model.threshold[p] = fitted[p] + patterns[k][p];
-            cold_start(15, 24248, lock_us);
-            repeat ((1 << CORRECTION_WINDOW_LOG2) + 200) @(posedge clk_ref);
+        foreach (spacing_moduli[i]) begin
+            foreach (spacing_fractions[j]) begin
+                foreach (patterns[k]) begin
+                    foreach (fitted[p]) model.threshold[p] = fitted[p] + patterns[k][p];
+                    cold_start(spacing_moduli[i], spacing_fractions[j], lock_us);
+                    waited = 0;
+                    while (dut.spacing.size <= 5'(READ_LOG2) && waited < READ_CYCLES) begin
+                        @(posedge clk_ref);
+                        waited++;
+                    end
 
-            common = 0.0;
-            for (int p = 0; p < 8; p++) begin
-                lower       = model.threshold[p] - model.threshold[0];
-                upper       = (p == 7) ? 8.0 : model.threshold[p + 1] - model.threshold[0];
-                expected[p] = (lower + upper) / 2.0 - 0.5 - real'(p);
-                common      = common + expected[p] / 8.0;
+                    common = 0.0;
+                    for (int p = 0; p < 8; p++) begin
+                        lower       = model.threshold[p] - model.threshold[0];
+                        upper       = (p == 7) ? 8.0 : model.threshold[p + 1] - model.threshold[0];
+                        expected[p] = (lower + upper) / 2.0 - 0.5 - real'(p);
+                        common      = common + expected[p] / 8.0;
+                    end
+                    worst = 0.0;
+                    for (int p = 0; p < 8; p++) begin
+                        entry    = real'($signed(dut.correction[p])) / STEP;
+                        residual = entry - (expected[p] - common);
+                        $display("    phase %0d: planted %6.3f, entry %7.4f, expected %7.4f, residual %7.4f steps",
+                                 p, patterns[k][p], entry, expected[p] - common, residual);
+                        if (residual < 0.0) residual = -residual;
+                        if (residual > worst) worst = residual;
+                    end
+                    name   = $sformatf("spacing_correction_%0d_%0d_%0d", spacing_moduli[i],
+                                       spacing_fractions[j], k);
+                    ok     = lock_us > 0.0 && dut.spacing.size > 5'(READ_LOG2)
+                             && worst <= RESIDUAL_LIMIT;
+                    detail = $sformatf("N + F = %.4f, planted errors up to %.2f step, worst residual %.4f steps (limit %.3f)",
+                                       real'(spacing_moduli[i]) + real'(spacing_fractions[j]) / 65536.0,
+                                       largest[k], worst, RESIDUAL_LIMIT);
+                    if (listed[i][j][k]) report_listed(name, ok, detail);
+                    else                 report(name, ok, detail);
+                end
             end
-            worst = 0.0;
-            for (int p = 0; p < 8; p++) begin
-                entry    = real'($signed(dut.correction[p])) / STEP;
-                residual = entry - (expected[p] - common);
-                $display("    phase %0d: planted %6.3f, entry %7.4f, expected %7.4f, residual %7.4f steps",
-                         p, patterns[k][p], entry, expected[p] - common, residual);
-                if (residual < 0.0) residual = -residual;
-                if (residual > worst) worst = residual;
-            end
-            name   = $sformatf("spacing_correction_%0d", k);
-            ok     = lock_us > 0.0 && dut.spacing.primed && worst <= RESIDUAL_LIMIT;
-            detail = $sformatf("planted errors up to %.2f step, worst residual %.4f steps (limit %.3f)",
-                               largest[k], worst, RESIDUAL_LIMIT);
-            if (listed[k]) report_listed(name, ok, detail);
-            else           report(name, ok, detail);
         end
         foreach (fitted[p]) model.threshold[p] = fitted[p];
 `endif
