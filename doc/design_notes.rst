@@ -520,7 +520,45 @@ typical corner unless a note says otherwise.
       the run were up to 0.039 step off. It was not built, because
       it rests on the normalised gain and the density count does not.
 
-   The 0.5-step cases therefore stay listed misses of ``tb_fractional``.
+   The density count therefore stays. ``tb_fractional`` now plants both
+   patterns at N = 8 and 15 and F = 0.37 and 1/64 and reads the entries of
+   the window of 2^15 samples. The table below gives the worst entry error
+   in steps from its Verilator run around the model package (latency 1).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pattern
+        - N = 8, F = 0.37
+        - N = 15, F = 0.37
+        - N = 8, F = 1/64
+        - N = 15, F = 1/64
+      * - 0.05 step
+        - 0.0056
+        - 0.0083
+        - 0.0218
+        - 0.0143
+      * - 0.5 step
+        - 0.0339
+        - 0.0378
+        - 0.0515
+        - 0.0476
+
+   The 0.5-step cases and both cases at F = 1/64 are listed misses. At
+   F = 1/64 the samples fall on 64 positions a period, 8 a step, which only
+   the loop's noise spreads, so the count resolves a threshold to about an
+   eighth of a step. The model spur at that word is still met (note 7.40).
+
+5.42 Spacing entries from a word with few positions
+   With the short first windows of note 5.40 the logic bench's band change
+   at latency 0 failed on its leg from 0.80 to 0.70 GHz. That leg starts in
+   fractional mode at F = 0, where every sample falls at one sub-period
+   position, so the count wrote entries of up to two steps within 6 us of
+   lock and the error after the relock exceeded its limit. With the single
+   window of 2^16 samples the same entries would have come after 1.3 ms,
+   beyond every test. The count now runs only for a word with a bit set in
+   its low eleven bits, which gives at least 64 positions a period, 8 a step
+   (F = 1/64 is the coarsest word that is counted).
 
 6 Loop simulation
 -----------------

@@ -79,9 +79,9 @@ the same bench that CI runs. The full list of rows not yet met is `signoff/pendi
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
 | Fractional cold start at N = 8 and 15, F = 0.01 to 0.99, both divider latencies: raw code, lock after reset | 16 to 47, 11.9 to 12.5 us | 12 to 51, 25 us | `tb/tb_fractional.sv` | logic around the model package (latency 1) and the logic bench's model (latency 0) |
-| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock | 0.003 / 0.027 to 0.031 step (0.5-step case a listed miss) | 0.015 step | `tb/tb_fractional.sv` | logic around the model package |
-| Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.31, +3.73, +1.85, +7.33 ns | 0 | `make timing` (not in CI) | Yosys netlist, buffered by repair_design |
-| Logic cells, area before the flow | 21,040 cells, 154,468 um2 | | `make timing` (not in CI) | Yosys netlist |
+| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock at N = 8 and 15 | F = 0.37: 0.006 to 0.008 / 0.034 to 0.038 step; F = 1/64: 0.014 to 0.022 / 0.048 to 0.052 step (0.5-step and F = 1/64 cases listed misses) | 0.015 step | `tb/tb_fractional.sv` (Verilator) | logic around the model package |
+| Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.39, +3.73, +1.85, +6.72 ns | 0 | `make timing` (not in CI) | Yosys netlist, buffered by repair_design |
+| Logic cells, area before the flow | 21,238 cells, 155,842 um2 | | `make timing` (not in CI) | Yosys netlist |
 | Logic bench and datapath testbenches | 252 cases passed, failures = 0, 1 listed miss | 0 | `tb/run.sh` | logic |
 
 
