@@ -484,10 +484,11 @@ typical corner unless a note says otherwise.
    fault. The first window now holds 2^8 samples and each later one twice the
    one before, up to 2^16, with the counts of a short window scaled to the
    long one. The first entries are written about 5.4 us after lock, and the
-   long windows still set the final accuracy. In ``tb_tdc_decode`` the correction
-   on its own leaves 0.0031 step from the 0.5-step pattern (0.0023 with one
-   window). With the entries in use the model spur at ff_cold went from
-   -33.1 to -38.1 dBc (note 7.40).
+   long windows still set the final accuracy. In ``tb_tdc_decode`` the
+   correction on its own leaves 0.0031 step from the 0.5-step pattern
+   (0.0023 with one window), and 0.023 step from the first window of 2^8
+   samples alone. With the entries in use the model spur at ff_cold went
+   from -33.1 to -38.1 dBc (note 7.40).
 
 5.41 Further attempts at an unbiased spacing estimate
    Note 5.18 gives the bias and attempts 1 to 4. At F = 0.37 a sample lies

@@ -168,7 +168,7 @@ module tb_tdc_decode;
                               '{0.0, 0.5,  -0.3,  0.2, -0.5, 0.4,  -0.1,  0.3}};
     string planted_name [3] = '{"correction_uniform", "correction_small", "correction_large"};
 
-    task automatic density_run(input real step, output real worst);
+    task automatic density_run(input real step, input int samples, output real worst);
         real position, common, expected [8], residual;
         int  phase;
         @(negedge clk) rst_n = 1'b0;
@@ -176,7 +176,7 @@ module tb_tdc_decode;
         repeat (20) @(negedge clk);
         position     = 0.1234;
         count_enable = 1'b1;
-        repeat ((1 << (WINDOW_LOG2 + 1)) + 80) begin
+        repeat (samples) begin
             phase = 0;
             for (int p = 1; p < 8; p++) if (position >= real'(p) + offsets[p]) phase = p;
             sample_phase = 3'(phase);
@@ -390,11 +390,19 @@ module tb_tdc_decode;
 
         foreach (planted[k]) begin
             foreach (offsets[p]) offsets[p] = planted[k][p];
-            density_run(8.0 * 24248.0 / 65536.0, worst);
+            density_run(8.0 * 24248.0 / 65536.0, (1 << (WINDOW_LOG2 + 1)) + 80, worst);
             report(planted_name[k], worst <= 0.015 && (k != 0 || entries == '0),
                    $sformatf("planted errors up to %.2f step, worst residual %.4f steps",
                              planted[k][1], worst));
         end
+
+        // the first window of 2^8 samples already writes the entries, to
+        // within the count's resolution of 8/256 step
+        foreach (offsets[p]) offsets[p] = planted[2][p];
+        density_run(8.0 * 24248.0 / 65536.0, 256 + 40, worst);
+        report("correction_first_window", worst <= 0.05,
+               $sformatf("planted errors up to %.2f step, worst residual %.4f steps after 296 samples",
+                         planted[2][1], worst));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
