@@ -498,7 +498,8 @@ typical corner unless a note says otherwise.
    position moves 0.125 step a sample and the same happens more strongly. The
    attempts below ran in a REF-rate Python model of the loop with DCO noise
    (not part of the project). The figure is the worst entry error from the
-   0.5-step pattern of ``tb_fractional`` at F = 0.37 and near 1/64.
+   0.5-step pattern of ``tb_fractional`` at F = 0.37 and near 1/64
+   (F = 1031/65536).
 
    5. Thresholds tracked by stochastic approximation against the position
       predicted from the replica's offset and the loop's known response to
@@ -518,8 +519,8 @@ typical corner unless a note says otherwise.
       over the three patterns (0.05, 0.5 and the ff_cold half-period 0.1
       step), with the thresholds averaged over the last 37k samples. With
       the loop gain 20% off its normalised value the entries at the end of
-      the run were up to 0.039 step off. It was not built, because
-      it rests on the normalised gain and the density count does not.
+      the run were up to 0.039 step off. It was not built, because it
+      rests on the normalised gain and the density count does not.
 
    The density count therefore stays. ``tb_fractional`` now plants both
    patterns at N = 8 and 15 and F = 0.37 and 1/64 and reads the entries of
@@ -554,8 +555,8 @@ typical corner unless a note says otherwise.
    With the short first windows of note 5.40 the logic bench's band change
    at latency 0 failed on its leg from 0.80 to 0.70 GHz. That leg starts in
    fractional mode at F = 0, where every sample falls at one sub-period
-   position, so the count wrote entries of up to two steps within 6 us of
-   lock and the error after the relock exceeded its limit. With the single
+   position, so the count wrote entries from a single occupied step within
+   6 us of lock, and the case failed after the relock. With the single
    window of 2^16 samples the same entries would have come after 1.3 ms,
    beyond every test. The count now runs only for a word with a bit set in
    its low eleven bits, which gives at least 64 positions a period, 8 a step
