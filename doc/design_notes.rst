@@ -1127,8 +1127,8 @@ a lock flag that drops after it was first raised is a failure too.
    gives -38 dBc with the entries in use, against -34 dBc with them at
    zero, so that fault can no longer move the row. It was not rerun in the
    model bench. ``tests/faults/tdc_sampler_phase.patch`` replaces it: the
-   reference input of sampler 1 is wired to ph6 where it belongs on ph5, a
-   wrong net name in the schematic. Unequal steps stay unequal after the
+   ph5 input device of sampler 1 has its gate on ph6, a wrong net name in
+   the schematic. Unequal steps stay unequal after the
    correction, which only centres each step, so their quantisation error
    repeats with the position's 64-sample cycle at F = 1/64. On a patched
    copy at tt (``signoff sim signoff/semra.toml model --corner tt``, outside
