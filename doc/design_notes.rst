@@ -1136,5 +1136,6 @@ a lock flag that drops after it was first raised is a failure too.
    thresholds of phases 1 and 5 moved by 0.50 and 0.56 step, the spur rose
    from -38.1 to -32.0 dBc (the second harmonic of 781 kHz), a miss by
    3.0 dB, and bandwidth and peaking stayed within their rows (0.98 to
-   1.01 MHz, 1.92 to 2.07 dB). ss_hot and ff_cold were not run with the
-   patch.
+   1.01 MHz, 1.92 to 2.07 dB). At ff_cold, the same way, the thresholds
+   moved by 0.49 and 0.53 step and the spur rose from -38.1 to -31.3 dBc, a
+   miss by 3.7 dB. ss_hot was not run with the patch.
