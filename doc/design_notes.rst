@@ -1138,4 +1138,7 @@ a lock flag that drops after it was first raised is a failure too.
    3.0 dB, and bandwidth and peaking stayed within their rows (0.98 to
    1.01 MHz, 1.92 to 2.07 dB). At ff_cold, the same way, the thresholds
    moved by 0.49 and 0.53 step and the spur rose from -38.1 to -31.3 dBc, a
-   miss by 3.7 dB. ss_hot was not run with the patch.
+   miss by 3.7 dB. At ss_hot the two thresholds moved by 0.50 and 0.65 step
+   against phase 0 and the spur rose from -38.2 to -32.3 dBc, a miss by
+   2.7 dB, with bandwidth and peaking within their rows (0.98 to 1.04 MHz,
+   1.88 to 2.04 dB).
