@@ -7,8 +7,9 @@
     NAME STATUS LOG
 
 STATUS is the simulator's exit status, or `build` when the build failed.
-Prints every PASS and FAIL line, then `failures = N` and `unknown_outputs = N`
-(from the run named `reset`), and exits 1 when a run is broken: a failed
+Prints every PASS, FAIL and MISS line (a listed miss, which is no failure),
+then `failures = N`, `listed_misses = N` and `unknown_outputs = N` (from the
+run named `reset`), and exits 1 when a run is broken: a failed
 build, a non-zero exit, a missing or contradicting summary line, or no
 unknown-output count. A broken run counts as one failure more.
 """
@@ -28,6 +29,7 @@ def read_run(name, status, text):
     cases = [line for line in lines if line.startswith(("PASS ", "FAIL "))]
     failures = sum(line.startswith("FAIL ") for line in cases)
     passes = len(cases) - failures
+    misses = [line for line in lines if line.startswith("MISS ")]
     summaries = [SUMMARY.match(line) for line in lines if SUMMARY.match(line)]
     unknown = [int(UNKNOWN.match(line).group(1)) for line in lines if UNKNOWN.match(line)]
     problem = None
@@ -40,8 +42,8 @@ def read_run(name, status, text):
                    f"{passes} PASS and {failures} FAIL lines")
     if problem:
         cases.append(f"FAIL {name}: {problem}")
-        return cases, failures + 1, None, True
-    return cases, failures, (unknown[0] if len(unknown) == 1 else None), False
+        return cases + misses, failures + 1, None, True
+    return cases + misses, failures, (unknown[0] if len(unknown) == 1 else None), False
 
 
 def summarise(runs):
@@ -77,6 +79,7 @@ def main(argv):
     lines, failures, unknown, broken = summarise(runs)
     print("\n".join(lines))
     print(f"failures = {failures}")
+    print(f"listed_misses = {sum(line.startswith('MISS ') for line in lines)}")
     if unknown is not None:
         print(f"unknown_outputs = {unknown}")
     return 1 if broken else 0

@@ -22,6 +22,13 @@ def test_counts_failed_cases_over_runs():
     assert sum(line.startswith("FAIL ") for line in lines) == 3
 
 
+def test_listed_misses_are_printed_and_not_failures():
+    text = "PASS case_0: ok\nMISS listed_0: 0.03\nMISS listed_1: 0.05\n1 passed, 0 failed\n"
+    lines, failures, _, broken = summary.summarise([("reset", "0", RESET_LOG), ("a", "0", text)])
+    assert (failures, broken) == (0, False)
+    assert [line for line in lines if line.startswith("MISS ")] == ["MISS listed_0: 0.03", "MISS listed_1: 0.05"]
+
+
 def test_reads_unknown_outputs_from_reset():
     reset = "FAIL warm_after_release: x\nunknown outputs: 2\n0 passed, 1 failed\n"
     _, failures, unknown, broken = summary.summarise([("reset", "0", reset), ("a", "0", log(4, 0))])

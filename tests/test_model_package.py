@@ -173,12 +173,12 @@ def arrival_fraction(fit):
 
 
 def test_code_zero_of_the_committed_fit(repo, zero_bench):
-    # The tt TDC run put the code's zero 1.04 steps ahead of the fdiv
-    # crossing; a clear on the next counter edge would read about +6.9.
+    # The tt TDC run of the revised cell puts the code's zero 0.21 step after
+    # the fdiv crossing (1.04 step ahead of it with the earlier cell).
     fit = fit_file.read_fit(repo / FIT)
     expected = 8.0 * (fit["values"]["tdc_counter_phase"] - arrival_fraction(fit))
     values = zero_steps(repo, zero_bench, repo / FIT)
-    assert -1.3 < expected < -0.8
+    assert 0.0 < expected < 0.4
     assert np.allclose(values, expected, atol=0.05)
 
 
