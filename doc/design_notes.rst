@@ -1649,3 +1649,15 @@ a lock flag that drops after it was first raised is a failure too.
    against phase 0 and the spur rose from -38.2 to -32.3 dBc, a miss by
    2.7 dB, with bandwidth and peaking within their rows (0.98 to 1.04 MHz,
    1.88 to 2.04 dB).
+
+7.42 Planted fault redrawn on the revised TDC cell
+   The revised TDC cell (note 4.11) samples the shifted nodes, so the patch
+   of note 7.41 no longer applied. It now puts the gate of sampler 1's ls5
+   input device on ls6, the same slip on the node the sampler reads. On a
+   patched copy at tt (``signoff sim signoff/semra.toml model --corner tt``,
+   outside CI, with the measured DCO noise in the fit and before the
+   spacing correction's growing windows were merged) the largest threshold
+   error read 0.74 step, the spur -30.3 dBc against -37.7 dBc for the same
+   commit without the patch, and bandwidth and peaking stayed within their
+   rows (0.96 to 0.97 MHz, 2.10 to 2.15 dB). The other corners are judged
+   by CI's faults check.

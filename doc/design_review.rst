@@ -12,8 +12,9 @@ and a PI loop filter in the logic. It runs from 1.8 V ±5% over -40 to 125 °C.
 
 The plan review raised twelve findings (R1 to R12). A second reading of the
 plan raised five further failing cases (C1 to C5), none of which had been
-simulated when they were written. This record keeps each one with its fix and
-the test or run that covers it.
+simulated when they were written. The review of the first transistor loop
+raised rows D1 to D18 (section 3). This record keeps each one with its fix
+and the test or run that covers it.
 
 2. Findings and Cases
 =====================
@@ -275,7 +276,183 @@ pending.
        2,500 REF cycles of Hold with the DCO one code slow). The 1 ms Hold
        is not run in the present logic bench.
 
-3. State of the Cases
+3. Review of the First Transistor Loop
+======================================
+
+The first loop to land was reviewed a second time, by reading its netlists,
+benches, logic and tests, by measuring the cost of the loop deck and by
+short logic runs at other fractional words. Rows D14 to D18 come from a
+reading of the revised plan. The table below keeps each row with its fix and
+the test or run that covers it now; "not built yet" marks what is pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - Fractional lock failed for F above about 0.7. The locked code sat
+       near 31.5 + 24F steps, so the MASH wander pushed it past 63, where the
+       counter saturates.
+     - The first intervals after a loop close carry no F, so the divider
+       fell behind the replica (design notes 5.14 and 5.33). That lag is now
+       put back as whole periods in the first MASH intervals and the replica
+       starts with the rest, so the locked code is centred on 31.5.
+     - ``tb/tb_fractional.sv`` cases ``fractional_8_*`` and
+       ``fractional_15_*`` (F = 0.01, 0.37, 0.5, 0.7, 0.8, 0.99), at both
+       divider latencies, and the logic bench's ``fractional_*`` cases: raw
+       code within 16 to 47, lock within the cold-start budget, no slips.
+   * - D2
+     - high
+     - CI took 87 to 124 minutes and once failed on the ``loop`` bench's
+       110-minute time-out, with transistor runs of 60 to 95 CPU minutes.
+     - The XSPICE boundary's time-step cut removed (design notes 6.13 to
+       6.16), the step run started from a saved state in lock, and the
+       settling run on the behavioural DCO and divider fitted at each corner.
+       The full transistor settling run at tt is ``make loop-settle``.
+     - ``.ci/run`` prints its wall and CPU time. ``doc/ci_budget.rst`` gives
+       each bench's CPU minutes at each corner. @@D2
+   * - D3
+     - high
+     - The top frequency after extraction at ``ss_hot`` may fall to 0.67
+       to 0.76 GHz, because the ``dco`` bench loaded the ring with 3 fF and
+       the MIM model has no bottom-plate parasitic.
+     - The ring is loaded by its real next stages and the schematic reaches
+       1.0 GHz at ``ss_hot`` before drawing.
+     - Not built yet. The drawn core and its extracted range come with the
+       layout (``layout-dco_core`` in ``signoff/pending``).
+   * - D4
+     - high
+     - The main source's gate was fed unfiltered from the bias chain, which
+       put the DCO near -84 to -87 dBc/Hz at 1 MHz and the integer jitter
+       above 15 ps.
+     - Gate filters of kit resistors into the gate capacitance on the main
+       source and the DAC, with a bypass for start-up (design notes 1.9 to
+       1.11).
+     - ``model/dco_noise.py`` gives L(1 MHz) of -98.3, -101.4 and -96.8
+       dBc/Hz near 0.8 GHz at tt, ss_hot and ff_cold (schematic, estimate
+       from ``.noise`` and the ISF). @@D4
+   * - D5
+     - medium
+     - ``xcomp`` coupled the logic supply into the main source's gate.
+     - ``xcomp`` is driven from a ``vdda`` copy of ``en`` (design note
+       1.12).
+     - ``dco`` bench figure ``ripple_fm_pct`` with 20 mV of 6.25 MHz ripple
+       on the logic supply: 0.007, 0.009 and 0.004% at tt, ss_hot and
+       ff_cold (schematic), row ``supply_ripple_fm``.
+   * - D6
+     - high
+     - TDC transfer errors at tt and ss_hot, and a two-period step at
+       ss_hot that read codes 0, 0, 57, 0, 59.
+     - Sample and strobe in one delayed domain, buffered capture clocks,
+       static captured counts.
+     - ``tdc`` bench row ``tdc_transfer`` at every corner. @@D6
+   * - D7
+     - medium
+     - The ``mmd`` bench divided at a fixed 1.1 GHz with a kit clock
+       buffer, not at 1.1 times the corner's own top frequency through a
+       ``d2s_buffer``.
+     - The bench measures the corner's top frequency and divides at 1.1
+       times it through a ``d2s_buffer``.
+     - ``mmd`` bench: the top frequency (band 0, fine 1023, the ring loaded by
+       four ``d2s_buffer`` inputs and the TDC) read 0.986, 0.906 and 1.073 GHz
+       at tt, ss_hot and ff_cold, and the divider, clocked through a
+       ``d2s_buffer`` at 1.1 times that, gave 0 wrong moduli and 0 wrong
+       periods at every corner (runs mmd_tt5, mmd_ss1, mmd_ff1, schematic).
+   * - D8
+     - medium
+     - Reference bypass switched a fractional loop to integer.
+     - The divider's mode follows modes 0 and 1 only; Hold and bypass keep
+       it.
+     - Logic bench case ``bypass_and_back`` at N = 8, F = 0.9: no loop
+       close, no ``early`` or ``late``.
+   * - D9
+     - medium
+     - An ``apply`` in the second to fourth cycle of a loop close was lost.
+     - ``apply`` is held pending until the loop close takes it.
+     - Logic bench cases ``two_applies_60ns`` and ``apply_after_lol_close``.
+   * - D10
+     - high
+     - The half-cycle path from the TDC capture took 56.7 ns against 10 ns,
+       the MASH missed its FDIV cycle and the reset missed recovery.
+     - Terms that do not depend on the new TDC word computed a cycle ahead,
+       table decode, a pipelined MASH with its replica matched, a buffered
+       reset tree (design notes 5.10 to 5.13).
+     - ``make timing`` at ss_100C_1v60 with 5% derate, unplaced: half cycle
+       +0.53 ns, FDIV +1.85 ns, recovery +7.33 ns, hold +0.23 ns (Yosys
+       netlist, not in CI). The flow's setup row is not built yet
+       (``flow_setup`` in ``signoff/pending``).
+   * - D11
+     - medium
+     - Tests that could not fail: a zero-error count in integer lock, a
+       gear test against its own limit, fractional cases at two words.
+     - Integer lock asserts codes 31 and 32 and errors of exactly 0.5 step,
+       the D1 cases, and the gear's closed loop computed with its latency.
+     - Logic bench ``cold_start_*`` cases, ``tb/tb_fractional.sv``, and
+       ``tests/test_loop_gain.py`` (gear at 2x proportional and 4x integral
+       for 48 cycles: 1.2 to 6.3 MHz, 1.6 to 3.3 dB over KDCO x0.5 to x2).
+   * - D12
+     - medium
+     - The MASH known-answer test accepted F + 1 over 2^16 cycles for odd F.
+     - Half- and quarter-LSB offsets into the second and third stages make
+       the sum exact (design note 5.16), with the -3 to +4 range and the
+       shaping kept.
+     - ``tests/test_mash.py`` and ``tests/test_mash_rtl.py``: exactly F for
+       odd and even F, bit-exact against the Python reference.
+   * - D13
+     - low
+     - ``d2s.sp`` drives the buffer with ideal complementary pulses.
+     - The ``duty`` bench drives the output path from the ring.
+     - Not built yet (``duty-bench`` in ``signoff/pending``).
+   * - D14
+     - high
+     - A ``step_correction`` ratio taken from the logic's own words is 1 +
+       Ki/Kp by construction.
+     - The numerator is the DCO frequency change at the output buffer, the
+       denominator the proportional gain in use times the error change times
+       the fitted DCO gain.
+     - ``loop`` bench figure ``step_correction_ratio`` at every corner. A
+       copy with the fine bus reversed in the analog top gave -7.41 at tt
+       (``make loop-fault-fine``, outside CI, design note 6.19), failing the
+       row as it must.
+   * - D15
+     - high
+     - A step requested two cycles into a ten-cycle run left one or two
+       corrected samples.
+     - The step reaches the TDC at the first sample and at least 12 samples
+       follow it.
+     - ``loop`` bench figure ``samples_after_step``. It read CI_SAMPLES at every corner.
+   * - D16
+     - high
+     - The logic could not start in lock: it dropped the enables, closed the
+       loop 8.5 steps off the set point and kept the acquisition gear.
+     - A warm start: enables on from the first cycle, preset codes, short
+       waits, the gear off by a register bit, the restart offset onto the
+       set point.
+     - Logic bench cases ``warm_start``, ``warm_start_offset_2``,
+       ``warm_outputs_in_reset`` and ``warm_after_release``; the ``loop``
+       bench's step run starts with it.
+   * - D17
+     - high
+     - The revised budget added up to 193 to 225 CPU minutes.
+     - Lean fits and runs, the transistor settling run outside CI.
+     - ``.ci/run`` prints its CPU total, and ``doc/ci_budget.rst``. @@D17
+   * - D18
+     - medium
+     - An extracted top band that reaches 0.8 GHz only at the end of its
+       fine span passes the range rows but locks with no room for drift.
+     - The drawn core's own row: 0.8 GHz by 90% of the top band's fine span
+       and 0.4 GHz from 10% of the lowest band's.
+     - Not built yet; it comes with the drawn core and
+       ``dco_core.limits.toml``.
+
+
+4. State of the Cases
 =====================
 
 The state of each case C1 to C5 is given below.
@@ -321,7 +498,7 @@ The state of each case C1 to C5 is given below.
        phase passes 16 steps after about 18 µs, so the 50 µs run already
        crosses the point where an unmasked trigger fires.
 
-4. Loop Gain Check
+5. Loop Gain Check
 ==================
 
 The closed-loop transfer from reference phase to DCO phase is computed in
