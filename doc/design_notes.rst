@@ -1655,9 +1655,9 @@ a lock flag that drops after it was first raised is a failure too.
    of note 7.41 no longer applied. It now puts the gate of sampler 1's ls5
    input device on ls6, the same slip on the node the sampler reads. On a
    patched copy at tt (``signoff sim signoff/semra.toml model --corner tt``,
-   outside CI, with the measured DCO noise in the fit and before the
-   spacing correction's growing windows were merged) the largest threshold
-   error read 0.74 step, the spur -30.3 dBc against -37.7 dBc for the same
-   commit without the patch, and bandwidth and peaking stayed within their
-   rows (0.96 to 0.97 MHz, 2.10 to 2.15 dB). The other corners are judged
-   by CI's faults check.
+   outside CI, with the measured DCO noise in the fit and the spacing
+   correction's growing windows) the largest threshold error read 0.74
+   step and the spur -30.3 dBc, with bandwidth and peaking within their
+   rows (0.96 to 0.97 MHz, 2.10 to 2.15 dB). Without the patch the same
+   bench read -37.7 dBc at tt on the commit before the growing windows were
+   merged. The other corners are judged by CI's faults check.
