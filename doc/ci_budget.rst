@@ -9,67 +9,54 @@ SEMRA CI time budget
 1 Budget
 --------
 
-CI runs ``signoff run`` on ``signoff/semra.toml``, which starts every bench
-at the three corners at once, one ngspice thread each. CI must take at most
-45 minutes on 8 cores and 180 CPU minutes in all, and no ngspice run may take
-more than 30 CPU minutes. The table below gives each bench's CPU minutes at
-tt and at the outer corners, with the run that gave them. All figures are
-schematic, measured on the shared machine with six to eight busy cores.
+CI runs ``signoff run`` on ``signoff/semra.toml``, which runs every bench at
+the three corners, about eight ngspice runs at a time, one thread each. CI
+must take at most 45 minutes on 8 cores and 180 CPU minutes in all, and no
+ngspice run may take more than 30 CPU minutes. The table below gives each
+bench's CPU minutes at each corner as the bench printed them in the
+fresh-clone CI run of commit 259d115 (empty HOME, nothing else on the
+machine). All figures are schematic. That run spent 48 minutes in its spec
+check and was stopped in its faults check at 61 minutes, so its total was
+not printed; the spec check alone used about 275 CPU minutes, and CI is over
+its budget (``ci-budget`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU at tt
-     - Other corners
-     - Run
+     - tt
+     - ss_hot
+     - ff_cold
    * - ``dco`` (192 points, two common-mode starts, two starts from en and
        the logic-supply ripple case)
-     - 6.1 min
-     - 5.8 min (ss_hot), 5.6 min (ff_cold)
-     - ``cpu_s`` printed by ``signoff sim`` at each corner, with about six
-       other ngspice runs on the machine; the bench before these cases took
-       6.8, 6.8 and 6.6 min in similar conditions, against 3.6 min in CI
+     - 8.2
+     - 8.2
+     - 8.8
    * - ``tdc`` (band search, calibration, 104-reference sweep with the real
        divider, fill run)
-     - 10.3 and 11.7 min in two runs
-     - 10.6 min (ss_hot), 15.7 min (ff_cold)
-     - ``cpu_s`` printed by ``signoff sim`` at each corner, with six to seven
-       other ngspice runs on the machine; the bench before this one took
-       9.6 min at tt on the same machine against 4.1 min in CI
-   * - ``model/dco_noise.py`` near 0.8 GHz (30 kicks, 16 bias points), part
-       of the ``model`` bench's fit
-     - 1.7 min
-     - 1.3 min (ss_hot), 1.2 min (ff_cold)
-     - ``noise_cpu_s`` printed by the tool, with about six other ngspice
-       runs on the machine
+     - 11.2
+     - 10.9
+     - 16.1
    * - ``mmd`` (top DCO frequency, then moduli 5 to 20 and the crossing
        sequence at 1.1 times it)
-     - 2.5 min
-     - 1.9 min (ss_hot), 2.9 min (ff_cold)
-     - ``cpu_s`` printed by ``signoff sim`` at each corner, with six to seven
-       other ngspice runs on the machine
-   * - ``bias``, ``d2s``, ``clk_switch`` decks
-     - under 1 min each
-     - under 1 min each
-     - ``signoff sim`` at each corner
-   * - ``loop`` (section 2)
-     - 44.2 min
-     - 44.3 min (ss_hot), 52.6 min (ff_cold)
-     - ``signoff sim signoff/semra.toml loop`` at each corner, runs named in
-       section 2; over its 15-minute share
-   * - ``model``, fits (DCO run of 270 ns, warm run, TDC and divider run)
-       and 23 model runs
-     - 8.1 min (fits), 0.07 min (model runs)
-     - 7.8 min (ss_hot), 11.0 min (ff_cold) for the fits; model runs
-       under 0.1 min
-     - ``fit_cpu_min`` and ``model_cpu_s`` printed by ``signoff sim ...
-       model`` at each corner, one corner at a time on a machine shared with
-       other runs; over its 8-minute share
-   * - ``tests/`` (pytest) and ``tb/run.sh``
-     - under 1 min and about 3 min
-     - none
-     - CI log
+     - 2.1
+     - 2.0
+     - 2.8
+   * - ``model`` (fits with the DCO noise run, then 23 model runs)
+     - 14.2 (noise 1.7)
+     - 13.2 (noise 1.7)
+     - 15.8 (noise 1.8)
+   * - ``loop`` (fit, step run, behavioural settling run; section 2)
+     - 50.4 (6.9, 16.2, 27.3)
+     - 52.4 (11.6, 15.6, 25.3)
+     - 56.6 (7.7, 19.9, 28.9)
+
+The ``bias``, ``d2s`` and ``clk_switch`` decks were not run, because no row
+uses them. The ``logic`` bench (``tb/run.sh``, Icarus and Verilator) and its
+planted fault take about 6 CPU minutes each, and ``tests/`` under 1 minute;
+the ``model`` bench runs once more at each corner for the model-row fault.
+The plan's shares are dco 4, tdc 5, mmd 1, model 8 and loop 15 CPU minutes a
+corner, and logic 3.
 
 2 The loop bench
 ----------------

@@ -316,7 +316,9 @@ the test or run that covers it now; "not built yet" marks what is pending.
        settling run on the behavioural DCO and divider fitted at each corner.
        The full transistor settling run at tt is ``make loop-settle``.
      - ``.ci/run`` prints its wall and CPU time. ``doc/ci_budget.rst`` gives
-       each bench's CPU minutes at each corner. @@D2
+       each bench's CPU minutes at each corner. The fresh-clone CI run of commit 259d115 spent 48 minutes in
+       its spec check and over 180 CPU minutes: the budget is not met yet
+       (``ci-budget`` and ``loop-ci-budget`` in ``signoff/pending``).
    * - D3
      - high
      - The top frequency after extraction at ``ss_hot`` may fall to 0.67
@@ -336,7 +338,9 @@ the test or run that covers it now; "not built yet" marks what is pending.
        1.11).
      - ``model/dco_noise.py`` gives L(1 MHz) of -98.3, -101.4 and -96.8
        dBc/Hz near 0.8 GHz at tt, ss_hot and ff_cold (schematic, estimate
-       from ``.noise`` and the ISF). @@D4
+       from ``.noise`` and the ISF). The ``model`` bench's ``jitter_integer`` read 7.42 ps at tt
+       (7.27 and 7.33 ps at ss_hot and ff_cold) in that CI run (model,
+       estimate from simulated sensitivities and device noise).
    * - D5
      - medium
      - ``xcomp`` coupled the logic supply into the main source's gate.
@@ -351,7 +355,8 @@ the test or run that covers it now; "not built yet" marks what is pending.
        ss_hot that read codes 0, 0, 57, 0, 59.
      - Sample and strobe in one delayed domain, buffered capture clocks,
        static captured counts.
-     - ``tdc`` bench row ``tdc_transfer`` at every corner. @@D6
+     - ``tdc`` bench row ``tdc_transfer`` at every corner. It read 0 transfer errors at tt, ss_hot and ff_cold in the
+       CI run of commit 259d115 (schematic, revised cell of design note 4.11).
    * - D7
      - medium
      - The ``mmd`` bench divided at a fixed 1.1 GHz with a kit clock
@@ -426,7 +431,7 @@ the test or run that covers it now; "not built yet" marks what is pending.
        corrected samples.
      - The step reaches the TDC at the first sample and at least 12 samples
        follow it.
-     - ``loop`` bench figure ``samples_after_step``. It read CI_SAMPLES at every corner.
+     - ``loop`` bench figure ``samples_after_step``. It read 13 at every corner in the CI run of commit 259d115.
    * - D16
      - high
      - The logic could not start in lock: it dropped the enables, closed the
@@ -441,7 +446,7 @@ the test or run that covers it now; "not built yet" marks what is pending.
      - high
      - The revised budget added up to 193 to 225 CPU minutes.
      - Lean fits and runs, the transistor settling run outside CI.
-     - ``.ci/run`` prints its CPU total, and ``doc/ci_budget.rst``. @@D17
+     - ``.ci/run`` prints its CPU total, and ``doc/ci_budget.rst``. Not met yet: see D2.
    * - D18
      - medium
      - An extracted top band that reaches 0.8 GHz only at the end of its

@@ -39,9 +39,10 @@ logic reads drives a kit buffer input (`cells/semra_analog.spice`).
 
 The table below gives the figures measured so far, each with the run that made it. All circuit
 figures are schematic (no block is drawn yet), at the typical corner unless noted; the loop-gain
-figures are model. The loop figures come from `signoff sim signoff/semra.toml loop --corner CORNER
---out build/signoff/RUN`, the same bench that CI runs. Runs whose names end in `_step` or `_settle`
-made one of the bench's two runs alone (`LOOP_RUNS=step` or `LOOP_RUNS=settle`), after the same fit.
+figures are model. "CI run" is the fresh-clone run of `.ci/run` on commit 259d115 (8 cores, empty
+HOME), whose `signoff run` made every bench at tt, ss_hot and ff_cold; other runs name their
+command. The loop runs named `loop_*` came from `signoff sim signoff/semra.toml loop --corner CORNER
+--out build/signoff/RUN` with the TDC cell before its revision (design note 4.11).
 The full list of rows not yet met is `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Run | Kind |
@@ -57,40 +58,40 @@ The full list of rows not yet met is `signoff/pending`, which CI prints.
 | Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer (tt, ss_hot, ff_cold) | 0.007, 0.009, 0.004% | 0.02% | `dco` bench | schematic |
 | DCO phase noise L(1 MHz) near 0.8 GHz (tt, ss_hot, ff_cold) | -98.3, -101.4, -96.8 dBc/Hz | -92 dBc/Hz (noise budget) | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
 | L(1 MHz) at tt by group: ring, main source, DAC, bias chain | -105.2, -104.7, -112.6, -101.0 dBc/Hz | | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
-| DCO noise in the model fit at its 0.8 GHz band and code: L(1 MHz), white / flicker FM (tt, ss_hot, ff_cold) | -97.5, -100.2, -96.2 dBc/Hz; 68, 66, 55 Hz^2/Hz / 3.2e8, 1.7e8, 4.1e8 Hz^2 | | `model` bench (`model/dco_noise.py` in the fit) | schematic, estimate from .noise and the ISF; the tool's ring runs 10% fast on its load stand-in |
+| DCO noise in the model fit at its 0.8 GHz band and code: L(1 MHz), white / flicker FM (tt, ss_hot, ff_cold) | -97.7, -100.4, -96.2 dBc/Hz; 67, 66, 56 Hz^2/Hz / 3.1e8, 1.6e8, 4.1e8 Hz^2 | | `model` bench (`model/dco_noise.py` in the fit), CI run | schematic, estimate from .noise and the ISF; the tool's ring runs 10% fast on its load stand-in |
 | Divider, wrong moduli 5 to 20 at 1.1 times the top DCO frequency, ckv from a d2s_buffer (1.085, 0.996, 1.18 GHz at tt, ss_hot, ff_cold) | 0 at every corner | 0 | `mmd` bench | schematic |
 | Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
-| TDC transfer errors near 0.81 GHz, real divider (tt, ss_hot, ff_cold) | 0, 0, 0 | 0 | `tdc` bench | schematic |
+| TDC transfer errors near 0.81 GHz, real divider (tt, ss_hot, ff_cold) | 0, 0, 0 | 0 | `tdc` bench, CI run | schematic |
 | TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.04 / 0.04, 0.13 / 0.12, 0.11 / 0.07 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench | schematic |
 | TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.73 ns, 0.18 ns | | `tdc` bench | schematic |
 | TDC phase thresholds, largest nonlinearity at 72 time steps a period (tt, ss_hot, ff_cold) | 0.026, 0.044, 0.035 step | | `phase_thresholds` in `benches/tdc.py`, not in CI | schematic |
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
-| Power of the analog blocks in lock at 0.8 GHz (tt, ss_hot, ff_cold) | 3.01, 2.93, 3.13 mW | 22 mW (tt) | `loop` bench, step run (runs loop_tt_step, loop_ss_hot1, loop_ff_cold_step) | schematic |
-| Two-period phase step at 0.8 GHz, code change less the -16 it must give (tt, ss_hot, ff_cold) | 0, 0, 0 LSB | 1 LSB | `loop` bench, step run from a saved state (same runs) | schematic |
-| Same step, DCO frequency change at the output buffer over the change the proportional gain asks for (tt, ss_hot, ff_cold) | 0.98, 0.95, 0.98 | 0.75 to 1.33 | `loop` bench, step run (same runs) | schematic |
+| Power of the analog blocks in lock at 0.8 GHz (tt, ss_hot, ff_cold) | 3.15, 3.06, 3.29 mW | 22 mW (tt) | `loop` bench, step run, CI run | schematic |
+| Two-period phase step at 0.8 GHz, code change less the -16 it must give, samples after the step (tt, ss_hot, ff_cold) | 0, 0, 0 LSB; 13 at each | 1 LSB; 12 | `loop` bench, step run from a saved state, CI run | schematic |
+| Same step, DCO frequency change at the output buffer over the change the proportional gain asks for (tt, ss_hot, ff_cold) | 0.96, 1.00, 0.99 | 0.75 to 1.33 | `loop` bench, step run, CI run | schematic |
 | Same step with the fine bus reversed in the analog top (tt) | -7.41 | 0.75 to 1.33, must fail | `make loop-fault-fine`, not in CI (run loop_fault_fine_tt) | schematic, fine_dac before its gate filters |
-| Model against transistors after the step, largest error difference over the step (tt, ss_hot, ff_cold) | 6.25, 6.25, 6.25% | 20% | `loop` bench, step run and the model from the same start (runs loop_tt_step, loop_ss_hot_step, loop_ff_cold_step) | model and schematic |
-| Settling run at N + F = 15.37: rms phase error over the 64 cycles that set the lock flag (tt, ss_hot, ff_cold) | 0.53, 0.50, 0.50 LSB | 1 LSB | `loop` bench, settling run (runs loop_tt_settle, loop_ss_hot1, loop_ff_cold_settle) | behavioural DCO and divider, the rest schematic |
-| Settling run: frequency error over the same cycles, lock flag (tt, ss_hot, ff_cold) | 160, 115, 134 ppm, 1 at each | 200 ppm, 1 | `loop` bench, settling run, frequency at the output buffer ahead of the clock switch (same runs) | behavioural DCO and divider, the rest schematic |
-| Settling run: first phase error, lock flag after loop close (tt, ss_hot, ff_cold) | 15.5, 15.5, 14.5 LSB; 1.92, 1.94, 1.94 us | | `loop` bench, settling run (same runs) | behavioural DCO and divider, the rest schematic |
+| Model against transistors after the step, largest error difference over the step (tt, ss_hot, ff_cold) | 6.25, 6.25, 6.25% | 20% | `loop` bench, step run and the model from the same start, CI run | model and schematic |
+| Settling run at N + F = 15.37: rms phase error over the 64 cycles that set the lock flag (tt, ss_hot, ff_cold) | 0.50, 0.52, 0.49 LSB | 1 LSB | `loop` bench, settling run, CI run | behavioural DCO and divider, the rest schematic |
+| Settling run: frequency error over the same cycles, lock flag (tt, ss_hot, ff_cold) | 133, 137, 111 ppm, 1 at each | 200 ppm, 1 | `loop` bench, settling run, frequency at the output buffer ahead of the clock switch, CI run | behavioural DCO and divider, the rest schematic |
+| Settling run: first phase error, lock flag after loop close (tt, ss_hot, ff_cold) | 14.5, 14.5, 13.5 LSB; 1.94, 1.92, 1.94 us | | `loop` bench, settling run, CI run | behavioural DCO and divider, the rest schematic |
 | Whole settling run on transistors at tt: first error, lock flag after loop close, rms error, frequency error | 13.5 LSB, 1.70 us, 0.84 LSB, 395 ppm | 1 LSB, 200 ppm | `make loop-settle`, not in CI (run loop_settle_tt, 72.7 CPU min) | schematic |
 | Behavioural settling run with the transistor run's waits (tt) | no lock in 200 cycles, first error 24.5 LSB | | `make loop-settle`, the same run | behavioural DCO and divider, the rest schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
-| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.97 to 1.03 MHz, 1.79 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench | model, fitted to schematic block runs |
-| Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 11.9 to 12.4, 11.9 to 12.7, 11.9 to 12.4 us | 25 us | `model` bench | model |
-| 5% word step: settling, shortest period over the new one | 1.08 to 1.64 us, 0.952 | 5 us, 0.9 | `model` bench | model |
-| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -38.1, -38.2, -38.1 dBc | -35 dBc | `model` bench | model |
-| Integer jitter at 0.8 GHz, fractional at 15.9 x REF (tt; ss_hot, ff_cold) | 7.2 ps, 10.2 ps; 7.0 and 7.4 ps integer; budget 7.0 ps at tt (TDC 5.9, DAC 2.4, DCO 2.7, of which the bias chain 2.4) | 15 ps, 50 ps (stretch) | `model` bench, `model/noise_budget.py` | model, estimate from simulated sensitivities and device noise (`model/dco_noise.py` in the fit) |
+| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.98 to 1.01, 1.01 to 1.04, 1.02 to 1.03 MHz; 1.82 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, CI run | model, fitted to schematic block runs |
+| Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 11.9 to 12.0, 11.9 to 12.0, 11.9 to 12.4 us | 25 us | `model` bench, CI run | model |
+| 5% word step: settling, shortest period over the new one (tt, ss_hot, ff_cold) | 1.14 to 1.54 us, 0.952 | 5 us, 0.9 | `model` bench, CI run | model |
+| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -38.3, -38.4, -38.7 dBc | -35 dBc | `model` bench, CI run | model |
+| Integer jitter at 0.8 GHz, fractional at 15.9 x REF (tt, ss_hot, ff_cold) | 7.42, 7.27, 7.33 ps; 10.0, 8.7, 10.9 ps; budget 7.1 ps at tt (TDC 6.1, DAC 2.6, DCO of which the bias chain 2.4) | 15 ps (tt), 50 ps (stretch) | `model` bench, `model/noise_budget.py`, CI run | model, estimate from simulated sensitivities and device noise (`model/dco_noise.py` in the fit) |
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
 | Fractional cold start at N = 8 and 15, F = 0.01 to 0.99, both divider latencies: raw code, lock after reset | 16 to 47, 11.9 to 12.5 us | 12 to 51, 25 us | `tb/tb_fractional.sv` | logic around the model package (latency 1) and the logic bench's model (latency 0) |
-| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock at N = 8 and 15 | F = 0.37: 0.006 to 0.008 / 0.034 to 0.038 step; F = 1/64: 0.014 to 0.022 / 0.048 to 0.052 step (0.5-step and F = 1/64 cases listed misses) | 0.015 step | `tb/tb_fractional.sv` (Verilator) | logic around the model package |
+| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock at N = 8 and 15 | F = 0.37: 0.026 to 0.030 / 0.027 step; F = 1/64: 0.006 to 0.009 / 0.045 to 0.060 step (six listed misses) | 0.015 step | `tb/tb_fractional.sv` (Verilator), CI run | logic around the model package and the typical fit |
 | Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.39, +3.73, +1.85, +6.72 ns | 0 | `make timing` (not in CI) | Yosys netlist, buffered by repair_design |
 | Logic cells, area before the flow | 21,238 cells, 155,842 um2 | | `make timing` (not in CI) | Yosys netlist |
-| Logic bench and datapath testbenches | 252 cases passed, failures = 0, 1 listed miss | 0 | `tb/run.sh` | logic |
+| Logic bench and datapath testbenches | 254 cases passed, failures = 0, 6 listed misses | 0 | `tb/run.sh`, CI run | logic |
 
 
 ## 3 Using the repository
