@@ -16,9 +16,10 @@ ngspice run may take more than 30 CPU minutes. The table below gives each
 bench's CPU minutes at each corner as the bench printed them in the
 fresh-clone CI run of commit 259d115 (empty HOME, nothing else on the
 machine). All figures are schematic. That run spent 48 minutes in its spec
-check and was stopped in its faults check at 61 minutes, so its total was
-not printed; the spec check alone used about 275 CPU minutes, and CI is over
-its budget (``ci-budget`` in ``signoff/pending``).
+check and was stopped in its faults check. The next fresh-clone run, of
+commit d46bb5c, printed 60.1 minutes of wall time and 315.4 CPU minutes in
+all (spec check 45 minutes, faults check 13), so CI is over its budget
+(``ci-budget`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
