@@ -23,10 +23,13 @@ EDGE = 70e-12
 SOURCE_OHMS = 100
 PHASE_LOAD = "3f"
 SEED_MV = 1.0
-CM_LIMIT = 100e-9
-CM_FIRST = 40e-9
+# A start run stops at the first length and is run again at the next only
+# when the ring has not reached full swing, because the starts take 4 to 10 ns.
+CM_STOPS = (20e-9, 40e-9, 100e-9)
+CM_LIMIT = CM_STOPS[-1]
 EN_EDGE = 2e-9
-EN_RUN = 40e-9
+EN_STOPS = (20e-9, 40e-9)
+EN_RUN = EN_STOPS[-1]
 
 # The disabled operating point needs hints for the bias and the DAC references
 NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbias)=1.0"
@@ -146,7 +149,7 @@ def sweep_deck(base, plan, tstop, tmax, vdd):
     rows = ["* dco sweep"] + base + [""]
     rows += bit_sources([(p["start"], p["band"], p["code"]) for p in plan], vdd)
     rows += ["", kick(), bypass_on(vdd), ".options method=trap klu", "", ".control",
-             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}", "rusage all",
              "let dif = v(ph0) - v(ph4)",
              "let idco = -i(vdco)"]
     for n, p in enumerate(plan):
@@ -170,7 +173,7 @@ def cm_deck(base, band, code, high, tstop, tmax, vdd):
     level = {0: high, 4: high - SEED_MV * 1e-3, 5: 0, 1: 0, 2: high, 6: high, 7: 0, 3: 0}
     rows += ["", ".ic " + " ".join(f"v(ph{i})={level[i]:.6g}" for i in range(8)),
              bypass_on(vdd), ".options method=trap klu", "", ".control",
-             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}", "rusage all",
              "let dif = v(ph0) - v(ph4)",
              "wrdata cm_wave.txt dif",
              ".endc", ".end"]
@@ -181,7 +184,7 @@ def enable_deck(base, band, code, tstop, tmax, vdd):
     rows = ["* dco start at enable"] + base + [""]
     rows += bit_sources([(0.0, band, code)], vdd)
     rows += ["", NODESET, ".options method=trap klu", "", ".control",
-             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}", "rusage all",
              "let dif = v(ph0) - v(ph4)",
              "wrdata en_wave.txt dif",
              ".endc", ".end"]
@@ -192,7 +195,7 @@ def ripple_deck(base, band, code, tstop, tmax, vdd):
     rows = ["* dco logic-supply ripple"] + base + [""]
     rows += bit_sources([(0.0, band, code)], vdd)
     rows += ["", kick(), ".options method=trap klu", "", ".control",
-             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}", "rusage all",
              "let dif = v(ph0) - v(ph4)",
              "wrdata ripple_wave.txt dif",
              ".endc", ".end"]
@@ -304,8 +307,9 @@ def cm_start(rundir, base, band, code, reference, vdd):
     high = reference["vring"]
     target = 0.9 * reference["amplitude"]
     tmax = 1.0 / reference["freq"] / STEPS_PER_CYCLE
-    for stop in (CM_FIRST, CM_LIMIT):
+    for stop in CM_STOPS:
         tag = f"cm_band{band}"
+        clear(os.path.join(rundir, "cm_wave.txt"))
         run_deck(rundir, tag, cm_deck(base, band, code, high, stop, tmax, vdd))
         wave = read_pairs(os.path.join(rundir, "cm_wave.txt"))
         if wave is None:
@@ -322,12 +326,16 @@ def enable_start(rundir, header, netlist, parent, band, code, reference, vdd):
     base = fixture(header, netlist, parent, enable=edge)
     tmax = 1.0 / reference["freq"] / STEPS_PER_CYCLE
     tag = f"en_band{band}"
-    run_deck(rundir, tag, enable_deck(base, band, code, EN_EDGE + EN_RUN, tmax, vdd))
-    wave = read_pairs(os.path.join(rundir, "en_wave.txt"))
-    if wave is None:
-        fail(f"{tag}: en_wave.txt is missing or garbled")
-    start = swing_start(wave, 0.9 * reference["amplitude"])
-    return None if start is None else start - EN_EDGE
+    for stop in EN_STOPS:
+        clear(os.path.join(rundir, "en_wave.txt"))
+        run_deck(rundir, tag, enable_deck(base, band, code, EN_EDGE + stop, tmax, vdd))
+        wave = read_pairs(os.path.join(rundir, "en_wave.txt"))
+        if wave is None:
+            fail(f"{tag}: en_wave.txt is missing or garbled")
+        start = swing_start(wave, 0.9 * reference["amplitude"])
+        if start is not None:
+            return start - EN_EDGE
+    return None
 
 
 def swing_start(wave, target):
@@ -340,6 +348,12 @@ def swing_start(wave, target):
     if any(t > first[0] and v * sign <= -target for t, v in wave):
         return first[0]
     return None
+
+
+def clear(path):
+    # a run that writes no wave must not leave the last run's to be read
+    if os.path.exists(path):
+        os.remove(path)
 
 
 def read_pairs(path):
