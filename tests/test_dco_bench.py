@@ -118,6 +118,50 @@ def test_swing_start_needs_both_sides():
     assert dco.swing_start([(0.0, 0.001), (1e-9, -0.002)], 0.9) is None
 
 
+def fake_ring(monkeypatch, tmp_path, start_s, wave_name):
+    """run_deck stand-in whose ring swings fully from start_s, within each run's stop."""
+    stops = []
+
+    def run(rundir, name, text):
+        stop = float(text.split("\ntran ")[1].split()[1])
+        stops.append(stop)
+        rows = [f"{n * 1e-10:.4e} {(1.0 if n % 2 else -1.0) * (1.0 if n * 1e-10 >= start_s else 0.01)}"
+                for n in range(int(stop / 1e-10) + 1)]
+        (tmp_path / wave_name).write_text("\n".join(rows) + "\n")
+        return ""
+
+    monkeypatch.setattr(dco, "run_deck", run)
+    return stops
+
+
+def test_common_mode_start_runs_longer_only_when_needed(monkeypatch, tmp_path):
+    reference = dict(vring=1.3, amplitude=1.0, freq=1e9)
+    stops = fake_ring(monkeypatch, tmp_path, 5e-9, "cm_wave.txt")
+    assert dco.cm_start(str(tmp_path), [], 0, 512, reference, 1.8) == pytest.approx(5e-9)
+    assert stops == pytest.approx([20e-9])
+    stops = fake_ring(monkeypatch, tmp_path, 30e-9, "cm_wave.txt")
+    assert dco.cm_start(str(tmp_path), [], 0, 512, reference, 1.8) == pytest.approx(30e-9)
+    assert stops == pytest.approx([20e-9, 40e-9])
+    stops = fake_ring(monkeypatch, tmp_path, 150e-9, "cm_wave.txt")
+    assert dco.cm_start(str(tmp_path), [], 0, 512, reference, 1.8) is None
+    assert stops == pytest.approx([20e-9, 40e-9, 100e-9])
+
+
+def test_enable_start_runs_longer_only_when_needed(monkeypatch, tmp_path):
+    reference = dict(vring=1.3, amplitude=1.0, freq=1e9)
+    stops = fake_ring(monkeypatch, tmp_path, 25e-9, "en_wave.txt")
+    found = dco.enable_start(str(tmp_path), "h", "n", "p", 0, 512, reference, 1.8)
+    assert found == pytest.approx(25e-9 - dco.EN_EDGE)
+    assert stops == pytest.approx([22e-9, 42e-9])
+
+
+def test_a_start_run_without_its_wave_fails(monkeypatch, tmp_path):
+    (tmp_path / "cm_wave.txt").write_text("0 1\n1e-9 -1\n")
+    monkeypatch.setattr(dco, "run_deck", lambda rundir, name, text: "")
+    with pytest.raises(SystemExit):
+        dco.cm_start(str(tmp_path), [], 0, 512, dict(vring=1.3, amplitude=1.0, freq=1e9), 1.8)
+
+
 # ---- logic-supply ripple
 
 def fm_edges(deviation, ripple_hz=6.25e6, carrier=0.8e9, cycles=300, drift=0.0, phase=0.3):
