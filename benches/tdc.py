@@ -23,7 +23,7 @@ EDGE_S           = 60e-12
 SOURCE_OHMS      = 100
 START_S          = 12e-9      # plain start, for the running vring and a first period
 SETTLE_S         = 12e-9      # ring settling with vring preset
-CALIBRATE_CYCLES = 12
+CALIBRATE_CYCLES = 18         # the divider, released two periods in, has cleared once by the end
 
 # The divider divides by 10 during the sweep, so codes 0 to 79 follow each
 # divider edge. References 2.5 periods and 0.22 code apart fall on four lines
@@ -37,7 +37,7 @@ SPACING          = 2.5        # DCO periods between references
 VERNIER_STEP     = 0.22       # codes a reference moves against the ring
 VERNIER_POINTS   = 104
 FIRST_SUB        = 0.3        # codes after a ph0 edge
-LEAD_CYCLES      = 20         # from the end of settling to the first reference
+LEAD_CYCLES      = 3.5        # ring periods from the saved state to the first reference
 EARLY_GAP        = 24         # DCO periods before the last reference, two divider edges
 HIGH_MARGIN      = 0.6        # codes kept clear of a saturation edge when judging
 LOW_MARGIN       = 0.6
@@ -373,32 +373,77 @@ def fixture(env, band):
     return rows
 
 
-def pwl(name, node, edges, vdd, start_high=False):
-    """Source with an edge of EDGE_S at each listed time, alternating levels."""
+def pwl(name, node, edges, vdd, start_high=False, breakpoints=True):
+    """Source with an edge of EDGE_S at each listed time, alternating levels.
+
+    Without breakpoints the same waveform comes from a B source. A pwl
+    voltage source puts a breakpoint on every corner, and ngspice cuts the
+    step to a tenth after each, which cost the sweep 13% more time points.
+    """
     level = vdd if start_high else 0.0
     points = [(0.0, level)]
     for when in edges:
         points.append((when, level))
         level = vdd - level
         points.append((when + EDGE_S, level))
-    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
-    return [f"v{name} {node} 0 pwl({text})"]
+    if breakpoints:
+        text = " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+        return [f"v{name} {node} 0 pwl({text})"]
+    # a B source's pwl runs on along its last segment, so it ends on a flat one
+    points.append((points[-1][0] + 1.0, level))
+    pairs = [f"{t:.6e}, {v:.4g}" for t, v in points]
+    lines = [", ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return [f"b{name} {node} 0 v=pwl(time, {lines[0]}"] + [f"+ , {line}" for line in lines[1:]] + ["+ )"]
 
 
-def deck(env, title, band, ref_edges, release, stop, step, vring=None, saved=()):
-    """A run with the divider held in reset until release (None: held throughout)."""
+def deck(env, title, band, ref_edges, release, stop, step, vring=None, saved=(), state=None,
+         keep_state=False, breakpoints=True):
+    """A run with the divider held in reset until release.
+
+    release None holds the divider throughout, and zero leaves it running
+    from the start. state is a list of .ic rows that replace the ring kick,
+    and keep_state writes every node to state.raw for the next run.
+    """
     rows = [f"* tdc bench, {title}"] + fixture(env, band)
-    if vring is not None:
+    if state is not None:
+        rows[-1:] = state
+    elif vring is not None:
         rows[-1] += f" v(xdco.vring)={vring:.4f}"
-    rows += pwl("ref", "ref_s", ref_edges, env["vdd"])
-    rows += pwl("rst", "mmd_rst_s", [] if release is None else [release], env["vdd"], start_high=True)
+    rows += pwl("ref", "ref_s", ref_edges, env["vdd"], breakpoints=breakpoints)
+    if release is not None and release <= 0:
+        rows += pwl("rst", "mmd_rst_s", [], env["vdd"])
+    else:
+        rows += pwl("rst", "mmd_rst_s", [] if release is None else [release], env["vdd"], start_high=True)
     rows.append(f"rmmd_rst mmd_rst_s mmd_rst {SOURCE_OHMS}")
     names = ["ref", "fdiv", "ph0", "ph4"] + OUTPUTS + [f"{name}_q" for name in OUTPUTS]
     saved = " ".join([f"v({name})" for name in names] + list(saved))
-    rows += [NODESET, f".options {OPTIONS}", ".control", "set filetype=binary",
-             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-             f"write {title}.raw {saved}", ".endc", ".end"]
+    rows += ([] if state is not None else [NODESET]) + [
+        f".options {OPTIONS}", ".control", "set filetype=binary",
+        f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", "rusage all", f"write {title}.raw {saved}"]
+    if keep_state:
+        rows.append("write state.raw")
+    rows += [".endc", ".end"]
     return "\n".join(rows) + "\n"
+
+
+def state_rows(path):
+    """.ic rows that start a run from the last point of a saved run.
+
+    Device-internal nodes and branch currents do not carry over, and the
+    operating point with every node held sets them again.
+    """
+    if not Path(path).exists():
+        raise BenchError(f"no saved state at {path}")
+    last = {name: values[-1] for name, values in read_raw(path).items()}
+    rows = []
+    for name, value in sorted(last.items()):
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node == "time" or "#" in node or "(" in node or not np.isfinite(value):
+            continue
+        rows.append(f".ic v({node})={value:.6g}")
+    if len(rows) < 200 or ".ic v(xdco.vring)" not in "\n".join(rows):
+        raise BenchError(f"{path} holds too few nodes for a saved state ({len(rows)})")
+    return rows
 
 
 def run_deck(env, title, text):
@@ -485,10 +530,13 @@ def choose_band(env):
 
 
 def calibrate(env, band, period, vring):
-    """Ring period under reference activity, with vring preset and the divider held.
+    """Ring period under reference activity, with vring preset, and the state for the sweep.
 
     vring starts at its running level, so that the large fine DAC mirror is
-    not kicked at start-up and the ring settles within SETTLE_S.
+    not kicked at start-up and the ring settles within SETTLE_S. The divider
+    is released two periods after that, as the sweep needs it, and the run
+    ends after its first edge. The sweep and the fill run start from the last
+    point, so the divider edges of all three runs fall alike.
     """
     stop = SETTLE_S + CALIBRATE_CYCLES * period
     refs = []
@@ -496,7 +544,16 @@ def calibrate(env, band, period, vring):
         rise = SETTLE_S + (3 * k - 2) * period
         refs += [rise, rise + 1.5 * period]
     step = period / STEPS_PER_CYCLE
-    wave = run_deck(env, "calibrate", deck(env, "calibrate", band, refs, None, stop, step, vring=vring))
+    release = SETTLE_S + 2 * period
+    (env["dir"] / "state.raw").unlink(missing_ok=True)
+    wave = run_deck(env, "calibrate", deck(env, "calibrate", band, refs, release, stop, step, vring=vring,
+                                           keep_state=True, breakpoints=False))
+    state = state_rows(env["dir"] / "state.raw")
+    (env["dir"] / "state.raw").unlink()
+    end = float(wave["time"][-1])
+    fdiv = crossings(wave["time"], wave["v(fdiv)"], env["vdd"] / 2)
+    if not len(fdiv) or fdiv[0] < release:
+        raise BenchError("the divider gave no edge in the calibration run")
     edges = ring_edges(wave)
     edges = edges[edges > SETTLE_S - period]
     if len(edges) < CALIBRATE_CYCLES - 2:
@@ -510,7 +567,8 @@ def calibrate(env, band, period, vring):
     delay = buffer_delay(wave, refs, env["vdd"])
     log(f"band {band}, ring period {period * 1e9:.4f} ns, reference buffer {delay * 1e12:.0f} ps, "
         f"vring {vring:.3f} V")
-    return dict(period=period, vring=vring, step=step, delay=delay, band=band)
+    return dict(period=period, vring=vring, step=step, delay=delay, band=band, state=state,
+                fdiv=fdiv - end, edge=float(edges[-1] - end))
 
 
 def buffer_delay(wave, planned, vdd):
@@ -526,19 +584,19 @@ def buffer_delay(wave, planned, vdd):
 # Transfer sweep
 #===============================================================================
 def plan(cal):
-    """Reference edges of the sweep and the divider release."""
+    """Reference edges of the sweep, which starts from the calibration's last point."""
     period = cal["period"]
     lines = MODULUS / SPACING
     if abs(lines - round(lines)) > 1e-9:
         raise BenchError(f"references {SPACING} periods apart do not fall on lines at modulus {MODULUS}")
-    release = SETTLE_S + 2 * period
-    first = SETTLE_S + (LEAD_CYCLES + FIRST_SUB / 8) * period - cal["delay"]
+    edge = cal["edge"] + np.ceil((LEAD_CYCLES * period - cal["edge"]) / period) * period
+    first = edge + FIRST_SUB / 8 * period - cal["delay"]
     rises = [first + k * (SPACING + VERNIER_STEP / 8) * period for k in range(VERNIER_POINTS)]
     rises.append(rises[-1] + (EARLY_GAP + 0.45) * period)
     refs = []
     for rise in rises:
         refs += [rise, rise + SPACING / 2 * period]
-    return refs, release, refs[-1] + 2 * period
+    return refs, refs[-1] + 2 * period
 
 
 def sample(wave, env, rises, ring):
@@ -587,10 +645,16 @@ def check_divider(fdiv, period, modulus=MODULUS):
                          f"periods, the sweep is planned for {modulus}")
 
 
-def evaluate(env, wave):
+def evaluate(env, wave, earlier=()):
+    """Transfer points, flag cases and sub-positions of a sweep.
+
+    earlier holds divider edges of the run that the sweep continues, in the
+    sweep's time, which place the references ahead of its own first edge.
+    """
     vdd = env["vdd"]
     ring = ring_edges(wave)
-    fdiv = crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
+    fdiv = np.concatenate([np.asarray(earlier, dtype=float),
+                           crossings(wave["time"], wave["v(fdiv)"], vdd / 2)])
     rises = crossings(wave["time"], wave["v(ref)"], vdd / 2)
     if len(fdiv) < 3:
         raise BenchError("the divider did not run")
@@ -660,12 +724,12 @@ def phase_steps(samples):
     return float(np.max(np.abs(width - 1))), float(np.max(np.abs(nonlinearity(thresholds))))
 
 
-def fill(env, cal, sweep, codes, release):
+def fill(env, cal, sweep, codes):
     """Place one reference in the middle of each listed code.
 
-    The run repeats the sweep's start, so that its divider edges fall where
-    the sweep's did. Each divider interval takes as many of the codes as the
-    reference spacing allows.
+    The run starts from the calibration's last point, as the sweep does, so
+    that its divider edges fall where the sweep's did. Each divider interval
+    takes as many of the codes as the reference spacing allows.
     """
     period, zero = sweep["period"], sweep["zero"]
     edges = sweep["fdiv"]
@@ -674,7 +738,7 @@ def fill(env, cal, sweep, codes, release):
     for edge in edges:
         for code in list(left):
             rise = edge + (zero + code + 0.5) * period / 8 - sweep["delay"]
-            if rise - last >= SPACING * period:
+            if rise >= LEAD_CYCLES * period and rise - last >= SPACING * period:
                 refs += [rise, rise + SPACING / 2 * period]
                 last = rise
                 left.remove(code)
@@ -682,9 +746,9 @@ def fill(env, cal, sweep, codes, release):
             break
     if left:
         raise BenchError("the fill run ran out of divider edges")
-    wave = run_deck(env, "fill", deck(env, "fill", cal["band"], refs, release, refs[-1] + 2 * period,
-                                      cal["step"], vring=cal["vring"]))
-    fdiv = crossings(wave["time"], wave["v(fdiv)"], env["vdd"] / 2)
+    wave = run_deck(env, "fill", deck(env, "fill", cal["band"], refs, 0.0, refs[-1] + 2 * period,
+                                      cal["step"], state=cal["state"], breakpoints=False))
+    fdiv = np.concatenate([cal["fdiv"], crossings(wave["time"], wave["v(fdiv)"], env["vdd"] / 2)])
     rises = crossings(wave["time"], wave["v(ref)"], env["vdd"] / 2)
     if len(rises) != len(refs) // 2:
         raise BenchError(f"{len(rises)} reference edges seen in the fill run, {len(refs) // 2} planned")
@@ -794,15 +858,15 @@ def main():
     env = environment()
     band, period, vring = choose_band(env)
     cal = calibrate(env, band, period, vring)
-    refs, release, stop = plan(cal)
-    wave = run_deck(env, "sweep", deck(env, "sweep", band, refs, release, stop, cal["step"],
-                                       vring=vring))
-    sweep = evaluate(env, wave)
+    refs, stop = plan(cal)
+    wave = run_deck(env, "sweep", deck(env, "sweep", band, refs, 0.0, stop, cal["step"],
+                                       state=cal["state"], breakpoints=False))
+    sweep = evaluate(env, wave, cal["fdiv"])
     sweep["delay"] = cal["delay"]
     missing = sorted(set(range(64)) - {reading for _, reading in sweep["points"]})
     if 0 < len(missing) <= FILL_LIMIT:
         log(f"codes {missing} fell between vernier lines, placing them again")
-        sweep["points"] += fill(env, cal, sweep, missing, release)
+        sweep["points"] += fill(env, cal, sweep, missing)
     faults = transfer_errors(sweep["points"])
     flags = flag_errors(sweep["cases"])
     log(f"faults {faults}, flag mismatches {flags} of {len(sweep['cases'])}, "

@@ -238,10 +238,13 @@ def test_divider_intervals_must_match_the_modulus():
 
 
 def test_plan_rejects_a_spacing_off_the_lines(monkeypatch):
-    cal = dict(period=1.25e-9, delay=0.1e-9)
-    refs, release, stop = tdc.plan(cal)
+    cal = dict(period=1.25e-9, delay=0.1e-9, edge=-0.3e-9)
+    refs, stop = tdc.plan(cal)
     assert len(refs) == 2 * (tdc.VERNIER_POINTS + 1)
-    assert refs[0] > release and stop > refs[-1]
+    assert stop > refs[-1]
+    # first ring edge 3.5 periods into the run is at 4.7 ns, then 0.3 code and less the buffer
+    assert refs[0] == pytest.approx(4.7e-9 + 0.3 / 8 * 1.25e-9 - 0.1e-9)
+    assert refs[2] - refs[0] == pytest.approx((2.5 + 0.22 / 8) * 1.25e-9)
     monkeypatch.setattr(tdc, "SPACING", 2.25)
     with pytest.raises(tdc.BenchError):
         tdc.plan(cal)
@@ -275,3 +278,56 @@ def test_a_mixed_threshold_across_the_ph0_edge():
     thresholds, resolution = tdc.estimate_thresholds(samples)
     assert thresholds[0] == pytest.approx(-0.01, abs=0.005)
     assert resolution == pytest.approx(0.06, abs=0.005)
+
+
+# ---- reference source and saved state
+
+def source_points(rows):
+    body = "\n".join(rows).split("v=pwl(time,", 1)[1].split("\n+ )", 1)[0]
+    numbers = [float(x) for x in body.replace("\n+", " ").replace(",", " ").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_reference_from_a_b_source_matches_the_pwl_source():
+    edges = [2e-9, 3e-9, 5e-9, 6.5e-9, 8e-9]
+    plain = tdc.pwl("ref", "ref_s", edges, 1.8)[0]
+    numbers = [float(x) for x in plain.split("pwl(")[1].rstrip(")").split()]
+    times, values = source_points(tdc.pwl("ref", "ref_s", edges, 1.8, breakpoints=False))
+    assert times[:-1] == pytest.approx(numbers[0::2])
+    assert values[:-1] == pytest.approx(numbers[1::2])
+    assert np.interp(2.03e-9, times, values) == pytest.approx(0.9)
+    assert np.interp(4e-9, times, values) == pytest.approx(0.0)
+    # the B source runs on along its last segment, so it must end level, high after an odd count
+    assert values[-1] == values[-2] == 1.8 and times[-1] >= 1.0
+    times, values = source_points(tdc.pwl("ref", "ref_s", [], 1.8, breakpoints=False))
+    assert list(values) == [0.0, 0.0]
+
+
+def write_raw(path, names, rows):
+    header = ["Title: test", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    data = np.asarray(rows, dtype=np.float64).tobytes()
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data)
+
+
+def test_state_rows_take_the_last_point_of_every_node(tmp_path):
+    names = ["time", "v(xdco.vring)", "vsup#branch", "xdco.x1.msky130#dbody"]
+    names += [f"v(n{k})" for k in range(300)]
+    rows = [[0.0, 1.0, 0.0, 0.0] + [0.0] * 300, [1e-9, 1.344, 0.01, 0.2] + [k * 0.001 for k in range(300)]]
+    write_raw(tmp_path / "state.raw", names, rows)
+    state = tdc.state_rows(tmp_path / "state.raw")
+    assert ".ic v(xdco.vring)=1.344" in state
+    assert ".ic v(n7)=0.007" in state
+    assert len(state) == 301
+    assert not any("#" in row or "time" in row for row in state)
+
+
+def test_a_short_or_missing_state_fails(tmp_path):
+    write_raw(tmp_path / "short.raw", ["time", "v(xdco.vring)", "v(a)"], [[0.0, 1.3, 0.0], [1e-9, 1.3, 1.0]])
+    with pytest.raises(tdc.BenchError):
+        tdc.state_rows(tmp_path / "short.raw")
+    (tmp_path / "garbled.raw").write_bytes(b"Title: x\nNo. Points: 2\n")
+    with pytest.raises(tdc.BenchError):
+        tdc.state_rows(tmp_path / "garbled.raw")
+    with pytest.raises(tdc.BenchError):
+        tdc.state_rows(tmp_path / "none.raw")
