@@ -29,7 +29,7 @@ START_EXTRA    = 3          # first fdiv follows ckv edge M + 3 after rst falls
 M_EARLY        = 1.65       # CKV periods from the launch edge to an m change: after fdiv,
 M_LATE         = 3.63       # and late in the interval (1.5 and 3.3 ns at 1.1 GHz)
 M_SETTLE       = 3.9        # CKV periods after fdiv at which the check reads m
-TIME_STEP_S    = 80e-12
+TIME_STEP_S    = 40e-12     # with the B-source drive; 80 ps left retime_margin_pct 4 points off
 
 # Top frequency: band 0 at full fine code, the ring loaded by the four
 # d2s_buffers and the TDC as at the top level, 50 steps a period.
@@ -146,7 +146,7 @@ def ring_deck(header, netlist, library, vdd, stop, step, vring=None):
     ic = ".ic " + " ".join(f"v(ph{i})={1.2 if i < 4 else 0}" for i in range(8)) + f" v(xdco.xdac.ramp)={vdd:.4g}"
     rows += [ic + ("" if vring is None else f" v(xdco.vring)={vring:.4f}"), NODESET, f".options {OPTIONS}",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
+             f"tran {step:.4g} {stop:.5g} 0 {step:.4g}", "rusage all",
              f"wrdata ring.txt v(ph2) v(ph6) v(xdco.vring)", ".endc", ".end"]
     return "\n".join(rows) + "\n"
 
@@ -247,14 +247,21 @@ def plan(vdd, f_test):
 
 
 def ring_drive(s, low, high, edge):
-    """ph2 and ph6 as the ring drives them, with its swing and edge time, in antiphase."""
+    """ph2 and ph6 as the ring drives them, with its swing and edge time, in antiphase.
+
+    The waveforms come from B sources, because a pwl voltage source puts a
+    breakpoint on each of the four corners a period, after which ngspice
+    cuts the step to a tenth.
+    """
     rows = []
     for name, first, second in (("ph2", low, high), ("ph6", high, low)):
         points = [(0.0, first)]
         for t, half in zip(s.ckv, s.half):
             points += [(t, first), (t + edge, second), (t + half, second), (t + half + edge, first)]
-        text = "\n+ ".join(" ".join("%.5e %.4g" % pt for pt in points[i:i + 4]) for i in range(0, len(points), 4))
-        rows += ["v%s %s_s 0 pwl(%s)" % (name, name, text), "r%s %s_s %s %d" % (name, name, name, SOURCE_OHMS)]
+        # a B source's pwl runs on along its last segment, so it ends on a flat one
+        points.append((points[-1][0] + 1.0, first))
+        text = "\n+ , ".join(", ".join("%.5e, %.4g" % pt for pt in points[i:i + 4]) for i in range(0, len(points), 4))
+        rows += ["b%s %s_s 0 v=pwl(time, %s\n+ )" % (name, name, text), "r%s %s_s %s %d" % (name, name, name, SOURCE_OHMS)]
     return rows
 
 
@@ -324,6 +331,7 @@ def deck(s, header, netlist, library, drive):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage all",
         "wrdata mmd.txt v(ckv) v(fdiv) v(rst) v(xdut.xctrl.mo0) v(xdut.xctrl.ckr) v(xdut.xctrl.moving) i(vdd)",
         ".endc",
         ".end",

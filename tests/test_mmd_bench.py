@@ -115,3 +115,32 @@ def test_plan_scales_the_modulus_changes_with_the_clock():
         assert s.m_changes[2][0] - s.ckv[launch + mmd.START_MODULUS] == pytest.approx(mmd.M_LATE / frequency)
         assert s.settle == pytest.approx(mmd.M_SETTLE / frequency)
         assert s.ckv[1] - s.ckv[0] == pytest.approx(1 / frequency)
+
+
+# ---- ring drive from B sources
+
+def b_source_points(rows, name):
+    """(time, value) pairs of the B source that drives name_s."""
+    text = "\n".join(rows)
+    start = text.index(f"b{name} {name}_s 0 v=pwl(time,")
+    body = text[start:].split("v=pwl(time,", 1)[1].split("\n+ )", 1)[0]
+    numbers = [float(x) for x in body.replace("\n+", " ").replace(",", " ").split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def test_ring_drive_copies_the_ring_and_ends_flat():
+    s = mmd.Schedule()
+    s.clock(1e-9, 3, 1e9)
+    rows = mmd.ring_drive(s, 0.05, 1.35, 100e-12)
+    times, ph2 = b_source_points(rows, "ph2")
+    _, ph6 = b_source_points(rows, "ph6")
+    assert np.all(np.diff(times) >= 0)
+    at = lambda values, t: float(np.interp(t, times, values))
+    assert at(ph2, 0.9e-9) == pytest.approx(0.05) and at(ph6, 0.9e-9) == pytest.approx(1.35)
+    assert at(ph2, 1.05e-9) == pytest.approx(0.7)
+    assert at(ph2, 1.3e-9) == pytest.approx(1.35) and at(ph6, 1.3e-9) == pytest.approx(0.05)
+    assert at(ph2, 1.8e-9) == pytest.approx(0.05)
+    # a B source runs on along its last segment, so the last two points must be level
+    assert times[-1] >= 1.0
+    assert list(ph2[-2:]) == pytest.approx([0.05, 0.05])
+    assert list(ph6[-2:]) == pytest.approx([1.35, 1.35])
