@@ -139,6 +139,40 @@ typical corner unless a note says otherwise.
    start, as after en in the IP, so the diodes set the gates while the ring
    runs. The ripple case keeps the filters engaged.
 
+1.15 Where the dco bench spends its time
+   At tt the ``dco`` bench took 471 CPU s (run ``base_dco_tt``, with five to
+   eight other ngspice runs on the machine). Its 16 sweep runs took 375 s,
+   each at its step limit with 5,000 to 7,400 time points and 3.6 to 4.0
+   Newton iterations a point, the first the longest because its windows
+   carry the prior's margin. The two common-mode starts took 12 s (40 ns
+   each), the two starts from en 14 s (42 ns each) and the ripple case 41 s
+   (214 ns). The sweep deck has 1,160 equations and spends 70% of its time
+   in device evaluation.
+
+   The sweep was left as it is. A copy of the run of bands 4 to 7 at tt
+   with its waveform written out showed that after a code change the
+   period settles by about a factor of four a period: the first period is
+   1.2 to 8.6% off the settled one, the third 0.09 to 0.4% and the sixth
+   up to 0.07%. The four measured periods (about the third to the sixth)
+   therefore read up to 0.14% from the settled period, more than a
+   unit in the fourth digit of the frequency figures, and a shorter settle
+   or window would add to that. Groups of points with nearly equal periods
+   would bring each point nearer 50 steps a period (about 11% fewer points),
+   but that changes the point before each point, and so its settling
+   error, and the step count itself moves the ring period (0.4% between 36
+   and 144 steps a period in the ``tdc`` deck, note 4.17).
+
+1.16 Start runs longer than the starts
+   The common-mode and en starts take 4.5 to 10 ns, but each run went on
+   to 40 ns. A start run now stops at 20 ns and runs again to 40 ns (and to
+   100 ns for the common-mode start) only when the ring has not reached
+   full swing, so a slow start gives the same figure as before. At tt the
+   four start runs took 12.8 CPU s against 25.9 (runs ``new_dco_tt`` and
+   ``base_dco_tt``), and every figure of the bench is the same digit for
+   digit at tt and at ss_hot (runs ``new_dco_ss`` and ``base_dco_ss``).
+   The bench took 461 and SSNEW CPU s at tt and ss_hot against 471 and
+   SSBASE, the rest of the difference coming from the machine's load.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
@@ -227,6 +261,63 @@ typical corner unless a note says otherwise.
    loads and the TDC) take about a third of it and the divider run of about
    370 CKV periods the rest, and the rst hold before release is now 16 CKV
    periods instead of 48.
+
+3.8 Breakpoints in the divider run
+   At tt the ``mmd`` bench took 134 CPU s (run ``base_mmd_tt``): about 50 s
+   for the two ring runs and 85 s for the divider run. The divider run took
+   11,568 time points where its step limit of 80 ps allows 4,521, and 825
+   were rejected, because the pwl sources of ph2 and ph6 put four
+   breakpoints on every CKV period, after each of which ngspice cuts the
+   step to a tenth. The table below gives the divider run's figures from
+   copies of the tt deck (folder ``build/mmd_probe``) and from the bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ph2 and ph6 sources, step limit
+        - Time points
+        - ``retime_margin_pct``
+        - ``start_edges``
+        - ``power_uw``
+        - CPU s
+      * - pwl, 80 ps (bench before)
+        - 11,568
+        - 41.55
+        - 20
+        - 112
+        - 85
+      * - pwl, 20 ps (reference)
+        - 22,891
+        - 45.94
+        - 20
+        - 110.2
+        - 128
+      * - B source, 80 ps
+        - 5,412
+        - 38.33
+        - 19
+        - 115.0
+        - 54
+      * - B source, 40 ps (bench now)
+        - 9,300
+        - 45.35
+        - 20
+        - 110.2
+        - 62
+
+   The bench's own retiming margin and power were 4.4 points and 2 uW off
+   the 20 ps reference. B sources at 80 ps moved them further off and lost
+   a start edge, so they were not kept. At 40 ps they come within 0.6
+   point and 0.1 uW of the reference, and the bench now uses them. At tt it
+   takes 107 CPU s against 134 (runs ``new_mmd_tt`` and ``base_mmd_tt``).
+   At ss_hot it takes 116 CPU s against 119 (runs ``new_mmd_ss`` and
+   ``base_mmd_ss``), where the divider run went from 12,657 points (1,551
+   rejected) to 9,971 and took about the same time, and it reads a
+   retiming margin of 44.53% against 43.98%, 19 start edges as before and
+   104.4 uW against 104.5. All four runs had five to eight other ngspice
+   runs beside them. The moduli and sequence checks read no wrong period
+   before and after, and the top frequency is unchanged (0.9861 GHz at tt,
+   0.9056 GHz at ss_hot).
 
 4 TDC
 -----
@@ -368,6 +459,128 @@ typical corner unless a note says otherwise.
    ff_cold. A threshold whose samples read either way over less than 0.18
    step is still bracketed across all of them, so its resolution figure
    shows any spread.
+
+4.16 Where the tdc bench spends its time
+   Every run of the ``tdc`` deck has 4,986 equations, takes 4.9 to 5.9
+   Newton iterations a time point and spends about 78% of its time in
+   device evaluation, so its cost follows its number of time points. At tt
+   the bench took 662 CPU s (run ``base_tdc_tt``, with five to eight other
+   ngspice runs on the machine). The table below splits it by run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Simulated
+        - Time points (step limit allows)
+        - CPU s
+      * - Start, bands 3 and 9
+        - 16 ns
+        - 590 (576)
+        - 26
+      * - Calibration
+        - 27 ns
+        - 857 (778)
+        - 39
+      * - Sweep
+        - 395 ns
+        - 12,933 (11,403)
+        - 532
+      * - Fill, code 63
+        - 44 ns
+        - 1,308 (1,279)
+        - 60
+
+   The sweep took 13% more points than its step limit of a 36th of a period
+   allows, because every corner of the pwl reference source is a breakpoint
+   after which ngspice cuts the step to a tenth. Of its 395 ns, 12 ns settled
+   the ring from its kick and 25 ns waited for the divider, released two
+   periods after settling, and the fill run repeated that start before its
+   one reference. At ss_hot (run ``base_tdc_ss``) the bench took 648 CPU s,
+   with a fill run of 49 ns for codes 0, 13 and 60. Code 0 or code 63 is
+   often missed, because a point counts only between 0.6 code after a clear
+   and 0.6 code before saturation, which leaves 0.4 code of each.
+
+4.17 Sweep and fill from the calibration's state
+   The calibration now releases the divider two periods after settling, as
+   the sweep did, runs 18 periods instead of 12 so that the divider's first
+   edge falls inside it, and writes every node at its last point. The sweep
+   and the fill run start from that state (an ``.ic`` for every node) with
+   the divider running, and their first reference comes 3.5 periods in. The
+   calibration's divider edges locate the references ahead of the sweep's
+   own first edge, and the divider check spans both runs. The reference now
+   comes from a B source that draws the same pwl waveform and sets no
+   breakpoints. In a copy of the tt calibration deck, the time from the
+   source edge to the reference at the TDC was 121.03 to 121.04 ps with the
+   pwl source at a quarter of the bench's step, 121.3 to 124.2 ps with the
+   pwl source at the bench's step and 122.0 to 122.4 ps with the B source,
+   so the B source costs no accuracy there. The same copies put the ring
+   period at 1,243.7 ps at 36 steps a period and 1,238.7 ps at 144.
+
+   At tt the bench now takes 538 CPU s (run ``new_tdc_tt``): start 29,
+   calibration 49 (34 ns), sweep 431 (363 ns, 10,487 points against 10,477
+   allowed) and fill 14 (10 ns). At ss_hot it takes 530 CPU s against 648
+   (run ``new_tdc_ss``, fill of 32 ns for codes 0, 16, 33 and 47). Both
+   pairs of runs had five to eight other ngspice runs beside them. The
+   table below gives the figures before and after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss_hot before
+        - ss_hot after
+      * - ``transfer_errors``, ``codes_seen``
+        - 0, 64
+        - 0, 64
+        - 0, 64
+        - 0, 64
+      * - ``f_ghz``, ``band``
+        - 0.8052, 3
+        - 0.8052, 3
+        - 0.8125, 1
+        - 0.8124, 1
+      * - ``dnl_max_lsb``, ``inl_max_lsb``
+        - 0.035, 0.039
+        - 0.068, 0.064
+        - 0.127, 0.115
+        - 0.037, 0.046
+      * - Largest bracket half-width (step)
+        - 0.088
+        - 0.107
+        - 0.144
+        - 0.135
+      * - ``t_out_early_ns`` (phq, cnta, cntb, flag)
+        - 0.234, 0.379, 0.414, 0.321
+        - 0.236, 0.380, 0.415, 0.322
+        - 0.320, 0.514, 0.562, 0.441
+        - 0.320, 0.515, 0.561, 0.443
+      * - ``t_out_late_ns`` (phq, cnta, cntb, flag)
+        - 0.833, 1.091, 1.370, 0.372
+        - 0.649, 1.092, 1.489, 0.373
+        - 0.781, 1.338, 1.729, 0.493
+        - 0.785, 1.375, 1.653, 0.493
+
+   The references now fall at other sub-positions of the period, because
+   the ring and the divider run on from the calibration. Each threshold's
+   bracket before and after overlaps at both corners, so the DNL and INL
+   moved within the brackets' resolution. The latest output times are set
+   by the reference that falls nearest a sampler's threshold, where the
+   sampler decides slowly (at tt the latest phq output came 0.833 ns after
+   a reference inside the bracket of threshold 7 before, and 0.649 ns after
+   one inside the bracket of threshold 5 after), so they move with the
+   placement, by up to 0.18 ns in these runs. The earliest times agree within 2 ps.
+
+4.18 B-source waveform past its last point
+   The first run of note 4.17 failed. The ``pwl()`` function of a B source
+   continues along its last segment, so after the last falling edge the
+   reference source ran to tens of volts below ground. The sweep could not
+   read its last reference, the fill run saw a reference edge it had not
+   planned, and the calibration saved that state. Every B-source waveform
+   of the ``tdc`` and ``mmd`` benches now ends on a level point one second
+   after its last edge.
 
 5 Logic
 -------
