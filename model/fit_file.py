@@ -184,9 +184,11 @@ def read_fit(path):
         raise FitError(f"{path} lacks {missing}")
     if sorted(table) != list(range(BANDS)) or sorted(thresholds) != list(range(8)):
         raise FitError(f"{path} needs dco_band 0 to 63 and tdc_threshold 0 to 7")
-    steps = np.diff([thresholds[i] for i in range(8)])
-    if np.any(steps <= 0) or np.any(steps > 2):
-        raise FitError(f"{path}: thresholds must rise by 0 to 2 steps")
+    # The sampler model needs the eight thresholds in order within one
+    # period; a code may be wide or narrow, as a faulty TDC makes it.
+    ordered = [thresholds[i] for i in range(8)]
+    if np.any(np.diff(ordered) <= 0) or ordered[7] - ordered[0] >= 8:
+        raise FitError(f"{path}: thresholds must rise within one period (8 steps)")
     return dict(corner=corner, values=values, table=[table[b] for b in range(BANDS)],
                 thresholds=[thresholds[i] for i in range(8)])
 

@@ -177,8 +177,9 @@ module semra_analog_model #(
         counter_phase     = values[15];
 
         for (int i = 1; i < 8; i++)
-            if (threshold[i] <= threshold[i - 1] || threshold[i] - threshold[i - 1] > 2.0)
-                fit_error("tdc thresholds must rise by 0 to 2 steps");
+            if (threshold[i] <= threshold[i - 1])
+                fit_error("tdc thresholds must rise within one period");
+        if (threshold[7] - threshold[0] >= 8.0) fit_error("tdc thresholds must rise within one period");
         if (white_hz2 < 0.0 || flicker_hz2 < 0.0) fit_error("negative noise");
         if (counter_phase < 0.0 || counter_phase >= 1.0) fit_error("tdc_counter_phase must lie in 0 to 1");
         if (start_tau_ps <= 0.0 || dco_tau_ps < 0.0 || tdc_out_ps <= 0.0 || tdc_out_ps > 4000.0)

@@ -86,6 +86,7 @@ def test_bank_fit_needs_every_bit():
     (r"dco_band 63", "dco_band 64", "dco_band"),
     (r"mmd_delay_ps", "mmd_dleay_ps", "unknown key"),
     (r"tdc_threshold 3 .*", "tdc_threshold 3 -5.0", "rise"),
+    (r"tdc_threshold 7 .*", "tdc_threshold 7 9.0", "one period"),
     (r"format 1", "format 2", "format"),
 ])
 def test_garbled_fit_fails(tmp_path, pattern, new, message):
@@ -198,3 +199,14 @@ def test_code_zero_bench_needs_a_fit(repo, zero_bench, tmp_path):
                             cwd=repo, capture_output=True, text=True, timeout=60)
     assert "cannot open fit file" in result.stdout + result.stderr
     assert "zero =" not in result.stdout
+
+
+def test_wide_code_is_read(tmp_path):
+    # a sampler fault widened one code to 2.0 steps at ff_cold in CI
+    text = open(FIT).read()
+    widened = re.sub(r"tdc_threshold 0 .*", "tdc_threshold 0 -1.2", text, count=1)
+    widened = re.sub(r"tdc_threshold 1 .*", "tdc_threshold 1 0.9", widened, count=1)
+    path = tmp_path / "fit.txt"
+    path.write_text(widened)
+    fit = fit_file.read_fit(path)
+    assert fit["thresholds"][1] - fit["thresholds"][0] == pytest.approx(2.1)
