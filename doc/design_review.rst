@@ -88,8 +88,9 @@ pending.
        stopped), both MASHes are cleared, the restart is phase-aligned and
        the replica starts on the matching REF cycle. ``lol`` stays sticky for
        firmware while ``lock`` returns by itself.
-     - Logic bench cases ``hold_50us`` (fractional lock at F = 0.37, Hold
-       for 2,500 cycles with the DCO one code slow, relock within 8 µs) and
+     - Logic bench cases ``hold_50us`` and ``hold_1000us`` (fractional lock
+       at F = 0.37, Hold for 2,500 or 50,000 cycles with the DCO one code
+       slow, relock within 8 µs) and
        ``forced_late`` (one forced ``late``, one loop close, lock back within
        8 µs). A comparison of the two MASH states in the model is not built
        yet.
@@ -272,9 +273,9 @@ pending.
        and loop close are masked, and the state shown by ``lock`` is
        defined. They are re-armed after the loop-close step on exit. A Hold
        of at least 1 ms is tested.
-     - Logic bench case ``hold_50us`` (no ``lol`` and no loop close over
-       2,500 REF cycles of Hold with the DCO one code slow). The 1 ms Hold
-       is not run in the present logic bench.
+     - Logic bench cases ``hold_50us`` (Icarus) and ``hold_1000us``
+       (Verilator): no ``lol`` and no loop close over 2,500 and 50,000 REF
+       cycles of Hold with the DCO one code slow.
 
 3. Review of the First Transistor Loop
 ======================================
@@ -495,13 +496,15 @@ The state of each case C1 to C5 is given below.
        2.92 (ff_cold) on the schematic. The project's own row
        ``ring_common_mode_start`` holds it under 100 ns at every corner.
    * - C5
-     - fixed, tested over 50 µs
+     - fixed
      - In Hold the ``early``, ``late`` and phase-error triggers are masked.
-       The logic bench's ``hold_50us`` holds 2,500 REF cycles with the DCO
-       one code slow and passes under Icarus and Verilator. The 1 ms Hold of
-       the fix is not run in the present logic bench; at one code slow the
-       phase passes 16 steps after about 18 µs, so the 50 µs run already
-       crosses the point where an unmasked trigger fires.
+       The logic bench's ``hold_50us`` (Icarus, both divider latencies) holds
+       2,500 REF cycles and ``hold_1000us`` (Verilator, latency 1) holds
+       50,000 REF cycles, 1 ms, each with the DCO one code slow, and both
+       pass (``bash tb/run.sh``). At one code slow the phase passes 16 steps
+       after about 18 µs, so both runs cross the point where an unmasked
+       trigger fires. The 1 ms Hold runs under Verilator alone because it
+       adds 90 CPU seconds to each Icarus run.
 
 5. Loop Gain Check
 ==================

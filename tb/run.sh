@@ -71,7 +71,9 @@ MODEL="$ROOT/model/semra_analog_model.sv"
 icarus         reset      tb_reset
 icarus         tdc_decode tb_tdc_decode
 icarus         logic_lat1 tb_logic "$MODEL"
-verilator_run  logic_lat1_verilator tb_logic "$MODEL"
+# the Verilator run holds Hold for 1 ms (review case C5), which costs Icarus
+# 90 CPU seconds a run
+verilator_run  logic_lat1_verilator tb_logic "$MODEL" -GHOLD_CYCLES=50000
 icarus         logic_lat0 tb_logic -DSEMRA_TB_ANALOG "$ROOT/tb/tb_analog.sv" -P tb_logic.MMD_LATENCY=0
 verilator_run fractional_lat1 tb_fractional "$MODEL"; verilator_run fractional_lat0 tb_fractional -DSEMRA_TB_ANALOG "$ROOT/tb/tb_analog.sv" -GMMD_LATENCY=0
 

@@ -8,6 +8,7 @@ module tb_logic;
     import semra_pkg::*;
 
     parameter int MMD_LATENCY = 1;
+    parameter int HOLD_CYCLES = 2500;           // REF cycles in Hold, 50 us
 
     localparam real T_REF_PS = 20000.0;
     localparam real F_REF_HZ = 50.0e6;
@@ -617,14 +618,14 @@ module tb_logic;
         write_register(ADDR_CTRL, ctrl_word(MODE_HOLD, 1'b0, 1'b0));
         slow_by_one_code();
         clear_counts();
-        wait_cycles(2500);
+        wait_cycles(HOLD_CYCLES);
         hold_ok = lol_events == 0 && closes == 0 && dut.state == STATE_HOLD && !lock && !byp_sel;
         closes_before = closes;
         write_register(ADDR_CTRL, ctrl_word(MODE_FRACTIONAL, 1'b0, 1'b0));
         wait_lock(400, taken);
         lock_us = real'(taken + 1) * T_REF_PS / 1.0e6;
         observe(300);
-        report("hold_50us", hold_ok && taken >= 0 && lock_us <= 8.0 && error_max <= 2.0
+        report($sformatf("hold_%0dus", HOLD_CYCLES / 50), hold_ok && taken >= 0 && lock_us <= 8.0 && error_max <= 2.0
                && slips_active == 0 && !lol,
                $sformatf("hold held %b, lock back %.2f us after leaving hold, max |e| %.2f steps, lol %b",
                          hold_ok, lock_us, error_max, lol));
