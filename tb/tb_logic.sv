@@ -8,6 +8,7 @@ module tb_logic;
     import semra_pkg::*;
 
     parameter int MMD_LATENCY = 1;
+    parameter int HOLD_CYCLES = 2500;           // REF cycles in Hold, 50 us
 
     localparam real T_REF_PS = 20000.0;
     localparam real F_REF_HZ = 50.0e6;
@@ -17,57 +18,7 @@ module tb_logic;
     //--------------------------------------------------------------------------
     // Logic and model
     //--------------------------------------------------------------------------
-    logic        clk_ref = 1'b0;
-    logic        rst_n = 1'b1;
-    logic        warm_start = 1'b0;
-    logic [5:0]  warm_band = '0;
-    logic [9:0]  warm_fine = 10'd512;
-    logic [3:0]  warm_offset = '0;
-    logic [4:0]  reg_addr = ADDR_DEBUG;
-    logic [31:0] reg_wdata = '0;
-    logic        reg_we = 1'b0;
-    logic        fdiv;
-    logic [7:0]  ph_q;
-    logic [2:0]  cnt_a, cnt_b;
-    logic        early, late, clk_out;
-    logic [5:0]  band;
-    logic [9:0]  fine;
-    logic [4:0]  m;
-    logic        mmd_rst, bias_en, dco_en, byp_sel, lock, lol, cal_fail;
-    logic [31:0] reg_rdata;
-
-    semra_digital #(
-        .MMD_LATENCY (MMD_LATENCY)
-    ) dut (.*);
-
-    // The model package's semra_analog_model has a divider of latency 1, as
-    // the IP. With SEMRA_TB_ANALOG the bench's own tb_analog stands in, which
-    // also has latency 0.
-`ifdef SEMRA_TB_ANALOG
-    tb_analog #(
-        .MMD_LATENCY (MMD_LATENCY)
-    ) model (
-`else
-    semra_analog_model model (
-`endif
-        .clk_ref (clk_ref),
-        .band    (band),
-        .fine    (fine),
-        .m       (m),
-        .mmd_rst (mmd_rst),
-        .bias_en (bias_en),
-        .dco_en  (dco_en),
-        .byp_sel (byp_sel),
-        .fdiv    (fdiv),
-        .ph_q    (ph_q),
-        .cnt_a   (cnt_a),
-        .cnt_b   (cnt_b),
-        .early   (early),
-        .late    (late),
-        .clk_out (clk_out)
-    );
-
-    always #(T_REF_PS / 2.0) clk_ref = ~clk_ref;
+    `include "loop_harness.svh"
 
     //--------------------------------------------------------------------------
     // Model corners and knobs
@@ -667,14 +618,14 @@ module tb_logic;
         write_register(ADDR_CTRL, ctrl_word(MODE_HOLD, 1'b0, 1'b0));
         slow_by_one_code();
         clear_counts();
-        wait_cycles(2500);
+        wait_cycles(HOLD_CYCLES);
         hold_ok = lol_events == 0 && closes == 0 && dut.state == STATE_HOLD && !lock && !byp_sel;
         closes_before = closes;
         write_register(ADDR_CTRL, ctrl_word(MODE_FRACTIONAL, 1'b0, 1'b0));
         wait_lock(400, taken);
         lock_us = real'(taken + 1) * T_REF_PS / 1.0e6;
         observe(300);
-        report("hold_50us", hold_ok && taken >= 0 && lock_us <= 8.0 && error_max <= 2.0
+        report($sformatf("hold_%0dus", HOLD_CYCLES / 50), hold_ok && taken >= 0 && lock_us <= 8.0 && error_max <= 2.0
                && slips_active == 0 && !lol,
                $sformatf("hold held %b, lock back %.2f us after leaving hold, max |e| %.2f steps, lol %b",
                          hold_ok, lock_us, error_max, lol));
