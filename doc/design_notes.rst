@@ -168,10 +168,12 @@ typical corner unless a note says otherwise.
    100 ns for the common-mode start) only when the ring has not reached
    full swing, so a slow start gives the same figure as before. At tt the
    four start runs took 12.8 CPU s against 25.9 (runs ``new_dco_tt`` and
-   ``base_dco_tt``), and every figure of the bench is the same digit for
-   digit at tt and at ss_hot (runs ``new_dco_ss`` and ``base_dco_ss``).
-   The bench took 461 and SSNEW CPU s at tt and ss_hot against 471 and
-   SSBASE, the rest of the difference coming from the machine's load.
+   ``base_dco_tt``) and at ss_hot 9.1 against 18.7 (``new_dco_ss`` and
+   ``base_dco_ss``), and every figure of the bench is the same digit for
+   digit at both corners. The whole bench took 461 and 448 CPU s at tt and
+   ss_hot against 471 and 445, because its sweep runs, which did not
+   change, took 2 and 8 s more on the loaded machine (five to eight other
+   ngspice runs beside each).
 
 2 Bias, output buffer and clock switch
 --------------------------------------
