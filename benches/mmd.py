@@ -29,7 +29,7 @@ START_EXTRA    = 3          # first fdiv follows ckv edge M + 3 after rst falls
 M_EARLY        = 1.65       # CKV periods from the launch edge to an m change: after fdiv,
 M_LATE         = 3.63       # and late in the interval (1.5 and 3.3 ns at 1.1 GHz)
 M_SETTLE       = 3.9        # CKV periods after fdiv at which the check reads m
-TIME_STEP_S    = 40e-12     # with the B-source drive; 80 ps left retime_margin_pct 4 points off
+TIME_STEP_S    = 40e-12     # 80 ps left the retiming margin 4 to 8 points off a 20 ps run
 
 # Top frequency: band 0 at full fine code, the ring loaded by the four
 # d2s_buffers and the TDC as at the top level, 50 steps a period.
