@@ -522,9 +522,12 @@ typical corner unless a note says otherwise.
    At tt the bench now takes 538 CPU s (run ``new_tdc_tt``): start 29,
    calibration 49 (34 ns), sweep 431 (363 ns, 10,487 points against 10,477
    allowed) and fill 14 (10 ns). At ss_hot it takes 530 CPU s against 648
-   (run ``new_tdc_ss``, fill of 32 ns for codes 0, 16, 33 and 47). Both
-   pairs of runs had five to eight other ngspice runs beside them. The
-   table below gives the figures before and after.
+   (run ``new_tdc_ss``, fill of 32 ns for codes 0, 16, 33 and 47), and at
+   ff_cold 731 against 902 (runs ``new_tdc_ff`` and ``base_tdc_ff``). At
+   ff_cold every operating point from a kick took 17 to 19 CPU s, and the
+   sweep and the fill run from the saved state now take about 1 s for it.
+   All pairs of runs had five to eight other ngspice runs beside them. The
+   table below gives the figures before and after at tt and ss_hot.
 
    .. list-table::
       :header-rows: 1
@@ -565,10 +568,16 @@ typical corner unless a note says otherwise.
         - 0.781, 1.338, 1.729, 0.493
         - 0.785, 1.375, 1.653, 0.493
 
+   At ff_cold the figures are 0 and 64, 0.8107 GHz and band 6 before and
+   after, DNL and INL 0.114 and 0.073 before and 0.183 and 0.170 after
+   (largest bracket half-width 0.107 and 0.175 step, and up to about 0.2
+   step from the time step at that corner, note 4.15), earliest outputs
+   0.177 and 0.176 ns, and latest outputs 1.187 and 1.213 ns.
+
    The references now fall at other sub-positions of the period, because
    the ring and the divider run on from the calibration. Each threshold's
-   bracket before and after overlaps at both corners, so the DNL and INL
-   moved within the brackets' resolution. The latest output times are set
+   bracket before and after overlaps or touches at every corner, so the DNL
+   and INL moved within the brackets' resolution. The latest output times are set
    by the reference that falls nearest a sampler's threshold, where the
    sampler decides slowly (at tt the latest phq output came 0.833 ns after
    a reference inside the bracket of threshold 7 before, and 0.649 ns after
