@@ -319,7 +319,9 @@ typical corner unless a note says otherwise.
    104.4 uW against 104.5. All four runs had five to eight other ngspice
    runs beside them. The moduli and sequence checks read no wrong period
    before and after, and the top frequency is unchanged (0.9861 GHz at tt,
-   0.9056 GHz at ss_hot).
+   0.9056 GHz at ss_hot). At ff_cold (run ``new_mmd_ff``, no run before the
+   change) the bench reads 1.073 GHz, no wrong period, 20 start edges, a
+   retiming margin of 46.01% and 119.9 uW in 133 CPU s.
 
 4 TDC
 -----
