@@ -465,8 +465,8 @@ typical corner unless a note says otherwise.
    shows any spread.
 
 4.16 Where the tdc bench spends its time
-   Every run of the ``tdc`` deck has 4,986 equations, takes 4.9 to 5.9
-   Newton iterations a time point and spends about 78% of its time in
+   Every run of the ``tdc`` deck has 4,986 equations, takes 4.9 to 7.7
+   Newton iterations a time point (the most at ff_cold) and spends about 78% of its time in
    device evaluation, so its cost follows its number of time points. At tt
    the bench took 662 CPU s (run ``base_tdc_tt``, with five to eight other
    ngspice runs on the machine). The table below splits it by run.
