@@ -62,8 +62,8 @@ The full list of rows not yet met is `signoff/pending`, which CI prints.
 | Divider, wrong moduli 5 to 20 at 1.1 times the top DCO frequency, ckv from a d2s_buffer (1.085, 0.996, 1.18 GHz at tt, ss_hot, ff_cold) | 0 at every corner | 0 | `mmd` bench | schematic |
 | Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
 | TDC transfer errors near 0.81 GHz, real divider (tt, ss_hot, ff_cold) | 0, 0, 0 | 0 | `tdc` bench, CI run | schematic |
-| TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.04 / 0.04, 0.13 / 0.12, 0.11 / 0.07 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench | schematic |
-| TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.73 ns, 0.18 ns | | `tdc` bench | schematic |
+| TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.07 / 0.06, 0.04 / 0.05, 0.18 / 0.17 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench (runs new_tdc at each corner, design note 4.16) | schematic |
+| TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.65 ns, 0.18 ns | | `tdc` bench (runs new_tdc at each corner, design note 4.16) | schematic |
 | TDC phase thresholds, largest nonlinearity at 72 time steps a period (tt, ss_hot, ff_cold) | 0.026, 0.044, 0.035 step | | `phase_thresholds` in `benches/tdc.py`, not in CI | schematic |
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
