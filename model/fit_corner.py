@@ -36,18 +36,21 @@ NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbi
 # codes are taken in band 7, and the step from fine 1023 back to 512 gives
 # the DAC's time constant. Bands 0, 1, 3 and 7 to 63 fix the three unit
 # weights of the bank.
-# After the settle a window's frequency moves by at most 0.01% between three
-# and six periods, so the bank bands' windows take four. The first keeps six,
-# because the start drift is fitted over it and the warm run repeats it, and
-# so do the fine codes ahead of the step, because the DAC's time constant
-# moved by 5% when they were shortened.
+#
+# Every segment up to the end of the fine step keeps its length, because
+# the start drift is fitted over the first, the warm run repeats it, and the
+# DAC's time constant follows the ring's phase at the step (5% apart when
+# the segments ahead of it were shortened). The two slowest bands come after
+# the step, and their frequency moves by at most 0.001% between windows of
+# four and six periods, so they take four.
 FIT_BAND = 7
 BANK_BANDS = (0, 1, 3, 7, 31, 63)
+LATE_BANDS = (31, 63)
 VRING_SETTLE_S = 50e-9        # the rest of the start drift is fitted and removed
 CODE_SETTLE_S = 8e-9
 SETTLE_CYCLES = 3
-FIRST_CYCLES = 6
-MEASURE_CYCLES = 4
+MEASURE_CYCLES = 6
+LATE_CYCLES = 4
 MIN_CYCLES = 3
 STEP_CYCLES = 12
 TIME_STEP_S = 20e-12          # 50 steps a period at 1 GHz
@@ -188,12 +191,12 @@ def nominal_period(band, fine):
 
 def dco_plan():
     """Segments of the main run: (band, fine, start, measure, cycles)."""
-    rows = [(BANK_BANDS[0], 512, VRING_SETTLE_S, FIRST_CYCLES, "point")]
+    rows = [(BANK_BANDS[0], 512, VRING_SETTLE_S, MEASURE_CYCLES, "point")]
     for band in BANK_BANDS[1:]:
-        rows.append((band, 512, None, MEASURE_CYCLES, "point"))
+        rows.append((band, 512, None, LATE_CYCLES if band in LATE_BANDS else MEASURE_CYCLES, "point"))
         if band == FIT_BAND:
-            rows += [(FIT_BAND, 0, CODE_SETTLE_S, FIRST_CYCLES, "point"),
-                     (FIT_BAND, 1023, CODE_SETTLE_S, FIRST_CYCLES, "point"),
+            rows += [(FIT_BAND, 0, CODE_SETTLE_S, MEASURE_CYCLES, "point"),
+                     (FIT_BAND, 1023, CODE_SETTLE_S, MEASURE_CYCLES, "point"),
                      (FIT_BAND, 512, 0.0, STEP_CYCLES, "step")]
     plan, start = [], 0.0
     for band, fine, settle, cycles, kind in rows:
@@ -327,29 +330,19 @@ def fit_dco(env):
 #===============================================================================
 # TDC and divider run
 #===============================================================================
-# The IP's blocks around the TDC: the ring near 0.8 GHz, the divider clocked
-# from its d2s_buffer at a fixed modulus, and REF through the kit clock
-# buffer. REF edges two ring periods apart move against the ring by a fixed
-# fraction of a period, each edge next to the last as in the tdc bench's
+# One run with the IP's blocks around the TDC: the ring near 0.8 GHz, the
+# divider clocked from its d2s_buffer at a fixed modulus, and REF through the
+# kit clock buffer. REF edges two ring periods apart move against the ring
+# by 1/64 of a period, so one period of sampler transitions is laid out in
+# steps of 0.125 code, each edge next to the last as in the tdc bench's
 # vernier. Every output drives a kit buffer, as in the IP. Two periods
 # between edges make the vernier 16 times as sensitive to the ring's period
-# as its step, so the first run starts as the DCO run does, in a band that
-# run measured, and its edges follow that band's measured period and the
-# start drift fitted there.
-#
-# The first run lays REF out in steps of 0.2 code over one period. A second
-# run, started from the first run's last point, takes one more REF edge
-# midway between each pair of neighbouring samples that decoded to
-# different phases, so every threshold is bracketed by samples 0.1 code
-# apart from 49 edges, where a single sweep needed 65 for 0.125 code. The
-# code's zero comes from the first run alone, whose samples spread evenly
-# over the period as the single sweep's did, because the second run's sit
-# at the steps' edges and pulled the median by 0.23 step at ff_cold.
-TDC_COARSE = 40
-TDC_SPACING = 2
+# as its step, so the run starts as the DCO run does, in a band that run
+# measured, and the edges follow that band's measured period and the start
+# drift fitted there.
+TDC_POINTS = 64
 TDC_START_S = 12e-9
 TDC_MODULUS = 16
-FINE_LEAD = 3                 # ring periods from the restart to the first fine REF edge
 RESET_RELEASE_S = 4.3e-9
 TDC_OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
                + [f"cntb{i}" for i in range(3)] + ["early", "late"])
@@ -364,68 +357,19 @@ def reference_edges(period, drift, count, spacing):
     return np.interp(first + spacing * np.arange(count), phase, grid)
 
 
-def fine_targets(subs, phases):
-    """Sub-positions (codes) midway between neighbouring samples of different
-    phase, in rising order, the pair across the period's end included."""
-    order = np.argsort(subs)
-    subs, phases = np.asarray(subs, dtype=float)[order], np.asarray(phases)[order]
-    if len(subs) < 2:
-        raise CornerError("too few samples to bracket the thresholds")
-    after = np.append(subs[1:], subs[0] + 8.0)
-    changes = phases != np.append(phases[1:], phases[0])
-    return sorted(float(x) for x in ((subs + after) / 2)[changes] % 8.0)
-
-
-def restart_edges(ring, stop, period, delay, targets):
-    """REF edges of a run that goes on from the last point (`stop`) of a run
-    with ring edges `ring`: one at each target sub-position, FINE_LEAD
-    periods after the restart and TDC_SPACING periods or more apart, then one
-    that reads out the last."""
-    last = ring[-1] - stop
-    cycles = FINE_LEAD + TDC_SPACING * np.arange(len(targets) + 1)
-    rises = [last + k * period + target * period / 8 - delay for k, target in zip(cycles, targets)]
-    return np.array(rises + [last + cycles[-1] * period + (targets[-1] if targets else 0) * period / 8
-                             - delay])
-
-
-def state_lines(path):
-    """.ic lines that start a run from the last point of a saved run."""
-    import dco_noise
-    try:
-        names, data = dco_noise.read_raw(path)
-    except dco_noise.NoiseError as error:
-        raise CornerError(f"saved state: {error}") from None
-    lines = []
-    for name, value in zip(names, data[-1]):
-        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
-        if name == "time" or "#" in node or "(" in node:
-            continue
-        lines.append(f".ic v({node})={value:.6g}")
-    if len(lines) < 100:
-        raise CornerError(f"only {len(lines)} nodes in the saved state {path}")
-    return lines
-
-
-def tdc_deck(env, name, band, period, rises, state=None):
-    """One run of the TDC with the divider. Without a state the ring starts
-    from its kick and the divider leaves reset at RESET_RELEASE_S, and the
-    run saves its last point; with one it goes on from there."""
+def tdc_deck(env, band, period, drift):
     vdd = env["vdd"]
     phases = " ".join(f"ph{i}" for i in range(8))
-    rows = [f"* model fit, TDC and divider, {name}"] + dco_fixture(env, kit_include(env))
+    rows = ["* model fit, TDC and divider"] + dco_fixture(env, kit_include(env))
     rows += [f".include {ROOT / 'cells/mmd.spice'}"]
     rows += levels("band", 6, band, vdd) + levels("fine", 10, 512, vdd)
     rows += levels("m", 5, TDC_MODULUS, vdd)
-    if state is None:
-        rows.append(f"vrst rst_s 0 pwl(0 {vdd} {RESET_RELEASE_S:.4e} {vdd} "
-                    f"{RESET_RELEASE_S + EDGE_S:.4e} 0)")
-    else:
-        rows.append("vrst rst_s 0 0")
-    rows += [f"rrst rst_s rst {SOURCE_OHMS}",
+    rows += [f"vrst rst_s 0 pwl(0 {vdd} {RESET_RELEASE_S:.4e} {vdd} {RESET_RELEASE_S + EDGE_S:.4e} 0)",
+             f"rrst rst_s rst {SOURCE_OHMS}",
              "xmmd vdda 0 ckv m0 m1 m2 m3 m4 rst fdiv mmd",
              "xq_fdiv fdiv 0 0 vdda vdda fdiv_q sky130_fd_sc_hd__buf_2"]
     edges = []
-    for rise in rises:
+    for rise in reference_edges(period, drift, TDC_POINTS + 1, 2 + 1 / TDC_POINTS):
         edges += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + period, vdd), (rise + period + EDGE_S, 0.0)]
     text = " ".join(f"{t:.6e} {v:.4g}" for t, v in [(0.0, 0.0)] + edges)
     rows += [f"vref ref_s 0 pwl({text})", f"rref ref_s ref_in {SOURCE_OHMS}",
@@ -434,18 +378,15 @@ def tdc_deck(env, name, band, period, rises, state=None):
              f"xtdc vdda 0 {phases} ref fdiv " + " ".join(TDC_OUTPUTS) + " tdc"]
     rows += [f"xq_{name} {name} 0 0 vdda vdda {name}_q sky130_fd_sc_hd__buf_2" for name in TDC_OUTPUTS]
     stop = edges[-1][0] + 2 * period
-    rows += [ring_kick(), NODESET] if state is None else state
     # The DCO run's 20 ps step stays, although the ring's own period would
     # allow 25 ps: at 25 ps the phase-0 threshold moved by 0.21 step at tt.
-    rows += [".options method=trap klu",
-             ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}"]
-    if state is None:
-        rows += ["set filetype=binary", f"write {name}_state.raw"]
-    rows += ["let dif = v(ph0) - v(ph4)", "let dif26 = v(ph2) - v(ph6)",
-             f"wrdata {name}.txt dif dif26 v(ref) v(fdiv) v(rst) "
+    rows += [ring_kick(), NODESET, ".options method=trap klu",
+             ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}",
+             "let dif = v(ph0) - v(ph4)", "let dif26 = v(ph2) - v(ph6)",
+             "wrdata tdc_fit.txt dif dif26 v(ref) v(fdiv) v(rst) "
              + " ".join(f"v({name})" for name in TDC_OUTPUTS), "rusage all", ".endc", ".end"]
-    cpu = run_deck(env["dir"], name, "\n".join(rows) + "\n")
-    return cpu, stop
+    cpu = run_deck(env["dir"], "tdc_fit", "\n".join(rows) + "\n")
+    return cpu
 
 
 def decode_phase(bits):
@@ -482,100 +423,70 @@ def thresholds_from(subs, phases):
     return np.where(raw - np.arange(8) < -4, raw + 8, raw)
 
 
-def tdc_samples(env, name, planned):
-    """Samples of one TDC run: sub-position, decoded phase and code offset
-    against fdiv for each REF edge but the last, with the run's edges."""
+def fit_tdc(env, band, frequency, drift):
+    period = 1.0 / frequency
+    cpu = tdc_deck(env, band, period, drift)
     vdd = env["vdd"]
-    time, columns = read_columns(env["dir"] / f"{name}.txt", 5 + len(TDC_OUTPUTS))
+    count = 5 + len(TDC_OUTPUTS)
+    time, columns = read_columns(env["dir"] / "tdc_fit.txt", count)
     dif, dif26, ref, fdiv, rst = columns[:5]
     outputs = dict(zip(TDC_OUTPUTS, columns[5:]))
-    run = dict(ring=crossings(time, dif), ckv=crossings(time, dif26),
-               ref_up=crossings(time, ref, vdd / 2), launches=crossings(time, fdiv, vdd / 2),
-               release=crossings(time, rst, vdd / 2, rising=False),
-               subs=[], phases=[], offsets=[], latest=0.0)
-    ring, ref_up, launches = run["ring"], run["ref_up"], run["launches"]
-    if len(ref_up) != len(planned):
-        raise CornerError(f"{name}: {len(ref_up)} reference edges seen, {len(planned)} planned")
-    run["delay"] = float(np.mean(ref_up - planned))
+    ring = crossings(time, dif)
+    ckv = crossings(time, dif26)
+    ref_up = crossings(time, ref, vdd / 2)
+    launches = crossings(time, fdiv, vdd / 2)
+    release = crossings(time, rst, vdd / 2, rising=False)
+    if len(ref_up) != TDC_POINTS + 1:
+        raise CornerError(f"{len(ref_up)} reference edges seen, {TDC_POINTS + 1} planned")
+    if len(launches) < 4 or len(release) != 1:
+        raise CornerError("the divider did not start")
+
+    subs, phases, offsets, latest = [], [], [], 0.0
     for k, rise in enumerate(ref_up[:-1]):
         before = ring[ring <= rise]
         after = ring[ring > rise]
         if not len(before) or not len(after):
             continue
-        run["subs"].append(8.0 * (rise - before[-1]) / (after[0] - before[-1]))
+        subs.append(8.0 * (rise - before[-1]) / (after[0] - before[-1]))
         read_at = ref_up[k + 1] - 50e-12
         bits = [int(np.interp(read_at, time, outputs[f"phq{i}"]) > vdd / 2) for i in range(8)]
         phase = decode_phase(bits)
         if phase is None:
-            raise CornerError(f"{name}: illegal sampler pattern {bits} at {rise * 1e9:.2f} ns")
-        run["phases"].append(phase)
+            raise CornerError(f"illegal sampler pattern {bits} at {rise * 1e9:.2f} ns")
+        phases.append(phase)
         capture = "cntb" if phase < 4 else "cnta"
         count = sum(int(np.interp(read_at, time, outputs[f"{capture}{i}"]) > vdd / 2) << i
                     for i in range(3))
         launched = launches[launches < rise]
         code = 8 * count + phase
         if len(launched) and 8 <= code <= 48:
-            run["offsets"].append(8.0 * (rise - launched[-1]) / (after[0] - before[-1]) - code - 0.5)
-        for output in TDC_OUTPUTS:
-            moves = np.concatenate([crossings(time, outputs[output], vdd / 2, True),
-                                    crossings(time, outputs[output], vdd / 2, False)])
+            offsets.append(8.0 * (rise - launched[-1]) / (after[0] - before[-1]) - code - 0.5)
+        for name in TDC_OUTPUTS:
+            moves = np.concatenate([crossings(time, outputs[name], vdd / 2, True),
+                                    crossings(time, outputs[name], vdd / 2, False)])
             moves = moves[(moves > rise) & (moves < ref_up[k + 1])]
             if len(moves):
-                run["latest"] = max(run["latest"], float(moves.max() - rise))
-    return run
-
-
-def divider_figures(run):
-    """fdiv delays after their launching CKV edges and the divider's intervals."""
-    delays, intervals = [], []
-    for launch in run["launches"]:
-        earlier = run["ckv"][run["ckv"] < launch]
-        if not len(earlier):
-            raise CornerError("an fdiv edge before any CKV edge")
-        delays.append(launch - earlier[-1])
-    for a, b in zip(run["launches"], run["launches"][1:]):
-        intervals.append(int(np.count_nonzero((run["ckv"] > a) & (run["ckv"] <= b))))
-    if any(i != TDC_MODULUS for i in intervals):
-        raise CornerError(f"divider intervals {intervals}, modulus {TDC_MODULUS}")
-    return delays
-
-
-def fit_tdc(env, band, frequency, drift):
-    period = 1.0 / frequency
-    planned = reference_edges(period, drift, TDC_COARSE + 1, TDC_SPACING + 1 / TDC_COARSE)
-    cpu, stop = tdc_deck(env, "tdc_fit", band, period, planned)
-    coarse = tdc_samples(env, "tdc_fit", planned)
-    if len(coarse["launches"]) < 4 or len(coarse["release"]) != 1:
-        raise CornerError("the divider did not start")
-
-    # the second run, from the first run's settled period and REF buffer delay
-    settled = coarse["ring"][-24:]
-    period_now = float(np.polyfit(np.arange(len(settled)), settled, 1)[0])
-    targets = fine_targets(coarse["subs"], coarse["phases"])
-    rises = restart_edges(coarse["ring"], stop, period_now, coarse["delay"], targets)
-    state = state_lines(env["dir"] / "tdc_fit_state.raw")
-    used, _ = tdc_deck(env, "tdc_fine", band, period_now, rises, state)
-    cpu += used
-    fine = tdc_samples(env, "tdc_fine", rises)
-    (env["dir"] / "tdc_fit_state.raw").unlink()
-    thresholds = thresholds_from(coarse["subs"] + fine["subs"], coarse["phases"] + fine["phases"])
+                latest = max(latest, float(moves.max() - rise))
+    thresholds = thresholds_from(subs, phases)
 
     # divider: fdiv after its launching CKV edge, and the first edge after reset
-    delays = divider_figures(coarse) + divider_figures(fine)
-    release, launches, ckv = coarse["release"], coarse["launches"], coarse["ckv"]
+    delays = []
+    for launch in launches:
+        earlier = ckv[ckv < launch]
+        delays.append(launch - earlier[-1])
     first_count = int(np.count_nonzero((ckv > release[0]) & (ckv <= launches[0] - min(delays) / 2)))
+    intervals = [int(np.count_nonzero((ckv > a) & (ckv <= b))) for a, b in zip(launches, launches[1:])]
+    if any(i != TDC_MODULUS for i in intervals):
+        raise CornerError(f"divider intervals {intervals}, modulus {TDC_MODULUS}")
 
     # The code's zero lies `zero` steps after fdiv, on an edge of the
     # counter's clock, so that clock's phase in the ring period follows.
-    offsets = coarse["offsets"]
     if len(offsets) < 10:
         raise CornerError(f"only {len(offsets)} samples place the code against fdiv")
     zero = float(np.median(offsets))
-    measured = 1.0 / float(np.median(np.diff(coarse["ring"])))
+    measured = 1.0 / float(np.median(np.diff(ring)))
     counter_phase = (0.25 + float(np.mean(delays)) * measured + zero / 8.0) % 1.0
-    latest = max(coarse["latest"], fine["latest"])
-    log(f"TDC and divider runs {cpu / 60:.2f} CPU minutes, {len(coarse['subs'])} + "
-        f"{len(fine['subs'])} samples")
+    log(f"TDC and divider run {cpu / 60:.2f} CPU minutes")
     log(f"TDC thresholds {np.round(thresholds, 3)}, latest output {latest * 1e9:.2f} ns; "
         f"fdiv {np.mean(delays) * 1e12:.0f} ps after CKV, first edge on CKV edge {first_count}; "
         f"code zero {zero:.2f} steps after fdiv, counter clock at {counter_phase:.3f} of a period")

@@ -148,72 +148,11 @@ def test_run_statistics_missing_or_garbled():
         fit_corner.run_statistics(RUSAGE.replace("= 9211", "= lots", 1))
 
 
-def test_fine_targets_bracket_every_threshold():
-    subs = (np.arange(32) * 0.25 + 0.06) % 8
-    phases = [phase_at(s, TRUE_THRESHOLDS) for s in subs]
-    targets = fit_corner.fine_targets(subs, phases)
-    assert len(targets) == 8
-    assert targets == sorted(targets)
-    wrapped = TRUE_THRESHOLDS % 8
-    for threshold in wrapped:
-        assert min(abs((np.array(targets) - threshold + 4) % 8 - 4)) <= 0.125
-    assert fit_corner.fine_targets(subs[::-1], phases[::-1]) == targets
-    with pytest.raises(fit_corner.CornerError):
-        fit_corner.fine_targets(subs[:1], phases[:1])
 
-
-def test_coarse_and_fine_samples_give_the_thresholds():
-    subs = list((np.arange(32) * 0.25 + 0.06) % 8)
-    phases = [phase_at(s, TRUE_THRESHOLDS) for s in subs]
-    fine = fit_corner.fine_targets(subs, phases)
-    subs += fine
-    phases += [phase_at(s, TRUE_THRESHOLDS) for s in fine]
-    found = fit_corner.thresholds_from(subs, phases)
-    assert np.allclose(found, TRUE_THRESHOLDS, atol=0.0625)
-
-
-@pytest.mark.parametrize("delay", [0.0, 0.3e-9])
-def test_restart_edges_land_on_their_targets(delay):
-    period = 1.25e-9
-    ring = 0.2e-9 + period * np.arange(40)
-    stop = ring[-1] + 0.4e-9
-    targets = [0.3, 1.1, 5.0, 7.9]
-    rises = fit_corner.restart_edges(ring, stop, period, delay, targets)
-    assert len(rises) == len(targets) + 1
-    edges = ring[-1] - stop + period * np.arange(60)
-    for rise, target in zip(rises, targets):
-        seen = rise + delay
-        before = edges[edges <= seen][-1]
-        assert 8 * (seen - before) / period == pytest.approx(target, abs=1e-6)
-    assert np.all(np.diff(rises) >= fit_corner.TDC_SPACING * period)
-    assert rises[0] + delay > (fit_corner.FINE_LEAD - 1) * period
-
-
-def write_raw(path, names, rows, cut=0):
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
-    header += [f"\t{i}\t{n}\tvoltage" for i, n in enumerate(names)]
-    header.append("Binary:")
-    blob = ("\n".join(header) + "\n").encode() + np.array(rows, dtype="<f8").tobytes()
-    path.write_bytes(blob[:len(blob) - cut])
-
-
-def test_state_lines_from_the_last_point(tmp_path):
-    names = ["time", "v(ph0)", "v(xdco.xdac.ramp)", "i(vdda)", "xdco.m1#body"]
-    names += [f"v(n{k})" for k in range(120)]
-    first = [0.0, 0.1, 1.8, -1e-3, 0.2] + [0.0] * 120
-    last = [9e-8, 1.25, 1.71, -2e-3, 0.3] + [0.01 * k for k in range(120)]
-    write_raw(tmp_path / "state.raw", names, [first, last])
-    lines = fit_corner.state_lines(tmp_path / "state.raw")
-    assert lines[:2] == [".ic v(ph0)=1.25", ".ic v(xdco.xdac.ramp)=1.71"]
-    assert ".ic v(n19)=0.19" in lines and len(lines) == 122
-    assert not any("vdda" in line or "#" in line or "time" in line for line in lines)
-
-
-def test_saved_state_missing_short_or_cut_fails(tmp_path):
-    names = ["time"] + [f"v(n{k})" for k in range(5)]
-    write_raw(tmp_path / "short.raw", names, [[0.0] * 6, [1e-9] * 6])
-    write_raw(tmp_path / "cut.raw", names + [f"v(m{k})" for k in range(120)], [[0.0] * 126] * 2, cut=9)
-    for name in ("short.raw", "cut.raw", "none.raw"):
-        with pytest.raises(fit_corner.CornerError):
-            fit_corner.state_lines(tmp_path / name)
+def test_dco_plan_shortens_only_the_late_bands():
+    plan = fit_corner.dco_plan()
+    step = next(k for k, p in enumerate(plan) if p["kind"] == "step")
+    assert [p["cycles"] for p in plan[:step]] == [fit_corner.MEASURE_CYCLES] * step
+    assert [(p["band"], p["cycles"]) for p in plan[step + 1:]] == [(31, 4), (63, 4)]
+    assert all(a["end"] == b["start"] for a, b in zip(plan, plan[1:]))
+    assert plan[step]["measure"] == plan[step]["start"]
