@@ -39,10 +39,10 @@ NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbi
 #
 # Every segment up to the end of the fine step keeps its length, because
 # the start drift is fitted over the first, the warm run repeats it, and the
-# DAC's time constant follows the ring's phase at the step (5% apart when
-# the segments ahead of it were shortened). The two slowest bands come after
-# the step, and their frequency moves by at most 0.001% between windows of
-# four and six periods, so they take four.
+# DAC's time constant follows the ring's phase at the step and the length of
+# its window (5% and 2.5% apart when they were cut). The two slowest bands
+# come after the step, and their frequency moves by at most 0.001% between
+# windows of four and six periods, so they take four.
 FIT_BAND = 7
 BANK_BANDS = (0, 1, 3, 7, 31, 63)
 LATE_BANDS = (31, 63)
@@ -52,7 +52,7 @@ SETTLE_CYCLES = 3
 MEASURE_CYCLES = 6
 LATE_CYCLES = 4
 MIN_CYCLES = 3
-STEP_CYCLES = 12
+STEP_CYCLES = 16
 TIME_STEP_S = 20e-12          # 50 steps a period at 1 GHz
 SLOW_MARGIN = 1.3             # windows are planned this much longer than nominal
 DRIFT_DEGREES = 20.0          # second temperature for the drift term
@@ -344,6 +344,7 @@ TDC_POINTS = 64
 TDC_START_S = 12e-9
 TDC_MODULUS = 16
 RESET_RELEASE_S = 4.3e-9
+READOUT_S = 0.5e-9
 TDC_OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
                + [f"cntb{i}" for i in range(3)] + ["early", "late"])
 
@@ -377,7 +378,9 @@ def tdc_deck(env, band, period, drift):
              "xrefq ref 0 0 vdda vdda ref_q sky130_fd_sc_hd__buf_2",
              f"xtdc vdda 0 {phases} ref fdiv " + " ".join(TDC_OUTPUTS) + " tdc"]
     rows += [f"xq_{name} {name} 0 0 vdda vdda {name}_q sky130_fd_sc_hd__buf_2" for name in TDC_OUTPUTS]
-    stop = edges[-1][0] + 2 * period
+    # The last REF edge only reads out the sample before it, so the run ends
+    # once it has passed the clock buffer.
+    stop = edges[-4][0] + READOUT_S
     # The DCO run's 20 ps step stays, although the ring's own period would
     # allow 25 ps: at 25 ps the phase-0 threshold moved by 0.21 step at tt.
     rows += [ring_kick(), NODESET, ".options method=trap klu",
