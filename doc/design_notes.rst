@@ -1661,3 +1661,251 @@ a lock flag that drops after it was first raised is a failure too.
    rows (0.96 to 0.97 MHz, 2.10 to 2.15 dB). Without the patch the same
    bench read -37.7 dBc at tt on the commit before the growing windows were
    merged. The other corners are judged by CI's faults check.
+
+7.43 Where the fit's time goes
+   The fit's runs were timed in ``signoff sim signoff/semra.toml model``
+   at tt and ff_cold (runs fitcost_base_tt and fitcost_base_ff), side by
+   side, with about five other heavy processes on the machine. The decks
+   now end with ``rusage all``, and the fit logs each run's accepted and
+   rejected time points and Newton iterations a point. The table below
+   gives each run's CPU minutes, its length in simulated ns and its
+   accepted time points. No run rejected a time point.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - tt
+        - ff_cold
+        - Length, time points at tt
+      * - DCO run
+        - 4.88
+        - 5.57
+        - 270 ns, 13,556
+      * - Warm run
+        - 1.18
+        - 1.51
+        - 59 ns, 2,963
+      * - TDC and divider run
+        - 5.95
+        - 6.83
+        - 176 ns, 9,599
+      * - DCO noise run
+        - 2.03
+        - 2.14
+        - probe 100 ns, kicked run 372 ns
+      * - Whole bench
+        - 14.1
+        - 16.1
+        -
+
+   The DCO and warm runs step at their 20 ps cap in every segment (19.8 to
+   20.0 ps on average), so their cost follows the simulated length. The
+   TDC run averages 18.3 ps, because each REF edge is a breakpoint. The
+   later runs of note 7.48, whose decks match these, counted 4.7 to 4.9
+   Newton iterations a point in the DCO and warm runs and 5.0 in the TDC
+   run at tt, and 5.4 to 5.7 at ff_cold. The TDC run costs about 37 ms a
+   point against 21 ms for the DCO run,
+   with the divider, the TDC and twenty kit buffers switching. Of the noise
+   run's 122 s of wall time the kicked transient took 86 s, the probe about
+   25 s and the 32 ``.noise`` sweeps 9 s. The 23 model runs took 6 CPU s.
+   In the DCO run the bands 31 and 63 take 92 ns of the 270, because their
+   rings run at 0.37 and 0.23 GHz and cost as much a ns as the fastest band
+   under the same 20 ps cap. A coarser cap there would move their
+   frequency, since a 50 ps cap put a 0.78 GHz ring 0.7% slow against
+   10 ps, so it was not tried.
+
+7.44 Shorter windows in the DCO run
+   From the edges of fitcost_base_tt, each window's frequency was taken
+   again over its first three, four and five periods. After the settle the
+   frequency moves by 10 to 50 ppm from one period to the next, and three
+   periods instead of six moved every point by at most 20 ppm at tt. At
+   ff_cold band 3 is still settling through its window (300 ppm over ten
+   periods), and four periods moved it by 78 ppm and the bank fit's worst
+   error from 0.0805 to 0.0843%. A run with four-period windows for bands
+   1 to 63 and all fine codes (270 to 228 ns, outside CI) gave the DAC's
+   time constant as 930 ps against 884 ps at tt, because the ring's
+   phase at the fine step moved: the first edge came 757 ps after the step
+   instead of 324 ps, and the fit of the periods' midpoints depends on it.
+   Within one run, 12 to 21 edges after the step gave the same 884 ps at
+   tt and 703 ps at ff_cold. Every segment up to the end of the fine step
+   now keeps its length, and the bands 31 and 63, which come after it, take
+   four periods instead of six. A step window of 12 periods instead of 16
+   kept the time constant at tt and ff_cold, but at ss_hot, where the
+   slower ring leaves fewer edges in it, it gave 1293 ps against 1261 ps
+   (runs fitcost_final_ss and fitcost_old_ss side by side, stopped after
+   their DCO runs), one step of the fit's grid of time constants, so the
+   step keeps 16 periods. The run is 252 ns instead of 270. Up to the step
+   the deck and so every figure is the same as before, and on the
+   baseline's edges the two bands moved by at most 10 ppm with four
+   periods. At ss_hot the two runs side by side also show the machine's
+   spread: the warm run, the same deck in both, took 1.04 and 0.94 CPU
+   minutes.
+
+7.45 TDC thresholds from two runs
+   The TDC run's 64 REF edges two periods apart set its length. A first
+   run with REF every 2 + 1/32 periods (0.25 code) and a second run, from
+   the first run's last point (all node voltages written at its end and
+   read back as ``.ic``), with one edge midway between each pair of samples
+   that decoded to different phases, gave every threshold from 41 edges in
+   two runs of 98 and 30 ns. Run on the baseline's DCO figures outside CI,
+   the thresholds came within 0.11 step of the single sweep's at tt and
+   within 0.05 at ff_cold, but the code's zero moved by 0.23 step at
+   ff_cold, because the second run's samples sit at the steps' edges. With
+   the zero taken from the first run alone, the first run had exactly 10
+   samples with codes 8 to 48 at both corners, the least the fit accepts.
+   With 40 edges at 0.2 code in the first run (13 such samples) the
+   thresholds moved by up to 0.09 step at tt and 0.07 at ff_cold, and the
+   zero from 0.23 to 0.00 step at tt and from 1.46 to 1.65 at ff_cold. In
+   the whole bench at tt (run fitcost_tt, with shorter DCO windows as
+   well) the fit took 12.6 CPU minutes instead of 14.0, the TDC runs 5.40
+   against 5.95, the spur read -38.17 dBc against -38.27, the integer
+   jitter 7.44 ps against 7.42, and the word step down settled in 1.36 us
+   against 1.54 us. This was not kept, because the TDC figures moved.
+
+   Both sets of thresholds are midpoints of the brackets that their own
+   samples leave, and the brackets overlap for every threshold (phase 2 at
+   tt: 1.449 to 1.573 codes in the sweep, 1.375 to 1.473 in the two runs),
+   so the thresholds are known to about 0.06 step either way in both. The
+   code's zero is less certain than its two decimals suggest. With a
+   modulus of 16 and REF 2 + 1/64 periods apart, the REF edge advances by
+   exactly one code against fdiv from one divider cycle to the next, so the
+   single sweep's 22 samples with codes 8 to 48 fall on three positions
+   within a step (offsets 0.08 to 0.43 at tt). The 0.2-code run spread its
+   samples over a whole step (-0.40 to 0.43), and their median of 0.00
+   lies 0.23 step from the sweep's. A zero taken from the thresholds
+   themselves would not depend on where the samples fall.
+
+7.46 Noise run from the probe's last point
+   The kicked run repeats the probe's 60 ns warm-up. Started instead from
+   the probe's last point (100 ns, read back as ``.ic``), with the first
+   period after the restart left out, the noise run at tt took 1.69 CPU
+   minutes, but the white FM term moved from 67.02 to 63.69 Hz^2/Hz, the
+   flicker term from 3.09e8 to 3.00e8 Hz^2 and the carrier by 0.09%. It was
+   not kept. Trimming the probe's 40 ns after its warm-up to what 0.8 GHz
+   needs would save about 4 CPU s and was not made. The ``.noise`` sweeps
+   (9 s) are not worth shortening.
+
+7.47 TDC run ended at its read-out edge
+   The TDC run's last REF edge only reads out the sample before it, and the
+   run went on for three ring periods after it. It now ends 0.5 ns after
+   that edge, once the edge has passed the kit clock buffer (0.11 to
+   0.13 ns). Every sample lies before the new end, so the thresholds, the
+   latest output change, the divider's delay and first edge and the code's
+   zero came out exactly as before at tt and ff_cold (note 7.48), from
+   9,428 time points instead of 9,599 at tt and 9,558 instead of 9,733 at
+   ff_cold.
+
+7.48 Cost of the fit after notes 7.44 and 7.47
+   The table below gives the model bench before and after the cuts of
+   notes 7.44 and 7.47, from ``signoff sim signoff/semra.toml model`` at tt
+   and ff_cold. The runs before (fitcost_base_tt, fitcost_base_ff) went
+   side by side, and so did the runs after (fitcost_final2_tt,
+   fitcost_final2_ff), each pair beside one to five other heavy processes.
+   All figures are schematic block fits and model figures on them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ff_cold before
+        - ff_cold after
+      * - DCO run, CPU minutes (time points)
+        - 4.88 (13,556)
+        - 4.48 (12,630)
+        - 5.57 (13,556)
+        - 5.09 (12,630)
+      * - TDC and divider run, CPU minutes (time points)
+        - 5.95 (9,599)
+        - 6.33 (9,428)
+        - 6.83 (9,733)
+        - 7.00 (9,558)
+      * - Warm run, noise run, CPU minutes
+        - 1.18, 2.03
+        - 1.13, 1.86
+        - 1.51, 2.14
+        - 1.46, 1.75
+      * - Whole bench, CPU minutes
+        - 14.1
+        - 13.8
+        - 16.1
+        - 15.3
+      * - ``dco_fit_error_pct``, ``kdco_khz_800``
+        - 0.25, 121.2
+        - 0.25, 121.2
+        - 0.0805, 134.4
+        - 0.0807, 134.4
+      * - Drift (ppm/C), DAC time constant (ps), start drift
+        - 1569, 884, 0.272% / 26 ns
+        - the same
+        - 2440, 703, 0.186% / 26 ns
+        - the same
+      * - ``tdc_inl_lsb``, divider delay, code zero (steps)
+        - 0.0721, 835 ps, 0.23
+        - the same
+        - 0.0947, 653 ps, 1.46
+        - the same
+      * - DCO noise, white FM (Hz^2/Hz) and flicker FM (Hz^2)
+        - 67.02, 3.09e8
+        - the same
+        - 56.25, 4.097e8
+        - the same
+      * - Bandwidth (MHz), peaking (dB)
+        - 0.983 to 1.009, 1.83 to 1.97
+        - 0.984 to 1.006, 1.87 to 1.96
+        - 1.017 to 1.034, 1.83 to 1.91
+        - 1.018 to 1.032, 1.80 to 1.92
+      * - Cold start, word step settling (us)
+        - 11.93 to 12.03, 1.26 and 1.54
+        - 11.93 to 12.03, 1.24 and 1.48
+        - 11.93 to 12.43, 1.30 and 1.14
+        - 11.93 to 12.43, 1.58 and 1.24
+      * - Spur (dBc), integer and fractional jitter (ps)
+        - -38.27, 7.42, 10.03
+        - -38.06, 7.43, 10.17
+        - -38.71, 7.33, 10.86
+        - -38.98, 7.31, 10.80
+      * - ``budget_agreement_pct``
+        - 4.13
+        - 4.71
+        - 5.07
+        - 4.25
+
+   Every segment of the DCO run up to the end of the fine step gave the
+   same edges as before, so the drift terms, the DAC time constant and the
+   bank points of bands 0 to 7 are the same. Bands 31 and 63 moved by at
+   most 0.01 MHz, and the fitted table by at most 25 ppm (band 63) and
+   3 ppm at the bands that hold 0.8 GHz. The TDC and noise decks gave the
+   same figures as before, and their CPU minutes show the machine's load:
+   the TDC run's CPU minutes rose although its time points fell. The cuts
+   remove 6.8% of the DCO run's time points and 1.8% of the TDC run's,
+   about 0.3 and 0.1 CPU minutes a corner at the per-point costs of note
+   7.43, so the bench stays near 14 to 15 CPU minutes a corner on a loaded
+   machine, against the share of 8. The model rows moved, although the
+   fit hardly did (note 7.49). The figures in the README were not updated.
+
+7.49 Model rows against a few ppm in the fit
+   The model's runs are seeded and repeat exactly on one fit file: the
+   model runs alone on the fit of fitcost_base_tt and fitcost_base_ff gave
+   every row of those runs again. With the period of the band that holds
+   0.8 GHz scaled by 1 and 3 ppm up and 3 ppm down, and nothing else
+   changed (the model's runs alone, outside CI), the integer jitter read
+   7.42 to 7.48 ps at tt (7.42 before), the fractional jitter 10.09 to
+   10.12 ps (10.03), the slower word step 1.36 to 1.54 us (1.54), and at
+   ff_cold ``budget_agreement_pct`` read 4.6 to 11.7 (5.1) with the
+   fine-DAC share at 2.88 to 3.25 ps (2.90) and the word steps at 1.30 to
+   1.32 us (1.14 and 1.30). The loop's quantisers turn a change of a few
+   ppm in the DCO gain into another sequence of codes, so these rows carry
+   a spread of that size from a change far below the fit's own resolution.
+   The same 3 ppm on the band that ``model/fit_file.py`` picks for the
+   spur's word (band 5 at tt, band 9 at ff_cold) moved the spur to -38.30
+   and -38.11 dBc at tt (-38.27 before) and to -38.75 dBc at ff_cold
+   (-38.71), and on bands 7 and 8 at ff_cold it moved the word step down
+   to 1.16 and 1.32 us (1.14). The jitter, bandwidth, peaking, cold-start
+   and agreement figures and the tt spur and word steps of note 7.48 moved
+   within this spread. The ff_cold spur (-38.98 against -38.71 dBc) and
+   word step up (1.58 against 1.30 us) moved further than any single band's
+   3 ppm moved them, where the cut moved every band by up to 3 ppm at
+   once, and that was not tried. No row came near its limit.
