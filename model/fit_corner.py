@@ -190,7 +190,8 @@ def nominal_period(band, fine):
 
 
 def dco_plan():
-    """Segments of the main run: (band, fine, start, measure, cycles)."""
+    """Segments of the main run: band, fine, start, measure, end, cycles and
+    kind (a bank point or the fine step)."""
     rows = [(BANK_BANDS[0], 512, VRING_SETTLE_S, MEASURE_CYCLES, "point")]
     for band in BANK_BANDS[1:]:
         rows.append((band, 512, None, LATE_CYCLES if band in LATE_BANDS else MEASURE_CYCLES, "point"))
