@@ -36,12 +36,21 @@ NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbi
 # codes are taken in band 7, and the step from fine 1023 back to 512 gives
 # the DAC's time constant. Bands 0, 1, 3 and 7 to 63 fix the three unit
 # weights of the bank.
+#
+# Every segment up to the end of the fine step keeps its length, because
+# the start drift is fitted over the first, the warm run repeats it, and the
+# DAC's time constant follows the ring's phase at the step and the length of
+# its window (5% and 2.5% apart when they were cut). The two slowest bands
+# come after the step, and their frequency moves by at most 0.001% between
+# windows of four and six periods, so they take four.
 FIT_BAND = 7
 BANK_BANDS = (0, 1, 3, 7, 31, 63)
+LATE_BANDS = (31, 63)
 VRING_SETTLE_S = 50e-9        # the rest of the start drift is fitted and removed
 CODE_SETTLE_S = 8e-9
 SETTLE_CYCLES = 3
 MEASURE_CYCLES = 6
+LATE_CYCLES = 4
 MIN_CYCLES = 3
 STEP_CYCLES = 16
 TIME_STEP_S = 20e-12          # 50 steps a period at 1 GHz
@@ -74,7 +83,29 @@ def run_deck(folder, name, text):
               "unable to open", "source stepping failed", "error:")
     if os.waitstatus_to_exitcode(status) != 0 or any(word in lower for word in failed):
         raise CornerError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
-    return usage.ru_utime + usage.ru_stime
+    cpu = usage.ru_utime + usage.ru_stime
+    stats = run_statistics(text)
+    if stats:
+        log(f"  {name}: {stats['points']} time points, {stats['rejected']} rejected, "
+            f"{stats['iterations'] / max(stats['points'], 1):.2f} iterations a point, "
+            f"{cpu / 60:.2f} CPU minutes")
+    return cpu
+
+
+def run_statistics(text):
+    """Accepted and rejected time points and Newton iterations from rusage all."""
+    keys = dict(points="Transient timepoints", rejected="Rejected timepoints",
+                iterations="Transient iterations")
+    found = {}
+    for key, label in keys.items():
+        for line in text.splitlines():
+            words = line.split("=")
+            if len(words) == 2 and words[0].strip() == label:
+                try:
+                    found[key] = int(words[1])
+                except ValueError:
+                    raise CornerError(f"unparsed run statistics line: {line}") from None
+    return found if len(found) == len(keys) else None
 
 
 def read_columns(path, count):
@@ -159,21 +190,22 @@ def nominal_period(band, fine):
 
 
 def dco_plan():
-    """Segments of the main run: (band, fine, start, measure, cycles)."""
-    rows = [(BANK_BANDS[0], 512, VRING_SETTLE_S, MEASURE_CYCLES)]
+    """Segments of the main run: band, fine, start, measure, end, cycles and
+    kind (a bank point or the fine step)."""
+    rows = [(BANK_BANDS[0], 512, VRING_SETTLE_S, MEASURE_CYCLES, "point")]
     for band in BANK_BANDS[1:]:
-        rows.append((band, 512, None, MEASURE_CYCLES))
+        rows.append((band, 512, None, LATE_CYCLES if band in LATE_BANDS else MEASURE_CYCLES, "point"))
         if band == FIT_BAND:
-            rows += [(FIT_BAND, 0, CODE_SETTLE_S, MEASURE_CYCLES),
-                     (FIT_BAND, 1023, CODE_SETTLE_S, MEASURE_CYCLES),
-                     (FIT_BAND, 512, 0.0, STEP_CYCLES)]
+            rows += [(FIT_BAND, 0, CODE_SETTLE_S, MEASURE_CYCLES, "point"),
+                     (FIT_BAND, 1023, CODE_SETTLE_S, MEASURE_CYCLES, "point"),
+                     (FIT_BAND, 512, 0.0, STEP_CYCLES, "step")]
     plan, start = [], 0.0
-    for band, fine, settle, cycles in rows:
+    for band, fine, settle, cycles, kind in rows:
         period = nominal_period(band, fine) * SLOW_MARGIN
         lead = SETTLE_CYCLES * period if settle is None else settle
         end = start + lead + (cycles + 1) * period
         plan.append(dict(band=band, fine=fine, start=start, measure=start + lead, end=end,
-                         cycles=cycles))
+                         cycles=cycles, kind=kind))
         start = end
     return plan
 
@@ -193,7 +225,7 @@ def dco_deck(env, plan, tag, temp=None):
     rows += [ring_kick(), NODESET, ".options method=trap klu",
              ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}",
              "let dif = v(ph0) - v(ph4)",
-             f"wrdata {tag}.txt dif v(xdco.vring)", ".endc", ".end"]
+             f"wrdata {tag}.txt dif v(xdco.vring)", "rusage all", ".endc", ".end"]
     cpu = run_deck(env["dir"], tag, "\n".join(rows) + "\n")
     time, (dif, vring_wave) = read_columns(env["dir"] / f"{tag}.txt", 2)
     edges = crossings(time, dif)
@@ -272,11 +304,11 @@ def fit_dco(env):
     remove_drift(plan, drift)
     log(f"start drift: {drift['share'] * 100:.3f}% of the period, time constant "
         f"{drift['tau_s'] * 1e9:.0f} ns")
-    points = [(p["band"], p["fine"], p["hz"]) for p in plan if p["cycles"] == MEASURE_CYCLES]
+    points = [(p["band"], p["fine"], p["hz"]) for p in plan if p["kind"] == "point"]
     bank = fit_file.fit_bank(points)
     log(f"bank fit: weights {np.round(bank['weights'], 4)}, worst error {bank['error'] * 100:.3f}%")
 
-    index = next(k for k, p in enumerate(plan) if p["cycles"] == STEP_CYCLES)
+    index = next(k for k, p in enumerate(plan) if p["kind"] == "step")
     high, step = plan[index - 1], plan[index]
     before = high["edges"][high["edges"] < step["start"]]
     after = edges[(edges > step["start"]) & (edges < step["end"])]
@@ -313,6 +345,7 @@ TDC_POINTS = 64
 TDC_START_S = 12e-9
 TDC_MODULUS = 16
 RESET_RELEASE_S = 4.3e-9
+READOUT_S = 0.5e-9
 TDC_OUTPUTS = ([f"phq{i}" for i in range(8)] + [f"cnta{i}" for i in range(3)]
                + [f"cntb{i}" for i in range(3)] + ["early", "late"])
 
@@ -346,14 +379,16 @@ def tdc_deck(env, band, period, drift):
              "xrefq ref 0 0 vdda vdda ref_q sky130_fd_sc_hd__buf_2",
              f"xtdc vdda 0 {phases} ref fdiv " + " ".join(TDC_OUTPUTS) + " tdc"]
     rows += [f"xq_{name} {name} 0 0 vdda vdda {name}_q sky130_fd_sc_hd__buf_2" for name in TDC_OUTPUTS]
-    stop = edges[-1][0] + 2 * period
+    # The last REF edge only reads out the sample before it, so the run ends
+    # once it has passed the clock buffer.
+    stop = edges[-4][0] + READOUT_S
     # The DCO run's 20 ps step stays, although the ring's own period would
     # allow 25 ps: at 25 ps the phase-0 threshold moved by 0.21 step at tt.
     rows += [ring_kick(), NODESET, ".options method=trap klu",
              ".control", f"tran {TIME_STEP_S:.4g} {stop:.6g} 0 {TIME_STEP_S:.4g}",
              "let dif = v(ph0) - v(ph4)", "let dif26 = v(ph2) - v(ph6)",
              "wrdata tdc_fit.txt dif dif26 v(ref) v(fdiv) v(rst) "
-             + " ".join(f"v({name})" for name in TDC_OUTPUTS), ".endc", ".end"]
+             + " ".join(f"v({name})" for name in TDC_OUTPUTS), "rusage all", ".endc", ".end"]
     cpu = run_deck(env["dir"], "tdc_fit", "\n".join(rows) + "\n")
     return cpu
 

@@ -126,3 +126,33 @@ def test_group_split_of_known_noise():
 def test_group_split_needs_offsets_in_range():
     with pytest.raises(fit_corner.CornerError):
         fit_corner.group_split(FakeNoise(), ("ring",), 1e8, 1e9)
+
+
+RUSAGE = """Total iterations = 53117
+Transient iterations = 52998
+Transient timepoints = 9211
+Accepted timepoints = 9211
+Rejected timepoints = 48
+"""
+
+
+def test_run_statistics_of_a_log():
+    stats = fit_corner.run_statistics("Circuit: model fit\n" + RUSAGE + "Total analysis time = 301.2\n")
+    assert stats == dict(points=9211, rejected=48, iterations=52998)
+
+
+def test_run_statistics_missing_or_garbled():
+    assert fit_corner.run_statistics(RUSAGE.replace("Rejected timepoints = 48\n", "")) is None
+    assert fit_corner.run_statistics("") is None
+    with pytest.raises(fit_corner.CornerError):
+        fit_corner.run_statistics(RUSAGE.replace("= 9211", "= lots", 1))
+
+
+
+def test_dco_plan_shortens_only_the_late_bands():
+    plan = fit_corner.dco_plan()
+    step = next(k for k, p in enumerate(plan) if p["kind"] == "step")
+    assert [p["cycles"] for p in plan[:step]] == [fit_corner.MEASURE_CYCLES] * step
+    assert [(p["band"], p["cycles"]) for p in plan[step + 1:]] == [(31, 4), (63, 4)]
+    assert all(a["end"] == b["start"] for a, b in zip(plan, plan[1:]))
+    assert plan[step]["measure"] == plan[step]["start"]
