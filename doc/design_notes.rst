@@ -2135,3 +2135,17 @@ a lock flag that drops after it was first raised is a failure too.
    word step up (1.58 against 1.30 us) moved further than any single band's
    3 ppm moved them, where the cut moved every band by up to 3 ppm at
    once, and that was not tried. No row came near its limit.
+
+7.50 The model refused the sampler fault's TDC at ff_cold
+   In the fresh-clone CI run of commit d46bb5c the model-row fault (sampler
+   1's ls5 input on ls6) gave the thresholds -0.246, 1.754, 1.878, 2.876,
+   3.754, 5.144, 5.91 and 6.808 steps at ff_cold. They rise, but the first
+   code is 2.000 steps wide, and the fit file and the model refused any code
+   wider than 2 steps, so the bench stopped before ``fractional_spur``. That
+   bound was arbitrary: the sampler model needs only the eight thresholds in
+   order within one period, since sampler i reads 1 from threshold i to
+   threshold i + 4. The fit file and ``semra_analog_model`` now check exactly
+   that. On a patched copy, ``signoff sim signoff/semra.toml model --corner
+   ff_cold`` read -27.88 dBc against -35 (16.2 CPU minutes), so the row
+   catches the fault at ff_cold as it did at tt (-30.3 dBc) and ss_hot
+   (-28.47 dBc in the CI run).
