@@ -31,6 +31,7 @@ SETTLE_MAX_CYCLES = 200
 HOLD_CYCLES = 64
 REF_DELAY = 10e-9
 FIRST_WRITE = 2                           # REF edge of the first register write, rst_n rising at RELEASE_AT
+SETTLE_SHORT = (8, 5e-9)                  # REF cycles ahead of dco_en (edge 9), and their length
 SET_UP_ORDER = ("FREQ", "LOOP", "PRESET", "TIMING", "CTRL")
 
 # ---- step run
@@ -40,7 +41,12 @@ STEP_PERIODS = 2                          # warm_offset: added to the interval a
 # the samples before it read that many periods above the set point.
 ALIGN_PERIODS = 1
 SAMPLES_AFTER = 12
-STEP_EDGES = 28                           # REF edges in the run; the first used sample is that of edge 13
+STEP_EDGES = 27                           # REF edges in the run; the first used sample is that of edge 13
+# The REF cycles ahead of the divider's release (edge 9) only step the logic
+# through its warm start, so each is shortened by whole periods of the saved
+# ring, which leaves REF where it was against the ring from edge 8 on.
+STEP_SHORT_CYCLES = 8
+STEP_SHORT_PERIODS = 12
 STEP_REF_DELAY = 6e-9
 RELEASE_AT = 1e-9                         # rst_n rises before the first REF edge
 GAIN_WRITE_EDGE = 4
@@ -412,9 +418,40 @@ def state_lines(state_folder):
 
 
 #==============================================================================
+# REF edges
+#==============================================================================
+REGULAR = (0, T_REF)
+
+
+def edge_time(edge, ref_delay, short=REGULAR):
+    """Time of REF edge `edge` (a fraction lies within its cycle): the first
+    short[0] cycles last short[1] each, the rest T_REF."""
+    cycles, period = short
+    early = min(edge, cycles)
+    return ref_delay + early * period + (edge - early) * T_REF
+
+
+def ref_source(ref_delay, short=REGULAR):
+    """REF at the source, 100 ps edges: a pulse from edge short[0] on, and
+    ahead of it a PWL in series for the short cycles."""
+    cycles, period = short
+    start = edge_time(cycles, ref_delay, short)
+    node = "ref_short" if cycles else "0"
+    lines = [f"vref ref_src {node} pulse(0 {{vdd}} {start:.6e} 100p 100p {T_REF/2 - 100e-12} {T_REF})"]
+    if cycles:
+        points = ["0 0"]
+        for edge in range(cycles):
+            rise = edge_time(edge, ref_delay, short)
+            points += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {{vdd}}", f"{rise + period / 2:.6e} {{vdd}}",
+                       f"{rise + period / 2 + 100e-12:.6e} 0"]
+        lines.append(wrap("vref_short ref_short 0 pwl(" + " ".join(points) + ")"))
+    return lines
+
+
+#==============================================================================
 # Register writes through a d_source
 #==============================================================================
-def register_file(path, writes, reads, debug_address, ref_delay, release):
+def register_file(path, writes, reads, debug_address, ref_delay, release, short=REGULAR):
     """writes: [(edge, address, value)], each landing on REF edge `edge`
     (edge 0 rises at ref_delay); reads: [(edge, address)], each address
     held on the bus for the cycle before that edge."""
@@ -430,8 +467,8 @@ def register_file(path, writes, reads, debug_address, ref_delay, release):
     row(0.0, 0, 0, debug_address, 0)
     row(release, 1, 0, debug_address, 0)
     for edge, we, address, value in events:
-        row(ref_delay + (edge - 0.5) * T_REF, 1, we, address, value)
-        row(ref_delay + (edge + 0.25) * T_REF, 1, 0, debug_address, 0)
+        row(edge_time(edge - 0.5, ref_delay, short), 1, we, address, value)
+        row(edge_time(edge + 0.25, ref_delay, short), 1, 0, debug_address, 0)
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -451,10 +488,10 @@ def read_backs(writes):
     return [(last + 1 + index, address, value) for index, (address, value) in enumerate(checked)]
 
 
-def check_read_back(wires, reads, ref_delay):
+def check_read_back(wires, reads, ref_delay, short=REGULAR):
     names = [f"d_rdata{i}" for i in reversed(range(32))]
     for edge, address, expected in reads:
-        seen = waves.bus_at(wires, names, ref_delay + edge * T_REF)
+        seen = waves.bus_at(wires, names, edge_time(edge, ref_delay, short))
         if seen != expected:
             raise BenchError(f"register {address} reads {seen:#x} where {expected:#x} was written")
 
@@ -557,7 +594,8 @@ def warm_straps(band=0, fine=0, offset=0, start=False):
 #==============================================================================
 # Closed-loop deck
 #==============================================================================
-def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps, levels, swing=1.2):
+def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps, levels, swing=1.2,
+                     short=REGULAR):
     lines = [f"* {title}"] + includes(env)
     if kind == "transistor":
         lines += [f".include {ROOT / 'cells/dco.spice'}", f".include {ROOT / 'cells/mmd.spice'}"]
@@ -575,8 +613,7 @@ def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps,
     lines += [f".include {ANALOG_TOP}",
               "vdda vdda 0 {vdd}",
               "vddd vddd 0 {vdd}",
-              "cload clk_out 0 100f",
-              f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {T_REF/2 - 100e-12} {T_REF})",
+              "cload clk_out 0 100f"] + ref_source(ref_delay, short) + [
               "rref ref_src ref_in 50"]
     ports = (["vdda", "0", "vddd", "ref_in", "clk_out"] + LOGIC_OUTPUTS + ["ref_q", "fdiv_q"]
              + [f"{name}_q" for name in COSIM_INPUTS[3:]])
@@ -764,15 +801,16 @@ def step_run(env, fit, kind="transistor", folder_name="step"):
     kp, ki = loop_gains(kdco)
     state_end = waves.read_raw_last(fit["state"] / "state.raw")["time"]
     ref_delay = arm_ref_delay(fit["state"], state_end, 1 / fit["frequency"])
+    short = (STEP_SHORT_CYCLES, T_REF - STEP_SHORT_PERIODS / fit["frequency"])
     writes = [(GAIN_WRITE_EDGE, ADDR["LOOP"], (ki << 16) | kp)]
     reads = [(GAIN_WRITE_EDGE + 2, ADDR["CAL"], (ki << 16) | kp)]
     register_file(folder / "step_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
-                  ADDR["DEBUG"], ref_delay, RELEASE_AT)
+                  ADDR["DEBUG"], ref_delay, RELEASE_AT, short)
     straps = warm_straps(band, fine, STEP_PERIODS, start=True)
     lines = closed_loop_deck(env, "loop step run", kind, folder, Path("step_registers.txt"), ref_delay,
-                             straps, reset_levels(band, fine, start=True))
+                             straps, reset_levels(band, fine, start=True), short=short)
     lines += state_lines(fit["state"])
-    t_end = ref_delay + STEP_EDGES * T_REF + 2e-9
+    t_end = edge_time(STEP_EDGES, ref_delay, short) + 2e-9
     lines += [".save v(xa.clk_v) i(vdda)", f".tran 20p {t_end:.4e} 0 {step_limit(STEP_N * F_REF)}",
               f".options {OPTIONS}", ".control", "run",
               f"eprvcd {RECORD} > step.vcd",
@@ -781,7 +819,7 @@ def step_run(env, fit, kind="transistor", folder_name="step"):
               ".endc", ".end"]
     text, cpu = ngspice("\n".join(lines) + "\n", "step", folder)
     wires = waves.read_vcd(folder / "step.vcd")
-    check_read_back(wires, reads, ref_delay)
+    check_read_back(wires, reads, ref_delay, short)
     edges = waves.rising_times(wires["d_clk_ref"])
     bus = {edge for edge, _, _ in writes} | {edge for edge, _, _ in reads}
     trace = samples(debug_words(wires, edges, bus), edges)
@@ -979,26 +1017,29 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
     timing = (32 | (16 << 8)) if kind == "transistor" or product_waits else (2 | (2 << 8))
     writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, timing, "fractional")
     reads = read_backs(writes)
+    # the models start with dco_en, so only REF cycles ahead of it are short
+    short = SETTLE_SHORT if kind != "transistor" and not product_waits else REGULAR
     register_file(folder / "settle_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
-                  ADDR["DEBUG"], REF_DELAY, RELEASE_AT)
+                  ADDR["DEBUG"], REF_DELAY, RELEASE_AT, short)
     if kind != "transistor":
         # Icarus opens the divider model by a path relative to the run folder
         link = folder / "build"
         if not link.exists():
             link.symlink_to(ROOT / "build")
     lines = closed_loop_deck(env, "loop settling run", kind, folder, Path("settle_registers.txt"), REF_DELAY,
-                             warm_straps(), reset_levels(), swing)
+                             warm_straps(), reset_levels(), swing, short)
     if kind != "transistor":
         top = behavioural_top(folder)
         lines = [line.replace(f".include {ANALOG_TOP}", f".include {top}") for line in lines]
     target = (SETTLE_N + SETTLE_F / 65536) * F_REF
-    t_max = REF_DELAY + SETTLE_MAX_CYCLES * T_REF
+    t_max = edge_time(SETTLE_MAX_CYCLES, REF_DELAY, short)
     lines += [".save v(xa.clk_v) v(lock_a)", f".tran 20p {t_max:.4e} 0 {step_limit(target)}",
               f".options {OPTIONS}", ".control",
               f"stop when v(lock_a) > {env['vdd'] / 2}",
               "run",
               "let locked_at = time[length(time)-1]",
-              f"let end_at = locked_at + {2.5 * T_REF:.4e}",
+              # the word that shows the flag is read before the next REF edge
+              f"let end_at = locked_at + {1.5 * T_REF:.4e}",
               'set end_text = "$&end_at"',
               "delete all",
               "stop when time > $end_text",
@@ -1008,7 +1049,7 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
               ".endc", ".end"]
     text, cpu = ngspice("\n".join(lines) + "\n", "settle", folder, stops=2)
     wires = waves.read_vcd(folder / "settle.vcd")
-    check_read_back(wires, reads, REF_DELAY)
+    check_read_back(wires, reads, REF_DELAY, short)
     edges = waves.rising_times(wires["d_clk_ref"])
     bus = {edge for edge, _, _ in writes} | {edge for edge, _, _ in reads}
     trace = samples(debug_words(wires, edges, bus), edges)
