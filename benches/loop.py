@@ -31,7 +31,11 @@ SETTLE_MAX_CYCLES = 200
 HOLD_CYCLES = 64
 REF_DELAY = 10e-9
 FIRST_WRITE = 2                           # REF edge of the first register write, rst_n rising at RELEASE_AT
-SETTLE_SHORT = (8, 5e-9)                  # REF cycles ahead of dco_en (edge 9), and their length
+# With the short waits dco_en rises on edge 9 and the divider leaves reset
+# after edge 15. The cycles ahead of dco_en last SHORTEST; those from dco_en
+# to the release are shortened by whole periods of the behavioural DCO.
+SETTLE_DCO_EDGE = 9
+SETTLE_RELEASE_EDGE = 15
 SET_UP_ORDER = ("FREQ", "LOOP", "PRESET", "TIMING", "CTRL")
 
 # ---- step run
@@ -42,11 +46,11 @@ STEP_PERIODS = 2                          # warm_offset: added to the interval a
 ALIGN_PERIODS = 1
 SAMPLES_AFTER = 12
 STEP_EDGES = 27                           # REF edges in the run; the first used sample is that of edge 13
-# The REF cycles ahead of the divider's release (edge 9) only step the logic
-# through its warm start, so each is shortened by whole periods of the saved
-# ring, which leaves REF where it was against the ring from edge 8 on.
-STEP_SHORT_CYCLES = 8
-STEP_SHORT_PERIODS = 12
+# The REF cycles ahead of the divider's release (after edge 8) only step the
+# logic through its warm start, so each is shortened by whole periods of the
+# saved ring, which leaves REF where it was against the ring from edge 8 on.
+STEP_RELEASE_EDGE = 8
+SHORTEST = 4.5e-9                         # shortest REF cycle ahead of the release
 STEP_REF_DELAY = 6e-9
 RELEASE_AT = 1e-9                         # rst_n rises before the first REF edge
 GAIN_WRITE_EDGE = 4
@@ -391,6 +395,18 @@ def step_state(env, band, fine, gain, state, folder, cpu_total, points):
     return {"band": band, "fine": code, "kdco": gain, "frequency": frequency, "state": folder / "state"}
 
 
+def model_frequency(env, band, fine):
+    """Frequency of the behavioural DCO at a code of the band in its table."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit_dco
+    try:
+        points = fit_dco.read_points(env["dir"] / "dco_points.csv")
+        a, b, c = fit_dco.fit_single_band(points, band)
+    except fit_dco.FitError as error:
+        raise BenchError(f"cannot read the behavioural DCO's table: {error}")
+    return a + fine * (b + fine * c)
+
+
 def write_fit_table(env, band, samples):
     """The band's three settled codes for the behavioural DCO."""
     table = env["dir"] / "dco_points.csv"
@@ -420,27 +436,33 @@ def state_lines(state_folder):
 #==============================================================================
 # REF edges
 #==============================================================================
-REGULAR = (0, T_REF)
+def short_cycle(frequency):
+    """The shortest REF cycle of at least SHORTEST that differs from T_REF by
+    whole periods of a DCO at `frequency`."""
+    periods = int((T_REF - SHORTEST) * frequency)
+    if periods < 1:
+        raise BenchError(f"no whole period of {frequency / 1e6:.1f} MHz fits in a short REF cycle")
+    return T_REF - periods / frequency
 
 
-def edge_time(edge, ref_delay, short=REGULAR):
+def edge_time(edge, ref_delay, short=()):
     """Time of REF edge `edge` (a fraction lies within its cycle): the first
-    short[0] cycles last short[1] each, the rest T_REF."""
-    cycles, period = short
-    early = min(edge, cycles)
-    return ref_delay + early * period + (edge - early) * T_REF
+    cycles last as `short` lists, the rest T_REF."""
+    whole = int(edge)
+    lengths = list(short[:whole]) + [T_REF] * max(0, whole - len(short))
+    last = short[whole] if whole < len(short) else T_REF
+    return ref_delay + sum(lengths) + (edge - whole) * last
 
 
-def ref_source(ref_delay, short=REGULAR):
-    """REF at the source, 100 ps edges: a pulse from edge short[0] on, and
-    ahead of it a PWL in series for the short cycles."""
-    cycles, period = short
-    start = edge_time(cycles, ref_delay, short)
-    node = "ref_short" if cycles else "0"
+def ref_source(ref_delay, short=()):
+    """REF at the source, 100 ps edges: a pulse from the first regular cycle
+    on, and ahead of it a PWL in series for the short cycles."""
+    start = edge_time(len(short), ref_delay, short)
+    node = "ref_short" if short else "0"
     lines = [f"vref ref_src {node} pulse(0 {{vdd}} {start:.6e} 100p 100p {T_REF/2 - 100e-12} {T_REF})"]
-    if cycles:
+    if short:
         points = ["0 0"]
-        for edge in range(cycles):
+        for edge, period in enumerate(short):
             rise = edge_time(edge, ref_delay, short)
             points += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {{vdd}}", f"{rise + period / 2:.6e} {{vdd}}",
                        f"{rise + period / 2 + 100e-12:.6e} 0"]
@@ -448,10 +470,17 @@ def ref_source(ref_delay, short=REGULAR):
     return lines
 
 
+def check_release(trace, short):
+    """The divider must stay in reset through the short REF cycles."""
+    released = [j for j, sample in enumerate(trace) if sample["released"]]
+    if released and released[0] <= len(short):
+        raise BenchError(f"the divider ran from REF edge {released[0] - 1}, within the short REF cycles")
+
+
 #==============================================================================
 # Register writes through a d_source
 #==============================================================================
-def register_file(path, writes, reads, debug_address, ref_delay, release, short=REGULAR):
+def register_file(path, writes, reads, debug_address, ref_delay, release, short=()):
     """writes: [(edge, address, value)], each landing on REF edge `edge`
     (edge 0 rises at ref_delay); reads: [(edge, address)], each address
     held on the bus for the cycle before that edge."""
@@ -488,7 +517,7 @@ def read_backs(writes):
     return [(last + 1 + index, address, value) for index, (address, value) in enumerate(checked)]
 
 
-def check_read_back(wires, reads, ref_delay, short=REGULAR):
+def check_read_back(wires, reads, ref_delay, short=()):
     names = [f"d_rdata{i}" for i in reversed(range(32))]
     for edge, address, expected in reads:
         seen = waves.bus_at(wires, names, edge_time(edge, ref_delay, short))
@@ -595,7 +624,7 @@ def warm_straps(band=0, fine=0, offset=0, start=False):
 # Closed-loop deck
 #==============================================================================
 def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps, levels, swing=1.2,
-                     short=REGULAR):
+                     short=()):
     lines = [f"* {title}"] + includes(env)
     if kind == "transistor":
         lines += [f".include {ROOT / 'cells/dco.spice'}", f".include {ROOT / 'cells/mmd.spice'}"]
@@ -801,7 +830,7 @@ def step_run(env, fit, kind="transistor", folder_name="step"):
     kp, ki = loop_gains(kdco)
     state_end = waves.read_raw_last(fit["state"] / "state.raw")["time"]
     ref_delay = arm_ref_delay(fit["state"], state_end, 1 / fit["frequency"])
-    short = (STEP_SHORT_CYCLES, T_REF - STEP_SHORT_PERIODS / fit["frequency"])
+    short = (short_cycle(fit["frequency"]),) * STEP_RELEASE_EDGE
     writes = [(GAIN_WRITE_EDGE, ADDR["LOOP"], (ki << 16) | kp)]
     reads = [(GAIN_WRITE_EDGE + 2, ADDR["CAL"], (ki << 16) | kp)]
     register_file(folder / "step_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
@@ -823,6 +852,7 @@ def step_run(env, fit, kind="transistor", folder_name="step"):
     edges = waves.rising_times(wires["d_clk_ref"])
     bus = {edge for edge, _, _ in writes} | {edge for edge, _, _ in reads}
     trace = samples(debug_words(wires, edges, bus), edges)
+    check_release(trace, short)
     rows = waves.read_table(folder / "step_clk_v.txt")
     clock_edges = waves.crossings([row[0] for row in rows], [row[1] for row in rows], vdd / 2)
     supply = [(row[0], row[1]) for row in waves.read_table(folder / "step_supply.txt")]
@@ -1017,8 +1047,10 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
     timing = (32 | (16 << 8)) if kind == "transistor" or product_waits else (2 | (2 << 8))
     writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, timing, "fractional")
     reads = read_backs(writes)
-    # the models start with dco_en, so only REF cycles ahead of it are short
-    short = SETTLE_SHORT if kind != "transistor" and not product_waits else REGULAR
+    short = ()
+    if kind != "transistor" and not product_waits:
+        short = ((SHORTEST,) * SETTLE_DCO_EDGE
+                 + (short_cycle(model_frequency(env, band, fine)),) * (SETTLE_RELEASE_EDGE - SETTLE_DCO_EDGE))
     register_file(folder / "settle_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
                   ADDR["DEBUG"], REF_DELAY, RELEASE_AT, short)
     if kind != "transistor":
@@ -1053,6 +1085,7 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
     edges = waves.rising_times(wires["d_clk_ref"])
     bus = {edge for edge, _, _ in writes} | {edge for edge, _, _ in reads}
     trace = samples(debug_words(wires, edges, bus), edges)
+    check_release(trace, short)
     rows = waves.read_table(folder / "settle_clk_v.txt")
     clock_edges = waves.crossings([row[0] for row in rows], [row[1] for row in rows], env["vdd"] / 2)
     result = settle_figures(trace, clock_edges, target)

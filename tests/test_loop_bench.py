@@ -85,6 +85,79 @@ def test_read_back_passes_and_fails(tmp_path):
         loop.check_read_back(waves.read_vcd(bad), reads, loop.REF_DELAY)
 
 
+#==============================================================================
+# Short REF cycles
+#==============================================================================
+def test_short_cycle_drops_whole_periods():
+    assert loop.short_cycle(800e6) == pytest.approx(5e-9)
+    cycle = loop.short_cycle(768.5e6)
+    assert cycle >= loop.SHORTEST
+    assert (loop.T_REF - cycle) * 768.5e6 == pytest.approx(11, abs=1e-9)
+    # a cycle of 4.5 ns or more must leave out at least one period
+    with pytest.raises(loop.BenchError):
+        loop.short_cycle(50e6)
+
+
+def test_edge_time_with_unequal_short_cycles():
+    start = loop.REF_DELAY
+    assert loop.edge_time(5, start) == pytest.approx(start + 5 * loop.T_REF)
+    short = (3e-9, 7e-9)
+    assert loop.edge_time(1, start, short) == pytest.approx(start + 3e-9)
+    assert loop.edge_time(1.5, start, short) == pytest.approx(start + 6.5e-9)
+    assert loop.edge_time(2, start, short) == pytest.approx(start + 10e-9)
+    assert loop.edge_time(3.25, start, short) == pytest.approx(start + 10e-9 + 1.25 * loop.T_REF)
+    # the same lengths in the other order move the middle edge only
+    assert loop.edge_time(1, start, short[::-1]) == pytest.approx(start + 7e-9)
+    assert loop.edge_time(2, start, short[::-1]) == pytest.approx(start + 10e-9)
+
+
+def test_ref_source_rises_on_every_edge():
+    short = (5e-9, 6e-9)
+    lines = loop.ref_source(4e-9, short)
+    assert lines[0].split()[:3] == ["vref", "ref_src", "ref_short"]
+    # the pulse takes over at edge 2
+    assert float(lines[0].split("(")[1].split()[2]) == pytest.approx(15e-9)
+    values = [word for line in lines[1:] for word in line.replace("+", " ").replace("pwl(", " ").rstrip(")").split()]
+    points = list(zip(values[3::2], values[4::2]))
+    rises = [float(points[index - 1][0]) for index, (time, level) in enumerate(points) if level == "{vdd}"
+             and points[index - 1][1] == "0"]
+    assert rises == pytest.approx([4e-9, 9e-9])
+    assert loop.ref_source(4e-9)[0].split()[:3] == ["vref", "ref_src", "0"]
+
+
+def test_register_file_times_follow_short_cycles(tmp_path):
+    writes = loop.set_up_writes(15 << 16, 100, 7, 3, 0x0202, "fractional")
+    reads = loop.read_backs(writes)
+    short = (5e-9,) * 9
+    loop.register_file(tmp_path / "registers.txt", writes, [(edge, address) for edge, address, _ in reads],
+                       7, loop.REF_DELAY, 1e-9, short)
+    times = [float(row.split()[0]) for row in (tmp_path / "registers.txt").read_text().splitlines()[1:]]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    # FREQ on edge 2 is set up half a short cycle ahead of it
+    assert times[2] == pytest.approx(loop.REF_DELAY + 1.5 * 5e-9)
+
+
+def test_check_release_refuses_a_divider_running_in_short_cycles():
+    short = (5e-9,) * 8
+    trace = [{"released": j >= 9} for j in range(20)]
+    loop.check_release(trace, short)
+    with pytest.raises(loop.BenchError, match="short"):
+        loop.check_release([{"released": j >= 8} for j in range(20)], short)
+
+
+def test_model_frequency_reads_the_table(tmp_path):
+    law = (710e6, 123e3, -6.5)
+    rows = "".join(f"4,{fine},{law[0] + fine * (law[1] + law[2] * fine)!r}\n" for fine in (256, 512, 768))
+    (tmp_path / "dco_points.csv").write_text("band,fine,frequency_hz\n" + rows)
+    env = {"dir": tmp_path}
+    assert loop.model_frequency(env, 4, 484) == pytest.approx(law[0] + 484 * (law[1] + 484 * law[2]), rel=1e-12)
+    with pytest.raises(loop.BenchError):
+        loop.model_frequency(env, 5, 484)
+    (tmp_path / "dco_points.csv").write_text("band,fine\n4,256\n")
+    with pytest.raises(loop.BenchError):
+        loop.model_frequency(env, 4, 484)
+
+
 def test_run_failed_counts_stops():
     assert not loop.run_failed(STOPPED, 0, 2)
     assert loop.run_failed(STOPPED, 0, 1)
