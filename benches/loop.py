@@ -57,8 +57,10 @@ GAIN_WRITE_EDGE = 4
 HOLD_AFTER_REF = 1.5e-9                   # reset levels held past the logic's first evaluation
 # REF rises this share of a DCO period after a rising output edge of the
 # saved ring, which puts the samples ahead of the step in the middle of a code
-# half a step below their target (set at tt).
-ARM_PHASE = 0.25
+# half a step below their target (set at tt). The ring runs about 0.15% above
+# the state run's frequency, so the short cycles leave REF 0.15 of a period
+# earlier against it than regular ones would, which this value makes up.
+ARM_PHASE = 0.40
 
 # ---- settled DCO runs
 SETTLE_START = 110e-9                     # vring settles with a time constant of about 40 ns
