@@ -993,6 +993,113 @@ typical corner unless a note says otherwise.
    against transistors.
 
 
+6.25 Where the loop bench spends its time
+   A profiling copy of the settling deck at tt (behavioural DCO on a
+   made-up fit of band 4, outside CI, beside about seven other heavy
+   processes) stepped at its 26 ps cap throughout. Its first 180 ns, with
+   the DCO still off, took 7,045 time points, 3.0 Newton iterations a point
+   and 79 CPU s (0.44 s a ns). A run on to 460 ns, 150 ns past the
+   divider's release, took 18,304 points at 4.7 iterations a point, about
+   21 ms a point (0.83 s a ns) with the DCO running. Fewer than 0.3% of the
+   points were rejected. Device evaluation took 77% of the time and the
+   matrix factor and solve 11%. The TDC holds 294 of the deck's 416
+   MOSFETs, and with bypass off every device is evaluated at every
+   iteration whether it switches or not. In a small probe deck an
+   adc_bridge on a 768 MHz clock added no time points, while a dac_bridge
+   output toggling at that rate added 29%; the behavioural divider's only
+   analog output, fdiv, moves twice a REF cycle, so it adds none. Both
+   closed-loop runs therefore cost a fixed amount a simulated ns, and only
+   their simulated time is left to cut.
+
+   The two runs of the landed bench (run base_tt, commit 7df27c1) spend
+   their time as the table below gives.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - REF edges
+        - What happens
+        - Time
+      * - Step
+        - 0 to 8
+        - reset synchroniser (0, 1), warm straps loaded (2), bias and DCO
+          waits of one cycle (3, 4), loop close (5 to 8); the divider
+          leaves reset after edge 8
+        - 168 ns
+      * - Step
+        - 8 to 28
+        - samples 9 to 12 with the divider running, the first used sample
+          13, where the alignment period and the step arrive, and 13
+          samples after it
+        - 402 ns
+      * - Settling
+        - 0 to 9
+        - register writes (2 to 6), bias wait (7, 8), DCO off
+        - 190 ns
+      * - Settling
+        - 9 to 15
+        - DCO wait and loop close with the DCO running; the divider
+          leaves reset after edge 15
+        - 120 ns
+      * - Settling
+        - 15 to the end
+        - alignment, first used error at edge 22, pull-in and the 64
+          samples that set the lock flag, then 2.5 cycles
+        - 2,091 ns
+
+   The gain write at edge 4 and its read-back at edge 6 fall within the
+   warm start's waits and delay nothing. The logic's reset gains are not
+   the fitted ones, so the write stays. The first used sample cannot come
+   before edge 13 without a change of the logic.
+
+6.26 Short REF cycles ahead of the divider's release
+   Ahead of the divider's release REF only steps the logic through its
+   start: the divider is held in reset, no TDC sample is used and the ring
+   or the behavioural DCO runs on by itself. These REF cycles are now
+   short. In the step run edges 0 to 8 come T_REF less 12 periods of the
+   state run's ring apart (5.0 ns at tt). In the settling run the cycles
+   ahead of dco_en last 4.5 ns and those from dco_en to the release T_REF
+   less 11 periods of the behavioural DCO at the preset code (5.7 ns at
+   tt). A cycle shorter by whole DCO periods leaves the REF edges where
+   they were against the DCO, which holds exactly for the behavioural DCO.
+   The bench fails a run whose divider leaves reset within the short
+   cycles.
+
+   At tt the settling run then gave the same trajectory sample for sample
+   and the same figures (runs base_tt and loopcost_tt). The step run's
+   samples ahead of the step read code 38 where they had read 39, and the
+   first used sample -17.5 steps where it had read -16.5 (run
+   loopcost_step_tt), while the code change stayed at -24. The transistor
+   ring runs 0.07% above the state run's frequency from the first point of
+   the step run and drifts up by about 0.1% more (note 6.16), so in the
+   120 ns taken out it ran about 0.15 of a period more than the whole
+   periods removed, and REF fell that much earlier against it from edge 8
+   on (0.42 to 0.46 of a period after an output edge at edges 10 to 12,
+   against 0.57 to 0.62). ARM_PHASE, which is set at tt, went from 0.25 to
+   0.40 of a period, and the samples ahead of the step read 39 again (run
+   loopcost_arm_tt).
+
+   Both runs also end earlier. The step run stops after 27 REF edges
+   instead of 28, which leaves 12 samples after the step, the least the
+   bench accepts. The settling run stops 1.5 REF cycles after the lock flag
+   instead of 2.5, which still records the word that shows it. The step
+   run now simulates 430 ns instead of 570, and the settling run 2.16 us
+   instead of 2.40 at tt.
+
+6.27 Fit left as it was
+   At tt one band serves both targets (band 4, fine 484 for 768.5 MHz and
+   757 for 0.8 GHz), so the fit makes the band run (58 ns), fine 512 from
+   the ring kick (147 ns), fine 256 and 768 from its state (67 ns each) and
+   the step state (67 ns), 6.4 to 6.8 CPU minutes. Each settle is set by
+   vring's time constant and the DCO's slow drift (notes 6.7 and 6.16), and
+   a shorter one moves the fitted code by several codes. The step state is
+   the step run's start, so a change of it moves the landing again (note
+   6.26). Stopping each run at its 21st edge instead of at the time that
+   22 periods take at 0.6 GHz would save about 8 ns a run, 2% of the fit.
+   None of this was changed.
+
+
 7 Model
 -------
 
