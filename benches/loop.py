@@ -31,11 +31,8 @@ SETTLE_MAX_CYCLES = 200
 HOLD_CYCLES = 64
 REF_DELAY = 10e-9
 FIRST_WRITE = 2                           # REF edge of the first register write, rst_n rising at RELEASE_AT
-# With the short waits dco_en rises on edge 9 and the divider leaves reset
-# after edge 15. The cycles ahead of dco_en last SHORTEST; those from dco_en
-# to the release are shortened by whole periods of the behavioural DCO.
-SETTLE_DCO_EDGE = 9
-SETTLE_RELEASE_EDGE = 15
+MODEL_WAITS = (2, 2)                      # TIMING bias_wait and dco_wait of a behavioural run
+CLOSE_CYCLES = 4                          # the logic's loop close ahead of the divider's release
 SET_UP_ORDER = ("FREQ", "LOOP", "PRESET", "TIMING", "CTRL")
 
 # ---- step run
@@ -48,7 +45,8 @@ SAMPLES_AFTER = 12
 STEP_EDGES = 27                           # REF edges in the run; the first used sample is that of edge 13
 # The REF cycles ahead of the divider's release (after edge 8) only step the
 # logic through its warm start, so each is shortened by whole periods of the
-# saved ring, which leaves REF where it was against the ring from edge 8 on.
+# saved ring, which leaves REF about where it was against the ring from edge
+# 8 on.
 STEP_RELEASE_EDGE = 8
 SHORTEST = 4.5e-9                         # shortest REF cycle ahead of the release
 STEP_REF_DELAY = 6e-9
@@ -470,6 +468,18 @@ def ref_source(ref_delay, short=()):
                        f"{rise + period / 2 + 100e-12:.6e} 0"]
         lines.append(wrap("vref_short ref_short 0 pwl(" + " ".join(points) + ")"))
     return lines
+
+
+def settle_short_cycles(writes, frequency):
+    """REF cycles of a behavioural settling run up to the divider's release.
+    dco_en rises MODEL_WAITS[0] + 1 edges after the CTRL write and the
+    release follows MODEL_WAITS[1] + CLOSE_CYCLES edges later. The cycles
+    ahead of dco_en last SHORTEST, and those after it short_cycle() of the
+    behavioural DCO's frequency at the preset code."""
+    control = max(edge for edge, address, _ in writes if address == ADDR["CTRL"])
+    dco_edge = control + 1 + MODEL_WAITS[0]
+    release_edge = dco_edge + MODEL_WAITS[1] + CLOSE_CYCLES
+    return (SHORTEST,) * dco_edge + (short_cycle(frequency),) * (release_edge - dco_edge)
 
 
 def check_release(trace, short):
@@ -1046,13 +1056,11 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
     kp, ki = loop_gains(kdco)
     preset = band | (fine << 6) | (signed_field(SETTLE_OFFSET, 4) << 20) | SKIP_CAL
     # the bias and the transistor ring need their product waits; the models do not
-    timing = (32 | (16 << 8)) if kind == "transistor" or product_waits else (2 | (2 << 8))
+    short_waits = kind != "transistor" and not product_waits
+    timing = (MODEL_WAITS[0] | (MODEL_WAITS[1] << 8)) if short_waits else (32 | (16 << 8))
     writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, timing, "fractional")
     reads = read_backs(writes)
-    short = ()
-    if kind != "transistor" and not product_waits:
-        short = ((SHORTEST,) * SETTLE_DCO_EDGE
-                 + (short_cycle(model_frequency(env, band, fine)),) * (SETTLE_RELEASE_EDGE - SETTLE_DCO_EDGE))
+    short = settle_short_cycles(writes, model_frequency(env, band, fine)) if short_waits else ()
     register_file(folder / "settle_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
                   ADDR["DEBUG"], REF_DELAY, RELEASE_AT, short)
     if kind != "transistor":

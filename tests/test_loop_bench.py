@@ -137,6 +137,15 @@ def test_register_file_times_follow_short_cycles(tmp_path):
     assert times[2] == pytest.approx(loop.REF_DELAY + 1.5 * 5e-9)
 
 
+def test_settle_short_cycles_end_at_the_release():
+    writes = loop.set_up_writes(15 << 16, 100, 7, 3, 0x0202, "fractional")
+    short = loop.settle_short_cycles(writes, 768.5e6)
+    # CTRL on edge 6, dco_en on edge 9, the divider released after edge 15
+    assert len(short) == 15
+    assert short[:9] == (loop.SHORTEST,) * 9
+    assert short[9:] == (loop.short_cycle(768.5e6),) * 6
+
+
 def test_check_release_refuses_a_divider_running_in_short_cycles():
     short = (5e-9,) * 8
     trace = [{"released": j >= 9} for j in range(20)]
