@@ -62,57 +62,82 @@ corner, and logic 3.
 2 The loop bench
 ----------------
 
-The loop bench makes its runs in the order below; the step run and the
+The loop bench makes its runs in the order below. The step run and the
 settling run go side by side, so the bench's wall time is the fit's plus the
-longer of the two. The table gives each run's CPU minutes as the bench
-prints them (``fit_cpu_min``, ``step_cpu_min``, ``settle_cpu_min``), from
-runs loop_tt_step and loop_tt_settle at tt, loop_ss_hot1 at ss_hot, and
-loop_ff_cold_step and loop_ff_cold_settle at ff_cold. Runs that made the
-step or the settling run alone repeat the fit, and the fit given is that of
-the step run, which fits both bands. Every run shared the machine with six
-to eight other ngspice processes.
+longer of the two. Ahead of the divider's release both closed-loop runs use
+short REF cycles, which only step the logic through its start, and each
+differs from a regular cycle by whole DCO periods (design note 6.26).
+
+The table gives each run's CPU minutes as the bench prints them
+(``fit_cpu_min``, ``step_cpu_min``, ``settle_cpu_min``), before and after
+that change. At tt they come from run base_tt (commit 7df27c1) and run
+loopcost_tt. At ff_cold they come from run loopcost_ff_cold, and the
+landed bench's fit and settling run from run base_ff_cold_settle, which ran
+beside it, and its step run from run base_ff_cold_step. The other runs
+shared the machine with five to seven other heavy processes. Run
+base_ff_cold_step ran later beside one to three, so its figure is low
+against the others, and the whole bench before at ff_cold is the sum of
+the three runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - What it simulates
-     - tt
-     - ss_hot
-     - ff_cold
+     - tt before
+     - tt after
+     - ff_cold before
+     - ff_cold after
    * - Fit
      - band run (four bands at fine 512 in one 58 ns run), fine 512 of the
        chosen band from the ring kick (147 ns, state saved), fine 256 and
-       768 from that state (63 ns each), the step run's state at the code
-       of 0.8 GHz (63 ns, saved again); DCO, d2s_buffers and TDC held still
-     - 4.5
-     - 5.9
-     - 6.9
+       768 from that state (67 ns each), the step run's state at the code
+       of 0.8 GHz (67 ns, saved again); DCO, d2s_buffers and TDC held
+       still; unchanged
+     - 6.4
+     - 6.6
+     - 6.2
+     - 7.4
    * - Step run
      - whole analog top on transistors from the saved state, logic warm
-       start, 28 REF cycles (570 ns) at 25 ps steps
-     - 16.2
-     - 15.1
-     - 19.0
+       start with REF edges 0 to 8 about 5 ns apart, 27 REF edges (430 ns,
+       570 ns before) at 25 ps steps
+     - 17.0
+     - 12.5
+     - 19.7
+     - 15.4
    * - Settling run
      - behavioural DCO and divider, TDC, d2s_buffers, clock switch and
-       their kit buffers on transistors, fractional 15.37, until the lock
-       flag (1.9 us after loop close at each corner) at 26 ps steps
-     - 23.5
-     - 23.3
-     - 26.7
+       their kit buffers on transistors, fractional 15.37, REF edges 0 to
+       15 4.5 to 5.7 ns apart, until 1.5 REF cycles after the lock flag
+       (2.16 us, 2.40 us before) at 26 ps steps
+     - 28.5
+     - 25.6
+     - 32.7
+     - 29.1
    * - Whole bench
      -
-     - 44.2
-     - 44.3
-     - 52.6
+     - 51.8
+     - 44.7
+     - 58.6
+     - 51.8
 
-The bench is three times over its share of 15 CPU minutes a corner at every
-corner, and no single run is over 30 minutes. The whole settling run on
-transistors is not in CI: ``make loop-settle`` made it at tt in 72.7 CPU
-minutes, beside a behavioural run with the same waits that took 78.8 CPU
-minutes to its 200-cycle bound without locking (run loop_settle_tt, design
-notes 6.23 and 6.24).
+The step run with the final REF placement took 12.4 CPU minutes at tt (run
+loopcost_arm_tt) and 10.4 at ss_hot beside one other heavy process (run
+loopcost_ss_hot_step, whose fit took 12.1 for two bands). The change saves
+27% of the step run at tt and at least 22% at ff_cold, and 10 to 11% of the
+settling run, and the bench stays about three times over its share of 15 CPU
+minutes a corner. What is left is the settling run's 2.1 us from the
+divider's release to the lock flag, which the pull-in from its 16-step start
+and the logic's own 64-cycle lock count set, at about 0.7 CPU s a simulated
+ns, and the step run's 19 regular REF cycles, which the logic's loop close
+and the 12 samples after the step need (design note 6.25). No single run is
+over 30 minutes.
+
+The whole settling run on transistors is not in CI: ``make loop-settle``
+made it at tt in 72.7 CPU minutes, beside a behavioural run with the same
+waits that took 78.8 CPU minutes to its 200-cycle bound without locking (run
+loop_settle_tt, design notes 6.23 and 6.24).
 
 3 What sets the loop's time
 ---------------------------
@@ -132,7 +157,8 @@ off (TDC count errors, review D6) and each restarted the 64-cycle lock count,
 so the run took 176 samples instead of about 95 and twice its CPU time.
 With the behavioural phases at the ring's swing (design note 6.18) no such
 sample appears, and the flag comes 1.9 us after the loop close at each
-corner. The settling run then costs 23 to 27 CPU minutes for 2.4 us, or
+corner. The settling run then cost 23 to 27 CPU minutes for 2.4 us, or
 0.6 to 0.7 CPU s a simulated ns, and the step run 1.6 to 2.0 CPU s a
 simulated ns at the outer corners against 1.35 at tt in an earlier run
-(loop_tt1), all on the loaded machine.
+(loop_tt1), all on the loaded machine. With the short REF cycles of
+section 2 the settling run simulates 2.16 us and the step run 430 ns.

@@ -994,20 +994,21 @@ typical corner unless a note says otherwise.
 
 
 6.25 Where the loop bench spends its time
-   A profiling copy of the settling deck at tt (behavioural DCO on a
-   made-up fit of band 4, outside CI, beside about seven other heavy
-   processes) stepped at its 26 ps cap throughout. Its first 180 ns, with
-   the DCO still off, took 7,045 time points, 3.0 Newton iterations a point
-   and 79 CPU s (0.44 s a ns). A run on to 460 ns, 150 ns past the
-   divider's release, took 18,304 points at 4.7 iterations a point, about
-   21 ms a point (0.83 s a ns) with the DCO running. Fewer than 0.3% of the
-   points were rejected. Device evaluation took 77% of the time and the
-   matrix factor and solve 11%. The TDC holds 294 of the deck's 416
-   MOSFETs, and with bypass off every device is evaluated at every
-   iteration whether it switches or not. In a small probe deck an
+   A profiling copy of the settling deck at tt (behavioural DCO on a table
+   of three codes of band 4 typed in for the profile, outside CI, beside
+   about seven other heavy processes) stepped at its 26 ps cap throughout.
+   Its first 180 ns, with the DCO still off, took 7,045 time points, 3.0
+   Newton iterations a point and 79 CPU s (0.44 s a ns). A second copy,
+   with its first eight REF cycles short (note 6.26) and run to 460 ns, the
+   DCO running for the last 390 ns, took 18,304 points at 4.7 iterations a
+   point, about 21 ms a point (0.83 s a ns) with the DCO running. Fewer
+   than 0.3% of the points were rejected. Device evaluation took 77% of the
+   time and the matrix factor and solve 11%. The TDC holds 294 of the
+   deck's 416 MOSFETs, and with bypass off every device is evaluated at
+   every iteration whether it switches or not. In a small probe deck an
    adc_bridge on a 768 MHz clock added no time points, while a dac_bridge
-   output toggling at that rate added 29%; the behavioural divider's only
-   analog output, fdiv, moves twice a REF cycle, so it adds none. Both
+   output toggling at that rate added 29%. The behavioural divider's only
+   analog output, fdiv, moves twice a REF cycle, so it adds no points. Both
    closed-loop runs therefore cost a fixed amount a simulated ns, and only
    their simulated time is left to cut.
 
@@ -1078,7 +1079,11 @@ typical corner unless a note says otherwise.
    on (0.42 to 0.46 of a period after an output edge at edges 10 to 12,
    against 0.57 to 0.62). ARM_PHASE, which is set at tt, went from 0.25 to
    0.40 of a period, and the samples ahead of the step read 39 again (run
-   loopcost_arm_tt).
+   loopcost_arm_tt). At ff_cold they read 39 where the landed bench read
+   38, so the landing there moved by one step toward the middle of its
+   code. At ss_hot they read 40 (run loopcost_ss_hot_step, step run
+   alone), with a code change of -24, a ratio of 0.99, 3.07 mW and 6.25%
+   agreement.
 
    Both runs also end earlier. The step run stops after 27 REF edges
    instead of 28, which leaves 12 samples after the step, the least the
@@ -1086,6 +1091,72 @@ typical corner unless a note says otherwise.
    instead of 2.5, which still records the word that shows it. The step
    run now simulates 430 ns instead of 570, and the settling run 2.16 us
    instead of 2.40 at tt.
+
+   The figures of the bench before and after these changes are given in
+   the table below (before: runs base_tt, base_ff_cold_settle and
+   base_ff_cold_step of commit 7df27c1; after: runs loopcost_tt for the
+   settling run, loopcost_arm_tt for the step run and loopcost_ff_cold).
+   The fit's decks did not change, and it gave the same band, fine code and
+   KDCO.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ff_cold before
+        - ff_cold after
+      * - band, fine, KDCO (kHz) at 768.5 MHz
+        - 4, 484, 116.99
+        - 4, 484, 116.99
+        - 7, 354, 132.27
+        - 7, 354, 132.27
+      * - band, fine, KDCO (kHz) at 0.8 GHz
+        - 4, 757, 113.41
+        - 4, 757, 113.41
+        - 7, 595, 129.52
+        - 7, 595, 129.52
+      * - ``step_code_error_lsb``, ``step_code_change``
+        - 0, -24
+        - 0, -24
+        - 0, -24
+        - 0, -24
+      * - ``step_landing_lsb``, ``step_first_error_lsb``
+        - -0.5, -16.5
+        - -0.5, -16.5
+        - -1.5, -17.5
+        - -0.5, -16.5
+      * - ``step_correction_ratio``
+        - 0.9637
+        - 0.9627
+        - 0.986
+        - 0.9874
+      * - ``samples_after_step``
+        - 13
+        - 12
+        - 13
+        - 12
+      * - ``power_mw``
+        - 3.1519
+        - 3.1518
+        - 3.2935
+        - 3.2893
+      * - ``agreement_pct``
+        - 6.25
+        - 6.25
+        - 6.25
+        - 6.25
+      * - ``phase_error_lsb``, ``freq_error_ppm``, ``lock_flag``
+        - 0.5, 132.88, 1
+        - 0.5, 132.88, 1
+        - 0.492, 111.04, 1
+        - 0.492, 111.03, 1
+      * - ``initial_phase_error_lsb``, ``lock_time_us``
+        - 14.539, 1.94
+        - 14.539, 1.94
+        - 13.539, 1.94
+        - 13.539, 1.94
 
 6.27 Fit left as it was
    At tt one band serves both targets (band 4, fine 484 for 768.5 MHz and
