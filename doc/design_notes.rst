@@ -1159,17 +1159,18 @@ typical corner unless a note says otherwise.
         - 13.539, 1.94
 
 6.27 Fit left as it was
-   At tt one band serves both targets (band 4, fine 484 for 768.5 MHz and
-   757 for 0.8 GHz), so the fit makes the band run (58 ns), fine 512 from
-   the ring kick (147 ns), fine 256 and 768 from its state (67 ns each) and
-   the step state (67 ns), 6.4 to 6.8 CPU minutes. Each settle is set by
-   vring's time constant and the DCO's slow drift (notes 6.7 and 6.16), and
-   a shorter one moves the fitted code by several codes. The step state is
+   At tt and ff_cold one band serves both targets (band 4, fine 484 for
+   768.5 MHz and 757 for 0.8 GHz at tt), so the fit makes the band run (58
+   ns), fine 512 from the ring kick (147 ns), fine 256 and 768 from its
+   state (67 ns each) and the step state (67 ns), 6.2 to 7.4 CPU minutes.
+   At ss_hot 768.5 MHz needs band 2 and 0.8 GHz band 1, and the fit of both
+   took 12.1 CPU minutes (run loopcost_ss_hot_step). Shorter settles were
+   not tried, because the frequency still moves by 0.1 to 0.4% in the first
+   150 to 250 ns after a start (notes 6.7 and 6.16), and the step state is
    the step run's start, so a change of it moves the landing again (note
-   6.26). Stopping each run at its 21st edge instead of at the time that
-   22 periods take at 0.6 GHz would save about 8 ns a run, 2% of the fit.
-   None of this was changed.
-
+   6.26). Stopping the fine 256 and 768 runs, which save no state, at their
+   21st edge instead of at the time that 22 periods take at 0.6 GHz would
+   save about 8 ns of each, 4% of the fit. The fit was left as it was.
 
 7 Model
 -------
