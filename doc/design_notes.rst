@@ -1172,6 +1172,7 @@ typical corner unless a note says otherwise.
    21st edge instead of at the time that 22 periods take at 0.6 GHz would
    save about 8 ns of each, 4% of the fit. The fit was left as it was.
 
+
 7 Model
 -------
 
