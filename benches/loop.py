@@ -31,6 +31,8 @@ SETTLE_MAX_CYCLES = 200
 HOLD_CYCLES = 64
 REF_DELAY = 10e-9
 FIRST_WRITE = 2                           # REF edge of the first register write, rst_n rising at RELEASE_AT
+MODEL_WAITS = (2, 2)                      # TIMING bias_wait and dco_wait of a behavioural run
+CLOSE_CYCLES = 4                          # the logic's loop close ahead of the divider's release
 SET_UP_ORDER = ("FREQ", "LOOP", "PRESET", "TIMING", "CTRL")
 
 # ---- step run
@@ -40,15 +42,23 @@ STEP_PERIODS = 2                          # warm_offset: added to the interval a
 # the samples before it read that many periods above the set point.
 ALIGN_PERIODS = 1
 SAMPLES_AFTER = 12
-STEP_EDGES = 28                           # REF edges in the run; the first used sample is that of edge 13
+STEP_EDGES = 27                           # REF edges in the run; the first used sample is that of edge 13
+# The REF cycles ahead of the divider's release (after edge 8) only step the
+# logic through its warm start, so each is shortened by whole periods of the
+# saved ring, which leaves REF about where it was against the ring from edge
+# 8 on.
+STEP_RELEASE_EDGE = 8
+SHORTEST = 4.5e-9                         # shortest REF cycle ahead of the release
 STEP_REF_DELAY = 6e-9
 RELEASE_AT = 1e-9                         # rst_n rises before the first REF edge
 GAIN_WRITE_EDGE = 4
 HOLD_AFTER_REF = 1.5e-9                   # reset levels held past the logic's first evaluation
 # REF rises this share of a DCO period after a rising output edge of the
 # saved ring, which puts the samples ahead of the step in the middle of a code
-# half a step below their target (set at tt).
-ARM_PHASE = 0.25
+# half a step below their target (set at tt). The ring runs about 0.15% above
+# the state run's frequency, so the short cycles leave REF 0.15 of a period
+# earlier against it than regular ones would, which this value makes up.
+ARM_PHASE = 0.40
 
 # ---- settled DCO runs
 SETTLE_START = 110e-9                     # vring settles with a time constant of about 40 ns
@@ -385,6 +395,18 @@ def step_state(env, band, fine, gain, state, folder, cpu_total, points):
     return {"band": band, "fine": code, "kdco": gain, "frequency": frequency, "state": folder / "state"}
 
 
+def model_frequency(env, band, fine):
+    """Frequency of the behavioural DCO at a code of the band in its table."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit_dco
+    try:
+        points = fit_dco.read_points(env["dir"] / "dco_points.csv")
+        a, b, c = fit_dco.fit_single_band(points, band)
+    except fit_dco.FitError as error:
+        raise BenchError(f"cannot read the behavioural DCO's table: {error}")
+    return a + fine * (b + fine * c)
+
+
 def write_fit_table(env, band, samples):
     """The band's three settled codes for the behavioural DCO."""
     table = env["dir"] / "dco_points.csv"
@@ -412,9 +434,65 @@ def state_lines(state_folder):
 
 
 #==============================================================================
+# REF edges
+#==============================================================================
+def short_cycle(frequency):
+    """The shortest REF cycle of at least SHORTEST that differs from T_REF by
+    whole periods of a DCO at `frequency`."""
+    periods = int((T_REF - SHORTEST) * frequency)
+    if periods < 1:
+        raise BenchError(f"no whole period of {frequency / 1e6:.1f} MHz fits in a short REF cycle")
+    return T_REF - periods / frequency
+
+
+def edge_time(edge, ref_delay, short=()):
+    """Time of REF edge `edge` (a fraction lies within its cycle): the first
+    cycles last as `short` lists, the rest T_REF."""
+    whole = int(edge)
+    lengths = list(short[:whole]) + [T_REF] * max(0, whole - len(short))
+    last = short[whole] if whole < len(short) else T_REF
+    return ref_delay + sum(lengths) + (edge - whole) * last
+
+
+def ref_source(ref_delay, short=()):
+    """REF at the source, 100 ps edges: a pulse from the first regular cycle
+    on, and ahead of it a PWL in series for the short cycles."""
+    start = edge_time(len(short), ref_delay, short)
+    node = "ref_short" if short else "0"
+    lines = [f"vref ref_src {node} pulse(0 {{vdd}} {start:.6e} 100p 100p {T_REF/2 - 100e-12} {T_REF})"]
+    if short:
+        points = ["0 0"]
+        for edge, period in enumerate(short):
+            rise = edge_time(edge, ref_delay, short)
+            points += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {{vdd}}", f"{rise + period / 2:.6e} {{vdd}}",
+                       f"{rise + period / 2 + 100e-12:.6e} 0"]
+        lines.append(wrap("vref_short ref_short 0 pwl(" + " ".join(points) + ")"))
+    return lines
+
+
+def settle_short_cycles(writes, frequency):
+    """REF cycles of a behavioural settling run up to the divider's release.
+    dco_en rises MODEL_WAITS[0] + 1 edges after the CTRL write and the
+    release follows MODEL_WAITS[1] + CLOSE_CYCLES edges later. The cycles
+    ahead of dco_en last SHORTEST, and those after it short_cycle() of the
+    behavioural DCO's frequency at the preset code."""
+    control = max(edge for edge, address, _ in writes if address == ADDR["CTRL"])
+    dco_edge = control + 1 + MODEL_WAITS[0]
+    release_edge = dco_edge + MODEL_WAITS[1] + CLOSE_CYCLES
+    return (SHORTEST,) * dco_edge + (short_cycle(frequency),) * (release_edge - dco_edge)
+
+
+def check_release(trace, short):
+    """The divider must stay in reset through the short REF cycles."""
+    released = [j for j, sample in enumerate(trace) if sample["released"]]
+    if released and released[0] <= len(short):
+        raise BenchError(f"the divider ran from REF edge {released[0] - 1}, within the short REF cycles")
+
+
+#==============================================================================
 # Register writes through a d_source
 #==============================================================================
-def register_file(path, writes, reads, debug_address, ref_delay, release):
+def register_file(path, writes, reads, debug_address, ref_delay, release, short=()):
     """writes: [(edge, address, value)], each landing on REF edge `edge`
     (edge 0 rises at ref_delay); reads: [(edge, address)], each address
     held on the bus for the cycle before that edge."""
@@ -430,8 +508,8 @@ def register_file(path, writes, reads, debug_address, ref_delay, release):
     row(0.0, 0, 0, debug_address, 0)
     row(release, 1, 0, debug_address, 0)
     for edge, we, address, value in events:
-        row(ref_delay + (edge - 0.5) * T_REF, 1, we, address, value)
-        row(ref_delay + (edge + 0.25) * T_REF, 1, 0, debug_address, 0)
+        row(edge_time(edge - 0.5, ref_delay, short), 1, we, address, value)
+        row(edge_time(edge + 0.25, ref_delay, short), 1, 0, debug_address, 0)
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -451,10 +529,10 @@ def read_backs(writes):
     return [(last + 1 + index, address, value) for index, (address, value) in enumerate(checked)]
 
 
-def check_read_back(wires, reads, ref_delay):
+def check_read_back(wires, reads, ref_delay, short=()):
     names = [f"d_rdata{i}" for i in reversed(range(32))]
     for edge, address, expected in reads:
-        seen = waves.bus_at(wires, names, ref_delay + edge * T_REF)
+        seen = waves.bus_at(wires, names, edge_time(edge, ref_delay, short))
         if seen != expected:
             raise BenchError(f"register {address} reads {seen:#x} where {expected:#x} was written")
 
@@ -557,7 +635,8 @@ def warm_straps(band=0, fine=0, offset=0, start=False):
 #==============================================================================
 # Closed-loop deck
 #==============================================================================
-def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps, levels, swing=1.2):
+def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps, levels, swing=1.2,
+                     short=()):
     lines = [f"* {title}"] + includes(env)
     if kind == "transistor":
         lines += [f".include {ROOT / 'cells/dco.spice'}", f".include {ROOT / 'cells/mmd.spice'}"]
@@ -575,8 +654,7 @@ def closed_loop_deck(env, title, kind, folder, register_path, ref_delay, straps,
     lines += [f".include {ANALOG_TOP}",
               "vdda vdda 0 {vdd}",
               "vddd vddd 0 {vdd}",
-              "cload clk_out 0 100f",
-              f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {T_REF/2 - 100e-12} {T_REF})",
+              "cload clk_out 0 100f"] + ref_source(ref_delay, short) + [
               "rref ref_src ref_in 50"]
     ports = (["vdda", "0", "vddd", "ref_in", "clk_out"] + LOGIC_OUTPUTS + ["ref_q", "fdiv_q"]
              + [f"{name}_q" for name in COSIM_INPUTS[3:]])
@@ -764,15 +842,16 @@ def step_run(env, fit, kind="transistor", folder_name="step"):
     kp, ki = loop_gains(kdco)
     state_end = waves.read_raw_last(fit["state"] / "state.raw")["time"]
     ref_delay = arm_ref_delay(fit["state"], state_end, 1 / fit["frequency"])
+    short = (short_cycle(fit["frequency"]),) * STEP_RELEASE_EDGE
     writes = [(GAIN_WRITE_EDGE, ADDR["LOOP"], (ki << 16) | kp)]
     reads = [(GAIN_WRITE_EDGE + 2, ADDR["CAL"], (ki << 16) | kp)]
     register_file(folder / "step_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
-                  ADDR["DEBUG"], ref_delay, RELEASE_AT)
+                  ADDR["DEBUG"], ref_delay, RELEASE_AT, short)
     straps = warm_straps(band, fine, STEP_PERIODS, start=True)
     lines = closed_loop_deck(env, "loop step run", kind, folder, Path("step_registers.txt"), ref_delay,
-                             straps, reset_levels(band, fine, start=True))
+                             straps, reset_levels(band, fine, start=True), short=short)
     lines += state_lines(fit["state"])
-    t_end = ref_delay + STEP_EDGES * T_REF + 2e-9
+    t_end = edge_time(STEP_EDGES, ref_delay, short) + 2e-9
     lines += [".save v(xa.clk_v) i(vdda)", f".tran 20p {t_end:.4e} 0 {step_limit(STEP_N * F_REF)}",
               f".options {OPTIONS}", ".control", "run",
               f"eprvcd {RECORD} > step.vcd",
@@ -781,10 +860,11 @@ def step_run(env, fit, kind="transistor", folder_name="step"):
               ".endc", ".end"]
     text, cpu = ngspice("\n".join(lines) + "\n", "step", folder)
     wires = waves.read_vcd(folder / "step.vcd")
-    check_read_back(wires, reads, ref_delay)
+    check_read_back(wires, reads, ref_delay, short)
     edges = waves.rising_times(wires["d_clk_ref"])
     bus = {edge for edge, _, _ in writes} | {edge for edge, _, _ in reads}
     trace = samples(debug_words(wires, edges, bus), edges)
+    check_release(trace, short)
     rows = waves.read_table(folder / "step_clk_v.txt")
     clock_edges = waves.crossings([row[0] for row in rows], [row[1] for row in rows], vdd / 2)
     supply = [(row[0], row[1]) for row in waves.read_table(folder / "step_supply.txt")]
@@ -976,29 +1056,32 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
     kp, ki = loop_gains(kdco)
     preset = band | (fine << 6) | (signed_field(SETTLE_OFFSET, 4) << 20) | SKIP_CAL
     # the bias and the transistor ring need their product waits; the models do not
-    timing = (32 | (16 << 8)) if kind == "transistor" or product_waits else (2 | (2 << 8))
+    short_waits = kind != "transistor" and not product_waits
+    timing = (MODEL_WAITS[0] | (MODEL_WAITS[1] << 8)) if short_waits else (32 | (16 << 8))
     writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, timing, "fractional")
     reads = read_backs(writes)
+    short = settle_short_cycles(writes, model_frequency(env, band, fine)) if short_waits else ()
     register_file(folder / "settle_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
-                  ADDR["DEBUG"], REF_DELAY, RELEASE_AT)
+                  ADDR["DEBUG"], REF_DELAY, RELEASE_AT, short)
     if kind != "transistor":
         # Icarus opens the divider model by a path relative to the run folder
         link = folder / "build"
         if not link.exists():
             link.symlink_to(ROOT / "build")
     lines = closed_loop_deck(env, "loop settling run", kind, folder, Path("settle_registers.txt"), REF_DELAY,
-                             warm_straps(), reset_levels(), swing)
+                             warm_straps(), reset_levels(), swing, short)
     if kind != "transistor":
         top = behavioural_top(folder)
         lines = [line.replace(f".include {ANALOG_TOP}", f".include {top}") for line in lines]
     target = (SETTLE_N + SETTLE_F / 65536) * F_REF
-    t_max = REF_DELAY + SETTLE_MAX_CYCLES * T_REF
+    t_max = edge_time(SETTLE_MAX_CYCLES, REF_DELAY, short)
     lines += [".save v(xa.clk_v) v(lock_a)", f".tran 20p {t_max:.4e} 0 {step_limit(target)}",
               f".options {OPTIONS}", ".control",
               f"stop when v(lock_a) > {env['vdd'] / 2}",
               "run",
               "let locked_at = time[length(time)-1]",
-              f"let end_at = locked_at + {2.5 * T_REF:.4e}",
+              # the word that shows the flag is read before the next REF edge
+              f"let end_at = locked_at + {1.5 * T_REF:.4e}",
               'set end_text = "$&end_at"',
               "delete all",
               "stop when time > $end_text",
@@ -1008,10 +1091,11 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
               ".endc", ".end"]
     text, cpu = ngspice("\n".join(lines) + "\n", "settle", folder, stops=2)
     wires = waves.read_vcd(folder / "settle.vcd")
-    check_read_back(wires, reads, REF_DELAY)
+    check_read_back(wires, reads, REF_DELAY, short)
     edges = waves.rising_times(wires["d_clk_ref"])
     bus = {edge for edge, _, _ in writes} | {edge for edge, _, _ in reads}
     trace = samples(debug_words(wires, edges, bus), edges)
+    check_release(trace, short)
     rows = waves.read_table(folder / "settle_clk_v.txt")
     clock_edges = waves.crossings([row[0] for row in rows], [row[1] for row in rows], env["vdd"] / 2)
     result = settle_figures(trace, clock_edges, target)

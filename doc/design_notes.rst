@@ -1219,6 +1219,186 @@ typical corner unless a note says otherwise.
    against transistors.
 
 
+6.25 Where the loop bench spends its time
+   A profiling copy of the settling deck at tt (behavioural DCO on a table
+   of three codes of band 4 typed in for the profile, outside CI, beside
+   about seven other heavy processes) stepped at its 26 ps cap throughout.
+   Its first 180 ns, with the DCO still off, took 7,045 time points, 3.0
+   Newton iterations a point and 79 CPU s (0.44 s a ns). A second copy,
+   with its first eight REF cycles short (note 6.26) and run to 460 ns, the
+   DCO running for the last 390 ns, took 18,304 points at 4.7 iterations a
+   point, about 21 ms a point (0.83 s a ns) with the DCO running. Fewer
+   than 0.3% of the points were rejected. Device evaluation took 77% of the
+   time and the matrix factor and solve 11%. The TDC holds 294 of the
+   deck's 416 MOSFETs, and with bypass off every device is evaluated at
+   every iteration whether it switches or not. In a small probe deck an
+   adc_bridge on a 768 MHz clock added no time points, while a dac_bridge
+   output toggling at that rate added 29%. The behavioural divider's only
+   analog output, fdiv, moves twice a REF cycle, so it adds no points. Both
+   closed-loop runs therefore cost a fixed amount a simulated ns, and only
+   their simulated time is left to cut.
+
+   The two runs of the landed bench (run base_tt, commit 7df27c1) spend
+   their time as the table below gives.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - REF edges
+        - What happens
+        - Time
+      * - Step
+        - 0 to 8
+        - reset synchroniser (0, 1), warm straps loaded (2), bias and DCO
+          waits of one cycle (3, 4), loop close (5 to 8); the divider
+          leaves reset after edge 8
+        - 168 ns
+      * - Step
+        - 8 to 28
+        - samples 9 to 12 with the divider running, the first used sample
+          13, where the alignment period and the step arrive, and 13
+          samples after it
+        - 402 ns
+      * - Settling
+        - 0 to 9
+        - register writes (2 to 6), bias wait (7, 8), DCO off
+        - 190 ns
+      * - Settling
+        - 9 to 15
+        - DCO wait and loop close with the DCO running; the divider
+          leaves reset after edge 15
+        - 120 ns
+      * - Settling
+        - 15 to the end
+        - alignment, first used error at edge 22, pull-in and the 64
+          samples that set the lock flag, then 2.5 cycles
+        - 2,091 ns
+
+   The gain write at edge 4 and its read-back at edge 6 fall within the
+   warm start's waits and delay nothing. The logic's reset gains are not
+   the fitted ones, so the write stays. The first used sample cannot come
+   before edge 13 without a change of the logic.
+
+6.26 Short REF cycles ahead of the divider's release
+   Ahead of the divider's release REF only steps the logic through its
+   start: the divider is held in reset, no TDC sample is used and the ring
+   or the behavioural DCO runs on by itself. These REF cycles are now
+   short. In the step run edges 0 to 8 come T_REF less 12 periods of the
+   state run's ring apart (5.0 ns at tt). In the settling run the cycles
+   ahead of dco_en last 4.5 ns and those from dco_en to the release T_REF
+   less 11 periods of the behavioural DCO at the preset code (5.7 ns at
+   tt). A cycle shorter by whole DCO periods leaves the REF edges where
+   they were against the DCO, which holds exactly for the behavioural DCO.
+   The bench fails a run whose divider leaves reset within the short
+   cycles.
+
+   At tt the settling run then gave the same trajectory sample for sample
+   and the same figures (runs base_tt and loopcost_tt). The step run's
+   samples ahead of the step read code 38 where they had read 39, and the
+   first used sample -17.5 steps where it had read -16.5 (run
+   loopcost_step_tt), while the code change stayed at -24. The transistor
+   ring runs 0.07% above the state run's frequency from the first point of
+   the step run and drifts up by about 0.1% more (note 6.16), so in the
+   120 ns taken out it ran about 0.15 of a period more than the whole
+   periods removed, and REF fell that much earlier against it from edge 8
+   on (0.42 to 0.46 of a period after an output edge at edges 10 to 12,
+   against 0.57 to 0.62). ARM_PHASE, which is set at tt, went from 0.25 to
+   0.40 of a period, and the samples ahead of the step read 39 again (run
+   loopcost_arm_tt). At ff_cold they read 39 where the landed bench read
+   38, so the landing there moved by one step toward the middle of its
+   code. At ss_hot they read 40 (run loopcost_ss_hot_step, step run
+   alone), with a code change of -24, a ratio of 0.99, 3.07 mW and 6.25%
+   agreement.
+
+   Both runs also end earlier. The step run stops after 27 REF edges
+   instead of 28, which leaves 12 samples after the step, the least the
+   bench accepts. The settling run stops 1.5 REF cycles after the lock flag
+   instead of 2.5, which still records the word that shows it. The step
+   run now simulates 430 ns instead of 570, and the settling run 2.16 us
+   instead of 2.40 at tt.
+
+   The figures of the bench before and after these changes are given in
+   the table below (before: runs base_tt, base_ff_cold_settle and
+   base_ff_cold_step of commit 7df27c1; after: runs loopcost_tt for the
+   settling run, loopcost_arm_tt for the step run and loopcost_ff_cold).
+   The fit's decks did not change, and it gave the same band, fine code and
+   KDCO.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ff_cold before
+        - ff_cold after
+      * - band, fine, KDCO (kHz) at 768.5 MHz
+        - 4, 484, 116.99
+        - 4, 484, 116.99
+        - 7, 354, 132.27
+        - 7, 354, 132.27
+      * - band, fine, KDCO (kHz) at 0.8 GHz
+        - 4, 757, 113.41
+        - 4, 757, 113.41
+        - 7, 595, 129.52
+        - 7, 595, 129.52
+      * - ``step_code_error_lsb``, ``step_code_change``
+        - 0, -24
+        - 0, -24
+        - 0, -24
+        - 0, -24
+      * - ``step_landing_lsb``, ``step_first_error_lsb``
+        - -0.5, -16.5
+        - -0.5, -16.5
+        - -1.5, -17.5
+        - -0.5, -16.5
+      * - ``step_correction_ratio``
+        - 0.9637
+        - 0.9627
+        - 0.986
+        - 0.9874
+      * - ``samples_after_step``
+        - 13
+        - 12
+        - 13
+        - 12
+      * - ``power_mw``
+        - 3.1519
+        - 3.1518
+        - 3.2935
+        - 3.2893
+      * - ``agreement_pct``
+        - 6.25
+        - 6.25
+        - 6.25
+        - 6.25
+      * - ``phase_error_lsb``, ``freq_error_ppm``, ``lock_flag``
+        - 0.5, 132.88, 1
+        - 0.5, 132.88, 1
+        - 0.492, 111.04, 1
+        - 0.492, 111.03, 1
+      * - ``initial_phase_error_lsb``, ``lock_time_us``
+        - 14.539, 1.94
+        - 14.539, 1.94
+        - 13.539, 1.94
+        - 13.539, 1.94
+
+6.27 Fit left as it was
+   At tt and ff_cold one band serves both targets (band 4, fine 484 for
+   768.5 MHz and 757 for 0.8 GHz at tt), so the fit makes the band run (58
+   ns), fine 512 from the ring kick (147 ns), fine 256 and 768 from its
+   state (67 ns each) and the step state (67 ns), 6.2 to 7.4 CPU minutes.
+   At ss_hot 768.5 MHz needs band 2 and 0.8 GHz band 1, and the fit of both
+   took 12.1 CPU minutes (run loopcost_ss_hot_step). Shorter settles were
+   not tried, because the frequency still moves by 0.1 to 0.4% in the first
+   150 to 250 ns after a start (notes 6.7 and 6.16), and the step state is
+   the step run's start, so a change of it moves the landing again (note
+   6.26). Stopping the fine 256 and 768 runs, which save no state, at their
+   21st edge instead of at the time that 22 periods take at 0.6 GHz would
+   save about 8 ns of each, 4% of the fit. The fit was left as it was.
+
+
 7 Model
 -------
 
