@@ -14,12 +14,13 @@ the three corners, about eight ngspice runs at a time, one thread each. CI
 must take at most 45 minutes on 8 cores and 180 CPU minutes in all, and no
 ngspice run may take more than 30 CPU minutes. The table below gives each
 bench's CPU minutes at each corner as the bench printed them in the
-fresh-clone CI run of commit 259d115 (empty HOME, nothing else on the
-machine). All figures are schematic. That run spent 48 minutes in its spec
-check and was stopped in its faults check. The next fresh-clone run, of
-commit d46bb5c, printed 60.1 minutes of wall time and 315.4 CPU minutes in
-all (spec check 45 minutes, faults check 13), so CI is over its budget
-(``ci-budget`` in ``signoff/pending``).
+fresh-clone CI run of commit 5c06e8e (empty HOME, nothing else on the
+machine), beside those of the run of commit 259d115 before the cuts of
+design notes 1.16, 3.8, 4.16 to 4.18, 6.26 and 7.44 to 7.47. All figures are
+schematic. The run of 5c06e8e printed 60.1 minutes of wall time and 293.2
+CPU minutes in all (spec check 43.7 minutes, faults check 14.3, the rest
+the build and ``tests/``), against 60.1 and 315.4 for commit d46bb5c, so CI
+is still over its budget (``ci-budget`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -28,36 +29,47 @@ all (spec check 45 minutes, faults check 13), so CI is over its budget
      - tt
      - ss_hot
      - ff_cold
+     - Before (tt, ss_hot, ff_cold)
    * - ``dco`` (192 points, two common-mode starts, two starts from en and
        the logic-supply ripple case)
-     - 8.2
-     - 8.2
-     - 8.8
+     - 7.5
+     - 7.4
+     - 7.7
+     - 8.2, 8.2, 8.8
    * - ``tdc`` (band search, calibration, 104-reference sweep with the real
-       divider, fill run)
-     - 11.2
-     - 10.9
-     - 16.1
+       divider and fill run, both from the calibration's state)
+     - 8.7
+     - 8.7
+     - 12.8
+     - 11.2, 10.9, 16.1
    * - ``mmd`` (top DCO frequency, then moduli 5 to 20 and the crossing
        sequence at 1.1 times it)
      - 2.1
      - 2.0
-     - 2.8
+     - 2.6
+     - 2.1, 2.0, 2.8
    * - ``model`` (fits with the DCO noise run, then 23 model runs)
-     - 14.2 (noise 1.7)
-     - 13.2 (noise 1.7)
-     - 15.8 (noise 1.8)
+     - 13.4 (noise 1.8)
+     - 12.4 (noise 1.8)
+     - 14.9 (noise 1.8)
+     - 14.2, 13.2, 15.8
    * - ``loop`` (fit, step run, behavioural settling run; section 2)
-     - 50.4 (6.9, 16.2, 27.3)
-     - 52.4 (11.6, 15.6, 25.3)
-     - 56.6 (7.7, 19.9, 28.9)
+     - 42.9 (6.1, 12.3, 24.5)
+     - 44.5 (10.9, 11.3, 22.3)
+     - 48.8 (7.6, 14.8, 26.5)
+     - 50.4, 52.4, 56.6
 
-The ``bias``, ``d2s`` and ``clk_switch`` decks were not run, because no row
+The benches sum to 236 CPU minutes, the loop bench alone to 136. The
+``bias``, ``d2s`` and ``clk_switch`` decks were not run, because no row
 uses them. The ``logic`` bench (``tb/run.sh``, Icarus and Verilator) and its
 planted fault take about 6 CPU minutes each, and ``tests/`` under 1 minute;
-the ``model`` bench runs once more at each corner for the model-row fault.
-The plan's shares are dco 4, tdc 5, mmd 1, model 8 and loop 15 CPU minutes a
-corner, and logic 3.
+the ``model`` bench runs once more at each corner for the model-row fault,
+about 41 CPU minutes. The plan's shares are dco 4, tdc 5, mmd 1, model 8
+and loop 15 CPU minutes a corner, and logic 3. The spec check's wall time is
+set by the loop bench, whose fit comes before its two side-by-side runs and
+which ended 35 to 44 minutes after the spec check began on the loaded
+machine. The faults check comes after it and is set by the three model
+runs.
 
 2 The loop bench
 ----------------

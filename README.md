@@ -39,7 +39,7 @@ logic reads drives a kit buffer input (`cells/semra_analog.spice`).
 
 The table below gives the figures measured so far, each with the run that made it. All circuit
 figures are schematic (no block is drawn yet), at the typical corner unless noted; the loop-gain
-figures are model. "CI run" is the fresh-clone run of `.ci/run` on commit 259d115 (8 cores, empty
+figures are model. "CI run" is the fresh-clone run of `.ci/run` on commit 5c06e8e (8 cores, empty
 HOME), whose `signoff run` made every bench at tt, ss_hot and ff_cold; other runs name their
 command. The loop runs named `loop_*` came from `signoff sim signoff/semra.toml loop --corner CORNER
 --out build/signoff/RUN` with the TDC cell before its revision (design note 4.11).
@@ -62,15 +62,15 @@ The full list of rows not yet met is `signoff/pending`, which CI prints.
 | Divider, wrong moduli 5 to 20 at 1.1 times the top DCO frequency, ckv from a d2s_buffer (1.085, 0.996, 1.18 GHz at tt, ss_hot, ff_cold) | 0 at every corner | 0 | `mmd` bench | schematic |
 | Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
 | TDC transfer errors near 0.81 GHz, real divider (tt, ss_hot, ff_cold) | 0, 0, 0 | 0 | `tdc` bench, CI run | schematic |
-| TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.07 / 0.06, 0.04 / 0.05, 0.18 / 0.17 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench (runs new_tdc at each corner, design note 4.16) | schematic |
-| TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.65 ns, 0.18 ns | | `tdc` bench (runs new_tdc at each corner, design note 4.16) | schematic |
+| TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.07 / 0.06, 0.04 / 0.05, 0.18 / 0.17 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench, CI run | schematic |
+| TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.65 ns, 0.18 ns | | `tdc` bench, CI run | schematic |
 | TDC phase thresholds, largest nonlinearity at 72 time steps a period (tt, ss_hot, ff_cold) | 0.026, 0.044, 0.035 step | | `phase_thresholds` in `benches/tdc.py`, not in CI | schematic |
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
 | Power of the analog blocks in lock at 0.8 GHz (tt, ss_hot, ff_cold) | 3.15, 3.06, 3.29 mW | 22 mW (tt) | `loop` bench, step run, CI run | schematic |
-| Two-period phase step at 0.8 GHz, code change less the -16 it must give, samples after the step (tt, ss_hot, ff_cold) | 0, 0, 0 LSB; 13 at each | 1 LSB; 12 | `loop` bench, step run from a saved state, CI run | schematic |
-| Same step, DCO frequency change at the output buffer over the change the proportional gain asks for (tt, ss_hot, ff_cold) | 0.96, 1.00, 0.99 | 0.75 to 1.33 | `loop` bench, step run, CI run | schematic |
+| Two-period phase step at 0.8 GHz, code change less the -16 it must give, samples after the step (tt, ss_hot, ff_cold) | 0, 0, 0 LSB; 12 at each | 1 LSB; 12 | `loop` bench, step run from a saved state, CI run | schematic |
+| Same step, DCO frequency change at the output buffer over the change the proportional gain asks for (tt, ss_hot, ff_cold) | 0.96, 0.99, 0.99 | 0.75 to 1.33 | `loop` bench, step run, CI run | schematic |
 | Same step with the fine bus reversed in the analog top (tt) | -7.41 | 0.75 to 1.33, must fail | `make loop-fault-fine`, not in CI (run loop_fault_fine_tt) | schematic, fine_dac before its gate filters |
 | Model against transistors after the step, largest error difference over the step (tt, ss_hot, ff_cold) | 6.25, 6.25, 6.25% | 20% | `loop` bench, step run and the model from the same start, CI run | model and schematic |
 | Settling run at N + F = 15.37: rms phase error over the 64 cycles that set the lock flag (tt, ss_hot, ff_cold) | 0.50, 0.52, 0.49 LSB | 1 LSB | `loop` bench, settling run, CI run | behavioural DCO and divider, the rest schematic |
@@ -79,11 +79,11 @@ The full list of rows not yet met is `signoff/pending`, which CI prints.
 | Whole settling run on transistors at tt: first error, lock flag after loop close, rms error, frequency error | 13.5 LSB, 1.70 us, 0.84 LSB, 395 ppm | 1 LSB, 200 ppm | `make loop-settle`, not in CI (run loop_settle_tt, 72.7 CPU min) | schematic |
 | Behavioural settling run with the transistor run's waits (tt) | no lock in 200 cycles, first error 24.5 LSB | | `make loop-settle`, the same run | behavioural DCO and divider, the rest schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
-| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.98 to 1.01, 1.01 to 1.04, 1.02 to 1.03 MHz; 1.82 to 1.97 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, CI run | model, fitted to schematic block runs |
+| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.98 to 1.01, 1.01 to 1.04, 1.02 to 1.03 MHz; 1.80 to 1.96 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, CI run | model, fitted to schematic block runs |
 | Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 11.9 to 12.0, 11.9 to 12.0, 11.9 to 12.4 us | 25 us | `model` bench, CI run | model |
-| 5% word step: settling, shortest period over the new one (tt, ss_hot, ff_cold) | 1.14 to 1.54 us, 0.952 | 5 us, 0.9 | `model` bench, CI run | model |
-| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -38.3, -38.4, -38.7 dBc | -35 dBc | `model` bench, CI run | model |
-| Integer jitter at 0.8 GHz, fractional at 15.9 x REF (tt, ss_hot, ff_cold) | 7.42, 7.27, 7.33 ps; 10.0, 8.7, 10.9 ps; budget 7.1 ps at tt (TDC 6.1, DAC 2.6, DCO of which the bias chain 2.4) | 15 ps (tt), 50 ps (stretch) | `model` bench, `model/noise_budget.py`, CI run | model, estimate from simulated sensitivities and device noise (`model/dco_noise.py` in the fit) |
+| 5% word step: settling, shortest period over the new one (tt, ss_hot, ff_cold) | 1.24 to 1.58 us, 0.952 | 5 us, 0.9 | `model` bench, CI run | model |
+| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -38.1, -38.4, -39.0 dBc | -35 dBc | `model` bench, CI run | model |
+| Integer jitter at 0.8 GHz, fractional at 15.9 x REF (tt, ss_hot, ff_cold) | 7.43, 7.26, 7.31 ps; 10.2, 8.7, 10.8 ps; budget 7.1 ps at tt (TDC 6.0, DAC 2.6, DCO of which the bias chain 2.4) | 15 ps (tt), 50 ps (stretch) | `model` bench, `model/noise_budget.py`, CI run | model, estimate from simulated sensitivities and device noise (`model/dco_noise.py` in the fit) |
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
@@ -91,7 +91,7 @@ The full list of rows not yet met is `signoff/pending`, which CI prints.
 | TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock at N = 8 and 15 | F = 0.37: 0.026 to 0.030 / 0.027 step; F = 1/64: 0.006 to 0.009 / 0.045 to 0.060 step (six listed misses) | 0.015 step | `tb/tb_fractional.sv` (Verilator), CI run | logic around the model package and the typical fit |
 | Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.39, +3.73, +1.85, +6.72 ns | 0 | `make timing` (not in CI) | Yosys netlist, buffered by repair_design |
 | Logic cells, area before the flow | 21,238 cells, 155,842 um2 | | `make timing` (not in CI) | Yosys netlist |
-| Logic bench and datapath testbenches | 254 cases passed, failures = 0, 6 listed misses | 0 | `tb/run.sh`, CI run | logic |
+| Logic bench and datapath testbenches, with a 1 ms Hold under Verilator | 254 cases passed, failures = 0, 6 listed misses | 0 | `tb/run.sh`, CI run | logic |
 
 
 ## 3 Using the repository
