@@ -316,10 +316,14 @@ the test or run that covers it now; "not built yet" marks what is pending.
        6.16), the step run started from a saved state in lock, and the
        settling run on the behavioural DCO and divider fitted at each corner.
        The full transistor settling run at tt is ``make loop-settle``.
+       Short REF cycles ahead of the divider's release, block benches from
+       saved states and without source breakpoints, and shorter fit
+       windows (design notes 1.16, 3.8, 4.16, 6.26, 7.44 and 7.47).
      - ``.ci/run`` prints its wall and CPU time. ``doc/ci_budget.rst`` gives
-       each bench's CPU minutes at each corner. The fresh-clone CI run of commit 259d115 spent 48 minutes in
-       its spec check and over 180 CPU minutes: the budget is not met yet
-       (``ci-budget`` and ``loop-ci-budget`` in ``signoff/pending``).
+       each bench's CPU minutes at each corner. The fresh-clone CI run of
+       commit 5c06e8e took 60.1 minutes and 293.2 CPU minutes, with no run
+       over 30 CPU minutes: the budget is not met yet (``ci-budget`` and
+       ``loop-ci-budget`` in ``signoff/pending``).
    * - D3
      - high
      - The top frequency after extraction at ``ss_hot`` may fall to 0.67
