@@ -19,8 +19,12 @@ machine), beside those of the run of commit 259d115 before the cuts of
 design notes 1.16, 3.8, 4.16 to 4.18, 6.26 and 7.44 to 7.47. All figures are
 schematic. The run of 5c06e8e printed 60.1 minutes of wall time and 293.2
 CPU minutes in all (spec check 43.7 minutes, faults check 14.3, the rest
-the build and ``tests/``), against 60.1 and 315.4 for commit d46bb5c, so CI
-is still over its budget (``ci-budget`` in ``signoff/pending``).
+the build and ``tests/``), against 60.1 and 315.4 for commit d46bb5c. The
+next fresh-clone run, of commit e314645, which changed only documents,
+printed 53.7 minutes and 281.7 CPU minutes (spec check 37.5, faults 13.8),
+with the loop bench at 40.4, 40.7 and 41.2 CPU minutes, so the figures of
+one commit spread by a few minutes with the machine's load. CI is still
+over its budget (``ci-budget`` in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1

@@ -68,7 +68,7 @@ The full list of rows not yet met is `signoff/pending`, which CI prints.
 | Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
-| Power of the analog blocks in lock at 0.8 GHz (tt, ss_hot, ff_cold) | 3.15, 3.06, 3.29 mW | 22 mW (tt) | `loop` bench, step run, CI run | schematic |
+| Power of the analog blocks in lock at 0.8 GHz (tt, ss_hot, ff_cold) | 3.15, 3.07, 3.29 mW | 22 mW (tt) | `loop` bench, step run, CI run | schematic |
 | Two-period phase step at 0.8 GHz, code change less the -16 it must give, samples after the step (tt, ss_hot, ff_cold) | 0, 0, 0 LSB; 12 at each | 1 LSB; 12 | `loop` bench, step run from a saved state, CI run | schematic |
 | Same step, DCO frequency change at the output buffer over the change the proportional gain asks for (tt, ss_hot, ff_cold) | 0.96, 0.99, 0.99 | 0.75 to 1.33 | `loop` bench, step run, CI run | schematic |
 | Same step with the fine bus reversed in the analog top (tt) | -7.41 | 0.75 to 1.33, must fail | `make loop-fault-fine`, not in CI (run loop_fault_fine_tt) | schematic, fine_dac before its gate filters |
