@@ -11,7 +11,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import waves  # noqa: E402
+import fit_dco  # noqa: E402
+import fit_file  # noqa: E402
 
 ROOT = Path.cwd()
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -397,8 +400,6 @@ def step_state(env, band, fine, gain, state, folder, cpu_total, points):
 
 def model_frequency(env, band, fine):
     """Frequency of the behavioural DCO at a code of the band in its table."""
-    sys.path.insert(0, str(ROOT / "model"))
-    import fit_dco
     try:
         points = fit_dco.read_points(env["dir"] / "dco_points.csv")
         a, b, c = fit_dco.fit_single_band(points, band)
@@ -891,8 +892,6 @@ def write_model_fit(path, env, band, samples, fine, frequency):
     `frequency` at `fine` (every band gets the same law; the run never
     leaves the band), ideal TDC thresholds, the DCO running from the first
     update, no noise."""
-    sys.path.insert(0, str(ROOT / "model"))
-    import fit_file
     a, b, c = quadratic([(code, 1 / hz) for code, hz in samples])
     law = (a + 1 / frequency - (a + fine * (b + c * fine)), b, c)
     values = dict(fref_hz=F_REF, temp_c=float(os.environ.get("SIGNOFF_TEMP", "25")), dco_temp_coeff=0.0,
