@@ -88,8 +88,9 @@ loop: all
 # result is recorded in the README.
 loop-settle: all
 	mkdir -p $(BUILD)/signoff
-	sed 's/^minutes = 60$$/minutes = 180/' signoff/semra.toml > $(BUILD)/signoff/loop_settle.toml
-	grep -q "^minutes = 180" $(BUILD)/signoff/loop_settle.toml
+	awk '/^name = /{loop = ($$0 == "name = \"loop\"")} loop && /^minutes = /{$$0 = "minutes = 180"} {print}' \
+	  signoff/semra.toml > $(BUILD)/signoff/loop_settle.toml
+	grep -A4 '^name = "loop"' $(BUILD)/signoff/loop_settle.toml | grep -q "^minutes = 180"
 	LOOP_SETTLE=compare LOOP_RUNS=settle \
 	  signoff sim $(BUILD)/signoff/loop_settle.toml loop --corner tt --out $(BUILD)/signoff/loop_settle_tt
 

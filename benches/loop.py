@@ -343,11 +343,15 @@ def band_fit(env, band, folder, cpu_total, points):
     middle, cpu = frequency_run(env, band, 512, state, "fine512", save_state=True)
     cpu_total[0] += cpu
     samples = [(512, middle)]
-    for fine in (256, 768):
-        frequency, cpu = frequency_run(env, band, fine, folder / f"b{band}_f{fine}", f"fine{fine}",
-                                       state_folder=state)
-        cpu_total[0] += cpu
-        samples.append((fine, frequency))
+    # both codes start from the same state, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {fine: pool.submit(frequency_run, env, band, fine, folder / f"b{band}_f{fine}", f"fine{fine}",
+                                  state_folder=state)
+                for fine in (256, 768)}
+        for fine, job in jobs.items():
+            frequency, cpu = job.result()
+            cpu_total[0] += cpu
+            samples.append((fine, frequency))
     samples.sort()
     points += [(band, fine, hz) for fine, hz in samples]
     return samples, state
@@ -1131,11 +1135,6 @@ def main():
     found = band_run(env, folder, cpu_fit)
     band, fine, gain = fit_band_for(env, settle_target, folder, cpu_fit, points, found, fits)
     settle_fit = (band, round(fine), gain)
-    step_fitted = None
-    if "step" in runs:
-        band, fine, gain = fit_band_for(env, STEP_N * F_REF, folder, cpu_fit, points, found, fits)
-        step_fitted = step_state(env, band, fine, gain, fits[band][1], folder, cpu_fit, points)
-        step_fitted["samples"] = fits[band][0]
     if "settle" in runs and settle_kind != "transistor":
         if not MMD_MODEL.exists():
             raise BenchError(f"{MMD_MODEL} is missing; run make models first")
@@ -1143,22 +1142,29 @@ def main():
     figure("band_768", settle_fit[0])
     figure("fine_768", settle_fit[1])
     figure("kdco_khz_768", round(settle_fit[2] / 1e3, 3))
-    if step_fitted:
-        figure("band_800", step_fitted["band"])
-        figure("fine_800", step_fitted["fine"])
-        figure("kdco_khz_800", round(step_fitted["kdco"] / 1e3, 3))
-    figure("fit_cpu_min", round(cpu_fit[0] / 60, 2))
 
-    # the two runs are single-threaded ngspice processes, so they run side by side
+    # The settling run starts as soon as its band is fitted, and the step
+    # run's fit and state run go on beside it. Each is a single-threaded
+    # ngspice process.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        step_job = pool.submit(step_run, env, step_fitted) if step_fitted else None
         # the behavioural phases swing to vring, as the ring does
         swing = waves.read_raw_last(fits[settle_fit[0]][1] / "state.raw")["xa.xdco.vring"]
         settle_job = (pool.submit(settle_run, env, settle_fit,
                                   "transistor" if settle_kind == "compare" else settle_kind, swing)
                       if "settle" in runs else None)
+        step_job = None
+        step_fitted = None
         if settle_kind == "compare":
             step_job = pool.submit(settle_run, env, settle_fit, "behavioural", swing, True)
+        elif "step" in runs:
+            band, fine, gain = fit_band_for(env, STEP_N * F_REF, folder, cpu_fit, points, found, fits)
+            step_fitted = step_state(env, band, fine, gain, fits[band][1], folder, cpu_fit, points)
+            step_fitted["samples"] = fits[band][0]
+            figure("band_800", step_fitted["band"])
+            figure("fine_800", step_fitted["fine"])
+            figure("kdco_khz_800", round(step_fitted["kdco"] / 1e3, 3))
+            step_job = pool.submit(step_run, env, step_fitted)
+        figure("fit_cpu_min", round(cpu_fit[0] / 60, 2))
         step = step_job.result() if step_job else None
         settle = settle_job.result() if settle_job else None
     if settle_kind == "compare":

@@ -8,9 +8,9 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -394,17 +394,26 @@ def noise_deck(setup, points, stop):
     return "\n".join(rows) + "\n"
 
 
+CHILD_CPU = threading.local()
+
+
 def run_deck(rundir, name, text):
     path = os.path.join(rundir, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=rundir,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(os.path.join(rundir, name + ".log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise NoiseError(f"ngspice exited with {result.returncode} on {name}")
+    log_path = os.path.join(rundir, name + ".log")
+    # other fits may run beside this one, so CPU time is taken from this
+    # child's own resource usage
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=rundir, stdout=handle,
+                                   stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    CHILD_CPU.seconds = getattr(CHILD_CPU, "seconds", 0.0) + usage.ru_utime + usage.ru_stime
+    with open(log_path) as handle:
+        output = handle.read()
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode != 0:
+        raise NoiseError(f"ngspice exited with {returncode} on {name}")
     if re.search(r"timestep too small|singular matrix|no such model|could not find|"
                  r"simulation\(s\) aborted|gmin stepping failed|source stepping failed",
                  output, re.I):
@@ -580,8 +589,8 @@ def generator_psd(rundir, n, output):
 def measure(header, netlist, band, code, rundir, vdd=None, ring_kicks=RING_KICKS,
             supply_kicks=SUPPLY_KICKS):
     """Measure the DCO's phase noise at one band and fine code; returns NoiseResult."""
-    started = time.process_time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.thread_time()
+    CHILD_CPU.seconds = 0.0
     bench = dco_bench()
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     os.makedirs(rundir, exist_ok=True)
@@ -672,9 +681,7 @@ def measure(header, netlist, band, code, rundir, vdd=None, ring_kicks=RING_KICKS
     if "ring" not in found or "main source" not in found:
         raise NoiseError("the noise runs lack the ring or the main source")
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (time.process_time() - started + after.ru_utime - before.ru_utime
-           + after.ru_stime - before.ru_stime)
+    cpu = time.thread_time() - started + CHILD_CPU.seconds
     return NoiseResult(band, code, carrier, power, offsets, terms, devices, isf_ring, isf_supply,
                        cpu)
 

@@ -7,6 +7,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -71,7 +72,11 @@ def log(text):
 #===============================================================================
 def run_deck(folder, name, text):
     folder = Path(folder)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # runs share the folder side by side, so the file is replaced whole and
+    # a starting ngspice never reads it half written
+    init = folder / f".spiceinit.{name}"
+    init.write_text(SPICEINIT)
+    os.replace(init, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as output:
         process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=output,
@@ -299,7 +304,15 @@ def remove_drift(plan, drift):
 def fit_dco(env):
     """Bank fit, temperature drift and DAC time constant at the corner."""
     plan = dco_plan()
-    edges, cpu = dco_deck(env, plan, "dco_fit")
+    # The warm run repeats the first segment at a second temperature. It
+    # needs nothing from the main run, so the two run side by side.
+    first = plan[0]
+    drift_plan = [dict(first)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        main_job = pool.submit(dco_deck, env, plan, "dco_fit")
+        warm_job = pool.submit(dco_deck, env, drift_plan, "dco_warm", env["temp"] + DRIFT_DEGREES)
+        edges, cpu = main_job.result()
+        warm_edges, used = warm_job.result()
     drift = start_drift(edges, 0.0, plan[0]["end"])
     remove_drift(plan, drift)
     log(f"start drift: {drift['share'] * 100:.3f}% of the period, time constant "
@@ -314,11 +327,7 @@ def fit_dco(env):
     after = edges[(edges > step["start"]) & (edges < step["end"])]
     dac = dac_response(before[-4:], after, step["start"])
 
-    # The warm run repeats the first segment, and each run's final period
-    # is taken from its own fitted start drift.
-    first = plan[0]
-    drift_plan = [dict(first, edges=None)]
-    warm_edges, used = dco_deck(env, drift_plan, "dco_warm", temp=env["temp"] + DRIFT_DEGREES)
+    # each run's final period is taken from its own fitted start drift
     log(f"DCO run {cpu / 60:.2f}, warm run {used / 60:.2f} CPU minutes")
     cpu += used
     warm = start_drift(warm_edges, 0.0, first["end"])
@@ -552,14 +561,18 @@ def fit_corner(env, out):
     fit = dict(table=table)
     measured = {b: hz for b, x, hz in dco["points"] if x == 512}
     band = min(measured, key=lambda b: abs(measured[b] - 0.8e9))
-    tdc = fit_tdc(env, band, measured[band], dco["start"])
     try:
         noise_band, code = fit_file.band_for(dict(table=table), 0.8e9)
     except fit_file.FitError:
         noise_band, code = band, 1023
         log(f"no band reaches 0.8 GHz within its fine span; the DCO noise is taken at band {band}, "
             "fine 1023")
-    noise = dco_noise(env, noise_band, round(code))
+    # the TDC run and the noise run both start from the DCO fit alone
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tdc_job = pool.submit(fit_tdc, env, band, measured[band], dco["start"])
+        noise_job = pool.submit(dco_noise, env, noise_band, round(code))
+        tdc = tdc_job.result()
+        noise = noise_job.result()
     values = dict(fref_hz=50e6, temp_c=env["temp"], dco_temp_coeff=dco["temp_coeff"],
                   dco_tau_ps=dco["dac"]["tau_s"] * 1e12, dco_start_ps=NOMINAL["dco_start_ps"],
                   dco_start_drift=-dco["start"]["share"], dco_start_tau_ps=dco["start"]["tau_s"] * 1e12,
