@@ -1399,6 +1399,27 @@ typical corner unless a note says otherwise.
    save about 8 ns of each, 4% of the fit. The fit was left as it was.
 
 
+6.28 Fit runs and the settling run side by side
+   The bench made its fit's runs one after another, and both closed-loop
+   runs waited for the step state. The fine 256 and 768 runs start from the
+   same saved state, and the settling run needs only the fit of its own
+   band. The two fine runs now go side by side, and the settling run starts
+   as soon as its band is fitted, while the step run's fit and state run
+   go on beside it. At tt every figure printed the same as in the CI run of
+   commit b274646, CPU figures aside (run par_loop_tt, outside CI, beside
+   two to four other runs). The bench took 10.7 minutes of wall time there
+   against 13.2 in the CI run, where eight runs shared the machine. At
+   ss_hot, where the step needs a second band, its fit now overlaps the
+   settling run too.
+
+6.29 Time-out of make loop-settle
+   ``make loop-settle`` gives the loop bench three hours in a copy of the
+   configuration, but it changed the line ``minutes = 60``, which by then
+   was the model bench's, and the loop bench kept its 100 minutes. The
+   target now changes the minutes line of the loop bench's own entry and
+   checks it there.
+
+
 7 Model
 -------
 
@@ -2329,3 +2350,15 @@ a lock flag that drops after it was first raised is a failure too.
    ff_cold`` read -27.88 dBc against -35 (16.2 CPU minutes), so the row
    catches the fault at ff_cold as it did at tt (-30.3 dBc) and ss_hot
    (-28.47 dBc in the CI run).
+
+7.51 Fit runs side by side
+   The fit made its four runs one after another. The warm run needs nothing
+   from the DCO run, and the TDC run and the noise run need only the DCO
+   fit, so each pair now runs side by side. Runs that share the fit's
+   folder replace ``.spiceinit`` whole, so that a starting ngspice never
+   reads it half written. The noise tool took its CPU time from the usage
+   of all the process's children, which would now count the TDC run too,
+   and takes it from its own children instead. At tt every model figure
+   printed the same as in the CI run of commit b274646, CPU figures aside,
+   and the bench took 4.5 minutes of wall time against 6.2 there (run
+   par_model_tt, outside CI, beside two to four other runs).
