@@ -12,19 +12,26 @@ SEMRA CI time budget
 CI runs ``signoff run`` on ``signoff/semra.toml``, which runs every bench at
 the three corners, about eight ngspice runs at a time, one thread each. CI
 must take at most 45 minutes on 8 cores and 180 CPU minutes in all, and no
-ngspice run may take more than 30 CPU minutes. The table below gives each
-bench's CPU minutes at each corner as the bench printed them in the
-fresh-clone CI run of commit 5c06e8e (empty HOME, nothing else on the
-machine), beside those of the run of commit 259d115 before the cuts of
-design notes 1.16, 3.8, 4.16 to 4.18, 6.26 and 7.44 to 7.47. All figures are
-schematic. The run of 5c06e8e printed 60.1 minutes of wall time and 293.2
-CPU minutes in all (spec check 43.7 minutes, faults check 14.3, the rest
-the build and ``tests/``), against 60.1 and 315.4 for commit d46bb5c. The
-next fresh-clone run, of commit e314645, which changed only documents,
-printed 53.7 minutes and 281.7 CPU minutes (spec check 37.5, faults 13.8),
-with the loop bench at 40.4, 40.7 and 41.2 CPU minutes, so the figures of
-one commit spread by a few minutes with the machine's load. CI is still
-over its budget (``ci-budget`` in ``signoff/pending``).
+ngspice run may take more than 30 CPU minutes.
+
+The fresh-clone CI run of commit b274646 (empty HOME, nothing else on the
+machine for its first 18 minutes, then two bench runs outside CI beside it)
+took 24.7 minutes of wall time and 122.8 CPU minutes in all: spec check
+17.2 minutes, faults check 6.4, the rest the build and ``tests/``. The next
+fresh-clone run, of commit 7a8e266, whose loop and model benches make their
+independent runs side by side (design notes 6.28 and 7.51), took 27.8
+minutes and 149.3 CPU minutes (spec check 21.7, faults 4.9). Its spec check
+shared the machine for its first 14 minutes with the two transistor runs of
+``make loop-settle``, so its CPU figures are high against the first run's.
+Both printed the same figure for every row. CI is within its budget on this
+machine, and the longest single run, a settling run, took 9.7 CPU minutes.
+
+The table below gives each bench's CPU minutes at each corner as the bench
+printed them in the run of commit b274646, beside those of the run of commit
+5c06e8e on the machine of the earlier runs. The benches did the same
+simulations in both, and that machine took 2.2 to 2.5 times the CPU time for
+each, so its CI took 54 to 60 minutes and 282 to 293 CPU minutes. All
+figures are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -33,54 +40,56 @@ over its budget (``ci-budget`` in ``signoff/pending``).
      - tt
      - ss_hot
      - ff_cold
-     - Before (tt, ss_hot, ff_cold)
+     - Earlier machine (tt, ss_hot, ff_cold)
    * - ``dco`` (192 points, two common-mode starts, two starts from en and
        the logic-supply ripple case)
-     - 7.5
-     - 7.4
-     - 7.7
-     - 8.2, 8.2, 8.8
+     - 3.4
+     - 3.3
+     - 3.5
+     - 7.5, 7.4, 7.7
    * - ``tdc`` (band search, calibration, 104-reference sweep with the real
        divider and fill run, both from the calibration's state)
-     - 8.7
-     - 8.7
-     - 12.8
-     - 11.2, 10.9, 16.1
+     - 3.9
+     - 3.9
+     - 5.7
+     - 8.7, 8.7, 12.8
    * - ``mmd`` (top DCO frequency, then moduli 5 to 20 and the crossing
        sequence at 1.1 times it)
-     - 2.1
-     - 2.0
-     - 2.6
-     - 2.1, 2.0, 2.8
+     - 0.7
+     - 0.7
+     - 0.9
+     - 2.1, 2.0, 2.6
    * - ``model`` (fits with the DCO noise run, then 23 model runs)
-     - 13.4 (noise 1.8)
-     - 12.4 (noise 1.8)
-     - 14.9 (noise 1.8)
-     - 14.2, 13.2, 15.8
+     - 5.3 (noise 0.7)
+     - 5.0 (noise 0.7)
+     - 6.0 (noise 0.8)
+     - 13.4, 12.4, 14.9
    * - ``loop`` (fit, step run, behavioural settling run; section 2)
-     - 42.9 (6.1, 12.3, 24.5)
-     - 44.5 (10.9, 11.3, 22.3)
-     - 48.8 (7.6, 14.8, 26.5)
-     - 50.4, 52.4, 56.6
+     - 17.4 (2.8, 5.5, 9.0)
+     - 17.6 (4.4, 5.0, 8.2)
+     - 18.6 (2.9, 6.0, 9.7)
+     - 42.9, 44.5, 48.8
 
-The benches sum to 236 CPU minutes, the loop bench alone to 136. The
+The benches sum to 96 CPU minutes, the loop bench alone to 54. The
 ``bias``, ``d2s`` and ``clk_switch`` decks were not run, because no row
-uses them. The ``logic`` bench (``tb/run.sh``, Icarus and Verilator) and its
-planted fault take about 6 CPU minutes each, and ``tests/`` under 1 minute;
-the ``model`` bench runs once more at each corner for the model-row fault,
-about 41 CPU minutes. The plan's shares are dco 4, tdc 5, mmd 1, model 8
-and loop 15 CPU minutes a corner, and logic 3. The spec check's wall time is
-set by the loop bench, whose fit comes before its two side-by-side runs and
-which ended 35 to 44 minutes after the spec check began on the loaded
-machine. The faults check comes after it and is set by the three model
-runs.
+uses them. The ``logic`` bench (``tb/run.sh``, Icarus and Verilator) took
+4.0 CPU minutes in a run of its own beside one other, and its planted fault
+reruns it. The ``model`` bench runs once more at each corner for the
+model-row fault, about 17 CPU minutes. The plan's shares are dco 4, tdc 5,
+mmd 1, model 8 and loop 15 CPU minutes a corner, and logic 3, so the loop
+bench alone stays above its share. The spec check's wall time is set by the
+loop bench: its fit, then the settling run, with the step run's fit and the
+step run beside it. The faults check comes after it and is set by the three
+model runs.
 
 2 The loop bench
 ----------------
 
-The loop bench makes its runs in the order below. The step run and the
-settling run go side by side, so the bench's wall time is the fit's plus the
-longer of the two. Ahead of the divider's release both closed-loop runs use
+The figures of this section and the next were taken on the machine of the
+earlier CI runs, 2.2 to 2.5 times slower a run than that of section 1. The
+loop bench makes its runs in the order below. The settling run starts as
+soon as its band is fitted, and the step run's fit and the step run go on
+beside it (design note 6.28). Ahead of the divider's release both closed-loop runs use
 short REF cycles, which only step the logic through its start, and each
 differs from a regular cycle by whole DCO periods (design note 6.26).
 
@@ -151,9 +160,10 @@ and the 12 samples after the step need (design note 6.25). No single run is
 over 30 minutes.
 
 The whole settling run on transistors is not in CI: ``make loop-settle``
-made it at tt in 72.7 CPU minutes, beside a behavioural run with the same
-waits that took 78.8 CPU minutes to its 200-cycle bound without locking (run
-loop_settle_tt, design notes 6.23 and 6.24).
+made it at tt in 34.7 CPU minutes on the machine of section 1, its last 15
+minutes beside a CI run, which is over the 30 that one run may take in CI.
+The behavioural run beside it, with the same waits, took 11.7 (run
+loop_settle_tt of commit 7e01261, design note 6.30).
 
 3 What sets the loop's time
 ---------------------------

@@ -1420,6 +1420,28 @@ typical corner unless a note says otherwise.
    checks it there.
 
 
+6.30 Whole settling run on transistors with the revised TDC cell
+   ``make loop-settle`` was run again at tt on the benches of commit
+   7e01261, with the revised TDC cell (run loop_settle_tt, outside CI). The
+   transistor run's first used sample read 16.5 steps and the lock flag came
+   1.88 us after the loop close. Over the 64 samples that set the flag the
+   rms phase error was 0.655 LSB and the frequency error 244.8 ppm, against
+   200. Across that window the fine code still fell from 482 to 471 as the
+   loop followed the ring's own slow drift (note 6.16), so the figure again
+   holds the tail of the pull-in. The run took 34.7 CPU minutes, its last
+   15 minutes beside a CI run.
+
+   The behavioural run beside it, with the same product waits, now locks:
+   first sample 15.5 steps, flag 1.92 us after the loop close, 0.541 LSB and
+   173.9 ppm, 11.7 CPU minutes. Sample for sample its phase error lies
+   within 1 step of the transistor run's (0.36 step on average over 95
+   samples), and its fine code about 10 codes above, which is the 0.15% by
+   which the transistor ring runs above the fitted one. The run of note
+   6.24, which never locked, was made with the earlier TDC cell, and the
+   logic and the benches have changed since as well, so which change cured
+   it was not isolated.
+
+
 7 Model
 -------
 

@@ -321,9 +321,11 @@ the test or run that covers it now; "not built yet" marks what is pending.
        windows (design notes 1.16, 3.8, 4.16, 6.26, 7.44 and 7.47).
      - ``.ci/run`` prints its wall and CPU time. ``doc/ci_budget.rst`` gives
        each bench's CPU minutes at each corner. The fresh-clone CI run of
-       commit 5c06e8e took 60.1 minutes and 293.2 CPU minutes, with no run
-       over 30 CPU minutes: the budget is not met yet (``ci-budget`` and
-       ``loop-ci-budget`` in ``signoff/pending``).
+       commit b274646 took 24.7 minutes and 122.8 CPU minutes, and that of
+       commit 7a8e266, with independent runs side by side (design notes
+       6.28 and 7.51) and two other runs beside it, 27.8 and 149.3, with no
+       run over 30 CPU minutes. On the machine of the earlier runs the same
+       benches took 54 to 60 minutes and 282 to 293 CPU minutes.
    * - D3
      - high
      - The top frequency after extraction at ``ss_hot`` may fall to 0.67
@@ -451,7 +453,7 @@ the test or run that covers it now; "not built yet" marks what is pending.
      - high
      - The revised budget added up to 193 to 225 CPU minutes.
      - Lean fits and runs, the transistor settling run outside CI.
-     - ``.ci/run`` prints its CPU total, and ``doc/ci_budget.rst``. Not met yet: see D2.
+     - ``.ci/run`` prints its CPU total, and ``doc/ci_budget.rst``. Met on this machine: see D2.
    * - D18
      - medium
      - An extracted top band that reaches 0.8 GHz only at the end of its

@@ -39,9 +39,9 @@ logic reads drives a kit buffer input (`cells/semra_analog.spice`).
 
 The table below gives the figures measured so far, each with the run that made it. All circuit
 figures are schematic (no block is drawn yet), at the typical corner unless noted; the loop-gain
-figures are model. "CI run" is the fresh-clone run of `.ci/run` on commit 5c06e8e (8 cores, empty
+figures are model. "CI run" is the fresh-clone run of `.ci/run` on commit 7a8e266 (8 cores, empty
 HOME), whose `signoff run` made every bench at tt, ss_hot and ff_cold; other runs name their
-command. The loop runs named `loop_*` came from `signoff sim signoff/semra.toml loop --corner CORNER
+command. It took 27.8 minutes and 149.3 CPU minutes (`doc/ci_budget.rst`). The loop runs named `loop_*` came from `signoff sim signoff/semra.toml loop --corner CORNER
 --out build/signoff/RUN` with the TDC cell before its revision (design note 4.11).
 The full list of rows not yet met is `signoff/pending`, which CI prints.
 
@@ -76,8 +76,8 @@ The full list of rows not yet met is `signoff/pending`, which CI prints.
 | Settling run at N + F = 15.37: rms phase error over the 64 cycles that set the lock flag (tt, ss_hot, ff_cold) | 0.50, 0.52, 0.49 LSB | 1 LSB | `loop` bench, settling run, CI run | behavioural DCO and divider, the rest schematic |
 | Settling run: frequency error over the same cycles, lock flag (tt, ss_hot, ff_cold) | 133, 137, 111 ppm, 1 at each | 200 ppm, 1 | `loop` bench, settling run, frequency at the output buffer ahead of the clock switch, CI run | behavioural DCO and divider, the rest schematic |
 | Settling run: first phase error, lock flag after loop close (tt, ss_hot, ff_cold) | 14.5, 14.5, 13.5 LSB; 1.94, 1.92, 1.94 us | | `loop` bench, settling run, CI run | behavioural DCO and divider, the rest schematic |
-| Whole settling run on transistors at tt: first error, lock flag after loop close, rms error, frequency error | 13.5 LSB, 1.70 us, 0.84 LSB, 395 ppm | 1 LSB, 200 ppm | `make loop-settle`, not in CI (run loop_settle_tt, 72.7 CPU min) | schematic |
-| Behavioural settling run with the transistor run's waits (tt) | no lock in 200 cycles, first error 24.5 LSB | | `make loop-settle`, the same run | behavioural DCO and divider, the rest schematic |
+| Whole settling run on transistors at tt: first error, lock flag after loop close, rms error, frequency error | 16.5 LSB, 1.88 us, 0.655 LSB, 244.8 ppm (frequency missed, the tail of the pull-in, design note 6.30) | 1 LSB, 200 ppm | `make loop-settle`, not in CI (run loop_settle_tt of commit 7e01261, 34.7 CPU min) | schematic |
+| Behavioural settling run with the transistor run's waits (tt): first error, lock flag after loop close, rms error, frequency error | 15.5 LSB, 1.92 us, 0.541 LSB, 173.9 ppm; within 1 LSB of the transistor run at every sample | | `make loop-settle`, the same run | behavioural DCO and divider, the rest schematic |
 | Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
 | Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.98 to 1.01, 1.01 to 1.04, 1.02 to 1.03 MHz; 1.80 to 1.96 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, CI run | model, fitted to schematic block runs |
 | Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 11.9 to 12.0, 11.9 to 12.0, 11.9 to 12.4 us | 25 us | `model` bench, CI run | model |
@@ -105,7 +105,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the logic and runs the `loop` bench at the typical corner as CI does: the DCO fit, the step run on transistors from a saved state, the settling run with the behavioural DCO and divider, and the model's step run for the agreement |
-| `make loop-settle` | The whole settling run on transistors at the typical corner beside a behavioural one from the same start, outside CI (about 75 CPU minutes each). It makes no step run, so `signoff sim` reports the step rows as not measured and the target ends with an error |
+| `make loop-settle` | The whole settling run on transistors at the typical corner beside a behavioural one from the same start, outside CI (35 and 12 CPU minutes in run loop_settle_tt of commit 7e01261). It makes no step run, so `signoff sim` reports the step rows as not measured and the target ends with an error |
 | `make loop-fault-fine` | The step run in a copy whose analog top reverses the fine bus (`tests/faults/fine_bus_reversed.patch`), outside CI; `step_correction` must fail |
 | `python3 model/dco_noise.py --band B --code C` | DCO phase noise by device group from `.noise` and the ISF, inside a signoff command bench (or with `--header` and `--netlist`) |
 | `make model` | Builds the real-number model around the logic (`semra_model_top`) with Verilator, once; the `model` bench reads its fit at run time |
