@@ -14,23 +14,28 @@ the three corners, about eight ngspice runs at a time, one thread each. CI
 must take at most 45 minutes on 8 cores and 180 CPU minutes in all, and no
 ngspice run may take more than 30 CPU minutes.
 
-The fresh-clone CI run of commit b274646 (empty HOME, nothing else on the
-machine for its first 18 minutes, then two bench runs outside CI beside it)
-took 24.7 minutes of wall time and 122.8 CPU minutes in all: spec check
-17.2 minutes, faults check 6.4, the rest the build and ``tests/``. The next
-fresh-clone run, of commit 7a8e266, whose loop and model benches make their
-independent runs side by side (design notes 6.28 and 7.51), took 27.8
-minutes and 149.3 CPU minutes (spec check 21.7, faults 4.9). Its spec check
-shared the machine for its first 14 minutes with the two transistor runs of
-``make loop-settle``, so its CPU figures are high against the first run's.
-Both printed the same figure for every row. CI is within its budget on this
-machine, and the longest single run, a settling run, took 9.7 CPU minutes.
+The fresh-clone CI run of commit 3966381 (empty HOME, nothing else on the
+machine) took 24.8 minutes of wall time and 131.0 CPU minutes in all: spec
+check 17.4 minutes, faults check 6.2, the rest the build and ``tests/``.
+The longest single run, the settling run at ff_cold, took 10.4 CPU minutes.
+CI is within its budget on this machine.
+
+The run of commit b274646, before the loop and model benches made their
+independent runs side by side (design notes 6.28 and 7.51), took 24.7
+minutes and 122.8 CPU minutes (spec check 17.2, faults 6.4), with two bench
+runs outside CI beside it for its last 7 minutes. In CI the side-by-side
+runs put more runs on the machine than it has cores, so they saved no wall
+time and cost about 7% more CPU time. They shorten a bench run alone, as
+while designing. The run of commit 7a8e266 took 27.8 and 149.3, because
+the two transistor runs of ``make loop-settle`` shared the machine for the
+first 14 minutes of its spec check. All three printed the same figure for
+every row.
 
 The table below gives each bench's CPU minutes at each corner as the bench
-printed them in the run of commit b274646, beside those of the run of commit
-5c06e8e on the machine of the earlier runs. The benches did the same
-simulations in both, and that machine took 2.2 to 2.5 times the CPU time for
-each, so its CI took 54 to 60 minutes and 282 to 293 CPU minutes. All
+printed them in the run of commit 3966381, beside those of the run of
+commit 5c06e8e on the machine of the earlier runs. The benches did the same
+simulations in both, and that machine took 2.2 to 2.5 times the CPU time
+for each, so its CI took 54 to 60 minutes and 282 to 293 CPU minutes. All
 figures are schematic.
 
 .. list-table::
@@ -43,14 +48,14 @@ figures are schematic.
      - Earlier machine (tt, ss_hot, ff_cold)
    * - ``dco`` (192 points, two common-mode starts, two starts from en and
        the logic-supply ripple case)
-     - 3.4
-     - 3.3
-     - 3.5
+     - 2.9
+     - 2.9
+     - 3.0
      - 7.5, 7.4, 7.7
    * - ``tdc`` (band search, calibration, 104-reference sweep with the real
        divider and fill run, both from the calibration's state)
-     - 3.9
-     - 3.9
+     - 3.5
+     - 3.3
      - 5.7
      - 8.7, 8.7, 12.8
    * - ``mmd`` (top DCO frequency, then moduli 5 to 20 and the crossing
@@ -60,22 +65,22 @@ figures are schematic.
      - 0.9
      - 2.1, 2.0, 2.6
    * - ``model`` (fits with the DCO noise run, then 23 model runs)
-     - 5.3 (noise 0.7)
-     - 5.0 (noise 0.7)
-     - 6.0 (noise 0.8)
+     - 6.1 (noise 1.1)
+     - 5.5 (noise 1.0)
+     - 6.9 (noise 0.8)
      - 13.4, 12.4, 14.9
    * - ``loop`` (fit, step run, behavioural settling run; section 2)
-     - 17.4 (2.8, 5.5, 9.0)
-     - 17.6 (4.4, 5.0, 8.2)
-     - 18.6 (2.9, 6.0, 9.7)
+     - 17.8 (2.0, 5.9, 9.9)
+     - 18.6 (3.8, 5.5, 9.2)
+     - 20.6 (3.2, 6.9, 10.4)
      - 42.9, 44.5, 48.8
 
-The benches sum to 96 CPU minutes, the loop bench alone to 54. The
+The benches sum to 99 CPU minutes, the loop bench alone to 57. The
 ``bias``, ``d2s`` and ``clk_switch`` decks were not run, because no row
 uses them. The ``logic`` bench (``tb/run.sh``, Icarus and Verilator) took
 4.0 CPU minutes in a run of its own beside one other, and its planted fault
 reruns it. The ``model`` bench runs once more at each corner for the
-model-row fault, about 17 CPU minutes. The plan's shares are dco 4, tdc 5,
+model-row fault, about 18 CPU minutes. The plan's shares are dco 4, tdc 5,
 mmd 1, model 8 and loop 15 CPU minutes a corner, and logic 3, so the loop
 bench alone stays above its share. The spec check's wall time is set by the
 loop bench: its fit, then the settling run, with the step run's fit and the

@@ -1410,7 +1410,11 @@ typical corner unless a note says otherwise.
    two to four other runs). The bench took 10.7 minutes of wall time there
    against 13.2 in the CI run, where eight runs shared the machine. At
    ss_hot, where the step needs a second band, its fit now overlaps the
-   settling run too.
+   settling run too. In the CI run of commit 3966381, where these runs and
+   those of note 7.51 put more runs on the machine than it has cores, the
+   bench took 13.6 to 14.4 minutes and the whole CI the same wall time as
+   before (24.8 minutes against 24.7) with about 7% more CPU time, so the
+   change serves a bench run alone, as while designing.
 
 6.29 Time-out of make loop-settle
    ``make loop-settle`` gives the loop bench three hours in a copy of the

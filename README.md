@@ -39,9 +39,9 @@ logic reads drives a kit buffer input (`cells/semra_analog.spice`).
 
 The table below gives the figures measured so far, each with the run that made it. All circuit
 figures are schematic (no block is drawn yet), at the typical corner unless noted; the loop-gain
-figures are model. "CI run" is the fresh-clone run of `.ci/run` on commit 7a8e266 (8 cores, empty
+figures are model. "CI run" is the fresh-clone run of `.ci/run` on commit 3966381 (8 cores, empty
 HOME), whose `signoff run` made every bench at tt, ss_hot and ff_cold; other runs name their
-command. It took 27.8 minutes and 149.3 CPU minutes (`doc/ci_budget.rst`). The loop runs named `loop_*` came from `signoff sim signoff/semra.toml loop --corner CORNER
+command. It took 24.8 minutes and 131.0 CPU minutes (`doc/ci_budget.rst`). The loop runs named `loop_*` came from `signoff sim signoff/semra.toml loop --corner CORNER
 --out build/signoff/RUN` with the TDC cell before its revision (design note 4.11).
 The full list of rows not yet met is `signoff/pending`, which CI prints.
 
