@@ -28,8 +28,14 @@ runs put more runs on the machine than it has cores, so they saved no wall
 time and cost about 7% more CPU time. They shorten a bench run alone, as
 while designing. The run of commit 7a8e266 took 27.8 and 149.3, because
 the two transistor runs of ``make loop-settle`` shared the machine for the
-first 14 minutes of its spec check. All three printed the same figure for
-every row.
+first 14 minutes of its spec check. The run of commit 2aa53da, which
+changed only documents after commit 3966381 and had the machine to itself,
+took 32.9 minutes and 173.3 CPU minutes (spec check 24.1, faults 7.5). Every
+bench took about 35% more CPU time there than in the run of 3966381,
+including those whose simulations did not change, so the machine's own
+speed moves these figures by that much from run to run, and the budget is
+met with 4% to spare in the slowest run. All four printed the same figure
+for every row.
 
 The table below gives each bench's CPU minutes at each corner as the bench
 printed them in the run of commit 3966381, beside those of the run of

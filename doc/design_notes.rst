@@ -1446,6 +1446,18 @@ typical corner unless a note says otherwise.
    it was not isolated.
 
 
+6.31 Settling run at a coarser step cap
+   The behavioural DCO's phase is exact at any step (note 6.6), so the
+   settling run's 26 ps cap was tried at 52 ps on a copy of the tt deck of
+   run par_loop_tt (outside CI, beside one other run). It took 46,327 time
+   points against 85,806 but 8.5 CPU minutes against 9.2, because the
+   transistor parts then needed more Newton iterations a point. The
+   logic's debug words and the lock flag's time moved, and the output
+   frequency over 1.5 to 2.1 us read 83 ppm off the 26 ps run. The same
+   deck with no cap ran slower than either and was stopped at 1.6 us. The
+   cap stays at 50 steps a period.
+
+
 7 Model
 -------
 

@@ -321,7 +321,8 @@ the test or run that covers it now; "not built yet" marks what is pending.
        windows (design notes 1.16, 3.8, 4.16, 6.26, 7.44 and 7.47).
      - ``.ci/run`` prints its wall and CPU time. ``doc/ci_budget.rst`` gives
        each bench's CPU minutes at each corner. The fresh-clone CI run of
-       commit 3966381 took 24.8 minutes and 131.0 CPU minutes, with no run
+       commit 3966381 took 24.8 minutes and 131.0 CPU minutes, and that of
+       commit 2aa53da, with the same benches, 32.9 and 173.3, with no run
        over 30 CPU minutes. On the machine of the earlier runs the same
        benches took 54 to 60 minutes and 282 to 293 CPU minutes.
    * - D3
