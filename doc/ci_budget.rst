@@ -25,8 +25,9 @@ independent runs side by side (design notes 6.28 and 7.51), took 24.7
 minutes and 122.8 CPU minutes (spec check 17.2, faults 6.4), with two bench
 runs outside CI beside it for its last 7 minutes. In CI the side-by-side
 runs put more runs on the machine than it has cores, so they saved no wall
-time and cost about 7% more CPU time. They shorten a bench run alone, as
-while designing. The run of commit 7a8e266 took 27.8 and 149.3, because
+time. The CPU time rose from 122.8 to 131.0 minutes, which lies within the
+spread between runs of one commit given below, so no cost of theirs was
+shown either way. They shorten a bench run alone, as while designing. The run of commit 7a8e266 took 27.8 and 149.3, because
 the two transistor runs of ``make loop-settle`` shared the machine for the
 first 14 minutes of its spec check. The run of commit 2aa53da, which
 changed only documents after commit 3966381 and had the machine to itself,

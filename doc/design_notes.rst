@@ -1413,8 +1413,10 @@ typical corner unless a note says otherwise.
    settling run too. In the CI run of commit 3966381, where these runs and
    those of note 7.51 put more runs on the machine than it has cores, the
    bench took 13.6 to 14.4 minutes and the whole CI the same wall time as
-   before (24.8 minutes against 24.7) with about 7% more CPU time, so the
-   change serves a bench run alone, as while designing.
+   before (24.8 minutes against 24.7). Its CPU time, 131.0 minutes against
+   122.8, lies within the spread of about 35% between CI runs of one commit
+   on this machine. The change serves a bench run alone, as while
+   designing.
 
 6.29 Time-out of make loop-settle
    ``make loop-settle`` gives the loop bench three hours in a copy of the
