@@ -1,7 +1,7 @@
 *------------------------------------------------------------------------------
-* bias.spice  constant-gm current reference with start-up
+* bias.spice  PTAT plus CTAT current reference with start-up
 *------------------------------------------------------------------------------
-.subckt bias vdda vssa en pbias nbias
+.subckt bias vdda vssa en pbias nbias ctat=9
 
 *------------------------------------------------------------------------------
 * Enable
@@ -10,47 +10,57 @@ xinvp   enb   en    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15           
 xinvn   enb   en    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic only
 
 *------------------------------------------------------------------------------
-* Constant-gm core, 20 uA a branch
+* PTAT core, 20 uA a branch
 *------------------------------------------------------------------------------
-* The pair runs in weak inversion at 2.5 uA a finger, so xn3 below still
-* sinks its share with only pbias (about 0.25 V) across it. Every multiplied
-* device repeats m as mult, because the mismatch model reads only mult.
 xp1     ncore pcore vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=8 mult=8       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; low density keeps Vsd margin
 xp2     pcore pcore vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=8 mult=8       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; matches xp1
 xn1     ncore ncore vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=2    m=8 mult=8       ad=1.16  as=1.16  pd=8.58 ps=8.58 ; weak inversion, low Vdsat
 xn2     pcore ncore src   vssa  sky130_fd_pr__nfet_01v8 w=4    l=2    m=32 mult=32     ad=1.16  as=1.16  pd=8.58 ps=8.58 ; K = 4 against xn1
-xrs     src   vssa  vssa        sky130_fd_pr__res_high_po_1p41 l=10.8                                                     ; sets 10 uA a unit at tt
+xrs     src   vssa  vssa        sky130_fd_pr__res_xhigh_po_1p41 l=1.87                                                      ; PTAT term
 
 *------------------------------------------------------------------------------
-* nbias output, 40 uA into four units
+* CTAT core, 20 uA
 *------------------------------------------------------------------------------
-* xp3 has 15 fingers rather than 16 to cancel the channel-length error of
-* the output chain, which puts the nbias unit at 10 uA with 1.15 V drain.
-xp3     nbias pcore vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=15 mult=15     ad=0.58  as=0.58  pd=4.58 ps=4.58 ; trimmed ratio
-xn4     nbias nbias vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    m=4 mult=4       ad=0.29  as=0.29  pd=2.58 ps=2.58 ; nbias unit, 10 uA each
+xp5     cgate pcore vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=8                     ad=0.58  as=0.58  pd=4.58 ps=4.58 ; PTAT bias of xn5
+xn5     cgate vctat vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=1    m=16 mult=16     ad=0.29  as=0.29  pd=2.58 ps=2.58 ; deep weak inversion
+xn6     pctat cgate vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    m=2 mult=2       ad=0.29  as=0.29  pd=2.58 ps=2.58 ; strong inversion, low loop gain
+xp6     pctat pctat vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=8 mult=8       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; matches xp2
+xp7     vctat pctat vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=8 mult=8       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; copy of xp6
+xrc     vctat vssa  vssa        sky130_fd_pr__res_generic_nd w=0.5 l=100                                                      ; CTAT term
+xcc     vssa  cgate vssa  vssa  sky130_fd_pr__nfet_01v8 w=10   l=10   m=1 mult=1    ad=2.9   as=2.9   pd=20.58 ps=20.58 ; loop compensation
 
 *------------------------------------------------------------------------------
-* pbias output, 40 uA from four units
+* Sum
 *------------------------------------------------------------------------------
-xn3     pbias ncore vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=2    m=16 mult=16     ad=1.16  as=1.16  pd=8.58 ps=8.58 ; twice xn1
+xp3     nsum  pcore vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m={16-ctat} mult={16-ctat} ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PTAT share
+xp8     nsum  pctat vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m={ctat} mult={ctat} ad=0.58 as=0.58 pd=4.58 ps=4.58 ; CTAT share
+xn8     nsum  nsum  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=2    m=64 mult=64     ad=1.16  as=1.16  pd=8.58 ps=8.58 ; weak inversion, low Vdsat
+
+*------------------------------------------------------------------------------
+* Outputs
+*------------------------------------------------------------------------------
+xn3     pbias nsum  vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=2    m=64 mult=64     ad=1.16  as=1.16  pd=8.58 ps=8.58 ; copy of xn8
 xp4     pbias pbias vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=4 mult=4       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; pbias unit, 10 uA each
+xp9     nbias pbias vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=4 mult=4       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; copy of xp4
+xn4     nbias nbias vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    m=4 mult=4       ad=0.29  as=0.29  pd=2.58 ps=2.58 ; nbias unit, 10 uA each
 
 *------------------------------------------------------------------------------
 * Off state
 *------------------------------------------------------------------------------
 xoffp1  pcore en    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
 xoffp2  pbias en    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
+xoffp3  pctat en    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
 xoffn1  ncore enb   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
 xoffn2  nbias enb   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
+xoffn3  cgate enb   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
+xoffn4  nsum  enb   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch
 
 *------------------------------------------------------------------------------
 * Start-up
 *------------------------------------------------------------------------------
-* kick stays high while nbias is low and injects current from pcore into
-* ncore. Sensing nbias (about 1 V) rather than ncore (about 0.65 V) gives
-* the release a clear margin over the threshold of xsdn.
 xsup    kick  enb   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=20                    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, under 1 uA
 xsdn    kick  nbias vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.5                   ad=0.29  as=0.29  pd=2.58 ps=2.58 ; overrides xsup once running
 xsrst   kick  enb   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kick low when off
 xkick   pcore kick  ncore vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.5                   ad=0.29  as=0.29  pd=2.58 ps=2.58 ; start-up injector
+xlift   vdda  kick  cgate vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.5                   ad=0.29  as=0.29  pd=2.58 ps=2.58 ; lifts cgate near its level
 .ends bias
