@@ -207,6 +207,33 @@ typical corner unless a note says otherwise.
    Reading the duty at a fixed 0.9 V rather than half the supply misread it by
    about 0.3% at ss_hot. Every duty measurement now uses half the supply.
 
+2.7 PTAT bias drift (review E1)
+   The constant-gm core alone gave a PTAT unit current, and the ring ran
+   +1586 ppm/C from 25 to 45 C at tt (scratch run ``base_tt``, schematic).
+   A CTAT core now drives the Vgs of a weak-inversion NMOS into a resistor,
+   and each output sums 16 fingers of 2.5 uA, ``ctat`` of them from the CTAT
+   core. With both resistors of high_po the sum was nearly linear in
+   temperature, and the drift spread from +568 ppm/C at ss_cold to -467 ppm/C
+   at ff_hot, which no single coefficient covers. The PTAT resistor is now
+   xhigh_po and the CTAT resistor n diffusion, so that the sum falls at the
+   cold end and rises at the hot end. With ``ctat`` = 10 the drift is -147, +50, -169, -95 and
+   -100 ppm/C at tt, ss_cold, ff_cold, ss_hot and ff_hot (scratch runs
+   ``b9c10``, schematic, present ring at band 3, code 512). One finger moves
+   it by about 200 ppm/C.
+
+2.8 CTAT loop oscillation
+   The CTAT loop oscillated at about 1 MHz (``b7_bias_tt``), because its compensation MOS
+   capacitor had its drain rather than its gate on the loop node. With the
+   gate on the node, 0.85 pF leaves over 50 degrees of phase margin at every
+   corner (ac runs of the opened loop).
+
+2.9 Start-up released late
+   When nbias was copied from pbias, nbias rose only after pbias had slewed
+   its 400-unit load, and the bias settled in 1261 ns at ss_cold
+   (``b8_bias_ss_cold``). nbias now sums its own fingers from both cores, and
+   the kick also lifts the CTAT loop node, so the worst settling is 678 ns
+   (``bias_ss_hot``).
+
 3 Divider
 ---------
 
