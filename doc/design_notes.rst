@@ -216,14 +216,14 @@ typical corner unless a note says otherwise.
    temperature, and the drift spread from +568 ppm/C at ss_cold to -467 ppm/C
    at ff_hot, which no single coefficient covers. The PTAT resistor is now
    xhigh_po and the CTAT resistor n diffusion, so that the sum falls at the
-   cold end and rises at the hot end. With ``ctat`` = 10 the drift is -147, +50, -169, -95 and
-   -100 ppm/C at tt, ss_cold, ff_cold, ss_hot and ff_hot (scratch runs
-   ``b9c10``, schematic, present ring at band 3, code 512). One finger moves
-   it by about 200 ppm/C.
+   cold end and rises at the hot end. With ``ctat`` = 10 the drift is -149,
+   +50, -172, -96 and -97 ppm/C at tt, ss_cold, ff_cold, ss_hot and ff_hot
+   (scratch runs ``final2``, schematic, present ring at band 3, code 512).
+   One finger moves it by about 200 ppm/C.
 
 2.8 CTAT loop oscillation
-   The CTAT loop oscillated at about 1 MHz (``b7_bias_tt``), because its compensation MOS
-   capacitor had its drain rather than its gate on the loop node. With the
+   The CTAT loop oscillated at about 1 MHz (``b7_bias_tt``), because its
+   compensation MOS capacitor had its drain rather than its gate on the loop node. With the
    gate on the node, 0.85 pF leaves over 50 degrees of phase margin at every
    corner (ac runs of the opened loop).
 
