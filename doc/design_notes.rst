@@ -223,9 +223,9 @@ typical corner unless a note says otherwise.
 
 2.8 CTAT loop oscillation
    The CTAT loop oscillated at about 1 MHz (``b7_bias_tt``), because its
-   compensation MOS capacitor had its drain rather than its gate on the loop node. With the
-   gate on the node, 0.85 pF leaves over 50 degrees of phase margin at every
-   corner (ac runs of the opened loop).
+   compensation MOS capacitor had its drain rather than its gate on the loop
+   node. With the gate on the node, 0.85 pF leaves over 50 degrees of phase
+   margin at every corner (ac runs of the opened loop).
 
 2.9 Start-up released late
    When nbias was copied from pbias, nbias rose only after pbias had slewed
