@@ -211,28 +211,42 @@ typical corner unless a note says otherwise.
    The constant-gm core alone gave a PTAT unit current, and the ring ran
    +1586 ppm/C from 25 to 45 C at tt (scratch run ``base_tt``, schematic).
    A CTAT core now drives the Vgs of a weak-inversion NMOS into a resistor,
-   and each output sums 16 fingers of 2.5 uA, ``ctat`` of them from the CTAT
-   core. With both resistors of high_po the sum was nearly linear in
+   and each output sums fingers from both cores, ``ctat`` of them from the
+   CTAT core. With both resistors of high_po the sum was nearly linear in
    temperature, and the drift spread from +568 ppm/C at ss_cold to -467 ppm/C
    at ff_hot, which no single coefficient covers. The PTAT resistor is now
    xhigh_po and the CTAT resistor n diffusion, so that the sum falls at the
-   cold end and rises at the hot end. With ``ctat`` = 10 the drift is -149,
-   +50, -172, -96 and -97 ppm/C at tt, ss_cold, ff_cold, ss_hot and ff_hot
-   (scratch runs ``final2``, schematic, present ring at band 3, code 512).
-   One finger moves it by about 200 ppm/C.
+   cold end and rises at the hot end.
 
-2.8 CTAT loop oscillation
+2.8 Trim step too coarse
+   With 16 output fingers of 2.5 uA, one finger moved the drift by about
+   200 ppm/C, and the best setting left -172 ppm/C at ff_cold (scratch runs
+   ``final2``). The outputs now sum 32 half-width fingers. With ``ctat`` = 16
+   the drift is -43, +82, -130, +28 and -26 ppm/C at tt, ss_cold, ff_cold,
+   ss_hot and ff_hot (scratch runs ``final3``, schematic, present ring at
+   band 3, code 512), and one finger more moves it by 67 to 112 ppm/C
+   towards negative (``final3c15`` and ``final3c17``).
+
+2.9 CTAT loop oscillation
    The CTAT loop oscillated at about 1 MHz (``b7_bias_tt``), because its
    compensation MOS capacitor had its drain rather than its gate on the loop
    node. With the gate on the node, 0.85 pF leaves over 50 degrees of phase
    margin at every corner (ac runs of the opened loop).
 
-2.9 Start-up released late
+2.10 Start-up released late
    When nbias was copied from pbias, nbias rose only after pbias had slewed
    its 400-unit load, and the bias settled in 1261 ns at ss_cold
    (``b8_bias_ss_cold``). nbias now sums its own fingers from both cores, and
-   the kick also lifts the CTAT loop node, so the worst settling is 678 ns
+   the kick also lifts the CTAT loop node. A low-Vt lift of l = 0.5 overshot
+   at ff_cold, and the loop took 944 ns to recover from the undershoot that
+   followed (``m16_bias_ff_cold``). At l = 1 the worst settling is 763 ns
    (``bias_ss_hot``).
+
+2.11 pbias sink against its diode
+   pbias sits at 0.12 V at ss_cold while the sink's diode sits at 0.65 V, and
+   at l = 2 the sink carried 11% less than its diode (scratch operating-point
+   runs). At l = 4 it carries 7% less, and the pbias and nbias units read
+   9.44 and 10.16 uA (``bias_ss_cold``).
 
 3 Divider
 ---------

@@ -65,7 +65,7 @@ The full list of rows not yet met is `signoff/pending`, which CI prints.
 | TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.07 / 0.06, 0.04 / 0.05, 0.18 / 0.17 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench, CI run | schematic |
 | TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.65 ns, 0.18 ns | | `tdc` bench, CI run | schematic |
 | TDC phase thresholds, largest nonlinearity at 72 time steps a period (tt, ss_hot, ff_cold) | 0.026, 0.044, 0.035 step | | `phase_thresholds` in `benches/tdc.py`, not in CI | schematic |
-| Bias reference current, settling | 10.0 uA, 0.55 us | 1 us | `bias` deck | schematic |
+| Bias reference current, settling | 10.0 uA, 0.64 us | 1 us | `bias` deck | schematic |
 | d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
 | clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
 | Power of the analog blocks in lock at 0.8 GHz (tt, ss_hot, ff_cold) | 3.15, 3.07, 3.29 mW | 22 mW (tt) | `loop` bench, step run, CI run | schematic |
