@@ -33,8 +33,8 @@ xrs     src   vssa  vssa        sky130_fd_pr__res_xhigh_po_1p41 l=2.35          
 * 0.45 uA PTAT bias from xp5. xrc is n diffusion, whose positive coefficient
 * makes the term fall faster and bend upward.
 xp5     cgate pcore vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=8                     ad=0.58  as=0.58  pd=4.58 ps=4.58 ; 0.45 uA keeps the loop gain low
-xn5     cgate vctat vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=1    m=16 mult=16     ad=0.29  as=0.29  pd=2.58 ps=2.58 ; deep weak inversion, about -0.9 mV/C
-xn6     pctat cgate vssa  vssa  sky130_fd_pr__nfet_01v8 w=2    l=2    m=2 mult=2       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; strong inversion, low loop gain
+xn5     cgate vctat vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=1    m=16 mult=16     ad=0.29  as=0.29  pd=2.58 ps=2.58 ; deep weak inversion, about -0.8 mV/C
+xn6     pctat cgate vssa  vssa  sky130_fd_pr__nfet_01v8 w=2    l=2    m=2 mult=2       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; saturated at ss and 1.71 V, low loop gain
 xp6     pctat pctat vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=8 mult=8       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; same density as xp2
 xp7     vctat pctat vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    m=8 mult=8       ad=0.58  as=0.58  pd=4.58 ps=4.58 ; copy of xp6
 xrc     vctat vssa  vssa        sky130_fd_pr__res_generic_nd w=0.5 l=130                                                  ; CTAT term, -3040 ppm/C, 30 kohm
