@@ -80,5 +80,5 @@ xsup    kick  enb   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=20             
 xsdn    kick  nbias vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.5                   ad=0.29  as=0.29  pd=2.58 ps=2.58 ; overrides xsup once running
 xsrst   kick  enb   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15                  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kick low when off
 xkick   pcore kick  ncore vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.5                   ad=0.29  as=0.29  pd=2.58 ps=2.58 ; start-up injector
-xlift   vdda  kick  cgate vssa  sky130_fd_pr__nfet_01v8_lvt w=1 l=1                    ad=0.29  as=0.29  pd=2.58 ps=2.58 ; low Vt reaches the cgate level
+xlift   vdda  kick  cgate vssa  sky130_fd_pr__nfet_01v8     w=2    l=0.5                   ad=0.58  as=0.58  pd=4.58 ps=4.58 ; follower, lifts cgate from kick
 .ends bias

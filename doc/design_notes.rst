@@ -239,8 +239,11 @@ typical corner unless a note says otherwise.
    (``b8_bias_ss_cold``). nbias now sums its own fingers from both cores, and
    the kick also lifts the CTAT loop node. A low-Vt lift of l = 0.5 overshot
    at ff_cold, and the loop took 944 ns to recover from the undershoot that
-   followed (``m16_bias_ff_cold``). At l = 1 the worst settling is 763 ns
-   (``bias_ss_hot``).
+   followed (``m16_bias_ff_cold``). Low-Vt devices are kept for the delay
+   cells and the first divider cell, so the lift is a regular-Vt follower of
+   w = 2, l = 0.5. The bias deck then settles within 842 ns at every corner,
+   the worst being the power-up case at ss_cold (runs ``biasrv2_ss_cold``,
+   ``biasrv_CORNER``, schematic).
 
 2.11 pbias sink against its diode
    pbias sits at 0.12 V at ss_cold while the sink's diode sits at 0.65 V, and
