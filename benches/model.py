@@ -51,6 +51,19 @@ JITTER_CYCLES = 50000
 SPUR_REPEAT = 64
 SPUR_CYCLES = 64 * 256
 
+# Temperature ramps: one calibration at 0.8 GHz, then 200 us to each end of
+# the range and 30 us held there, long enough for a band search to lock again.
+RAMP_N = 16
+RAMP_AT = 1500
+RAMP_CYCLES = 10000
+RAMP_HOLD = 1500
+RAMP_ENDS_C = (125.0, -40.0)
+
+# Figures of the model runs, printed as failed when no fit file was written
+MODEL_FIGURES = ("lock_time_us", "bw_mhz", "peaking_db", "step_settle_us", "step_min_period_ratio",
+                 "spur_dbc", "jitter_int_ps", "jitter_frac_ps", "budget_rss_ps",
+                 "budget_agreement_pct", "temp_ramp_lock_losses", "temp_ramp_band_searches")
+
 
 class BenchError(Exception):
     pass
@@ -112,13 +125,13 @@ def in_range(fit, target_hz):
 # Cold start
 #===============================================================================
 def cold_start(env, n):
+    """Lock time in us from reset release; the run's values go with it, or with the error."""
     values, _ = run_model(env, f"cold_{n}", [f"+freq_n={n}", "+mode=0", f"+cycles={COLD_CYCLES}",
                                              "+stop_at_lock=1", "+clk_out_on=0", "+noise_on=0"])
     cycle = int(values["lock_cycle"])
     if cycle < 0:
-        say(f"cold start at {n} x REF: no lock flag within {COLD_CYCLES * T_REF * 1e6:.0f} us, "
-            "printed as the run's length")
-        return COLD_CYCLES * T_REF * 1e6, values
+        raise measure.MeasureError(f"{n} x REF: no lock flag within {COLD_CYCLES * T_REF * 1e6:.0f} us "
+                                   f"(cal_fail {values['cal_fail']})")
     # reset is released half a cycle before the first counted REF edge
     return (cycle + 0.5) * T_REF * 1e6, values
 
@@ -171,13 +184,15 @@ def step_run(env, fit):
         # the word reaches the logic on the write after word_at
         start = at + 2
         settled = measure.settle_time(data["dco_phase"], target, start)
-        if settled is None:
-            say(f"step {name}: not settled within {STEP_HOLD * T_REF * 1e6:.0f} us, printed as that")
-            settled = STEP_HOLD
         ratio = float(values["min_period_ps"]) * 1e-12 * target
-        results.append((settled * T_REF * 1e6, ratio, values))
-        say(f"step {name}: settled {settled * T_REF * 1e6:.2f} us, shortest period "
-            f"{ratio:.4f} of the new one, lol {values['lol_events']}")
+        # a band search in the step puts CLK_OUT on REF, whose periods are far longer
+        searched = int(values["band_searches"]) > 1
+        say(f"step {name}: " + (f"settled {settled * T_REF * 1e6:.2f} us" if settled is not None
+                                else f"not settled within {STEP_HOLD * T_REF * 1e6:.0f} us")
+            + f", shortest period {ratio:.4f} of the new one, lol {values['lol_events']}, "
+            f"band {values['final_band']} fine {values['final_fine']} at the end"
+            + (", after a band search in the step" if searched else ""))
+        results.append((None if settled is None else settled * T_REF * 1e6, ratio, values))
     return results
 
 
@@ -211,6 +226,36 @@ def spur_run(env, fit):
 
 
 #===============================================================================
+# Temperature ramps
+#===============================================================================
+def ramp_run(env, fit, end_c):
+    """Losses of lock and band searches while the temperature runs to end_c and holds."""
+    in_range(fit, RAMP_N * FREF)
+    tag = f"ramp_{end_c:+.0f}c"
+    cycles = RAMP_AT + RAMP_CYCLES + RAMP_HOLD
+    values, trace = run_model(env, tag, [f"+freq_n={RAMP_N}", "+mode=0", f"+cycles={cycles}",
+                                         "+clk_out_on=0", "+noise_on=0", f"+ramp_at={RAMP_AT}",
+                                         f"+ramp_cycles={RAMP_CYCLES}", f"+ramp_to_c={end_c:g}"])
+    lock_cycle = int(values["lock_cycle"])
+    if not 0 <= lock_cycle < RAMP_AT:
+        raise measure.MeasureError(f"ramp to {end_c:g} C: no lock before the ramp (lock cycle {lock_cycle})")
+    data = measure.read_trace(trace)
+    losses, searches = int(values["ramp_lock_losses"]), int(values["ramp_band_searches"])
+    say(f"ramp {values['ramp_from_c']} to {values['ramp_end_c']} C over {RAMP_CYCLES * T_REF * 1e6:.0f} us "
+        f"at {RAMP_N} x REF: {losses} losses of lock, {searches} band searches, "
+        f"{values['ramp_lol_events']} lol events, locked at the end {int(data['lock'][-1])}, "
+        f"band {values['final_band']} fine {values['final_fine']}")
+    return losses, searches, values
+
+
+def ramp_counts(runs):
+    """Sums of the ramps' losses of lock and band searches."""
+    if not runs:
+        raise measure.MeasureError("no ramp ran")
+    return sum(r[0] for r in runs), sum(r[1] for r in runs)
+
+
+#===============================================================================
 # Main
 #===============================================================================
 def main():
@@ -219,31 +264,64 @@ def main():
         raise BenchError(f"{BINARY} is missing; run make model first")
     env = fit_corner.environment()
     env["fit"] = env["dir"] / "semra_fit.txt"
-    result = fit_corner.fit_corner(env, env["fit"])
-    fit = result["fit"]
-    figure("fit_cpu_min", result["cpu_s"] / 60, 3)
-    figure("dco_fit_error_pct", result["dco"]["bank"]["error"] * 100, 3)
-    try:
-        figure("kdco_khz_800", fit_file.kdco(fit, *fit_file.band_for(fit, 0.8e9)) / 1e3, 4)
-    except fit_file.FitError as error:
-        print(f"kdco_khz_800 = failed: {error}", flush=True)
-    offsets = np.asarray(fit["thresholds"]) - np.arange(8)
-    figure("tdc_inl_lsb", float(np.max(np.abs(offsets - offsets.mean()))), 3)
-    noise = result["noise"]
-    figure("dco_l_1mhz_dbc", noise["l_1mhz_dbc"], 4)
-    figure("dco_white_fm_hz2", noise["white_hz2"], 4)
-    figure("dco_flicker_fm_hz2", noise["flicker_hz2"], 4)
-    figure("noise_cpu_min", noise["cpu_s"] / 60, 3)
-
-    failures = 0
-    model_started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    missing = []
 
     def failed(name, error):
         say(f"{name}: {error}")
         print(f"{name} = failed: {error}", flush=True)
+        missing.append(name)
+
+    result = fit_corner.fit_corner(env, env["fit"])
+    fit, errors = result["fit"], result["errors"]
+    figure("fit_cpu_min", result["cpu_s"] / 60, 3)
+    figure("dco_fit_error_pct", result["dco"]["bank"]["error"] * 100, 3)
+    table = dict(table=result["table"])
+    try:
+        figure("kdco_khz_800", fit_file.kdco(table, *fit_file.band_for(table, 0.8e9)) / 1e3, 4)
+    except fit_file.FitError as error:
+        failed("kdco_khz_800", error)
+    if result["drift"]:
+        figure("dco_drift_ppm_per_c", result["drift"]["coefficient"] * 1e6, 4)
+    else:
+        failed("dco_drift_ppm_per_c", errors.get("drift_t0") or errors.get("drift_t1") or errors["drift"])
+    if result["tdc"]:
+        offsets = np.asarray(result["tdc"]["thresholds"]) - np.arange(8)
+        figure("tdc_inl_lsb", float(np.max(np.abs(offsets - offsets.mean()))), 3)
+    else:
+        failed("tdc_inl_lsb", errors["tdc"])
+    noise = result["noise"]
+    if noise:
+        figure("dco_l_1mhz_dbc", noise["l_1mhz_dbc"], 4)
+        figure("dco_white_fm_hz2", noise["white_hz2"], 4)
+        figure("dco_flicker_fm_hz2", noise["flicker_hz2"], 4)
+        figure("noise_cpu_min", noise["cpu_s"] / 60, 3)
+    else:
+        for name in ("dco_l_1mhz_dbc", "dco_white_fm_hz2", "dco_flicker_fm_hz2"):
+            failed(name, errors["noise"])
+
+    if fit is None:
+        for name in MODEL_FIGURES:
+            failed(name, "no fit file, a block fit failed")
+    else:
+        model_runs(env, fit, result, failed)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60, 3)
+    say(f"model bench took {time.time() - started:.0f} s")
+    if missing:
+        raise BenchError(f"{len(missing)} figures failed: {', '.join(sorted(set(missing)))}")
+
+
+def model_runs(env, fit, result, failed):
+    failures = 0
+    model_started = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     for n in TARGETS_N:
-        lock_time, values = cold_start(env, n)
+        try:
+            lock_time, values = cold_start(env, n)
+        except measure.MeasureError as error:
+            failed("lock_time_us", error)
+            continue
         failures += int(values["assertion_failures"])
         figure("lock_time_us", lock_time, 4)
 
@@ -264,9 +342,12 @@ def main():
         steps = []
         for name in ("step_settle_us", "step_min_period_ratio"):
             failed(name, error)
-    for settled, ratio, values in steps:
+    for (settled, ratio, values), name in zip(steps, ("up", "down")):
         failures += int(values["assertion_failures"])
-        figure("step_settle_us", settled, 4)
+        if settled is None:
+            failed("step_settle_us", f"step {name} not settled within {STEP_HOLD * T_REF * 1e6:.0f} us")
+        else:
+            figure("step_settle_us", settled, 4)
         figure("step_min_period_ratio", ratio, 4)
 
     try:
@@ -291,9 +372,10 @@ def main():
         figure(name, jitter * 1e12, 4)
 
     try:
-        budget = noise_budget.budget(fit, 16, NOISE_SETTLE + JITTER_CYCLES, split=noise["split"])
+        budget = noise_budget.budget(fit, 16, NOISE_SETTLE + JITTER_CYCLES, split=result["noise"]["split"])
     except (fit_file.FitError, noise_budget.BudgetError) as error:
         failed("budget_rss_ps", error)
+        failed("budget_agreement_pct", error)
         budget = None
     if budget:
         say(noise_budget.report(budget, jitters.get("jitter_int_ps")))
@@ -305,12 +387,32 @@ def main():
         else:
             failed("budget_agreement_pct", "no time-domain jitter to compare with")
 
+    # The ramps gate nothing: their counts are listed until they read 0.
+    ramps = []
+    if result["drift"] is None:
+        error = "no fitted temperature drift"
+    else:
+        error = None
+        for end_c in RAMP_ENDS_C:
+            try:
+                losses, searches, values = ramp_run(env, fit, end_c)
+            except (measure.MeasureError, fit_file.FitError) as ramp_error:
+                error = ramp_error
+                break
+            failures += int(values["assertion_failures"])
+            ramps.append((losses, searches))
+    if error is None:
+        losses, searches = ramp_counts(ramps)
+        figure("temp_ramp_lock_losses", losses)
+        figure("temp_ramp_band_searches", searches)
+    else:
+        failed("temp_ramp_lock_losses", error)
+        failed("temp_ramp_band_searches", error)
+
     figure("assertion_failures", failures)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("model_cpu_s", used.ru_utime + used.ru_stime - model_started.ru_utime
            - model_started.ru_stime, 3)
-    figure("cpu_min", (used.ru_utime + used.ru_stime) / 60, 3)
-    say(f"model bench took {time.time() - started:.0f} s")
 
 
 if __name__ == "__main__":

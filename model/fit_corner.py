@@ -39,11 +39,13 @@ NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbi
 # weights of the bank.
 #
 # Every segment up to the end of the fine step keeps its length, because
-# the start drift is fitted over the first, the warm run repeats it, and the
-# DAC's time constant follows the ring's phase at the step and the length of
+# the start drift is fitted over the first, and the DAC's time constant follows the ring's phase at the step and the length of
 # its window (5% and 2.5% apart when they were cut). The two slowest bands
 # come after the step, and their frequency moves by at most 0.001% between
-# windows of four and six periods, so they take four.
+# windows of four and six periods, so they take four. Their windows are
+# planned with a wider margin, because at ss_cold band 63 ran at 0.55 of the
+# nominal frequency and 1.3 left two periods in its window; being last, they
+# move no other segment.
 FIT_BAND = 7
 BANK_BANDS = (0, 1, 3, 7, 31, 63)
 LATE_BANDS = (31, 63)
@@ -56,7 +58,9 @@ MIN_CYCLES = 3
 STEP_CYCLES = 16
 TIME_STEP_S = 20e-12          # 50 steps a period at 1 GHz
 SLOW_MARGIN = 1.3             # windows are planned this much longer than nominal
+LATE_MARGIN = 2.5             # the same for the two slowest bands, which come last
 DRIFT_DEGREES = 20.0          # second temperature for the drift term
+TEMP_HIGH = 125.0             # top of the operating range
 
 
 class CornerError(Exception):
@@ -206,7 +210,7 @@ def dco_plan():
                      (FIT_BAND, 512, 0.0, STEP_CYCLES, "step")]
     plan, start = [], 0.0
     for band, fine, settle, cycles, kind in rows:
-        period = nominal_period(band, fine) * SLOW_MARGIN
+        period = nominal_period(band, fine) * (LATE_MARGIN if band in LATE_BANDS else SLOW_MARGIN)
         lead = SETTLE_CYCLES * period if settle is None else settle
         end = start + lead + (cycles + 1) * period
         plan.append(dict(band=band, fine=fine, start=start, measure=start + lead, end=end,
@@ -302,17 +306,9 @@ def remove_drift(plan, drift):
 
 
 def fit_dco(env):
-    """Bank fit, temperature drift and DAC time constant at the corner."""
+    """Bank fit and DAC time constant at the corner."""
     plan = dco_plan()
-    # The warm run repeats the first segment at a second temperature. It
-    # needs nothing from the main run, so the two run side by side.
-    first = plan[0]
-    drift_plan = [dict(first)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        main_job = pool.submit(dco_deck, env, plan, "dco_fit")
-        warm_job = pool.submit(dco_deck, env, drift_plan, "dco_warm", env["temp"] + DRIFT_DEGREES)
-        edges, cpu = main_job.result()
-        warm_edges, used = warm_job.result()
+    edges, cpu = dco_deck(env, plan, "dco_fit")
     drift = start_drift(edges, 0.0, plan[0]["end"])
     remove_drift(plan, drift)
     log(f"start drift: {drift['share'] * 100:.3f}% of the period, time constant "
@@ -326,15 +322,43 @@ def fit_dco(env):
     before = high["edges"][high["edges"] < step["start"]]
     after = edges[(edges > step["start"]) & (edges < step["end"])]
     dac = dac_response(before[-4:], after, step["start"])
+    log(f"DCO run {cpu / 60:.2f} CPU minutes, DAC time constant {dac['tau_s'] * 1e12:.0f} ps")
+    return dict(points=points, bank=bank, dac=dac, cpu_s=cpu, vring=step["vring"],
+                band_hz=step["hz"], start=drift)
 
-    # each run's final period is taken from its own fitted start drift
-    log(f"DCO run {cpu / 60:.2f}, warm run {used / 60:.2f} CPU minutes")
-    cpu += used
-    warm = start_drift(warm_edges, 0.0, first["end"])
-    coefficient = (drift["final_s"] / warm["final_s"] - 1) / DRIFT_DEGREES
-    log(f"drift {coefficient * 1e6:.0f} ppm/C, DAC time constant {dac['tau_s'] * 1e12:.0f} ps")
-    return dict(points=points, bank=bank, temp_coeff=coefficient, dac=dac, cpu_s=cpu,
-                vring=step["vring"], band_hz=step["hz"], start=drift)
+
+#===============================================================================
+# Temperature drift
+#===============================================================================
+# Two short runs hold the fitted band and code from the start, one at the
+# corner's temperature and one DRIFT_DEGREES into the range from it, and
+# each run's final period comes from its own fitted start drift. The model
+# then follows f(T) = f(T0) (1 + drift (T - T0)), a linear law as a first cut.
+def second_temperature(temp):
+    """DRIFT_DEGREES from the corner's temperature, towards the middle of the range."""
+    return temp + DRIFT_DEGREES if temp + DRIFT_DEGREES <= TEMP_HIGH else temp - DRIFT_DEGREES
+
+
+def drift_coefficient(temp, final_s, other_temp, other_final_s):
+    """Relative frequency change a degree between two temperatures, from their periods."""
+    if not (final_s > 0 and other_final_s > 0) or other_temp == temp:
+        raise CornerError(f"drift from periods {final_s} and {other_final_s} s at {temp} and "
+                          f"{other_temp} C")
+    return (final_s / other_final_s - 1.0) / (other_temp - temp)
+
+
+def drift_plan(table, band, fine):
+    period = 1.0 / fit_file.table_frequency(table[band], fine) * SLOW_MARGIN
+    end = VRING_SETTLE_S + (MEASURE_CYCLES + 1) * period
+    return [dict(band=band, fine=fine, start=0.0, measure=VRING_SETTLE_S, end=end,
+                 cycles=MEASURE_CYCLES, kind="point")]
+
+
+def drift_run(env, table, band, fine, temp):
+    plan = drift_plan(table, band, fine)
+    tag = "dco_drift_t0" if temp is None else "dco_drift_t1"
+    edges, cpu = dco_deck(env, plan, tag, temp)
+    return start_drift(edges, 0.0, plan[0]["end"]), cpu
 
 
 #===============================================================================
@@ -562,34 +586,69 @@ def fit_corner(env, out):
     measured = {b: hz for b, x, hz in dco["points"] if x == 512}
     band = min(measured, key=lambda b: abs(measured[b] - 0.8e9))
     try:
-        noise_band, code = fit_file.band_for(dict(table=table), 0.8e9)
+        fitted_band, code = fit_file.band_for(dict(table=table), 0.8e9)
     except fit_file.FitError:
-        noise_band, code = band, 1023
-        log(f"no band reaches 0.8 GHz within its fine span; the DCO noise is taken at band {band}, "
-            "fine 1023")
-    # the TDC run and the noise run both start from the DCO fit alone
+        fitted_band, code = band, 1023
+        log(f"no band reaches 0.8 GHz within its fine span; the DCO noise and drift are taken at "
+            f"band {band}, fine 1023")
+    code = round(code)
+    other_temp = second_temperature(env["temp"])
+
+    # The TDC, noise and drift runs all start from the DCO fit alone. A run
+    # that fails leaves its error, so the figures of the others still print.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        tdc_job = pool.submit(fit_tdc, env, band, measured[band], dco["start"])
-        noise_job = pool.submit(dco_noise, env, noise_band, round(code))
-        tdc = tdc_job.result()
-        noise = noise_job.result()
-    values = dict(fref_hz=50e6, temp_c=env["temp"], dco_temp_coeff=dco["temp_coeff"],
-                  dco_tau_ps=dco["dac"]["tau_s"] * 1e12, dco_start_ps=NOMINAL["dco_start_ps"],
-                  dco_start_drift=-dco["start"]["share"], dco_start_tau_ps=dco["start"]["tau_s"] * 1e12,
-                  bias_settle_ps=NOMINAL["bias_settle_ps"], tdc_out_ps=tdc["out_s"] * 1e12,
-                  mmd_delay_ps=tdc["mmd_delay_s"] * 1e12, mmd_ckv_phase=0.25,
-                  noise_white_hz2=noise["white_hz2"], noise_flicker_hz2=noise["flicker_hz2"],
-                  noise_placeholder=noise["placeholder"], tdc_counter_phase=tdc["counter_phase"])
-    notes = [f"Written by model/fit_corner.py from schematic block runs at corner {env['corner']}.",
-             f"Bank fit worst error {dco['bank']['error'] * 100:.3f}% over {len(dco['points'])} points.",
-             "The ring start delay and the bias settling time are the block benches' figures.",
-             f"DCO noise from model/dco_noise.py at band {noise['band']}, fine {noise['fine']} "
-             f"({noise['carrier_hz'] / 1e9:.4f} GHz), L(1 MHz) {noise['l_1mhz_dbc']:.1f} dBc/Hz."]
-    fit_file.write_fit(out, env["corner"], values, table, tdc["thresholds"], notes)
-    fit_file.write_noise_split(out, noise["split"])
+        jobs = dict(tdc=pool.submit(fit_tdc, env, band, measured[band], dco["start"]),
+                    noise=pool.submit(dco_noise, env, fitted_band, code),
+                    drift_t0=pool.submit(drift_run, env, table, fitted_band, code, None),
+                    drift_t1=pool.submit(drift_run, env, table, fitted_band, code, other_temp))
+        parts, errors = {}, {}
+        for name, job in jobs.items():
+            try:
+                parts[name] = job.result()
+            except (CornerError, fit_file.FitError) as error:
+                errors[name] = str(error)
+                log(f"{name} failed: {error}")
+
+    drift = None
+    if "drift_t0" in parts and "drift_t1" in parts:
+        (cold, _), (warm, _) = parts["drift_t0"], parts["drift_t1"]
+        try:
+            coefficient = drift_coefficient(env["temp"], cold["final_s"], other_temp, warm["final_s"])
+            drift = dict(coefficient=coefficient, band=fitted_band, fine=code, temp_c=other_temp)
+            log(f"drift {coefficient * 1e6:+.0f} ppm/C at band {fitted_band}, fine {code}, "
+                f"{env['temp']:g} and {other_temp:g} C")
+        except CornerError as error:
+            errors["drift"] = str(error)
+    else:
+        errors.setdefault("drift", "a drift run failed")
+
+    tdc, noise = parts.get("tdc"), parts.get("noise")
+    fit = None
+    if tdc and noise:
+        values = dict(fref_hz=50e6, temp_c=env["temp"],
+                      dco_temp_coeff=drift["coefficient"] if drift else 0.0,
+                      dco_tau_ps=dco["dac"]["tau_s"] * 1e12, dco_start_ps=NOMINAL["dco_start_ps"],
+                      dco_start_drift=-dco["start"]["share"],
+                      dco_start_tau_ps=dco["start"]["tau_s"] * 1e12,
+                      bias_settle_ps=NOMINAL["bias_settle_ps"], tdc_out_ps=tdc["out_s"] * 1e12,
+                      mmd_delay_ps=tdc["mmd_delay_s"] * 1e12, mmd_ckv_phase=0.25,
+                      noise_white_hz2=noise["white_hz2"], noise_flicker_hz2=noise["flicker_hz2"],
+                      noise_placeholder=noise["placeholder"], tdc_counter_phase=tdc["counter_phase"])
+        notes = [f"Written by model/fit_corner.py from schematic block runs at corner {env['corner']}.",
+                 f"Bank fit worst error {dco['bank']['error'] * 100:.3f}% over {len(dco['points'])} points.",
+                 "The ring start delay and the bias settling time are the block benches' figures.",
+                 f"DCO noise from model/dco_noise.py at band {noise['band']}, fine {noise['fine']} "
+                 f"({noise['carrier_hz'] / 1e9:.4f} GHz), L(1 MHz) {noise['l_1mhz_dbc']:.1f} dBc/Hz.",
+                 (f"Temperature drift at band {fitted_band}, fine {code}, between {env['temp']:g} and "
+                  f"{other_temp:g} C." if drift else
+                  "Temperature drift not measured: dco_temp_coeff is 0 and no run may change the temperature.")]
+        fit_file.write_fit(out, env["corner"], values, table, tdc["thresholds"], notes)
+        fit_file.write_noise_split(out, noise["split"])
+        fit = fit_file.read_fit(out)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
-    return dict(dco=dco, tdc=tdc, noise=noise, fit=fit_file.read_fit(out), cpu_s=cpu)
+    return dict(dco=dco, table=table, tdc=tdc, noise=noise, drift=drift, errors=errors, fit=fit,
+                cpu_s=cpu)
 
 
 #===============================================================================
@@ -630,6 +689,8 @@ def environment():
                    vdd=float(os.environ["SIGNOFF_VDD"]), temp=float(os.environ["SIGNOFF_TEMP"]))
     except (KeyError, ValueError) as error:
         raise CornerError(f"sign-off environment incomplete: {error}") from None
+    # the model runs in this folder, so its paths must not be relative
+    env["dir"] = env["dir"].resolve()
     env["dir"].mkdir(parents=True, exist_ok=True)
     env["header"] = os.path.abspath(env["header"])
     env["netlist"] = os.path.abspath(env["netlist"])
@@ -651,6 +712,8 @@ def main(argv=None):
     try:
         env = environment()
         result = fit_corner(env, Path(args.out))
+        if result["fit"] is None:
+            raise CornerError(f"no fit written: {result['errors']}")
         log(f"fit written to {args.out} in {result['cpu_s'] / 60:.1f} CPU minutes")
     except (CornerError, fit_file.FitError) as error:
         log(f"fit_corner.py: {error}")

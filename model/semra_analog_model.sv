@@ -319,9 +319,20 @@ module semra_analog_model #(
         return fit_temp_c + temp_offset_c + temp_ramp_c_per_us * $realtime * 1.0e-6;
     endfunction
 
+    // f(T) = f(T0) (1 + drift (T - T0)), with the drift fitted between the
+    // corner's temperature T0 and one 20 C from it. The law is linear, a
+    // first cut, and holds every band to the one fitted coefficient.
+    function automatic real at_temperature(input real f_t0);
+        real t, t0, drift;
+        t     = temperature_now();
+        t0    = fit_temp_c;
+        drift = temp_coeff;
+        return f_t0 * (1.0 + drift * (t - t0));
+    endfunction
+
     function automatic real target_frequency();
         real f;
-        f = band_frequency(band, fine) * (1.0 + temp_coeff * (temperature_now() - fit_temp_c));
+        f = at_temperature(band_frequency(band, fine));
         if ($realtime < start_time + 20.0 * start_tau_ps)
             f = f * (1.0 + start_drift * $exp(-($realtime - start_time) / start_tau_ps));
         return f;

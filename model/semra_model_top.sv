@@ -96,6 +96,9 @@ module semra_model_top;
     int hold_lock     = 0;
     int window_from   = -1;
     int window_to     = -1;
+    int ramp_at       = -1;
+    int ramp_cycles   = 10000;
+    real ramp_to_c    = 25.0;
     string trace_path = "";
 
     task automatic read_settings();
@@ -115,6 +118,9 @@ module semra_model_top;
         void'($value$plusargs("hold_lock=%d", hold_lock));
         void'($value$plusargs("window_from=%d", window_from));
         void'($value$plusargs("window_to=%d", window_to));
+        void'($value$plusargs("ramp_at=%d", ramp_at));
+        void'($value$plusargs("ramp_cycles=%d", ramp_cycles));
+        void'($value$plusargs("ramp_to_c=%f", ramp_to_c));
         void'($value$plusargs("trace=%s", trace_path));
     endtask
 
@@ -163,7 +169,50 @@ module semra_model_top;
         if (lock && lock_cycle < 0) lock_cycle = cycle;
     end
 
-    always @(posedge lol) lol_events++;
+    //--------------------------------------------------------------------------
+    // Temperature ramp
+    //--------------------------------------------------------------------------
+    // From cycle ramp_at the model's temperature runs linearly to ramp_to_c
+    // over ramp_cycles and then holds. Falls of the lock flag, rises of lol
+    // and entries into the band search are counted from the start of the
+    // ramp to the end of the run.
+    bit         ramping            = 1'b0;
+    int         ramp_lol_events    = 0;
+    int         ramp_lock_losses   = 0;
+    int         ramp_band_searches = 0;
+    real        ramp_from_c        = 0.0;
+    logic [3:0] state_last         = '0;
+
+    task automatic start_ramp();
+        real rate;
+        ramp_from_c = model.temperature_now();
+        rate = (ramp_to_c - ramp_from_c) / (real'(ramp_cycles) * T_REF_PS * 1.0e-6);
+        model.temp_ramp_c_per_us = rate;
+        model.temp_offset_c      = ramp_from_c - model.fit_temp_c - rate * $realtime * 1.0e-6;
+        ramping = 1'b1;
+    endtask
+
+    task automatic hold_temperature();
+        model.temp_ramp_c_per_us = 0.0;
+        model.temp_offset_c      = ramp_to_c - model.fit_temp_c;
+    endtask
+
+    always @(posedge lol) begin
+        lol_events++;
+        if (ramping) ramp_lol_events++;
+    end
+
+    always @(negedge lock) if (ramping) ramp_lock_losses++;
+
+    int band_searches = 0;
+
+    always @(posedge clk_ref) begin
+        if (dut.state == STATE_BAND_SEARCH && state_last != STATE_BAND_SEARCH) begin
+            band_searches++;
+            if (ramping) ramp_band_searches++;
+        end
+        state_last = dut.state;
+    end
 
     always @(negedge clk_ref) begin
         if (cycle >= 0 && trace_file != 0)
@@ -235,6 +284,17 @@ module semra_model_top;
             end
         join_none
 
+        fork
+            begin
+                if (ramp_at >= 0) begin
+                    wait (cycle >= ramp_at);
+                    start_ramp();
+                    wait (cycle >= ramp_at + ramp_cycles);
+                    hold_temperature();
+                end
+            end
+        join_none
+
         // checked 1 ps after the edge, once the edge's counters have moved
         while (cycle < cycles && !(stop_at_lock != 0 && lock_cycle >= 0)) begin
             @(posedge clk_ref);
@@ -247,10 +307,23 @@ module semra_model_top;
         $display("cycles_run = %0d", cycle);
         $display("lock_cycle = %0d", lock_cycle);
         $display("lol_events = %0d", lol_events);
+        $display("band_searches = %0d", band_searches);
         $display("lock_drops = %0d", lock_drops);
         $display("cal_fail = %0d", cal_fail);
         $display("min_period_ps = %.3f", min_period < 1.0e29 ? min_period : -1.0);
         $display("max_period_ps = %.3f", max_period);
+        if (ramp_at >= 0) begin
+            $display("ramp_from_c = %.2f", ramp_from_c);
+            $display("ramp_end_c = %.2f", model.temperature_now());
+            $display("ramp_lock_losses = %0d", ramp_lock_losses);
+            $display("ramp_lol_events = %0d", ramp_lol_events);
+            $display("ramp_band_searches = %0d", ramp_band_searches);
+        end
+        $display("loop_kdco = %0d", dut.kdco);
+        $display("loop_kp = %0d", dut.kp);
+        $display("loop_ki = %0d", dut.ki);
+        $display("final_band = %0d", band);
+        $display("final_fine = %0d", fine);
         $display("assertion_failures = %0d", failures);
         $finish;
     end
