@@ -241,11 +241,25 @@ def ramp_run(env, fit, end_c):
         raise measure.MeasureError(f"ramp to {end_c:g} C: no lock before the ramp (lock cycle {lock_cycle})")
     data = measure.read_trace(trace)
     losses, searches = int(values["ramp_lock_losses"]), int(values["ramp_band_searches"])
+    if trace_ramp_counts(data, RAMP_AT) != (losses, searches):
+        raise measure.MeasureError(f"ramp to {end_c:g} C: the model counted {losses} losses and "
+                                   f"{searches} searches, its trace {trace_ramp_counts(data, RAMP_AT)}")
     say(f"ramp {values['ramp_from_c']} to {values['ramp_end_c']} C over {RAMP_CYCLES * T_REF * 1e6:.0f} us "
         f"at {RAMP_N} x REF: {losses} losses of lock, {searches} band searches, "
         f"{values['ramp_lol_events']} lol events, locked at the end {int(data['lock'][-1])}, "
         f"band {values['final_band']} fine {values['final_fine']}")
     return losses, searches, values
+
+
+def trace_ramp_counts(data, start):
+    """Falls of the lock flag and switches of CLK_OUT to REF (one a band search) from cycle start."""
+    after = data["cycle"] >= start
+    lock, bypass = data["lock"][after], data["byp_sel"][after]
+    if not len(lock):
+        raise measure.MeasureError(f"the trace ends before cycle {start}")
+    falls = int(np.sum((lock[:-1] == 1) & (lock[1:] == 0)))
+    switches = int(np.sum((bypass[:-1] == 0) & (bypass[1:] == 1)))
+    return falls, switches
 
 
 def ramp_counts(runs):
@@ -309,7 +323,8 @@ def main():
     figure("cpu_min", (used.ru_utime + used.ru_stime) / 60, 3)
     say(f"model bench took {time.time() - started:.0f} s")
     if missing:
-        raise BenchError(f"{len(missing)} figures failed: {', '.join(sorted(set(missing)))}")
+        names = sorted(set(missing))
+        raise BenchError(f"{len(names)} figures failed in part or whole: {', '.join(names)}")
 
 
 def model_runs(env, fit, result, failed):
