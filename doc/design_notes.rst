@@ -1880,7 +1880,8 @@ a lock flag that drops after it was first raised is a failure too.
    period, held five periods of band 0 where six were required; three now
    suffice. At ff_hot the first divider edge after reset came on CKV edge
    m + 2, one earlier than the model's rule, which the divider's
-   synchroniser allows (note 7.19).
+   synchroniser allows (note 7.19). Note 7.52 traces the ff_hot step and spur
+   to the fit and the logic of that commit.
 
 7.18 Planted fault for the model rows
    ``tests/faults/tdc_sampler_width.patch`` draws the ph1 input device of
@@ -2402,3 +2403,191 @@ a lock flag that drops after it was first raised is a failure too.
    printed the same as in the CI run of commit b274646, CPU figures aside,
    and the bench took 4.5 minutes of wall time against 6.2 there (run
    par_model_tt, outside CI, beside two to four other runs).
+
+7.52 Crossing corners against the locked corners
+   Note 7.17 gave, at ff, 1.89 V and 125 C, a word step up that did not
+   settle within 10 us and a spur of -33.5 dBc at F = 1/64, where the
+   locked corner ff_hot now gives 1.36 and 1.52 us and -38.2 dBc. The two
+   kit headers are the same. At commit 1c68dda ``signoff sim
+   signoff/semra.toml model --corner ff_hot`` (run model_ff_hot_base) and
+   ``model/corners_wide.py ff_hot`` (run cw_base) wrote headers that differ
+   only in their comment line, with resistors and capacitors low and
+   ``.temp 125``, and a deck of that header alone read 125 C from
+   ``temper`` (105 C with a second ``.temp 105`` card). The two fit files
+   were the same, and so was every figure. The difference lies between
+   commits. The same script on an export of commit 116d1e6, the tree of
+   note 7.17 (run old116), gave the unsettled step and -33.47 dBc again.
+   Each tree's model binary was then run on each tree's fit, the spur and
+   step runs only (run e7swap).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Logic and model / fit
+        - Spur, largest line
+        - Word step up
+        - Loop gain after calibration
+      * - 116d1e6 / 116d1e6
+        - -33.47 dBc at 781 kHz
+        - band search in the step
+        - 1.017 of nominal
+      * - 116d1e6 / 1c68dda
+        - -34.12 dBc at 781 kHz
+        - 1.38 us
+        - 1.007
+      * - 1c68dda / 116d1e6
+        - -38.04 dBc at 6.25 MHz
+        - band search in the step
+        - 1.017
+      * - 1c68dda / 1c68dda
+        - -38.22 dBc at 6.25 MHz
+        - 1.36 us
+        - 1.007
+
+   The loop gain is kp times the fit's KDCO at the locked codes, over the
+   default product, so the gain normalisation was right in every run and
+   the spur does not come from a gain 1.5 times too high. The spur follows
+   the logic. Its line at the 781 kHz fundamental is the TDC's uneven
+   phase spacing, which repeats every period and which the spacing
+   correction of commit 116d1e6 had not yet taken out within the spur
+   window, as at ff_cold in notes 7.17 and 7.40. With the older fit's
+   thresholds evenly spaced, the older logic gave -37.81 dBc at 6.25 MHz
+   (run e7swap). With the growing windows (commit 6c82b7f) the correction
+   is in use and the quantisation sawtooth at 6.25 MHz sets the level. The step follows
+   the fit. In the older fit band 17 tops out at 797.2 MHz, below the new
+   word's 798 MHz, and the calibration at 760 MHz chose band 17 at fine 567.
+   The step therefore ran the fine code into its end, and the band search
+   ran again with CLK_OUT on REF, which takes about 12 us. In the present
+   fit band 17 reaches 808.7 MHz and the step ends at fine 886. At ff_hot
+   one band spans 12.8% of its frequency and the step is 5%, about 440
+   codes, so it stays within one band only when the calibration lands at
+   or below about fine 550. It holds on the present cells with 105 codes
+   to spare below the usable top (991), and a change of the band layout
+   can move it again. The
+   model bench now logs the band and code at the end of each step and
+   whether a band search ran in it.
+
+   ``model/corners_wide.py`` now takes the crossings from the locked
+   limits, so its header cannot leave them. It also passed a relative
+   ``--out`` folder on, which the model binary, started in that folder,
+   could not resolve, and every model run stopped on its fit file. The
+   folder is now made absolute, in the script and in the fit's
+   environment.
+
+7.53 Temperature drift at the band and code for 0.8 GHz
+   The warm run repeated band 0, fine 512 at 20 C above the corner, which
+   is 145 C at the hot corners and outside the range. The fit now runs the
+   band and code that hold 0.8 GHz (band 0 at fine 1023 where none does)
+   twice, at the corner's temperature and 20 C into the range, and the
+   model's frequency follows f(T) = f(T0) (1 + drift (T - T0)). The law is
+   linear as a first cut, and the coefficient is not constant. At ff_hot
+   (run drift_sides, on the fit of run model_ff_hot) band 0, fine 512 gave
+   +357 ppm/C towards 105 C and +179 ppm/C towards 145 C, and band 15,
+   fine 467 (0.802 GHz) +546 and +349 ppm/C. The figure of note 7.17,
+   +176 ppm/C, was therefore a third of the drift at 0.8 GHz. The model
+   bench prints ``dco_drift_ppm_per_c``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Band, fine
+        - Temperatures
+        - Drift
+      * - tt
+        - 3, 466
+        - 25 and 45 C
+        - +1659 ppm/C
+      * - ss_hot
+        - 1, 452
+        - 125 and 105 C
+        - +722 ppm/C
+      * - ff_cold
+        - 6, 439
+        - -40 and -20 C
+        - +2589 ppm/C
+      * - ff_hot
+        - 15, 467
+        - 125 and 105 C
+        - +546 ppm/C
+      * - ss_cold
+        - 0, 1023
+        - -40 and -20 C
+        - +3100 ppm/C
+
+   The two runs cost 0.09 to 0.12 CPU minutes each, and the whole bench
+   1.19 to 1.46 CPU minutes a corner (runs model_tt, model_ss_hot,
+   model_ff_cold, model_ff_hot and model_ss_cold, schematic fits).
+
+7.54 Temperature ramps after one calibration
+   The model bench calibrates once at 0.8 GHz and, 30 us after reset (some
+   18 us after lock), runs the temperature linearly to 125 C over 200 us
+   and holds it for 30 us,
+   and does the same to -40 C in a second run. It counts falls of the lock
+   flag and entries into the band search from the start of the ramp, and
+   checks both against the trace (a band search is a switch of CLK_OUT to
+   REF there). ``temp_ramp_lock_losses`` and ``temp_ramp_band_searches``
+   are the sums over both ramps. The aim is none of either. They gate no
+   row and stay a listed miss until met. These are model figures on the
+   schematic fits of the runs in note 7.53.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - To 125 C: losses, searches
+        - To -40 C: losses, searches
+        - Sums
+      * - tt
+        - 1, 1
+        - 1, 1
+        - 2, 2
+      * - ss_hot
+        - 0, 0 (no change)
+        - 2, 2, not locked at the end
+        - 2, 2
+      * - ff_cold
+        - 7, 3
+        - 0, 0 (no change)
+        - 7, 3
+      * - ff_hot
+        - 0, 0 (no change)
+        - 1, 1
+        - 1, 1
+      * - ss_cold
+        - failed, no band for 0.8 GHz
+        - failed
+        - failed
+
+   Cooled from 125 C at ss_hot, the ring ends in band 0 short of 0.8 GHz,
+   as at ss_cold. At ff_cold the flag also falls without a band search.
+   The ramp moves the frequency by about 1.7 MHz a microsecond, and the
+   loop follows it with the code near 34.2 steps against its set point of
+   31.5, outside the lock window of 2 steps, while lol stays low. Both
+   findings belong to the DCO's drift (review E1).
+
+7.55 Bank windows at ss_cold, and figures where a search fails
+   At ss_cold the DCO fit stopped (run model_ss_cold_base): band 63 ran at
+   0.55 of the nominal frequency, and its window, planned for 1.3 times the
+   nominal period, held two periods where three are needed. Bands 31 and
+   63 come last in the run, so their windows are now planned for 2.5 times
+   the nominal period without moving any other segment. Their later
+   windows moved the tt band table by -14 to +52 ppm, and the tt figures
+   moved within the spread of note 7.49 (run model_tt_base against
+   model_tt): word steps 1.24 and 1.48 us to 1.26 and 1.50 us, spur -38.06
+   to -38.09 dBc, jitter 7.43 and 10.17 ps to 7.41 and 10.35 ps.
+
+   A fit run that fails no longer stops the bench. The DCO fit's figures
+   print, and so do those of the TDC, noise and drift runs that worked. The
+   model runs go ahead once the TDC and noise fits have written the fit
+   file, and each figure that cannot be measured prints as ``failed`` with
+   its reason, as does a cold start without lock or a step that does not
+   settle, which printed the run's length before. The bench exits
+   non-zero at the end when any figure failed. At ss_cold (run
+   model_ss_cold) no band holds 0.8 GHz: the bench printed the fit, drift,
+   TDC and noise figures, the cold starts at 0.4 and 0.6 GHz (12.43 and
+   12.73 us), bandwidth and peaking at both, and ``failed`` for the 0.8 GHz
+   cold start (calibration failed), transfer, word steps, spur, jitter,
+   budget and ramps. Signoff takes no figure from a bench that exits
+   non-zero, so its rows read "not measured" there, and the figures stand
+   in the bench's log.

@@ -315,7 +315,7 @@ def fit_dco(env):
         f"{drift['tau_s'] * 1e9:.0f} ns")
     points = [(p["band"], p["fine"], p["hz"]) for p in plan if p["kind"] == "point"]
     bank = fit_file.fit_bank(points)
-    log(f"bank fit: weights {np.round(bank['weights'], 4)}, worst error {bank['error'] * 100:.3f}%")
+    log(f"bank fit: weights {np.round(bank['weights'], 4)}, largest misfit {bank['error'] * 100:.3f}%")
 
     index = next(k for k, p in enumerate(plan) if p["kind"] == "step")
     high, step = plan[index - 1], plan[index]
