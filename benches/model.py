@@ -125,7 +125,7 @@ def in_range(fit, target_hz):
 # Cold start
 #===============================================================================
 def cold_start(env, n):
-    """Lock time in us from reset release; the run's values go with it, or with the error."""
+    """Lock time in us from reset release, with the run's values."""
     values, _ = run_model(env, f"cold_{n}", [f"+freq_n={n}", "+mode=0", f"+cycles={COLD_CYCLES}",
                                              "+stop_at_lock=1", "+clk_out_on=0", "+noise_on=0"])
     cycle = int(values["lock_cycle"])

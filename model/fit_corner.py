@@ -39,8 +39,9 @@ NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbi
 # weights of the bank.
 #
 # Every segment up to the end of the fine step keeps its length, because
-# the start drift is fitted over the first, and the DAC's time constant follows the ring's phase at the step and the length of
-# its window (5% and 2.5% apart when they were cut). The two slowest bands
+# the start drift is fitted over the first, and the DAC's time constant
+# follows the ring's phase at the step and the length of its window (5% and
+# 2.5% apart when they were cut). The two slowest bands
 # come after the step, and their frequency moves by at most 0.001% between
 # windows of four and six periods, so they take four. Their windows are
 # planned with a wider margin, because at ss_cold band 63 ran at 0.55 of the
