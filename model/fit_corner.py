@@ -583,7 +583,6 @@ def fit_corner(env, out):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     dco = fit_dco(env)
     table = fit_file.bank_table(dco["bank"]["weights"], dco["bank"]["drive"])
-    fit = dict(table=table)
     measured = {b: hz for b, x, hz in dco["points"] if x == 512}
     band = min(measured, key=lambda b: abs(measured[b] - 0.8e9))
     try:

@@ -186,3 +186,81 @@ def test_crossing_corners_need_the_limits(tmp_path):
     path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n')
     with pytest.raises(SystemExit):
         corners_wide.locked_corners(path)
+
+
+#===============================================================================
+# Fit with a failing run
+#===============================================================================
+def synthetic_dco():
+    weights = [0.03 * 2 ** k for k in range(6)]
+    drive = [1 / 1.07e9, -0.15 / 1.07e9, 0.02 / 1.07e9]
+    table = fit_file.bank_table(weights, drive)
+    points = [(b, 512, fit_file.table_frequency(table[b], 512)) for b in (0, 1, 3, 7, 31, 63)]
+    return dict(points=points, bank=dict(weights=weights, drive=drive, error=0.001),
+                dac=dict(tau_s=1e-9), start=dict(share=0.003, tau_s=30e-9, final_s=1e-9), cpu_s=0.0)
+
+
+def synthetic_noise(env, band, fine):
+    split = {group: dict(white=0.25, flicker=0.25) for group in fit_file.NOISE_GROUPS}
+    return dict(white_hz2=60.0, flicker_hz2=2e8, placeholder=0, split=split, band=band, fine=fine,
+                carrier_hz=0.8e9, l_1mhz_dbc=-98.0, cpu_s=0.0)
+
+
+def synthetic_tdc(env, band, frequency, drift):
+    return dict(thresholds=np.arange(8) - 0.5, out_s=0.8e-9, mmd_delay_s=0.6e-9, counter_phase=0.9,
+                cpu_s=0.0)
+
+
+def synthetic_drift(env, table, band, fine, temp):
+    # +500 ppm/C about the corner's 125 C
+    period = 1.25e-9 if temp is None else 1.25e-9 / (1 + 500e-6 * (temp - 125.0))
+    return dict(final_s=period), 0.0
+
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit_corner, "fit_dco", lambda env: synthetic_dco())
+    monkeypatch.setattr(fit_corner, "dco_noise", synthetic_noise)
+    monkeypatch.setattr(fit_corner, "fit_tdc", synthetic_tdc)
+    monkeypatch.setattr(fit_corner, "drift_run", synthetic_drift)
+    return dict(corner="ff_hot", temp=125.0, dir=tmp_path), tmp_path / "fit.txt"
+
+
+def test_fit_writes_the_drift_at_the_fitted_band(corner):
+    env, out = corner
+    result = fit_corner.fit_corner(env, out)
+    assert result["errors"] == {}
+    assert result["drift"]["coefficient"] == pytest.approx(500e-6, rel=1e-9)
+    assert result["drift"]["temp_c"] == 105.0
+    assert (result["drift"]["band"], result["drift"]["fine"]) == (result["noise"]["band"],
+                                                                  result["noise"]["fine"])
+    assert result["fit"]["values"]["dco_temp_coeff"] == pytest.approx(500e-6, rel=1e-6)
+
+
+def test_fit_keeps_the_other_figures_when_the_tdc_run_fails(corner, monkeypatch):
+    env, out = corner
+
+    def broken(*args):
+        raise fit_corner.CornerError("the divider did not start")
+
+    monkeypatch.setattr(fit_corner, "fit_tdc", broken)
+    result = fit_corner.fit_corner(env, out)
+    assert result["fit"] is None and not out.exists()
+    assert result["errors"] == {"tdc": "the divider did not start"}
+    assert result["drift"]["coefficient"] == pytest.approx(500e-6, rel=1e-9)
+    assert result["noise"]["white_hz2"] == 60.0
+
+
+def test_fit_without_a_drift_says_so(corner, monkeypatch):
+    env, out = corner
+
+    def broken(env, table, band, fine, temp):
+        if temp is not None:
+            raise fit_corner.CornerError("too few periods")
+        return synthetic_drift(env, table, band, fine, temp)
+
+    monkeypatch.setattr(fit_corner, "drift_run", broken)
+    result = fit_corner.fit_corner(env, out)
+    assert result["drift"] is None and "drift_t1" in result["errors"]
+    assert result["fit"]["values"]["dco_temp_coeff"] == 0.0
+    assert "Temperature drift not measured" in out.read_text()
