@@ -30,6 +30,8 @@ M_EARLY        = 1.65       # CKV periods from the launch edge to an m change: a
 M_LATE         = 3.63       # and late in the interval (1.5 and 3.3 ns at 1.1 GHz)
 M_SETTLE       = 3.9        # CKV periods after fdiv at which the check reads m
 TIME_STEP_S    = 40e-12     # 80 ps left the retiming margin 4 to 8 points off a 20 ps run
+STEPS_PER_TEST = 22         # at least this many steps a test clock period, above 1.1 GHz
+F_NEEDED_HZ    = 0.8e9      # top of the output range, for the log
 
 # Top frequency: band 0 at full fine code, the ring loaded by the four
 # d2s_buffers and the TDC as at the top level, 50 steps a period.
@@ -39,6 +41,7 @@ START_S        = 12e-9
 SETTLE_S       = 12e-9
 TOP_CYCLES     = 8
 STEPS_PER_CYCLE = 50
+F_FASTEST_HZ   = 1.8e9      # step of the plain start, which only gives vring and a first period
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -151,13 +154,13 @@ def ring_deck(header, netlist, library, vdd, stop, step, vring=None):
     return "\n".join(rows) + "\n"
 
 
-def ring_figures(data, start):
+def ring_figures(data, start, cycles=3):
     """Period, and the level and edge time of ph2 and ph6, after start."""
     time = data[:, 0]
     keep = time >= start
     time, ph2, ph6 = time[keep], data[keep, 1], data[keep, 2]
     edges = rising_edges(time, ph2 - ph6, 0.0)
-    if len(edges) < 4:
+    if len(edges) < cycles + 1:
         raise RuntimeError("the ring did not run at its top code")
     period = float(np.mean(np.diff(edges)))
     low, high = float(np.min(ph2)), float(np.max(ph2))
@@ -176,12 +179,13 @@ def top_frequency(work, header, netlist, library, vdd):
     A plain start gives vring, and a second run preset to it settles for
     SETTLE_S and measures TOP_CYCLES periods.
     """
-    data = run(work, "ring", ring_deck(header, netlist, library, vdd, START_S, 1e-9 / STEPS_PER_CYCLE))
-    period, *_ = ring_figures(data, START_S - 6e-9)
+    first_step = 1 / (STEPS_PER_CYCLE * F_FASTEST_HZ)
+    data = run(work, "ring", ring_deck(header, netlist, library, vdd, START_S, first_step))
+    period, *_ = ring_figures(data, START_S - 6e-9, cycles=2)
     vring = float(np.mean(data[data[:, 0] > START_S - 3e-9, 3]))
     stop = SETTLE_S + TOP_CYCLES * period
     data = run(work, "ring", ring_deck(header, netlist, library, vdd, stop, period / STEPS_PER_CYCLE, vring))
-    return ring_figures(data, SETTLE_S)
+    return ring_figures(data, SETTLE_S, cycles=TOP_CYCLES - 1)
 
 
 #===============================================================================
@@ -210,7 +214,10 @@ class Schedule:
         return value
 
 
-def plan(vdd, f_test):
+def plan(vdd, f_test, lag=0.0, extra=START_EXTRA):
+    """Stimulus at f_test. lag is the time from a ckv edge at the sources to ckv
+    at the divider, and extra the edges after M that the divider takes to its
+    first fdiv; the m changes and phases follow the edges at the divider."""
     s = Schedule()
     t_test = 1.0 / f_test
     t0 = 0.5e-9
@@ -218,13 +225,13 @@ def plan(vdd, f_test):
     # reset, start and the test sequence at f_test
     moduli = list(range(5, 21))
     sequence = moduli + SEQUENCE + [START_MODULUS]
-    launch = RESET_EDGES + START_MODULUS + START_EXTRA
+    launch = RESET_EDGES + START_MODULUS + extra
     launches = [launch, launch + START_MODULUS]
     for m in sequence[:-1]:
         launches.append(launches[-1] + m)
     s.clock(t0, launches[-1] + 1, f_test)
     s.rst_fall = t0 + (RESET_EDGES + RESET_PHASE) * t_test
-    launch_times = [s.ckv[i] for i in launches]
+    launch_times = [s.ckv[i] + lag for i in launches]
 
     # m set after fdiv k shapes the interval from fdiv k + 1
     for k, m in enumerate(sequence):
@@ -233,9 +240,13 @@ def plan(vdd, f_test):
     split = 1 + len(moduli)
     s.phases.append(("moduli", launch_times[1], launch_times[split]))
     s.phases.append(("sequence", launch_times[split], launch_times[split + len(SEQUENCE)]))
-    s.test_end = s.ckv[launches[-1]]
+    s.test_end = launch_times[-1]
+    s.launches = launches
+    s.launch_times = launch_times
+    s.lag = lag
     s.f_test = f_test
     s.settle = M_SETTLE * t_test
+    s.step = min(TIME_STEP_S, t_test / STEPS_PER_TEST)
 
     # power over one whole interval of START_MODULUS at F_POWER_HZ
     t_power = 1.0 / F_POWER_HZ
@@ -294,7 +305,7 @@ def kit_cells(texts, netlist, target):
     target.write_text("* kit cells for the mmd bench\n" + "\n".join(found[name] for name in sorted(found)) + "\n")
 
 
-def deck(s, header, netlist, library, drive):
+def deck(s, header, netlist, library, drive, stop=None, title="mmd"):
     rst = "0 {v} {a:.5e} {v} {b:.5e} 0".format(v=s.vdd, a=s.rst_fall, b=s.rst_fall + EDGE_S)
     lines = [
         "* mmd bench",
@@ -326,13 +337,13 @@ def deck(s, header, netlist, library, drive):
         "xld  fdiv 0 0 vddl vddl fdivl sky130_fd_sc_hd__buf_2",
         "",
         ".options %s" % OPTIONS,
-        ".tran %.3g %.5e" % (TIME_STEP_S, s.stop),
+        ".tran %.3g %.5e" % (s.step, s.stop if stop is None else stop),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
         "rusage all",
-        "wrdata mmd.txt v(ckv) v(fdiv) v(rst) v(xdut.xctrl.mo0) v(xdut.xctrl.ckr) v(xdut.xctrl.moving) i(vdd)",
+        "wrdata %s.txt v(ckv) v(fdiv) v(rst) v(xdut.xctrl.mo0) v(xdut.xctrl.ckr) v(xdut.xctrl.moving) i(vdd)" % title,
         ".endc",
         ".end",
     ]
@@ -342,34 +353,57 @@ def deck(s, header, netlist, library, drive):
 #===============================================================================
 # Figures
 #===============================================================================
-def figures(s, data):
+def source_lag(s, ckv, whole=True):
+    """Median time from the planned ckv edges at the sources to ckv after the d2s_buffer.
+
+    The ring's edge and the buffer put ckv 0.4 to 0.8 ns behind its sources,
+    more than half a test period, so the stimulus is planned on the edges at
+    the divider. A probe run ends early and compares its edges alone.
+    """
+    planned = np.asarray(s.ckv)
+    if len(ckv) > len(planned) or whole and len(ckv) != len(planned):
+        raise RuntimeError("%d ckv edges seen, %d planned" % (len(ckv), len(planned)))
+    lag = ckv - planned[:len(ckv)]
+    if np.ptp(lag) > 0.25 / s.f_test:
+        raise RuntimeError("ckv does not follow its sources evenly (lag %.3f to %.3f ns)"
+                           % (1e9 * np.min(lag), 1e9 * np.max(lag)))
+    return float(np.median(lag))
+
+
+def first_launch(ckv, fdiv):
+    """Index of the ckv edge that launched the first fdiv."""
+    before = np.count_nonzero(ckv < fdiv[0])
+    if before < 1:
+        raise RuntimeError("fdiv rose before any ckv edge")
+    return int(before - 1)
+
+
+def probe(s, data):
+    """The lag of ckv behind its sources and the first launch edge, from a probe run."""
     time = data[:, 0]
-    vdd = s.vdd
-    half = vdd / 2
-    ckv = rising_edges(time, data[:, 1], half)
-    fdiv = rising_edges(time, data[:, 2], half)
-    rst_fall = falling_edges(time, data[:, 3], half)
-    if len(rst_fall) != 1:
-        raise RuntimeError("rst did not fall exactly once")
-    rst_fall = rst_fall[0]
+    ckv = rising_edges(time, data[:, 1], s.vdd / 2)
+    fdiv = rising_edges(time, data[:, 2], s.vdd / 2)
+    lag = source_lag(s, ckv, whole=False)
+    if len(fdiv) < 1:
+        raise RuntimeError("fdiv did not start in the probe run")
+    return lag, first_launch(ckv, fdiv)
+
+
+def period_figures(s, ckv, fdiv, rst_fall):
+    """Wrong moduli, wrong periods of the sequence and edges to the first fdiv."""
     period = 1.0 / s.f_test
-
-    # parked state before release
-    moving = data[:, 6]
-    before = (time > rst_fall - 2 * period) & (time < rst_fall)
-    if np.any(moving[before] > half):
-        raise RuntimeError("divider was not parked when rst fell")
-
-    # start edges
-    test = fdiv[fdiv < s.test_end + 0.5 * period + 1e-9]
+    test = fdiv[fdiv < s.test_end + 4 * period]
     if len(test) < 3:
         raise RuntimeError("fdiv did not start")
     start_edges = int(np.count_nonzero((ckv > rst_fall) & (ckv < test[0])))
+    if first_launch(ckv, test) != s.launches[0]:
+        raise RuntimeError("the first fdiv followed ckv edge %d, the plan's was %d"
+                           % (first_launch(ckv, test), s.launches[0]))
     launch = np.array([ckv[ckv < t][-1] for t in test])
     log("fdiv after its launch edge: %.3f to %.3f ns" % (1e9 * np.min(test - launch), 1e9 * np.max(test - launch)))
 
-    # periods against the latency rule
-    results = check_periods(ckv[ckv < s.test_end + 3 * period], test, s.m_at, settle=s.settle)
+    # periods against the latency rule, the phases placed on the measured ckv
+    results = check_periods(ckv[ckv < test[-1] + 2 * period], test, s.m_at, settle=s.settle)
     wrong = {}
     sequence_wrong = 0
     for k, expected, measured in results:
@@ -384,28 +418,73 @@ def figures(s, data):
             log("period after fdiv %d: expected %d, measured %d" % (k + LATENCY, expected, measured))
     if sorted(wrong) != list(range(5, 21)):
         raise RuntimeError("moduli 5 to 20 were not all checked")
+    return {"wrong_moduli": sum(wrong.values()), "wrong_periods_sequence": sequence_wrong,
+            "start_edges": start_edges}
 
-    # retiming margin at the flip-flop pins
+
+def retime_margin(s, time, data, rst_fall):
+    """Least distance from a retiming data edge to a retiming clock edge, in test periods."""
+    half = s.vdd / 2
     clock = rising_edges(time, data[:, 5], half)
     clock = clock[(clock > rst_fall) & (clock < s.test_end)]
     mo = np.concatenate([rising_edges(time, data[:, 4], half), falling_edges(time, data[:, 4], half)])
+    if len(clock) < 2:
+        raise RuntimeError("too few retiming clock edges")
     mo = mo[(mo > clock[0]) & (mo < clock[-1])]
     if len(mo) < 10:
         raise RuntimeError("too few retiming data edges")
-    margin = min(np.min(np.abs(clock - t)) for t in mo) / period
+    return float(min(np.min(np.abs(clock - t)) for t in mo) * s.f_test)
 
-    # power over one whole interval
+
+def power(s, time, data):
+    """Mean power over one whole interval of START_MODULUS at F_POWER_HZ."""
     a, b = s.power_window
     window = (time >= a) & (time <= b)
-    power = -trapezoid(data[window, 7], time[window]) / (b - a) * vdd
+    if np.count_nonzero(window) < 10:
+        raise RuntimeError("too few points in the power window")
+    fdiv = rising_edges(time, data[:, 2], s.vdd / 2)
+    if not np.any(fdiv > s.power_window[0] - START_MODULUS / F_POWER_HZ):
+        raise RuntimeError("the divider gave no edge around the power window")
+    return float(-trapezoid(data[window, 7], time[window]) / (b - a) * s.vdd)
 
-    return {
-        "wrong_moduli": sum(wrong.values()),
-        "wrong_periods_sequence": sequence_wrong,
-        "retime_margin_pct": 100 * margin,
-        "start_edges": start_edges,
-        "power_uw": power * 1e6,
-    }
+
+def figures(s, data):
+    """Figures of the divider run, and why any of them could not be measured."""
+    time = data[:, 0]
+    half = s.vdd / 2
+    values, problems = {}, []
+
+    try:
+        values["power_uw"] = 1e6 * power(s, time, data)
+    except RuntimeError as error:
+        problems.append("power: %s" % error)
+
+    try:
+        ckv = rising_edges(time, data[:, 1], half)
+        fdiv = rising_edges(time, data[:, 2], half)
+        rst_fall = falling_edges(time, data[:, 3], half)
+        if len(rst_fall) != 1:
+            raise RuntimeError("rst did not fall exactly once")
+        rst_fall = rst_fall[0]
+        before = (time > rst_fall - 2 / s.f_test) & (time < rst_fall)
+        if np.any(data[before, 6] > half):
+            raise RuntimeError("divider was not parked when rst fell")
+        lag = source_lag(s, ckv)
+        if abs(lag - s.lag) * s.f_test > 0.05:
+            raise RuntimeError("ckv follows its sources by %.3f ns, the plan's %.3f" % (1e9 * lag, 1e9 * s.lag))
+    except RuntimeError as error:
+        problems.append("periods and retiming: %s" % error)
+        return values, problems
+
+    try:
+        values.update(period_figures(s, ckv, fdiv, rst_fall))
+    except (RuntimeError, ValueError) as error:
+        problems.append("periods: %s" % error)
+    try:
+        values["retime_margin_pct"] = 100 * retime_margin(s, time, data, rst_fall)
+    except RuntimeError as error:
+        problems.append("retiming margin: %s" % error)
+    return values, problems
 
 
 #===============================================================================
@@ -422,28 +501,49 @@ def main():
         return 1
     work.mkdir(parents=True, exist_ok=True)
 
+    # the top frequency sets the test clock, so nothing runs without it
     try:
         library = work / "kit.spice"
         kit_cells([ring_deck(header, netlist, library, vdd, 1e-9, 1e-12), "sky130_fd_sc_hd__buf_2"], netlist,
                   library)
         period, low, high, edge = top_frequency(work, header, netlist, library, vdd)
-        log("top DCO period %.4f ns, ph2 from %.3f to %.3f V, edge %.1f ps" % (period * 1e9, low, high, edge * 1e12))
-        s = plan(vdd, TEST_RATIO / period)
-        data = run(work, "mmd", deck(s, header, netlist, library, (low, high, edge)))
-        values = figures(s, data)
     except (OSError, RuntimeError, ValueError) as error:
-        log("mmd bench failed:", error)
+        log("mmd bench failed at the top frequency:", error)
         return 1
+    log("top DCO period %.4f ns, ph2 from %.3f to %.3f V, edge %.1f ps" % (period * 1e9, low, high, edge * 1e12))
+    s = plan(vdd, TEST_RATIO / period)
+    values = {"f_top_ghz": 1e-9 / period, "f_test_ghz": s.f_test * 1e-9}
+    if 1 / period < F_NEEDED_HZ:
+        log("the ring tops out at %.3f GHz, below %.1f GHz, so the divider runs at %.3f GHz"
+            % (1e-9 / period, F_NEEDED_HZ * 1e-9, s.f_test * 1e-9))
+    log("divider run at %.4f GHz, time step %.1f ps" % (s.f_test * 1e-9, s.step * 1e12))
+
+    # a probe run to the second fdiv places the stimulus on ckv at the divider
+    problems = []
+    try:
+        stop = s.launch_times[1] + 4 / s.f_test
+        text = deck(s, header, netlist, library, (low, high, edge), stop, "probe")
+        lag, launch = probe(s, run(work, "probe", text))
+        extra = START_EXTRA + launch - s.launches[0]
+        log("ckv follows its sources by %.3f ns, %.2f test periods, and fdiv starts %d edges after M"
+            % (1e9 * lag, lag * s.f_test, extra))
+        s = plan(vdd, s.f_test, lag, extra)
+        data = run(work, "mmd", deck(s, header, netlist, library, (low, high, edge)))
+        found, problems = figures(s, data)
+        values.update(found)
+    except (OSError, RuntimeError, ValueError) as error:
+        problems.append("divider run: %s" % error)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["f_top_ghz"] = 1e-9 / period
-    values["f_test_ghz"] = s.f_test * 1e-9
     values["cpu_s"] = cpu.ru_utime + cpu.ru_stime
     for name in ["f_top_ghz", "f_test_ghz", "wrong_moduli", "wrong_periods_sequence", "retime_margin_pct",
                  "start_edges", "power_uw", "cpu_s"]:
-        value = values[name]
-        print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
-    return 0
+        if name in values:
+            value = values[name]
+            print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
+    for problem in problems:
+        log("mmd bench could not measure %s" % problem)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

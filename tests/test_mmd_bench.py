@@ -144,3 +144,54 @@ def test_ring_drive_copies_the_ring_and_ends_flat():
     assert times[-1] >= 1.0
     assert list(ph2[-2:]) == pytest.approx([0.05, 0.05])
     assert list(ph6[-2:]) == pytest.approx([1.35, 1.35])
+
+
+# ---- stimulus on ckv at the divider
+
+def test_plan_places_the_stimulus_on_the_lagging_clock():
+    lag, f = 0.6e-9, 1.0e9
+    s = mmd.plan(1.8, f, lag=lag, extra=2)
+    launch = mmd.RESET_EDGES + mmd.START_MODULUS + 2
+    assert s.launches[0] == launch
+    assert s.m_changes[1][0] - s.ckv[launch] == pytest.approx(lag + mmd.M_EARLY / f)
+    assert s.phases[0][1] == pytest.approx(s.ckv[launch + mmd.START_MODULUS] + lag)
+    assert s.test_end == pytest.approx(s.ckv[s.launches[-1]] + lag)
+    assert s.rst_fall == pytest.approx(mmd.plan(1.8, f).rst_fall)
+
+
+def test_lag_and_first_launch_known_answer():
+    s = mmd.plan(1.8, 1.0e9)
+    ckv = np.asarray(s.ckv) + 0.61e-9
+    launch = s.launches[0] - 1
+    fdiv = np.array([ckv[launch] + 0.44e-9, ckv[launch + 16] + 0.44e-9])
+    assert mmd.source_lag(s, ckv) == pytest.approx(0.61e-9)
+    assert mmd.first_launch(ckv, fdiv) == launch
+    assert mmd.source_lag(s, ckv[:50], whole=False) == pytest.approx(0.61e-9)
+
+
+def test_lag_fails_on_missing_or_uneven_edges():
+    s = mmd.plan(1.8, 1.0e9)
+    ckv = np.asarray(s.ckv) + 0.61e-9
+    with pytest.raises(RuntimeError):
+        mmd.source_lag(s, ckv[:-1])
+    uneven = ckv.copy()
+    uneven[40:] += 0.3e-9
+    with pytest.raises(RuntimeError):
+        mmd.source_lag(s, uneven)
+    with pytest.raises(RuntimeError):
+        mmd.first_launch(ckv, np.array([ckv[0] - 1e-9]))
+
+
+def test_figures_keep_power_when_the_periods_cannot_be_read():
+    s = mmd.plan(1.8, 1.0e9)
+    time = np.arange(0, s.stop, 10e-12)
+    data = np.zeros((len(time), 8))
+    data[:, 0] = time
+    data[:, 7] = -50e-6
+    # fdiv pulses through the power window, rst never released
+    data[:, 3] = 1.8
+    start = s.power_window[0]
+    data[:, 2] = np.where(((time - start) % 20e-9 > 1e-9) & ((time - start) % 20e-9 < 5e-9) & (time > start), 1.8, 0)
+    values, problems = mmd.figures(s, data)
+    assert values == {"power_uw": pytest.approx(90.0)}
+    assert len(problems) == 1 and "rst" in problems[0]
