@@ -16,9 +16,10 @@ import numpy as np
 TARGET_HZ        = 0.8e9      # the ring runs at the slowest band that reaches it
 BAND_GUESS       = 3          # first band of the search, where the ring settles
 BAND_PROBE       = 9          # second band, for the slope of the period over the band
-SEGMENT_S        = 4e-9       # time at the second band
+SEGMENT_S        = 6e-9       # time at the second band, two periods at ss_cold
 FINE             = 512
 STEPS_PER_CYCLE  = 36
+START_STEP_S     = 1 / (50 * TARGET_HZ)   # start runs, whose periods choose the band
 EDGE_S           = 60e-12
 SOURCE_OHMS      = 100
 START_S          = 12e-9      # plain start, for the running vring and a first period
@@ -490,7 +491,7 @@ def start(env, bands):
     segments = [(0.0, bands[0])] + [(START_S + k * SEGMENT_S, band) for k, band in enumerate(bands[1:])]
     stop = START_S + (len(bands) - 1) * SEGMENT_S
     title = f"start{bands[0]}"
-    text = deck(env, title, bands[0], [], None, stop, 1.0e-9 / STEPS_PER_CYCLE, saved=["v(xdco.vring)"])
+    text = deck(env, title, bands[0], [], None, stop, START_STEP_S, saved=["v(xdco.vring)"])
     if len(bands) > 1:
         text = "\n".join(row for row in text.split("\n") if not row.startswith("vband"))
         text = text.replace(".endc\n.end\n", ".endc\n" + "\n".join(band_sources(env, segments)) + "\n.end\n")
@@ -499,7 +500,7 @@ def start(env, bands):
     periods = {}
     for k, (begin, band) in enumerate(segments):
         end = segments[k + 1][0] if k + 1 < len(segments) else stop
-        inside = edges[(edges > max(begin + 0.7e-9, end - 3e-9)) & (edges < end)]
+        inside = edges[(edges > max(begin + 0.7e-9, end - 4.5e-9)) & (edges < end)]
         if len(inside) < 2:
             raise BenchError(f"the ring did not run in band {band}")
         periods[band] = float(np.mean(np.diff(inside[-3:])))
@@ -508,10 +509,12 @@ def start(env, bands):
 
 
 def choose_band(env):
-    """A band whose frequency at fine code FINE is at or just above TARGET_HZ, with its vring.
+    """The slowest band whose frequency at fine code FINE is at or above TARGET_HZ, with its vring.
 
     The period grows nearly linearly with the band, so two bands in one run
-    place the target, and a start run at the band found confirms it.
+    place the target, and start runs at the band found and its neighbour
+    confirm it. Where no band reaches the target, band 0 is returned, and
+    the last value is False.
     """
     periods, vring = start(env, [BAND_GUESS, BAND_PROBE])
     measured = {BAND_GUESS: (periods[BAND_GUESS], vring)}
@@ -519,14 +522,32 @@ def choose_band(env):
     if not slope > 0:
         raise BenchError(f"the period does not grow with the band: {periods}")
     band = int(np.clip(np.floor(BAND_GUESS + (1 / TARGET_HZ - periods[BAND_GUESS]) / slope), 0, 63))
-    while band >= 0:
+
+    def reaches(band):
         if band not in measured:
             found, vring = start(env, [band])
             measured[band] = (found[band], vring)
-        if measured[band][0] * TARGET_HZ <= 1:
-            return band, measured[band][0], measured[band][1]
+        return measured[band][0] * TARGET_HZ <= 1
+
+    found = search_band(reaches, band)
+    if found is None:
+        log(f"no band reaches {TARGET_HZ / 1e9:.2f} GHz at fine {FINE}: band 0 runs at "
+            f"{1e-9 / measured[0][0]:.4f} GHz")
+        return 0, measured[0][0], measured[0][1], False
+    return found, measured[found][0], measured[found][1], True
+
+
+def search_band(reaches, band):
+    """The highest band for which reaches(band) holds, from a first guess, or None."""
+    if reaches(band):
+        while band < 63 and reaches(band + 1):
+            band += 1
+        return band
+    while band > 0:
         band -= 1
-    raise BenchError(f"no band reaches {TARGET_HZ / 1e9:.2f} GHz at fine {FINE}")
+        if reaches(band):
+            return band
+    return None
 
 
 def calibrate(env, band, period, vring):
@@ -822,7 +843,7 @@ def phase_thresholds(header, netlist, folder, vdd, band=None, steps=FIT_STEPS):
     env["dir"].mkdir(parents=True, exist_ok=True)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     if band is None:
-        band, period, vring = choose_band(env)
+        band, period, vring, _ = choose_band(env)
     else:
         periods, vring = start(env, [band])
         period = periods[band]
@@ -855,48 +876,70 @@ def environment():
 
 
 def main():
+    """Prints each figure it measures and returns the reasons for those it could not."""
     env = environment()
-    band, period, vring = choose_band(env)
+    band, period, vring, reached = choose_band(env)
     cal = calibrate(env, band, period, vring)
     refs, stop = plan(cal)
     wave = run_deck(env, "sweep", deck(env, "sweep", band, refs, 0.0, stop, cal["step"],
                                        state=cal["state"], breakpoints=False))
     sweep = evaluate(env, wave, cal["fdiv"])
     sweep["delay"] = cal["delay"]
-    missing = sorted(set(range(64)) - {reading for _, reading in sweep["points"]})
-    if 0 < len(missing) <= FILL_LIMIT:
-        log(f"codes {missing} fell between vernier lines, placing them again")
-        sweep["points"] += fill(env, cal, sweep, missing)
-    faults = transfer_errors(sweep["points"])
-    flags = flag_errors(sweep["cases"])
-    log(f"faults {faults}, flag mismatches {flags} of {len(sweep['cases'])}, "
-        f"unreadable {sweep['invalid']}")
-    dnl, inl = phase_steps(sweep["subs"])
+    figure("f_ghz", f"{1e-9 / sweep['period']:.4f}")
+    figure("band", band)
+    problems = []
+
+    # transfer, the row's figure only with the ring at the target
+    try:
+        missing = sorted(set(range(64)) - {reading for _, reading in sweep["points"]})
+        if 0 < len(missing) <= FILL_LIMIT:
+            log(f"codes {missing} fell between vernier lines, placing them again")
+            sweep["points"] += fill(env, cal, sweep, missing)
+        faults = transfer_errors(sweep["points"])
+        flags = flag_errors(sweep["cases"])
+        log(f"faults {faults}, flag mismatches {flags} of {len(sweep['cases'])}, "
+            f"unreadable {sweep['invalid']}")
+        errors = faults["total"] + flags + sweep["invalid"]
+        if reached:
+            figure("transfer_errors", errors)
+        else:
+            log(f"the sweep ran below {TARGET_HZ / 1e9:.2f} GHz, so its count prints as "
+                "transfer_errors_below_target")
+            figure("transfer_errors_below_target", errors)
+            problems.append(f"transfer errors: no band reaches {TARGET_HZ / 1e9:.2f} GHz at fine {FINE}")
+        figure("codes_seen", len({reading for _, reading in sweep["points"] if 0 <= reading <= 63}))
+    except (BenchError, ValueError) as error:
+        problems.append(f"transfer errors: {error}")
+
+    try:
+        dnl, inl = phase_steps(sweep["subs"])
+        figure("dnl_max_lsb", f"{dnl:.3f}")
+        figure("inl_max_lsb", f"{inl:.3f}")
+    except ValueError as error:
+        problems.append(f"phase thresholds: {error}")
 
     timing = {group: [t for row in sweep["rows"] if row for t in row["moves"][group]]
               for group in GROUPS}
-    if any(not values for values in timing.values()):
-        raise BenchError("an output group never changed after a reference")
-    everything = [t for values in timing.values() for t in values]
-
-    figure("transfer_errors", faults["total"] + flags + sweep["invalid"])
-    figure("codes_seen", len({reading for _, reading in sweep["points"] if 0 <= reading <= 63}))
-    figure("f_ghz", f"{1e-9 / sweep['period']:.4f}")
-    figure("band", band)
-    figure("dnl_max_lsb", f"{dnl:.3f}")
-    figure("inl_max_lsb", f"{inl:.3f}")
-    figure("t_out_late_ns", f"{max(everything) * 1e9:.3f}")
-    figure("t_out_early_ns", f"{min(everything) * 1e9:.3f}")
-    for group, values in timing.items():
-        figure(f"t_{group}_late_ns", f"{max(values) * 1e9:.3f}")
-        figure(f"t_{group}_early_ns", f"{min(values) * 1e9:.3f}")
+    if all(timing.values()):
+        everything = [t for values in timing.values() for t in values]
+        figure("t_out_late_ns", f"{max(everything) * 1e9:.3f}")
+        figure("t_out_early_ns", f"{min(everything) * 1e9:.3f}")
+        for group, values in timing.items():
+            figure(f"t_{group}_late_ns", f"{max(values) * 1e9:.3f}")
+            figure(f"t_{group}_early_ns", f"{min(values) * 1e9:.3f}")
+    else:
+        problems.append("output timing: an output group never changed after a reference")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", f"{usage.ru_utime + usage.ru_stime:.0f}")
+    return problems
 
 
 if __name__ == "__main__":
     try:
-        main()
+        unmeasured = main()
     except BenchError as error:
         log(f"tdc bench failed: {error}")
         sys.exit(1)
+    for problem in unmeasured:
+        log(f"tdc bench could not measure {problem}")
+    sys.exit(1 if unmeasured else 0)

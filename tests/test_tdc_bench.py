@@ -331,3 +331,31 @@ def test_a_short_or_missing_state_fails(tmp_path):
         tdc.state_rows(tmp_path / "garbled.raw")
     with pytest.raises(tdc.BenchError):
         tdc.state_rows(tmp_path / "none.raw")
+
+
+#===============================================================================
+# Band search
+#===============================================================================
+def counting(limit):
+    """reaches() of a ring whose bands up to limit reach the target, and the bands it tried."""
+    tried = []
+
+    def reaches(band):
+        tried.append(band)
+        return band <= limit
+    return reaches, tried
+
+
+@pytest.mark.parametrize("guess", [0, 5, 11, 12, 13, 30, 63])
+def test_band_search_finds_the_slowest_band_that_reaches(guess):
+    reaches, tried = counting(12)
+    assert tdc.search_band(reaches, guess) == 12
+    assert 13 in tried or guess < 12 and 12 in tried
+
+
+def test_band_search_ends_at_the_band_limits():
+    reaches, _ = counting(63)
+    assert tdc.search_band(reaches, 60) == 63
+    reaches, tried = counting(-1)
+    assert tdc.search_band(reaches, 4) is None
+    assert tried == [4, 3, 2, 1, 0]
