@@ -70,6 +70,9 @@ STATE_CODES = 8                           # the step state's code may miss 0.8 G
 SETTLE_PERIODS = 20
 # bands and segment lengths of the band run, fast bands first
 BAND_SEGMENTS = ((0, 12e-9), (4, 12e-9), (8, 14e-9), (16, 20e-9))
+BAND_RUN_HZ = 1.6e9                       # the band run's step serves the fastest ring, at ff_hot
+FINE_LOW, FINE_HIGH = 64, 960             # codes a fitted target may take
+BAND_TRIES = 4
 
 OPTIONS = "method=trap klu rshunt=1e12"
 # Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole deck,
@@ -103,6 +106,10 @@ RING_BLOCKS = ("xbias", "xd2s_out", "xd2s_ckv", "xd2s_dum1", "xd2s_dum3", "xtdc"
 
 class BenchError(Exception):
     pass
+
+
+class NoBand(BenchError):
+    """No band holds a frequency within its fine codes FINE_LOW to FINE_HIGH."""
 
 
 def say(text):
@@ -230,7 +237,7 @@ def ring_kick():
     return ".ic " + " ".join(f"v(xa.ph{i})={1.2 if i in high else 0}" for i in range(8))
 
 
-def fit_deck(env, title, band_levels, fine, stop, store_from, state_folder=None):
+def fit_deck(env, title, band_levels, fine, stop, store_from, state_folder=None, step_cap=0.8e9):
     """A deck of the ring loaded as in the top: TDC samplers and four
     d2s_buffer inputs, the reference and divider held still. band_levels
     gives each band bit's source; the ring starts from its kick or from the
@@ -245,7 +252,7 @@ def fit_deck(env, title, band_levels, fine, stop, store_from, state_folder=None)
     # filters bypassed; a saved state carries the bypass ramp on
     lines += state_lines(state_folder) if state_folder else [ring_kick(), f".ic v(xa.xdco.xdac.ramp)={env['vdd']}",
                                                              NODESET]
-    lines += [f".options {OPTIONS}", f".tran 20p {stop:.4e} {store_from:.4e} {step_limit(0.8e9)}"]
+    lines += [f".options {OPTIONS}", f".tran 20p {stop:.4e} {store_from:.4e} {step_limit(step_cap)}"]
     return lines
 
 
@@ -266,7 +273,7 @@ def band_run(env, folder, cpu_total):
             points += [f"{times[index] + (20e-12 if index else 0):.4e} {level}",
                        f"{times[index + 1]:.4e} {level}"]
         sources.append("pwl(" + " ".join(points) + ")")
-    lines = fit_deck(env, "loop band run", sources, 512, times[-1], 0.0)
+    lines = fit_deck(env, "loop band run", sources, 512, times[-1], 0.0, step_cap=BAND_RUN_HZ)
     lines += [".save v(xa.clk_v)", ".control", "run", "wrdata band_run.txt v(xa.clk_v)", ".endc", ".end"]
     _, cpu = ngspice("\n".join(lines) + "\n", "band_run", folder)
     cpu_total[0] += cpu
@@ -290,6 +297,21 @@ def band_for(found, target):
             return int(b0 + (b1 - b0) * (1 / target - 1 / f0) / (1 / f1 - 1 / f0))
     (b0, f0), (b1, f1) = found[-2:]
     return min(63, int(b0 + (b1 - b0) * (1 / target - 1 / f0) / (1 / f1 - 1 / f0)))
+
+
+def band_step(found, band, frequency, target):
+    """The band where fine 512 gives target, from the settled `frequency` at
+    fine 512 of `band` and the band run's slope of 1/f over the bands near
+    it, freed of a common factor in the band run's frequencies."""
+    found = sorted(found)
+    pairs = list(zip(found, found[1:]))
+    (b0, f0), (b1, f1) = next(((low, high) for low, high in pairs if band <= high[0]), pairs[-1])
+    slope = (1 / f1 - 1 / f0) / (b1 - b0)
+    if not slope > 0:
+        raise BenchError("the band run's frequencies do not fall with the band")
+    # the band run's common factor, taken out of its slope
+    slope *= (1 / frequency) / (1 / f0 + slope * (band - b0))
+    return int(band + (1 / target - 1 / frequency) / slope)
 
 
 def frequency_run(env, band, fine, folder, tag, state_folder=None, save_state=False):
@@ -336,6 +358,22 @@ def solve_fine(coefficients, target):
     return fine, b + 2 * c * fine
 
 
+def place_in_band(samples, target):
+    """(fine, gain) of target in a band fitted by its three samples, or the
+    direction of the band that holds it: -1 for a faster band (lower index),
+    +1 for a slower one. The quadratic is only judged between FINE_LOW and
+    FINE_HIGH, where its samples bound it."""
+    coefficients = quadratic(samples)
+    a, b, c = coefficients
+    at = {code: a + code * (b + c * code) for code in (FINE_LOW, FINE_HIGH)}
+    if target > at[FINE_HIGH]:
+        return None, None, -1
+    if target < at[FINE_LOW]:
+        return None, None, 1
+    fine, gain = solve_fine(coefficients, target)
+    return fine, gain, 0
+
+
 def band_fit(env, band, folder, cpu_total, points):
     """Settled frequencies at fine 256, 512 and 768 of one band: 512 from the
     kick, with its state saved, and the other two from that state."""
@@ -359,24 +397,30 @@ def band_fit(env, band, folder, cpu_total, points):
 
 def fit_band_for(env, target, folder, cpu_total, points, found, fits):
     """Band and fine code of target, the gain there and the band's fit.
-    A band already fitted serves when the code lies within 64 to 960; a code
-    outside that moves the band toward the code's side."""
+    A band already fitted serves when the code lies within FINE_LOW to
+    FINE_HIGH. Otherwise the band run names the first band, and each fit
+    that misses names the next from its own fine 512, at least one band
+    toward the target."""
     for band, (samples, _) in fits.items():
-        fine, gain = solve_fine(quadratic(samples), target)
-        if 64 <= fine <= 960:
+        fine, gain, _ = place_in_band(samples, target)
+        if fine is not None:
             say(f"fit {target/1e6:.2f} MHz: band {band}, fine {fine:.1f}, KDCO {gain/1e3:.2f} kHz")
             return band, fine, gain
     band = band_for(found, target)
-    for _ in range(3):
+    for _ in range(BAND_TRIES):
         if band not in fits:
             fits[band] = band_fit(env, band, folder, cpu_total, points)
-        samples, state = fits[band]
-        fine, gain = solve_fine(quadratic(samples), target)
-        if 64 <= fine <= 960:
+        samples, _ = fits[band]
+        fine, gain, side = place_in_band(samples, target)
+        if fine is not None:
             say(f"fit {target/1e6:.2f} MHz: band {band}, fine {fine:.1f}, KDCO {gain/1e3:.2f} kHz")
             return band, fine, gain
-        band = min(63, band + 1) if fine < 64 else max(0, band - 1)
-    raise BenchError(f"{target/1e6:.1f} MHz lies in no band's fine range 64 to 960")
+        edge = 0 if side < 0 else 63
+        if band == edge:
+            raise NoBand(f"{target/1e6:.1f} MHz lies beyond band {band}'s fine codes {FINE_LOW} to {FINE_HIGH}")
+        guess = band_step(found, band, dict(samples)[512], target)
+        band = min(63, max(0, min(band - 1, guess) if side < 0 else max(band + 1, guess)))
+    raise BenchError(f"no band found for {target/1e6:.1f} MHz in {BAND_TRIES} fits")
 
 
 def step_state(env, band, fine, gain, state, folder, cpu_total, points):
@@ -1025,28 +1069,34 @@ def behavioural_top(folder):
 
 
 def settle_figures(trace, edges, target):
-    """Figures of the settling run: the last HOLD_CYCLES samples are those
-    that qualified the lock flag."""
+    """Figures of the settling run. The lock flag read before edge j + 2
+    first rose after edge j + 1, and the HOLD_CYCLES samples from edge
+    j + 2 on follow it. Without a rise the run gives its flag, its first
+    errors and nothing for the window."""
     released = [j for j, sample in enumerate(trace) if sample["released"]]
     if not released:
         raise BenchError("the divider was never released (no loop close seen)")
     used = [j for j in released if trace[j]["valid"] and trace[j]["fine"] != trace[released[0]]["fine"]]
     start = used[0] - 1 if used else released[0]
-    locked = [j for j, sample in enumerate(trace) if sample["lock"]]
-    end = locked[0] if locked else len(trace) - 1
-    window = trace[max(start, end - HOLD_CYCLES + 1):end + 1]
-    if len(window) < HOLD_CYCLES:
-        raise BenchError(f"only {len(window)} samples after the loop close")
-    frequency = waves.fitted_frequency(waves.edges_between(edges, window[0]["time"], window[-1]["time"]))
-    return {
-        "phase_error_lsb": rms([sample["error"] for sample in window]),
-        "freq_error_ppm": abs(frequency / target - 1) * 1e6,
+    result = {
         "lock_flag": int(trace[-1]["lock"]),
         "initial_phase_error_lsb": max(abs(sample["error"]) for sample in trace[start:start + 3]),
-        "lock_time_us": (trace[locked[0]]["time"] - trace[start]["time"]) * 1e6 if locked else -1,
         "trajectory": [(index, sample["error"], sample["code"], sample["fine"])
                        for index, sample in enumerate(trace[start:])],
     }
+    locked = [j for j, sample in enumerate(trace) if sample["lock"]]
+    if not locked:
+        return result
+    window = trace[locked[0] + 2:locked[0] + 2 + HOLD_CYCLES]
+    if len(window) < HOLD_CYCLES:
+        raise BenchError(f"only {len(window)} samples after the lock flag rose")
+    frequency = waves.fitted_frequency(waves.edges_between(edges, window[0]["time"], window[-1]["time"]))
+    result.update({
+        "phase_error_lsb": rms([sample["error"] for sample in window]),
+        "freq_error_ppm": abs(frequency / target - 1) * 1e6,
+        "lock_time_us": (trace[locked[0]]["time"] - trace[start]["time"]) * 1e6,
+    })
+    return result
 
 
 def settle_run(env, fit, kind, swing=1.2, product_waits=False):
@@ -1077,14 +1127,14 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
         top = behavioural_top(folder)
         lines = [line.replace(f".include {ANALOG_TOP}", f".include {top}") for line in lines]
     target = (SETTLE_N + SETTLE_F / 65536) * F_REF
-    t_max = edge_time(SETTLE_MAX_CYCLES, REF_DELAY, short)
+    t_max = edge_time(SETTLE_MAX_CYCLES + HOLD_CYCLES + 3, REF_DELAY, short)
     lines += [".save v(xa.clk_v) v(lock_a)", f".tran 20p {t_max:.4e} 0 {step_limit(target)}",
               f".options {OPTIONS}", ".control",
               f"stop when v(lock_a) > {env['vdd'] / 2}",
               "run",
               "let locked_at = time[length(time)-1]",
-              # the word that shows the flag is read before the next REF edge
-              f"let end_at = locked_at + {1.5 * T_REF:.4e}",
+              # the last word of the window after the flag is read HOLD_CYCLES + 2 edges on
+              f"let end_at = locked_at + {(HOLD_CYCLES + 2.5) * T_REF:.4e}",
               'set end_text = "$&end_at"',
               "delete all",
               "stop when time > $end_text",
@@ -1131,53 +1181,72 @@ def main():
     cpu_fit = [0.0]
     points = []
     fits = {}
+    problems = []
     settle_target = (SETTLE_N + SETTLE_F / 65536) * F_REF
     found = band_run(env, folder, cpu_fit)
-    band, fine, gain = fit_band_for(env, settle_target, folder, cpu_fit, points, found, fits)
-    settle_fit = (band, round(fine), gain)
-    if "settle" in runs and settle_kind != "transistor":
-        if not MMD_MODEL.exists():
-            raise BenchError(f"{MMD_MODEL} is missing; run make models first")
-        write_fit_table(env, settle_fit[0], fits[settle_fit[0]][0])
-    figure("band_768", settle_fit[0])
-    figure("fine_768", settle_fit[1])
-    figure("kdco_khz_768", round(settle_fit[2] / 1e3, 3))
+    settle_fit = None
+    if "settle" in runs:
+        try:
+            band, fine, gain = fit_band_for(env, settle_target, folder, cpu_fit, points, found, fits)
+            settle_fit = (band, round(fine), gain)
+        except (BenchError, waves.WaveError) as error:
+            problems.append(f"the settling run: {error}")
+    if settle_fit:
+        if settle_kind != "transistor":
+            if not MMD_MODEL.exists():
+                raise BenchError(f"{MMD_MODEL} is missing; run make models first")
+            write_fit_table(env, settle_fit[0], fits[settle_fit[0]][0])
+        figure("band_768", settle_fit[0])
+        figure("fine_768", settle_fit[1])
+        figure("kdco_khz_768", round(settle_fit[2] / 1e3, 3))
 
     # The settling run starts as soon as its band is fitted, and the step
     # run's fit and state run go on beside it. Each is a single-threaded
     # ngspice process.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        # the behavioural phases swing to vring, as the ring does
-        swing = waves.read_raw_last(fits[settle_fit[0]][1] / "state.raw")["xa.xdco.vring"]
-        settle_job = (pool.submit(settle_run, env, settle_fit,
-                                  "transistor" if settle_kind == "compare" else settle_kind, swing)
-                      if "settle" in runs else None)
-        step_job = None
-        step_fitted = None
-        if settle_kind == "compare":
-            step_job = pool.submit(settle_run, env, settle_fit, "behavioural", swing, True)
-        elif "step" in runs:
-            band, fine, gain = fit_band_for(env, STEP_N * F_REF, folder, cpu_fit, points, found, fits)
-            step_fitted = step_state(env, band, fine, gain, fits[band][1], folder, cpu_fit, points)
-            step_fitted["samples"] = fits[band][0]
-            figure("band_800", step_fitted["band"])
-            figure("fine_800", step_fitted["fine"])
-            figure("kdco_khz_800", round(step_fitted["kdco"] / 1e3, 3))
-            step_job = pool.submit(step_run, env, step_fitted)
+        settle_job = step_job = step_fitted = None
+        if settle_fit:
+            # the behavioural phases swing to vring, as the ring does
+            swing = waves.read_raw_last(fits[settle_fit[0]][1] / "state.raw")["xa.xdco.vring"]
+            settle_job = pool.submit(settle_run, env, settle_fit,
+                                     "transistor" if settle_kind == "compare" else settle_kind, swing)
+            if settle_kind == "compare":
+                step_job = pool.submit(settle_run, env, settle_fit, "behavioural", swing, True)
+        if "step" in runs:
+            try:
+                band, fine, gain = fit_band_for(env, STEP_N * F_REF, folder, cpu_fit, points, found, fits)
+                step_fitted = step_state(env, band, fine, gain, fits[band][1], folder, cpu_fit, points)
+                step_fitted["samples"] = fits[band][0]
+                figure("band_800", step_fitted["band"])
+                figure("fine_800", step_fitted["fine"])
+                figure("kdco_khz_800", round(step_fitted["kdco"] / 1e3, 3))
+                step_job = pool.submit(step_run, env, step_fitted)
+            except (BenchError, waves.WaveError) as error:
+                problems.append(f"the step run and power: {error}")
         figure("fit_cpu_min", round(cpu_fit[0] / 60, 2))
-        step = step_job.result() if step_job else None
-        settle = settle_job.result() if settle_job else None
+        if points:
+            band, code, hz = max(points, key=lambda point: point[2])
+            say(f"highest settled frequency of the fit runs: {hz/1e6:.2f} MHz at band {band}, fine {code}")
+            figure("f_fit_max_mhz", round(hz / 1e6, 3))
+        step = finish(step_job, "the step run" if settle_kind != "compare" else "the behavioural settling run",
+                      problems)
+        settle = finish(settle_job, "the settling run", problems)
     if settle_kind == "compare":
-        for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
-                     "lock_time_us", "settle_cpu_min"):
-            figure(f"{name}_behavioural", round(step[name], 3))
+        if step:
+            for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
+                         "lock_time_us", "settle_cpu_min"):
+                if name in step:
+                    figure(f"{name}_behavioural", round(step[name], 3))
         step = None
 
     total = cpu_fit[0] / 60
     if step and MODEL_TOP.exists():
-        agreement, shift = model_agreement(env, step_fitted, step)
-        figure("agreement_pct", round(agreement, 2))
-        figure("model_ref_shift_ps", round(shift * 1e12, 1))
+        try:
+            agreement, shift = model_agreement(env, step_fitted, step)
+            figure("agreement_pct", round(agreement, 2))
+            figure("model_ref_shift_ps", round(shift * 1e12, 1))
+        except (BenchError, waves.WaveError) as error:
+            problems.append(f"the agreement: {error}")
     if step:
         for name in ("step_code_error_lsb", "step_correction_ratio", "samples_after_step", "power_mw",
                      "step_code_change", "step_landing_lsb", "step_first_error_lsb", "step_fine_change",
@@ -1188,14 +1257,32 @@ def main():
         figure("settle_on_transistors", int(settle_kind != "behavioural"))
         for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
                      "lock_time_us", "settle_cpu_min"):
-            figure(name, round(settle[name], 3))
+            if name in settle:
+                figure(name, round(settle[name], 3))
+        if "phase_error_lsb" not in settle:
+            problems.append("the lock window: the lock flag never rose in the settling run")
         total += settle["settle_cpu_min"]
     figure("loop_cpu_min", round(total, 2))
+    return problems
+
+
+def finish(job, name, problems):
+    """The result of a run, or None with the reason added to problems."""
+    if job is None:
+        return None
+    try:
+        return job.result()
+    except (BenchError, waves.WaveError) as error:
+        problems.append(f"{name}: {error}")
+        return None
 
 
 if __name__ == "__main__":
     try:
-        main()
+        unmeasured = main()
     except (BenchError, waves.WaveError) as error:
         say(f"loop bench failed: {error}")
         sys.exit(1)
+    for problem in unmeasured:
+        say(f"loop bench could not measure {problem}")
+    sys.exit(1 if unmeasured else 0)

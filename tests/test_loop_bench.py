@@ -365,21 +365,43 @@ def settle_case(errors, lock_at, frequency):
 def test_settle_figures_known_answer():
     target = 768.5e6
     errors = [0.0] * 11 + [16.0, 12.0, 8.0] + [3.0] * 10 + [0.5, -0.5] * 40
-    trace, edges = settle_case(errors, lock_at=len(errors) - 2, frequency=target * (1 + 50e-6))
+    trace, edges = settle_case(errors, lock_at=22, frequency=target * (1 + 50e-6))
     result = loop.settle_figures(trace, edges, target)
     assert result["phase_error_lsb"] == pytest.approx(0.5)
     assert result["freq_error_ppm"] == pytest.approx(50, abs=0.5)
     assert result["lock_flag"] == 1
     assert result["initial_phase_error_lsb"] == 16.0
+    # the loop closes after sample 11 and the flag shows from sample 22
+    assert result["lock_time_us"] == pytest.approx(11 * loop.T_REF * 1e6)
+
+
+def test_settle_window_starts_two_samples_after_the_flag():
+    target = 768.5e6
+    errors = [0.0] * 11 + [16.0, 12.0, 8.0] + [3.0] * 10 + [0.5, -0.5] * 40
+    for index, inside in ((23, False), (24, True), (24 + loop.HOLD_CYCLES - 1, True), (24 + loop.HOLD_CYCLES, False)):
+        changed = list(errors)
+        changed[index] = 8.0
+        trace, edges = settle_case(changed, lock_at=22, frequency=target)
+        result = loop.settle_figures(trace, edges, target)
+        assert (result["phase_error_lsb"] > 0.6) == inside
+
+
+def test_settle_figures_without_the_flag_give_no_window():
+    errors = [0.0] * 11 + [16.0, 12.0, 8.0] + [3.0] * 90
+    trace, edges = settle_case(errors, lock_at=500, frequency=768.5e6)
+    result = loop.settle_figures(trace, edges, 768.5e6)
+    assert result["lock_flag"] == 0
+    assert result["initial_phase_error_lsb"] == 16.0
+    assert not {"phase_error_lsb", "freq_error_ppm", "lock_time_us"} & set(result)
 
 
 def test_settle_figures_fail_without_loop_close():
-    trace, edges = settle_case([0.0] * 100, lock_at=200, frequency=768.5e6)
+    trace, edges = settle_case([0.0] * 100, lock_at=40, frequency=768.5e6)
     unreleased = [dict(sample, released=False) for sample in trace]
     with pytest.raises(loop.BenchError, match="released"):
         loop.settle_figures(unreleased, edges, 768.5e6)
     with pytest.raises(loop.BenchError, match="samples"):
-        loop.settle_figures(trace[:40], edges, 768.5e6)
+        loop.settle_figures(trace[:90], edges, 768.5e6)
 
 
 def test_band_for_interpolates_one_over_f():
@@ -450,3 +472,51 @@ def test_model_fit_file_reads_back_at_the_step_frequency(tmp_path):
     assert fit_file.frequency(fit, 1, 532) == pytest.approx(801.2567e6, rel=1e-7)
     assert fit_file.frequency(fit, 1, 768) > fit_file.frequency(fit, 1, 512)
     assert fit["values"]["tdc_counter_phase"] == 0.0
+
+
+#==============================================================================
+# Band search of the fits
+#==============================================================================
+def ring_law(band, fine):
+    """A ring whose period grows linearly with the band, 24% span over the fine codes."""
+    return (1 + 0.24 * (fine - 512) / 1024) / (1e-9 + band * 0.02e-9)
+
+
+def fake_fits(monkeypatch, law=ring_law):
+    fitted = []
+
+    def band_fit(env, band, folder, cpu_total, points):
+        fitted.append(band)
+        return [(fine, law(band, fine)) for fine in (256, 512, 768)], folder / f"state_b{band}"
+    monkeypatch.setattr(loop, "band_fit", band_fit)
+    return fitted
+
+
+def test_place_in_band_known_answer():
+    samples = [(fine, ring_law(10, fine)) for fine in (256, 512, 768)]
+    fine, gain, side = loop.place_in_band(samples, ring_law(10, 700))
+    assert side == 0 and fine == pytest.approx(700, abs=1e-6)
+    assert gain == pytest.approx(0.24 / 1024 / (1e-9 + 10 * 0.02e-9))
+    assert loop.place_in_band(samples, ring_law(10, 980))[2] == -1
+    assert loop.place_in_band(samples, ring_law(10, 40))[2] == 1
+
+
+def test_fit_band_for_corrects_a_wrong_band_run(tmp_path, monkeypatch):
+    fitted = fake_fits(monkeypatch)
+    target = 768.5e6
+    # band runs 15% low or high name bands 5 and 24, where 768.5 MHz lies beyond the fine codes
+    for factor in (0.85, 1.15):
+        fitted.clear()
+        found = [(band, factor * ring_law(band, 512)) for band in (0, 4, 8, 16)]
+        band, fine, gain = loop.fit_band_for({}, target, tmp_path, [0.0], [], found, {})
+        assert loop.FINE_LOW <= fine <= loop.FINE_HIGH
+        assert ring_law(band, fine) == pytest.approx(target)
+        assert band == 15 and len(fitted) == 2
+
+
+def test_fit_band_for_reports_no_band(tmp_path, monkeypatch):
+    fitted = fake_fits(monkeypatch, lambda band, fine: 0.9 * ring_law(band, fine) * 0.65)
+    found = [(band, 0.9 * ring_law(band, 512) * 0.65) for band in (0, 4, 8, 16)]
+    with pytest.raises(loop.NoBand):
+        loop.fit_band_for({}, 768.5e6, tmp_path, [0.0], [], found, {})
+    assert fitted == [0]
