@@ -323,6 +323,23 @@ typical corner unless a note says otherwise.
    change) the bench reads 1.073 GHz, no wrong period, 20 start edges, a
    retiming margin of 46.01% and 119.9 uW in 133 CPU s.
 
+3.9 Divider stimulus planned on the source edges
+   At ss_cold the ``mmd`` bench stopped with "moduli 5 to 20 were not all
+   checked" and gave no figure (run mmd_ss_cold_pre), though every period it
+   read was right. ckv reaches the divider 0.80 ns after its source edges
+   there, 0.61 of the 1.30 ns test period (0.54 ns at tt), because of the
+   ring's slow edge and the d2s_buffer. rst was released on the sources'
+   timing, so the first fdiv followed the ckv edge before the planned one,
+   and the window of the modulus phase missed the first modulus. The bench
+   now makes a probe run up to the second fdiv, measures the lag and the
+   edge that launches the first fdiv, and plans the modulus changes and the
+   phases on ckv at the divider. The full run checks both against the plan.
+   Its time step is 40 ps up to a 1.14 GHz test clock and a 22nd of the
+   test period above it, for a ring up to 1.6 GHz at ff_hot. Each figure
+   that can be read is printed and the bench exits non-zero if any could
+   not be.
+
+
 4 TDC
 -----
 
@@ -594,6 +611,20 @@ typical corner unless a note says otherwise.
    planned, and the calibration saved that state. Every B-source waveform
    of the ``tdc`` and ``mmd`` benches now ends on a level point one second
    after its last edge.
+
+4.19 No band at the target at ss_cold
+   At ss_cold no band reaches 0.8 GHz at fine code 512 (band 0 ran at
+   0.637 GHz in its start run, run tdc_ss_cold), and the bench stopped
+   with no figure. It now runs the sweep at band 0 and prints its count as
+   ``transfer_errors_below_target``, with the other figures, leaves the
+   row's figure unprinted and exits non-zero. There, at 0.6425 GHz, the
+   sweep read all 64 codes with no transfer fault, but one of 98 flag cases
+   disagreed, so the count is 1. The band search now also runs the next
+   slower band when the first guess reaches the target, so the chosen band
+   is the slowest that does, the start runs take 50 steps a 0.8 GHz period
+   and the second band of the first run lasts 6 ns, two periods of a slow
+   band at ss_cold.
+
 
 5 Logic
 -------
