@@ -30,7 +30,7 @@ M_EARLY        = 1.65       # CKV periods from the launch edge to an m change: a
 M_LATE         = 3.63       # and late in the interval (1.5 and 3.3 ns at 1.1 GHz)
 M_SETTLE       = 3.9        # CKV periods after fdiv at which the check reads m
 TIME_STEP_S    = 40e-12     # 80 ps left the retiming margin 4 to 8 points off a 20 ps run
-STEPS_PER_TEST = 22         # at least this many steps a test clock period, above 1.1 GHz
+STEPS_PER_TEST = 22         # steps a test period where 40 ps would give fewer
 F_NEEDED_HZ    = 0.8e9      # top of the output range, for the log
 
 # Top frequency: band 0 at full fine code, the ring loaded by the four
