@@ -1224,7 +1224,8 @@ def main():
             except (BenchError, waves.WaveError) as error:
                 problems.append(f"the step run and power: {error}")
         figure("fit_cpu_min", round(cpu_fit[0] / 60, 2))
-        if points:
+        # how far the ring falls short where a target has no band
+        if points and problems:
             band, code, hz = max(points, key=lambda point: point[2])
             say(f"highest settled frequency of the fit runs: {hz/1e6:.2f} MHz at band {band}, fine {code}")
             figure("f_fit_max_mhz", round(hz / 1e6, 3))

@@ -520,3 +520,27 @@ def test_fit_band_for_reports_no_band(tmp_path, monkeypatch):
     with pytest.raises(loop.NoBand):
         loop.fit_band_for({}, 768.5e6, tmp_path, [0.0], [], found, {})
     assert fitted == [0]
+
+
+def test_bench_without_a_band_prints_what_it_measured(tmp_path, monkeypatch, capsys):
+    slow = lambda band, fine: 0.6 * ring_law(band, fine)
+    monkeypatch.setattr(loop, "COSIM", tmp_path / "cosim.so")
+    (tmp_path / "cosim.so").write_text("")
+    monkeypatch.setattr(loop, "environment", lambda: {"corner": "ss_cold", "dir": tmp_path, "header": "",
+                                                      "netlist": "", "vdd": 1.71})
+    found = [(band, slow(band, 512)) for band in (0, 4, 8, 16)]
+    monkeypatch.setattr(loop, "band_run", lambda env, folder, cpu: found)
+    monkeypatch.delenv("LOOP_SETTLE", raising=False)
+    monkeypatch.delenv("LOOP_RUNS", raising=False)
+
+    def band_fit(env, band, folder, cpu_total, points):
+        samples = [(fine, slow(band, fine)) for fine in (256, 512, 768)]
+        points += [(band, fine, hz) for fine, hz in samples]
+        return samples, folder
+    monkeypatch.setattr(loop, "band_fit", band_fit)
+    problems = loop.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert len(problems) == 2
+    assert "band_768" not in printed and "power_mw" not in printed and "lock_flag" not in printed
+    assert float(printed["f_fit_max_mhz"]) == pytest.approx(slow(0, 768) / 1e6, abs=1e-3)
+    assert "loop_cpu_min" in printed
