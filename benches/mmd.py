@@ -361,6 +361,8 @@ def source_lag(s, ckv, whole=True):
     the divider. A probe run ends early and compares its edges alone.
     """
     planned = np.asarray(s.ckv)
+    if len(ckv) < 2:
+        raise RuntimeError("ckv did not toggle at the divider")
     if len(ckv) > len(planned) or whole and len(ckv) != len(planned):
         raise RuntimeError("%d ckv edges seen, %d planned" % (len(ckv), len(planned)))
     lag = ckv - planned[:len(ckv)]

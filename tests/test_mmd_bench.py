@@ -174,6 +174,8 @@ def test_lag_fails_on_missing_or_uneven_edges():
     ckv = np.asarray(s.ckv) + 0.61e-9
     with pytest.raises(RuntimeError):
         mmd.source_lag(s, ckv[:-1])
+    with pytest.raises(RuntimeError, match="toggle"):
+        mmd.source_lag(s, ckv[:0], whole=False)
     uneven = ckv.copy()
     uneven[40:] += 0.3e-9
     with pytest.raises(RuntimeError):
