@@ -32,6 +32,7 @@ M_SETTLE       = 3.9        # CKV periods after fdiv at which the check reads m
 TIME_STEP_S    = 40e-12     # 80 ps left the retiming margin 4 to 8 points off a 20 ps run
 STEPS_PER_TEST = 22         # steps a test period where 40 ps would give fewer
 F_NEEDED_HZ    = 0.8e9      # top of the output range, for the log
+LAG_LIMIT      = 2          # test periods from a source edge to ckv; 0.55 to 0.8 seen
 
 # Top frequency: band 0 at full fine code, the ring loaded by the four
 # d2s_buffers and the TDC as at the top level, 50 steps a period.
@@ -369,6 +370,10 @@ def source_lag(s, ckv, whole=True):
     if np.ptp(lag) > 0.25 / s.f_test:
         raise RuntimeError("ckv does not follow its sources evenly (lag %.3f to %.3f ns)"
                            % (1e9 * np.min(lag), 1e9 * np.max(lag)))
+    # a lag of whole periods more is a ckv that lost its first edges
+    if not 0 < np.median(lag) < LAG_LIMIT / s.f_test:
+        raise RuntimeError("ckv follows its sources by %.2f test periods, so edges were lost"
+                           % (np.median(lag) * s.f_test))
     return float(np.median(lag))
 
 

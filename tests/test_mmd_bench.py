@@ -176,6 +176,8 @@ def test_lag_fails_on_missing_or_uneven_edges():
         mmd.source_lag(s, ckv[:-1])
     with pytest.raises(RuntimeError, match="toggle"):
         mmd.source_lag(s, ckv[:0], whole=False)
+    with pytest.raises(RuntimeError, match="lost"):
+        mmd.source_lag(s, ckv[3:100] - 0.2e-9, whole=False)
     uneven = ckv.copy()
     uneven[40:] += 0.3e-9
     with pytest.raises(RuntimeError):
