@@ -359,3 +359,39 @@ def test_band_search_ends_at_the_band_limits():
     reaches, tried = counting(-1)
     assert tdc.search_band(reaches, 4) is None
     assert tried == [4, 3, 2, 1, 0]
+
+
+#===============================================================================
+# Figures of a sweep below the target
+#===============================================================================
+def fake_sweep(monkeypatch, tmp_path, reached):
+    monkeypatch.setattr(tdc, "environment", lambda: dict(header="", netlist="", dir=tmp_path, vdd=1.71))
+    monkeypatch.setattr(tdc, "choose_band", lambda env: (0, 1.56e-9, 1.34, reached))
+    monkeypatch.setattr(tdc, "calibrate", lambda env, band, period, vring: dict(
+        period=period, step=period / 36, delay=150e-12, edge=-0.5e-9, state=[], fdiv=[], band=band))
+    monkeypatch.setattr(tdc, "deck", lambda *args, **kwargs: "")
+    monkeypatch.setattr(tdc, "run_deck", lambda env, title, text: {})
+    row = dict(moves={group: [0.3e-9, 1.2e-9] for group in tdc.GROUPS})
+    sweep = dict(points=clean(), cases=[(0, 0, 0, 0)] * 5 + [(1, 0, 0, 0)], invalid=0, zero=0.0, subs=[],
+                 rows=[row], fdiv=np.array([0.0]), period=1.56e-9)
+    monkeypatch.setattr(tdc, "evaluate", lambda env, wave, earlier: dict(sweep))
+    monkeypatch.setattr(tdc, "phase_steps", lambda subs: (0.08, 0.05))
+
+
+def test_a_sweep_below_the_target_prints_under_its_own_name(tmp_path, monkeypatch, capsys):
+    fake_sweep(monkeypatch, tmp_path, reached=False)
+    problems = tdc.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "transfer_errors" not in printed
+    assert printed["transfer_errors_below_target"] == "1"
+    assert printed["codes_seen"] == "64" and printed["f_ghz"] == "0.6410"
+    assert len(problems) == 1
+
+
+def test_a_sweep_at_the_target_prints_the_row_figure(tmp_path, monkeypatch, capsys):
+    fake_sweep(monkeypatch, tmp_path, reached=True)
+    assert tdc.main() == []
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["transfer_errors"] == "1"
+    assert "transfer_errors_below_target" not in printed
+    assert printed["t_out_late_ns"] == "1.200"
