@@ -18,6 +18,7 @@ BAND_GUESS       = 3          # first band of the search, where the ring settles
 BAND_PROBE       = 9          # second band, for the slope of the period over the band
 SEGMENT_S        = 6e-9       # time at the second band, two periods at ss_cold
 FINE             = 512
+TOP_FINE         = 1023       # where no band reaches the target, band 0 runs at its top code
 STEPS_PER_CYCLE  = 36
 START_STEP_S     = 1 / (50 * TARGET_HZ)   # start runs, whose periods choose the band
 EDGE_S           = 60e-12
@@ -337,7 +338,7 @@ def fixture(env, band):
 
     # static controls
     levels = {f"band{k}": (band >> k) & 1 for k in range(6)}
-    levels.update({f"fine{k}": (FINE >> k) & 1 for k in range(10)})
+    levels.update({f"fine{k}": (env.get("fine", FINE) >> k) & 1 for k in range(10)})
     levels.update({f"m{k}": (MODULUS >> k) & 1 for k in range(5)})
     levels.update({"bias_en": 1, "dco_en": 1})
     for name, level in levels.items():
@@ -490,7 +491,7 @@ def start(env, bands):
     """
     segments = [(0.0, bands[0])] + [(START_S + k * SEGMENT_S, band) for k, band in enumerate(bands[1:])]
     stop = START_S + (len(bands) - 1) * SEGMENT_S
-    title = f"start{bands[0]}"
+    title = f"start{bands[0]}" + ("" if env.get("fine", FINE) == FINE else f"_fine{env['fine']}")
     text = deck(env, title, bands[0], [], None, stop, START_STEP_S, saved=["v(xdco.vring)"])
     if len(bands) > 1:
         text = "\n".join(row for row in text.split("\n") if not row.startswith("vband"))
@@ -513,8 +514,8 @@ def choose_band(env):
 
     The period grows nearly linearly with the band, so two bands in one run
     place the target, and start runs at the band found and its neighbour
-    confirm it. Where no band reaches the target, band 0 is returned, and
-    the last value is False.
+    confirm it. Where no band reaches the target, band 0 at fine code
+    TOP_FINE is returned, and the last value tells whether that reaches it.
     """
     periods, vring = start(env, [BAND_GUESS, BAND_PROBE])
     measured = {BAND_GUESS: (periods[BAND_GUESS], vring)}
@@ -530,11 +531,17 @@ def choose_band(env):
         return measured[band][0] * TARGET_HZ <= 1
 
     found = search_band(reaches, band)
-    if found is None:
-        log(f"no band reaches {TARGET_HZ / 1e9:.2f} GHz at fine {FINE}: band 0 runs at "
-            f"{1e-9 / measured[0][0]:.4f} GHz")
-        return 0, measured[0][0], measured[0][1], False
-    return found, measured[found][0], measured[found][1], True
+    if found is not None:
+        return found, measured[found][0], measured[found][1], True
+
+    # the ring's highest frequency, set in env for every later run
+    env["fine"] = TOP_FINE
+    periods, vring = start(env, [0])
+    log(f"no band reaches {TARGET_HZ / 1e9:.2f} GHz at fine {FINE}: band 0 runs at "
+        f"{1e-9 / measured[0][0]:.4f} GHz there and {1e-9 / periods[0]:.4f} GHz at fine {TOP_FINE}")
+    if periods[0] * TARGET_HZ <= 1:
+        return 0, periods[0], vring, True
+    return 0, periods[0], vring, False
 
 
 def search_band(reaches, band):
@@ -887,6 +894,7 @@ def main():
     sweep["delay"] = cal["delay"]
     figure("f_ghz", f"{1e-9 / sweep['period']:.4f}")
     figure("band", band)
+    figure("fine", env.get("fine", FINE))
     problems = []
 
     # transfer, the row's figure only with the ring at the target
@@ -906,7 +914,7 @@ def main():
             log(f"the sweep ran below {TARGET_HZ / 1e9:.2f} GHz, so its count prints as "
                 "transfer_errors_below_target")
             figure("transfer_errors_below_target", errors)
-            problems.append(f"transfer errors: no band reaches {TARGET_HZ / 1e9:.2f} GHz at fine {FINE}")
+            problems.append(f"transfer errors: the ring does not reach {TARGET_HZ / 1e9:.2f} GHz")
         figure("codes_seen", len({reading for _, reading in sweep["points"] if 0 <= reading <= 63}))
     except (BenchError, ValueError) as error:
         problems.append(f"transfer errors: {error}")
