@@ -72,7 +72,6 @@ SETTLE_PERIODS = 20
 BAND_SEGMENTS = ((0, 12e-9), (4, 12e-9), (8, 14e-9), (16, 20e-9))
 BAND_RUN_HZ = 1.6e9                       # the band run's step serves the fastest ring, at ff_hot
 FINE_LOW, FINE_HIGH = 64, 960             # codes a fitted target may take
-MIN_WHOLE = 8                             # least integer part of a settling word the logic takes
 BAND_TRIES = 4
 
 OPTIONS = "method=trap klu rshunt=1e12"
@@ -110,12 +109,7 @@ class BenchError(Exception):
 
 
 class NoBand(BenchError):
-    """No band holds a frequency within its fine codes FINE_LOW to FINE_HIGH;
-    side is -1 where the ring is too slow for it and +1 where too fast."""
-
-    def __init__(self, text, side):
-        super().__init__(text)
-        self.side = side
+    """No band holds a frequency within its fine codes FINE_LOW to FINE_HIGH."""
 
 
 def say(text):
@@ -423,23 +417,10 @@ def fit_band_for(env, target, folder, cpu_total, points, found, fits):
             return band, fine, gain
         edge = 0 if side < 0 else 63
         if band == edge:
-            raise NoBand(f"{target/1e6:.1f} MHz lies beyond band {band}'s fine codes {FINE_LOW} to {FINE_HIGH}",
-                         side)
+            raise NoBand(f"{target/1e6:.1f} MHz lies beyond band {band}'s fine codes {FINE_LOW} to {FINE_HIGH}")
         guess = band_step(found, band, dict(samples)[512], target)
         band = min(63, max(0, min(band - 1, guess) if side < 0 else max(band + 1, guess)))
     raise BenchError(f"no band found for {target/1e6:.1f} MHz in {BAND_TRIES} fits")
-
-
-def reachable_word(fits):
-    """The highest frequency word with the settling run's fraction that the
-    fastest fitted band holds at or below fine FINE_HIGH, or None."""
-    if not fits:
-        return None
-    band = min(fits)
-    a, b, c = quadratic(fits[band][0])
-    top = a + FINE_HIGH * (b + c * FINE_HIGH)
-    whole = int(top / F_REF - SETTLE_F / 65536)
-    return (whole, SETTLE_F) if whole >= MIN_WHOLE else None
 
 
 def step_state(env, band, fine, gain, state, folder, cpu_total, points):
@@ -1118,11 +1099,11 @@ def settle_figures(trace, edges, target):
     return result
 
 
-def settle_run(env, fit, kind, swing=1.2, product_waits=False, word=(SETTLE_N, SETTLE_F)):
+def settle_run(env, fit, kind, swing=1.2, product_waits=False):
     """swing: the ring's high level, which the behavioural phases take.
     product_waits gives a behavioural run the transistor run's waits, so the
-    two start alike. word is the frequency word (N, F)."""
-    folder = env["dir"] / (f"settle_{kind}" if word == (SETTLE_N, SETTLE_F) else f"settle_{kind}_below_target")
+    two start alike."""
+    folder = env["dir"] / f"settle_{kind}"
     folder.mkdir(parents=True, exist_ok=True)
     band, fine, kdco = fit
     kp, ki = loop_gains(kdco)
@@ -1130,7 +1111,7 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False, word=(SETTLE_N, S
     # the bias and the transistor ring need their product waits; the models do not
     short_waits = kind != "transistor" and not product_waits
     timing = (MODEL_WAITS[0] | (MODEL_WAITS[1] << 8)) if short_waits else (32 | (16 << 8))
-    writes = set_up_writes((word[0] << 16) | word[1], kp, ki, preset, timing, "fractional")
+    writes = set_up_writes((SETTLE_N << 16) | SETTLE_F, kp, ki, preset, timing, "fractional")
     reads = read_backs(writes)
     short = settle_short_cycles(writes, model_frequency(env, band, fine)) if short_waits else ()
     register_file(folder / "settle_registers.txt", writes, [(edge, address) for edge, address, _ in reads],
@@ -1145,7 +1126,7 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False, word=(SETTLE_N, S
     if kind != "transistor":
         top = behavioural_top(folder)
         lines = [line.replace(f".include {ANALOG_TOP}", f".include {top}") for line in lines]
-    target = (word[0] + word[1] / 65536) * F_REF
+    target = (SETTLE_N + SETTLE_F / 65536) * F_REF
     t_max = edge_time(SETTLE_MAX_CYCLES + HOLD_CYCLES + 3, REF_DELAY, short)
     lines += [".save v(xa.clk_v) v(lock_a)", f".tran 20p {t_max:.4e} 0 {step_limit(target)}",
               f".options {OPTIONS}", ".control",
@@ -1204,37 +1185,20 @@ def main():
     settle_target = (SETTLE_N + SETTLE_F / 65536) * F_REF
     found = band_run(env, folder, cpu_fit)
     settle_fit = None
-    word = (SETTLE_N, SETTLE_F)
     if "settle" in runs:
         try:
             band, fine, gain = fit_band_for(env, settle_target, folder, cpu_fit, points, found, fits)
             settle_fit = (band, round(fine), gain)
-        except NoBand as error:
-            problems.append(f"the settling run: {error}")
-            # a ring too slow for the word still shows whether the loop locks below it
-            word = reachable_word(fits) if error.side < 0 and settle_kind != "compare" else None
-            if word:
-                target = (word[0] + word[1] / 65536) * F_REF
-                say(f"the settling run goes on at {target/1e6:.2f} MHz, below its target; its figures "
-                    "print with _below_target")
-                band, fine, gain = fit_band_for(env, target, folder, cpu_fit, points, found, fits)
-                settle_fit = (band, round(fine), gain)
-                figure("settle_mhz_below_target", round(target / 1e6, 3))
         except (BenchError, waves.WaveError) as error:
             problems.append(f"the settling run: {error}")
-    below = "" if word == (SETTLE_N, SETTLE_F) else "_below_target"
     if settle_fit:
         if settle_kind != "transistor":
             if not MMD_MODEL.exists():
                 raise BenchError(f"{MMD_MODEL} is missing; run make models first")
             write_fit_table(env, settle_fit[0], fits[settle_fit[0]][0])
-        if below:
-            figure("band_below_target", settle_fit[0])
-            figure("fine_below_target", settle_fit[1])
-        else:
-            figure("band_768", settle_fit[0])
-            figure("fine_768", settle_fit[1])
-            figure("kdco_khz_768", round(settle_fit[2] / 1e3, 3))
+        figure("band_768", settle_fit[0])
+        figure("fine_768", settle_fit[1])
+        figure("kdco_khz_768", round(settle_fit[2] / 1e3, 3))
 
     # The settling run starts as soon as its band is fitted, and the step
     # run's fit and state run go on beside it. Each is a single-threaded
@@ -1245,8 +1209,7 @@ def main():
             # the behavioural phases swing to vring, as the ring does
             swing = waves.read_raw_last(fits[settle_fit[0]][1] / "state.raw")["xa.xdco.vring"]
             settle_job = pool.submit(settle_run, env, settle_fit,
-                                     "transistor" if settle_kind == "compare" else settle_kind, swing,
-                                     word=word)
+                                     "transistor" if settle_kind == "compare" else settle_kind, swing)
             if settle_kind == "compare":
                 step_job = pool.submit(settle_run, env, settle_fit, "behavioural", swing, True)
         if "step" in runs:
@@ -1294,10 +1257,9 @@ def main():
     if settle:
         figure("settle_on_transistors", int(settle_kind != "behavioural"))
         for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
-                     "lock_time_us"):
+                     "lock_time_us", "settle_cpu_min"):
             if name in settle:
-                figure(name + below, round(settle[name], 3))
-        figure("settle_cpu_min", round(settle["settle_cpu_min"], 3))
+                figure(name, round(settle[name], 3))
         if "phase_error_lsb" not in settle:
             problems.append("the lock window: the lock flag never rose in the settling run")
         total += settle["settle_cpu_min"]

@@ -525,14 +525,11 @@ def test_fit_band_for_reports_no_band(tmp_path, monkeypatch):
 def test_bench_without_a_band_prints_what_it_measured(tmp_path, monkeypatch, capsys):
     slow = lambda band, fine: 0.6 * ring_law(band, fine)
     monkeypatch.setattr(loop, "COSIM", tmp_path / "cosim.so")
-    monkeypatch.setattr(loop, "MMD_MODEL", tmp_path / "cosim.so")
     (tmp_path / "cosim.so").write_text("")
     monkeypatch.setattr(loop, "environment", lambda: {"corner": "ss_cold", "dir": tmp_path, "header": "",
                                                       "netlist": "", "vdd": 1.71})
     found = [(band, slow(band, 512)) for band in (0, 4, 8, 16)]
     monkeypatch.setattr(loop, "band_run", lambda env, folder, cpu: found)
-    monkeypatch.setattr(loop, "write_fit_table", lambda env, band, samples: None)
-    monkeypatch.setattr(loop.waves, "read_raw_last", lambda path: {"xa.xdco.vring": 1.3})
     monkeypatch.delenv("LOOP_SETTLE", raising=False)
     monkeypatch.delenv("LOOP_RUNS", raising=False)
 
@@ -541,31 +538,9 @@ def test_bench_without_a_band_prints_what_it_measured(tmp_path, monkeypatch, cap
         points += [(band, fine, hz) for fine, hz in samples]
         return samples, folder
     monkeypatch.setattr(loop, "band_fit", band_fit)
-    words = []
-
-    def settle_run(env, fit, kind, swing=1.2, product_waits=False, word=(loop.SETTLE_N, loop.SETTLE_F)):
-        words.append(word)
-        return {"lock_flag": 1, "initial_phase_error_lsb": 14.0, "phase_error_lsb": 0.4, "freq_error_ppm": 10.0,
-                "lock_time_us": 2.0, "settle_cpu_min": 3.0}
-    monkeypatch.setattr(loop, "settle_run", settle_run)
-
     problems = loop.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    # band 0 reaches 663 MHz at fine 960, so the word is 12.37 at 618.5 MHz
-    assert words == [(12, loop.SETTLE_F)]
-    assert float(printed["settle_mhz_below_target"]) == pytest.approx(618.5, abs=0.01)
-    assert float(printed["phase_error_lsb_below_target"]) == 0.4
-    assert float(printed["lock_flag_below_target"]) == 1
     assert len(problems) == 2
-    for name in ("band_768", "power_mw", "lock_flag", "phase_error_lsb", "freq_error_ppm"):
-        assert name not in printed
+    assert "band_768" not in printed and "power_mw" not in printed and "lock_flag" not in printed
     assert float(printed["f_fit_max_mhz"]) == pytest.approx(slow(0, 768) / 1e6, abs=1e-3)
     assert "loop_cpu_min" in printed
-
-
-def test_reachable_word_known_answer():
-    fits = {band: ([(fine, 0.6 * ring_law(band, fine)) for fine in (256, 512, 768)], None) for band in (0, 3)}
-    assert loop.reachable_word(fits) == (12, loop.SETTLE_F)
-    assert loop.reachable_word({}) is None
-    slowest = {0: ([(fine, 0.2 * ring_law(0, fine)) for fine in (256, 512, 768)], None)}
-    assert loop.reachable_word(slowest) is None
