@@ -1241,7 +1241,7 @@ def main():
         step = None
 
     total = cpu_fit[0] / 60
-    if step and MODEL_TOP.exists():
+    if step:
         try:
             agreement, shift = model_agreement(env, step_fitted, step)
             figure("agreement_pct", round(agreement, 2))

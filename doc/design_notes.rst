@@ -337,7 +337,24 @@ typical corner unless a note says otherwise.
    Its time step is 40 ps up to a 1.14 GHz test clock and a 22nd of the
    test period above it, for a ring up to 1.6 GHz at ff_hot. Each figure
    that can be read is printed and the bench exits non-zero if any could
-   not be.
+   not be. With the present cells the divider divides every modulus and
+   sequence correctly at 1.085, 1.419 and 0.770 GHz at tt, ff_hot and
+   ss_cold (runs mmd_tt, mmd_ff_hot, mmd_ss_cold, 12 to 14 CPU s each), with
+   retiming margins of 45.3, 44.6 and 46.5%.
+
+3.10 ckv lost at ss_cold above 0.95 GHz
+   The redesigned ring is to reach 1.0 to 1.05 GHz at ss_cold, so the
+   divider rows will be judged there at 1.1 to 1.16 GHz. Runs of the
+   bench's divider deck at ss_cold outside the bench (folder
+   build/mmd_fast_ss_cold), with the present ring's swing and its edge
+   time scaled to the clock, gave correct division at 0.85 and 0.95 GHz.
+   At 1.0 GHz ckv started 17 periods late, and at 1.05 and 1.155 GHz it
+   never toggled: the d2s_buffer's level shifter swung from -0.14 to
+   1.26 V, but its latch never flipped (full_p stayed below 0.56 V). At
+   ff_hot the same deck divided correctly at 1.6 and 1.76 GHz (folder
+   build/mmd_fast_ff_hot). The bench now names this case ("ckv did not
+   toggle at the divider", or a lag of whole periods); the d2s_buffer is
+   not changed here.
 
 
 4 TDC
@@ -614,17 +631,20 @@ typical corner unless a note says otherwise.
 
 4.19 No band at the target at ss_cold
    At ss_cold no band reaches 0.8 GHz at fine code 512 (band 0 ran at
-   0.637 GHz in its start run, run tdc_ss_cold), and the bench stopped
-   with no figure. It now runs the sweep at band 0 and prints its count as
-   ``transfer_errors_below_target``, with the other figures, leaves the
-   row's figure unprinted and exits non-zero. There, at 0.6425 GHz, the
-   sweep read all 64 codes with no transfer fault, but one of 98 flag cases
-   disagreed, so the count is 1. The band search now also runs the next
-   slower band when the first guess reaches the target, so the chosen band
-   is the slowest that does, the start runs take 50 steps a 0.8 GHz period
-   and the second band of the first run lasts 6 ns, two periods of a slow
-   band at ss_cold.
-
+   0.637 GHz in its start run), and the bench stopped with no figure. It
+   now runs the sweep at band 0 and fine code 1023, the highest frequency
+   the ring reaches, prints its count as ``transfer_errors_below_target``
+   with the other figures, leaves the row's figure unprinted and exits
+   non-zero. At 0.7010 GHz the sweep read all 64 codes with no transfer
+   fault and no flag mismatch in 96 cases (run tdc_ss_cold, 50 CPU s). A
+   first version swept band 0 at fine 512, 0.6425 GHz, where one of 98
+   flag cases disagreed (run tdc_ss_cold_fine512); that case was not
+   traced further. The band search now also runs the next slower band when
+   the first guess reaches the target, so the chosen band is the slowest
+   that does, the start runs take 50 steps a 0.8 GHz period, and the
+   second band of the first run lasts 6 ns, two periods of a slow band at
+   ss_cold. At ff_hot it chose band 15 at 0.8076 GHz, with no transfer
+   error, 64 codes, DNL 0.145 and INL 0.105 steps (run tdc_ff_hot, 48 CPU s).
 
 5 Logic
 -------
