@@ -1511,6 +1511,40 @@ typical corner unless a note says otherwise.
    cap stays at 50 steps a period.
 
 
+6.32 Loop bench at the corners of the slowest and fastest ring
+   At ss_cold the bench stopped in its band search ("768.5 MHz lies in no
+   band's fine range") and printed nothing (review E7). Each band fit that
+   misses its target now names the next band from its own settled
+   frequency at fine 512 and the band run's slope, with the band run's
+   common error taken out, at least one band toward the target, and a
+   target beyond band 0 or band 63 ends the search. The band run takes 50
+   steps a period of a 1.6 GHz ring. The settling run needs a band for
+   768.5 MHz, and the step run, its power and the agreement need one for
+   0.8 GHz. A run without its band is left out, every figure that was
+   measured is printed, and the bench exits non-zero. At ss_cold (run
+   loop_ss_cold) band 0 reached 671.1 MHz at fine 768, so neither run was
+   made, and the bench printed the fits' highest settled frequency.
+
+   A trial that ran the settling run at the highest word with the same
+   fraction that band 0 holds, 13.37 (668.5 MHz at fine 746), did not lock
+   in the run's 267 REF cycles: the first error read 30.5 steps, and the
+   fine code fell from 746 to 653 while the output fell from 665.4 to
+   656.1 MHz, below the target throughout (run loop_ss_cold_below_target,
+   behavioural, 8.7 CPU minutes). The cause was not traced, so the bench
+   does not run at another word.
+
+   The locked rows now read the phase and frequency error over the 64
+   REF cycles that follow the first rise of the lock flag. The flag read
+   before REF edge j + 2 first rose after edge j + 1, so the window is the
+   samples of edges j + 2 to j + 65, and the settling run goes on for
+   HOLD_CYCLES + 2.5 REF cycles after the flag. Where the flag never rises
+   the bench prints the flag and the first error, and no window figures or
+   lock time. At ff_hot (run loop_ff_hot, 4.5 CPU minutes) every loop row
+   with a figure was met: 0.308 LSB, 14.7 ppm, flag 1, step code error 0,
+   correction ratio 0.945, agreement 6.25% and 4.31 mW, at band 17 with
+   KDCO 95.8 kHz. No bench prints ``half_time_diff_pct`` yet.
+
+
 7 Model
 -------
 
