@@ -888,9 +888,16 @@ def main():
     band, period, vring, reached = choose_band(env)
     cal = calibrate(env, band, period, vring)
     refs, stop = plan(cal)
-    wave = run_deck(env, "sweep", deck(env, "sweep", band, refs, 0.0, stop, cal["step"],
-                                       state=cal["state"], breakpoints=False))
-    sweep = evaluate(env, wave, cal["fdiv"])
+    try:
+        wave = run_deck(env, "sweep", deck(env, "sweep", band, refs, 0.0, stop, cal["step"],
+                                           state=cal["state"], breakpoints=False))
+        sweep = evaluate(env, wave, cal["fdiv"])
+    except (BenchError, ValueError) as error:
+        # the calibration's period is all there is to show
+        figure("f_ghz", f"{1e-9 / cal['period']:.4f}")
+        figure("band", band)
+        figure("fine", env.get("fine", FINE))
+        raise BenchError(f"the sweep: {error}")
     sweep["delay"] = cal["delay"]
     figure("f_ghz", f"{1e-9 / sweep['period']:.4f}")
     figure("band", band)

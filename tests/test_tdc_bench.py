@@ -395,3 +395,15 @@ def test_a_sweep_at_the_target_prints_the_row_figure(tmp_path, monkeypatch, caps
     assert printed["transfer_errors"] == "1"
     assert "transfer_errors_below_target" not in printed
     assert printed["t_out_late_ns"] == "1.200"
+
+
+def test_a_failed_sweep_still_prints_the_calibrated_frequency(tmp_path, monkeypatch, capsys):
+    fake_sweep(monkeypatch, tmp_path, reached=True)
+
+    def broken(env, wave, earlier):
+        raise tdc.BenchError("the divider did not run")
+    monkeypatch.setattr(tdc, "evaluate", broken)
+    with pytest.raises(tdc.BenchError, match="divider"):
+        tdc.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed == {"f_ghz": "0.6410", "band": "0", "fine": "512"}
