@@ -636,7 +636,7 @@ typical corner unless a note says otherwise.
    the ring reaches, prints its count as ``transfer_errors_below_target``
    with the other figures, leaves the row's figure unprinted and exits
    non-zero. At 0.7010 GHz the sweep read all 64 codes with no transfer
-   fault and no flag mismatch in 96 cases (run tdc_ss_cold, 50 CPU s). A
+   fault and no flag mismatch in 96 cases (run tdc_ss_cold, 53 CPU s). A
    first version swept band 0 at fine 512, 0.6425 GHz, where one of 98
    flag cases disagreed (run tdc_ss_cold_fine512); that case was not
    traced further. The band search now also runs the next slower band when
@@ -644,7 +644,7 @@ typical corner unless a note says otherwise.
    that does, the start runs take 50 steps a 0.8 GHz period, and the
    second band of the first run lasts 6 ns, two periods of a slow band at
    ss_cold. At ff_hot it chose band 15 at 0.8076 GHz, with no transfer
-   error, 64 codes, DNL 0.145 and INL 0.105 steps (run tdc_ff_hot, 48 CPU s).
+   error, 64 codes, DNL 0.145 and INL 0.105 steps (run tdc_ff_hot, 49 CPU s).
 
 5 Logic
 -------
