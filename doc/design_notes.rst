@@ -367,6 +367,40 @@ typical corner unless a note says otherwise.
    change) the bench reads 1.073 GHz, no wrong period, 20 start edges, a
    retiming margin of 46.01% and 119.9 uW in 133 CPU s.
 
+3.9 Divider stimulus planned on the source edges
+   At ss_cold the ``mmd`` bench stopped with "moduli 5 to 20 were not all
+   checked" and gave no figure (run mmd_ss_cold_pre), though every period it
+   read was right. ckv reaches the divider 0.80 ns after its source edges
+   there, 0.61 of the 1.30 ns test period (0.54 ns at tt), because of the
+   ring's slow edge and the d2s_buffer. rst was released on the sources'
+   timing, so the first fdiv followed the ckv edge before the planned one,
+   and the window of the modulus phase missed the first modulus. The bench
+   now makes a probe run up to the second fdiv, measures the lag and the
+   edge that launches the first fdiv, and plans the modulus changes and the
+   phases on ckv at the divider. The full run checks both against the plan.
+   Its time step is 40 ps up to a 1.14 GHz test clock and a 22nd of the
+   test period above it, for a ring up to 1.6 GHz at ff_hot. Each figure
+   that can be read is printed and the bench exits non-zero if any could
+   not be. With the present cells the divider divides every modulus and
+   sequence correctly at 1.085, 1.419 and 0.770 GHz at tt, ff_hot and
+   ss_cold (runs mmd_tt, mmd_ff_hot, mmd_ss_cold, 12 to 14 CPU s each), with
+   retiming margins of 45.3, 44.6 and 46.5%.
+
+3.10 ckv lost at ss_cold above 0.95 GHz
+   The redesigned ring is to reach 1.0 to 1.05 GHz at ss_cold, so the
+   divider rows will be judged there at 1.1 to 1.16 GHz. Runs of the
+   bench's divider deck at ss_cold outside the bench (folder
+   build/mmd_fast_ss_cold), with the present ring's swing and its edge
+   time scaled to the clock, gave correct division at 0.85 and 0.95 GHz.
+   At 1.0 GHz ckv started 17 periods late, and at 1.05 and 1.155 GHz it
+   never toggled: the d2s_buffer's level shifter swung from -0.14 to
+   1.26 V, but its latch never flipped (full_p stayed below 0.56 V). At
+   ff_hot the same deck divided correctly at 1.6 and 1.76 GHz (folder
+   build/mmd_fast_ff_hot). The bench now names this case ("ckv did not
+   toggle at the divider", or a lag of whole periods); the d2s_buffer is
+   not changed here.
+
+
 4 TDC
 -----
 
@@ -638,6 +672,23 @@ typical corner unless a note says otherwise.
    planned, and the calibration saved that state. Every B-source waveform
    of the ``tdc`` and ``mmd`` benches now ends on a level point one second
    after its last edge.
+
+4.19 No band at the target at ss_cold
+   At ss_cold no band reaches 0.8 GHz at fine code 512 (band 0 ran at
+   0.637 GHz in its start run), and the bench stopped with no figure. It
+   now runs the sweep at band 0 and fine code 1023, the highest frequency
+   the ring reaches, prints its count as ``transfer_errors_below_target``
+   with the other figures, leaves the row's figure unprinted and exits
+   non-zero. At 0.7010 GHz the sweep read all 64 codes with no transfer
+   fault and no flag mismatch in 96 cases (run tdc_ss_cold, 53 CPU s). A
+   first version swept band 0 at fine 512, 0.6425 GHz, where one of 98
+   flag cases disagreed (run tdc_ss_cold_fine512); that case was not
+   traced further. The band search now also runs the next slower band when
+   the first guess reaches the target, so the chosen band is the slowest
+   that does, the start runs take 50 steps a 0.8 GHz period, and the
+   second band of the first run lasts 6 ns, two periods of a slow band at
+   ss_cold. At ff_hot it chose band 15 at 0.8076 GHz, with no transfer
+   error, 64 codes, DNL 0.145 and INL 0.105 steps (run tdc_ff_hot, 49 CPU s).
 
 5 Logic
 -------
@@ -1502,6 +1553,40 @@ typical corner unless a note says otherwise.
    frequency over 1.5 to 2.1 us read 83 ppm off the 26 ps run. The same
    deck with no cap ran slower than either and was stopped at 1.6 us. The
    cap stays at 50 steps a period.
+
+
+6.32 Loop bench at the corners of the slowest and fastest ring
+   At ss_cold the bench stopped in its band search ("768.5 MHz lies in no
+   band's fine range") and printed nothing (review E7). Each band fit that
+   misses its target now names the next band from its own settled
+   frequency at fine 512 and the band run's slope, with the band run's
+   common error taken out, at least one band toward the target, and a
+   target beyond band 0 or band 63 ends the search. The band run takes 50
+   steps a period of a 1.6 GHz ring. The settling run needs a band for
+   768.5 MHz, and the step run, its power and the agreement need one for
+   0.8 GHz. A run without its band is left out, every figure that was
+   measured is printed, and the bench exits non-zero. At ss_cold (run
+   loop_ss_cold) band 0 reached 671.1 MHz at fine 768, so neither run was
+   made, and the bench printed the fits' highest settled frequency.
+
+   A trial that ran the settling run at the highest word with the same
+   fraction that band 0 holds, 13.37 (668.5 MHz at fine 746), did not lock
+   in the run's 267 REF cycles: the first error read 30.5 steps, and the
+   fine code fell from 746 to 653 while the output fell from 665.4 to
+   656.1 MHz, below the target throughout (run loop_ss_cold_below_target,
+   behavioural, 8.7 CPU minutes). The cause was not traced, so the bench
+   does not run at another word.
+
+   The locked rows now read the phase and frequency error over the 64
+   REF cycles that follow the first rise of the lock flag. The flag read
+   before REF edge j + 2 first rose after edge j + 1, so the window is the
+   samples of edges j + 2 to j + 65, and the settling run goes on for
+   HOLD_CYCLES + 2.5 REF cycles after the flag. Where the flag never rises
+   the bench prints the flag and the first error, and no window figures or
+   lock time. At ff_hot (run loop_ff_hot, 4.5 CPU minutes) every loop row
+   with a figure was met: 0.308 LSB, 14.7 ppm, flag 1, step code error 0,
+   correction ratio 0.945, agreement 6.25% and 4.31 mW, at band 17 with
+   KDCO 95.8 kHz. No bench prints ``half_time_diff_pct`` yet.
 
 
 7 Model
