@@ -21,7 +21,6 @@ SETTLE_CYCLES = 2
 STEPS_PER_CYCLE = 50
 EDGE = 70e-12
 SOURCE_OHMS = 100
-PHASE_LOAD = "3f"
 SEED_MV = 1.0
 # A start run stops at the first length and is run again at the next only
 # when the ring has not reached full swing, because the starts take 4 to 10 ns.
@@ -54,6 +53,25 @@ PRIOR_SLOPE = 0.051e-9
 PRIOR_CODE = {0: 1.09, 512: 1.0, 1023: 0.935}
 PRIOR_MARGIN = 1.3
 FIT_MARGIN = 1.04
+# The first group's step serves a ring this fast, the top band at ff_hot with room
+FASTEST_HZ = 1.7e9
+
+# Band reach, measured directly at 90% of the top band's fine span and 10% of the lowest's
+REACH = {"top_band_f90_ghz": (0, 921), "low_band_f10_ghz": (BANDS - 1, 102)}
+
+# Temperature drift at the 0.8 GHz band and code 512
+DRIFT_DEGREES = 20.0
+TEMP_TOP = 125.0
+DRIFT_CODE = 512
+# Both runs share the start transient (about 0.2% at 60 ns at tt), so the
+# same window in each takes it out of the difference to within 5 ppm/C.
+DRIFT_SETTLE = 60e-9
+DRIFT_CYCLES = 20
+
+# Next stages of the ring
+CLK_OUT_LOAD = "100f"
+MMD_INPUT_P = 8.78
+MMD_INPUT_N = 6.0
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -71,14 +89,49 @@ def fail(text):
 # Deck
 #-------------------------------------------------------------------------------
 
+def ring_loads():
+    """The ring's next stages as in the analog top, on vdda and vssa."""
+    phases = " ".join(f"ph{i}" for i in range(8))
+    outputs = (" ".join(f"phq{i}" for i in range(8))
+               + " cnta0 cnta1 cnta2 cntb0 cntb1 cntb2 early late")
+    rows = ["* ring loads",
+            "vref    ref_s    0 0",
+            f"rref    ref_s    ref {SOURCE_OHMS}",
+            "vfdiv   fdiv_s   0 0",
+            f"rfdiv   fdiv_s   fdiv {SOURCE_OHMS}",
+            "vsel    sel_s    0 0",
+            f"rsel    sel_s    sel {SOURCE_OHMS}",
+            "xd2s_out  vdda vssa ph0 ph4 clk_v  d2s_buffer",
+            "xd2s_ckv  vdda vssa ph2 ph6 ckv    d2s_buffer",
+            "xd2s_dum1 vdda vssa ph1 ph5 dummy1 d2s_buffer",
+            "xd2s_dum3 vdda vssa ph3 ph7 dummy3 d2s_buffer",
+            "xswitch   vdda vssa clk_v ref sel clk_out clk_switch",
+            f"cclk_out  clk_out vssa {CLK_OUT_LOAD}",
+            # One inverter of the mmd's whole ckv gate width (its control
+            # and first 2/3 cell) stands for the divider, whose 188 devices
+            # would add a third to the deck.
+            f"xmmd_p    ckv_x ckv vdda vdda sky130_fd_pr__pfet_01v8 w={MMD_INPUT_P:g} l=0.15"
+            f" ad={MMD_INPUT_P * 0.29:.4g} as={MMD_INPUT_P * 0.29:.4g}"
+            f" pd={2 * MMD_INPUT_P + 0.58:.4g} ps={2 * MMD_INPUT_P + 0.58:.4g}",
+            f"xmmd_n    ckv_x ckv vssa vssa sky130_fd_pr__nfet_01v8 w={MMD_INPUT_N:g} l=0.15"
+            f" ad={MMD_INPUT_N * 0.29:.4g} as={MMD_INPUT_N * 0.29:.4g}"
+            f" pd={2 * MMD_INPUT_N + 0.58:.4g} ps={2 * MMD_INPUT_N + 0.58:.4g}",
+            "xdum1_load dummy1 vssa vssa vdda vdda dummy1_x sky130_fd_sc_hd__inv_2",
+            "xdum3_load dummy3 vssa vssa vdda vdda dummy3_x sky130_fd_sc_hd__inv_2",
+            f"xtdc      vdda vssa {phases} ref fdiv",
+            f"+         {outputs} tdc"]
+    return rows
+
+
 def fixture(header, netlist, parent, enable=None, ripple=0.0):
-    """Bias and DCO with their loads. With enable (a source value such as a
-    pwl), en comes through a kit buffer on vddd as in the IP, and ripple (V)
-    rides on vddd at RIPPLE_HZ."""
+    """Bias and DCO with their next stages. With enable (a source value such
+    as a pwl), en comes through a kit buffer on vddd as in the IP, and ripple
+    (V) rides on vddd at RIPPLE_HZ."""
     phases = " ".join(f"ph{i}" for i in range(8))
     bands = " ".join(f"band{k}" for k in range(6))
     fines = " ".join(f"fine{k}" for k in range(10))
     rows = [
+        f".include {KIT_CELLS}",
         f".include {header}",
         f".include {netlist}",
         f".include {parent}",
@@ -93,7 +146,7 @@ def fixture(header, netlist, parent, enable=None, ripple=0.0):
         rows += ["vdcoen  dco_en_s 0 {vdd}", f"rdcoen  dco_en_s dco_en {SOURCE_OHMS}"]
     else:
         logic = f"sin({{vdd}} {ripple} {RIPPLE_HZ:.6g})" if ripple else "{vdd}"
-        rows = [f".include {KIT_CELLS}"] + rows + [
+        rows += [
             f"vddd    vddd     0 {logic}",
             f"vdcoen  dco_en_s 0 {enable}",
             f"rdcoen  dco_en_s dco_en_in {SOURCE_OHMS}",
@@ -104,10 +157,8 @@ def fixture(header, netlist, parent, enable=None, ripple=0.0):
         f"+       {fines}",
         f"+       {phases} dco",
         "",
-        "* Stand-in for one d2s_buffer input and the TDC sampler on every phase",
     ]
-    rows += [f"cload{i} ph{i} vssa {PHASE_LOAD}" for i in range(8)]
-    return rows
+    return rows + ring_loads()
 
 
 def pwl(name, node, points):
@@ -202,6 +253,20 @@ def ripple_deck(base, band, code, tstop, tmax, vdd):
     return "\n".join(rows) + "\n"
 
 
+def drift_deck(base, band, code, temp, tstop, tmax, vdd):
+    # A second .temp card overrides the header's
+    rows = ["* dco temperature drift"] + base + ["", f".temp {temp:.4g}"]
+    rows += bit_sources([(0.0, band, code)], vdd)
+    rows += ["", kick(), bypass_on(vdd), ".options method=trap klu", "", ".control",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}", "rusage all",
+             "let dif = v(ph0) - v(ph4)",
+             f"meas tran ta when dif=0 rise=1 td={DRIFT_SETTLE:.5g}",
+             f"meas tran tb when dif=0 rise={DRIFT_CYCLES + 1} td={DRIFT_SETTLE:.5g}",
+             "echo drift $&ta $&tb",
+             ".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
 def supply(header):
     # Digital controls swing to the corner supply. signoff states it, and a
     # hand run falls back on the header's own .param vdd.
@@ -212,6 +277,21 @@ def supply(header):
     if not match:
         fail("the supply is neither in SIGNOFF_VDD nor in the header")
     return float(match.group(1))
+
+
+def temperature(header):
+    if "SIGNOFF_TEMP" in os.environ:
+        return float(os.environ["SIGNOFF_TEMP"])
+    with open(header) as handle:
+        match = re.search(r"^\.temp\s+(-?[0-9.]+)", handle.read(), re.M | re.I)
+    if not match:
+        fail("the temperature is neither in SIGNOFF_TEMP nor in the header")
+    return float(match.group(1))
+
+
+def second_temperature(temp):
+    # hot corners step down, so the pair stays inside the rated range
+    return temp + DRIFT_DEGREES if temp + DRIFT_DEGREES <= TEMP_TOP else temp - DRIFT_DEGREES
 
 
 #-------------------------------------------------------------------------------
@@ -242,7 +322,14 @@ def number(text):
         return None
 
 
+def band_codes(band):
+    extra = [code for b, code in REACH.values() if b == band]
+    return sorted(set(CODES) | set(extra))
+
+
 def estimate_period(band, code, fits):
+    # a code between the swept ones takes the slower neighbour's period
+    code = max(c for c in CODES if c <= code)
     if code in fits:
         slope, offset = fits[code]
         return offset + slope * band
@@ -264,23 +351,33 @@ def fit_periods(results):
     return fits
 
 
-def sweep_group(rundir, base, bands, fits, margin, tag, vdd):
+def sweep_plan(bands, fits, margin, scale):
     plan = []
     start = 0.0
     for band in bands:
-        for code in CODES:
-            period = estimate_period(band, code, fits) * margin
+        for code in band_codes(band):
+            estimate = estimate_period(band, code, fits) * scale
+            period = estimate * margin
             measure = start + SETTLE_CYCLES * period
             end = measure + (CYCLES + 1) * period
             plan.append(dict(band=band, code=code, start=start, measure=measure,
-                             end=end, period=period))
+                             end=end, period=period, estimate=estimate))
             start = end
-    # The step limit follows the fastest point of the group, which must get
-    # at least 50 steps a cycle. The first group's periods come from the tt
-    # prior, and ff_cold runs about 10% faster.
-    slack = 1.03 if fits else 1.15
-    tmax = min(p["period"] for p in plan) / margin / slack / STEPS_PER_CYCLE
-    output = run_deck(rundir, tag, sweep_deck(base, plan, start, tmax, vdd))
+    return plan, start
+
+
+def sweep_group(rundir, base, bands, fits, margin, scale, tag, vdd):
+    """Frequencies of every window that held its cycles, and whether all did
+    with at least STEPS_PER_CYCLE steps a cycle."""
+    plan, stop = sweep_plan(bands, fits, margin, scale)
+    # The step limit follows the fastest point of the group. The first
+    # group's periods come from the tt prior, so its step serves FASTEST_HZ.
+    if fits:
+        tmax = min(p["estimate"] for p in plan) / 1.03 / STEPS_PER_CYCLE
+    else:
+        tmax = min(p["estimate"] for p in plan) / STEPS_PER_CYCLE
+        tmax = min(tmax, 1.0 / FASTEST_HZ / STEPS_PER_CYCLE)
+    output = run_deck(rundir, tag, sweep_deck(base, plan, stop, tmax, vdd))
     found = {}
     for line in output.splitlines():
         fields = line.split()
@@ -290,17 +387,60 @@ def sweep_group(rundir, base, bands, fits, margin, tag, vdd):
     for n, p in enumerate(plan):
         values = found.get(n)
         if not values or None in values:
-            return None
+            continue
         first, last, vring, amplitude, current = values
         if not p["measure"] < first < last < p["end"]:
-            return None
+            continue
         points[(p["band"], p["code"])] = dict(
             freq=CYCLES / (last - first), vring=vring, amplitude=amplitude,
-            current=current)
-    fastest = max(v["freq"] for v in points.values())
-    if 1.0 / fastest / tmax < STEPS_PER_CYCLE:
-        return None
-    return points
+            current=current, estimate=p["estimate"])
+    complete = len(points) == len(plan)
+    if points and 1.0 / max(v["freq"] for v in points.values()) / tmax < STEPS_PER_CYCLE:
+        complete = False
+    return points, complete
+
+
+def rescale(points, scale):
+    """Period scale for a retry, from the windows that did hold their cycles."""
+    if not points:
+        return scale
+    ratios = sorted(1.0 / v["freq"] / v["estimate"] for v in points.values())
+    return scale * min(ratios)
+
+
+def sweep(rundir, base, vdd):
+    """Every band at its codes; returns the points found and the bands that failed."""
+    results = {}
+    detail = {}
+    failed = []
+    for first in range(0, BANDS, GROUP):
+        bands = list(range(first, min(first + GROUP, BANDS)))
+        fits = fit_periods({k: v for k, v in results.items() if k[1] in CODES})
+        margin = FIT_MARGIN if fits else PRIOR_MARGIN
+        scale = 1.0
+        points, complete = {}, False
+        for attempt in range(RETRIES + 1):
+            tag = f"sweep_band{first}" + (f"_retry{attempt}" if attempt else "")
+            points, complete = sweep_group(rundir, base, bands, fits, margin, scale, tag, vdd)
+            if complete:
+                break
+            log(f"bands {bands[0]} to {bands[-1]}: a window held under {CYCLES} cycles "
+                f"or under {STEPS_PER_CYCLE} steps a cycle, widening")
+            # A slow ring leaves windows short, a fast one leaves the step
+            # too coarse, so a retry takes its periods from what was measured.
+            scale = rescale(points, scale)
+            margin *= 1.6
+        if not complete:
+            log(f"bands {bands[0]} to {bands[-1]} did not oscillate steadily")
+            failed += bands
+            continue
+        for key, value in points.items():
+            results[key] = value["freq"]
+            detail[key] = value
+        log(f"bands {bands[0]} to {bands[-1]}: "
+            f"{min(v['freq'] for v in points.values()) / 1e9:.4f} to "
+            f"{max(v['freq'] for v in points.values()) / 1e9:.4f} GHz")
+    return results, detail, failed
 
 
 def cm_start(rundir, base, band, code, reference, vdd):
@@ -435,6 +575,26 @@ def ripple_case(rundir, header, netlist, parent, band, code, period, vdd):
     return ripple_deviation(rising_crossings(times, values), RIPPLE_HZ, RIPPLE_SETTLE)
 
 
+def drift_frequency(rundir, base, band, code, temp, period, vdd, tag):
+    tstop = DRIFT_SETTLE + (DRIFT_CYCLES + 2) * period * PRIOR_MARGIN
+    # the second temperature may run a few % faster than the first
+    tmax = period / STEPS_PER_CYCLE / 1.1
+    output = run_deck(rundir, tag, drift_deck(base, band, code, temp, tstop, tmax, vdd))
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "drift":
+            first, last = number(fields[1]), number(fields[2])
+            if first is not None and last is not None and DRIFT_SETTLE < first < last:
+                freq = DRIFT_CYCLES / (last - first)
+                if 1.0 / freq / tmax >= STEPS_PER_CYCLE:
+                    return freq
+    return None
+
+
+def drift_ppm(freq_first, temp_first, freq_second, temp_second):
+    return (freq_second - freq_first) / freq_first / (temp_second - temp_first) * 1e6
+
+
 #-------------------------------------------------------------------------------
 # Figures
 #-------------------------------------------------------------------------------
@@ -481,7 +641,8 @@ def operating_point(freq, target):
 
 
 def figures(freq):
-    """freq maps (band, code) to Hz for every band and the codes 0, 512 and 1023."""
+    """freq maps (band, code) to Hz for every band and at least the codes 0, 512 and 1023."""
+    freq = {k: v for k, v in freq.items() if k[1] in CODES}
     bands = sorted({b for b, _ in freq})
     low = {b: freq[(b, CODES[0])] for b in bands}
     mid = {b: freq[(b, CODES[1])] for b in bands}
@@ -518,9 +679,32 @@ def figures(freq):
     return out
 
 
+def reach_figures(freq):
+    return {name: freq[key] / 1e9 for name, key in REACH.items() if key in freq}
+
+
 #-------------------------------------------------------------------------------
 # Main
 #-------------------------------------------------------------------------------
+
+ORDER = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "tuning_ratio", "top_step_pct",
+         "fine_span_min_pct", "lsb_max_pct", "kdco_khz_768", "band_768", "top_band_f90_ghz",
+         "low_band_f10_ghz", "cm_start_ns", "en_start_ns", "ripple_fm_pct", "power_mw_800",
+         "drift_ppm_per_c", "cpu_s")
+
+
+def report(values):
+    """Print the measured figures in ORDER. A figure missing from values was
+    not measured and is not printed."""
+    for name in ORDER:
+        value = values.get(name)
+        if value is None:
+            continue
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4g}")
+
 
 def main():
     started = time.process_time()
@@ -537,89 +721,94 @@ def main():
         handle.write(SPICEINIT)
     base = fixture(header, netlist, parent)
     vdd = supply(header)
+    temp = temperature(header)
 
-    results = {}
-    detail = {}
-    for first in range(0, BANDS, GROUP):
-        bands = list(range(first, min(first + GROUP, BANDS)))
-        fits = fit_periods(results)
-        margin = FIT_MARGIN if fits else PRIOR_MARGIN
-        points = None
-        for attempt in range(RETRIES + 1):
-            tag = f"sweep_band{first}" + (f"_retry{attempt}" if attempt else "")
-            points = sweep_group(rundir, base, bands, fits, margin, tag, vdd)
-            if points:
-                break
-            log(f"bands {bands[0]} to {bands[-1]}: a window held under {CYCLES} cycles "
-                f"or under {STEPS_PER_CYCLE} steps a cycle, widening")
-            margin *= 1.6
-        if not points:
-            fail(f"bands {bands[0]} to {bands[-1]} did not oscillate steadily")
-        for key, value in points.items():
-            results[key] = value["freq"]
-            detail[key] = value
-        log(f"bands {bands[0]} to {bands[-1]}: "
-            f"{min(v['freq'] for v in points.values()) / 1e9:.4f} to "
-            f"{max(v['freq'] for v in points.values()) / 1e9:.4f} GHz")
+    # Every figure that can be measured is printed. What cannot is named in
+    # missing, and the bench fails at the end.
+    values = {}
+    missing = []
 
+    # Sweep
+    results, detail, failed = sweep(rundir, base, vdd)
     with open(os.path.join(rundir, "sweep.csv"), "w") as handle:
         handle.write("band,code,freq_hz,vring_v,amplitude_v,current_a\n")
         for (band, code), v in sorted(detail.items()):
             handle.write(f"{band},{code},{v['freq']:.6e},{v['vring']:.4f},"
                          f"{v['amplitude']:.4f},{v['current']:.6e}\n")
+    values.update(reach_figures(results))
+    if failed:
+        missing.append(f"the range figures: bands {failed} did not oscillate steadily")
+    else:
+        values.update(figures(results))
+        if values["band_768"] is None:
+            missing.append("kdco_khz_768 and band_768: no band holds 768.5 MHz")
 
-    values = figures(results)
-    if values["band_768"] is None:
-        fail("no band holds 768.5 MHz")
+    # Starts in the end bands
+    references = [detail.get((band, 512)) for band in (0, BANDS - 1)]
+    if None in references:
+        missing.append("cm_start_ns and en_start_ns: an end band was not swept")
+    else:
+        starts = []
+        for band, reference in zip((0, BANDS - 1), references):
+            start = cm_start(rundir, base, band, 512, reference, vdd)
+            if start is None:
+                missing.append(f"cm_start_ns: the ring stayed in the common-mode state for "
+                               f"{CM_LIMIT * 1e9:.0f} ns in band {band}")
+                break
+            starts.append(start)
+        else:
+            values["cm_start_ns"] = max(starts) * 1e9
 
-    starts = []
-    for band in (0, BANDS - 1):
-        reference = detail[(band, 512)]
-        start = cm_start(rundir, base, band, 512, reference, vdd)
-        if start is None:
-            print("cm_start_ns = failed: the ring stayed in the common-mode state "
-                  f"for {CM_LIMIT * 1e9:.0f} ns in band {band}")
-            sys.exit(1)
-        starts.append(start)
-    values["cm_start_ns"] = max(starts) * 1e9
+        starts = []
+        for band, reference in zip((0, BANDS - 1), references):
+            start = enable_start(rundir, header, netlist, parent, band, 512, reference, vdd)
+            if start is None:
+                missing.append(f"en_start_ns: the ring did not start within "
+                               f"{EN_RUN * 1e9:.0f} ns of en in band {band}")
+                break
+            starts.append(start)
+        else:
+            values["en_start_ns"] = max(starts) * 1e9
 
-    starts = []
-    for band in (0, BANDS - 1):
-        start = enable_start(rundir, header, netlist, parent, band, 512, detail[(band, 512)], vdd)
-        if start is None:
-            print(f"en_start_ns = failed: the ring did not start within {EN_RUN * 1e9:.0f} ns "
-                  f"of en in band {band}")
-            sys.exit(1)
-        starts.append(start)
-    values["en_start_ns"] = max(starts) * 1e9
-
-    near = min(detail.values(), key=lambda v: abs(v["freq"] - TARGET_RIPPLE))
-    values["power_mw_800"] = near["current"] * vdd * 1e3
-
-    point = operating_point(results, TARGET_RIPPLE)
+    # Ripple, power and drift at 0.8 GHz
+    point = operating_point({k: v for k, v in results.items() if k[1] in CODES}, TARGET_RIPPLE)
     if point is None:
-        fail("no band holds 0.8 GHz")
-    band, code = point[0], int(round(point[1]))
-    deviation = ripple_case(rundir, header, netlist, parent, band, code,
-                            1.0 / TARGET_RIPPLE, vdd)
-    if deviation is None:
-        print("ripple_fm_pct = failed: the ripple run gave too few DCO periods")
-        sys.exit(1)
-    values["ripple_fm_pct"] = deviation
+        missing.append("ripple_fm_pct, power_mw_800 and drift_ppm_per_c: no band holds 0.8 GHz")
+    else:
+        band, code = point[0], int(round(point[1]))
+        near = min(detail.values(), key=lambda v: abs(v["freq"] - TARGET_RIPPLE))
+        values["power_mw_800"] = near["current"] * vdd * 1e3
+
+        deviation = ripple_case(rundir, header, netlist, parent, band, code,
+                                1.0 / TARGET_RIPPLE, vdd)
+        if deviation is None:
+            missing.append("ripple_fm_pct: the ripple run gave too few DCO periods")
+        else:
+            values["ripple_fm_pct"] = deviation
+
+        period = 1.0 / results[(band, DRIFT_CODE)]
+        second = second_temperature(temp)
+        found = [drift_frequency(rundir, base, band, DRIFT_CODE, t, period, vdd, tag)
+                 for t, tag in ((temp, "drift_first"), (second, "drift_second"))]
+        if None in found:
+            missing.append("drift_ppm_per_c: a drift run held too few cycles")
+        else:
+            values["drift_ppm_per_c"] = drift_ppm(found[0], temp, found[1], second)
+            log(f"drift: band {band} code {DRIFT_CODE}: {found[0] / 1e6:.3f} MHz at "
+                f"{temp:g} C, {found[1] / 1e6:.3f} MHz at {second:g} C")
+
+    for name in REACH:
+        if name not in values:
+            missing.append(f"{name}: its band was not swept")
 
     own = time.process_time() - started
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     values["cpu_s"] = own + children.ru_utime + children.ru_stime
-
-    order = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "tuning_ratio", "top_step_pct",
-             "fine_span_min_pct", "lsb_max_pct", "kdco_khz_768", "band_768", "cm_start_ns",
-             "en_start_ns", "ripple_fm_pct", "power_mw_800", "cpu_s")
-    for name in order:
-        value = values[name]
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4g}")
+    report(values)
+    for text in missing:
+        log("dco bench: not measured: " + text)
+    if missing:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -327,7 +327,6 @@ class Setup:
 
 def fixture(setup, held=False):
     bench = setup.bench
-    phases = [f"ph{i}" for i in range(PHASES)]
     rows = [f".include {setup.header}", f".include {setup.netlist}", "",
             "vsup    vdda      0 {vdd}",
             "vdco    vdda_dco  0 {vdd}",
@@ -337,6 +336,8 @@ def fixture(setup, held=False):
             "vdcoen  dco_en_s  0 {vdd}",
             f"rdcoen  dco_en_s  dco_en {bench.SOURCE_OHMS}",
             "xbias   vdda vssa bias_en pbias nbias bias", ""]
+    if ".subckt sky130_fd_sc_hd__inv_2 " not in setup.netlist_text.lower():
+        rows.insert(0, f".include {bench.KIT_CELLS}")
     ports, body = flat_parent(setup.parent_text, {"vdda": "vdda_dco", "en": "dco_en"})
     missing = {"vdda_dco", "vssa", "pbias", "dco_en", "vring", "ph0"} - set(
         w for line in body for w in line.split())
@@ -344,8 +345,10 @@ def fixture(setup, held=False):
         raise NoiseError(f"the dco parent lacks {sorted(missing)}")
     rows += body + [""]
     rows += bench.bit_sources([(0.0, setup.band, setup.code)], setup.vdd)
+    # The held .noise runs leave the next stages out, since only gates of
+    # theirs touch the ring nodes that the sources hold.
     if not held:
-        rows += [f"cload{i} ph{i} vssa {bench.PHASE_LOAD}" for i in range(PHASES)]
+        rows += [""] + bench.ring_loads()
     return rows
 
 

@@ -160,7 +160,9 @@ def ring_kick():
 
 
 def dco_fixture(env, extra=()):
-    """Bias, DCO and the ring's real next stages: four d2s_buffer inputs and the TDC."""
+    """Bias, DCO and the ring's real next stages: four d2s_buffer inputs, the
+    clock switch and the dummies' inverters. The decks add the TDC and the
+    divider or its stand-in."""
     phases = " ".join(f"ph{i}" for i in range(8))
     bands = " ".join(f"band{k}" for k in range(6))
     fines = " ".join(f"fine{k}" for k in range(10))
@@ -176,7 +178,8 @@ def dco_fixture(env, extra=()):
              "xd2s_ckv vdda 0 ph2 ph6 ckv d2s_buffer",
              "xd2s_dum1 vdda 0 ph1 ph5 dummy1 d2s_buffer",
              "xd2s_dum3 vdda 0 ph3 ph7 dummy3 d2s_buffer",
-             "xload_v clk_v 0 0 vdda vdda clk_v_x sky130_fd_sc_hd__inv_2",
+             "xswitch vdda 0 clk_v ref 0 clk_out clk_switch",
+             "cclk_out clk_out 0 100f",
              "xload_1 dummy1 0 0 vdda vdda dummy1_x sky130_fd_sc_hd__inv_2",
              "xload_3 dummy3 0 0 vdda vdda dummy3_x sky130_fd_sc_hd__inv_2"]
     return rows
@@ -222,8 +225,14 @@ def dco_deck(env, plan, tag, temp=None):
     # which wins, sets the warm run's temperature.
     if temp is not None:
         rows.append(f".temp {temp:.3f}")
-    rows += ["xtdc vdda 0 " + " ".join(f"ph{i}" for i in range(8)) + " 0 0 "
-             + " ".join(f"q{i}" for i in range(8)) + " a0 a1 a2 b0 b1 b2 early late tdc"]
+    # REF and the divider held low, and the bench's inverter for the mmd's ckv input
+    rows += ["vref ref 0 0",
+             "xtdc vdda 0 " + " ".join(f"ph{i}" for i in range(8)) + " ref 0 "
+             + " ".join(f"q{i}" for i in range(8)) + " a0 a1 a2 b0 b1 b2 early late tdc",
+             "xmmd_p ckv_x ckv vdda vdda sky130_fd_pr__pfet_01v8 w=8.78 l=0.15"
+             " ad=2.546 as=2.546 pd=18.14 ps=18.14",
+             "xmmd_n ckv_x ckv 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15"
+             " ad=1.74 as=1.74 pd=12.58 ps=12.58"]
     rows += pwl_bits("band", 6, [(p["start"], p["band"]) for p in plan], vdd)
     rows += pwl_bits("fine", 10, [(p["start"], p["fine"]) for p in plan], vdd)
     stop = plan[-1]["end"]

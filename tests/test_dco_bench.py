@@ -222,3 +222,195 @@ def test_fixture_enable_through_kit_buffer():
     assert "xenbuf  dco_en_in vssa vssa vddd vddd dco_en sky130_fd_sc_hd__buf_2" in rows
     assert "vddd    vddd     0 sin({vdd} 0.02 6.25e+06)" in rows
     assert rows.startswith(f".include {dco.KIT_CELLS}")
+
+
+# ---- ring loads
+
+def instance_cells(text):
+    """Cell or device model, with its width for a device, of each load instance."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0].lower() != "x" or words[0] in ("xbias", "xdco", "xenbuf"):
+            continue
+        model = [w for w in words if "=" not in w][-1]
+        width = next((float(w[2:]) for w in words if w.startswith("w=")), None)
+        found.append((model, width))
+    return sorted(found, key=str)
+
+
+def test_fixture_loads_the_ring_with_its_next_stages():
+    rows = "\n".join(dco.fixture("h.spice", "n.spice", "p.spice"))
+    assert "cload" not in rows and "PHASE_LOAD" not in dir(dco)
+    cells = instance_cells(rows)
+    assert [c for c, _ in cells].count("d2s_buffer") == 4
+    for cell in ("tdc", "clk_switch"):
+        assert [c for c, _ in cells].count(cell) == 1
+    assert [c for c, _ in cells].count("sky130_fd_sc_hd__inv_2") == 2
+    assert "rref    ref_s    ref 100" in rows and "rfdiv   fdiv_s   fdiv 100" in rows
+    assert rows.startswith(f".include {dco.KIT_CELLS}")
+
+
+def test_model_fit_runs_carry_the_bench_loads(monkeypatch, tmp_path):
+    from model import fit_corner
+
+    captured = {}
+
+    class Stop(Exception):
+        pass
+
+    def run(folder, name, text):
+        captured["text"] = text
+        raise Stop
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setattr(fit_corner, "run_deck", run)
+    env = dict(header="h.spice", netlist=str(netlist), dir=tmp_path, vdd=1.8)
+    plan = [dict(start=0.0, measure=1e-9, end=2e-9, band=0, fine=512, cycles=4, kind="point")]
+    with pytest.raises(Stop):
+        fit_corner.dco_deck(env, plan, "dco_fit")
+    bench = instance_cells("\n".join(dco.ring_loads()))
+    assert instance_cells(captured["text"]) == bench
+
+
+# ---- band reach (review D18)
+
+def test_reach_points_are_swept_in_the_end_bands():
+    assert dco.band_codes(0) == [0, 512, 921, 1023]
+    assert dco.band_codes(63) == [0, 102, 512, 1023]
+    assert dco.band_codes(30) == list(dco.CODES)
+    # a reach code takes the period of the slower swept code
+    assert dco.estimate_period(0, 921, {}) == dco.estimate_period(0, 512, {})
+    assert dco.estimate_period(63, 102, {}) == dco.estimate_period(63, 0, {})
+
+
+def test_reach_figures_read_their_points():
+    freq = linear_dco()
+    freq[(0, 921)] = 0.81e9
+    freq[(63, 102)] = 0.39e9
+    out = dco.reach_figures(freq)
+    assert out == {"top_band_f90_ghz": pytest.approx(0.81), "low_band_f10_ghz": pytest.approx(0.39)}
+    # the extra points do not enter the range figures
+    assert dco.figures(freq) == dco.figures(linear_dco())
+    del freq[(63, 102)]
+    assert "low_band_f10_ghz" not in dco.reach_figures(freq)
+
+
+# ---- temperature drift
+
+def test_drift_formula_in_both_temperature_orders():
+    # a ring that slows by 300 ppm/C from the first temperature
+    slope = -300e-6
+    assert dco.drift_ppm(1e9, 27.0, 1e9 * (1 + 20 * slope), 47.0) == pytest.approx(-300)
+    assert dco.drift_ppm(1e9, 125.0, 1e9 * (1 - 20 * slope), 105.0) == pytest.approx(-300)
+    assert dco.drift_ppm(1e9, -40.0, 1e9 * (1 + 20 * slope), -20.0) == pytest.approx(-300)
+
+
+def test_second_temperature_stays_in_range():
+    assert dco.second_temperature(27.0) == 47.0
+    assert dco.second_temperature(-40.0) == -20.0
+    assert dco.second_temperature(125.0) == 105.0
+
+
+def test_drift_deck_sets_its_temperature():
+    text = dco.drift_deck(["* base"], 5, 512, -20.0, 150e-9, 2.4e-11, 1.8)
+    assert "\n.temp -20\n" in text
+    assert f"rise={dco.DRIFT_CYCLES + 1}" in text
+
+
+# ---- sweep windows and step
+
+def test_first_group_step_serves_the_fastest_ring(monkeypatch, tmp_path):
+    steps = []
+
+    def run(rundir, name, text):
+        steps.append(float(text.split("\ntran ")[1].split()[0]))
+        return ""
+
+    monkeypatch.setattr(dco, "run_deck", run)
+    points, complete = dco.sweep_group(str(tmp_path), [], [0, 1, 2, 3], {}, dco.PRIOR_MARGIN,
+                                       1.0, "sweep_band0", 1.8)
+    assert not points and not complete
+    assert steps[0] <= 1 / dco.FASTEST_HZ / dco.STEPS_PER_CYCLE * 1.001
+
+
+def test_retry_takes_its_periods_from_the_measured_windows():
+    points = {(0, 0): dict(freq=1.5e9, estimate=1e-9), (0, 512): dict(freq=1.25e9, estimate=1e-9)}
+    assert dco.rescale(points, 1.0) == pytest.approx(1 / 1.5)
+    assert dco.rescale({}, 0.8) == 0.8
+
+
+# ---- figures at a corner where a search fails
+
+def run_main(monkeypatch, tmp_path, results, failed=()):
+    """main() around a stand-in sweep; returns the printed figures and the exit."""
+    detail = {k: dict(freq=f, vring=1.3, amplitude=1.0, current=1e-3) for k, f in results.items()}
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setattr(dco, "sweep", lambda rundir, base, vdd: (results, detail, list(failed)))
+    monkeypatch.setattr(dco, "cm_start", lambda *args: 5e-9)
+    monkeypatch.setattr(dco, "enable_start", lambda *args: 6e-9)
+    monkeypatch.setattr(dco, "ripple_case", lambda *args: 0.01)
+    monkeypatch.setattr(dco, "drift_frequency",
+                        lambda rundir, base, band, code, temp, period, vdd, tag: 0.8e9 * (1 - 1e-4 * temp))
+    return monkeypatch
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def slow_ring():
+    freq = {(b, c): 0.6e9 / (1 + BAND_STEP * b) * (1 + SPAN * c / 1023)
+            for b in range(64) for c in dco.CODES}
+    freq[(0, 921)] = 0.78e9
+    freq[(63, 102)] = 0.2e9
+    return freq
+
+
+def test_slow_corner_prints_what_it_measured(monkeypatch, tmp_path, capsys):
+    run_main(monkeypatch, tmp_path, slow_ring())
+    with pytest.raises(SystemExit) as stop:
+        dco.main()
+    assert stop.value.code == 1
+    out = printed(capsys)
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "top_band_f90_ghz",
+                 "low_band_f10_ghz", "cm_start_ns", "en_start_ns", "cpu_s"):
+        assert name in out
+    for name in ("kdco_khz_768", "band_768", "ripple_fm_pct", "power_mw_800", "drift_ppm_per_c"):
+        assert name not in out
+    assert float(out["f_high_ghz"]) == pytest.approx(0.6 * (1 + SPAN))
+
+
+def test_failed_bands_leave_the_range_figures_out(monkeypatch, tmp_path, capsys):
+    freq = {k: v for k, v in linear_dco().items() if k[0] >= 4}
+    freq[(63, 102)] = 0.3e9
+    run_main(monkeypatch, tmp_path, freq, failed=[0, 1, 2, 3])
+    with pytest.raises(SystemExit):
+        dco.main()
+    out = printed(capsys)
+    assert "f_high_ghz" not in out and "top_band_f90_ghz" not in out
+    assert "cm_start_ns" not in out
+    assert float(out["low_band_f10_ghz"]) == pytest.approx(0.3)
+
+
+def test_full_corner_prints_drift_and_exits_cleanly(monkeypatch, tmp_path, capsys):
+    freq = linear_dco()
+    freq[(0, 921)] = 1.1e9
+    freq[(63, 102)] = 0.25e9
+    run_main(monkeypatch, tmp_path, freq)
+    dco.main()
+    out = printed(capsys)
+    # f = 0.8 GHz (1 - 1e-4 T): from -40 to -20 C
+    assert float(out["drift_ppm_per_c"]) == pytest.approx(-1e6 * 1e-4 / (1 + 40e-4), rel=1e-3)
+    assert out["band_768"].isdigit()
