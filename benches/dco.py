@@ -53,8 +53,12 @@ PRIOR_SLOPE = 0.051e-9
 PRIOR_CODE = {0: 1.09, 512: 1.0, 1023: 0.935}
 PRIOR_MARGIN = 1.3
 FIT_MARGIN = 1.04
-# The first group's step serves a ring this fast, the top band at ff_hot with room
+PRIOR_SLACK = 1.15
+# A short run of band 0 at code 512 scales the prior to the corner. Its step
+# serves a ring up to FASTEST_HZ and its run holds its periods down to SLOWEST_HZ.
 FASTEST_HZ = 1.7e9
+SLOWEST_HZ = 0.4e9
+PROBE_CYCLES = 3
 
 # Band reach, measured directly at 90% of the top band's fine span and 10% of the lowest's
 REACH = {"top_band_f90_ghz": (0, 921), "low_band_f10_ghz": (BANDS - 1, 102)}
@@ -222,7 +226,12 @@ def cm_deck(base, band, code, high, tstop, tmax, vdd):
     # Both sides of every stage start equal (high, low, high, low), the state
     # that only the latches oppose. ph4 starts slightly low as the mismatch.
     level = {0: high, 4: high - SEED_MV * 1e-3, 5: 0, 1: 0, 2: high, 6: high, 7: 0, 3: 0}
+    # With both inputs low the TDC's ph1/ph5 and ph3/ph7 shifters keep any
+    # state, and at ss_cold the operating point found none. They start as the
+    # ring's last differential state (kick) left them.
+    shifters = {"ls1": 0, "ls5": vdd, "ls3": 0, "ls7": vdd}
     rows += ["", ".ic " + " ".join(f"v(ph{i})={level[i]:.6g}" for i in range(8)),
+             ".ic " + " ".join(f"v(xtdc.{node})={value:.4g}" for node, value in shifters.items()),
              bypass_on(vdd), ".options method=trap klu", "", ".control",
              f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}", "rusage all",
              "let dif = v(ph0) - v(ph4)",
@@ -370,13 +379,10 @@ def sweep_group(rundir, base, bands, fits, margin, scale, tag, vdd):
     """Frequencies of every window that held its cycles, and whether all did
     with at least STEPS_PER_CYCLE steps a cycle."""
     plan, stop = sweep_plan(bands, fits, margin, scale)
-    # The step limit follows the fastest point of the group. The first
-    # group's periods come from the tt prior, so its step serves FASTEST_HZ.
-    if fits:
-        tmax = min(p["estimate"] for p in plan) / 1.03 / STEPS_PER_CYCLE
-    else:
-        tmax = min(p["estimate"] for p in plan) / STEPS_PER_CYCLE
-        tmax = min(tmax, 1.0 / FASTEST_HZ / STEPS_PER_CYCLE)
+    # The step limit follows the fastest point of the group, with more slack
+    # for the prior's shape than for a fit to measured bands.
+    slack = 1.03 if fits else PRIOR_SLACK
+    tmax = min(p["estimate"] for p in plan) / slack / STEPS_PER_CYCLE
     output = run_deck(rundir, tag, sweep_deck(base, plan, stop, tmax, vdd))
     found = {}
     for line in output.splitlines():
@@ -408,16 +414,44 @@ def rescale(points, scale):
     return scale * min(ratios)
 
 
+def probe_deck(base, tstop, tmax, vdd):
+    rows = ["* dco speed probe"] + base + [""]
+    rows += bit_sources([(0.0, 0, 512)], vdd)
+    rows += ["", kick(), bypass_on(vdd), ".options method=trap klu", "", ".control",
+             f"tran {tmax:.4g} {tstop:.5g} 0 {tmax:.4g}", "rusage all",
+             "let dif = v(ph0) - v(ph4)",
+             "meas tran ta when dif=0 rise=2",
+             f"meas tran tb when dif=0 rise={PROBE_CYCLES + 2}",
+             "echo probe $&ta $&tb", ".endc", ".end"]
+    return "\n".join(rows) + "\n"
+
+
+def probe_scale(rundir, base, vdd):
+    """Ratio of band 0's period at code 512 to the prior's, from its first periods."""
+    tstop = (PROBE_CYCLES + 2.5) / SLOWEST_HZ
+    tmax = 1.0 / FASTEST_HZ / STEPS_PER_CYCLE
+    output = run_deck(rundir, "probe", probe_deck(base, tstop, tmax, vdd))
+    for line in output.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "probe":
+            first, last = number(fields[1]), number(fields[2])
+            if first is not None and last is not None and 0 < first < last:
+                return (last - first) / PROBE_CYCLES / estimate_period(0, 512, {})
+    log(f"the probe found no {PROBE_CYCLES} periods of band 0, so the sweep starts from the prior")
+    return 1.0
+
+
 def sweep(rundir, base, vdd):
     """Every band at its codes; returns the points found and the bands that failed."""
     results = {}
     detail = {}
     failed = []
+    corner_scale = probe_scale(rundir, base, vdd)
     for first in range(0, BANDS, GROUP):
         bands = list(range(first, min(first + GROUP, BANDS)))
         fits = fit_periods({k: v for k, v in results.items() if k[1] in CODES})
         margin = FIT_MARGIN if fits else PRIOR_MARGIN
-        scale = 1.0
+        scale = 1.0 if fits else corner_scale
         points, complete = {}, False
         for attempt in range(RETRIES + 1):
             tag = f"sweep_band{first}" + (f"_retry{attempt}" if attempt else "")

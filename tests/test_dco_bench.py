@@ -327,18 +327,34 @@ def test_drift_deck_sets_its_temperature():
 
 # ---- sweep windows and step
 
-def test_first_group_step_serves_the_fastest_ring(monkeypatch, tmp_path):
+def tran_steps(monkeypatch, output=""):
     steps = []
 
     def run(rundir, name, text):
         steps.append(float(text.split("\ntran ")[1].split()[0]))
-        return ""
+        return output
 
     monkeypatch.setattr(dco, "run_deck", run)
+    return steps
+
+
+def test_first_group_step_follows_the_probe(monkeypatch, tmp_path):
+    steps = tran_steps(monkeypatch)
     points, complete = dco.sweep_group(str(tmp_path), [], [0, 1, 2, 3], {}, dco.PRIOR_MARGIN,
-                                       1.0, "sweep_band0", 1.8)
+                                       0.6, "sweep_band0", 1.8)
     assert not points and not complete
+    fastest = 0.6 * dco.estimate_period(0, 1023, {})
+    assert steps[0] == pytest.approx(fastest / dco.PRIOR_SLACK / dco.STEPS_PER_CYCLE)
+
+
+def test_probe_scales_the_prior(monkeypatch, tmp_path):
+    steps = tran_steps(monkeypatch, "probe 1e-09 3.4e-09\n")
+    scale = dco.probe_scale(str(tmp_path), [], 1.8)
+    assert scale == pytest.approx(0.8e-9 / dco.estimate_period(0, 512, {}))
+    # its step serves the fastest ring
     assert steps[0] <= 1 / dco.FASTEST_HZ / dco.STEPS_PER_CYCLE * 1.001
+    tran_steps(monkeypatch, "probe failed\n")
+    assert dco.probe_scale(str(tmp_path), [], 1.8) == 1.0
 
 
 def test_retry_takes_its_periods_from_the_measured_windows():
