@@ -175,6 +175,49 @@ typical corner unless a note says otherwise.
    change, took 2 and 8 s more on the loaded machine (five to eight other
    ngspice runs beside each).
 
+1.17 Ring read on a stand-in load (review E3)
+   The ``dco`` bench and the noise tool loaded each phase with 3 fF in place
+   of the ring's next stages. They now carry the stages of the analog top:
+   four ``d2s_buffer`` inputs, ``clk_switch`` on clk_v with 100 fF on its
+   output, an inverter with the mmd's whole ckv gate width (8.78 um P and
+   6 um N) on ckv, kit inverters on the dummies, and the ``tdc`` with ref
+   and fdiv held low through 100 ohm. The model fit's DCO run carries the
+   same loads. At tt the top frequency fell from 1.067 to 0.979 GHz and the
+   768.5 MHz band moved from 6 to 4 (runs ``dco_tt_before`` and
+   ``dco_tt_final``). The bench's CPU time at tt rose from 53 to 240 s. Its
+   deck has 3,402 equations against 1,160 and takes 5.0 Newton iterations a
+   time point against 3.9, and a copy of the run of bands 4 to 7 without the
+   TDC took 4.4 s against 8.4 s with it.
+
+1.18 Sweep step too coarse for a fast corner (review E7)
+   At ff_hot the bench stopped on its first group. That group's step came
+   from the tt prior and served a ring up to 1.24 GHz, and its retries
+   widened the windows but not the step, which follows the estimated period
+   and not the margin. A short run of band 0 now scales the prior to the
+   corner before the sweep, with a step that serves 1.7 GHz, and a retry
+   takes its periods from the windows that held their cycles. The first
+   group then ran once at ff_hot and at ss_cold (runs ``dco_ff_hot_final``
+   and ``dco_ss_cold_final``), where ss_cold had needed a retry without the
+   probe. A failed search no longer stops the bench. It prints every figure
+   it measured and exits non-zero at the end.
+
+1.19 Common-mode start without an operating point at ss_cold
+   The common-mode state holds both inputs of the TDC's ph1/ph5 and ph3/ph7
+   shifters low, where each shifter keeps any state. At ss_cold the
+   operating point of that deck failed gmin and source stepping, and the
+   transient operating point ran for over 8 CPU minutes without an end. The
+   deck now sets those shifters as the ring's last differential state left
+   them, and the operating point converges at once.
+
+1.20 Drift read in the start transient
+   After the kick the ring's period settles with a time constant of about
+   45 ns. At tt in band 3, code 512, it was 0.26% longer at 40 ns and 0.07%
+   longer at 100 ns than over the run's last 20 periods, which end at
+   167 ns. The drift figure reads 20 periods after 60 ns at both
+   temperatures, so the transient cancels in the difference. The two tt runs
+   gave 1649 ppm/C that way against 1655 ppm/C from an exponential fit to
+   each run's whole 167 ns.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
