@@ -253,3 +253,29 @@ def test_fm_terms_recover_white_and_flicker():
     assert result.at(1e6) == pytest.approx(10 * math.log10(level[4]))
     with pytest.raises(dn.NoiseError):
         result.fm_terms(low=2e6, high=2.5e6)
+
+
+# ---- ring loads
+
+def noise_setup(netlist_text="* cells\n"):
+    return dn.Setup("h.spice", "n.spice", "run", 3, 512, 1.8, dn.PARENT.read_text(), netlist_text,
+                    dn.dco_bench())
+
+
+def test_transient_decks_carry_the_bench_loads():
+    setup = noise_setup()
+    rows = dn.fixture(setup)
+    for row in setup.bench.ring_loads():
+        assert row in rows
+    assert not any(row.startswith("cload") for row in rows)
+    assert rows[0] == f".include {setup.bench.KIT_CELLS}"
+
+
+def test_held_noise_deck_leaves_the_loads_out():
+    setup = noise_setup()
+    text = "\n".join(dn.fixture(setup, held=True))
+    assert "d2s_buffer" not in text and " tdc" not in text
+    # a netlist that already holds the kit cells is not given them twice
+    kit = noise_setup(".subckt sky130_fd_sc_hd__inv_2 A VGND VNB VPB VPWR Y\n.ends\n")
+    assert not any(row.startswith(".include") and "sky130_fd_sc_hd.spice" in row
+                   for row in dn.fixture(kit))
