@@ -410,8 +410,7 @@ def rescale(points, scale):
     """Period scale for a retry, from the windows that did hold their cycles."""
     if not points:
         return scale
-    ratios = sorted(1.0 / v["freq"] / v["estimate"] for v in points.values())
-    return scale * min(ratios)
+    return scale * min(1.0 / v["freq"] / v["estimate"] for v in points.values())
 
 
 def probe_deck(base, tstop, tmax, vdd):
