@@ -187,7 +187,13 @@ typical corner unless a note says otherwise.
    ``dco_tt_final``). The bench's CPU time at tt rose from 53 to 240 s. Its
    deck has 3,402 equations against 1,160 and takes 5.0 Newton iterations a
    time point against 3.9, and a copy of the run of bands 4 to 7 without the
-   TDC took 4.4 s against 8.4 s with it.
+   TDC took 4.4 s against 8.4 s with it. With two benches side by side the
+   bench took 240, 222, 207, 238 and 335 CPU s at tt, ss_hot, ff_hot,
+   ss_cold and ff_cold (runs ``dco_CORNER_final``), so ff_cold is over the
+   bench's share of 240 s. Its sweep runs take 7.5 Newton iterations a time
+   point against 5.2 to 5.9 at the other corners, and at ff_cold a copy of
+   the run of bands 4 to 7 took 4.9 iterations a point without the four
+   ``d2s_buffer`` loads against 6.1 with them.
 
 1.18 Sweep step too coarse for a fast corner (review E7)
    At ff_hot the bench stopped on its first group. That group's step came
