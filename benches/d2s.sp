@@ -49,7 +49,7 @@ cckv      ckv      0        5f
 xflop     ckv      0        0        0        vdda     vdda     flop_q   sky130_fd_sc_hd__dfxtp_1
 
 .control
-foreach mv 800 1200 1500
+foreach mv 1000 1200 1500
   alterparam vring_mv = $mv
   reset
 

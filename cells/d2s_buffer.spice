@@ -8,15 +8,16 @@
 *------------------------------------------------------------------------------
 * Only the rising input edges act here (the pull-downs), so the rise of inp
 * sets one output edge and the rise of inn the other. The series pull-up on
-* the same input weakens the contention at low ring swing. At a 0.8 V swing
-* the pull-downs sit only about 0.1 V above threshold, which is why they are
-* 4 um wide although that raises the input load to about 6.6 fF.
-xpull_p   level_p  inp      vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; strong enough at 0.8 V under mismatch
-xpull_n   level_n  inn      vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  ; matches xpull_p
-xgate_p   tap_p    inp      vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, input load
-xgate_n   tap_n    inn      vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; minimum, input load
-xcross_p  level_p  level_n  tap_p vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak so the pull-down wins
-xcross_n  level_n  level_p  tap_n vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  ; weak so the pull-down wins
+* the same input keeps only vdda less the ring swing of gate drive while its
+* pull-down acts, which weakens the contention. Two minimum pull-ups in series
+* could not lift a level node within a period at ss_cold above 1.0 GHz, so
+* each is 1 um wide, and the ring swing must be at least 1.0 V.
+xpull_p   level_p  inp      vssa  vssa  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; beats the pull-up at a 1.0 V swing, ss_cold
+xpull_n   level_n  inn      vssa  vssa  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  ; matches xpull_p
+xgate_p   tap_p    inp      vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; lifts level_p within a period at 1.25 GHz
+xgate_n   tap_n    inn      vdda  vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; matches xgate_p
+xcross_p  level_p  level_n  tap_p vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; same as xgate_p, in series with it
+xcross_n  level_n  level_p  tap_n vdda  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  ; same as xgate_n, in series with it
 
 *------------------------------------------------------------------------------
 * Restoring inverters and latch
