@@ -28,9 +28,9 @@ xfull_np  full_n   level_n  vdda  vdda  sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad
 xfull_nn  full_n   level_n  vssa  vssa  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1   ps=3.1   ; matches xfull_pn
 * The latch pull-downs must beat xfull_pp and xfull_np, so that full_p and
 * full_n switch together instead of waiting for the slow level shifter edge.
-* The latch is 1.5 times the minimum size and the restoring NMOS three times the
-* minimum width, because these ratioed contests set much of the mismatch
-* spread of the duty cycle.
+* The latch is 1.5 times the minimum size and the restoring NMOS three
+* times the minimum width, because these ratioed contests set much of the
+* mismatch spread of the duty cycle.
 xlatch_pp full_p   full_n   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08  ps=2.08  ; keeper
 xlatch_pn full_p   full_n   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.9  l=0.15 ad=0.261  as=0.261  pd=2.38  ps=2.38  ; overrides xfull_pp
 xlatch_np full_n   full_p   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08  ps=2.08  ; keeper
