@@ -251,6 +251,41 @@ typical corner unless a note says otherwise.
    runs). At l = 4 it carries 7% less, and the pbias and nbias units read
    9.44 and 10.16 uA (``bias_ss_cold``).
 
+2.12 d2s_buffer too slow at ss_cold above 1.0 GHz
+   The level shifter lifted each level node through two minimum PMOS in
+   series against the drain of a 4 um pull-down. At ss_cold a node then
+   needed more than a period to reach the latch's trip point, and ckv
+   stopped above about 1.0 GHz (note 3.10). Since the ring now swings at
+   least 1.0 V, the pull-downs are 3 um and the series pull-ups 1 um wide.
+   Scratch runs ``fast`` drive the buffer as the divider bench does (100 ohm
+   sources, edges at 0.18 of the period, swings of 1.0 and 1.5 V, the
+   divider as load at modulus 16). ckv follows every input edge up to 2.2,
+   2.6, 3.0, 3.6 and at least 4.0 GHz at ss_cold, ss_hot, tt, ff_cold and
+   ff_hot, against about 1.0 GHz at ss_cold before. Its first edge comes
+   within one input period at 1.25 GHz and within three at the highest
+   frequencies. At ss_cold it still works at 1.25 GHz with edges of 0.4 of
+   the period, and at 1.6 GHz with a 1.0 V swing and edges of 0.25 of the
+   period on each of the ten mismatch samples of ``d2s_b5_mc_ss_cold``. The
+   least swing that works at 1.25 GHz at ss_cold is 0.9 V.
+
+   Larger cross-coupled pull-ups (w = 2, l = 0.3) widened the duty spread
+   under mismatch, and restoring inverters of l = 0.3 failed at 1.6 GHz at
+   ss_cold. Doubling the width of the restoring NMOS narrowed the spread
+   over ten samples at tt from 49.1 to 51.9% (``d2s_a2_mc_tt``) to 49.0 to
+   50.8% (``d2s_final_mc_tt``), against 48.5 to 52.7% for the old cell
+   (``d2s_base_mc_tt``). The d2s deck now sweeps swings of 1.0, 1.2 and
+   1.5 V. Its duty lies between 49.2% (ss_cold) and 50.4% (ss_hot), the
+   input load falls from 6.57 to 5.88 fF at tt, and the delay from 434 to
+   278 ps (runs ``d2s_final_CORNER`` and ``d2s_base_CORNER``, schematic).
+
+   The divider deck of the mmd bench at ss_cold, with ring edges scaled to
+   the clock (folder build/mmd_fast), now divides correctly at 1.0 GHz.
+   At 1.05 and 1.155 GHz ckv follows its sources evenly, but 13 moduli
+   divide wrongly, each wrong interval holding the modulus due one
+   interval later. A behavioural comparator in place of the buffer gives
+   the same 13 at 0.95 and 1.0 GHz, so this limit lies in the divider or
+   in the bench's plan, not in ckv.
+
 3 Divider
 ---------
 
