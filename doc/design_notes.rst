@@ -273,8 +273,10 @@ typical corner unless a note says otherwise.
    ss_cold. Doubling the width of the restoring NMOS narrowed the spread
    over ten samples at tt from 49.1 to 51.9% (``d2s_a2_mc_tt``) to 49.0 to
    50.8% (``d2s_final_mc_tt``), against 48.5 to 52.7% for the old cell
-   (``d2s_base_mc_tt``). The d2s deck now sweeps swings of 1.0, 1.2 and
-   1.5 V. Its duty lies between 49.2% (ss_cold) and 50.4% (ss_hot), the
+   (``d2s_base_mc_tt``). Over ten samples at each of the other corners it
+   stays within 47.8 to 51.9% (``d2s_final_mc_CORNER``, and
+   ``d2s_b5_mc_ss_cold`` with the same sizes). The d2s deck now sweeps
+   swings of 1.0, 1.2 and 1.5 V. Its duty lies between 49.2% (ss_cold) and 50.4% (ss_hot), the
    input load falls from 6.57 to 5.88 fF at tt, and the delay from 434 to
    278 ps (runs ``d2s_final_CORNER`` and ``d2s_base_CORNER``, schematic).
 
