@@ -52,24 +52,33 @@ xpm0   pb0     m0      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 
 xnm0   pb0     m0      vssa    vssa  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * m1 to m4 pass while e0 is high, which is the CKV period before the launch edge,
 * and are held for the rest of the cycle, because the later cells read them after
-* fdiv has risen. The pass gates are 0.84 um to settle the latch within that period
-* at ss_hot, and the inverters have 0.84 um NMOS, so they switch below the high level
-* that the pass gate leaves. The 0.5 um long keeper then restores it.
+* fdiv has risen. A rising bit must reach hold2 and hold3 before the launch ripple
+* reaches the second cell. Each pass gate is a full transmission gate, because an
+* NMOS alone left a rising bit near 0.8 V at ss_cold and the latch flipped only
+* after e0 fell. The inverters have 0.84 um NMOS for a low threshold, and the
+* 0.5 um long keeper holds the node once the gate shuts.
+* e0b for the PMOS halves, 0.84/0.42 um for four 0.84 um gates
+xpeb   e0b     e0      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xneb   e0b     e0      vssa    vssa  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xnl1   a1      e0      m1      vssa  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpp1   a1      e0b     m1      vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpl1   ab1     a1      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xnm1   ab1     a1      vssa    vssa  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpr1   a1      ab1     vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xnl2   a2      e0      m2      vssa  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpp2   a2      e0b     m2      vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpl2   ab2     a2      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xnm2   ab2     a2      vssa    vssa  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpr2   a2      ab2     vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xnl3   a3      e0      m3      vssa  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpp3   a3      e0b     m3      vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpl3   ab3     a3      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xnm3   ab3     a3      vssa    vssa  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpr3   a3      ab3     vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * bit 4 keeps a4 through hold3, which equals !a4 while moving is high. 1.5 um NMOS
 * for the same low threshold.
 xnl4   a4      e0      m4      vssa  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpp4   a4      e0b     m4      vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpr4   a4      hold3   vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xpg1   hold3   a4      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xpg2   hold3   moving  vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
