@@ -52,14 +52,15 @@ xpm0   pb0     m0      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 
 xnm0   pb0     m0      vssa    vssa  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * m1 to m4 pass while e0 is high, which is the CKV period before the launch edge,
 * and are held for the rest of the cycle, because the later cells read them after
-* fdiv has risen. A rising bit must reach hold2 and hold3 before the launch ripple
-* reaches the second cell. Each pass gate is a full transmission gate, because an
-* NMOS alone left a rising bit near 0.8 V at ss_cold and the latch flipped only
-* after e0 fell. The inverters have 0.84 um NMOS for a low threshold, and the
-* 0.5 um long keeper holds the node once the gate shuts.
-* e0b for the PMOS halves, 0.84/0.42 um for four 0.84 um gates
+* fdiv has risen. A new bit must reach hold2 and hold3 before the launch ripple
+* clocks the cell it enables. The pass gates are transmission gates, because an
+* NMOS alone left a rising bit near 0.8 V at ss_cold and hold2 fell only after
+* that edge. The inverters have 0.84 um NMOS for a low threshold, and a 0.5 um
+* long keeper holds the node while the gate is shut.
+* e0b, 0.84/0.42 um for the four pass PMOS
 xpeb   e0b     e0      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xneb   e0b     e0      vssa    vssa  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* bits 1 to 3, pass gate, inverter and keeper
 xnl1   a1      e0      m1      vssa  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpp1   a1      e0b     m1      vdda  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xpl1   ab1     a1      vdda    vdda  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
