@@ -486,6 +486,96 @@ typical corner unless a note says otherwise.
    toggle at the divider", or a lag of whole periods); the d2s_buffer is
    not changed here.
 
+3.11 Modulus latch too slow at ss_cold
+   Runs of the bench's divider deck at ss_cold at a forced clock, with ckv
+   through the d2s_buffer and the ring's edge scaled to the clock (folder
+   build/mmd_fast_from_d2s), divided correctly at 0.98 and 1.0 GHz. At 1.05 and 1.155 GHz 13 moduli and 7
+   sequence periods were wrong, and at 1.25 GHz the check stopped with
+   "moduli 5 to 20 were not all checked". With a behavioural comparator in
+   place of the d2s_buffer the same 13 and 7 appeared at 1.0 GHz. Each wrong
+   interval held the modulus due one interval later, but only one interval
+   at each crossing into a longer chain was really wrong. At the step from
+   7 to 8 the divider divided by 4 (run ``base_ss_cold_1.155`` in folder
+   build/fast), and since the bench places its modulus changes on the
+   planned launches, every later interval then read as one early.
+
+   The NMOS pass gate of the m3 latch left a3 between 0.80 and 0.86 V while
+   e0 was high, because the kit's NMOS threshold is highest cold. The
+   latch flipped through its keeper only 1.0 ns after e0 rose, and hold2
+   fell 0.13 ns after the launch ripple had clocked the third cell, so that
+   cell joined one interval late. The wider pass gates of note 3.5 only
+   charged the node faster to the same level. The m1 to m4 latches now have
+   transmission gates, with one inverter making e0b. A rising bit now
+   settles at most 65 ps (ff_hot) to 118 ps (ss_cold) after e0 rises, and
+   hold2 and hold3 fall at least 0.495 ns before the ripple clocks the cell
+   they enable, where they fell up to 0.18 ns after it before the change
+   (runs ``tgp_*`` at the clocks of the table and ``base_ss_cold_1.155``).
+
+   The table gives the forced-clock runs of the changed cells (schematic,
+   folder build/fast). A run at ss_cold with a behavioural comparator read
+   no wrong period at 0.95, 1.0, 1.25 and 1.6 GHz, and so did a run at
+   1.25 GHz with every late modulus change moved to 3 ns after fdiv
+   (4.3 periods after the launch edge, run ``tg_late4.3_ss_cold_1.25``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Clock (GHz)
+        - Wrong moduli
+        - Wrong sequence periods
+        - ``retime_margin_pct``
+        - ``power_uw``
+      * - ss_cold
+        - 1.25
+        - 0
+        - 0
+        - 43.5
+        - 96.9
+      * - ss_cold
+        - 1.6
+        - 0
+        - 0
+        - 42.5
+        - 97.0
+      * - ss_hot
+        - 1.2
+        - 0
+        - 0
+        - 44.6
+        - 105.9
+      * - tt
+        - 1.5
+        - 0
+        - 0
+        - 44.5
+        - 113.0
+      * - ff_cold
+        - 1.5
+        - 0
+        - 0
+        - 43.9
+        - 120.7
+      * - ff_hot
+        - 1.9
+        - 0
+        - 0
+        - 42.8
+        - 151.2
+      * - ff_hot
+        - 2.0
+        - 0
+        - 0
+        - 42.3
+        - 151.0
+
+   With the present ring the ``mmd`` bench tests at 1.096, 0.937, 0.959,
+   1.292 and 1.257 GHz at tt, ss_hot, ss_cold, ff_cold and ff_hot, and reads
+   no wrong modulus or sequence period, retiming margins of 44.8 to 45.5%
+   and 96.0 to 151.3 uW (runs ``mmd_tt``, ``mmd_ss_hot``, ``mmd_ss_cold``,
+   ``mmd_ff_cold``, ``mmd_ff_hot``). Before the change ss_cold and ff_hot
+   read 95.3 and 150.3 uW (runs ``mmd_ss_cold_pre``, ``mmd_ff_hot_pre``).
+
 
 4 TDC
 -----
