@@ -509,7 +509,8 @@ typical corner unless a note says otherwise.
    settles at most 65 ps (ff_hot) to 118 ps (ss_cold) after e0 rises, and
    hold2 and hold3 fall at least 0.495 ns before the ripple clocks the cell
    they enable, where they fell up to 0.18 ns after it before the change
-   (runs ``tgp_*`` at the clocks of the table and ``base_ss_cold_1.155``).
+   (runs ``tgp_*`` at 1.25 GHz at ss_cold, 1.2 at ss_hot, 1.5 at tt and
+   ff_cold and 1.9 at ff_hot, and ``base_ss_cold_1.155``).
 
    The table gives the forced-clock runs of the changed cells (schematic,
    folder build/fast). A run at ss_cold with a behavioural comparator read
