@@ -489,9 +489,9 @@ typical corner unless a note says otherwise.
 3.11 Modulus latch too slow at ss_cold
    Runs of the bench's divider deck at ss_cold at a forced clock, with ckv
    through the d2s_buffer and the ring's edge scaled to the clock (folder
-   build/mmd_fast_from_d2s), divided correctly at 0.98 and 1.0 GHz. At 1.05 and 1.155 GHz 13 moduli and 7
-   sequence periods were wrong, and at 1.25 GHz the check stopped with
-   "moduli 5 to 20 were not all checked". With a behavioural comparator in
+   build/mmd_fast_from_d2s), divided correctly at 0.98 and 1.0 GHz. At
+   1.05 and 1.155 GHz 13 moduli and 7 sequence periods were wrong, and at
+   1.25 GHz the check stopped with "moduli 5 to 20 were not all checked". With a behavioural comparator in
    place of the d2s_buffer the same 13 and 7 appeared at 1.0 GHz. Each wrong
    interval held the modulus due one interval later, but only one interval
    at each crossing into a longer chain was really wrong. At the step from
