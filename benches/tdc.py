@@ -312,6 +312,22 @@ def ring_edges(wave):
     return crossings(wave["time"], wave["v(ph0)"] - wave["v(ph4)"], 0.0)
 
 
+def ring_cycles(times, ring, period):
+    """Times in ring periods, counted on the ring's own edges.
+
+    Early in the sweep the ring's period can lie 0.2% above its median, which
+    moves a point 38 codes after a divider edge by 0.09 code if the median is
+    used. Outside the edges the count runs on at the given period.
+    """
+    times = np.asarray(times, dtype=float)
+    ring = np.asarray(ring, dtype=float)
+    if len(ring) < 2 or not np.all(np.diff(ring) > 0) or not period > 0:
+        raise BenchError("ring edges cannot place the references")
+    cycles = np.interp(times, ring, np.arange(len(ring), dtype=float))
+    cycles = np.where(times < ring[0], (times - ring[0]) / period, cycles)
+    return np.where(times > ring[-1], len(ring) - 1 + (times - ring[-1]) / period, cycles)
+
+
 def bit(wave, name, time, vdd):
     value = float(np.interp(time, wave["time"], wave[f"v({name})"]))
     if value > VDD_SHARE_HIGH * vdd:
@@ -703,11 +719,12 @@ def evaluate(env, wave, earlier=()):
         readings.append(reading)
 
     # code zero against the divider edge
+    clears = ring_cycles(fdiv, ring, period)
     offsets = []
     for row, reading in zip(rows, readings):
         if reading is None:
             continue
-        x = 8 * (row["rise"] - fdiv[fdiv <= row["rise"]][-1]) / period
+        x = 8 * (ring_cycles(row["rise"], ring, period) - clears[fdiv <= row["rise"]][-1])
         if 8 <= reading[2] <= 55:
             offsets.append(x - (reading[2] + 0.5))
     if len(offsets) < 10:
@@ -716,14 +733,14 @@ def evaluate(env, wave, earlier=()):
     log(f"code zero lies {zero:.2f} codes after fdiv")
 
     points, cases, subs = [], [], []
-    clears = fdiv / period
     previous = None
     for row, reading in zip(rows, readings):
         if reading is None:
             previous = None
             continue
-        near = 8 * (row["rise"] - fdiv) / period - zero
-        position = locate(row["rise"] / period, clears, zero)
+        cycle = float(ring_cycles(row["rise"], ring, period))
+        near = 8 * (cycle - clears) - zero
+        position = locate(cycle, clears, zero)
         if position is None:
             continue
         if np.any(np.abs(near) < LOW_MARGIN):
@@ -780,13 +797,15 @@ def fill(env, cal, sweep, codes):
     rises = crossings(wave["time"], wave["v(ref)"], env["vdd"] / 2)
     if len(rises) != len(refs) // 2:
         raise BenchError(f"{len(rises)} reference edges seen in the fill run, {len(refs) // 2} planned")
+    ring = ring_edges(wave)
+    clears = ring_cycles(fdiv, ring, period)
     points = []
-    for row in sample(wave, env, rises, ring_edges(wave)):
+    for row in sample(wave, env, rises, ring):
         try:
             reading = reading_of(row)
         except (ValueError, TypeError) as error:
             raise BenchError(f"unreadable outputs in the fill run: {error}")
-        position = locate(row["rise"] / period, fdiv / period, zero)
+        position = locate(float(ring_cycles(row["rise"], ring, period)), clears, zero)
         if position is None:
             raise BenchError("a fill reference came before the first divider edge")
         points.append((position, reading[2]))

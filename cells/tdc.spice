@@ -23,10 +23,14 @@ xrd3n      ref_d3   ref_d2   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xrd3p      ref_d3   ref_d2   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xrd4n      ref_d4   ref_d3   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xrd4p      ref_d4   ref_d3   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xrd5n      ref_d5   ref_d4   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xrd5p      ref_d5   ref_d4   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xrd6n      ref_d6   ref_d5   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; long channel widens the precharge pulse
-xrd6p      ref_d6   ref_d5   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrd5n      ref_d5   ref_d4   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; flag clocks and both retimers
+xrd5p      ref_d5   ref_d4   vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xrd6n      ref_d6   ref_d5   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrd6p      ref_d6   ref_d5   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrd7n      ref_d7   ref_d6   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; flag reading and precharge apart
+xrd7p      ref_d7   ref_d6   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xrd8n      ref_d8   ref_d7   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; long channel widens the precharge pulse
+xrd8p      ref_d8   ref_d7   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * equalise pulse
 xeqa       eq_n     ref      vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; NAND2
@@ -36,11 +40,11 @@ xeqd       eq_x     ref_d2   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 xeqin      eq       eq_n     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; eight gate loads
 xeqip      eq       eq_n     vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
-* precharge pulse, after the flags are taken
-xpza       pz_n     ref_d5   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; NAND2, three precharge gates
-xpzb       pz_n     ref_d6   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xpzc       pz_n     ref_d5   pz_x     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xpzd       pz_x     ref_d6   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+* precharge pulse, two stages after the flags are taken
+xpza       pz_n     ref_d7   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; NAND2, three precharge gates
+xpzb       pz_n     ref_d8   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xpzc       pz_n     ref_d7   pz_x     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xpzd       pz_x     ref_d8   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 *------------------------------------------------------------------------------
 * Phase shifters and clocks
@@ -173,18 +177,18 @@ xfah       fdv_n    ck2      fa_w     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xfai       fa_w     fa_y     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * fdiv a quarter period later, on ck4
-xfba       fb_u     fdv_n    vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; minimum
-xfbb       fdv_h    ck0      fb_u     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xfba       fb_u     fdv_n    vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; wider, ends the clear sooner
+xfbb       fdv_h    ck0      fb_u     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xfbc       fdv_h    ck4      fb_v     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xfbd       fb_v     fdv_n    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * clear from ck2 to ck4
-xcla       cl_x     fdv_n    vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; NOR2, drives three clear gates
-xclb       clr      fdv_h    cl_x     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xclc       clr      fdv_n    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xcld       clr      fdv_h    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xclin      clr_n    clr      vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; three clear gates
-xclip      clr_n    clr      vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xcla       cl_x     fdv_n    vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 ; NOR2, the clear reaches capture B within half a period
+xclb       clr      fdv_h    cl_x     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+xclc       clr      fdv_n    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xcld       clr      fdv_h    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xclin      clr_n    clr      vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; five clear gates
+xclip      clr_n    clr      vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
 *------------------------------------------------------------------------------
 * Counter
@@ -218,7 +222,8 @@ xc0r       c0_y     clr_n    vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xc1a       c1_u     c1       vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; as bit 0
 xc1b       c1_x     c0       c1_u     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xc1c       c1_x     c1       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xc1d       c1_y     c0       vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xc1d       c1_y     c0       c1_z     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xc1s       c1_z     clr_n    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; off while clearing, so bit 1 clears with bit 0
 xc1e       c1_y     c1_x     c1_v     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xc1f       c1_v     c0       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xc1g       c1       c1_y     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -230,7 +235,8 @@ xc1r       c1_y     clr_n    vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xc2a       c2_u     c2       vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; as bit 0
 xc2b       c2_x     c1       c2_u     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xc2c       c2_x     c2       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xc2d       c2_y     c1       vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xc2d       c2_y     c1       c2_z     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xc2s       c2_z     clr_n    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; as bit 1
 xc2e       c2_y     c2_x     c2_v     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xc2f       c2_v     c1       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xc2g       c2       c2_y     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -373,7 +379,9 @@ xa2j       a2_n     ka2      vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 * Early and late flags
 *------------------------------------------------------------------------------
 * Dynamic nodes note the clears since the last reference. They are read
-* at the end of the equalise pulse, with the phases, and precharged after.
+* on ref_d5 and precharged from ref_d7 to ref_d8. Read later than the
+* phases, they see a clear from about three codes after code zero instead
+* of four or five.
 
 * first clear
 xz1a       z1_n     pz_n     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; precharge
@@ -396,22 +404,22 @@ xz2c       z2_x     zd       vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 
 * flag outputs
 xfla       fl_u     z1       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; TSPC, minimum
-xflb       fl_x     eq_n     fl_u     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xflb       fl_x     ref_d5   fl_u     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xflc       fl_x     z1       vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xfld       fl_y     eq_n     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xfld       fl_y     ref_d5   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xfle       fl_y     fl_x     fl_v     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xflf       fl_v     eq_n     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xflf       fl_v     ref_d5   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xflg       late     fl_y     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xflh       late     eq_n     fl_w     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xflh       late     ref_d5   fl_w     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xfli       fl_w     fl_y     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xfea       fe_u     z2_n     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xfeb       fe_x     eq_n     fe_u     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xfeb       fe_x     ref_d5   fe_u     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xfec       fe_x     z2_n     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xfed       fe_y     eq_n     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xfed       fe_y     ref_d5   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xfee       fe_y     fe_x     fe_v     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xfef       fe_v     eq_n     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xfef       fe_v     ref_d5   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xfeg       early    fe_y     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-xfeh       early    eq_n     fe_w     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xfeh       early    ref_d5   fe_w     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xfei       fe_w     fe_y     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 .ends tdc

@@ -127,6 +127,21 @@ def test_locate_rejects_garbled_times():
         tdc.locate(float("inf"), [0.0], 1.0)
 
 
+def test_ring_cycles_follow_a_drifting_period():
+    ring = np.cumsum([1.0] + [1.003] * 5 + [1.0] * 40)
+    assert tdc.ring_cycles(ring[4] + 0.5 * 1.003, ring, 1.0) == pytest.approx(4.5)
+    assert tdc.ring_cycles(ring[40] + 0.25, ring, 1.0) == pytest.approx(40.25)
+    assert tdc.ring_cycles(ring[0] - 2.0, ring, 1.0) == pytest.approx(-2.0)
+    assert tdc.ring_cycles(ring[-1] + 1.5, ring, 1.0) == pytest.approx(len(ring) + 0.5)
+
+
+def test_ring_cycles_need_ordered_edges():
+    with pytest.raises(tdc.BenchError):
+        tdc.ring_cycles(1.0, [0.0], 1.0)
+    with pytest.raises(tdc.BenchError):
+        tdc.ring_cycles(1.0, [0.0, 2.0, 1.0], 1.0)
+
+
 # ---- phase thresholds
 
 LADDER = [0.32, 1.27, 2.41, 3.33, 4.37, 5.22, 6.31, 7.38]
