@@ -776,6 +776,93 @@ typical corner unless a note says otherwise.
    ss_cold. At ff_hot it chose band 15 at 0.8076 GHz, with no transfer
    error, 64 codes, DNL 0.145 and INL 0.105 steps (run tdc_ff_hot, 49 CPU s).
 
+4.20 Counter clear and flags at ss_cold
+   With the faster ring, the ``tdc`` bench at ss_cold runs at band 0 and fine
+   code 1023, 0.874 GHz, and read 8 transfer errors (run ``tdc_ss_cold_a``).
+   Codes 0 to 3 read 32 to 35. The clear, launched by ck2, pulled c1_y and
+   c2_y high against their 0.42 um discharge, which stayed on until the bit
+   below had cleared, so the clear rippled and c2 fell 3.7 codes after ck2.
+   Capture B, strobed by ck6 half a period after ck2, closed before the low
+   c2 reached it and kept count 4. The flags, read at the end of the
+   equalise pulse, saw a clear only from a point between 4.6 and 4.9 codes
+   after code zero (3.7 and 4.7 at tt, run ``tdc_tt_base``), where the
+   bench expects three codes with 1.5 either way. A clear seen by one
+   reading was then still high when the precharge ended, so the next
+   reading saw it again. These gave 3 flag mismatches in 94 cases.
+
+   A series NMOS on clr_n now cuts the discharge of bits 1 and 2 while the
+   clear is on, so the three bits fall within 0.14 code of each other. The
+   NOR and the clr_n inverter are twice as wide and the fdv_h pull-up is
+   0.84 um. In a copy of the final ss_cold sweep deck with internal nodes
+   saved, c2 falls 3.0 codes after ck2 and capture B closes 2.4 codes after
+   that. The flags are now read on ref_d5, whose inverter is twice as wide,
+   and precharged from ref_d7 to ref_d8, two inverters later, with the long
+   channel moved to the last one. They now see a clear from between 3.4
+   and 4.2 codes after code zero at ss_cold, 3.4 and 4.2 at ss_hot, 2.6 and
+   3.6 at tt, 3.1 and 4.0 at ff_cold, and 2.1 and 3.1 at ff_hot. By the
+   timing of the same copy, a clear that starts just after a reading and
+   ends before the precharge does is lost, for references in a band of about
+   0.5 code near that point at ss_cold, inside the band that the bench does
+   not judge. The flags change about 0.08 ns later, and the strobes and
+   captures are as before, so ``tdc_decode`` keeps its selection and needs
+   no correction. The cell has 300 devices instead of 294.
+
+   One step down was left at ss_cold, between points 0.06 code apart. The
+   earlier one came 13 ns into the sweep, where the ring's period was
+   1,146.9 ps against the sweep's median of 1,144.3 ps, so its position was
+   placed about 0.08 code too late. Measured from the ring's own edges the
+   two lay in order (sub-positions 4.972 and 5.020, reading phases 5 and 6).
+   The bench now counts every position on the ring's edges. Applied to the
+   ss_cold run before the fix, it still finds the four missing codes, the
+   step down and the 3 flag mismatches.
+
+   The table gives the bench's figures with the final cell (runs
+   ``tdc_*_v3b``) and before the fix.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``f_ghz``, band, fine
+        - ``transfer_errors``, codes
+        - DNL, INL (step)
+        - Earliest, latest output (ns)
+      * - ss_cold before
+        - 0.8739, 0, 1023
+        - 8, 60
+        - 0.114, 0.122
+        - 0.318, 1.617
+      * - ss_cold
+        - 0.8739, 0, 1023
+        - 0, 64
+        - 0.107, 0.094
+        - 0.292, 1.580
+      * - tt before
+        - 0.8134, 3, 512
+        - 0, 64
+        - 0.108, 0.072
+        - 0.236, 1.478
+      * - tt
+        - 0.8135, 3, 512
+        - 0, 64
+        - 0.096, 0.073
+        - 0.211, 1.414
+      * - ss_hot
+        - 0.8527, 0, 1023
+        - 0, 64
+        - 0.102, 0.056
+        - 0.292, 1.646
+      * - ff_cold
+        - 0.8154, 9, 512
+        - 0, 64
+        - 0.109, 0.075
+        - 0.162, 1.158
+      * - ff_hot
+        - 0.8203, 9, 512
+        - 0, 64
+        - 0.087, 0.063
+        - 0.178, 1.193
+
 5 Logic
 -------
 
