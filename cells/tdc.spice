@@ -25,9 +25,9 @@ xrd4n      ref_d4   ref_d3   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xrd4p      ref_d4   ref_d3   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 xrd5n      ref_d5   ref_d4   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xrd5p      ref_d5   ref_d4   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xrd6n      ref_d6   ref_d5   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; flag clocks, precharge and the long stage
+xrd6n      ref_d6   ref_d5   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; twice minimum, for a sharp flag clock
 xrd6p      ref_d6   ref_d5   vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xrd7n      ref_d7   ref_d6   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; keeps the precharge two stages after the flag reading
+xrd7n      ref_d7   ref_d6   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; flag clocks, precharge and the long stage
 xrd7p      ref_d7   ref_d6   vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xrd8n      ref_d8   ref_d7   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; long channel widens the precharge pulse
 xrd8p      ref_d8   ref_d7   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -42,7 +42,7 @@ xeqip      eq       eq_n     vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.1
 xeqln      vssa     eq_n     vssa     vssa  sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94 ; the flag clocks that eq_n drove, which set the equalise pulse
 xeqlp      vdda     eq_n     vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
-* precharge pulse, two stages after the flags are taken
+* precharge pulse, after the flags are taken
 xpza       pz_n     ref_d7   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; NAND2, three precharge gates
 xpzb       pz_n     ref_d8   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 xpzc       pz_n     ref_d7   pz_x     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26
@@ -381,9 +381,9 @@ xa2j       a2_n     ka2      vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 * Early and late flags
 *------------------------------------------------------------------------------
 * Dynamic nodes note the clears since the last reference. They are read
-* on ref_d5 and precharged from ref_d7 to ref_d8. Read later than the
-* phases, they see a clear from about three codes after code zero instead
-* of four or five.
+* on ref_d7 and precharged from ref_d7 to ref_d8, once the TSPC stages
+* have taken them. Read later than the phases, they see a clear from
+* about three codes after code zero instead of four or five.
 
 * first clear
 xz1a       z1_n     pz_n     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; precharge
