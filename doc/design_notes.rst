@@ -783,9 +783,9 @@ typical corner unless a note says otherwise.
    c2_y high against their 0.42 um discharge, which stayed on until the bit
    below had cleared, so the clear rippled and c2 fell 3.7 codes after ck2.
    Capture B, strobed by ck6 half a period after ck2, closed before the low
-   c2 reached it and kept count 4. The flags, read at the end of the
-   equalise pulse, saw a clear only from a point between 4.6 and 4.9 codes
-   after code zero (3.7 and 4.7 at tt, run ``tdc_tt_base``), where the
+   c2 had passed through it and kept count 4. The flags, read at the end of
+   the equalise pulse, saw a clear only from a point between 4.6 and 4.9
+   codes after code zero (3.7 and 4.7 at tt, run ``tdc_tt_base``), where the
    bench expects three codes with 1.5 either way. A clear seen by one
    reading was then still high when the precharge ended, so the next
    reading saw it again. These gave 3 flag mismatches in 94 cases.
@@ -794,18 +794,31 @@ typical corner unless a note says otherwise.
    clear is on, so the three bits fall within 0.14 code of each other. The
    NOR and the clr_n inverter are twice as wide and the fdv_h pull-up is
    0.84 um. In a copy of the final ss_cold sweep deck with internal nodes
-   saved, c2 falls 3.0 codes after ck2 and capture B closes 2.4 codes after
-   that. The flags are now read on ref_d5, whose inverter is twice as wide,
-   and precharged from ref_d7 to ref_d8, two inverters later, with the long
-   channel moved to the last one. They now see a clear from between 3.4
-   and 4.2 codes after code zero at ss_cold, 3.4 and 4.2 at ss_hot, 2.6 and
-   3.6 at tt, 3.1 and 4.0 at ff_cold, and 2.1 and 3.1 at ff_hot. By the
-   timing of the same copy, a clear that starts just after a reading and
-   ends before the precharge does is lost, for references in a band of about
-   0.5 code near that point at ss_cold, inside the band that the bench does
-   not judge. The flags change about 0.08 ns later, and the strobes and
-   captures are as before, so ``tdc_decode`` keeps its selection and needs
-   no correction. The cell has 300 devices instead of 294.
+   saved (``probe_v5``), c2 falls 3.0 codes after ck2 and capture B closes
+   2.4 codes after that. The flags are now clocked by ref_d7, two inverters
+   of twice the minimum width after ref_d5, and precharged from ref_d7 to
+   ref_d8, with the long channel moved to ref_d8. In the same copy they are
+   read 3.1 codes after the reference instead of 1.8, and a clear that
+   starts just before a reading is still high at the end of the precharge
+   for references in a band of about 0.3 code, inside the band that the
+   bench does not judge. The flags now see a clear from between 3.5 and
+   3.9 codes after code zero at ss_cold, 2.5 and 3.5 at ss_hot, 2.7 and
+   3.7 at tt, 2.4 and 3.3 at ff_cold and 2.2 and 3.1 at ff_hot. They
+   change 0.14 to 0.18 ns later than before at ss_cold and tt. The strobes
+   and captures are as before, so ``tdc_decode`` keeps its selection and
+   needs no correction.
+
+   A first version clocked the flags by ref_d5 and so took eight gates off
+   eq_n. Its equalise pulse ended earlier, code zero moved by 0.46 code, and
+   at ss_cold with band 12, 0.458 GHz, the samplers kept the phases of the
+   previous reference at one reference and gave a pattern with no single
+   edge at another (3 errors, run ``ss_cold_f450``, the bench with
+   ``TARGET_HZ`` at 0.45 GHz). The original cell read no error there (run
+   ``ss_cold_f450_base``), and so does the final one (run
+   ``ss_cold_f450_v5``), where a dummy gate pair on eq_n stands for the
+   flag clocks it drove. So the equalise pulse has little margin at ss_cold
+   at a low ring frequency, and a load change on eq_n needs that check.
+   The final cell has 302 devices instead of 294.
 
    One step down was left at ss_cold, between points 0.06 code apart. The
    earlier one came 13 ns into the sweep, where the ring's period was
@@ -817,7 +830,10 @@ typical corner unless a note says otherwise.
    step down and the 3 flag mismatches.
 
    The table gives the bench's figures with the final cell (runs
-   ``tdc_*_v3b``) and before the fix.
+   ``tdc_*_v5``) and before the fix. The ss_hot row before the fix comes
+   from the bench run on the original cell at the same band (run
+   ``ss_hot_base``). The bench run at ss_cold with band 0 and fine code 512,
+   0.811 GHz, also reads no error (run ``ss_cold_f800_v5``).
 
    .. list-table::
       :header-rows: 1
@@ -835,33 +851,38 @@ typical corner unless a note says otherwise.
       * - ss_cold
         - 0.8739, 0, 1023
         - 0, 64
-        - 0.107, 0.094
-        - 0.292, 1.580
+        - 0.137, 0.095
+        - 0.323, 1.595
+      * - ss_hot before
+        - 0.8527, 0, 1023
+        - 0, 64
+        - 0.198, 0.125
+        - 0.324, 1.692
+      * - ss_hot
+        - 0.8527, 0, 1023
+        - 0, 64
+        - 0.198, 0.160
+        - 0.332, 1.646
       * - tt before
         - 0.8134, 3, 512
         - 0, 64
         - 0.108, 0.072
         - 0.236, 1.478
       * - tt
-        - 0.8135, 3, 512
+        - 0.8134, 3, 512
         - 0, 64
-        - 0.096, 0.073
-        - 0.211, 1.414
-      * - ss_hot
-        - 0.8527, 0, 1023
-        - 0, 64
-        - 0.102, 0.056
-        - 0.292, 1.646
+        - 0.121, 0.085
+        - 0.240, 1.274
       * - ff_cold
         - 0.8154, 9, 512
         - 0, 64
-        - 0.109, 0.075
-        - 0.162, 1.158
+        - 0.063, 0.056
+        - 0.180, 1.157
       * - ff_hot
         - 0.8203, 9, 512
         - 0, 64
-        - 0.087, 0.063
-        - 0.178, 1.193
+        - 0.153, 0.106
+        - 0.206, 1.192
 
 5 Logic
 -------
