@@ -833,7 +833,11 @@ typical corner unless a note says otherwise.
    ``tdc_*_v5``) and before the fix. The ss_hot row before the fix comes
    from the bench run on the original cell at the same band (run
    ``ss_hot_base``). The bench run at ss_cold with band 0 and fine code 512,
-   0.811 GHz, also reads no error (run ``ss_cold_f800_v5``).
+   0.811 GHz, also reads no error (run ``ss_cold_f800_v5``). There a
+   reference 3.17 codes after code zero, at the flags' clear point, left
+   the late output at 0.45 V for its whole cycle, and the buffer after it
+   switched 1.12 ns after the reference. The flag stages can hold such a
+   level after a reading that meets the clear, as they could before.
 
    .. list-table::
       :header-rows: 1
