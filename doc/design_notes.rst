@@ -867,6 +867,118 @@ typical corner unless a note says otherwise.
    ss_cold. At ff_hot it chose band 15 at 0.8076 GHz, with no transfer
    error, 64 codes, DNL 0.145 and INL 0.105 steps (run tdc_ff_hot, 49 CPU s).
 
+4.20 Counter clear and flags at ss_cold
+   With the faster ring, the ``tdc`` bench at ss_cold runs at band 0 and fine
+   code 1023, 0.874 GHz, and read 8 transfer errors (run ``tdc_ss_cold_a``).
+   Codes 0 to 3 read 32 to 35. The clear, launched by ck2, pulled c1_y and
+   c2_y high against their 0.42 um discharge, which stayed on until the bit
+   below had cleared, so the clear rippled and c2 fell 3.7 codes after ck2.
+   Capture B, strobed by ck6 half a period after ck2, closed before the low
+   c2 had passed through it and kept count 4. The flags, read at the end of
+   the equalise pulse, saw a clear only from a point between 4.6 and 4.9
+   codes after code zero (3.7 and 4.7 at tt, run ``tdc_tt_base``), where the
+   bench expects three codes with 1.5 either way. A clear seen by one
+   reading was then still high when the precharge ended, so the next
+   reading saw it again. These gave 3 flag mismatches in 94 cases.
+
+   A series NMOS on clr_n now cuts the discharge of bits 1 and 2 while the
+   clear is on, so the three bits fall within 0.14 code of each other. The
+   NOR and the clr_n inverter are twice as wide and the fdv_h pull-up is
+   0.84 um. In a copy of the final ss_cold sweep deck with internal nodes
+   saved (``probe_v5``), c2 falls 3.0 codes after ck2 and capture B closes
+   2.4 codes after that. The flags are now clocked by ref_d7, two inverters
+   of twice the minimum width after ref_d5, and precharged from ref_d7 to
+   ref_d8, with the long channel moved to ref_d8. In the same copy they are
+   read 3.1 codes after the reference instead of 1.8, and a clear that
+   starts just before a reading is still high at the end of the precharge
+   for references in a band of about 0.3 code, inside the band that the
+   bench does not judge. The flags now see a clear from between 3.5 and
+   3.9 codes after code zero at ss_cold, 2.5 and 3.5 at ss_hot, 2.7 and
+   3.7 at tt, 2.4 and 3.3 at ff_cold and 2.2 and 3.1 at ff_hot. They
+   change 0.14 to 0.18 ns later than before at ss_cold and tt. The strobes
+   and captures are as before, so ``tdc_decode`` keeps its selection and
+   needs no correction.
+
+   A first version clocked the flags by ref_d5 and so took eight gates off
+   eq_n. Its equalise pulse ended earlier, code zero moved by 0.46 code, and
+   at ss_cold with band 12, 0.458 GHz, the samplers kept the phases of the
+   previous reference at one reference and gave a pattern with no single
+   edge at another (3 errors, run ``ss_cold_f450``, the bench with
+   ``TARGET_HZ`` at 0.45 GHz). The original cell read no error there (run
+   ``ss_cold_f450_base``), and so does the final one (run
+   ``ss_cold_f450_v5``), where a dummy gate pair on eq_n stands for the
+   flag clocks it drove. So the equalise pulse has little margin at ss_cold
+   at a low ring frequency, and a load change on eq_n needs that check.
+   The final cell has 302 devices instead of 294.
+
+   One step down was left at ss_cold, between points 0.06 code apart. The
+   earlier one came 13 ns into the sweep, where the ring's period was
+   1,146.9 ps against the sweep's median of 1,144.3 ps, so its position was
+   placed about 0.08 code too late. Measured from the ring's own edges the
+   two lay in order (sub-positions 4.972 and 5.020, reading phases 5 and 6).
+   The bench now counts every position on the ring's edges. Applied to the
+   ss_cold run before the fix, it still finds the four missing codes, the
+   step down and the 3 flag mismatches.
+
+   The table gives the bench's figures with the final cell (runs
+   ``tdc_*_v5``) and before the fix. The ss_hot row before the fix comes
+   from the bench run on the original cell at the same band (run
+   ``ss_hot_base``). The bench run at ss_cold with band 0 and fine code 512,
+   0.811 GHz, also reads no error (run ``ss_cold_f800_v5``). There a
+   reference 3.17 codes after code zero, at the flags' clear point, left
+   the late output at 0.45 V for its whole cycle, and the buffer after it
+   switched 1.12 ns after the reference. The flag stages can hold such a
+   level after a reading that meets the clear, as they could before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``f_ghz``, band, fine
+        - ``transfer_errors``, codes
+        - DNL, INL (step)
+        - Earliest, latest output (ns)
+      * - ss_cold before
+        - 0.8739, 0, 1023
+        - 8, 60
+        - 0.114, 0.122
+        - 0.318, 1.617
+      * - ss_cold
+        - 0.8739, 0, 1023
+        - 0, 64
+        - 0.137, 0.095
+        - 0.323, 1.595
+      * - ss_hot before
+        - 0.8527, 0, 1023
+        - 0, 64
+        - 0.198, 0.125
+        - 0.324, 1.692
+      * - ss_hot
+        - 0.8527, 0, 1023
+        - 0, 64
+        - 0.198, 0.160
+        - 0.332, 1.646
+      * - tt before
+        - 0.8134, 3, 512
+        - 0, 64
+        - 0.108, 0.072
+        - 0.236, 1.478
+      * - tt
+        - 0.8134, 3, 512
+        - 0, 64
+        - 0.121, 0.085
+        - 0.240, 1.274
+      * - ff_cold
+        - 0.8154, 9, 512
+        - 0, 64
+        - 0.063, 0.056
+        - 0.180, 1.157
+      * - ff_hot
+        - 0.8203, 9, 512
+        - 0, 64
+        - 0.153, 0.106
+        - 0.206, 1.192
+
 5 Logic
 -------
 
