@@ -17,12 +17,12 @@ xienp     enb    en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xienn     enb    en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xenap     ena    enb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                   ; logic only
 xenan     ena    enb    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
-xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=48 mult=48    ; 18 mV drop at 0.7 mA, every corner
-xdump     dump   ena    vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58                   ; stops the off cells while disabled
+xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=250 mult=250     ; 18 mV drop at 3.6 mA
+xdump     dump   ena    vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58 m=5 mult=5           ; stops the off cells while disabled
 * When feed drops from vdda to vring, the channel charge of xmain pulls gmain
 * about 80 mV low. xcomp returns about the same charge from the en edge, and
 * the filter bypass lets the diode remove the rest.
-xcomp     gmain  ena    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                                                                    ; 0.29 pF, 0.52 pC on a 1.8 V edge
+xcomp     gmain  ena    sky130_fd_pr__cap_mim_m3_1 w=27 l=27                                                                    ; 1.5 pF, 2.6 pC on a 1.8 V edge
 
 *------------------------------------------------------------------------------
 * Local references
@@ -33,9 +33,9 @@ xcomp     gmain  ena    sky130_fd_pr__cap_mim_m3_1 w=12 l=12                    
 xrsrc     nref   pbias  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; pbias unit, 10 uA, no pass gate
 xrdio     nref   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; nbias unit geometry
 xmsnk     pmain  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=2 mult=2        ; 20 uA into the main diode
-xmdio     pmain  pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=10 mult=10      ; 2 uA a unit
-xfsnk     pfine  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; 10 uA into the DAC diode
-xfdio     pfine  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=66 mult=66      ; sets the LSB at 0.15 uA
+xmdio     pmain  pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=10 mult=10         ; 2 uA a unit
+xfsnk     pfine  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; 50 uA into the DAC diode
+xfdio     pfine  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=57 mult=57         ; sets the LSB at 0.88 uA
 
 *------------------------------------------------------------------------------
 * Settling assist
@@ -44,18 +44,18 @@ xfdio     pfine  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1
 * xmain down from vdda, and pfine is slower still. Each assist sinks ten
 * times its reference until a copy of the diode carries half its final
 * current, so it stops short of the operating point and stays off after.
-xtrip     trip   pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=10 mult=10      ; copy of xmdio
+xtrip     trip   pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=10 mult=10         ; copy of xmdio
 xtsnk     trip   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; 10 uA, trips at 1 uA a unit
 xtinp     assist trip   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xtinn     assist trip   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xaswt     pmain  assist asrc  vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; assist switch
-xasnk     asrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=20 mult=20      ; 200 uA, ten times xmsnk
-xftrip    ftrip  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=132 mult=132    ; twice xfdio
-xftsnk    ftrip  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; 10 uA, trips at half density
+xasnk     asrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=100 mult=100       ; 1 mA for the larger gate of xmain
+xftrip    ftrip  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=114 mult=114       ; twice xfdio
+xftsnk    ftrip  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; 50 uA, trips at half density
 xftinp    fassist ftrip vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xftinn    fassist ftrip vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xfaswt    pfine  fassist fsrc vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; assist switch
-xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=10 mult=10      ; 100 uA, ten times xfsnk
+xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=50 mult=50         ; 500 uA, ten times xfsnk
 
 *------------------------------------------------------------------------------
 * Gate filters
@@ -66,7 +66,7 @@ xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.2
 * so the bias start-up assists and the diodes set the gates at full speed, and
 * the diodes take back the charge that the en edge pulls out of the gates.
 * The gates sit near 0.6 V, where only an NMOS switch conducts.
-xrmain    pmain  gmain  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=72                                                                ; 530 kohm, pole near 50 kHz at tt
+xrmain    pmain  gmain  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=14                                                                ; 103 kohm, pole near 40 kHz at tt
 xrfine    pfine  gfine  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=100                                                               ; 740 kohm, pole near 50 kHz at tt
 xbmain    gmain  bypass pmain vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
 xbfine    gfine  bypass pfine vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
@@ -89,7 +89,7 @@ xbybn     bypass rampb  vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 *------------------------------------------------------------------------------
 * Main current
 *------------------------------------------------------------------------------
-xmain     feed   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58 m=285 mult=285    ; 545 uA, fine 0 at 79% of full scale
+xmain     feed   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=1418 mult=1418     ; 2.7 mA, fine 0 at 75% of full scale
 
 *------------------------------------------------------------------------------
 * Decode
@@ -133,42 +133,42 @@ xu3n      offu3  onu3   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 *------------------------------------------------------------------------------
 * Every source is the same l=2 device as the DAC diode, so the weights are
 * exact multiples. Switches grow with the current to keep the drop small.
-xb0       b0d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; LSB, long for low flicker
+xb0       b0d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26                      ; LSB, the area of the first cut's l = 2 cell
 xb0on     feed   on0    b0d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; minimum
 xb0off    dump   fine0  b0d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; minimum
-xb1       b1d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2
+xb1       b1d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2 mult=2
 xb1on     feed   on1    b1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb1off    dump   fine1  b1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb2       b2d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
+xb2       b2d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4 mult=4
 xb2on     feed   on2    b2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb2off    dump   fine2  b2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb3       b3d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xb3       b3d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8 mult=8
 xb3on     feed   on3    b3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb3off    dump   fine3  b3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb4       b4d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xb4       b4d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=16 mult=16
 xb4on     feed   on4    b4d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xb4off    dump   fine4  b4d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xb5       b5d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32
-xb5on     feed   on5    b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2        ; one finger per 16 LSB
-xb5off    dump   fine5  b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2        ; one finger per 16 LSB
-xb6       b6d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=64 mult=64
-xb6on     feed   on6    b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xb6off    dump   fine6  b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4
-xb7       b7d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=128 mult=128
-xb7on     feed   on7    b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
-xb7off    dump   fine7  b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8
+xb5       b5d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=32 mult=32
+xb5on     feed   on5    b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10 mult=10         ; one finger per 3.2 LSB
+xb5off    dump   fine5  b5d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10 mult=10         ; one finger per 3.2 LSB
+xb6       b6d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=64 mult=64
+xb6on     feed   on6    b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20 mult=20
+xb6off    dump   fine6  b6d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=20 mult=20
+xb7       b7d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=128 mult=128
+xb7on     feed   on7    b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=40 mult=40
+xb7off    dump   fine7  b7d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=40 mult=40
 
 *------------------------------------------------------------------------------
 * Unary cells
 *------------------------------------------------------------------------------
-xu1       u1d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256    ; 256 LSB
-xu1on     feed   onu1   u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16      ; one finger per 16 LSB
-xu1off    dump   offu1  u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16      ; one finger per 16 LSB
-xu2       u2d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
-xu2on     feed   onu2   u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu2off    dump   fine9  u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu3       u3d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=256 mult=256
-xu3on     feed   onu3   u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
-xu3off    dump   offu3  u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 mult=16
+xu1       u1d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=256 mult=256       ; 256 LSB
+xu1on     feed   onu1   u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80 mult=80         ; one finger per 3.2 LSB
+xu1off    dump   offu1  u1d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80 mult=80         ; one finger per 3.2 LSB
+xu2       u2d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=256 mult=256
+xu2on     feed   onu2   u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80 mult=80
+xu2off    dump   fine9  u2d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80 mult=80
+xu3       u3d    gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=256 mult=256
+xu3on     feed   onu3   u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80 mult=80
+xu3off    dump   offu3  u3d   vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=80 mult=80
 
 .ends fine_dac
