@@ -28,8 +28,11 @@ xcomp     gmain  ena    sky130_fd_pr__cap_mim_m3_1 w=27 l=27                    
 * Local references
 *------------------------------------------------------------------------------
 * The main source and the DAC run from their own diodes at lower current
-* density than the 10 uA pbias unit. At tt the main source then loses about
-* 1% from 1.2 V to 1.45 V on vring, where a pbias mirror loses 6% by 1.4 V.
+* density than the 10 uA pbias unit. Their devices are at l = 1 with the area
+* of the first cut's l = 2 devices, so the gate drive is lower and the flicker
+* per unit the same. At full scale the sources lose 1.5% from 1.2 V to 1.45 V
+* on vring at tt and 3.4% from 1.2 V to 1.5 V at ss_cold, where the ring's
+* top code puts vring at 1.45 V.
 xrsrc     nref   pbias  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; pbias unit, 10 uA, no pass gate
 xrdio     nref   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; nbias unit geometry
 xmsnk     pmain  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=2 mult=2        ; 20 uA into the main diode

@@ -175,6 +175,61 @@ typical corner unless a note says otherwise.
    change, took 2 and 8 s more on the loaded machine (five to eight other
    ngspice runs beside each).
 
+1.17 Floating bottom plates of the open band units
+   An open unit's bottom plate had no DC path. The ring's swing pumped it
+   below ground through the switch's drain junction, and it then crept for
+   microseconds, and the ring's frequency with it (review E2). In a scratch
+   run of the first core with the real next stages (``base_tt``, band 0,
+   code 1023, tt) the plates of the open bits swung from -0.52 to 0.88 V.
+   While a bit is open, a minimum PMOS whose gate is the band bit now ties
+   its bottom plates to the phase they hang on, so each plate is refreshed
+   to the phase's top every cycle and stays within 0 V to vring. In the
+   scratch runs ``R2_tt``, ``R2f_ssc`` and ``R2f_ffh`` the open plates of
+   bits 0 and 5 stay between 0.10 and 1.46 V at tt, ss_cold and ff_hot.
+   A closed plate ripples by at most -0.12 to 0.09 V on its switch (bit 0
+   near 1 GHz at ss_cold), which forward-biases no junction to any current.
+   The open unit then adds its bottom-plate load from the first cycle after
+   a band change, and the ``band_settle`` bench measures what is left.
+
+1.18 Range lost to the real next stages and the bottom plates
+   The first core was sized on 3 fF a phase. With the four d2s_buffers, the
+   TDC, the 15 fF wire loads and a bottom-plate estimate of 0.26 fF a unit
+   (reviews D3 and E3), scratch runs at band 0, code 1023 gave 0.98 GHz at
+   tt without the estimate (``base_tt``), 0.77 GHz with it (``p1_tt``) and
+   0.73 GHz with the plate holds as well (``h1_tt``). With a flat 10 uA in
+   place of pbias the same core gave 0.64 GHz at ss_cold (``h1f_ssc``),
+   against the 1.0 GHz wanted before extraction. About 45 fF of every node
+   is fixed load, so the ring was scaled up with its current. Scratch
+   variants with a flat 10 uA showed that scaling the ring alone lowers the
+   tuning ratio, because the open bank's plates and the larger ring raise
+   the band-0 capacitance, so the frequency at ss_cold, code 1023, and at
+   ff_hot, band 63, code 102, could not both be met with single-unit steps.
+   The ring is now 5.5 times the first cut, a band step is four 1 x 1 um
+   units, and the fine DAC carries 5.2 times the current with its main
+   source and cells at l = 1 and the area per unit of the first cut, so the
+   sources keep their headroom at ss_cold (a first try at l = 2 lost 5% of
+   its current at 1.45 V on vring in a DC sweep at ss_cold, ``dcsweep``).
+   The full sweeps with the real loads are ``W_tt_flat``, ``W_ssc_flat``,
+   ``W_ssh_flat``, ``W_ffc_flat`` and ``W_ffh_flat`` with a flat 10 uA, and
+   ``W_ssc_bias`` and ``W_ffh_bias`` with the present bias cell. The present
+   cell gives 6.9 uA at ss_cold and 15.3 uA at ff_hot, so with it the top
+   falls to 0.78 GHz at ss_cold and the bottom rises to 0.49 GHz at ff_hot.
+   No ring meets both with a current that moves by a factor of 2.2 between
+   those corners.
+
+1.19 Start state of the band settling run
+   Runs started as the sweep decks are, with ramp at vdda, read 350 to 390
+   ppm over 2 us with no band change at all (scratch runs ``E1_tt`` to
+   ``E3_tt``, with and without the gate filters and the next stages),
+   because ramp was still falling through the run and pulled nref. Started
+   with ramp discharged and vring preset to 1.305 V, a run without a band
+   change still read 62 ppm (``F2_tt``), because a ring that starts away
+   from its mean vring moves the gates through the main source's
+   drain-gate capacitance, and the filters hold that for microseconds.
+   About 40 ppm of drift follow from each mV of error in the preset. The
+   bench now presets vring from a search run and corrects it by a short
+   first run with the filters engaged, and then changes band.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
