@@ -22,8 +22,8 @@ CODE = 512
 FROM_BAND = 63
 SEARCH_BANDS = tuple(range(0, 41, 4))
 # Generous prior periods for the search windows, above the slowest corner's
-SEARCH_PERIOD = 1.3e-9
-SEARCH_SLOPE = 0.07e-9
+SEARCH_PERIOD = 1.8e-9
+SEARCH_SLOPE = 0.1e-9
 SEARCH_CYCLES = 4
 # The first band's slot is longer, because vring must settle to the mean
 # that the settling run starts from
@@ -213,7 +213,7 @@ def search_deck(base, vdd):
     slots = search_slots()
     rows += bit_sources([(s[0], band, CODE) for s, band in zip(slots, SEARCH_BANDS + (FROM_BAND,))],
                         vdd)
-    step = 1 / 1.3e9 / STEPS_PER_CYCLE
+    step = 1 / 1.6e9 / STEPS_PER_CYCLE
     rows += ["", kick(vdd), ".options method=trap klu", "", ".control",
              f"tran {step:.4g} {slots[-1][2]:.5g} 0 {step:.4g}",
              "let dif = v(ph0) - v(ph4)"]

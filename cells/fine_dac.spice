@@ -63,14 +63,21 @@ xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.2
 *------------------------------------------------------------------------------
 * Gate filters
 *------------------------------------------------------------------------------
-* Each source gate sits behind a resistor into its own gate capacitance, so the
-* noise of the reference chain reaches the ring only below about 50 kHz. The
+* Each source gate sits behind a resistor into its gate capacitance, so the
+* noise of the reference chain reaches the ring only at low offsets. The
 * bypasses short the resistors while en is low and for about 1.5 us after it,
 * so the bias start-up assists and the diodes set the gates at full speed, and
 * the diodes take back the charge that the en edge pulls out of the gates.
 * The gates sit near 0.6 V, where only an NMOS switch conducts.
-xrmain    pmain  gmain  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=14                                                                ; 103 kohm, pole near 40 kHz at tt
-xrfine    pfine  gfine  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=100                                                               ; 740 kohm, pole near 50 kHz at tt
+* A change of vring, as at every band change, couples into the gates through
+* the sources' drain-gate capacitance, and the filter holds the error. With
+* the gate capacitance alone that left 350 ppm of drift over 2 us after a
+* band change at ss_cold, so xcmain and xcfine add three times the gates'
+* own capacitance, which cuts the step and slows its decay.
+xrmain    pmain  gmain  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=14                                                                ; 103 kohm, about 15 us with xcmain
+xrfine    pfine  gfine  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=100                                                               ; 740 kohm, about 30 us with xcfine
+xcmain    vdda   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=126 mult=126      ; 108 pF, three times xmain's gate
+xcfine    vdda   gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=35 mult=35        ; 30 pF, three times the cells' gates
 xbmain    gmain  bypass pmain vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
 xbfine    gfine  bypass pfine vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
 * Half-width dummies on the gate side take back the channel charge that the

@@ -230,6 +230,19 @@ typical corner unless a note says otherwise.
    bench now presets vring from a search run and corrects it by a short
    first run with the filters engaged, and then changes band.
 
+1.20 Band changes pulled the DAC gates
+   A band change moves vring by up to about 10 mV (band 63 to band 3 at
+   ss_cold), and the main source and the DAC cells couple that into their
+   filtered gates through their drain-gate capacitance. With a flat 10 uA
+   in place of the bias cell, the ``band_settle`` bench read 350 ppm at
+   ss_cold with a steady drift of 206 ppm/us (run ``BSF_ss_cold``), and a
+   scratch run with the filter resistors nearly shorted (``G3_ssc``) showed
+   the same step decaying from -406 ppm at 200 ns within about 0.5 us. MOS
+   capacitors of three times the gates' own capacitance (108 pF on gmain,
+   30 pF on gfine) cut the step to a quarter and slow its decay fourfold.
+   The bench then read 3.7 ppm at ss_cold and 4.8 ppm at tt (``BSF_ss_cold_cap``
+   and ``BSF_tt_cap``).
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
