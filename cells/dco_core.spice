@@ -62,8 +62,9 @@ xlatn7    ph7    ph3    vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=3.3  l=0.15 ad
 * four units because the bottom plates and the larger ring leave a bank of
 * single units short of the tuning ratio that the corners need.
 * Each switch serves one unit on bit 0, two on bit 1 and four from bit 2 up,
-* so the on resistance stays under a tenth of a stage delay where the bit
-* switches in.
+* as in the first cut. A closed plate then ripples by at most 0.12 V on its
+* switch (bit 0 near 1 GHz at ss_cold), too little for its junction to
+* conduct, and wider switches would load the open bank.
 * While a bit is open its PMOS ties the bottom plates to the top plates. The
 * plate then sits within the phase's own swing, 0 V to vring, so no
 * junction conducts and no gate sees more than the supply, and the open
