@@ -68,9 +68,8 @@ xlatn7    ph7    ph3    vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=3.3  l=0.15 ad
 * While a bit is open its PMOS ties the bottom plates to the top plates. The
 * plate then sits within the phase's own swing, 0 V to vring, so no
 * junction conducts and no gate sees more than the supply, and the open
-* unit adds only its bottom-plate load, the same in every band and from the
-* first cycle after a band change. A floating plate was pumped below ground
-* and crept for microseconds (design notes, DCO section).
+* unit adds only its bottom-plate load, the same in every band. A floating
+* plate was pumped below ground and crept for microseconds.
 * The cplate capacitors stand for the bottom-plate parasitics, which the MIM
 * model leaves out, until the core is drawn and extracted. Each unit has
 * 0.26 fF to substrate, from its met3 plate of 1.28 x 1.28 um (1.64 um2 at
