@@ -215,7 +215,34 @@ typical corner unless a note says otherwise.
    cell gives 6.9 uA at ss_cold and 15.3 uA at ff_hot, so with it the top
    falls to 0.78 GHz at ss_cold and the bottom rises to 0.49 GHz at ff_hot.
    No ring meets both with a current that moves by a factor of 2.2 between
-   those corners.
+   those corners. The table gives the sweeps (schematic, real next stages,
+   bottom-plate estimate), with f(0, 921) and f(63, 102) read from each
+   band's fit through codes 0, 512 and 1023.
+
+   =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
+   Corner     Unit     f low   f high  f(63,     f(0, 921)  Overlap  Ratio  Top    Fine   LSB     vring
+              current  (GHz)   (GHz)   102)      (GHz)      (%)             step   span   max     max
+                                       (GHz)                                (%)    min    (%)     (V)
+                                                                                   (%)
+   =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
+   tt         10 uA    0.277   1.125   0.282     1.110      75.3     4.07   3.06   16.1   0.0204  1.347
+   ss_cold    10 uA    0.197   1.003   0.201     0.989      70.9     5.10   3.95   17.5   0.0238  1.442
+   ss_hot     10 uA    0.215   1.011   0.219     0.999      70.7     4.70   3.92   13.8   0.0189  1.365
+   ff_cold    10 uA    0.356   1.232   0.364     1.214      81.3     3.46   2.31   17.9   0.0223  1.311
+   ff_hot     10 uA    0.385   1.211   0.392     1.196      80.7     3.15   2.18   13.8   0.0177  1.222
+   ss_cold    bias     0.146   0.785   0.150     0.771      76.4     5.37   4.30   20.7   0.0260  1.342
+   ss_hot     bias     0.222   1.054   0.226     1.041      71.5     4.75   3.96   14.4   0.0196  1.396
+   ff_cold    bias     0.360   1.260   0.368     1.240      83.5     3.50   2.47   18.7   0.0233  1.321
+   ff_hot     bias     0.489   1.490   0.496     1.475      75.9     3.05   1.94   12.6   0.0164  1.397
+   =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
+
+   Runs at 9 and 11 uA (``PC_*``) give the frequency's power of the unit
+   current: 0.49 to 0.66 at band 0, code 1023 and 0.58 to 0.76 at band 63.
+   At 10 uA the main source carries 2.84 mA and the DAC up to 0.90 mA. With
+   a flat unit current, f(0, 1023) at ss_cold reaches 1.0 GHz from about
+   10 uA, and f(63, 102) at ff_hot stays under 0.4 GHz up to about 10.3 uA,
+   so the bias may move the unit current by only about 3% between those
+   corners.
 
 1.19 Start state of the band settling run
    Runs started as the sweep decks are, with ramp at vdda, read 350 to 390
