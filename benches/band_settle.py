@@ -349,19 +349,23 @@ def main():
         wave.unlink()
     output = run_deck(rundir, "settle", settle_deck(base, band, vring, vdd))
     bypass = re.search(r"^bypass\s+(\S+)", output, re.M)
-    if not bypass or not float(bypass.group(1)) < 0.2:
+    try:
+        bypassed = float(bypass.group(1)) >= 0.2
+    except (AttributeError, ValueError):
+        raise BenchError("the run gave no level of the DAC filter bypass")
+    if bypassed:
         raise BenchError("the DAC gate filters were bypassed during the run")
     times, values = read_wave(wave)
-    values_figures = settle_figures(rising_crossings(times, values), CHANGE)
+    figures = settle_figures(rising_crossings(times, values), CHANGE)
     wave.unlink()
 
     own = time.process_time() - started
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values_figures["band_settle_band"] = band
-    values_figures["cpu_s"] = own + children.ru_utime + children.ru_stime
+    figures["band_settle_band"] = band
+    figures["cpu_s"] = own + children.ru_utime + children.ru_stime
     for name in ("band_settle_ppm", "band_settle_drift_ppm_per_us", "band_settle_ghz",
                  "band_settle_band", "cpu_s"):
-        value = values_figures[name]
+        value = figures[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
 
 
