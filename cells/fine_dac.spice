@@ -13,10 +13,10 @@
 * pulls the gate of xmain down. The references draw about 60 uA while en is low.
 * en comes from a kit buffer on the logic supply, so everything that couples
 * into the source gates is driven from ena, its copy on vdda.
-xienp     enb    en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                   ; logic only
-xienn     enb    en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
-xenap     ena    enb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                   ; logic only
-xenan     ena    enb    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
+xienp     enb    en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5 mult=5           ; drives the gates of xfeed
+xienn     enb    en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5           ; drives the gates of xfeed
+xenap     ena    enb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5 mult=5           ; drives xcomp and xdump
+xenan     ena    enb    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5           ; drives xcomp and xdump
 xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=250 mult=250     ; 18 mV drop at 3.6 mA
 xdump     dump   ena    vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58 m=5 mult=5           ; stops the off cells while disabled
 * When feed drops from vdda to vring, the channel charge of xmain pulls gmain
