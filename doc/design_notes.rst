@@ -270,6 +270,21 @@ typical corner unless a note says otherwise.
    The bench then read 3.7 ppm at ss_cold and 4.8 ppm at tt (``BSF_ss_cold_cap``
    and ``BSF_tt_cap``).
 
+1.21 Slow enable after the feed switch grew
+   The feed switch and xcomp grew with the current, but the inverters that
+   drive them from en kept their minimum size, and the ``dco`` bench read
+   an enable start of 18.6 ns at ss_cold against 20 (run ``dco_ss_cold``).
+   The inverters are now five times the minimum, and the same bench reads
+   14.4 ns (``dco2_ss_cold``).
+
+1.22 The dco bench's prior is slower than the ring
+   With the present bias the ring reaches about 1.5 GHz at ff_hot (sweep
+   ``W_ffh_bias``). The ``dco`` bench sets the step limit of its first group
+   from a prior of 0.99 ns at band 0, which allows 50 steps a period only
+   up to about 1.24 GHz, and at ff_hot it stopped with "bands 0 to 3 did not
+   oscillate steadily" (run ``dco_ff_hot``). The prior has to follow the
+   larger ring.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
