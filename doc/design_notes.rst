@@ -278,12 +278,15 @@ typical corner unless a note says otherwise.
    14.4 ns (``dco2_ss_cold``).
 
 1.22 The dco bench's prior is slower than the ring
-   With the present bias the ring reaches about 1.5 GHz at ff_hot (sweep
-   ``W_ffh_bias``). The ``dco`` bench sets the step limit of its first group
-   from a prior of 0.99 ns at band 0, which allows 50 steps a period only
-   up to about 1.24 GHz, and at ff_hot it stopped with "bands 0 to 3 did not
-   oscillate steadily" (run ``dco_ff_hot``). The prior has to follow the
-   larger ring.
+   With the present bias the ring reaches about 1.5 GHz at ff_hot and
+   1.26 GHz at ff_cold with the real next stages (sweeps ``W_ffh_bias`` and
+   ``W_ffc_bias``), and more on the bench's 3 fF. The ``dco`` bench sets the
+   step limit of its first group from a prior of 0.99 ns at band 0, which
+   allows 50 steps a period only up to about 1.24 GHz, and at both corners
+   it stopped with "bands 0 to 3 did not oscillate steadily" (runs
+   ``dco_ff_hot`` and ``dco3_ff_cold``). The prior has to follow the larger
+   ring. At tt, ss_hot and ss_cold the bench meets all six of its rows (runs
+   ``dco3_tt``, ``dco3_ss_hot`` and ``dco2_ss_cold``).
 
 2 Bias, output buffer and clock switch
 --------------------------------------
