@@ -35,29 +35,31 @@ xcomp     gmain  ena    sky130_fd_pr__cap_mim_m3_1 w=27 l=27                    
 * top code puts vring at 1.45 V.
 xrsrc     nref   pbias  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; pbias unit, 10 uA, no pass gate
 xrdio     nref   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; nbias unit geometry
-xmsnk     pmain  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=2 mult=2        ; 20 uA into the main diode
-xmdio     pmain  pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=10 mult=10         ; 2 uA a unit
+xmsnk     pmain  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=10 mult=10         ; 100 uA into the main diode
+xmdio     pmain  pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=50 mult=50         ; 2 uA a unit
 xfsnk     pfine  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; 50 uA into the DAC diode
-xfdio     pfine  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=57 mult=57         ; sets the LSB at 0.88 uA
+xfdio     pfine  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=51 mult=51         ; sets the LSB at 0.98 uA
 
 *------------------------------------------------------------------------------
 * Settling assist
 *------------------------------------------------------------------------------
-* When the bias starts, 20 uA alone takes about 300 ns to bring the gate of
-* xmain down from vdda, and pfine is slower still. Each assist sinks ten
-* times its reference until a copy of the diode carries half its final
-* current, so it stops short of the operating point and stays off after.
-xtrip     trip   pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=10 mult=10         ; copy of xmdio
-xtsnk     trip   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; 10 uA, trips at 1 uA a unit
+* When the bias starts, the diodes alone are slow to bring the gates and
+* their capacitors down from vdda. Each assist sinks ten times its reference
+* until a copy of the diode carries half its final current, so it stops
+* short of the operating point and stays off after. With 20 uA in the main
+* diode gmain took 2.7 us after bias en to come within 2 mV at tt (en low),
+* and with 100 uA 1.5 us, inside the wait before the DCO starts.
+xtrip     trip   pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=50 mult=50         ; copy of xmdio
+xtsnk     trip   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; 50 uA, trips at 1 uA a unit
 xtinp     assist trip   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xtinn     assist trip   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
-xaswt     pmain  assist asrc  vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; assist switch
-xasnk     asrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=100 mult=100       ; 1 mA for the larger gate of xmain
-xftrip    ftrip  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=114 mult=114       ; twice xfdio
+xaswt     pmain  assist asrc  vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; assist switch, 1 mA
+xasnk     asrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=100 mult=100       ; 1 mA, ten times xmsnk
+xftrip    ftrip  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=102 mult=102       ; twice xfdio
 xftsnk    ftrip  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; 50 uA, trips at half density
 xftinp    fassist ftrip vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xftinn    fassist ftrip vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
-xfaswt    pfine  fassist fsrc vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58                   ; assist switch
+xfaswt    pfine  fassist fsrc vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=3 mult=3           ; assist switch, 500 uA
 xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=50 mult=50         ; 500 uA, ten times xfsnk
 
 *------------------------------------------------------------------------------
@@ -99,7 +101,7 @@ xbybn     bypass rampb  vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 *------------------------------------------------------------------------------
 * Main current
 *------------------------------------------------------------------------------
-xmain     feed   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=1418 mult=1418     ; 2.7 mA, fine 0 at 75% of full scale
+xmain     feed   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=1363 mult=1363     ; 2.7 mA, fine 0 at 73% of full scale
 
 *------------------------------------------------------------------------------
 * Decode
