@@ -205,19 +205,20 @@ typical corner unless a note says otherwise.
    the band-0 capacitance, so the frequency at ss_cold, code 1023, and at
    ff_hot, band 63, code 102, could not both be met with single-unit steps.
    The ring is now 5.5 times the first cut, a band step is four 1 x 1 um
-   units, and the fine DAC carries 5.2 times the current with its main
+   units, and the fine DAC carries 5.3 times the current with its main
    source and cells at l = 1 and the area per unit of the first cut, so the
    sources keep their headroom at ss_cold (a first try at l = 2 lost 5% of
    its current at 1.45 V on vring in a DC sweep at ss_cold, ``dcsweep``).
-   The full sweeps with the real loads are ``W_tt_flat``, ``W_ssc_flat``,
-   ``W_ssh_flat``, ``W_ffc_flat`` and ``W_ffh_flat`` with a flat 10 uA, and
-   ``W_ssc_bias`` and ``W_ffh_bias`` with the present bias cell. The present
-   cell gives 6.9 uA at ss_cold and 15.3 uA at ff_hot, so with it the top
-   falls to 0.78 GHz at ss_cold and the bottom rises to 0.49 GHz at ff_hot.
-   No ring meets both with a current that moves by a factor of 2.2 between
-   those corners. The table gives the sweeps (schematic, real next stages,
-   bottom-plate estimate), with f(0, 921) and f(63, 102) read from each
-   band's fit through codes 0, 512 and 1023.
+   With fine 0 at 75% of full scale the fine span fell to 13.8% at ss_hot
+   and ff_hot (sweeps ``W_ssh_flat`` and ``W_ffh_flat``), so fine 0 is now at
+   73%, which also lowers f(63, 102). The table gives the full sweeps of
+   this design (schematic, real next stages, bottom-plate estimate) with a
+   flat 10 uA in place of pbias (``X_*_flat``) and with the present bias
+   cell (``Y_*_bias``), with f(0, 921) and f(63, 102) read from each band's
+   fit through codes 0, 512 and 1023. The present cell gives 6.9 uA at
+   ss_cold and 15.3 uA at ff_hot, so with it the top falls short at ss_cold
+   and the bottom is too high at ff_hot. No ring meets both with a current
+   that moves by a factor of 2.2 between those corners.
 
    =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
    Corner     Unit     f low   f high  f(63,     f(0, 921)  Overlap  Ratio  Top    Fine   LSB     vring
@@ -225,24 +226,26 @@ typical corner unless a note says otherwise.
                                        (GHz)                                (%)    min    (%)     (V)
                                                                                    (%)
    =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
-   tt         10 uA    0.277   1.125   0.282     1.110      75.3     4.07   3.06   16.1   0.0204  1.347
-   ss_cold    10 uA    0.197   1.003   0.201     0.989      70.9     5.10   3.95   17.5   0.0238  1.442
-   ss_hot     10 uA    0.215   1.011   0.219     0.999      70.7     4.70   3.92   13.8   0.0189  1.365
-   ff_cold    10 uA    0.356   1.232   0.364     1.214      81.3     3.46   2.31   17.9   0.0223  1.311
-   ff_hot     10 uA    0.385   1.211   0.392     1.196      80.7     3.15   2.18   13.8   0.0177  1.222
-   ss_cold    bias     0.146   0.785   0.150     0.771      76.4     5.37   4.30   20.7   0.0260  1.342
-   ss_hot     bias     0.222   1.054   0.226     1.041      71.5     4.75   3.96   14.4   0.0196  1.396
-   ff_cold    bias     0.360   1.260   0.368     1.240      83.5     3.50   2.47   18.7   0.0233  1.321
-   ff_hot     bias     0.489   1.490   0.496     1.475      75.9     3.05   1.94   12.6   0.0164  1.397
+   tt         10 uA    0.268   1.138   0.275     1.120      81.8     4.24   3.39   19.5   0.0250  1.352
+   ss_cold    10 uA    0.189   1.023   0.195     1.005      79.6     5.40   4.45   21.3   0.0283  1.448
+   ss_hot     10 uA    0.209   1.021   0.214     1.007      75.2     4.89   4.18   16.8   0.0231  1.372
+   ff_cold    10 uA    0.344   1.245   0.354     1.222      86.7     3.62   2.48   21.7   0.0276  1.315
+   ff_hot     10 uA    0.374   1.218   0.382     1.200      84.4     3.26   2.24   17.1   0.0219  1.225
+   tt         bias     0.270   1.142   0.276     1.124      81.9     4.24   3.26   19.4   0.0250  1.355
+   ss_cold    bias     0.140   0.795   0.145     0.778      82.6     5.66   4.53   25.0   0.0314  1.345
+   ss_hot     bias     0.217   1.052   0.222     1.038      74.8     4.86   4.11   16.3   0.0229  1.394
+   ff_cold    bias     0.349   1.260   0.359     1.237      86.3     3.61   2.49   21.7   0.0274  1.321
+   ff_hot     bias     0.477   1.506   0.486     1.487      82.2     3.16   2.29   15.3   0.0202  1.405
    =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
 
-   Runs at 9 and 11 uA (``PC_*``) give the frequency's power of the unit
-   current: 0.49 to 0.66 at band 0, code 1023 and 0.58 to 0.76 at band 63.
-   At 10 uA the main source carries 2.84 mA and the DAC up to 0.90 mA. With
-   a flat unit current, f(0, 1023) at ss_cold reaches 1.0 GHz from about
-   10 uA, and f(63, 102) at ff_hot stays under 0.4 GHz up to about 10.3 uA,
-   so the bias may move the unit current by only about 3% between those
-   corners.
+   Runs at 9 and 11 uA (``PCF_*``) give the frequency's power of the unit
+   current: 0.53 to 0.61 at band 0, code 1023 and 0.60 to 0.77 at band 63
+   (tt, ss_cold, ff_hot). At 10 uA the main source carries 2.73 mA and the
+   DAC up to 1.00 mA. With a flat unit current, f(0, 1023) at ss_cold
+   reaches 1.0 GHz from about 9.6 uA and 1.05 GHz from about 10.4 uA, and
+   f(63, 102) at ff_hot stays under 0.4 GHz up to about 10.8 uA. The unit
+   current at ff_hot may then exceed that at ss_cold by at most about 12%,
+   or 3% for the 1.05 GHz aim.
 
 1.19 Start state of the band settling run
    Runs started as the sweep decks are, with ramp at vdda, read 350 to 390
@@ -268,14 +271,18 @@ typical corner unless a note says otherwise.
    capacitors of three times the gates' own capacitance (108 pF on gmain,
    30 pF on gfine) cut the step to a quarter and slow its decay fourfold.
    The bench then read 3.7 ppm at ss_cold and 4.8 ppm at tt (``BSF_ss_cold_cap``
-   and ``BSF_tt_cap``).
+   and ``BSF_tt_cap``). The capacitors also lower the noise that reaches
+   the ring from the reference chain: ``model/dco_noise.py`` (with its 3 fF
+   stand-in loads) gave L(1 MHz) = -99.5 dBc/Hz at tt near 0.8 GHz before
+   and -105.5 dBc/Hz after (runs ``noise_tt`` and ``noise2_tt``).
 
 1.21 Slow enable after the feed switch grew
    The feed switch and xcomp grew with the current, but the inverters that
    drive them from en kept their minimum size, and the ``dco`` bench read
    an enable start of 18.6 ns at ss_cold against 20 (run ``dco_ss_cold``).
    The inverters are now five times the minimum, and the same bench reads
-   14.4 ns (``dco2_ss_cold``).
+   14.4 ns (``dco2_ss_cold``), and 13.6 ns with the DAC as it now stands
+   (``dco4_ss_cold``).
 
 1.22 The dco bench's prior is slower than the ring
    With the present bias the ring reaches about 1.5 GHz at ff_hot and
@@ -286,7 +293,7 @@ typical corner unless a note says otherwise.
    it stopped with "bands 0 to 3 did not oscillate steadily" (runs
    ``dco_ff_hot`` and ``dco3_ff_cold``). The prior has to follow the larger
    ring. At tt, ss_hot and ss_cold the bench meets all six of its rows (runs
-   ``dco3_tt``, ``dco3_ss_hot`` and ``dco2_ss_cold``).
+   ``dco4_tt``, ``dco3_ss_hot`` and ``dco4_ss_cold``).
 
 2 Bias, output buffer and clock switch
 --------------------------------------
