@@ -29,8 +29,8 @@ xcomp     gmain  ena    sky130_fd_pr__cap_mim_m3_1 w=27 l=27                    
 *------------------------------------------------------------------------------
 * The main source and the DAC run from their own diodes at lower current
 * density than the 10 uA pbias unit. Their devices are at l = 1 with the area
-* of the first cut's l = 2 devices, so the gate drive is lower and the flicker
-* per unit the same. At full scale the sources lose 1.5% from 1.2 V to 1.45 V
+* of the first cut's l = 2 devices, so the gate drive is lower and the
+* gate-referred flicker per unit the same. At full scale the sources lose 1.5% from 1.2 V to 1.45 V
 * on vring at tt and 3.4% from 1.2 V to 1.5 V at ss_cold, where the ring's
 * top code puts vring at 1.45 V.
 xrsrc     nref   pbias  vdda  vdda  sky130_fd_pr__pfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; pbias unit, 10 uA, no pass gate
@@ -74,12 +74,12 @@ xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.2
 * A change of vring, as at every band change, couples into the gates through
 * the sources' drain-gate capacitance, and the filter holds the error. With
 * the gate capacitance alone that left 350 ppm of drift over 2 us after a
-* band change at ss_cold, so xcmain and xcfine add three times the gates'
-* own capacitance, which cuts the step and slows its decay.
+* band change at ss_cold, so xcmain and xcfine add 2.3 and 3.5 times the
+* gate area they load, which cuts the step and slows its decay.
 xrmain    pmain  gmain  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=14                                                                ; 103 kohm, about 15 us with xcmain
 xrfine    pfine  gfine  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=100                                                               ; 740 kohm, about 30 us with xcfine
-xcmain    vdda   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=126 mult=126      ; 108 pF, three times xmain's gate
-xcfine    vdda   gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=35 mult=35        ; 30 pF, three times the cells' gates
+xcmain    vdda   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=126 mult=126      ; 108 pF, 2.3 times the gate of xmain
+xcfine    vdda   gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=35 mult=35        ; 30 pF, 3.5 times the cells' gates
 xbmain    gmain  bypass pmain vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
 xbfine    gfine  bypass pfine vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
 * Half-width dummies on the gate side take back the channel charge that the

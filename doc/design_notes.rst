@@ -268,8 +268,8 @@ typical corner unless a note says otherwise.
    ss_cold with a steady drift of 206 ppm/us (run ``BSF_ss_cold``), and a
    scratch run with the filter resistors nearly shorted (``G3_ssc``) showed
    the same step decaying from -406 ppm at 200 ns within about 0.5 us. MOS
-   capacitors of three times the gates' own capacitance (108 pF on gmain,
-   30 pF on gfine) cut the step to a quarter and slow its decay fourfold.
+   capacitors of 108 pF on gmain and 30 pF on gfine, 2.3 and 3.5 times the
+   gate area they load, cut the step and slow its decay.
    The bench then read 3.7 ppm at ss_cold and 4.8 ppm at tt (``BSF_ss_cold_cap``
    and ``BSF_tt_cap``). The capacitors also lower the noise that reaches
    the ring from the reference chain: ``model/dco_noise.py`` (with its 3 fF
