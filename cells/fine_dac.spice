@@ -17,7 +17,7 @@ xienp     enb    en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xienn     enb    en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5           ; drives the gates of xfeed
 xenap     ena    enb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5 mult=5           ; drives xcomp and xdump
 xenan     ena    enb    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5           ; drives xcomp and xdump
-xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=250 mult=250     ; 18 mV drop at 3.6 mA
+xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=250 mult=250     ; 14 mV drop at 3.6 mA at tt
 xdump     dump   ena    vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58 m=5 mult=5           ; stops the off cells while disabled
 * When feed drops from vdda to vring, the channel charge of xmain pulls gmain
 * about 80 mV low. xcomp returns about the same charge from the en edge, and
