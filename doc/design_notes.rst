@@ -275,6 +275,13 @@ typical corner unless a note says otherwise.
    the ring from the reference chain: ``model/dco_noise.py`` (with its 3 fF
    stand-in loads) gave L(1 MHz) = -99.5 dBc/Hz at tt near 0.8 GHz before
    and -105.5 dBc/Hz after (runs ``noise_tt`` and ``noise2_tt``).
+   With the DAC as it now stands the bench reads 4.4, 14.8, 5.7 and 2.8 ppm
+   at tt, ss_hot, ff_cold and ff_hot with the bias cell (runs ``bs6_tt`` and
+   ``bs7_*``), and 40.4 ppm at ss_cold with a flat 10 uA
+   (``BSF_ss_cold_final``). At ss_cold the bias cell leaves no band that
+   holds 0.8 GHz at code 512, and the bench fails there (``bs7_ss_cold``).
+   The planted fault, bit 5 without its holds, reads 452.9 ppm at tt
+   (``fault3_tt``).
 
 1.21 Slow enable after the feed switch grew
    The feed switch and xcomp grew with the current, but the inverters that
