@@ -224,6 +224,133 @@ typical corner unless a note says otherwise.
    gave 1649 ppm/C that way against 1655 ppm/C from an exponential fit to
    each run's whole 167 ns.
 
+1.21 Floating bottom plates of the open band units
+   An open unit's bottom plate had no DC path. The ring's swing pumped it
+   below ground through the switch's drain junction, and it then crept for
+   microseconds, and the ring's frequency with it (review E2). In a scratch
+   run of the first core with the real next stages (``base_tt``, band 0,
+   code 1023, tt) the plates of the open bits swung from -0.52 to 0.88 V.
+   While a bit is open, a minimum PMOS whose gate is the band bit now ties
+   its bottom plates to the phase they hang on, so each plate is refreshed
+   to the phase's top every cycle and stays within 0 V to vring. In the
+   scratch runs ``R2_tt``, ``R2f_ssc`` and ``R2f_ffh`` the open plates of
+   bits 0 and 5 stay between 0.10 and 1.46 V at tt, ss_cold and ff_hot.
+   A closed plate ripples by at most -0.12 to 0.09 V on its switch (bit 0
+   near 1 GHz at ss_cold), which forward-biases no junction to any current.
+   The open unit then adds its bottom-plate load from the first cycle after
+   a band change, and the ``band_settle`` bench measures what is left.
+
+1.22 Range lost to the real next stages and the bottom plates
+   The first core was sized on 3 fF a phase. With the four d2s_buffers, the
+   TDC, the 15 fF wire loads and a bottom-plate estimate of 0.26 fF a unit
+   (reviews D3 and E3), scratch runs at band 0, code 1023 gave 0.98 GHz at
+   tt without the estimate (``base_tt``), 0.77 GHz with it (``p1_tt``) and
+   0.73 GHz with the plate holds as well (``h1_tt``). With a flat 10 uA in
+   place of pbias the same core gave 0.64 GHz at ss_cold (``h1f_ssc``),
+   against the 1.0 GHz wanted before extraction. About 45 fF of every node
+   is fixed load, so the ring was scaled up with its current. Scratch
+   variants with a flat 10 uA showed that scaling the ring alone lowers the
+   tuning ratio, because the open bank's plates and the larger ring raise
+   the band-0 capacitance, so the frequency at ss_cold, code 1023, and at
+   ff_hot, band 63, code 102, could not both be met with single-unit steps.
+   The ring is now 5.5 times the first cut, a band step is four 1 x 1 um
+   units, and the fine DAC carries 5.3 times the current with its main
+   source and cells at l = 1 and the area per unit of the first cut, so the
+   sources keep their headroom at ss_cold (a first try at l = 2 lost 5% of
+   its current at 1.45 V on vring in a DC sweep at ss_cold, ``dcsweep``).
+   With fine 0 at 75% of full scale the fine span fell to 13.8% at ss_hot
+   and ff_hot (sweeps ``W_ssh_flat`` and ``W_ffh_flat``), so fine 0 is now at
+   73%, which also lowers f(63, 102). The table gives the full sweeps of
+   this design (schematic, real next stages, bottom-plate estimate) with a
+   flat 10 uA in place of pbias (``X_*_flat``) and with the present bias
+   cell (``Y_*_bias``), with f(0, 921) and f(63, 102) read from each band's
+   fit through codes 0, 512 and 1023. The present cell gives 6.9 uA at
+   ss_cold and 15.3 uA at ff_hot, so with it the top falls short at ss_cold
+   and the bottom is too high at ff_hot. No ring meets both with a current
+   that moves by a factor of 2.2 between those corners.
+
+   =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
+   Corner     Unit     f low   f high  f(63,     f(0, 921)  Overlap  Ratio  Top    Fine   LSB     vring
+              current  (GHz)   (GHz)   102)      (GHz)      (%)             step   span   max     max
+                                       (GHz)                                (%)    min    (%)     (V)
+                                                                                   (%)
+   =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
+   tt         10 uA    0.268   1.138   0.275     1.120      81.8     4.24   3.39   19.5   0.0250  1.352
+   ss_cold    10 uA    0.189   1.023   0.195     1.005      79.6     5.40   4.45   21.3   0.0283  1.448
+   ss_hot     10 uA    0.209   1.021   0.214     1.007      75.2     4.89   4.18   16.8   0.0231  1.372
+   ff_cold    10 uA    0.344   1.245   0.354     1.222      86.7     3.62   2.48   21.7   0.0276  1.315
+   ff_hot     10 uA    0.374   1.218   0.382     1.200      84.4     3.26   2.24   17.1   0.0219  1.225
+   tt         bias     0.270   1.142   0.276     1.124      81.9     4.24   3.26   19.4   0.0250  1.355
+   ss_cold    bias     0.140   0.795   0.145     0.778      82.6     5.66   4.53   25.0   0.0314  1.345
+   ss_hot     bias     0.217   1.052   0.222     1.038      74.8     4.86   4.11   16.3   0.0229  1.394
+   ff_cold    bias     0.349   1.260   0.359     1.237      86.3     3.61   2.49   21.7   0.0274  1.321
+   ff_hot     bias     0.477   1.506   0.486     1.487      82.2     3.16   2.29   15.3   0.0202  1.405
+   =========  =======  ======  ======  ========  =========  =======  =====  =====  =====  ======  =====
+
+   Runs at 9 and 11 uA (``PCF_*``) give the frequency's power of the unit
+   current: 0.53 to 0.61 at band 0, code 1023 and 0.60 to 0.77 at band 63
+   (tt, ss_cold, ff_hot). At 10 uA the main source carries 2.73 mA and the
+   DAC up to 1.00 mA. With a flat unit current, f(0, 1023) at ss_cold
+   reaches 1.0 GHz from about 9.6 uA and 1.05 GHz from about 10.4 uA, and
+   f(63, 102) at ff_hot stays under 0.4 GHz up to about 10.8 uA. The unit
+   current at ff_hot may then exceed that at ss_cold by at most about 12%,
+   or 3% for the 1.05 GHz aim.
+
+1.23 Start state of the band settling run
+   Runs started as the sweep decks are, with ramp at vdda, read 350 to 390
+   ppm over 2 us with no band change at all (scratch runs ``E1_tt`` to
+   ``E3_tt``, with and without the gate filters and the next stages),
+   because ramp was still falling through the run and pulled nref. Started
+   with ramp discharged and vring preset to 1.305 V, a run without a band
+   change still read 62 ppm (``F2_tt``), because a ring that starts away
+   from its mean vring moves the gates through the main source's
+   drain-gate capacitance, and the filters hold that for microseconds.
+   About 40 ppm of drift follow from each mV of error in the preset. The
+   bench now presets vring from a search run and corrects it by a short
+   first run with the filters engaged, and then changes band.
+
+1.24 Band changes pulled the DAC gates
+   A band change moves vring by up to about 10 mV (band 63 to band 3 at
+   ss_cold), and the main source and the DAC cells couple that into their
+   filtered gates through their drain-gate capacitance. With a flat 10 uA
+   in place of the bias cell, the ``band_settle`` bench read 350 ppm at
+   ss_cold with a steady drift of 206 ppm/us (run ``BSF_ss_cold``), and a
+   scratch run with the filter resistors nearly shorted (``G3_ssc``) showed
+   the same step decaying from -406 ppm at 200 ns within about 0.5 us. MOS
+   capacitors of 108 pF on gmain and 30 pF on gfine, 2.3 and 3.5 times the
+   gate area they load, cut the step and slow its decay.
+   The bench then read 3.7 ppm at ss_cold and 4.8 ppm at tt (``BSF_ss_cold_cap``
+   and ``BSF_tt_cap``). The capacitors also lower the noise that reaches
+   the ring from the reference chain: ``model/dco_noise.py`` (with its 3 fF
+   stand-in loads) gave L(1 MHz) = -99.5 dBc/Hz at tt near 0.8 GHz before
+   and -105.5 dBc/Hz after (runs ``noise_tt`` and ``noise2_tt``).
+   With the DAC as it now stands the bench reads 4.4, 14.8, 5.7 and 2.8 ppm
+   at tt, ss_hot, ff_cold and ff_hot with the bias cell (runs ``bs6_tt`` and
+   ``bs7_*``), and 40.4 ppm at ss_cold with a flat 10 uA
+   (``BSF_ss_cold_final``). At ss_cold the bias cell leaves no band that
+   holds 0.8 GHz at code 512, and the bench fails there (``bs7_ss_cold``).
+   The planted fault, bit 5 without its holds, reads 452.9 ppm at tt
+   (``fault3_tt``).
+
+1.25 Slow enable after the feed switch grew
+   The feed switch and xcomp grew with the current, but the inverters that
+   drive them from en kept their minimum size, and the ``dco`` bench read
+   an enable start of 18.6 ns at ss_cold against 20 (run ``dco_ss_cold``).
+   The inverters are now five times the minimum, and the same bench reads
+   14.4 ns (``dco2_ss_cold``), and 13.6 ns with the DAC as it now stands
+   (``dco4_ss_cold``).
+
+1.26 The dco bench's prior is slower than the ring
+   With the present bias the ring reaches about 1.5 GHz at ff_hot and
+   1.26 GHz at ff_cold with the real next stages (sweeps ``W_ffh_bias`` and
+   ``W_ffc_bias``), and more on the bench's 3 fF. The ``dco`` bench sets the
+   step limit of its first group from a prior of 0.99 ns at band 0, which
+   allows 50 steps a period only up to about 1.24 GHz, and at both corners
+   it stopped with "bands 0 to 3 did not oscillate steadily" (runs
+   ``dco_ff_hot`` and ``dco3_ff_cold``). The prior has to follow the larger
+   ring. At tt, ss_hot and ss_cold the bench meets all six of its rows (runs
+   ``dco4_tt``, ``dco3_ss_hot`` and ``dco4_ss_cold``).
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
