@@ -58,7 +58,7 @@ xlatn7    ph7    ph3    vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=3.3  l=0.15 ad
 *------------------------------------------------------------------------------
 * Band bank
 *------------------------------------------------------------------------------
-* Bit k adds 2^k steps of four 1 x 1 um MIM units to every phase. The step is
+* Bit k adds 2^k steps of four 1.03 x 1.03 um MIM units to every phase. The step is
 * four units because the bottom plates and the larger ring leave a bank of
 * single units short of the tuning ratio that the corners need.
 * Each switch serves one unit on bit 0, two on bit 1 and four from bit 2 up,
@@ -72,215 +72,215 @@ xlatn7    ph7    ph3    vssa  vssa  sky130_fd_pr__nfet_01v8_lvt w=3.3  l=0.15 ad
 * plate was pumped below ground and crept for microseconds.
 * The cplate capacitors stand for the bottom-plate parasitics, which the MIM
 * model leaves out, until the core is drawn and extracted. Each unit has
-* 0.26 fF to substrate, from its met3 plate of 1.28 x 1.28 um (1.64 um2 at
-* 12.4 aF/um2, 20 aF), its fringe (5.1 um at 41 aF/um, 210 aF) and about 30 aF
+* 0.27 fF to substrate, from its met3 plate of 1.31 x 1.31 um (1.72 um2 at
+* 12.4 aF/um2, 21 aF), its fringe (5.2 um at 41 aF/um, 215 aF) and about 30 aF
 * of strap to the switch.
 * ph0
-xcap0_0   ph0    bot0_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4                                                              ; 4 units
+xcap0_0   ph0    bot0_0 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=4 mult=4                                                              ; 4 units
 xsw0_0    bot0_0 band0  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4     ; one per unit
 xhold0_0  bot0_0 band0  ph0   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 ; minimum, least load
-cplate0_0 bot0_0 vssa   1.04f                                                                                                    ; 0.26 fF a unit
-xcap0_1   ph0    bot0_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8                                                              ; 8 units
+cplate0_0 bot0_0 vssa   1.08f                                                                                                    ; 0.27 fF a unit
+xcap0_1   ph0    bot0_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=8 mult=8                                                              ; 8 units
 xsw0_1    bot0_1 band1  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4     ; one per 2 units
 xhold0_1  bot0_1 band1  ph0   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 ; minimum, least load
-cplate0_1 bot0_1 vssa   2.08f                                                                                                    ; 0.26 fF a unit
-xcap0_2   ph0    bot0_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16                                                            ; 16 units
+cplate0_1 bot0_1 vssa   2.16f                                                                                                    ; 0.27 fF a unit
+xcap0_2   ph0    bot0_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=16 mult=16                                                            ; 16 units
 xsw0_2    bot0_2 band2  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4     ; one per 4 units
 xhold0_2  bot0_2 band2  ph0   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 ; minimum, least load
-cplate0_2 bot0_2 vssa   4.16f                                                                                                    ; 0.26 fF a unit
-xcap0_3   ph0    bot0_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32                                                            ; 32 units
+cplate0_2 bot0_2 vssa   4.32f                                                                                                    ; 0.27 fF a unit
+xcap0_3   ph0    bot0_3 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=32 mult=32                                                            ; 32 units
 xsw0_3    bot0_3 band3  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8 mult=8     ; one per 4 units
 xhold0_3  bot0_3 band3  ph0   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 ; minimum, least load
-cplate0_3 bot0_3 vssa   8.32f                                                                                                    ; 0.26 fF a unit
-xcap0_4   ph0    bot0_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64                                                            ; 64 units
+cplate0_3 bot0_3 vssa   8.64f                                                                                                    ; 0.27 fF a unit
+xcap0_4   ph0    bot0_4 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=64 mult=64                                                            ; 64 units
 xsw0_4    bot0_4 band4  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16 mult=16   ; one per 4 units
 xhold0_4  bot0_4 band4  ph0   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 ; minimum, least load
-cplate0_4 bot0_4 vssa   16.64f                                                                                                    ; 0.26 fF a unit
-xcap0_5   ph0    bot0_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128                                                          ; 128 units
+cplate0_4 bot0_4 vssa   17.28f                                                                                                    ; 0.27 fF a unit
+xcap0_5   ph0    bot0_5 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=128 mult=128                                                          ; 128 units
 xsw0_5    bot0_5 band5  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32 mult=32   ; one per 4 units
 xhold0_5  bot0_5 band5  ph0   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42                 ; minimum, least load
-cplate0_5 bot0_5 vssa   33.28f                                                                                                    ; 0.26 fF a unit
+cplate0_5 bot0_5 vssa   34.56f                                                                                                    ; 0.27 fF a unit
 
 * ph1
-xcap1_0   ph1    bot1_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xcap1_0   ph1    bot1_0 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=4 mult=4
 xsw1_0    bot1_0 band0  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold1_0  bot1_0 band0  ph1   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate1_0 bot1_0 vssa   1.04f
-xcap1_1   ph1    bot1_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+cplate1_0 bot1_0 vssa   1.08f
+xcap1_1   ph1    bot1_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=8 mult=8
 xsw1_1    bot1_1 band1  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold1_1  bot1_1 band1  ph1   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate1_1 bot1_1 vssa   2.08f
-xcap1_2   ph1    bot1_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+cplate1_1 bot1_1 vssa   2.16f
+xcap1_2   ph1    bot1_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=16 mult=16
 xsw1_2    bot1_2 band2  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold1_2  bot1_2 band2  ph1   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate1_2 bot1_2 vssa   4.16f
-xcap1_3   ph1    bot1_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+cplate1_2 bot1_2 vssa   4.32f
+xcap1_3   ph1    bot1_3 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=32 mult=32
 xsw1_3    bot1_3 band3  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8 mult=8
 xhold1_3  bot1_3 band3  ph1   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate1_3 bot1_3 vssa   8.32f
-xcap1_4   ph1    bot1_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+cplate1_3 bot1_3 vssa   8.64f
+xcap1_4   ph1    bot1_4 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=64 mult=64
 xsw1_4    bot1_4 band4  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16 mult=16
 xhold1_4  bot1_4 band4  ph1   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate1_4 bot1_4 vssa   16.64f
-xcap1_5   ph1    bot1_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
+cplate1_4 bot1_4 vssa   17.28f
+xcap1_5   ph1    bot1_5 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=128 mult=128
 xsw1_5    bot1_5 band5  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32 mult=32
 xhold1_5  bot1_5 band5  ph1   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate1_5 bot1_5 vssa   33.28f
+cplate1_5 bot1_5 vssa   34.56f
 
 * ph2
-xcap2_0   ph2    bot2_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xcap2_0   ph2    bot2_0 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=4 mult=4
 xsw2_0    bot2_0 band0  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold2_0  bot2_0 band0  ph2   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate2_0 bot2_0 vssa   1.04f
-xcap2_1   ph2    bot2_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+cplate2_0 bot2_0 vssa   1.08f
+xcap2_1   ph2    bot2_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=8 mult=8
 xsw2_1    bot2_1 band1  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold2_1  bot2_1 band1  ph2   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate2_1 bot2_1 vssa   2.08f
-xcap2_2   ph2    bot2_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+cplate2_1 bot2_1 vssa   2.16f
+xcap2_2   ph2    bot2_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=16 mult=16
 xsw2_2    bot2_2 band2  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold2_2  bot2_2 band2  ph2   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate2_2 bot2_2 vssa   4.16f
-xcap2_3   ph2    bot2_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+cplate2_2 bot2_2 vssa   4.32f
+xcap2_3   ph2    bot2_3 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=32 mult=32
 xsw2_3    bot2_3 band3  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8 mult=8
 xhold2_3  bot2_3 band3  ph2   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate2_3 bot2_3 vssa   8.32f
-xcap2_4   ph2    bot2_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+cplate2_3 bot2_3 vssa   8.64f
+xcap2_4   ph2    bot2_4 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=64 mult=64
 xsw2_4    bot2_4 band4  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16 mult=16
 xhold2_4  bot2_4 band4  ph2   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate2_4 bot2_4 vssa   16.64f
-xcap2_5   ph2    bot2_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
+cplate2_4 bot2_4 vssa   17.28f
+xcap2_5   ph2    bot2_5 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=128 mult=128
 xsw2_5    bot2_5 band5  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32 mult=32
 xhold2_5  bot2_5 band5  ph2   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate2_5 bot2_5 vssa   33.28f
+cplate2_5 bot2_5 vssa   34.56f
 
 * ph3
-xcap3_0   ph3    bot3_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xcap3_0   ph3    bot3_0 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=4 mult=4
 xsw3_0    bot3_0 band0  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold3_0  bot3_0 band0  ph3   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate3_0 bot3_0 vssa   1.04f
-xcap3_1   ph3    bot3_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+cplate3_0 bot3_0 vssa   1.08f
+xcap3_1   ph3    bot3_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=8 mult=8
 xsw3_1    bot3_1 band1  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold3_1  bot3_1 band1  ph3   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate3_1 bot3_1 vssa   2.08f
-xcap3_2   ph3    bot3_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+cplate3_1 bot3_1 vssa   2.16f
+xcap3_2   ph3    bot3_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=16 mult=16
 xsw3_2    bot3_2 band2  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold3_2  bot3_2 band2  ph3   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate3_2 bot3_2 vssa   4.16f
-xcap3_3   ph3    bot3_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+cplate3_2 bot3_2 vssa   4.32f
+xcap3_3   ph3    bot3_3 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=32 mult=32
 xsw3_3    bot3_3 band3  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8 mult=8
 xhold3_3  bot3_3 band3  ph3   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate3_3 bot3_3 vssa   8.32f
-xcap3_4   ph3    bot3_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+cplate3_3 bot3_3 vssa   8.64f
+xcap3_4   ph3    bot3_4 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=64 mult=64
 xsw3_4    bot3_4 band4  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16 mult=16
 xhold3_4  bot3_4 band4  ph3   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate3_4 bot3_4 vssa   16.64f
-xcap3_5   ph3    bot3_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
+cplate3_4 bot3_4 vssa   17.28f
+xcap3_5   ph3    bot3_5 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=128 mult=128
 xsw3_5    bot3_5 band5  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32 mult=32
 xhold3_5  bot3_5 band5  ph3   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate3_5 bot3_5 vssa   33.28f
+cplate3_5 bot3_5 vssa   34.56f
 
 * ph4
-xcap4_0   ph4    bot4_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xcap4_0   ph4    bot4_0 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=4 mult=4
 xsw4_0    bot4_0 band0  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold4_0  bot4_0 band0  ph4   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate4_0 bot4_0 vssa   1.04f
-xcap4_1   ph4    bot4_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+cplate4_0 bot4_0 vssa   1.08f
+xcap4_1   ph4    bot4_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=8 mult=8
 xsw4_1    bot4_1 band1  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold4_1  bot4_1 band1  ph4   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate4_1 bot4_1 vssa   2.08f
-xcap4_2   ph4    bot4_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+cplate4_1 bot4_1 vssa   2.16f
+xcap4_2   ph4    bot4_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=16 mult=16
 xsw4_2    bot4_2 band2  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold4_2  bot4_2 band2  ph4   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate4_2 bot4_2 vssa   4.16f
-xcap4_3   ph4    bot4_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+cplate4_2 bot4_2 vssa   4.32f
+xcap4_3   ph4    bot4_3 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=32 mult=32
 xsw4_3    bot4_3 band3  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8 mult=8
 xhold4_3  bot4_3 band3  ph4   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate4_3 bot4_3 vssa   8.32f
-xcap4_4   ph4    bot4_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+cplate4_3 bot4_3 vssa   8.64f
+xcap4_4   ph4    bot4_4 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=64 mult=64
 xsw4_4    bot4_4 band4  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16 mult=16
 xhold4_4  bot4_4 band4  ph4   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate4_4 bot4_4 vssa   16.64f
-xcap4_5   ph4    bot4_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
+cplate4_4 bot4_4 vssa   17.28f
+xcap4_5   ph4    bot4_5 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=128 mult=128
 xsw4_5    bot4_5 band5  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32 mult=32
 xhold4_5  bot4_5 band5  ph4   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate4_5 bot4_5 vssa   33.28f
+cplate4_5 bot4_5 vssa   34.56f
 
 * ph5
-xcap5_0   ph5    bot5_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xcap5_0   ph5    bot5_0 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=4 mult=4
 xsw5_0    bot5_0 band0  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold5_0  bot5_0 band0  ph5   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate5_0 bot5_0 vssa   1.04f
-xcap5_1   ph5    bot5_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+cplate5_0 bot5_0 vssa   1.08f
+xcap5_1   ph5    bot5_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=8 mult=8
 xsw5_1    bot5_1 band1  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold5_1  bot5_1 band1  ph5   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate5_1 bot5_1 vssa   2.08f
-xcap5_2   ph5    bot5_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+cplate5_1 bot5_1 vssa   2.16f
+xcap5_2   ph5    bot5_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=16 mult=16
 xsw5_2    bot5_2 band2  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold5_2  bot5_2 band2  ph5   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate5_2 bot5_2 vssa   4.16f
-xcap5_3   ph5    bot5_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+cplate5_2 bot5_2 vssa   4.32f
+xcap5_3   ph5    bot5_3 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=32 mult=32
 xsw5_3    bot5_3 band3  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8 mult=8
 xhold5_3  bot5_3 band3  ph5   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate5_3 bot5_3 vssa   8.32f
-xcap5_4   ph5    bot5_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+cplate5_3 bot5_3 vssa   8.64f
+xcap5_4   ph5    bot5_4 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=64 mult=64
 xsw5_4    bot5_4 band4  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16 mult=16
 xhold5_4  bot5_4 band4  ph5   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate5_4 bot5_4 vssa   16.64f
-xcap5_5   ph5    bot5_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
+cplate5_4 bot5_4 vssa   17.28f
+xcap5_5   ph5    bot5_5 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=128 mult=128
 xsw5_5    bot5_5 band5  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32 mult=32
 xhold5_5  bot5_5 band5  ph5   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate5_5 bot5_5 vssa   33.28f
+cplate5_5 bot5_5 vssa   34.56f
 
 * ph6
-xcap6_0   ph6    bot6_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xcap6_0   ph6    bot6_0 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=4 mult=4
 xsw6_0    bot6_0 band0  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold6_0  bot6_0 band0  ph6   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate6_0 bot6_0 vssa   1.04f
-xcap6_1   ph6    bot6_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+cplate6_0 bot6_0 vssa   1.08f
+xcap6_1   ph6    bot6_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=8 mult=8
 xsw6_1    bot6_1 band1  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold6_1  bot6_1 band1  ph6   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate6_1 bot6_1 vssa   2.08f
-xcap6_2   ph6    bot6_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+cplate6_1 bot6_1 vssa   2.16f
+xcap6_2   ph6    bot6_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=16 mult=16
 xsw6_2    bot6_2 band2  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold6_2  bot6_2 band2  ph6   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate6_2 bot6_2 vssa   4.16f
-xcap6_3   ph6    bot6_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+cplate6_2 bot6_2 vssa   4.32f
+xcap6_3   ph6    bot6_3 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=32 mult=32
 xsw6_3    bot6_3 band3  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8 mult=8
 xhold6_3  bot6_3 band3  ph6   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate6_3 bot6_3 vssa   8.32f
-xcap6_4   ph6    bot6_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+cplate6_3 bot6_3 vssa   8.64f
+xcap6_4   ph6    bot6_4 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=64 mult=64
 xsw6_4    bot6_4 band4  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16 mult=16
 xhold6_4  bot6_4 band4  ph6   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate6_4 bot6_4 vssa   16.64f
-xcap6_5   ph6    bot6_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
+cplate6_4 bot6_4 vssa   17.28f
+xcap6_5   ph6    bot6_5 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=128 mult=128
 xsw6_5    bot6_5 band5  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32 mult=32
 xhold6_5  bot6_5 band5  ph6   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate6_5 bot6_5 vssa   33.28f
+cplate6_5 bot6_5 vssa   34.56f
 
 * ph7
-xcap7_0   ph7    bot7_0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4 mult=4
+xcap7_0   ph7    bot7_0 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=4 mult=4
 xsw7_0    bot7_0 band0  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold7_0  bot7_0 band0  ph7   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate7_0 bot7_0 vssa   1.04f
-xcap7_1   ph7    bot7_1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8 mult=8
+cplate7_0 bot7_0 vssa   1.08f
+xcap7_1   ph7    bot7_1 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=8 mult=8
 xsw7_1    bot7_1 band1  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold7_1  bot7_1 band1  ph7   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate7_1 bot7_1 vssa   2.08f
-xcap7_2   ph7    bot7_2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16 mult=16
+cplate7_1 bot7_1 vssa   2.16f
+xcap7_2   ph7    bot7_2 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=16 mult=16
 xsw7_2    bot7_2 band2  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=4 mult=4
 xhold7_2  bot7_2 band2  ph7   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate7_2 bot7_2 vssa   4.16f
-xcap7_3   ph7    bot7_3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=32 mult=32
+cplate7_2 bot7_2 vssa   4.32f
+xcap7_3   ph7    bot7_3 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=32 mult=32
 xsw7_3    bot7_3 band3  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=8 mult=8
 xhold7_3  bot7_3 band3  ph7   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate7_3 bot7_3 vssa   8.32f
-xcap7_4   ph7    bot7_4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=64 mult=64
+cplate7_3 bot7_3 vssa   8.64f
+xcap7_4   ph7    bot7_4 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=64 mult=64
 xsw7_4    bot7_4 band4  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=16 mult=16
 xhold7_4  bot7_4 band4  ph7   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate7_4 bot7_4 vssa   16.64f
-xcap7_5   ph7    bot7_5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=128 mult=128
+cplate7_4 bot7_4 vssa   17.28f
+xcap7_5   ph7    bot7_5 sky130_fd_pr__cap_mim_m3_1 w=1.03 l=1.03 m=128 mult=128
 xsw7_5    bot7_5 band5  vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  m=32 mult=32
 xhold7_5  bot7_5 band5  ph7   vring sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-cplate7_5 bot7_5 vssa   33.28f
+cplate7_5 bot7_5 vssa   34.56f
 
 .ends dco_core

@@ -17,7 +17,7 @@ xienp     enb    en     vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xienn     enb    en     vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5           ; drives the gates of xfeed
 xenap     ena    enb    vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5 mult=5           ; drives xcomp and xdump
 xenan     ena    enb    vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=5 mult=5           ; drives xcomp and xdump
-xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=250 mult=250     ; 14 mV drop at 3.6 mA at tt
+xfeed     vring  enb    feed  vdda  sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 m=250 mult=250     ; 15 mV drop at 3.9 mA at tt
 xdump     dump   ena    vssa  vssa  sky130_fd_pr__nfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58 ps=8.58 m=5 mult=5           ; stops the off cells while disabled
 * When feed drops from vdda to vring, the channel charge of xmain pulls gmain
 * about 80 mV low. xcomp returns about the same charge from the en edge, and
@@ -38,7 +38,7 @@ xrdio     nref   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.2
 xmsnk     pmain  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=10 mult=10         ; 100 uA into the main diode
 xmdio     pmain  pmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=50 mult=50         ; 2 uA a unit
 xfsnk     pfine  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; 50 uA into the DAC diode
-xfdio     pfine  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=51 mult=51         ; sets the LSB at 0.98 uA
+xfdio     pfine  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=38 mult=38         ; sets the LSB at 1.32 uA
 
 *------------------------------------------------------------------------------
 * Settling assist
@@ -55,7 +55,7 @@ xtinp     assist trip   vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 xtinn     assist trip   vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xaswt     pmain  assist asrc  vssa  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; assist switch, 1 mA
 xasnk     asrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=100 mult=100       ; 1 mA, ten times xmsnk
-xftrip    ftrip  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=102 mult=102       ; twice xfdio
+xftrip    ftrip  pfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=76 mult=76         ; twice xfdio
 xftsnk    ftrip  nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58 ps=2.58 m=5 mult=5           ; 50 uA, trips at half density
 xftinp    fassist ftrip vdda  vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
 xftinn    fassist ftrip vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   ; logic only
@@ -74,11 +74,11 @@ xfasnk    fsrc   nref   vssa  vssa  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.2
 * A change of vring, as at every band change, couples into the gates through
 * the sources' drain-gate capacitance, and the filter holds the error. With
 * the gate capacitance alone that left 350 ppm of drift over 2 us after a
-* band change at ss_cold, so xcmain and xcfine add 2.3 and 3.5 times the
+* band change at ss_cold, so xcmain and xcfine add 2.5 and 3.5 times the
 * gate area they load, which cuts the step and slows its decay.
 xrmain    pmain  gmain  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=14                                                                ; 103 kohm, about 15 us with xcmain
 xrfine    pfine  gfine  vssa  sky130_fd_pr__res_xhigh_po_0p35 l=100                                                               ; 740 kohm, about 30 us with xcfine
-xcmain    vdda   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=126 mult=126      ; 108 pF, 2.3 times the gate of xmain
+xcmain    vdda   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=126 mult=126      ; 108 pF, 2.5 times the gate of xmain
 xcfine    vdda   gfine  vdda  vdda  sky130_fd_pr__pfet_01v8 w=10   l=10   ad=2.9    as=2.9    pd=20.58 ps=20.58 m=35 mult=35        ; 30 pF, 3.5 times the cells' gates
 xbmain    gmain  bypass pmain vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
 xbfine    gfine  bypass pfine vssa  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58 ps=4.58                   ; filter bypass
@@ -101,7 +101,7 @@ xbybn     bypass rampb  vssa  vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 *------------------------------------------------------------------------------
 * Main current
 *------------------------------------------------------------------------------
-xmain     feed   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=1363 mult=1363     ; 2.7 mA, fine 0 at 73% of full scale
+xmain     feed   gmain  vdda  vdda  sky130_fd_pr__pfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58 ps=8.58 m=1300 mult=1300     ; 2.6 mA, fine 0 at 66% of full scale
 
 *------------------------------------------------------------------------------
 * Decode

@@ -351,6 +351,20 @@ typical corner unless a note says otherwise.
    ring. At tt, ss_hot and ss_cold the bench meets all six of its rows (runs
    ``dco4_tt``, ``dco3_ss_hot`` and ``dco4_ss_cold``).
 
+1.27 Range at ff_hot with the flat bias
+   Merged with the PTAT plus CTAT bias, the resized ring ran 0.994 GHz at
+   the top code at ss_cold and 0.409 GHz at the bottom code at ff_hot, with
+   the lowest band reaching only 0.418 GHz at fine 102 there (runs
+   i1_dco_CORNER, schematic, real loads). The flat bias still gives a unit
+   current 23% higher at ff_hot than at ss_cold, more than the ring's
+   tuning ratio absorbed. The main source now sets fine 0 at 66% of the
+   full-scale current instead of 73%, the full scale is 6% higher, and the
+   bank unit is 1.03 x 1.03 um. The top code then reaches 1.014 GHz at
+   ss_cold, and the lowest band 0.382 GHz at fine 0 and 0.393 GHz at fine
+   102 at ff_hot, with the top band step at most 4.6% (runs i3_dco_CORNER).
+   The wider fine span raises KDCO near 0.77 GHz to 176 to 223 kHz a code
+   and the largest LSB to 0.041% of f, above the 0.015% design aim.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
