@@ -365,6 +365,7 @@ typical corner unless a note says otherwise.
    The wider fine span raises KDCO near 0.77 GHz to 176 to 223 kHz a code
    and the largest LSB to 0.041% of f, above the 0.015% design aim.
 
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
@@ -2018,6 +2019,20 @@ typical corner unless a note says otherwise.
    correction ratio 0.945, agreement 6.25% and 4.31 mW, at band 17 with
    KDCO 95.8 kHz. No bench prints ``half_time_diff_pct`` yet.
 
+6.33 Settling run at ss_cold
+   With the redesigned ring the settling run at ss_cold has its band (band
+   3, fine 455 for 768.5 MHz), but its first samples read 30.5 steps off,
+   where tt reads 14.5 and ff_hot 13.5 with the same two-period offset at
+   loop close, and the loop did not lock in the run's 267 REF cycles (run
+   i5_loop_ss_cold, behavioural DCO and divider, 9.3 CPU minutes). The
+   aligned restart therefore lands two DCO periods later at ss_cold, close
+   to the end of the TDC's range. The cause was not traced. In the
+   ``signoff run`` of commit 5bf5b14 the first settling run at ss_cold
+   stopped advancing after 4.9 CPU minutes, with ngspice waiting on a lock
+   and no process on the machine running, and was stopped with a kill; the rerun
+   of the same deck (i5_loop_ss_cold) ran through. The loop bench's time-out
+   is now 45 minutes, so such a stop cannot hold CI for 100.
+
 
 7 Model
 -------
@@ -3150,3 +3165,13 @@ a lock flag that drops after it was first raised is a failure too.
    budget and ramps. Signoff takes no figure from a bench that exits
    non-zero, so its rows read "not measured" there, and the figures stand
    in the bench's log.
+
+7.56 Noise probe refused a recovered operating point
+   With the flat bias the noise tool's probe run at ff_cold printed
+   "Dynamic gmin stepping failed", then "True gmin stepping completed", and
+   ran on. The tool took the first line for a failure, so the DCO noise and
+   every jitter figure at ff_cold read failed, and the model bench gave no
+   row a value there (``signoff run`` of commit 5bf5b14). Only a failed
+   true gmin or source stepping, or an aborted run, now counts as a
+   failure. The model bench then met every model row at ff_cold (run
+   i4_model_ff_cold).

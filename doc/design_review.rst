@@ -13,8 +13,9 @@ and a PI loop filter in the logic. It runs from 1.8 V ±5% over -40 to 125 °C.
 The plan review raised twelve findings (R1 to R12). A second reading of the
 plan raised five further failing cases (C1 to C5), none of which had been
 simulated when they were written. The review of the first transistor loop
-raised rows D1 to D18 (section 3). This record keeps each one with its fix
-and the test or run that covers it.
+raised rows D1 to D18 (section 3), and the review after calibration, model
+and corners raised rows E1 to E9 (section 6). This record keeps each one
+with its fix and the test or run that covers it.
 
 2. Findings and Cases
 =====================
@@ -534,3 +535,109 @@ were formed from the integrator before its update, the nominal loop would
 close at 0.977 MHz with 2.03 dB of peaking and a 1.58 MHz noise bandwidth.
 ``tests/test_loop_gain.py`` accepts 0.65 to 1.35 MHz and less than 2.5 dB
 for either order.
+
+
+6. Review after Calibration, Model and Corners
+==============================================
+
+The loop with its calibration, real-number model and three-corner lock was
+reviewed by a fresh-clone CI run, a reading of the cells, benches, logic
+and model, a run of the ring at a fixed code for 1.5 µs, the timing netlist
+at the kit's slow-cold Liberty corner and the fractional testbench at new
+words. The locked limits gained the corners ``ss_cold`` and ``ff_hot``. The
+table below keeps each row with its fix and the test or run that covers it.
+Figures are schematic unless a row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - The ring ran +1566 ppm/°C at tt and +3390 ppm/°C at ss, 1.71 V and
+       -40 °C, because its constant-gm bias gives a PTAT current. No band
+       reached 0.8 GHz there, and about 48 °C of drift at tt ran the fine
+       code to its end in lock.
+     - The bias sums fingers from a PTAT core on xhigh_po and a CTAT core
+       (the Vgs of a weak-inversion NMOS on n diffusion), 16 of 32 from
+       each, so the ring drifts +7 to +147 ppm/°C over the five corners
+       (``dco`` bench runs i3_dco_CORNER).
+     - ``dco`` bench ``drift_ppm_per_c`` at five corners, project row
+       ``ring_drift`` (±400 ppm/°C). The model's temperature ramps
+       (``temp_ramp_lock_losses``, ``temp_ramp_band_searches``) print their
+       counts, a listed miss in ``signoff/pending`` until they read 0.
+   * - E2
+     - high
+     - The bottom plates of the open band units floated, were pumped below
+       ground and crept for microseconds, and the ring moved +2,800 ppm
+       over 1.35 µs after a band change.
+     - While a bit is open a minimum PMOS on its band bit ties each bottom
+       plate to its own phase, so the plate stays between 0 V and vring.
+       MOS capacitors on the DAC's filtered gates hold them when vring
+       moves with the band. The band_settle bench read 4.6 ppm at tt and
+       41 and 42 ppm at ss_cold and ss_hot (runs i1_bs_tt, i3_bs_ss_cold,
+       i3_bs_ss_hot).
+     - Project row ``band_settle`` (100 ppm, every corner) and its planted
+       fault ``band_plate_floating``. ``settle-transistor-frequency`` stays
+       pending until ``make loop-settle`` is run again on the new ring.
+   * - E3
+     - high
+     - The range rows read a ring loaded with 3 fF a phase.
+     - The ``dco`` bench, the noise tool and the model's fit load the ring
+       with four ``d2s_buffer`` inputs with their loads, the clock switch,
+       a stand-in for the divider's ckv gates and the real ``tdc``. The
+       core carries 0.27 fF a unit of bottom-plate estimate, and the ring
+       and its current were resized. The top code reaches 1.014 GHz at
+       ss_cold and the bottom code 0.382 GHz at ff_hot (runs
+       i3_dco_CORNER).
+     - ``range_low``, ``range_high``, ``band_overlap`` at five corners, and
+       the D18 rows ``top_band_reach`` and ``low_band_reach`` on the
+       schematic until the core is drawn.
+   * - E4
+     - high
+     - The settling run measured the 64 samples that set the lock flag, and
+       the behavioural DCO has no DAC dynamics.
+     - The settling run goes on for the 64 REF cycles after the flag and
+       measures those. The behavioural DCO's DAC step response and bypass
+       release are not built yet.
+     - ``lock_phase`` and ``lock_frequency`` at tt, ss_cold and ff_hot;
+       the behavioural DCO's dynamics are pending.
+   * - E5
+     - high
+     - The agreement row could not see a wrong model.
+     - Not built yet.
+     - ``agreement_half_time`` is pending.
+   * - E6
+     - medium
+     - Calibration state was not renewed when the frequency moved.
+     - Not built yet.
+     - Pending.
+   * - E7
+     - medium
+     - ``make corners-wide`` and the locked ``ff_hot`` corner gave
+       different step and spur figures, and every bench stopped at
+       ss_cold.
+     - The headers were the same. The step followed the fit (a band that
+       topped out below the stepped word) and the spur the older logic's
+       spacing correction (design note 7.52). Every bench now prints what
+       it measured where a search fails, and the benches serve a ring up
+       to about 1.7 GHz.
+     - Every block and model row at ss_cold and ff_hot in CI.
+   * - E8
+     - high
+     - The logic's half-cycle path misses at ``ss_n40C_1v60``.
+     - Not built yet. It comes with the flow script.
+     - ``flow_setup``, pending.
+   * - E9
+     - low
+     - The bias's pbias sink had 0.12 V across it at ss and 1.71 V.
+     - The sink now runs at low density with l = 4 and stays saturated,
+       with 0.06 V over its saturation voltage at ss_cold (scratch
+       operating-point runs). The bias deck settles within 842 ns at every
+       corner.
+     - ``bias`` deck at five corners, outside CI.

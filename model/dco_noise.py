@@ -417,8 +417,10 @@ def run_deck(rundir, name, text):
     returncode = os.waitstatus_to_exitcode(status)
     if returncode != 0:
         raise NoiseError(f"ngspice exited with {returncode} on {name}")
+    # A failed dynamic gmin step is only a warning: ngspice goes on to true
+    # gmin and source stepping, and says so when those fail too.
     if re.search(r"timestep too small|singular matrix|no such model|could not find|"
-                 r"simulation\(s\) aborted|gmin stepping failed|source stepping failed",
+                 r"simulation\(s\) aborted|true gmin stepping failed|source stepping failed",
                  output, re.I):
         raise NoiseError(f"ngspice reported a failure in {name}.log")
     return output

@@ -215,6 +215,23 @@ def test_ngspice_failure_is_caught(tmp_path, monkeypatch):
         dn.run_deck(str(tmp_path), "deck", "* deck\n.end\n")
 
 
+def test_recovered_gmin_step_is_no_failure(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Warning: Dynamic gmin stepping failed\n"
+                 "Note: True gmin stepping completed")
+    assert "completed" in dn.run_deck(str(tmp_path), "deck", "* deck\n.end\n")
+
+
+def test_failed_operating_point_is_caught(tmp_path, monkeypatch):
+    for index, text in enumerate(("Warning: True gmin stepping failed",
+                                  "Warning: source stepping failed",
+                                  "Error: simulation(s) aborted")):
+        folder = tmp_path / str(index)
+        folder.mkdir()
+        fake_ngspice(folder, monkeypatch, "Warning: Dynamic gmin stepping failed\n" + text)
+        with pytest.raises(dn.NoiseError):
+            dn.run_deck(str(tmp_path), "deck", "* deck\n.end\n")
+
+
 def test_ngspice_exit_code_is_caught(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "", code=1)
     with pytest.raises(dn.NoiseError):

@@ -38,61 +38,55 @@ logic reads drives a kit buffer input (`cells/semra_analog.spice`).
 ## 2 Results
 
 The table below gives the figures measured so far, each with the run that made it. All circuit
-figures are schematic (no block is drawn yet), at the typical corner unless noted; the loop-gain
-figures are model. "CI run" is the fresh-clone run of `.ci/run` on commit 3966381 (8 cores, empty
-HOME), whose `signoff run` made every bench at tt, ss_hot and ff_cold; other runs name their
-command. It took 24.8 minutes and 131.0 CPU minutes (`doc/ci_budget.rst`). The loop runs named `loop_*` came from `signoff sim signoff/semra.toml loop --corner CORNER
---out build/signoff/RUN` with the TDC cell before its revision (design note 4.11).
-The full list of rows not yet met is `signoff/pending`, which CI prints.
+figures are schematic (no block is drawn yet) and the loop-gain figures are model. Five figures in
+one cell are for tt, ss_hot, ss_cold, ff_cold and ff_hot, and three for tt, ss_cold and ff_hot.
+"Run S1" is `signoff run signoff/semra.toml` on commit 5bf5b14, which made every bench at the five
+corners, except that the model bench's ff_cold figures come from run i4_model_ff_cold (`signoff sim
+signoff/semra.toml model --corner ff_cold`), made after the noise tool's fix of design note 7.56.
+Other runs name their command. The full list of rows not yet met is `signoff/pending`, which CI
+prints.
 
 | Figure | Value | Limit | Run | Kind |
 |---|---|---|---|---|
-| DCO range, lowest / highest (tt) | 0.21 / 1.07 GHz | 0.4 / 0.8 GHz | `dco` bench | schematic, 3 fF per phase for the next stages |
-| DCO range, ss_hot / ff_cold | 0.17-0.97 / 0.28-1.18 GHz | 0.4 / 0.8 GHz | `dco` bench | schematic |
-| Least band overlap (tt, ss_hot, ff_cold) | 65, 54, 74% | 30% | `dco` bench | schematic |
-| KDCO near 0.77 GHz | 111 kHz per code | | `dco` bench | schematic |
-| Ring start from the common-mode state | 4.5 ns (9.7 ns at ss_hot) | 100 ns | `dco` bench | schematic |
-| Ring start from dco_en, bands 0 and 63 (tt, ss_hot, ff_cold) | 6.4, 10.2, 3.9 ns | 20 ns | `dco` bench | schematic |
-| Least fine span over the bands (tt, ss_hot, ff_cold) | 14.3, 10.9, 16.0% of f | 14% (design aim) | `dco` bench | schematic |
-| Largest fine LSB, slope at code 0 or 1023 (tt, ss_hot, ff_cold) | 0.018, 0.016, 0.020% of f | 0.015% (design aim) | `dco` bench | schematic |
-| Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer (tt, ss_hot, ff_cold) | 0.007, 0.009, 0.004% | 0.02% | `dco` bench | schematic |
-| DCO phase noise L(1 MHz) near 0.8 GHz (tt, ss_hot, ff_cold) | -98.3, -101.4, -96.8 dBc/Hz | -92 dBc/Hz (noise budget) | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
-| L(1 MHz) at tt by group: ring, main source, DAC, bias chain | -105.2, -104.7, -112.6, -101.0 dBc/Hz | | `model/dco_noise.py`, not in CI | schematic, estimate from .noise and the ISF |
-| DCO noise in the model fit at its 0.8 GHz band and code: L(1 MHz), white / flicker FM (tt, ss_hot, ff_cold) | -97.7, -100.4, -96.2 dBc/Hz; 67, 66, 56 Hz^2/Hz / 3.1e8, 1.6e8, 4.1e8 Hz^2 | | `model` bench (`model/dco_noise.py` in the fit), CI run | schematic, estimate from .noise and the ISF; the tool's ring runs 10% fast on its load stand-in |
-| Divider, wrong moduli 5 to 20 at 1.1 times the top DCO frequency, ckv from a d2s_buffer (1.085, 0.996, 1.18 GHz at tt, ss_hot, ff_cold) | 0 at every corner | 0 | `mmd` bench | schematic |
-| Divider, wrong periods across 7/8 and 15/16 | 0 at every corner | 0 | `mmd` bench | schematic |
-| TDC transfer errors near 0.81 GHz, real divider (tt, ss_hot, ff_cold) | 0, 0, 0 | 0 | `tdc` bench, CI run | schematic |
-| TDC DNL / INL of the phase steps, 36 time steps a period (tt, ss_hot, ff_cold) | 0.07 / 0.06, 0.04 / 0.05, 0.18 / 0.17 LSB, with up to about 0.2 LSB from the time step at ff_cold | | `tdc` bench, CI run | schematic |
-| TDC outputs after REF at the TDC, at the logic's buffers: latest (ss_hot), earliest (ff_cold) | 1.65 ns, 0.18 ns | | `tdc` bench, CI run | schematic |
-| TDC phase thresholds, largest nonlinearity at 72 time steps a period (tt, ss_hot, ff_cold) | 0.026, 0.044, 0.035 step | | `phase_thresholds` in `benches/tdc.py`, not in CI | schematic |
-| Bias reference current, settling | 10.0 uA, 0.64 us | 1 us | `bias` deck | schematic |
-| d2s_buffer duty at 0.8 GHz | 50.0% | 50 +- 2% | `d2s` deck | schematic |
-| clk_switch rise-fall skew, DCO path | 4 ps | 20 ps | `clk_switch` deck | schematic |
-| Power of the analog blocks in lock at 0.8 GHz (tt, ss_hot, ff_cold) | 3.15, 3.07, 3.29 mW | 22 mW (tt) | `loop` bench, step run, CI run | schematic |
-| Two-period phase step at 0.8 GHz, code change less the -16 it must give, samples after the step (tt, ss_hot, ff_cold) | 0, 0, 0 LSB; 12 at each | 1 LSB; 12 | `loop` bench, step run from a saved state, CI run | schematic |
-| Same step, DCO frequency change at the output buffer over the change the proportional gain asks for (tt, ss_hot, ff_cold) | 0.96, 0.99, 0.99 | 0.75 to 1.33 | `loop` bench, step run, CI run | schematic |
-| Same step with the fine bus reversed in the analog top (tt) | -7.41 | 0.75 to 1.33, must fail | `make loop-fault-fine`, not in CI (run loop_fault_fine_tt) | schematic, fine_dac before its gate filters |
-| Model against transistors after the step, largest error difference over the step (tt, ss_hot, ff_cold) | 6.25, 6.25, 6.25% | 20% | `loop` bench, step run and the model from the same start, CI run | model and schematic |
-| Settling run at N + F = 15.37: rms phase error over the 64 cycles that set the lock flag (tt, ss_hot, ff_cold) | 0.50, 0.52, 0.49 LSB | 1 LSB | `loop` bench, settling run, CI run | behavioural DCO and divider, the rest schematic |
-| Settling run: frequency error over the same cycles, lock flag (tt, ss_hot, ff_cold) | 133, 137, 111 ppm, 1 at each | 200 ppm, 1 | `loop` bench, settling run, frequency at the output buffer ahead of the clock switch, CI run | behavioural DCO and divider, the rest schematic |
-| Settling run: first phase error, lock flag after loop close (tt, ss_hot, ff_cold) | 14.5, 14.5, 13.5 LSB; 1.94, 1.92, 1.94 us | | `loop` bench, settling run, CI run | behavioural DCO and divider, the rest schematic |
-| Whole settling run on transistors at tt: first error, lock flag after loop close, rms error, frequency error | 16.5 LSB, 1.88 us, 0.655 LSB, 244.8 ppm (frequency missed, the tail of the pull-in, design note 6.30) | 1 LSB, 200 ppm | `make loop-settle`, not in CI (run loop_settle_tt of commit 7e01261, 34.7 CPU min) | schematic |
-| Behavioural settling run with the transistor run's waits (tt): first error, lock flag after loop close, rms error, frequency error | 15.5 LSB, 1.92 us, 0.541 LSB, 173.9 ppm; within 1 LSB of the transistor run at every sample | | `make loop-settle`, the same run | behavioural DCO and divider, the rest schematic |
-| Closed-loop bandwidth, peaking (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
-| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 (tt, ss_hot, ff_cold) | 0.98 to 1.01, 1.01 to 1.04, 1.02 to 1.03 MHz; 1.80 to 1.96 dB | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, CI run | model, fitted to schematic block runs |
-| Cold start, reset to lock, 0.4 to 0.8 GHz (tt, ss_hot, ff_cold) | 11.9 to 12.0, 11.9 to 12.0, 11.9 to 12.4 us | 25 us | `model` bench, CI run | model |
-| 5% word step: settling, shortest period over the new one (tt, ss_hot, ff_cold) | 1.24 to 1.58 us, 0.952 | 5 us, 0.9 | `model` bench, CI run | model |
-| Fractional spur at F = 1/64 (tt, ss_hot, ff_cold) | -38.1, -38.4, -39.0 dBc | -35 dBc | `model` bench, CI run | model |
-| Integer jitter at 0.8 GHz, fractional at 15.9 x REF (tt, ss_hot, ff_cold) | 7.43, 7.26, 7.31 ps; 10.2, 8.7, 10.8 ps; budget 7.1 ps at tt (TDC 6.0, DAC 2.6, DCO of which the bias chain 2.4) | 15 ps (tt), 50 ps (stretch) | `model` bench, `model/noise_budget.py`, CI run | model, estimate from simulated sensitivities and device noise (`model/dco_noise.py` in the fit) |
+| DCO range, lowest / highest | 0.250 / 1.172, 0.184 / 0.994, 0.169 / 1.014, 0.353 / 1.397, 0.382 / 1.349 GHz | 0.4 / 0.8 GHz | `dco` bench, run S1 | schematic, real next stages, 15 fF wire and 0.27 fF a bank unit of bottom-plate estimate |
+| Top band at fine 921, lowest band at fine 102 | 1.146 / 0.259, 0.974 / 0.190, 0.991 / 0.175, 1.366 / 0.366, 1.323 / 0.393 GHz | 0.8 / 0.4 GHz | `dco` bench, run S1 | schematic |
+| Least band overlap | 86, 82, 85, 89, 88% | 30% | `dco` bench, run S1 | schematic |
+| Tuning ratio, top band step | 4.69, 5.41, 6.02, 3.96, 3.54; 3.4, 4.3, 4.6, 2.6, 2.2% | 3.6, 5% (design aims) | `dco` bench, run S1 | schematic |
+| Least fine span, largest fine LSB | 25.8, 23.1, 28.2, 27.5, 22.0% of f; 0.035, 0.033, 0.041, 0.038, 0.030% of f | 14%, 0.015% (design aims) | `dco` bench, run S1 | schematic |
+| KDCO near 0.77 GHz | 203, 178, 223, 211, 176 kHz a code | | `dco` bench, run S1 | schematic |
+| Drift at the 0.8 GHz band, fine 512, over 20 C into the range | +90, +7, +147, +87, +132 ppm/C | +-400 ppm/C | `dco` bench, run S1 | schematic |
+| Band settling, largest change over 50 ns windows from 0.2 to 2 us after a band change | 3.0, 42.4, 40.7, 3.3, 6.3 ppm | 100 ppm | `band_settle` bench, run S1 | schematic |
+| Ring start from the common-mode state, from dco_en | 3.4 / 3.2, 5.9 / 5.3, 4.8 / 4.9, 2.1 / 2.3, 3.5 / 2.0 ns | 100 / 20 ns | `dco` bench, run S1 | schematic |
+| Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer | 0.003, 0.004, 0.003, 0.005, 0.001% | 0.02% | `dco` bench, run S1 | schematic |
+| DCO power near 0.8 GHz | 7.2, 6.1, 6.1, 8.7, 9.1 mW | | `dco` bench, run S1 | schematic |
+| Divider at 1.1 times the top frequency (1.30, 1.10, 1.13, 1.55, 1.49 GHz): wrong moduli 5 to 20, wrong periods across 7/8 and 15/16 | 0 and 0 at every corner, retiming margin 43.6 to 44.5% | 0 | `mmd` bench, run S1 | schematic |
+| TDC transfer errors near 0.81 GHz, real divider | 0 at every corner | 0 | `tdc` bench, run S1 | schematic |
+| TDC DNL / INL | 0.07 / 0.06, 0.13 / 0.07, 0.12 / 0.08, 0.11 / 0.09, 0.11 / 0.06 LSB | | `tdc` bench, run S1 | schematic |
+| TDC outputs after REF at the logic's buffers, latest / earliest | 1.30 / 0.24, 1.62 / 0.33, 1.66 / 0.33, 1.16 / 0.18, 1.19 / 0.21 ns | | `tdc` bench, run S1 | schematic |
+| Bias unit current, settling (tt, ss_hot, ss_cold, ff_cold, ff_hot) | 10.0, 9.0, 9.4, 11.4, 11.6 uA; at most 842 ns | 1 us | `bias` deck, runs biasrv_CORNER and biasrv2_CORNER, not in CI | schematic |
+| d2s_buffer duty at 0.8 GHz, ten mismatch samples | 49.7, 50.4, 49.3, 49.4, 49.9%; 47.9 to 51.9% over all corners | 50 +- 2% (design aim) | `d2s` deck, runs d2s_final_CORNER, not in CI | schematic |
+| Power of the analog blocks in lock at 0.8 GHz | 8.88, 7.70, 11.03 mW | 22 mW (tt) | `loop` bench, step run, run S1 | schematic |
+| Two-period phase step at 0.8 GHz, code change less the -16 it must give | 0, 0, 0 LSB | 1 LSB | `loop` bench, step run, run S1 | schematic |
+| Same step, DCO frequency change over the change the proportional gain asks for | 1.015, 1.033, 1.032 | 0.75 to 1.33 | `loop` bench, step run, run S1 | schematic |
+| Model against transistors after the step, largest error difference | 0.0, 106.25, 6.25% (ss_cold missed, and the bench's exit voids it) | 20% | `loop` bench, step run and the model, run S1 | model and schematic |
+| Settling run at N + F = 15.37: rms phase error and frequency error over the 64 cycles after the lock flag | 0.305 / 12.6 ppm at tt, 0.305 / 20.6 ppm at ff_hot; no lock at ss_cold (design note 6.33) | 1 LSB, 200 ppm | `loop` bench, settling run, run S1 and run i5_loop_ss_cold | behavioural DCO and divider, the rest schematic |
+| Settling run: first phase error, lock flag after loop close | 14.5 LSB, 1.92 us at tt; 13.5 LSB, 1.92 us at ff_hot; 30.5 LSB and no flag at ss_cold | | `loop` bench, settling run, run S1 and run i5_loop_ss_cold | behavioural DCO and divider, the rest schematic |
+| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 | 0.99 to 1.09 MHz; 1.75 to 2.00 dB over the five corners | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, run S1 | model, fitted to schematic block runs |
+| Cold start, reset to lock, 0.4 to 0.8 GHz | 11.9 to 12.5 us over the five corners | 25 us | `model` bench, run S1 | model |
+| 5% word step: settling, shortest period over the new one | 0.88 to 1.58 us, 0.952 | 5 us, 0.9 | `model` bench, run S1 | model |
+| Fractional spur at F = 1/64 | -38.5, -38.2, -37.2, -38.9, -38.3 dBc | -35 dBc | `model` bench, run S1 | model |
+| Integer jitter at 0.8 GHz; fractional at 15.9 x REF | 8.0, 7.6, 8.8, 6.2, 6.9 ps; 7.8, 7.6, 7.7, 7.4, 7.5 ps | 15 ps (tt), 50 ps (stretch) | `model` bench, run S1 | model, estimate from simulated sensitivities and device noise |
+| Noise budget at tt: TDC, DAC, rss; DCO L(1 MHz) at 0.8 GHz | 5.2, 4.1, 6.8 ps; -105.5, -105.9, -106.9, -106.7, -107.2 dBc/Hz | -92 dBc/Hz (budget) | `model` bench (`model/noise_budget.py`, `model/dco_noise.py` in the fit), run S1 | model, estimate from .noise and the ISF |
+| Temperature ramps to 125 C and to -40 C over 200 us after one calibration at 0.8 GHz: losses of lock, band searches | 0, 0 at every corner (fitted drift +82, +12, +170, +93, +124 ppm/C) | 0 (aim) | `model` bench, run S1 | model, linear drift law |
+| Closed-loop bandwidth, peaking at 110 kHz a code nominal (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
 | Fractional cold start at N = 8 and 15, F = 0.01 to 0.99, both divider latencies: raw code, lock after reset | 16 to 47, 11.9 to 12.5 us | 12 to 51, 25 us | `tb/tb_fractional.sv` | logic around the model package (latency 1) and the logic bench's model (latency 0) |
-| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock at N = 8 and 15 | F = 0.37: 0.026 to 0.030 / 0.027 step; F = 1/64: 0.006 to 0.009 / 0.045 to 0.060 step (six listed misses) | 0.015 step | `tb/tb_fractional.sv` (Verilator), CI run | logic around the model package and the typical fit |
+| TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock at N = 8 and 15 | F = 0.37: 0.026 to 0.030 / 0.027 step; F = 1/64: 0.006 to 0.009 / 0.045 to 0.060 step (six listed misses) | 0.015 step | `tb/tb_fractional.sv` (Verilator), run S1 | logic around the model package and the typical fit |
 | Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.53, +1.39, +3.73, +1.85, +6.72 ns | 0 | `make timing` (not in CI) | Yosys netlist, buffered by repair_design |
 | Logic cells, area before the flow | 21,238 cells, 155,842 um2 | | `make timing` (not in CI) | Yosys netlist |
-| Logic bench and datapath testbenches, with a 1 ms Hold under Verilator | 254 cases passed, failures = 0, 6 listed misses | 0 | `tb/run.sh`, CI run | logic |
-
+| Logic bench and datapath testbenches, with a 1 ms Hold under Verilator | 254 cases passed, failures = 0, 6 listed misses | 0 | `tb/run.sh`, run S1 | logic |
 
 ## 3 Using the repository
 
@@ -119,7 +113,7 @@ line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that 
 |---|---|
 | `cells/` | One SPICE subcircuit a block; `dco.spice`, `mmd.spice` and `semra_analog.spice` are parents |
 | `rtl/` | Synthesisable SystemVerilog of the logic, and the d_cosim wrapper `semra_cosim` |
-| `benches/` | ngspice decks and command benches (`loop.py`, `model.py`, `dco.py`, `tdc.py`, `mmd.py`) |
+| `benches/` | ngspice decks and command benches (`loop.py`, `model.py`, `dco.py`, `band_settle.py`, `tdc.py`, `mmd.py`) |
 | `model/` | Behavioural DCO and divider for the settling run, the real-number model package and its corner fit, the Python MASH, loop-gain model, noise budget and DCO noise measurement |
 | `tb/` | Logic testbenches (`tb/run.sh`) |
 | `flow/` | Synthesis and static timing script of the logic, and its SDC |
