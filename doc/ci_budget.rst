@@ -9,41 +9,24 @@ SEMRA CI time budget
 1 Budget
 --------
 
-CI runs ``signoff run`` on ``signoff/semra.toml``, which runs every bench at
-the three corners, about eight ngspice runs at a time, one thread each. CI
-must take at most 45 minutes on 8 cores and 180 CPU minutes in all, and no
-ngspice run may take more than 30 CPU minutes.
+CI runs ``signoff run`` on ``signoff/semra.toml``, which runs the block and
+model benches at the five corners and the loop bench at tt, ss_cold and
+ff_hot, about eight ngspice runs at a time, one thread each. CI must take at
+most 45 minutes on 8 cores and 240 CPU minutes in all, faults included, and
+no ngspice run may take more than 30 CPU minutes.
 
-The fresh-clone CI run of commit 3966381 (empty HOME, nothing else on the
-machine) took 24.8 minutes of wall time and 131.0 CPU minutes in all: spec
-check 17.4 minutes, faults check 6.2, the rest the build and ``tests/``.
-The longest single run, the settling run at ff_cold, took 10.4 CPU minutes.
-CI is within its budget on this machine.
+Run S1, ``signoff run signoff/semra.toml`` on commit 5bf5b14 in the working
+tree (build and ``tests/`` not included), took 31.3 minutes of wall time and
+124.5 CPU minutes: spec check 19.4 minutes, faults check 11.9. About 16
+minutes of its wall time went to the settling run at ss_cold, which stopped
+advancing after 4.9 CPU minutes and was stopped with a kill (design note
+6.33). The loop bench's time-out is now 45 minutes.
 
-The run of commit b274646, before the loop and model benches made their
-independent runs side by side (design notes 6.28 and 7.51), took 24.7
-minutes and 122.8 CPU minutes (spec check 17.2, faults 6.4), with two bench
-runs outside CI beside it for its last 7 minutes. In CI the side-by-side
-runs put more runs on the machine than it has cores, so they saved no wall
-time. The CPU time rose from 122.8 to 131.0 minutes, which lies within the
-spread between runs of one commit given below, so no cost of theirs was
-shown either way. They shorten a bench run alone, as while designing. The run of commit 7a8e266 took 27.8 and 149.3, because
-the two transistor runs of ``make loop-settle`` shared the machine for the
-first 14 minutes of its spec check. The run of commit 2aa53da, which
-changed only documents after commit 3966381 and had the machine to itself,
-took 32.9 minutes and 173.3 CPU minutes (spec check 24.1, faults 7.5). Every
-bench took about 35% more CPU time there than in the run of 3966381,
-including those whose simulations did not change, so the machine's own
-speed moves these figures by that much from run to run, and the budget is
-met with 4% to spare in the slowest run. All four printed the same figure
-for every row.
-
-The table below gives each bench's CPU minutes at each corner as the bench
-printed them in the run of commit 3966381, beside those of the run of
-commit 5c06e8e on the machine of the earlier runs. The benches did the same
-simulations in both, and that machine took 2.2 to 2.5 times the CPU time
-for each, so its CI took 54 to 60 minutes and 282 to 293 CPU minutes. All
-figures are schematic.
+The table below gives the CPU time that each bench printed at each corner in
+run S1, in minutes. The ``loop`` bench printed its fit, step and settling
+runs separately; at ss_cold its settling run came from run i5_loop_ss_cold.
+The ``model`` bench printed its fit and its whole run (``fit_cpu_min``,
+``cpu_min``).
 
 .. list-table::
    :header-rows: 1
@@ -51,48 +34,53 @@ figures are schematic.
    * - Bench
      - tt
      - ss_hot
+     - ss_cold
      - ff_cold
-     - Earlier machine (tt, ss_hot, ff_cold)
-   * - ``dco`` (192 points, two common-mode starts, two starts from en and
-       the logic-supply ripple case)
-     - 2.9
-     - 2.9
-     - 3.0
-     - 7.5, 7.4, 7.7
-   * - ``tdc`` (band search, calibration, 104-reference sweep with the real
-       divider and fill run, both from the calibration's state)
-     - 3.5
-     - 3.3
-     - 5.7
-     - 8.7, 8.7, 12.8
-   * - ``mmd`` (top DCO frequency, then moduli 5 to 20 and the crossing
-       sequence at 1.1 times it)
-     - 0.7
-     - 0.7
+     - ff_hot
+   * - ``dco`` (sweep with the real next stages, starts, drift)
+     - 5.3
+     - 4.8
+     - 5.3
+     - 6.9
+     - 5.1
+   * - ``band_settle``
+     - 4.0
+     - 3.8
+     - 4.0
+     - 4.9
+     - 4.1
+   * - ``tdc``
+     - 0.8
+     - 0.8
      - 0.9
-     - 2.1, 2.0, 2.6
-   * - ``model`` (fits with the DCO noise run, then 23 model runs)
-     - 6.1 (noise 1.1)
-     - 5.5 (noise 1.0)
-     - 6.9 (noise 0.8)
-     - 13.4, 12.4, 14.9
-   * - ``loop`` (fit, step run, behavioural settling run; section 2)
-     - 17.8 (2.0, 5.9, 9.9)
-     - 18.6 (3.8, 5.5, 9.2)
-     - 20.6 (3.2, 6.9, 10.4)
-     - 42.9, 44.5, 48.8
+     - 1.3
+     - 1.0
+   * - ``mmd``
+     - 0.25
+     - 0.23
+     - 0.24
+     - 0.30
+     - 0.25
+   * - ``model`` (fit, whole bench)
+     - 2.0, 2.0
+     - 1.9, 2.0
+     - 2.1, 2.1
+     - 1.8, not run
+     - 2.1, 2.1
+   * - ``loop`` (fit, step, settling)
+     - 0.7, 1.2, 3.7
+     - not run
+     - 0.8, 1.2, 9.3
+     - not run
+     - 0.8, 1.2, 7.0
 
-The benches sum to 99 CPU minutes, the loop bench alone to 57. The
-``bias``, ``d2s`` and ``clk_switch`` decks were not run, because no row
-uses them. The ``logic`` bench (``tb/run.sh``, Icarus and Verilator) took
-4.0 CPU minutes in a run of its own beside one other, and its planted fault
-reruns it. The ``model`` bench runs once more at each corner for the
-model-row fault, about 18 CPU minutes. The plan's shares are dco 4, tdc 5,
-mmd 1, model 8 and loop 15 CPU minutes a corner, and logic 3, so the loop
-bench alone stays above its share. The spec check's wall time is set by the
-loop bench: its fit, then the settling run, with the step run's fit and the
-step run beside it. The faults check comes after it and is set by the three
-model runs.
+The faults check reran the ``model`` bench at five corners for
+``tdc_sampler_phase``, the ``band_settle`` bench at five corners for
+``band_plate_floating`` and the ``logic`` bench once.
+
+The three-corner CI of the earlier ring, the fresh-clone run of commit
+3966381, took 24.8 minutes and 131.0 CPU minutes, and six such runs spread
+from 122.8 to 173.3 CPU minutes with the host's speed.
 
 2 The loop bench
 ----------------
