@@ -2025,8 +2025,10 @@ typical corner unless a note says otherwise.
    where tt reads 14.5 and ff_hot 13.5 with the same two-period offset at
    loop close, and the loop did not lock in the run's 267 REF cycles (run
    i5_loop_ss_cold, behavioural DCO and divider, 9.3 CPU minutes). The
-   aligned restart therefore lands two DCO periods later at ss_cold, close
-   to the end of the TDC's range. The cause was not traced. In the
+   restart lands two DCO periods later there, close to the end of the TDC's
+   range. The transistor step run at ss_cold starts where tt's does (first
+   error -16.5 against -17.5 steps, run S1), so the shift comes from the
+   behavioural DCO or divider at ss_cold. The cause was not traced. In the
    ``signoff run`` of commit 5bf5b14 the first settling run at ss_cold
    stopped advancing after 4.9 CPU minutes, with ngspice waiting on a lock
    and no process on the machine running, and was stopped with a kill; the rerun
