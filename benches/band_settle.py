@@ -2,6 +2,7 @@
 #-------------------------------------------------------------------------------
 # band_settle.py  DCO frequency settling after a band change
 #-------------------------------------------------------------------------------
+import importlib.util
 import os
 import re
 import resource
@@ -13,6 +14,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The ring's next stages and its crossing finder are the dco bench's own
+_SPEC = importlib.util.spec_from_file_location("dco_bench", ROOT / "benches" / "dco.py")
+DCO = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(DCO)
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -72,35 +78,6 @@ def read_wave(path):
     return times, values
 
 
-def rising_crossings(times, values):
-    """Upward zero crossings, each from a cubic through the four nearest points."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
-    index = index[(index >= 1) & (index + 2 < values.size)]
-    low, high = times[index], times[index + 1]
-    found = low - values[index] * (high - low) / (values[index + 1] - values[index])
-    nodes = [times[index + k] for k in (-1, 0, 1, 2)]
-    heights = [values[index + k] for k in (-1, 0, 1, 2)]
-    for _ in range(4):
-        value = np.zeros_like(found)
-        slope = np.zeros_like(found)
-        for j in range(4):
-            basis = np.ones_like(found)
-            derivative = np.zeros_like(found)
-            for m in range(4):
-                if m == j:
-                    continue
-                scale = nodes[j] - nodes[m]
-                derivative = derivative * (found - nodes[m]) / scale + basis / scale
-                basis = basis * (found - nodes[m]) / scale
-            value += heights[j] * basis
-            slope += heights[j] * derivative
-        step = np.where(slope > 0, value / np.where(slope > 0, slope, 1.0), 0.0)
-        found = np.clip(found - step, low, high)
-    return found
-
-
 def window_frequencies(crossings, start, stop, width=WINDOW):
     """Mean frequency in each whole window from start to stop, and the window centres."""
     crossings = np.asarray(crossings, dtype=float)
@@ -151,26 +128,16 @@ def fixture(header, netlist):
     phases = " ".join(f"ph{i}" for i in range(8))
     bands = " ".join(f"band{k}" for k in range(6))
     fines = " ".join(f"fine{k}" for k in range(10))
-    outputs = " ".join(f"tq{k}" for k in range(16))
     rows = [f".include {header}", f".include {KIT_CELLS}", f".include {netlist}",
             f".include {ROOT / 'cells/dco.spice'}", "",
             "vsup    vdda  0 {vdd}", "vss     vssa  0 0"]
-    for name, level in (("bias_en", "{vdd}"), ("dco_en", "{vdd}"), ("ref", "0"), ("fdiv", "0")):
+    for name, level in (("bias_en", "{vdd}"), ("dco_en", "{vdd}")):
         rows += [f"v{name} {name}_s 0 {level}", f"r{name} {name}_s {name} {SOURCE_OHMS}"]
     rows += [
         "xbias   vdda vssa bias_en pbias nbias bias",
         f"xdco    vdda vssa pbias dco_en {bands} {fines} {phases} dco",
-        "xd2s_out  vdda vssa ph0 ph4 clk_v  d2s_buffer",
-        "xd2s_ckv  vdda vssa ph2 ph6 ckv    d2s_buffer",
-        "xd2s_dum1 vdda vssa ph1 ph5 dummy1 d2s_buffer",
-        "xd2s_dum3 vdda vssa ph3 ph7 dummy3 d2s_buffer",
-        "xload_v clk_v  vssa vssa vdda vdda clk_v_x  sky130_fd_sc_hd__inv_2",
-        "xload_c ckv    vssa vssa vdda vdda ckv_x    sky130_fd_sc_hd__inv_2",
-        "xload_1 dummy1 vssa vssa vdda vdda dummy1_x sky130_fd_sc_hd__inv_2",
-        "xload_3 dummy3 vssa vssa vdda vdda dummy3_x sky130_fd_sc_hd__inv_2",
-        f"xtdc    vdda vssa {phases} ref fdiv {outputs} tdc",
     ]
-    return rows
+    return rows + DCO.ring_loads()
 
 
 def bit_sources(segments, vdd):
@@ -356,7 +323,7 @@ def main():
     if bypassed:
         raise BenchError("the DAC gate filters were bypassed during the run")
     times, values = read_wave(wave)
-    figures = settle_figures(rising_crossings(times, values), CHANGE)
+    figures = settle_figures(DCO.rising_crossings(times, values), CHANGE)
     wave.unlink()
 
     own = time.process_time() - started

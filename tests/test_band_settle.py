@@ -68,7 +68,7 @@ def test_step_reads_its_size():
 def test_crossings_from_sampled_wave():
     times = edges(drift_ppm_per_us=50.0)
     grid, values = wave(times)
-    found = settle.rising_crossings(grid, values)
+    found = settle.DCO.rising_crossings(grid, values)
     out = settle.settle_figures(found, CHANGE)
     assert out["band_settle_drift_ppm_per_us"] == pytest.approx(50.0, rel=0.02)
 
