@@ -165,8 +165,10 @@ def ngspice(deck_text, name, folder, stops=0):
 
 def run_failed(text, returncode, stops):
     lower = text.lower()
+    # libvvp runs once a process, so a second transient leaves the Icarus
+    # divider with no ports and fdiv low, and ngspice goes on regardless
     failed = ("unable to open input file", "timestep too small", "no such model", "could not find",
-              "source stepping failed")
+              "source stepping failed", "can not be reused", "mismatched xspice/co-simulator")
     met = lower.count("condition met: stop")
     interrupted = lower.count("simulation interrupted")
     iteration_limit = lower.count("too many iterations without convergence")
@@ -1133,12 +1135,16 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
               f"stop when v(lock_a) > {env['vdd'] / 2}",
               "run",
               "let locked_at = time[length(time)-1]",
+              # A resume after the run has reached its end starts the whole
+              # transient again, with the Icarus divider dead (see run_failed).
+              f"if locked_at < {t_max - T_REF:.4e}",
               # the last word of the window after the flag is read HOLD_CYCLES + 2 edges on
               f"let end_at = locked_at + {(HOLD_CYCLES + 2.5) * T_REF:.4e}",
               'set end_text = "$&end_at"',
               "delete all",
               "stop when time > $end_text",
               "resume",
+              "end",
               f"eprvcd {RECORD} > settle.vcd",
               "wrdata settle_clk_v.txt v(xa.clk_v)",
               ".endc", ".end"]

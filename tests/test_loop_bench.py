@@ -176,6 +176,8 @@ def test_run_failed_counts_stops():
     assert loop.run_failed("all fine\n", 1, 0)
     assert not loop.run_failed("all fine\n", 0, 0)
     assert loop.run_failed("Warning: source stepping failed\n", 0, 0)
+    assert loop.run_failed("This VVP simulation has already run and can not be reused\n", 0, 2)
+    assert loop.run_failed("Warning: mismatched XSPICE/co-simulator input counts: 11/0.\n", 0, 2)
 
 
 def test_warm_straps_bit_order():
