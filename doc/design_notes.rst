@@ -2033,6 +2033,87 @@ typical corner unless a note says otherwise.
    of the same deck (i5_loop_ss_cold) ran through. The loop bench's time-out
    is now 45 minutes, so such a stop cannot hold CI for 100.
 
+6.34 Settling run restarted after its end
+   The two extra periods of note 6.33 came from the bench, not from the
+   behavioural DCO or divider. The settling run stops on the lock flag and
+   then resumes for the lock window. When the flag never rises, the first
+   transient runs to its end, and the resume starts the whole transient
+   again. libvvp runs once a process, so in the second transient the Icarus
+   divider had no ports and fdiv stayed low. The log said "This VVP
+   simulation has already run and can not be reused", and the bench read the
+   second transient's samples. The log of i5_loop_ss_cold holds both
+   messages.
+
+   Copies of the i5_loop_ss_cold deck cut to 0.42 us showed this. With the
+   resume (runs orig_sscold and origsave) the second transient had no fdiv
+   edge and the first used sample read 30.5 steps, as in i5_loop_ss_cold.
+   With one transient (runs base_sscold and base_sscold2) the first divider
+   edge came 14 CKV edges after the release (m of 11 plus 3), and the first
+   used sample read 14.5 steps, as at tt. One more copy (run orig2) stopped
+   at the start of its second transient after 25 CPU s, with its three
+   threads waiting on condition variables in ivlng. That is the stop of note
+   6.33.
+
+   A transistor divider deck at ss_cold and tt (run mmdstart, CKV at 768.5
+   MHz, m of 15, releases at eight phases an eighth of a period apart, tt at
+   1.8 V and 27 C) gave the first fdiv m + 3 edges after the release at
+   every phase. fdiv rose 0.396 ns (ss_cold) and 0.333 ns (tt) after its CKV
+   edge and stayed high 1.85 and 1.70 ns. The model's start_edges of 3
+   therefore holds at ss_cold. Its tdelay of 0.2 ns and its two periods high
+   differ, but a tdelay of 0.396 ns or one period high (runs tdelay_sscold,
+   width1_sscold) changed no code and no flag, so both stay.
+
+   The bench now resumes only a run that stopped on the flag, and a log with
+   either Icarus message fails the run. Both settling runs below are
+   behavioural, with the short waits.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt (settle_tt)
+        - ss_cold (settle_ss_cold)
+      * - Band, fine code, KDCO
+        - 9, 480, 205.4 kHz
+        - 3, 455, 225.2 kHz
+      * - initial_phase_error_lsb
+        - 14.539
+        - 14.539
+      * - lock_flag
+        - 1
+        - 0
+      * - lock_time_us
+        - 1.92
+        - none
+      * - phase_error_lsb
+        - 0.305
+        - none
+      * - freq_error_ppm
+        - 12.604
+        - none
+      * - Settling run, CPU minutes
+        - 3.17
+        - 4.69
+
+   At ss_cold the loop still does not lock. From the second sample after
+   each release the TDC's early flag is high, so lol_event closes the loop
+   again every ten REF cycles, through the whole run. A copy saving the
+   TDC's flag nodes (run tdcnodes) shows the cause. The first-clear-over
+   node zd rose after the first clear and had not fallen by the end of the
+   copy at 150 ns. The precharge pulse (pz_n low for 175 ps) begins while z1
+   is still high and the sampled fdiv holds fdv_n or fdv_h high, so zd_n is
+   pulled down through the series pair until z1 falls 90 ps into the pulse.
+   The remaining 80 ps do not restore zd_n at -40 C, and each later clear
+   then sets the second-clear node. The same deck at 27 C (run t27_ss)
+   raised no early flag in its 0.25 us. At -40 C and 1.8 V (run v18_ss) the
+   flag rose two samples later. Phases swinging to 1.71 V or with edges of
+   0.3 periods (runs swing171_sscold, edge03_sscold) did not change it. The
+   fault lies in the TDC's flag circuit at ss_cold, which the transistor
+   settling run uses as well. That run has not been made at ss_cold. The
+   behavioural runs of note 6.24 and the 13.37 trial of note 6.32 ran to
+   their ends too and may have met the same restart. Their logs were not
+   checked.
+
 
 7 Model
 -------

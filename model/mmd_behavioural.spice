@@ -17,6 +17,12 @@
 * .vvp does not stop ngspice. The run completes with fdiv held low, and the
 * log only says "Unable to open input file".
 *
+* libvvp also runs only once a process. A second transient in the same
+* ngspice, which a resume after the end of a run starts, leaves the model
+* with no ports and fdiv low, and the log says "This VVP simulation has
+* already run and can not be reused". That restart can also hang ngspice
+* with every thread waiting on a lock.
+*
 * Each d_cosim instance in a deck needs its own irreversible value, because
 * ngspice 45 crashes on a duplicate. cosim_order defaults to 2 and leaves 1 to
 * the logic. A Verilator build cannot replace Icarus here, because every
