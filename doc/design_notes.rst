@@ -2097,22 +2097,23 @@ typical corner unless a note says otherwise.
 
    At ss_cold the loop still does not lock. From the second sample after
    each release the TDC's early flag is high, so lol_event closes the loop
-   again every ten REF cycles, through the whole run. A copy saving the
-   TDC's flag nodes (run tdcnodes) shows the cause. The first-clear-over
-   node zd rose after the first clear and had not fallen by the end of the
-   copy at 150 ns. The precharge pulse (pz_n low for 175 ps) begins while z1
-   is still high and the sampled fdiv holds fdv_n or fdv_h high, so zd_n is
-   pulled down through the series pair until z1 falls 90 ps into the pulse.
-   The remaining 80 ps do not restore zd_n at -40 C, and each later clear
-   then sets the second-clear node. The same deck at 27 C (run t27_ss)
-   raised no early flag in its 0.25 us. At -40 C and 1.8 V (run v18_ss) the
-   flag rose two samples later. Phases swinging to 1.71 V or with edges of
-   0.3 periods (runs swing171_sscold, edge03_sscold) did not change it. The
-   fault lies in the TDC's flag circuit at ss_cold, which the transistor
-   settling run uses as well. That run has not been made at ss_cold. The
-   behavioural runs of note 6.24 and the 13.37 trial of note 6.32 ran to
-   their ends too and may have met the same restart. Their logs were not
-   checked.
+   again every ten REF cycles, through the whole run. Copies of the settling
+   decks saving the TDC's flag nodes to 160 ns (runs zdn_sscold and zdn_tt)
+   show the cause. The precharge pulse (pz_n low) lasts 175 ps at ss_cold
+   and 147 ps at tt, and it begins while z1 is still high, with the sampled
+   fdiv holding fdv_n or fdv_h high, so the pull-down of zd_n through z1 and
+   the parallel pair stays on until z1 falls, 92 ps into the pulse at
+   ss_cold and 69 ps at tt. In the pulse zd_n reached 1.33 V at tt but only
+   0.56 to 0.64 V at ss_cold. The first-clear-over node zd therefore stayed
+   high after the first clear, and each later clear set the second-clear
+   node. At 27 C with the ss models and 1.71 V (run t27_ss, 0.25 us) no
+   early flag rose, and at -40 C and 1.8 V (run v18_ss) it rose two samples
+   later. Phases swinging to 1.71 V or with edges of 0.3 periods (runs
+   swing171_sscold, edge03_sscold) did not change it. The fault lies in the
+   TDC's flag circuit at ss_cold, which the transistor settling run uses as
+   well. That run has not been made at ss_cold. The behavioural runs of note
+   6.24 and the 13.37 trial of note 6.32 ran to their ends too and may have
+   met the same restart. Their logs were not checked.
 
 
 7 Model
