@@ -2028,7 +2028,7 @@ typical corner unless a note says otherwise.
    restart lands two DCO periods later there, close to the end of the TDC's
    range. The transistor step run at ss_cold starts where tt's does (first
    error -16.5 against -17.5 steps, run S1), so the shift comes from the
-   behavioural DCO or divider at ss_cold. The cause was not traced. In the
+   behavioural DCO or divider at ss_cold. Note 6.34 gives the cause. In the
    ``signoff run`` of commit 5bf5b14 the first settling run at ss_cold
    stopped advancing after 4.9 CPU minutes, with ngspice waiting on a lock
    and no process on the machine running, and was stopped with a kill; the rerun

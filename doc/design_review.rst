@@ -624,10 +624,13 @@ Figures are schematic unless a row says model.
        ss_cold.
      - The headers were the same. The step followed the fit (a band that
        topped out below the stepped word) and the spur the older logic's
-       spacing correction (design note 7.52). Every bench now prints what
-       it measured where a search fails, and the benches serve a ring up
+       spacing correction (design note 7.52). Every bench now prints in
+       its log what it measured where a search fails, but exits non-zero,
+       so signoff takes none of it (pending). The benches serve a ring up
        to about 1.7 GHz.
-     - Every block and model row at ss_cold and ff_hot in CI.
+     - Every block and model row at ss_cold and ff_hot in CI. The loop
+       rows at ss_cold are pending, because the TDC raises a false early
+       flag at -40 °C (design note 6.34).
    * - E8
      - high
      - The logic's half-cycle path misses at ``ss_n40C_1v60``.

@@ -69,8 +69,8 @@ prints.
 | Two-period phase step at 0.8 GHz, code change less the -16 it must give | 0, 0, 0 LSB | 1 LSB | `loop` bench, step run, run S1 | schematic |
 | Same step, DCO frequency change over the change the proportional gain asks for | 1.015, 1.033, 1.032 | 0.75 to 1.33 | `loop` bench, step run, run S1 | schematic |
 | Model against transistors after the step, largest error difference | 0.0, 106.25, 6.25% (ss_cold missed, and the bench's exit voids it) | 20% | `loop` bench, step run and the model, run S1 | model and schematic |
-| Settling run at N + F = 15.37: rms phase error and frequency error over the 64 cycles after the lock flag | 0.305 / 12.6 ppm at tt, 0.305 / 20.6 ppm at ff_hot; no lock at ss_cold (design note 6.33) | 1 LSB, 200 ppm | `loop` bench, settling run, run S1 and run i5_loop_ss_cold | behavioural DCO and divider, the rest schematic |
-| Settling run: first phase error, lock flag after loop close | 14.5 LSB, 1.92 us at tt; 13.5 LSB, 1.92 us at ff_hot; 30.5 LSB and no flag at ss_cold | | `loop` bench, settling run, run S1 and run i5_loop_ss_cold | behavioural DCO and divider, the rest schematic |
+| Settling run at N + F = 15.37: rms phase error and frequency error over the 64 cycles after the lock flag | 0.305 / 12.6 ppm at tt, 0.305 / 20.6 ppm at ff_hot; no lock at ss_cold (design note 6.34) | 1 LSB, 200 ppm | `loop` bench, settling run, run S1 and run settle_ss_cold | behavioural DCO and divider, the rest schematic |
+| Settling run: first phase error, lock flag after loop close | 14.5 LSB, 1.92 us at tt; 13.5 LSB, 1.92 us at ff_hot; 14.5 LSB and no flag at ss_cold, where the TDC raises a false early flag (design note 6.34) | | `loop` bench, settling run, run S1 and run settle_ss_cold | behavioural DCO and divider, the rest schematic |
 | Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 | 0.99 to 1.09 MHz; 1.75 to 2.00 dB over the five corners | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, run S1 | model, fitted to schematic block runs |
 | Cold start, reset to lock, 0.4 to 0.8 GHz | 11.9 to 12.5 us over the five corners | 25 us | `model` bench, run S1 | model |
 | 5% word step: settling, shortest period over the new one | 0.88 to 1.58 us, 0.952 | 5 us, 0.9 | `model` bench, run S1 | model |
