@@ -3259,3 +3259,13 @@ a lock flag that drops after it was first raised is a failure too.
    true gmin or source stepping, or an aborted run, now counts as a
    failure. The model bench then met every model row at ff_cold (run
    i4_model_ff_cold).
+
+7.57 A code that no sample hits
+   With the redesigned ring, the planted sampler fault leaves one TDC code
+   at ff_cold narrower than the fit's sample spacing of 0.125 step, so the
+   decoded phase went from 0 to 2 and the fit refused the TDC. The model
+   bench then gave no figure at ff_cold, the spur row read "no value"
+   rather than a failure, and the faults check counted the fault as not
+   caught (fresh-clone CI of commit 7eb5497). The fit now shares such a gap
+   evenly among the skipped phases, because the code is real and narrower
+   than the spacing. A backward step or a phase entered twice still fails.

@@ -450,7 +450,9 @@ def thresholds_from(subs, phases):
 
     subs are sample positions in codes within one period (0 to 8), phases the
     decoded phase at each. The threshold lies midway between the last sample
-    of phase p - 1 and the first of phase p, in sorted order.
+    of phase p - 1 and the first of phase p, in sorted order. A phase that
+    no sample hits, as a faulty sampler can make it, is a code narrower than
+    the sample spacing, so the gap is shared evenly among the skipped phases.
     """
     order = np.argsort(subs)
     subs, phases = np.asarray(subs)[order], np.asarray(phases)[order]
@@ -459,10 +461,13 @@ def thresholds_from(subs, phases):
     found = {}
     for k in range(len(subs) - 1):
         if phases[k + 1] != phases[k]:
-            if phases[k + 1] != (phases[k] + 1) % 8 or phases[k + 1] in found:
+            step = int(phases[k + 1] - phases[k]) % 8
+            entered = [int(phases[k] + q) % 8 for q in range(1, step + 1)]
+            if step > 3 or any(phase in found for phase in entered):
                 raise CornerError(f"phase goes from {phases[k]} to {phases[k + 1]} near "
                                   f"{subs[k]:.2f} codes")
-            found[int(phases[k + 1])] = ((subs[k] + subs[k + 1]) / 2) % 8.0
+            for q, phase in enumerate(entered, start=1):
+                found[phase] = (subs[k] + q * (subs[k + 1] - subs[k]) / (step + 1)) % 8.0
     if sorted(found) != list(range(8)):
         raise CornerError(f"transitions found into phases {sorted(found)} only")
     raw = np.array([found[p] for p in range(8)])

@@ -33,12 +33,25 @@ def test_thresholds_recovered_from_a_vernier():
     assert np.allclose(found, TRUE_THRESHOLDS, atol=0.0625)
 
 
-def test_thresholds_reject_a_skipped_or_missing_phase():
+def test_thresholds_of_a_code_no_sample_hits():
     subs = np.arange(64) * 0.125
     phases = [phase_at(s, TRUE_THRESHOLDS) for s in subs]
-    broken = [2 if p == 1 else p for p in phases]
+    narrow = [2 if p == 1 else p for p in phases]
+    found = fit_corner.thresholds_from(subs, narrow)
+    # phase 0 ends at 7.375, and the samples of phase 1 now read 2 from 7.5
+    last_zero, first_two = 7.375, 7.5
+    expected = (last_zero + np.array([1, 2]) * (first_two - last_zero) / 3) % 8
+    assert np.allclose(np.array([found[1], found[2]]) % 8, expected)
+    assert np.isclose(found[2] - found[1], (first_two - last_zero) / 3)
+    assert np.all(np.diff(found) > 0)
+
+
+def test_thresholds_reject_a_backward_or_missing_phase():
+    subs = np.arange(64) * 0.125
+    phases = [phase_at(s, TRUE_THRESHOLDS) for s in subs]
+    backward = [5 if p == 1 else p for p in phases]
     with pytest.raises(fit_corner.CornerError):
-        fit_corner.thresholds_from(subs, broken)
+        fit_corner.thresholds_from(subs, backward)
     with pytest.raises(fit_corner.CornerError):
         fit_corner.thresholds_from(subs[:30], phases[:30])
 
