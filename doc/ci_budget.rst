@@ -22,6 +22,14 @@ minutes of its wall time went to the settling run at ss_cold, which stopped
 advancing after 4.9 CPU minutes and was stopped with a kill (design note
 6.33). The loop bench's time-out is now 45 minutes.
 
+The fresh-clone run of ``.ci/run`` on commit 909b486 (empty HOME, nothing
+else on the machine) took 29.0 minutes of wall time and 135.8 CPU minutes in
+all: spec check 14.7 minutes, faults check 13.2, the rest the build and
+``tests/``. It ended SIGNOFF OPEN with every failing row on the pending list
+and the three faults caught. The fresh-clone run of commit 7eb5497 took
+28.5 minutes and 123.2 CPU minutes, with two to four bench runs outside CI
+beside it for part of the time. Both are within the budget on this machine.
+
 The table below gives the CPU time that each bench printed at each corner in
 run S1, in minutes. The ``loop`` bench printed its fit, step and settling
 runs separately; at ss_cold its settling run came from run i5_loop_ss_cold.

@@ -55,7 +55,7 @@ prints.
 | Least fine span, largest fine LSB | 25.8, 23.1, 28.2, 27.5, 22.0% of f; 0.035, 0.033, 0.041, 0.038, 0.030% of f | 14%, 0.015% (design aims) | `dco` bench, run S1 | schematic |
 | KDCO near 0.77 GHz | 203, 178, 223, 211, 176 kHz a code | | `dco` bench, run S1 | schematic |
 | Drift at the 0.8 GHz band, fine 512, over 20 C into the range | +90, +7, +147, +87, +132 ppm/C | +-400 ppm/C | `dco` bench, run S1 | schematic |
-| Band settling, largest change over 50 ns windows from 0.2 to 2 us after a band change | 3.0, 42.4, 40.7, 3.3, 6.3 ppm | 100 ppm | `band_settle` bench, run S1 | schematic |
+| Band settling, largest change over 50 ns windows from 0.2 to 2 us after a band change | 10.6, 40.0, 31.6, 3.9, 16.7 ppm | 100 ppm | `band_settle` bench, fresh-clone CI of commit 909b486, with the `dco` bench's ring loads | schematic |
 | Ring start from the common-mode state, from dco_en | 3.4 / 3.2, 5.9 / 5.3, 4.8 / 4.9, 2.1 / 2.3, 3.5 / 2.0 ns | 100 / 20 ns | `dco` bench, run S1 | schematic |
 | Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer | 0.003, 0.004, 0.003, 0.005, 0.001% | 0.02% | `dco` bench, run S1 | schematic |
 | DCO power near 0.8 GHz | 7.2, 6.1, 6.1, 8.7, 9.1 mW | | `dco` bench, run S1 | schematic |
