@@ -13,6 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
+# The folder leaves the path again after the import, because benches/model.py
+# would hide the model package from a test or tool that loads this file.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figure_lines  # noqa: E402
+del sys.path[0]
+
 BANDS = 64
 CODES = (0, 512, 1023)
 GROUP = 4
@@ -80,13 +86,16 @@ MMD_INPUT_N = 6.0
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
+class BenchError(Exception):
+    pass
+
+
+class RunError(BenchError, figure_lines.RunFailure):
+    pass
+
+
 def log(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def fail(text):
-    log("dco bench: " + text)
-    sys.exit(1)
 
 
 #-------------------------------------------------------------------------------
@@ -284,7 +293,7 @@ def supply(header):
     with open(header) as handle:
         match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", handle.read(), re.M | re.I)
     if not match:
-        fail("the supply is neither in SIGNOFF_VDD nor in the header")
+        raise BenchError("the supply is neither in SIGNOFF_VDD nor in the header")
     return float(match.group(1))
 
 
@@ -294,7 +303,7 @@ def temperature(header):
     with open(header) as handle:
         match = re.search(r"^\.temp\s+(-?[0-9.]+)", handle.read(), re.M | re.I)
     if not match:
-        fail("the temperature is neither in SIGNOFF_TEMP nor in the header")
+        raise BenchError("the temperature is neither in SIGNOFF_TEMP nor in the header")
     return float(match.group(1))
 
 
@@ -317,10 +326,10 @@ def run_deck(rundir, name, text):
     with open(os.path.join(rundir, name + ".log"), "w") as handle:
         handle.write(output)
     if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode} on {name}")
+        raise RunError(f"ngspice exited with {result.returncode} on {name}")
     if re.search(r"timestep too small|singular matrix|no such model|could not find",
                  output, re.I):
-        fail(f"ngspice reported a simulation failure in {name}.log")
+        raise RunError(f"ngspice reported a simulation failure in {name}.log")
     return output
 
 
@@ -486,7 +495,7 @@ def cm_start(rundir, base, band, code, reference, vdd):
         run_deck(rundir, tag, cm_deck(base, band, code, high, stop, tmax, vdd))
         wave = read_pairs(os.path.join(rundir, "cm_wave.txt"))
         if wave is None:
-            fail(f"{tag}: cm_wave.txt is missing or garbled")
+            raise RunError(f"{tag}: cm_wave.txt is missing or garbled")
         start = swing_start(wave, target)
         if start is not None:
             return start
@@ -504,7 +513,7 @@ def enable_start(rundir, header, netlist, parent, band, code, reference, vdd):
         run_deck(rundir, tag, enable_deck(base, band, code, EN_EDGE + stop, tmax, vdd))
         wave = read_pairs(os.path.join(rundir, "en_wave.txt"))
         if wave is None:
-            fail(f"{tag}: en_wave.txt is missing or garbled")
+            raise RunError(f"{tag}: en_wave.txt is missing or garbled")
         start = swing_start(wave, 0.9 * reference["amplitude"])
         if start is not None:
             return start - EN_EDGE
@@ -724,29 +733,33 @@ ORDER = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "tuning_ratio", "top_step
          "fine_span_min_pct", "lsb_max_pct", "kdco_khz_768", "band_768", "top_band_f90_ghz",
          "low_band_f10_ghz", "cm_start_ns", "en_start_ns", "ripple_fm_pct", "power_mw_800",
          "drift_ppm_per_c", "cpu_s")
+# figures that the sign-off rows read
+ROWS = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "top_band_f90_ghz", "low_band_f10_ghz",
+        "cm_start_ns", "en_start_ns", "ripple_fm_pct", "drift_ppm_per_c")
+RANGE = ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "tuning_ratio", "top_step_pct",
+         "fine_span_min_pct", "lsb_max_pct", "kdco_khz_768", "band_768")
 
 
-def report(values):
-    """Print the measured figures in ORDER. A figure missing from values was
-    not measured and is not printed."""
+def report(values, problems, stopped=None):
+    """Print the measured figures in ORDER, then a failed line for each row
+    figure without a value, and return the exit status."""
+    printed = {}
     for name in ORDER:
         value = values.get(name)
-        if value is None:
-            continue
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4g}")
+        if value is not None:
+            printed[name] = value if isinstance(value, int) else f"{value:.4g}"
+    return figure_lines.report("dco", ROWS, printed, problems, stopped)
 
 
-def main():
-    started = time.process_time()
+def main(values, problems):
+    """Fills values with every figure that could be measured, and problems
+    with (names, reason) for those that could not."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         rundir = os.environ["SIGNOFF_DIR"]
     except KeyError as missing:
-        fail(f"{missing.args[0]} is not set")
+        raise BenchError(f"{missing.args[0]} is not set")
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     parent = os.path.abspath(os.path.join("cells", "dco.spice"))
     os.makedirs(rundir, exist_ok=True)
@@ -755,11 +768,6 @@ def main():
     base = fixture(header, netlist, parent)
     vdd = supply(header)
     temp = temperature(header)
-
-    # Every figure that can be measured is printed. What cannot is named in
-    # missing, and the bench fails at the end.
-    values = {}
-    missing = []
 
     # Sweep
     results, detail, failed = sweep(rundir, base, vdd)
@@ -770,23 +778,24 @@ def main():
                          f"{v['amplitude']:.4f},{v['current']:.6e}\n")
     values.update(reach_figures(results))
     if failed:
-        missing.append(f"the range figures: bands {failed} did not oscillate steadily")
+        problems.append((RANGE, f"bands {', '.join(map(str, failed))} did not oscillate steadily"))
     else:
         values.update(figures(results))
         if values["band_768"] is None:
-            missing.append("kdco_khz_768 and band_768: no band holds 768.5 MHz")
+            del values["band_768"], values["kdco_khz_768"]
+            problems.append((("kdco_khz_768", "band_768"), "no band holds 768.5 MHz"))
 
     # Starts in the end bands
     references = [detail.get((band, 512)) for band in (0, BANDS - 1)]
     if None in references:
-        missing.append("cm_start_ns and en_start_ns: an end band was not swept")
+        problems.append((("cm_start_ns", "en_start_ns"), f"band 0 or {BANDS - 1} has no steady run at code 512"))
     else:
         starts = []
         for band, reference in zip((0, BANDS - 1), references):
             start = cm_start(rundir, base, band, 512, reference, vdd)
             if start is None:
-                missing.append(f"cm_start_ns: the ring stayed in the common-mode state for "
-                               f"{CM_LIMIT * 1e9:.0f} ns in band {band}")
+                problems.append((("cm_start_ns",), f"the ring stayed in the common-mode state for "
+                                                   f"{CM_LIMIT * 1e9:.0f} ns in band {band}"))
                 break
             starts.append(start)
         else:
@@ -796,8 +805,8 @@ def main():
         for band, reference in zip((0, BANDS - 1), references):
             start = enable_start(rundir, header, netlist, parent, band, 512, reference, vdd)
             if start is None:
-                missing.append(f"en_start_ns: the ring did not start within "
-                               f"{EN_RUN * 1e9:.0f} ns of en in band {band}")
+                problems.append((("en_start_ns",), f"the ring did not start within "
+                                                   f"{EN_RUN * 1e9:.0f} ns of en in band {band}"))
                 break
             starts.append(start)
         else:
@@ -806,7 +815,7 @@ def main():
     # Ripple, power and drift at 0.8 GHz
     point = operating_point({k: v for k, v in results.items() if k[1] in CODES}, TARGET_RIPPLE)
     if point is None:
-        missing.append("ripple_fm_pct, power_mw_800 and drift_ppm_per_c: no band holds 0.8 GHz")
+        problems.append((("ripple_fm_pct", "power_mw_800", "drift_ppm_per_c"), "no band holds 0.8 GHz"))
     else:
         band, code = point[0], int(round(point[1]))
         near = min(detail.values(), key=lambda v: abs(v["freq"] - TARGET_RIPPLE))
@@ -815,7 +824,7 @@ def main():
         deviation = ripple_case(rundir, header, netlist, parent, band, code,
                                 1.0 / TARGET_RIPPLE, vdd)
         if deviation is None:
-            missing.append("ripple_fm_pct: the ripple run gave too few DCO periods")
+            problems.append((("ripple_fm_pct",), "the ripple run gave too few DCO periods"))
         else:
             values["ripple_fm_pct"] = deviation
 
@@ -824,25 +833,25 @@ def main():
         found = [drift_frequency(rundir, base, band, DRIFT_CODE, t, period, vdd, tag)
                  for t, tag in ((temp, "drift_first"), (second, "drift_second"))]
         if None in found:
-            missing.append("drift_ppm_per_c: a drift run held too few cycles")
+            problems.append((("drift_ppm_per_c",), "a drift run held too few cycles"))
         else:
             values["drift_ppm_per_c"] = drift_ppm(found[0], temp, found[1], second)
             log(f"drift: band {band} code {DRIFT_CODE}: {found[0] / 1e6:.3f} MHz at "
                 f"{temp:g} C, {found[1] / 1e6:.3f} MHz at {second:g} C")
 
-    for name in REACH:
+    for name, (band, code) in REACH.items():
         if name not in values:
-            missing.append(f"{name}: its band was not swept")
+            problems.append(((name,), f"band {band} has no steady run at code {code}"))
 
-    own = time.process_time() - started
+
+def bench():
+    started = time.process_time()
+    values, problems = {}, []
+    stopped = figure_lines.guarded(main, BenchError, values, problems)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values["cpu_s"] = own + children.ru_utime + children.ru_stime
-    report(values)
-    for text in missing:
-        log("dco bench: not measured: " + text)
-    if missing:
-        sys.exit(1)
+    values["cpu_s"] = time.process_time() - started + children.ru_utime + children.ru_stime
+    return report(values, problems, stopped)
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(bench())

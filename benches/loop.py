@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import figure_lines  # noqa: E402
 import waves  # noqa: E402
 import fit_dco  # noqa: E402
 import fit_file  # noqa: E402
@@ -104,6 +105,15 @@ RING_BLOCKS = ("xbias", "xd2s_out", "xd2s_ckv", "xd2s_dum1", "xd2s_dum3", "xtdc"
                "xdum1_load", "xdum3_load")
 
 
+# figures that the sign-off rows read, and those that each run gives
+ROWS = ("phase_error_lsb", "freq_error_ppm", "lock_flag", "step_code_error_lsb", "step_correction_ratio",
+        "agreement_pct", "half_time_diff_pct", "power_mw")
+SETTLE = ("phase_error_lsb", "freq_error_ppm", "lock_flag", "lock_time_us")
+WINDOW = ("phase_error_lsb", "freq_error_ppm", "lock_time_us")
+STEP = ("step_code_error_lsb", "step_correction_ratio", "power_mw", "agreement_pct")
+BEHAVIOURAL = tuple(f"{name}_behavioural" for name in SETTLE)
+
+
 class BenchError(Exception):
     pass
 
@@ -112,12 +122,12 @@ class NoBand(BenchError):
     """No band holds a frequency within its fine codes FINE_LOW to FINE_HIGH."""
 
 
+class RunError(BenchError, figure_lines.RunFailure):
+    pass
+
+
 def say(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    print(f"{name} = {value}", flush=True)
 
 
 def environment():
@@ -159,7 +169,7 @@ def ngspice(deck_text, name, folder, stops=0):
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text()
     if run_failed(text, returncode, stops):
-        raise BenchError(f"ngspice failed on {name}; see {log}")
+        raise RunError(f"ngspice failed on {name}; see {log}")
     return text, cpu
 
 
@@ -466,7 +476,7 @@ def write_fit_table(env, band, samples):
                              "--band", str(band), "--out", str(env["dir"] / "dco_fit.spice")],
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError("fit_dco.py failed: " + result.stderr.strip())
+        raise RunError("fit_dco.py failed: " + result.stderr.strip())
 
 
 #==============================================================================
@@ -990,7 +1000,7 @@ def model_run(env, fit, kp, ki, ref_delay, shift, folder, tag):
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / f"{tag}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise BenchError(f"the model run failed; see {folder / (tag + '.log')}")
+        raise RunError(f"the model run failed; see {folder / (tag + '.log')}")
     return model_trace(trace)
 
 
@@ -1009,7 +1019,7 @@ def model_agreement(env, fit, step):
     frequency, its TDC reference shifted so the samples ahead of the step
     read the same code as on transistors, near its middle."""
     if not MODEL_TOP.exists():
-        raise BenchError(f"{MODEL_TOP} is missing; run make loop-model first")
+        raise RunError(f"{MODEL_TOP} is missing; run make loop-model first")
     folder = env["dir"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
     # the DCO drifts on after the state run (note 6.16), so the model runs at
@@ -1169,7 +1179,9 @@ def settle_run(env, fit, kind, swing=1.2, product_waits=False):
 #==============================================================================
 # Bench
 #==============================================================================
-def main():
+def main(values, problems):
+    """Fills values with every figure that could be measured, and problems
+    with (names, reason) for those that could not."""
     env = environment()
     if not COSIM.exists():
         raise BenchError(f"{COSIM} is missing; run make cosim first")
@@ -1183,28 +1195,36 @@ def main():
         raise BenchError("LOOP_SETTLE is behavioural, transistor or compare; LOOP_RUNS lists step and settle")
     if settle_kind == "compare" and "step" in runs:
         raise BenchError("LOOP_SETTLE=compare makes the two settling runs alone (LOOP_RUNS=settle)")
+    problems.append((("half_time_diff_pct",), "not built yet, it comes with the model comparison (review E5)"))
+    for run, names in (("step", STEP), ("settle", SETTLE)):
+        if run not in runs:
+            problems.append((names, f"LOOP_RUNS leaves out the {run} run"))
+    before_fits = len(problems)
 
     cpu_fit = [0.0]
     points = []
     fits = {}
-    problems = []
     settle_target = (SETTLE_N + SETTLE_F / 65536) * F_REF
-    found = band_run(env, folder, cpu_fit)
+    try:
+        found = band_run(env, folder, cpu_fit)
+    except (BenchError, waves.WaveError) as error:
+        problems.append((SETTLE + STEP, figure_lines.because("the band run", error)))
+        return
     settle_fit = None
     if "settle" in runs:
         try:
             band, fine, gain = fit_band_for(env, settle_target, folder, cpu_fit, points, found, fits)
             settle_fit = (band, round(fine), gain)
         except (BenchError, waves.WaveError) as error:
-            problems.append(f"the settling run: {error}")
+            problems.append((SETTLE, figure_lines.because("the settling run", error)))
     if settle_fit:
         if settle_kind != "transistor":
             if not MMD_MODEL.exists():
                 raise BenchError(f"{MMD_MODEL} is missing; run make models first")
             write_fit_table(env, settle_fit[0], fits[settle_fit[0]][0])
-        figure("band_768", settle_fit[0])
-        figure("fine_768", settle_fit[1])
-        figure("kdco_khz_768", round(settle_fit[2] / 1e3, 3))
+        values["band_768"] = settle_fit[0]
+        values["fine_768"] = settle_fit[1]
+        values["kdco_khz_768"] = round(settle_fit[2] / 1e3, 3)
 
     # The settling run starts as soon as its band is fitted, and the step
     # run's fit and state run go on beside it. Each is a single-threaded
@@ -1223,73 +1243,79 @@ def main():
                 band, fine, gain = fit_band_for(env, STEP_N * F_REF, folder, cpu_fit, points, found, fits)
                 step_fitted = step_state(env, band, fine, gain, fits[band][1], folder, cpu_fit, points)
                 step_fitted["samples"] = fits[band][0]
-                figure("band_800", step_fitted["band"])
-                figure("fine_800", step_fitted["fine"])
-                figure("kdco_khz_800", round(step_fitted["kdco"] / 1e3, 3))
+                values["band_800"] = step_fitted["band"]
+                values["fine_800"] = step_fitted["fine"]
+                values["kdco_khz_800"] = round(step_fitted["kdco"] / 1e3, 3)
                 step_job = pool.submit(step_run, env, step_fitted)
             except (BenchError, waves.WaveError) as error:
-                problems.append(f"the step run and power: {error}")
-        figure("fit_cpu_min", round(cpu_fit[0] / 60, 2))
+                problems.append((STEP, figure_lines.because("the step run and power", error)))
+        values["fit_cpu_min"] = round(cpu_fit[0] / 60, 2)
         # how far the ring falls short where a target has no band
-        if points and problems:
+        if points and len(problems) > before_fits:
             band, code, hz = max(points, key=lambda point: point[2])
             say(f"highest settled frequency of the fit runs: {hz/1e6:.2f} MHz at band {band}, fine {code}")
-            figure("f_fit_max_mhz", round(hz / 1e6, 3))
-        step = finish(step_job, "the step run" if settle_kind != "compare" else "the behavioural settling run",
-                      problems)
-        settle = finish(settle_job, "the settling run", problems)
+            values["f_fit_max_mhz"] = round(hz / 1e6, 3)
+        if settle_kind == "compare":
+            step = finish(step_job, "the behavioural settling run", BEHAVIOURAL, problems)
+        else:
+            step = finish(step_job, "the step run", STEP, problems)
+        settle = finish(settle_job, "the settling run", SETTLE, problems)
     if settle_kind == "compare":
         if step:
             for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
                          "lock_time_us", "settle_cpu_min"):
                 if name in step:
-                    figure(f"{name}_behavioural", round(step[name], 3))
+                    values[f"{name}_behavioural"] = round(step[name], 3)
         step = None
 
     total = cpu_fit[0] / 60
     if step:
         try:
             agreement, shift = model_agreement(env, step_fitted, step)
-            figure("agreement_pct", round(agreement, 2))
-            figure("model_ref_shift_ps", round(shift * 1e12, 1))
+            values["agreement_pct"] = round(agreement, 2)
+            values["model_ref_shift_ps"] = round(shift * 1e12, 1)
         except (BenchError, waves.WaveError) as error:
-            problems.append(f"the agreement: {error}")
+            problems.append((("agreement_pct",), figure_lines.because("the agreement", error)))
     if step:
         for name in ("step_code_error_lsb", "step_correction_ratio", "samples_after_step", "power_mw",
                      "step_code_change", "step_landing_lsb", "step_first_error_lsb", "step_fine_change",
                      "step_f_before_mhz", "step_f_after_mhz", "kp", "ki", "step_cpu_min"):
-            figure(name, round(step[name], 4))
+            values[name] = round(step[name], 4)
         total += step["step_cpu_min"]
     if settle:
-        figure("settle_on_transistors", int(settle_kind != "behavioural"))
+        values["settle_on_transistors"] = int(settle_kind != "behavioural")
         for name in ("phase_error_lsb", "freq_error_ppm", "lock_flag", "initial_phase_error_lsb",
                      "lock_time_us", "settle_cpu_min"):
             if name in settle:
-                figure(name, round(settle[name], 3))
+                values[name] = round(settle[name], 3)
         if "phase_error_lsb" not in settle:
-            problems.append("the lock window: the lock flag never rose in the settling run")
+            problems.append((WINDOW, "the lock flag never rose in the settling run"))
         total += settle["settle_cpu_min"]
-    figure("loop_cpu_min", round(total, 2))
-    return problems
+    values["loop_cpu_min"] = round(total, 2)
 
 
-def finish(job, name, problems):
-    """The result of a run, or None with the reason added to problems."""
+def finish(job, name, names, problems):
+    """The result of a run, or None with the reason for its figures added to problems."""
     if job is None:
         return None
     try:
         return job.result()
     except (BenchError, waves.WaveError) as error:
-        problems.append(f"{name}: {error}")
+        problems.append((names, figure_lines.because(name, error)))
         return None
 
 
+def report(values, problems, stopped=None):
+    """Print the measured figures, then a failed line for each row figure
+    without a value, and return the exit status."""
+    return figure_lines.report("loop", ROWS, values, problems, stopped)
+
+
+def bench():
+    values, problems = {}, []
+    stopped = figure_lines.guarded(main, (BenchError, waves.WaveError), values, problems)
+    return report(values, problems, stopped)
+
+
 if __name__ == "__main__":
-    try:
-        unmeasured = main()
-    except (BenchError, waves.WaveError) as error:
-        say(f"loop bench failed: {error}")
-        sys.exit(1)
-    for problem in unmeasured:
-        say(f"loop bench could not measure {problem}")
-    sys.exit(1 if unmeasured else 0)
+    sys.exit(bench())

@@ -11,6 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+# The folder leaves the path again after the import, because benches/model.py
+# would hide the model package from a test or tool that loads this file.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figure_lines  # noqa: E402
+del sys.path[0]
+
 trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 #===============================================================================
@@ -53,6 +59,22 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 OPTIONS = "method=trap klu rshunt=1e12"
 NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbias)=1.0"
            " v(xdco.xdac.pmain)=0.6 v(xdco.xdac.nref)=0.95 v(xdco.xdac.pfine)=0.6 v(xdco.vring)=1.3")
+
+
+# figures that the sign-off rows read
+ROWS = ("wrong_moduli", "wrong_periods_sequence")
+ORDER = ("f_top_ghz", "f_test_ghz", "wrong_moduli", "wrong_periods_sequence", "retime_margin_pct",
+         "start_edges", "power_uw", "cpu_s")
+PERIODS = ("wrong_moduli", "wrong_periods_sequence", "start_edges")
+DIVIDER = PERIODS + ("retime_margin_pct", "power_uw")
+
+
+class BenchError(Exception):
+    pass
+
+
+class RunError(RuntimeError, figure_lines.RunFailure):
+    pass
 
 
 def log(*args):
@@ -110,11 +132,14 @@ def run(work, title, text):
     output = result.stdout + result.stderr
     (work / f"{title}.log").write_text(output)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {title}, see {work / (title + '.log')}")
+        raise RunError(f"ngspice failed on {title}, see {work / (title + '.log')}")
     for line in output.splitlines():
         if "error" in line.lower() and "no error" not in line.lower():
-            raise RuntimeError(f"ngspice reported on {title}: {line.strip()}")
-    data = np.loadtxt(work / f"{title}.txt", skiprows=1)
+            raise RunError(f"ngspice reported on {title}: {line.strip()}")
+    try:
+        data = np.loadtxt(work / f"{title}.txt", skiprows=1)
+    except (OSError, ValueError) as error:
+        raise RunError(f"ngspice wrote no readable {title}.txt: {error}")
     (work / f"{title}.txt").unlink()
     return data
 
@@ -464,7 +489,7 @@ def figures(s, data):
     try:
         values["power_uw"] = 1e6 * power(s, time, data)
     except RuntimeError as error:
-        problems.append("power: %s" % error)
+        problems.append((("power_uw",), "power: %s" % error))
 
     try:
         ckv = rising_edges(time, data[:, 1], half)
@@ -480,53 +505,67 @@ def figures(s, data):
         if abs(lag - s.lag) * s.f_test > 0.05:
             raise RuntimeError("ckv follows its sources by %.3f ns, the plan's %.3f" % (1e9 * lag, 1e9 * s.lag))
     except RuntimeError as error:
-        problems.append("periods and retiming: %s" % error)
+        problems.append((PERIODS + ("retime_margin_pct",), "periods and retiming: %s" % error))
         return values, problems
 
     try:
         values.update(period_figures(s, ckv, fdiv, rst_fall))
     except (RuntimeError, ValueError) as error:
-        problems.append("periods: %s" % error)
+        problems.append((PERIODS, "periods: %s" % error))
     try:
         values["retime_margin_pct"] = 100 * retime_margin(s, time, data, rst_fall)
     except RuntimeError as error:
-        problems.append("retiming margin: %s" % error)
+        problems.append((("retime_margin_pct",), "retiming margin: %s" % error))
     return values, problems
 
 
 #===============================================================================
 # Main
 #===============================================================================
-def main():
+def report(values, problems, stopped=None):
+    """Print the measured figures in ORDER, then a failed line for each row
+    figure without a value, and return the exit status."""
+    printed = {}
+    for name in ORDER:
+        if name in values:
+            value = values[name]
+            printed[name] = value if isinstance(value, int) else "%.4g" % value
+    return figure_lines.report("mmd", ROWS, printed, problems, stopped)
+
+
+def main(values, problems):
+    """Fills values with every figure that could be measured, and problems
+    with (names, reason) for those that could not."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         work = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        log("sign-off environment incomplete:", error)
-        return 1
+        raise BenchError("sign-off environment incomplete: %s" % error)
     work.mkdir(parents=True, exist_ok=True)
+    library = work / "kit.spice"
+    try:
+        kit_cells([ring_deck(header, netlist, library, vdd, 1e-9, 1e-12), "sky130_fd_sc_hd__buf_2"], netlist,
+                  library)
+    except (OSError, RuntimeError) as error:
+        raise BenchError("kit cells: %s" % error)
 
     # the top frequency sets the test clock, so nothing runs without it
     try:
-        library = work / "kit.spice"
-        kit_cells([ring_deck(header, netlist, library, vdd, 1e-9, 1e-12), "sky130_fd_sc_hd__buf_2"], netlist,
-                  library)
         period, low, high, edge = top_frequency(work, header, netlist, library, vdd)
-    except (OSError, RuntimeError, ValueError) as error:
-        log("mmd bench failed at the top frequency:", error)
-        return 1
+    except (RuntimeError, ValueError) as error:
+        problems.append((("f_top_ghz", "f_test_ghz") + DIVIDER, figure_lines.because("top frequency", error)))
+        return
     log("top DCO period %.4f ns, ph2 from %.3f to %.3f V, edge %.1f ps" % (period * 1e9, low, high, edge * 1e12))
     s = plan(vdd, TEST_RATIO / period)
-    values = {"f_top_ghz": 1e-9 / period, "f_test_ghz": s.f_test * 1e-9}
+    values.update({"f_top_ghz": 1e-9 / period, "f_test_ghz": s.f_test * 1e-9})
     if 1 / period < F_NEEDED_HZ:
         log("the ring tops out at %.3f GHz, below %.1f GHz, so the divider runs at %.3f GHz"
             % (1e-9 / period, F_NEEDED_HZ * 1e-9, s.f_test * 1e-9))
     log("divider run at %.4f GHz, time step %.1f ps" % (s.f_test * 1e-9, s.step * 1e12))
 
     # a probe run to the second fdiv places the stimulus on ckv at the divider
-    problems = []
     try:
         stop = s.launch_times[1] + 4 / s.f_test
         text = deck(s, header, netlist, library, (low, high, edge), stop, "probe")
@@ -536,22 +575,20 @@ def main():
             % (1e9 * lag, lag * s.f_test, extra))
         s = plan(vdd, s.f_test, lag, extra)
         data = run(work, "mmd", deck(s, header, netlist, library, (low, high, edge)))
-        found, problems = figures(s, data)
+        found, more = figures(s, data)
         values.update(found)
-    except (OSError, RuntimeError, ValueError) as error:
-        problems.append("divider run: %s" % error)
+        problems += more
+    except (RuntimeError, ValueError) as error:
+        problems.append((DIVIDER, figure_lines.because("divider run", error)))
 
+
+def bench():
+    values, problems = {}, []
+    stopped = figure_lines.guarded(main, BenchError, values, problems)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     values["cpu_s"] = cpu.ru_utime + cpu.ru_stime
-    for name in ["f_top_ghz", "f_test_ghz", "wrong_moduli", "wrong_periods_sequence", "retime_margin_pct",
-                 "start_edges", "power_uw", "cpu_s"]:
-        if name in values:
-            value = values[name]
-            print("%s = %s" % (name, value if isinstance(value, int) else "%.4g" % value))
-    for problem in problems:
-        log("mmd bench could not measure %s" % problem)
-    return 1 if problems else 0
+    return report(values, problems, stopped)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(bench())

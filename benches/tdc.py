@@ -10,6 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
+# The folder leaves the path again after the import, because benches/model.py
+# would hide the model package from a test or tool that loads this file.
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figure_lines  # noqa: E402
+del sys.path[0]
+
 #===============================================================================
 # Settings
 #===============================================================================
@@ -77,16 +83,21 @@ NODESET = (".nodeset v(xbias.ncore)=0.65 v(xbias.pcore)=0.55 v(pbias)=0.32 v(nbi
            " v(xdco.xdac.pmain)=0.6 v(xdco.xdac.nref)=0.95 v(xdco.xdac.pfine)=0.6 v(xdco.vring)=1.3")
 
 
+# figures that the sign-off rows read
+ROWS = ("transfer_errors",)
+SWEEP = ("transfer_errors", "codes_seen", "dnl_max_lsb", "inl_max_lsb", "t_out_late_ns", "t_out_early_ns")
+
+
 class BenchError(Exception):
+    pass
+
+
+class RunError(BenchError, figure_lines.RunFailure):
     pass
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    print(f"{name} = {value}", flush=True)
 
 
 #===============================================================================
@@ -277,7 +288,7 @@ def read_raw(path):
     data = Path(path).read_bytes()
     marker = b"Binary:\n"
     if marker not in data:
-        raise BenchError(f"{path} is not a binary raw file")
+        raise RunError(f"{path} is not a binary raw file")
     cut = data.index(marker)
     header = data[:cut].decode(errors="replace").splitlines()
     names, points, count, listing = [], None, None, False
@@ -291,10 +302,10 @@ def read_raw(path):
         elif listing and line.strip():
             names.append(line.split()[1].lower())
     if not count or not points or len(names) != count:
-        raise BenchError(f"{path} has an unreadable header")
+        raise RunError(f"{path} has an unreadable header")
     values = np.frombuffer(data[cut + len(marker):], dtype=np.float64)
     if values.size < points * count:
-        raise BenchError(f"{path} is short")
+        raise RunError(f"{path} is short")
     values = values[: points * count].reshape(points, count)
     return {name: values[:, i] for i, name in enumerate(names)}
 
@@ -451,7 +462,7 @@ def state_rows(path):
     operating point with every node held sets them again.
     """
     if not Path(path).exists():
-        raise BenchError(f"no saved state at {path}")
+        raise RunError(f"no saved state at {path}")
     last = {name: values[-1] for name, values in read_raw(path).items()}
     rows = []
     for name, value in sorted(last.items()):
@@ -460,7 +471,7 @@ def state_rows(path):
             continue
         rows.append(f".ic v({node})={value:.6g}")
     if len(rows) < 200 or ".ic v(xdco.vring)" not in "\n".join(rows):
-        raise BenchError(f"{path} holds too few nodes for a saved state ({len(rows)})")
+        raise RunError(f"{path} holds too few nodes for a saved state ({len(rows)})")
     return rows
 
 
@@ -473,10 +484,10 @@ def run_deck(env, title, text):
     (folder / f"{title}.log").write_text(result.stdout + result.stderr)
     raw = folder / f"{title}.raw"
     if result.returncode != 0 or not raw.exists():
-        raise BenchError(f"ngspice failed on {title} (see {folder / (title + '.log')})")
+        raise RunError(f"ngspice failed on {title} (see {folder / (title + '.log')})")
     for line in (result.stdout + result.stderr).splitlines():
         if "error" in line.lower() and "no error" not in line.lower():
-            raise BenchError(f"ngspice reported on {title}: {line.strip()}")
+            raise RunError(f"ngspice reported on {title}: {line.strip()}")
     return read_raw(raw)
 
 
@@ -901,27 +912,38 @@ def environment():
     return env
 
 
-def main():
-    """Prints each figure it measures and returns the reasons for those it could not."""
+def report(values, problems, stopped=None):
+    """Print the measured figures, then a failed line for each row figure
+    without a value, and return the exit status."""
+    return figure_lines.report("tdc", ROWS, values, problems, stopped)
+
+
+def main(values, problems):
+    """Fills values with every figure that could be measured, and problems
+    with (names, reason) for those that could not."""
     env = environment()
-    band, period, vring, reached = choose_band(env)
-    cal = calibrate(env, band, period, vring)
-    refs, stop = plan(cal)
+    try:
+        band, period, vring, reached = choose_band(env)
+        cal = calibrate(env, band, period, vring)
+        refs, stop = plan(cal)
+    except (BenchError, ValueError) as error:
+        problems.append((SWEEP, figure_lines.because("band and calibration", error)))
+        return
     try:
         wave = run_deck(env, "sweep", deck(env, "sweep", band, refs, 0.0, stop, cal["step"],
                                            state=cal["state"], breakpoints=False))
         sweep = evaluate(env, wave, cal["fdiv"])
     except (BenchError, ValueError) as error:
         # the calibration's period is all there is to show
-        figure("f_ghz", f"{1e-9 / cal['period']:.4f}")
-        figure("band", band)
-        figure("fine", env.get("fine", FINE))
-        raise BenchError(f"the sweep: {error}")
+        values["f_ghz"] = f"{1e-9 / cal['period']:.4f}"
+        values["band"] = band
+        values["fine"] = env.get("fine", FINE)
+        problems.append((SWEEP, figure_lines.because("the sweep", error)))
+        return
     sweep["delay"] = cal["delay"]
-    figure("f_ghz", f"{1e-9 / sweep['period']:.4f}")
-    figure("band", band)
-    figure("fine", env.get("fine", FINE))
-    problems = []
+    values["f_ghz"] = f"{1e-9 / sweep['period']:.4f}"
+    values["band"] = band
+    values["fine"] = env.get("fine", FINE)
 
     # transfer, the row's figure only with the ring at the target
     try:
@@ -935,45 +957,42 @@ def main():
             f"unreadable {sweep['invalid']}")
         errors = faults["total"] + flags + sweep["invalid"]
         if reached:
-            figure("transfer_errors", errors)
+            values["transfer_errors"] = errors
         else:
-            log(f"the sweep ran below {TARGET_HZ / 1e9:.2f} GHz, so its count prints as "
-                "transfer_errors_below_target")
-            figure("transfer_errors_below_target", errors)
-            problems.append(f"transfer errors: the ring does not reach {TARGET_HZ / 1e9:.2f} GHz")
-        figure("codes_seen", len({reading for _, reading in sweep["points"] if 0 <= reading <= 63}))
+            values["transfer_errors_below_target"] = errors
+            problems.append((("transfer_errors",), f"the ring does not reach {TARGET_HZ / 1e9:.2f} GHz "
+                                                   "(count under transfer_errors_below_target)"))
+        values["codes_seen"] = len({reading for _, reading in sweep["points"] if 0 <= reading <= 63})
     except (BenchError, ValueError) as error:
-        problems.append(f"transfer errors: {error}")
+        problems.append((("transfer_errors", "codes_seen"), figure_lines.because("transfer errors", error)))
 
     try:
         dnl, inl = phase_steps(sweep["subs"])
-        figure("dnl_max_lsb", f"{dnl:.3f}")
-        figure("inl_max_lsb", f"{inl:.3f}")
+        values["dnl_max_lsb"] = f"{dnl:.3f}"
+        values["inl_max_lsb"] = f"{inl:.3f}"
     except ValueError as error:
-        problems.append(f"phase thresholds: {error}")
+        problems.append((("dnl_max_lsb", "inl_max_lsb"), f"phase thresholds: {error}"))
 
     timing = {group: [t for row in sweep["rows"] if row for t in row["moves"][group]]
               for group in GROUPS}
     if all(timing.values()):
-        everything = [t for values in timing.values() for t in values]
-        figure("t_out_late_ns", f"{max(everything) * 1e9:.3f}")
-        figure("t_out_early_ns", f"{min(everything) * 1e9:.3f}")
-        for group, values in timing.items():
-            figure(f"t_{group}_late_ns", f"{max(values) * 1e9:.3f}")
-            figure(f"t_{group}_early_ns", f"{min(values) * 1e9:.3f}")
+        everything = [t for times in timing.values() for t in times]
+        values["t_out_late_ns"] = f"{max(everything) * 1e9:.3f}"
+        values["t_out_early_ns"] = f"{min(everything) * 1e9:.3f}"
+        for group, times in timing.items():
+            values[f"t_{group}_late_ns"] = f"{max(times) * 1e9:.3f}"
+            values[f"t_{group}_early_ns"] = f"{min(times) * 1e9:.3f}"
     else:
-        problems.append("output timing: an output group never changed after a reference")
+        problems.append((("t_out_late_ns", "t_out_early_ns"), "an output group never changed after a reference"))
+
+
+def bench():
+    values, problems = {}, []
+    stopped = figure_lines.guarded(main, BenchError, values, problems)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", f"{usage.ru_utime + usage.ru_stime:.0f}")
-    return problems
+    values["cpu_s"] = f"{usage.ru_utime + usage.ru_stime:.0f}"
+    return report(values, problems, stopped)
 
 
 if __name__ == "__main__":
-    try:
-        unmeasured = main()
-    except BenchError as error:
-        log(f"tdc bench failed: {error}")
-        sys.exit(1)
-    for problem in unmeasured:
-        log(f"tdc bench could not measure {problem}")
-    sys.exit(1 if unmeasured else 0)
+    sys.exit(bench())

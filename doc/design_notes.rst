@@ -2117,6 +2117,39 @@ typical corner unless a note says otherwise.
    6.24 and the 13.37 trial of note 6.32 ran to their ends too and may have
    met the same restart. Their logs were not checked.
 
+6.35 Figures of a bench where a search fails (review E7)
+   The ``dco``, ``tdc``, ``mmd`` and ``loop`` benches printed every figure
+   they measured where a search or run failed, and then exited non-zero
+   (notes 1.18, 3.9, 4.19 and 6.32). signoff takes no figure from a command
+   bench that exits non-zero, so at ss_cold, where the settling run never
+   raises the lock flag (note 6.34), every loop row read no value, the step
+   run's rows and the power among them.
+
+   The four benches now end alike. Each prints every figure it measured,
+   then ``NAME = failed: REASON`` for each figure that a sign-off row reads
+   and that it could not measure, and exits 0. signoff then reads no value
+   for those rows alone and judges the others. A figure without a row gets
+   no failed line, and its reason goes to the log. Where the ring does not
+   reach 0.8 GHz the ``tdc`` bench keeps its count under
+   ``transfer_errors_below_target`` and prints ``transfer_errors`` as
+   failed. The ``loop`` bench prints ``half_time_diff_pct`` as failed until
+   the comparison of review E5 is built.
+
+   A bench still exits non-zero when an ngspice or model run ends in an
+   error, when a build or the sign-off environment is missing, and when an
+   exception leaves the bench, because signoff's help asks a command bench
+   to exit non-zero when a simulation fails. The failed lines are printed
+   first. A row figure that
+   is neither measured nor given a reason can only come from a fault of the
+   bench, so it also gives a non-zero exit. The ``loop`` bench makes the
+   same runs in the same order as before. The ``model`` bench is unchanged
+   and still exits non-zero when any of its figures failed (note 7.55).
+
+   The ``mmd`` bench at tt (run mmd_tt, ``signoff sim``, schematic,
+   53 CPU s) printed 0 wrong moduli and 0 wrong periods in the sequence,
+   and signoff read both rows. The other three benches were not run whole.
+   Unit tests with stand-in runs cover their failed lines and exit status.
+
 
 7 Model
 -------

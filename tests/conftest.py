@@ -3,6 +3,7 @@
 #-------------------------------------------------------------------------------
 import pathlib
 import sys
+import tomllib
 
 import pytest
 
@@ -15,3 +16,19 @@ if str(REPO) not in sys.path:
 @pytest.fixture(scope="session")
 def repo():
     return REPO
+
+
+@pytest.fixture(scope="session")
+def row_figures(repo):
+    """Figures that the sign-off rows read, by bench."""
+    found = {}
+    files = ["signoff/semra.toml"]
+    while files:
+        with open(repo / files.pop(), "rb") as handle:
+            config = tomllib.load(handle)
+        include = config.get("include", [])
+        files += [include] if isinstance(include, str) else include
+        for row in config.get("spec", []):
+            bench, figure = row["figure"].split(".", 1)
+            found.setdefault(bench, set()).add(figure)
+    return found

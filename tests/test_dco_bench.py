@@ -158,7 +158,7 @@ def test_enable_start_runs_longer_only_when_needed(monkeypatch, tmp_path):
 def test_a_start_run_without_its_wave_fails(monkeypatch, tmp_path):
     (tmp_path / "cm_wave.txt").write_text("0 1\n1e-9 -1\n")
     monkeypatch.setattr(dco, "run_deck", lambda rundir, name, text: "")
-    with pytest.raises(SystemExit):
+    with pytest.raises(dco.RunError):
         dco.cm_start(str(tmp_path), [], 0, 512, dict(vring=1.3, amplitude=1.0, freq=1e9), 1.8)
 
 
@@ -366,7 +366,7 @@ def test_retry_takes_its_periods_from_the_measured_windows():
 # ---- figures at a corner where a search fails
 
 def run_main(monkeypatch, tmp_path, results, failed=()):
-    """main() around a stand-in sweep; returns the printed figures and the exit."""
+    """The bench around a stand-in sweep."""
     detail = {k: dict(freq=f, vring=1.3, amplitude=1.0, current=1e-3) for k, f in results.items()}
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
@@ -383,7 +383,7 @@ def run_main(monkeypatch, tmp_path, results, failed=()):
 
 
 def printed(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
 
 
 def slow_ring():
@@ -394,17 +394,58 @@ def slow_ring():
     return freq
 
 
+def test_rows_match_the_sign_off_rows(row_figures):
+    assert set(dco.ROWS) == row_figures["dco"]
+    assert set(dco.ROWS) <= set(dco.ORDER)
+
+
+def test_report_prints_failed_rows_and_exits_cleanly(capsys):
+    values = {"f_low_ghz": 0.31234567, "band_768": 12, "cm_start_ns": 6.5, "kdco_khz_768": None}
+    problems = [(("en_start_ns",), "the ring did not start within 40 ns of en in band 63"),
+                (dco.RANGE[1:], "bands 4, 5, 6, 7 did not oscillate steadily"),
+                (("ripple_fm_pct", "power_mw_800", "drift_ppm_per_c"), "no band holds\n0.8 GHz"),
+                (("top_band_f90_ghz",), "band 0 has no steady run at code 921"),
+                (("low_band_f10_ghz",), "band 63 has no steady run at code 102")]
+    assert dco.report(values, problems) == 0
+    captured = capsys.readouterr()
+    lines = captured.out.splitlines()
+    assert lines[:3] == ["f_low_ghz = 0.3123", "band_768 = 12", "cm_start_ns = 6.5"]
+    failed = dict(line.split(" = ", 1) for line in lines[3:])
+    assert set(failed) == set(dco.ROWS) - {"f_low_ghz", "cm_start_ns"}
+    assert failed["en_start_ns"] == "failed: the ring did not start within 40 ns of en in band 63"
+    assert failed["drift_ppm_per_c"] == "failed: no band holds 0.8 GHz"
+    assert failed["f_high_ghz"] == "failed: bands 4, 5, 6, 7 did not oscillate steadily"
+    assert "kdco_khz_768" not in captured.out and "power_mw_800" not in captured.out
+    assert "could not measure ripple_fm_pct, power_mw_800, drift_ppm_per_c" in captured.err
+
+
+def test_report_of_a_stopped_bench_exits_non_zero(capsys):
+    values = {"f_low_ghz": 0.31, "cpu_s": 12.0}
+    stop = dco.RunError("ngspice exited with 1 on drift_first")
+    assert dco.report(values, [], str(stop)) == 1
+    out = printed(capsys)
+    assert out["f_low_ghz"] == "0.31" and out["cpu_s"] == "12"
+    assert out["drift_ppm_per_c"] == "failed: ngspice exited with 1 on drift_first"
+    assert len(out) == 2 + len(dco.ROWS) - 1
+
+
+def test_report_of_a_row_without_a_reason_exits_non_zero(capsys):
+    values = {name: 1.0 for name in dco.ROWS if name != "en_start_ns"}
+    assert dco.report(values, []) == 1
+    assert printed(capsys)["en_start_ns"] == "failed: the bench gave no reason"
+
+
 def test_slow_corner_prints_what_it_measured(monkeypatch, tmp_path, capsys):
     run_main(monkeypatch, tmp_path, slow_ring())
-    with pytest.raises(SystemExit) as stop:
-        dco.main()
-    assert stop.value.code == 1
+    assert dco.bench() == 0
     out = printed(capsys)
     for name in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "top_band_f90_ghz",
                  "low_band_f10_ghz", "cm_start_ns", "en_start_ns", "cpu_s"):
-        assert name in out
-    for name in ("kdco_khz_768", "band_768", "ripple_fm_pct", "power_mw_800", "drift_ppm_per_c"):
+        assert not out[name].startswith("failed")
+    for name in ("kdco_khz_768", "band_768", "power_mw_800"):
         assert name not in out
+    for name in ("ripple_fm_pct", "drift_ppm_per_c"):
+        assert out[name] == "failed: no band holds 0.8 GHz"
     assert float(out["f_high_ghz"]) == pytest.approx(0.6 * (1 + SPAN))
 
 
@@ -412,12 +453,35 @@ def test_failed_bands_leave_the_range_figures_out(monkeypatch, tmp_path, capsys)
     freq = {k: v for k, v in linear_dco().items() if k[0] >= 4}
     freq[(63, 102)] = 0.3e9
     run_main(monkeypatch, tmp_path, freq, failed=[0, 1, 2, 3])
-    with pytest.raises(SystemExit):
-        dco.main()
+    assert dco.bench() == 0
     out = printed(capsys)
-    assert "f_high_ghz" not in out and "top_band_f90_ghz" not in out
-    assert "cm_start_ns" not in out
+    assert out["f_high_ghz"] == "failed: bands 0, 1, 2, 3 did not oscillate steadily"
+    assert out["top_band_f90_ghz"] == "failed: band 0 has no steady run at code 921"
+    assert out["cm_start_ns"] == "failed: band 0 or 63 has no steady run at code 512"
     assert float(out["low_band_f10_ghz"]) == pytest.approx(0.3)
+    assert "tuning_ratio" not in out
+
+
+def test_a_failed_simulation_stops_the_bench_non_zero(monkeypatch, tmp_path, capsys):
+    run_main(monkeypatch, tmp_path, slow_ring())
+
+    def broken(*args):
+        raise dco.RunError("ngspice exited with 1 on cm_band0")
+    monkeypatch.setattr(dco, "cm_start", broken)
+    assert dco.bench() == 1
+    out = printed(capsys)
+    assert float(out["f_high_ghz"]) == pytest.approx(0.6 * (1 + SPAN))
+    assert out["cm_start_ns"] == "failed: ngspice exited with 1 on cm_band0"
+    assert out["ripple_fm_pct"] == "failed: ngspice exited with 1 on cm_band0"
+
+
+def test_a_bench_without_its_environment_exits_non_zero(monkeypatch, tmp_path, capsys):
+    run_main(monkeypatch, tmp_path, slow_ring())
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert dco.bench() == 1
+    out = printed(capsys)
+    assert {name for name, value in out.items() if value.startswith("failed")} == set(dco.ROWS)
+    assert out["f_low_ghz"] == "failed: SIGNOFF_DIR is not set"
 
 
 def test_full_corner_prints_drift_and_exits_cleanly(monkeypatch, tmp_path, capsys):
@@ -425,8 +489,9 @@ def test_full_corner_prints_drift_and_exits_cleanly(monkeypatch, tmp_path, capsy
     freq[(0, 921)] = 1.1e9
     freq[(63, 102)] = 0.25e9
     run_main(monkeypatch, tmp_path, freq)
-    dco.main()
+    assert dco.bench() == 0
     out = printed(capsys)
     # f = 0.8 GHz (1 - 1e-4 T): from -40 to -20 C
     assert float(out["drift_ppm_per_c"]) == pytest.approx(-1e6 * 1e-4 / (1 + 40e-4), rel=1e-3)
     assert out["band_768"].isdigit()
+    assert not any(value.startswith("failed") for value in out.values())

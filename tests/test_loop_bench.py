@@ -524,25 +524,123 @@ def test_fit_band_for_reports_no_band(tmp_path, monkeypatch):
     assert fitted == [0]
 
 
-def test_bench_without_a_band_prints_what_it_measured(tmp_path, monkeypatch, capsys):
-    slow = lambda band, fine: 0.6 * ring_law(band, fine)
+def printed(capsys):
+    return dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+
+
+def stand_in(monkeypatch, tmp_path, law=ring_law):
+    """The bench with its band run and fits replaced by a ring law."""
     monkeypatch.setattr(loop, "COSIM", tmp_path / "cosim.so")
+    monkeypatch.setattr(loop, "MMD_MODEL", tmp_path / "mmd.vvp")
     (tmp_path / "cosim.so").write_text("")
+    (tmp_path / "mmd.vvp").write_text("")
     monkeypatch.setattr(loop, "environment", lambda: {"corner": "ss_cold", "dir": tmp_path, "header": "",
                                                       "netlist": "", "vdd": 1.71})
-    found = [(band, slow(band, 512)) for band in (0, 4, 8, 16)]
+    found = [(band, law(band, 512)) for band in (0, 4, 8, 16)]
     monkeypatch.setattr(loop, "band_run", lambda env, folder, cpu: found)
     monkeypatch.delenv("LOOP_SETTLE", raising=False)
     monkeypatch.delenv("LOOP_RUNS", raising=False)
 
     def band_fit(env, band, folder, cpu_total, points):
-        samples = [(fine, slow(band, fine)) for fine in (256, 512, 768)]
+        samples = [(fine, law(band, fine)) for fine in (256, 512, 768)]
         points += [(band, fine, hz) for fine, hz in samples]
         return samples, folder
     monkeypatch.setattr(loop, "band_fit", band_fit)
-    problems = loop.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert len(problems) == 2
-    assert "band_768" not in printed and "power_mw" not in printed and "lock_flag" not in printed
-    assert float(printed["f_fit_max_mhz"]) == pytest.approx(slow(0, 768) / 1e6, abs=1e-3)
-    assert "loop_cpu_min" in printed
+
+
+STEP_RESULT = dict(step_code_error_lsb=0, step_correction_ratio=1.03, samples_after_step=12, power_mw=4.31,
+                   step_code_change=-16, step_landing_lsb=0.5, step_first_error_lsb=-16.5,
+                   step_fine_change=-40, step_f_before_mhz=800.1, step_f_after_mhz=799.2, kp=4299, ki=135,
+                   step_cpu_min=2.5)
+
+
+def stand_in_runs(monkeypatch, settle):
+    """Runs after the fits replaced: the step run, its agreement and the given settling run."""
+    monkeypatch.setattr(loop, "write_fit_table", lambda env, band, samples: None)
+    monkeypatch.setattr(loop.waves, "read_raw_last", lambda path: {"xa.xdco.vring": 1.3})
+    monkeypatch.setattr(loop, "step_state", lambda env, band, fine, gain, state, folder, cpu, points: dict(
+        band=band, fine=round(fine), kdco=gain, frequency=0.8e9, state=folder / "state"))
+    monkeypatch.setattr(loop, "step_run", lambda env, fit: dict(STEP_RESULT))
+    monkeypatch.setattr(loop, "model_agreement", lambda env, fit, step: (106.25, 1.2e-12))
+    monkeypatch.setattr(loop, "settle_run", settle)
+
+
+def test_rows_match_the_sign_off_rows(row_figures):
+    assert set(loop.ROWS) == row_figures["loop"]
+
+
+def test_report_prints_a_partial_result(capsys):
+    values = {"band_800": 17, "kdco_khz_800": 95.8, "lock_flag": 0, "power_mw": 4.31}
+    problems = [(("half_time_diff_pct",), "not built yet"),
+                (loop.WINDOW, "the lock flag never rose in the settling run"),
+                (loop.STEP[:2] + loop.STEP[3:], "the step run: only 3 samples to compare after the step")]
+    assert loop.report(values, problems) == 0
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == [
+        "band_800 = 17", "kdco_khz_800 = 95.8", "lock_flag = 0", "power_mw = 4.31",
+        "phase_error_lsb = failed: the lock flag never rose in the settling run",
+        "freq_error_ppm = failed: the lock flag never rose in the settling run",
+        "step_code_error_lsb = failed: the step run: only 3 samples to compare after the step",
+        "step_correction_ratio = failed: the step run: only 3 samples to compare after the step",
+        "agreement_pct = failed: the step run: only 3 samples to compare after the step",
+        "half_time_diff_pct = failed: not built yet"]
+    assert "loop bench could not measure phase_error_lsb, freq_error_ppm, lock_time_us" in captured.err
+    failure = loop.figure_lines.because("the settling run", loop.RunError("ngspice failed on settle"))
+    assert loop.report(values, [(loop.SETTLE, failure)]) == 1
+
+
+def test_bench_without_a_band_prints_what_it_measured(tmp_path, monkeypatch, capsys):
+    slow = lambda band, fine: 0.6 * ring_law(band, fine)
+    stand_in(monkeypatch, tmp_path, slow)
+    assert loop.bench() == 0
+    out = printed(capsys)
+    assert "band_768" not in out and "band_800" not in out
+    assert out["lock_flag"].startswith("failed: the settling run: 768.5 MHz lies beyond band 0")
+    assert out["power_mw"].startswith("failed: the step run and power: 800.0 MHz lies beyond band 0")
+    assert float(out["f_fit_max_mhz"]) == pytest.approx(slow(0, 768) / 1e6, abs=1e-3)
+    assert "loop_cpu_min" in out
+
+
+def test_a_settling_run_without_lock_keeps_the_step_figures(tmp_path, monkeypatch, capsys):
+    stand_in(monkeypatch, tmp_path)
+    stand_in_runs(monkeypatch, lambda env, fit, kind, swing, product_waits=False: dict(
+        lock_flag=0, initial_phase_error_lsb=30.5, settle_cpu_min=4.7, trajectory=[]))
+    assert loop.bench() == 0
+    out = printed(capsys)
+    assert out["lock_flag"] == "0" and out["initial_phase_error_lsb"] == "30.5"
+    assert out["phase_error_lsb"] == out["freq_error_ppm"] == "failed: the lock flag never rose in the settling run"
+    assert "lock_time_us" not in out and "f_fit_max_mhz" not in out
+    assert out["step_correction_ratio"] == "1.03" and out["power_mw"] == "4.31"
+    assert out["agreement_pct"] == "106.25"
+    assert out["half_time_diff_pct"].startswith("failed: not built yet")
+    assert out["loop_cpu_min"] == str(round(2.5 + 4.7, 2))
+
+
+def test_a_failed_settling_run_exits_non_zero(tmp_path, monkeypatch, capsys):
+    def broken(env, fit, kind, swing, product_waits=False):
+        raise loop.RunError("ngspice failed on settle")
+    stand_in(monkeypatch, tmp_path)
+    stand_in_runs(monkeypatch, broken)
+    assert loop.bench() == 1
+    out = printed(capsys)
+    assert out["lock_flag"] == "failed: the settling run: ngspice failed on settle"
+    assert out["step_code_error_lsb"] == "0" and out["agreement_pct"] == "106.25"
+
+
+def test_runs_left_out_are_named(tmp_path, monkeypatch, capsys):
+    stand_in(monkeypatch, tmp_path)
+    stand_in_runs(monkeypatch, None)
+    monkeypatch.setenv("LOOP_RUNS", "step")
+    assert loop.bench() == 0
+    out = printed(capsys)
+    assert out["phase_error_lsb"] == "failed: LOOP_RUNS leaves out the settle run"
+    assert out["power_mw"] == "4.31"
+
+
+def test_a_bench_without_its_build_exits_non_zero(tmp_path, monkeypatch, capsys):
+    stand_in(monkeypatch, tmp_path)
+    monkeypatch.setattr(loop, "COSIM", tmp_path / "missing.so")
+    assert loop.bench() == 1
+    out = printed(capsys)
+    assert set(out) == set(loop.ROWS)
+    assert all(value.startswith("failed: ") and "make cosim" in value for value in out.values())

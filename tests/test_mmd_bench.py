@@ -198,4 +198,73 @@ def test_figures_keep_power_when_the_periods_cannot_be_read():
     data[:, 2] = np.where(((time - start) % 20e-9 > 1e-9) & ((time - start) % 20e-9 < 5e-9) & (time > start), 1.8, 0)
     values, problems = mmd.figures(s, data)
     assert values == {"power_uw": pytest.approx(90.0)}
-    assert len(problems) == 1 and "rst" in problems[0]
+    assert len(problems) == 1
+    names, reason = problems[0]
+    assert set(mmd.ROWS) <= set(names) and "rst" in reason
+
+
+# ---- figure lines and exit status
+
+def printed(capsys):
+    return dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+
+
+def test_rows_match_the_sign_off_rows(row_figures):
+    assert set(mmd.ROWS) == row_figures["mmd"]
+    assert set(mmd.ROWS) <= set(mmd.ORDER)
+
+
+def test_report_prints_what_was_measured_and_exits_cleanly(capsys):
+    values = {"cpu_s": 14.2, "f_top_ghz": 1.2345678, "wrong_moduli": 0, "power_uw": 90.0}
+    problems = [(mmd.PERIODS[1:], "periods: the first fdiv followed ckv edge 36, the plan's was 35")]
+    assert mmd.report(values, problems) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["f_top_ghz = 1.235", "wrong_moduli = 0", "power_uw = 90", "cpu_s = 14.2",
+                     "wrong_periods_sequence = failed: periods: the first fdiv followed ckv edge 36, "
+                     "the plan's was 35"]
+
+
+def test_report_exits_non_zero_after_a_failed_run(capsys):
+    problems = [(mmd.DIVIDER, mmd.figure_lines.because("divider run", mmd.RunError("ngspice failed on mmd")))]
+    assert mmd.report({"f_top_ghz": 1.2, "cpu_s": 3.0}, problems) == 1
+    out = printed(capsys)
+    assert out["wrong_moduli"] == out["wrong_periods_sequence"] == "failed: divider run: ngspice failed on mmd"
+
+
+def stand_in(monkeypatch, tmp_path, top, divider):
+    """The bench with its top frequency and divider run replaced."""
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(mmd, "kit_cells", lambda texts, netlist, target: None)
+    monkeypatch.setattr(mmd, "top_frequency", top)
+    monkeypatch.setattr(mmd, "run", divider)
+
+
+def test_a_ring_that_does_not_run_fails_the_rows_and_exits_cleanly(monkeypatch, tmp_path, capsys):
+    def still(*args):
+        raise RuntimeError("the ring did not run at its top code")
+    stand_in(monkeypatch, tmp_path, still, None)
+    assert mmd.bench() == 0
+    out = printed(capsys)
+    assert out["wrong_moduli"] == "failed: top frequency: the ring did not run at its top code"
+    assert "f_top_ghz" not in out and "cpu_s" in out
+
+
+def test_a_failed_divider_run_exits_non_zero(monkeypatch, tmp_path, capsys):
+    def broken(work, title, text):
+        raise mmd.RunError("ngspice failed on probe")
+    stand_in(monkeypatch, tmp_path, lambda *args: (0.8e-9, 0.05, 1.35, 100e-12), broken)
+    assert mmd.bench() == 1
+    out = printed(capsys)
+    assert out["f_top_ghz"] == "1.25"
+    assert out["wrong_periods_sequence"] == "failed: divider run: ngspice failed on probe"
+
+
+def test_a_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert mmd.bench() == 1
+    out = printed(capsys)
+    assert set(out) == set(mmd.ROWS) | {"cpu_s"}
+    assert out["wrong_moduli"].startswith("failed: sign-off environment incomplete")

@@ -393,23 +393,28 @@ def fake_sweep(monkeypatch, tmp_path, reached):
     monkeypatch.setattr(tdc, "phase_steps", lambda subs: (0.08, 0.05))
 
 
+def printed(capsys):
+    return dict(line.split(" = ", 1) for line in capsys.readouterr().out.splitlines())
+
+
 def test_a_sweep_below_the_target_prints_under_its_own_name(tmp_path, monkeypatch, capsys):
     fake_sweep(monkeypatch, tmp_path, reached=False)
-    problems = tdc.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert "transfer_errors" not in printed
-    assert printed["transfer_errors_below_target"] == "1"
-    assert printed["codes_seen"] == "64" and printed["f_ghz"] == "0.6410"
-    assert len(problems) == 1
+    assert tdc.bench() == 0
+    out = printed(capsys)
+    assert out["transfer_errors"] == ("failed: the ring does not reach 0.80 GHz "
+                                      "(count under transfer_errors_below_target)")
+    assert out["transfer_errors_below_target"] == "1"
+    assert out["codes_seen"] == "64" and out["f_ghz"] == "0.6410"
 
 
 def test_a_sweep_at_the_target_prints_the_row_figure(tmp_path, monkeypatch, capsys):
     fake_sweep(monkeypatch, tmp_path, reached=True)
-    assert tdc.main() == []
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["transfer_errors"] == "1"
-    assert "transfer_errors_below_target" not in printed
-    assert printed["t_out_late_ns"] == "1.200"
+    assert tdc.bench() == 0
+    out = printed(capsys)
+    assert out["transfer_errors"] == "1"
+    assert "transfer_errors_below_target" not in out
+    assert out["t_out_late_ns"] == "1.200"
+    assert not any(value.startswith("failed") for value in out.values())
 
 
 def test_a_failed_sweep_still_prints_the_calibrated_frequency(tmp_path, monkeypatch, capsys):
@@ -418,7 +423,53 @@ def test_a_failed_sweep_still_prints_the_calibrated_frequency(tmp_path, monkeypa
     def broken(env, wave, earlier):
         raise tdc.BenchError("the divider did not run")
     monkeypatch.setattr(tdc, "evaluate", broken)
-    with pytest.raises(tdc.BenchError, match="divider"):
-        tdc.main()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed == {"f_ghz": "0.6410", "band": "0", "fine": "512"}
+    assert tdc.bench() == 0
+    out = printed(capsys)
+    assert out.pop("cpu_s").isdigit()
+    assert out == {"f_ghz": "0.6410", "band": "0", "fine": "512",
+                   "transfer_errors": "failed: the sweep: the divider did not run"}
+
+
+def test_a_failed_sweep_run_exits_non_zero(tmp_path, monkeypatch, capsys):
+    fake_sweep(monkeypatch, tmp_path, reached=True)
+
+    def broken(env, title, text):
+        raise tdc.RunError("ngspice failed on sweep")
+    monkeypatch.setattr(tdc, "run_deck", broken)
+    assert tdc.bench() == 1
+    out = printed(capsys)
+    assert out["f_ghz"] == "0.6410"
+    assert out["transfer_errors"] == "failed: the sweep: ngspice failed on sweep"
+
+
+def test_a_band_search_without_a_running_ring_fails_the_row(tmp_path, monkeypatch, capsys):
+    fake_sweep(monkeypatch, tmp_path, reached=True)
+
+    def still(env):
+        raise tdc.BenchError("the ring did not run in band 3")
+    monkeypatch.setattr(tdc, "choose_band", still)
+    assert tdc.bench() == 0
+    assert printed(capsys)["transfer_errors"] == "failed: band and calibration: the ring did not run in band 3"
+
+
+def test_a_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert tdc.bench() == 1
+    assert printed(capsys)["transfer_errors"].startswith("failed: sign-off environment incomplete")
+
+
+def test_rows_match_the_sign_off_rows(row_figures):
+    assert set(tdc.ROWS) == row_figures["tdc"]
+
+
+def test_report_prints_a_partial_result(capsys):
+    values = {"f_ghz": "0.7912", "band": 4, "transfer_errors_below_target": 0, "dnl_max_lsb": "0.081"}
+    problems = [(("transfer_errors",), "the ring does not reach 0.80 GHz"),
+                (("t_out_late_ns", "t_out_early_ns"), "an output group never changed after a reference")]
+    assert tdc.report(values, problems) == 0
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == ["f_ghz = 0.7912", "band = 4", "transfer_errors_below_target = 0",
+                                         "dnl_max_lsb = 0.081",
+                                         "transfer_errors = failed: the ring does not reach 0.80 GHz"]
+    assert "could not measure t_out_late_ns, t_out_early_ns" in captured.err
+    assert tdc.report({}, [(tdc.SWEEP, tdc.RunError("ngspice failed on calibrate"))]) == 1
