@@ -26,7 +26,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 TARGET = 0.8e9
 CODE = 512
 FROM_BAND = 63
-SEARCH_BANDS = tuple(range(0, 41, 4))
+# 0.8 GHz lay in bands 2 to 19 at code 512 over the five corners (tdc bench, note 4.21)
+SEARCH_BANDS = tuple(range(0, 29, 4))
 # Generous prior periods for the search windows, above the slowest corner's
 SEARCH_PERIOD = 1.8e-9
 SEARCH_SLOPE = 0.1e-9
@@ -60,6 +61,10 @@ class BenchError(Exception):
     pass
 
 
+class RunError(BenchError, DCO.figure_lines.RunFailure):
+    pass
+
+
 #-------------------------------------------------------------------------------
 # Measurement
 #-------------------------------------------------------------------------------
@@ -69,7 +74,7 @@ def read_wave(path):
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
-        raise BenchError(f"{path} is missing or garbled ({error})")
+        raise RunError(f"{path} is missing or garbled ({error})")
     if data.shape[0] < 100 or data.shape[1] < 2:
         raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
     times, values = data[:, 0], data[:, 1]
@@ -119,7 +124,7 @@ def supply(header):
         return float(os.environ["SIGNOFF_VDD"])
     match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", Path(header).read_text(), re.M | re.I)
     if not match:
-        raise BenchError("the supply is neither in SIGNOFF_VDD nor in the header")
+        raise RunError("the supply is neither in SIGNOFF_VDD nor in the header")
     return float(match.group(1))
 
 
@@ -137,7 +142,7 @@ def fixture(header, netlist):
         "xbias   vdda vssa bias_en pbias nbias bias",
         f"xdco    vdda vssa pbias dco_en {bands} {fines} {phases} dco",
     ]
-    return rows + DCO.ring_loads()
+    return rows + DCO.ring_loads(netlist)
 
 
 def bit_sources(segments, vdd):
@@ -225,10 +230,10 @@ def run_deck(rundir, name, text):
     output = result.stdout + result.stderr
     (rundir / f"{name}.log").write_text(output)
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {name}")
+        raise RunError(f"ngspice exited with {result.returncode} on {name}")
     if re.search(r"timestep too small|singular matrix|no such model|could not find",
                  output, re.I):
-        raise BenchError(f"ngspice reported a simulation failure in {name}.log")
+        raise RunError(f"ngspice reported a simulation failure in {name}.log")
     return output
 
 
@@ -291,7 +296,7 @@ def main():
         netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
         rundir = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
-        raise BenchError(f"{missing.args[0]} is not set")
+        raise RunError(f"{missing.args[0]} is not set")
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / ".spiceinit").write_text(SPICEINIT)
     vdd = supply(header)
@@ -319,7 +324,7 @@ def main():
     try:
         bypassed = float(bypass.group(1)) >= 0.2
     except (AttributeError, ValueError):
-        raise BenchError("the run gave no level of the DAC filter bypass")
+        raise RunError("the run gave no level of the DAC filter bypass")
     if bypassed:
         raise BenchError("the DAC gate filters were bypassed during the run")
     times, values = read_wave(wave)
@@ -330,16 +335,29 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["band_settle_band"] = band
     figures["cpu_s"] = own + children.ru_utime + children.ru_stime
-    for name in ("band_settle_ppm", "band_settle_drift_ppm_per_us", "band_settle_ghz",
-                 "band_settle_band", "cpu_s"):
-        value = figures[name]
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4g}")
+    return figures
+
+
+def printed(figures):
+    return {name: (str(value) if isinstance(value, int) else f"{value:.4g}")
+            for name, value in figures.items()}
+
+
+def bench():
+    """Run main and print its figures; the exit status.
+
+    A search or a window that fails leaves the row without a value and the
+    exit at 0, and a failed simulation exits 1, so signoff voids the run.
+    """
+    try:
+        found, problems = main(), []
+    except BenchError as error:
+        found, problems = {}, [(["band_settle_ppm"], error)]
+    names = ("band_settle_ppm", "band_settle_drift_ppm_per_us", "band_settle_ghz",
+             "band_settle_band", "cpu_s")
+    values = printed({name: found[name] for name in names if name in found})
+    return DCO.figure_lines.report("band_settle", ["band_settle_ppm"], values, problems)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        log(f"band_settle bench: {error}")
-        print(f"band_settle_ppm = failed: {error}")
-        sys.exit(1)
+    sys.exit(bench())

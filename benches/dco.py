@@ -17,6 +17,7 @@ import numpy as np
 # would hide the model package from a test or tool that loads this file.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import figure_lines  # noqa: E402
+import tdc_front  # noqa: E402
 del sys.path[0]
 
 BANDS = 64
@@ -102,8 +103,9 @@ def log(text):
 # Deck
 #-------------------------------------------------------------------------------
 
-def ring_loads():
-    """The ring's next stages as in the analog top, on vdda and vssa."""
+def ring_loads(netlist):
+    """The ring's next stages as in the analog top, on vdda and vssa, with the
+    TDC's input stage from netlist standing for the TDC."""
     phases = " ".join(f"ph{i}" for i in range(8))
     outputs = (" ".join(f"phq{i}" for i in range(8))
                + " cnta0 cnta1 cnta2 cntb0 cntb1 cntb2 early late")
@@ -132,8 +134,8 @@ def ring_loads():
             "xdum1_load dummy1 vssa vssa vdda vdda dummy1_x sky130_fd_sc_hd__inv_2",
             "xdum3_load dummy3 vssa vssa vdda vdda dummy3_x sky130_fd_sc_hd__inv_2",
             f"xtdc      vdda vssa {phases} ref fdiv",
-            f"+         {outputs} tdc"]
-    return rows
+            f"+         {outputs} {tdc_front.NAME}"]
+    return tdc_front.front_rows(netlist) + rows
 
 
 def fixture(header, netlist, parent, enable=None, ripple=0.0):
@@ -171,7 +173,7 @@ def fixture(header, netlist, parent, enable=None, ripple=0.0):
         f"+       {phases} dco",
         "",
     ]
-    return rows + ring_loads()
+    return rows + ring_loads(netlist)
 
 
 def pwl(name, node, points):

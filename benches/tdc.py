@@ -47,6 +47,8 @@ VERNIER_POINTS   = 104
 FIRST_SUB        = 0.3        # codes after a ph0 edge
 LEAD_CYCLES      = 3.5        # ring periods from the saved state to the first reference
 EARLY_GAP        = 24         # DCO periods before the last reference, two divider edges
+LOCKED_SPACING   = 10.5       # DCO periods between the closing references, one clear each
+LOCKED_POINTS    = 8
 HIGH_MARGIN      = 0.6        # codes kept clear of a saturation edge when judging
 LOW_MARGIN       = 0.6
 CLEAR_LAG        = 3.0        # codes from code zero to the clear, which the flags see
@@ -648,6 +650,11 @@ def plan(cal):
     first = edge + FIRST_SUB / 8 * period - cal["delay"]
     rises = [first + k * (SPACING + VERNIER_STEP / 8) * period for k in range(VERNIER_POINTS)]
     rises.append(rises[-1] + (EARLY_GAP + 0.45) * period)
+
+    # One divider edge between neighbours, as in lock, so every precharge
+    # follows a clear
+    for _ in range(LOCKED_POINTS):
+        rises.append(rises[-1] + LOCKED_SPACING * period)
     refs = []
     for rise in rises:
         refs += [rise, rise + SPACING / 2 * period]

@@ -29,8 +29,8 @@ xrd6n      ref_d6   ref_d5   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.1
 xrd6p      ref_d6   ref_d5   vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 xrd7n      ref_d7   ref_d6   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; flag clocks, precharge and the long stage
 xrd7p      ref_d7   ref_d6   vdda     vdda  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94
-xrd8n      ref_d8   ref_d7   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; long channel widens the precharge pulse
-xrd8p      ref_d8   ref_d7   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=0.6  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+xrd8n      ref_d8   ref_d7   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42 l=1.2  ad=0.1218 as=0.1218 pd=1.42  ps=1.42 ; long channel, a precharge pulse that outlasts z1
+xrd8p      ref_d8   ref_d7   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42 l=1.2  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * equalise pulse
 xeqa       eq_n     ref      vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26 ; NAND2

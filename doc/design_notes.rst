@@ -366,6 +366,25 @@ typical corner unless a note says otherwise.
    and the largest LSB to 0.041% of f, above the 0.015% design aim.
 
 
+1.28 The TDC's input stage as the ring's load
+   The ``dco`` and ``band_settle`` benches and the model's DCO fit loaded
+   the ring with the whole TDC, 302 devices, although the ring touches only
+   the gates of its eight shifters. With REF and fdiv held low the other
+   devices still cost a model evaluation at every time step, about 40% of
+   the deck. These benches now build ``tdc_front`` from the netlist under
+   test (``benches/tdc_front.py``). It keeps every TDC device whose gate is
+   a ring phase or a node that such a device drives: the shifters, the
+   clock buffers, the samplers' inputs and the dummy loads, 38 devices. The
+   instance keeps the name ``xtdc``, so the common-mode deck still presets
+   the shifted nodes.
+
+   Two copies of the band_settle deck at ss_hot, band 63 to band 3 at code
+   512, cut to 0.7 us (runs ``front/full`` and ``front/front``, schematic),
+   gave window frequencies within 1 ppm of each other, before the change
+   (212.736 MHz) and through the settling (785.924 to 788.401 MHz). The run
+   with the input stage took 118.9 CPU s against 247.7. The divider bench
+   and the TDC's own benches keep the whole TDC.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
@@ -1120,6 +1139,74 @@ typical corner unless a note says otherwise.
         - 0, 64
         - 0.153, 0.106
         - 0.206, 1.192
+
+4.21 Precharge pulse of the flag stage at ss_cold
+   At ss_cold the loop's settling run never locked, because the early flag
+   rose at every reference after the loop closed (note 6.34). The flag
+   stage's precharge pulse, pz_n low from ref_d7 until ref_d8 falls, was
+   too short there. pz_n fell to its lowest point only about 60 ps before it
+   rose again, and z1, which is precharged through z1_n and an inverter in
+   the same pulse, fell 75 ps after that point. Until z1 fell, z1 and the
+   parallel fdv_n and fdv_h pair held the pull-down of zd_n on against its
+   precharge. Where every reference interval held one clear, as in lock,
+   zd_n reached only 0.61 V, zd stayed high, and the next clear set the
+   second-clear node, so early rose.
+
+   The ``tdc`` bench now ends its sweep with eight references 10.5 periods
+   apart, one divider edge in each interval as in lock. On the cell before
+   the fix it read 8 flag mismatches in 106 cases at ss_cold, all of them
+   this false early (run ``tdc_locked_base_ss_cold``, schematic). A flag
+   stage deck (the TDC alone, ideal phases at 0.818 GHz swinging 1.4 V,
+   REF at 2.53 and then 10.5 periods, runs ``flagtb``) gave the same 9
+   false early readings in 60 CPU s.
+
+   The fix doubles the channel of the ref_d8 inverter to 1.2 um, which
+   lengthens the pulse (pz_n under half the supply) from 82 to 198 ps over
+   the five corners to 170 to 354 ps, so z1 falls well inside it. In the
+   flag deck zd_n now reaches 1.74 V at ss_cold and the pulse drives pz_n to
+   ground at every corner, with no wrong flag. A foot on the zd_n pull-down
+   gated by pz_n was tried first (run ``tdc_foot_ss_cold``). Its gate load
+   left pz_n at 0.42 V in the short pulse, so the late flag failed as well
+   and 28 cases disagreed.
+
+   The table gives the ``tdc`` bench with the fix and the eight closing
+   references at the five corners (runs ``tdc_v1_CORNER``, schematic,
+   ``signoff sim``). Every flag case agreed, 106 at ss_cold, and the band
+   holding 0.8 GHz at code 512 ran from band 2 to band 19.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - ``f_ghz``, band
+        - ``transfer_errors``, codes
+        - DNL, INL (step)
+        - Flags change (ns)
+      * - ss_cold
+        - 0.8181, 2
+        - 0, 64
+        - 0.118, 0.080
+        - 0.643 to 0.694
+      * - ss_hot
+        - 0.8203, 2
+        - 0, 64
+        - 0.130, 0.066
+        - 0.624 to 0.688
+      * - tt
+        - 0.8243, 7
+        - 0, 64
+        - 0.074, 0.052
+        - 0.470 to 0.519
+      * - ff_cold
+        - 0.8142, 17
+        - 0, 64
+        - 0.072, 0.040
+        - 0.363 to 0.407
+      * - ff_hot
+        - 0.7991, 19
+        - 0, 64
+        - 0.114, 0.063
+        - 0.380 to 0.430
 
 5 Logic
 -------

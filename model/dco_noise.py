@@ -348,7 +348,7 @@ def fixture(setup, held=False):
     # The held .noise runs leave the next stages out, since only gates of
     # theirs touch the ring nodes that the sources hold.
     if not held:
-        rows += [""] + bench.ring_loads()
+        rows += [""] + bench.ring_loads(setup.netlist)
     return rows
 
 

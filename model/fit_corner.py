@@ -3,6 +3,7 @@
 # fit_corner.py  block fits at a corner for the real-number model
 #-------------------------------------------------------------------------------
 import argparse
+import importlib.util
 import os
 import resource
 import subprocess
@@ -16,6 +17,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fit_file  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# The benches' stand-in for the TDC as a ring load, loaded by path because
+# benches/model.py would shadow this package
+_SPEC = importlib.util.spec_from_file_location("tdc_front", ROOT / "benches" / "tdc_front.py")
+tdc_front = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(tdc_front)
 KIT_CELLS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
              / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -230,10 +237,12 @@ def dco_deck(env, plan, tag, temp=None):
     # which wins, sets the warm run's temperature.
     if temp is not None:
         rows.append(f".temp {temp:.3f}")
-    # REF and the divider held low, and the bench's inverter for the mmd's ckv input
+    # REF and the divider held low, the TDC's input stage, and the bench's
+    # inverter for the mmd's ckv input
+    rows += tdc_front.front_rows(env["netlist"])
     rows += ["vref ref 0 0",
              "xtdc vdda 0 " + " ".join(f"ph{i}" for i in range(8)) + " ref 0 "
-             + " ".join(f"q{i}" for i in range(8)) + " a0 a1 a2 b0 b1 b2 early late tdc",
+             + " ".join(f"q{i}" for i in range(8)) + f" a0 a1 a2 b0 b1 b2 early late {tdc_front.NAME}",
              "xmmd_p ckv_x ckv vdda vdda sky130_fd_pr__pfet_01v8 w=8.78 l=0.15"
              " ad=2.546 as=2.546 pd=18.14 ps=18.14",
              "xmmd_n ckv_x ckv 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15"

@@ -133,3 +133,30 @@ def test_search_without_vring_fails():
     with pytest.raises(settle.BenchError):
         settle.search_vring("point 0 1e-9 5e-9\n")
     assert settle.search_vring("vring 1.3052\n") == pytest.approx(1.3052)
+
+
+def test_a_failed_search_prints_the_row_as_failed_and_exits_zero(monkeypatch, capsys):
+    def search_fails():
+        raise settle.BenchError("0.8 GHz lies outside the searched bands at code 512")
+    monkeypatch.setattr(settle, "main", search_fails)
+    assert settle.bench() == 0
+    out = capsys.readouterr().out
+    assert out.strip() == "band_settle_ppm = failed: 0.8 GHz lies outside the searched bands at code 512"
+
+
+def test_a_failed_simulation_exits_non_zero(monkeypatch, capsys):
+    def run_fails():
+        raise settle.RunError("ngspice exited with 1 on settle")
+    monkeypatch.setattr(settle, "main", run_fails)
+    assert settle.bench() == 1
+    assert "band_settle_ppm = failed: ngspice exited with 1 on settle" in capsys.readouterr().out
+
+
+def test_a_whole_run_prints_every_figure(monkeypatch, capsys):
+    monkeypatch.setattr(settle, "main", lambda: dict(
+        band_settle_ppm=12.345, band_settle_drift_ppm_per_us=-1.5, band_settle_ghz=0.79876,
+        band_settle_band=9, cpu_s=301.2))
+    assert settle.bench() == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "band_settle_ppm = 12.35", "band_settle_drift_ppm_per_us = -1.5", "band_settle_ghz = 0.7988",
+        "band_settle_band = 9", "cpu_s = 301.2"]

@@ -12,6 +12,9 @@ spec = importlib.util.spec_from_file_location("dco_bench", BENCH)
 dco = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(dco)
 
+# a netlist that holds the TDC, whose input stage the ring loads take
+TDC_NETLIST = str(Path(__file__).resolve().parents[1] / "cells" / "tdc.spice")
+
 TOP = 1.0e9
 BAND_STEP = 0.05
 SPAN = 0.15
@@ -150,7 +153,7 @@ def test_common_mode_start_runs_longer_only_when_needed(monkeypatch, tmp_path):
 def test_enable_start_runs_longer_only_when_needed(monkeypatch, tmp_path):
     reference = dict(vring=1.3, amplitude=1.0, freq=1e9)
     stops = fake_ring(monkeypatch, tmp_path, 25e-9, "en_wave.txt")
-    found = dco.enable_start(str(tmp_path), "h", "n", "p", 0, 512, reference, 1.8)
+    found = dco.enable_start(str(tmp_path), "h", TDC_NETLIST, "p", 0, 512, reference, 1.8)
     assert found == pytest.approx(25e-9 - dco.EN_EDGE)
     assert stops == pytest.approx([22e-9, 42e-9])
 
@@ -215,9 +218,9 @@ def test_operating_point_and_lsb():
 
 
 def test_fixture_enable_through_kit_buffer():
-    direct = "\n".join(dco.fixture("h.spice", "n.spice", "p.spice"))
+    direct = "\n".join(dco.fixture("h.spice", TDC_NETLIST, "p.spice"))
     assert "rdcoen  dco_en_s dco_en 100" in direct and "vddd" not in direct
-    rows = "\n".join(dco.fixture("h.spice", "n.spice", "p.spice", enable="{vdd}",
+    rows = "\n".join(dco.fixture("h.spice", TDC_NETLIST, "p.spice", enable="{vdd}",
                                  ripple=dco.RIPPLE_V))
     assert "xenbuf  dco_en_in vssa vssa vddd vddd dco_en sky130_fd_sc_hd__buf_2" in rows
     assert "vddd    vddd     0 sin({vdd} 0.02 6.25e+06)" in rows
@@ -246,11 +249,11 @@ def instance_cells(text):
 
 
 def test_fixture_loads_the_ring_with_its_next_stages():
-    rows = "\n".join(dco.fixture("h.spice", "n.spice", "p.spice"))
+    rows = "\n".join(dco.fixture("h.spice", TDC_NETLIST, "p.spice"))
     assert "cload" not in rows and "PHASE_LOAD" not in dir(dco)
     cells = instance_cells(rows)
     assert [c for c, _ in cells].count("d2s_buffer") == 4
-    for cell in ("tdc", "clk_switch"):
+    for cell in ("tdc_front", "clk_switch"):
         assert [c for c, _ in cells].count(cell) == 1
     assert [c for c, _ in cells].count("sky130_fd_sc_hd__inv_2") == 2
     assert "rref    ref_s    ref 100" in rows and "rfdiv   fdiv_s   fdiv 100" in rows
@@ -270,14 +273,42 @@ def test_model_fit_runs_carry_the_bench_loads(monkeypatch, tmp_path):
         raise Stop
 
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
+    netlist.write_text(Path(TDC_NETLIST).read_text())
     monkeypatch.setattr(fit_corner, "run_deck", run)
     env = dict(header="h.spice", netlist=str(netlist), dir=tmp_path, vdd=1.8)
     plan = [dict(start=0.0, measure=1e-9, end=2e-9, band=0, fine=512, cycles=4, kind="point")]
     with pytest.raises(Stop):
         fit_corner.dco_deck(env, plan, "dco_fit")
-    bench = instance_cells("\n".join(dco.ring_loads()))
+    bench = instance_cells("\n".join(dco.ring_loads(TDC_NETLIST)))
     assert instance_cells(captured["text"]) == bench
+
+
+def test_tdc_front_keeps_the_devices_that_the_ring_and_shifted_nodes_see():
+    rows = dco.tdc_front.front_rows(TDC_NETLIST)
+    assert rows[0].startswith(".subckt tdc_front vdda vssa ph0 ")
+    assert rows[-1] == ".ends tdc_front"
+    ports, devices = dco.tdc_front.subckt(Path(TDC_NETLIST).read_text(), "tdc")
+    assert rows[0].split()[2:] == ports
+    kept = {row.split()[0] for row in rows[1:-1]}
+    ring = [d for d in devices if d[2] in dco.tdc_front.RING]
+    assert len(ring) == 8 and {d[0] for d in ring} <= kept
+    shifted = {d[1] for d in ring}
+    assert shifted == {f"ls{i}" for i in range(8)}
+    # every gate on a shifted node is kept, and nothing clocked by REF
+    assert kept == {d[0] for d in devices if d[2] in shifted or d[0] in {r[0] for r in ring}}
+    gates = {d[2] for d in devices if d[0] in kept}
+    assert not gates & {"ref", "ref_n", "ref_d7", "clr", "pz_n"}
+    assert len(kept) < len(devices) / 4
+
+
+def test_tdc_front_refuses_a_netlist_without_the_tdc(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dco_core a b\n.ends\n")
+    with pytest.raises(dco.tdc_front.FrontError):
+        dco.tdc_front.front_rows(netlist)
+    netlist.write_text(".subckt tdc vdda vssa ref\nxa q ref vssa vssa nfet w=1 l=0.15\n.ends\n")
+    with pytest.raises(dco.tdc_front.FrontError):
+        dco.tdc_front.front_rows(netlist)
 
 
 # ---- band reach (review D18)
@@ -369,7 +400,7 @@ def run_main(monkeypatch, tmp_path, results, failed=()):
     """The bench around a stand-in sweep."""
     detail = {k: dict(freq=f, vring=1.3, amplitude=1.0, current=1e-3) for k, f in results.items()}
     monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", TDC_NETLIST)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.71")
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")

@@ -4,11 +4,15 @@
 import math
 import os
 import stat
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import dco_noise as dn
+
+# a netlist that holds the TDC, whose input stage the ring loads take
+TDC_NETLIST = str(Path(__file__).resolve().parents[1] / "cells" / "tdc.spice")
 
 PERIOD = 1.25e-9
 CARRIER = 1 / PERIOD
@@ -275,14 +279,14 @@ def test_fm_terms_recover_white_and_flicker():
 # ---- ring loads
 
 def noise_setup(netlist_text="* cells\n"):
-    return dn.Setup("h.spice", "n.spice", "run", 3, 512, 1.8, dn.PARENT.read_text(), netlist_text,
+    return dn.Setup("h.spice", TDC_NETLIST, "run", 3, 512, 1.8, dn.PARENT.read_text(), netlist_text,
                     dn.dco_bench())
 
 
 def test_transient_decks_carry_the_bench_loads():
     setup = noise_setup()
     rows = dn.fixture(setup)
-    for row in setup.bench.ring_loads():
+    for row in setup.bench.ring_loads(TDC_NETLIST):
         assert row in rows
     assert not any(row.startswith("cload") for row in rows)
     assert rows[0] == f".include {setup.bench.KIT_CELLS}"
