@@ -255,8 +255,12 @@ def test_divider_intervals_must_match_the_modulus():
 def test_plan_rejects_a_spacing_off_the_lines(monkeypatch):
     cal = dict(period=1.25e-9, delay=0.1e-9, edge=-0.3e-9)
     refs, stop = tdc.plan(cal)
-    assert len(refs) == 2 * (tdc.VERNIER_POINTS + 1)
+    assert len(refs) == 2 * (tdc.VERNIER_POINTS + 1 + tdc.LOCKED_POINTS)
     assert stop > refs[-1]
+    # the closing references lie one divider edge apart, as in lock
+    closing = refs[-2 * tdc.LOCKED_POINTS::2]
+    assert all(b - a == pytest.approx(tdc.LOCKED_SPACING * 1.25e-9) for a, b in zip(closing, closing[1:]))
+    assert tdc.MODULUS < tdc.LOCKED_SPACING < 2 * tdc.MODULUS
     # first ring edge 3.5 periods into the run is at 4.7 ns, then 0.3 code and less the buffer
     assert refs[0] == pytest.approx(4.7e-9 + 0.3 / 8 * 1.25e-9 - 0.1e-9)
     assert refs[2] - refs[0] == pytest.approx((2.5 + 0.22 / 8) * 1.25e-9)
