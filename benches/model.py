@@ -278,15 +278,18 @@ def main():
         raise BenchError(f"{BINARY} is missing; run make model first")
     env = fit_corner.environment()
     env["fit"] = env["dir"] / "semra_fit.txt"
-    missing = []
+    missing, run_failures = [], []
 
     def failed(name, error):
         say(f"{name}: {error}")
         print(f"{name} = failed: {error}", flush=True)
         missing.append(name)
+        if isinstance(error, (BenchError, fit_corner.SimulationError)):
+            run_failures.append(name)
 
     result = fit_corner.fit_corner(env, env["fit"])
     fit, errors = result["fit"], result["errors"]
+    run_failures += [f"the {name} fit" for name in result.get("run_failures", [])]
     figure("fit_cpu_min", result["cpu_s"] / 60, 3)
     figure("dco_fit_error_pct", result["dco"]["bank"]["error"] * 100, 3)
     table = dict(table=result["table"])
@@ -322,9 +325,13 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_min", (used.ru_utime + used.ru_stime) / 60, 3)
     say(f"model bench took {time.time() - started:.0f} s")
+    # A figure that could not be measured leaves its row without a value and
+    # the exit at 0, so signoff judges the others; a failed run voids them all.
     if missing:
         names = sorted(set(missing))
-        raise BenchError(f"{len(names)} figures failed in part or whole: {', '.join(names)}")
+        say(f"model bench: {len(names)} figures failed in part or whole: {', '.join(names)}")
+    if run_failures:
+        raise BenchError(f"a simulation failed: {', '.join(sorted(set(run_failures)))}")
 
 
 def model_runs(env, fit, result, failed):

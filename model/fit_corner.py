@@ -75,6 +75,10 @@ class CornerError(Exception):
     pass
 
 
+class SimulationError(CornerError):
+    """An ngspice run that failed, as against a figure that could not be read."""
+
+
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
@@ -99,7 +103,7 @@ def run_deck(folder, name, text):
     failed = ("timestep too small", "singular matrix", "no such model", "could not find",
               "unable to open", "source stepping failed", "error:")
     if os.waitstatus_to_exitcode(status) != 0 or any(word in lower for word in failed):
-        raise CornerError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
+        raise SimulationError(f"ngspice failed on {name} (see {folder / (name + '.log')})")
     cpu = usage.ru_utime + usage.ru_stime
     stats = run_statistics(text)
     if stats:
@@ -624,12 +628,14 @@ def fit_corner(env, out):
                     noise=pool.submit(dco_noise, env, fitted_band, code),
                     drift_t0=pool.submit(drift_run, env, table, fitted_band, code, None),
                     drift_t1=pool.submit(drift_run, env, table, fitted_band, code, other_temp))
-        parts, errors = {}, {}
+        parts, errors, run_failures = {}, {}, []
         for name, job in jobs.items():
             try:
                 parts[name] = job.result()
             except (CornerError, fit_file.FitError) as error:
                 errors[name] = str(error)
+                if isinstance(error, SimulationError):
+                    run_failures.append(name)
                 log(f"{name} failed: {error}")
 
     drift = None
@@ -671,7 +677,7 @@ def fit_corner(env, out):
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
     return dict(dco=dco, table=table, tdc=tdc, noise=noise, drift=drift, errors=errors, fit=fit,
-                cpu_s=cpu)
+                run_failures=run_failures, cpu_s=cpu)
 
 
 #===============================================================================

@@ -264,3 +264,47 @@ def test_fit_without_a_drift_says_so(corner, monkeypatch):
     assert result["drift"] is None and "drift_t1" in result["errors"]
     assert result["fit"]["values"]["dco_temp_coeff"] == 0.0
     assert "Temperature drift not measured" in out.read_text()
+
+
+def test_fit_names_a_failed_simulation_apart_from_a_failed_reading(corner, monkeypatch):
+    env, out = corner
+
+    def crashed(*args):
+        raise fit_corner.SimulationError("ngspice failed on tdc_fit")
+
+    monkeypatch.setattr(fit_corner, "fit_tdc", crashed)
+    result = fit_corner.fit_corner(env, out)
+    assert result["run_failures"] == ["tdc"]
+
+    def unread(*args):
+        raise fit_corner.CornerError("the divider did not start")
+
+    monkeypatch.setattr(fit_corner, "fit_tdc", unread)
+    assert fit_corner.fit_corner(env, out)["run_failures"] == []
+
+
+def bench_with_fit(monkeypatch, tmp_path, run_failures):
+    """The model bench's main with a stand-in fit that failed its TDC part."""
+    monkeypatch.setattr(bench, "BINARY", FIT)
+    monkeypatch.setattr(bench.fit_corner, "environment",
+                        lambda: dict(dir=tmp_path, corner="tt", temp=25.0, vdd=1.8))
+    monkeypatch.setattr(bench.fit_corner, "fit_corner", lambda env, out: dict(
+        fit=None, errors={"tdc": "the divider did not start", "noise": "no noise run"}, dco=dict(bank=dict(error=0.001)),
+        table=fit_file.read_fit(FIT)["table"], tdc=None, noise=None,
+        drift=dict(coefficient=1e-4), run_failures=run_failures, cpu_s=60.0))
+
+
+def test_model_bench_prints_unmeasured_figures_as_failed_and_returns(monkeypatch, tmp_path, capsys):
+    bench_with_fit(monkeypatch, tmp_path, [])
+    bench.main()
+    out = capsys.readouterr().out
+    assert "tdc_inl_lsb = failed: the divider did not start" in out
+    assert "spur_dbc = failed: no fit file, a block fit failed" in out
+    assert "dco_drift_ppm_per_c = 100" in out
+
+
+def test_model_bench_stops_non_zero_after_a_failed_simulation(monkeypatch, tmp_path, capsys):
+    bench_with_fit(monkeypatch, tmp_path, ["tdc"])
+    with pytest.raises(bench.BenchError, match="a simulation failed"):
+        bench.main()
+    assert "tdc_inl_lsb = failed" in capsys.readouterr().out
