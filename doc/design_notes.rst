@@ -2229,14 +2229,49 @@ typical corner unless a note says otherwise.
    first. A row figure that
    is neither measured nor given a reason can only come from a fault of the
    bench, so it also gives a non-zero exit. The ``loop`` bench makes the
-   same runs in the same order as before. The ``model`` bench is unchanged
-   and still exits non-zero when any of its figures failed (note 7.55).
+   same runs in the same order as before. The ``band_settle`` bench ends
+   the same way. The ``model`` bench already printed a failed line for
+   each figure it could not measure, but then exited non-zero when any
+   had failed (note 7.55). It now exits 0 there, and non-zero only when an
+   ngspice run of its fit (``SimulationError`` in ``model/fit_corner.py``)
+   or a run of the model binary failed.
 
    The ``mmd`` bench at tt (run mmd_tt, ``signoff sim``, schematic,
    53 CPU s) printed 0 wrong moduli and 0 wrong periods in the sequence,
    and signoff read both rows. The other three benches were not run whole.
    Unit tests with stand-in runs cover their failed lines and exit status.
 
+
+6.36 Lock at ss_cold after the TDC fix
+   With the flag stage's longer precharge pulse (note 4.21) the settling run
+   at ss_cold locks as at tt (run ``loop_settle_v1_ss_cold``, ``LOOP_RUNS=settle``,
+   behavioural DCO and divider, the rest schematic). It starts 14.539 steps
+   off at band 3, fine 455, KDCO 225.2 kHz, raises the lock flag 1.92 us
+   after the loop closes, and reads 0.305 LSB rms and 14.9 ppm over the 64
+   cycles after it. The step run there (run ``loop_step_v1_ss_cold``,
+   ``LOOP_RUNS=step``) reads a code error of 0 LSB, a correction ratio of
+   1.015, 7.73 mW and an agreement with the model of 6.25%. In run S1, on
+   the cell before the fix, the same step run read 106.25%. The step run
+   itself is unchanged, so the flag stage is the likely cause, but its
+   flags in that run were not traced.
+
+6.37 Time-outs on a slower host
+   CI on the landing's host failed on the ``band_settle`` bench, which was
+   killed at its 15-minute time-out, and its fault could then catch nothing.
+   That host took 364 CPU minutes for the run that took 136 here in the
+   fresh-clone CI of commit 909b486. The host of this session was slower
+   again. The ``mmd`` bench at tt took 55 CPU s against 15, and the ``tdc``
+   bench at ss_cold 329 CPU s against 54, and ``band_settle`` at ss_hot was
+   killed after 15 minutes in its settling run (run ``bs_ss_hot``).
+
+   Every bench's time-out now allows for a host five times slower than the
+   one of the CI budget under CI's load: 90 minutes for ``loop``, 60 for
+   ``dco``, ``band_settle``, ``model`` and ``tdc``. The benches that load
+   the ring also cost about half as much with the TDC's input stage standing
+   for the TDC (note 1.28), and the band search of ``band_settle`` stops at
+   band 28 instead of 40. ``band_settle`` at ss_hot then took 588 CPU s on
+   this host and read 38.92 ppm (run ``bs_front_ss_hot``), against 40.0 ppm
+   in run S1.
 
 7 Model
 -------

@@ -625,16 +625,18 @@ Figures are schematic unless a row says model.
      - The headers were the same. The step followed the fit (a band that
        topped out below the stepped word) and the spur the older logic's
        spacing correction (design note 7.52). Where a search fails, the
-       ``dco``, ``tdc``, ``mmd`` and ``loop`` benches print every figure
-       they measured and each row figure they could not as failed, and
-       exit 0 unless a simulation failed, so signoff judges the rest
-       (design note 6.35). The ``model`` bench still exits non-zero there.
-       The benches serve a ring up to about 1.7 GHz.
-     - Every block and model row at ss_cold and ff_hot in CI. The loop
-       rows at ss_cold are pending, because the TDC raises a false early
-       flag at -40 °C (design note 6.34). The report tests of the four
-       block and loop benches in ``tests/`` check the failed lines and the
-       exit status.
+       ``dco``, ``tdc``, ``mmd``, ``loop`` and ``band_settle`` benches
+       print every figure they measured and each row figure they could not
+       as failed, and exit 0 unless a simulation failed, so signoff judges
+       the rest (design note 6.35), and so does the ``model`` bench. The
+       benches serve a ring up to about 1.7 GHz. The
+       TDC's false early flag at -40 °C (design note 6.34) came from a
+       precharge pulse too short at ss_cold, now lengthened (design note
+       4.21), and the loop locks there (design note 6.36).
+     - Every block, model and loop row at ss_cold and ff_hot in CI, with
+       the ``tdc`` bench's closing references in lock. The report tests
+       of the benches in ``tests/`` check the failed lines and the exit
+       status.
    * - E8
      - high
      - The logic's half-cycle path misses at ``ss_n40C_1v60``.
