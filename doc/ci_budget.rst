@@ -90,6 +90,85 @@ The three-corner CI of the earlier ring, the fresh-clone run of commit
 3966381, took 24.8 minutes and 131.0 CPU minutes, and six such runs spread
 from 122.8 to 173.3 CPU minutes with the host's speed.
 
+1.1 Run S2 on a slower host
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI on the landing's host took 364 CPU minutes and 94 minutes of wall time
+for commit a0e8049, against 136 and 29 here for commit 909b486, and failed
+because the ``band_settle`` bench passed its 15-minute time-out (design
+note 6.37). The host of run S2 was slower still. Alone it took 55 CPU s
+for the ``mmd`` bench at tt (15 in run S1) and 588 for ``band_settle`` at
+ss_hot, and with all eight runs side by side a run took about twice its
+CPU time alone (``band_settle`` at ss_hot 1,276 s). Its figures are
+therefore not comparable with section 1's, and the budget of 45 minutes
+and 240 CPU minutes, set for the host of section 1, was not measured on
+it.
+
+Two changes cut the cost of the benches that load the ring. The TDC's
+input stage stands for the whole TDC as the ring's load in the ``dco``
+and ``band_settle`` benches and the model's DCO fit (design note 1.28),
+which halved a ``band_settle`` settling run (118.9 against 247.7 CPU s,
+runs ``front/full`` and ``front/front``), and the band search of
+``band_settle`` ends at band 28. With the TDC fix of design note 4.21 the
+settling run at ss_cold now stops at the lock flag like the others. The
+time-outs are 90 minutes for ``loop`` and 60 for ``dco``, ``band_settle``,
+``model`` and ``tdc``.
+
+Run S2, ``signoff run signoff/semra.toml`` started on commit 1f3cfcf, took
+62.3 minutes for the spec check. The table gives the CPU time that each
+bench printed there, in minutes, all eight slots busy. The ``loop`` bench
+printed its fit, step and settling runs separately.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - ``dco``
+     - 15.2
+     - 13.9
+     - 15.3
+     - 22.7
+     - 13.7
+   * - ``band_settle``
+     - 22.8
+     - 21.3
+     - 21.3
+     - 25.1
+     - 21.4
+   * - ``tdc``
+     - 6.0
+     - 5.8
+     - 6.5
+     - 12.1
+     - 8.0
+   * - ``mmd``
+     - 1.1
+     - 1.0
+     - 1.1
+     - 1.3
+     - 1.0
+   * - ``model`` (whole bench)
+     - 12.6
+     - 11.9
+     - 12.8
+     - 17.2
+     - 14.1
+   * - ``loop`` (fit, step, settling)
+     - 4.6, 9.2, 29.9
+     - not run
+     - 5.0, 9.1, 29.0
+     - not run
+     - 5.2, 9.3, 30.2
+
+The settling runs took 29 to 30 CPU minutes each there, at the limit of
+30 for one run, on a host where the same run took 3.7 CPU minutes at tt in
+run S1.
+
 2 The loop bench
 ----------------
 

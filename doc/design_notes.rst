@@ -385,6 +385,14 @@ typical corner unless a note says otherwise.
    with the input stage took 118.9 CPU s against 247.7. The divider bench
    and the TDC's own benches keep the whole TDC.
 
+   In run S2 every range, reach, overlap, KDCO, drift, ripple and power
+   figure of the ``dco`` bench repeated run S1's to the digits the README
+   gives. The start from dco_en moved, to 3.7, 4.9, 8.3, 2.7 and 2.3 ns
+   from 3.2, 5.3, 4.9, 2.3 and 2.0 ns (tt, ss_hot, ss_cold, ff_cold,
+   ff_hot). That start grows from the operating point's own small
+   imbalance, so any change of the matrix moves it. It stays under the
+   20 ns row. The common-mode start, which a 1 mV seed sets, repeated.
+
 2 Bias, output buffer and clock switch
 --------------------------------------
 
@@ -3424,3 +3432,19 @@ a lock flag that drops after it was first raised is a failure too.
    caught (fresh-clone CI of commit 7eb5497). The fit now shares such a gap
    evenly among the skipped phases, because the code is real and narrower
    than the spacing. A backward step or a phase entered twice still fails.
+
+7.58 Integer jitter and budget at tt in run S2
+   In run S2 the model at tt read an integer jitter of 5.92 ps against 8.0
+   in run S1, a budget of 9.82 ps from the TDC, 6.22 from the DAC and
+   11.8 rss against 5.2, 4.1 and 6.8, a fitted drift of +65 ppm/C at band
+   8, fine 568, against +82, and -106.4 dBc/Hz at 1 MHz against -105.5.
+   At ss_hot the fitted drift moved from +12 to -29 ppm/C and at ff_cold
+   the spur from -38.9 to -40.0 dBc. At the other corners the jitter
+   repeated run S1 within 0.12 ps and the DCO noise within 0.2 dB. Between the
+   runs the DCO fit and the noise tool's transient took the TDC's input
+   stage (note 1.28, about 1 ppm on the ring) and the TDC's flag clock
+   moved (note 4.21). Note 7.49 showed the integer-mode rows and the
+   budget's split moving this far on a few ppm of the fit, because the
+   quantisers then settle into other code sequences. The cause at tt was
+   not traced further, and the fit files of run S1 were not kept to
+   compare. Every row stays met, ``jitter_integer`` with 9 ps to spare.

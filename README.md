@@ -40,44 +40,45 @@ logic reads drives a kit buffer input (`cells/semra_analog.spice`).
 The table below gives the figures measured so far, each with the run that made it. All circuit
 figures are schematic (no block is drawn yet) and the loop-gain figures are model. Five figures in
 one cell are for tt, ss_hot, ss_cold, ff_cold and ff_hot, and three for tt, ss_cold and ff_hot.
-"Run S1" is `signoff run signoff/semra.toml` on commit 5bf5b14, which made every bench at the five
-corners, except that the model bench's ff_cold figures come from run i4_model_ff_cold (`signoff sim
-signoff/semra.toml model --corner ff_cold`), made after the noise tool's fix of design note 7.56.
-Other runs name their command. The full list of rows not yet met is `signoff/pending`, which CI
+"Run S2" is `signoff run signoff/semra.toml` started on commit 1f3cfcf, which made every bench at
+the five corners; its model benches started after commit 808064a, which changed only the model
+bench's exit status. It ended with every failing row on the pending list. "Run S1" is the same
+command on commit 5bf5b14, before the TDC fix of design note 4.21 and the TDC input stage of note
+1.28. Other runs name their command. The full list of rows not yet met is `signoff/pending`, which CI
 prints.
 
 | Figure | Value | Limit | Run | Kind |
 |---|---|---|---|---|
-| DCO range, lowest / highest | 0.250 / 1.172, 0.184 / 0.994, 0.169 / 1.014, 0.353 / 1.397, 0.382 / 1.349 GHz | 0.4 / 0.8 GHz | `dco` bench, run S1 | schematic, real next stages, 15 fF wire and 0.27 fF a bank unit of bottom-plate estimate |
-| Top band at fine 921, lowest band at fine 102 | 1.146 / 0.259, 0.974 / 0.190, 0.991 / 0.175, 1.366 / 0.366, 1.323 / 0.393 GHz | 0.8 / 0.4 GHz | `dco` bench, run S1 | schematic |
-| Least band overlap | 86, 82, 85, 89, 88% | 30% | `dco` bench, run S1 | schematic |
-| Tuning ratio, top band step | 4.69, 5.41, 6.02, 3.96, 3.54; 3.4, 4.3, 4.6, 2.6, 2.2% | 3.6, 5% (design aims) | `dco` bench, run S1 | schematic |
-| Least fine span, largest fine LSB | 25.8, 23.1, 28.2, 27.5, 22.0% of f; 0.035, 0.033, 0.041, 0.038, 0.030% of f | 14%, 0.015% (design aims) | `dco` bench, run S1 | schematic |
-| KDCO near 0.77 GHz | 203, 178, 223, 211, 176 kHz a code | | `dco` bench, run S1 | schematic |
-| Drift at the 0.8 GHz band, fine 512, over 20 C into the range | +90, +7, +147, +87, +132 ppm/C | +-400 ppm/C | `dco` bench, run S1 | schematic |
-| Band settling, largest change over 50 ns windows from 0.2 to 2 us after a band change | 10.6, 40.0, 31.6, 3.9, 16.7 ppm | 100 ppm | `band_settle` bench, fresh-clone CI of commit 909b486, with the `dco` bench's ring loads | schematic |
-| Ring start from the common-mode state, from dco_en | 3.4 / 3.2, 5.9 / 5.3, 4.8 / 4.9, 2.1 / 2.3, 3.5 / 2.0 ns | 100 / 20 ns | `dco` bench, run S1 | schematic |
-| Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer | 0.003, 0.004, 0.003, 0.005, 0.001% | 0.02% | `dco` bench, run S1 | schematic |
-| DCO power near 0.8 GHz | 7.2, 6.1, 6.1, 8.7, 9.1 mW | | `dco` bench, run S1 | schematic |
-| Divider at 1.1 times the top frequency (1.30, 1.10, 1.13, 1.55, 1.49 GHz): wrong moduli 5 to 20, wrong periods across 7/8 and 15/16 | 0 and 0 at every corner, retiming margin 43.6 to 44.5% | 0 | `mmd` bench, run S1 | schematic |
-| TDC transfer errors near 0.81 GHz, real divider | 0 at every corner | 0 | `tdc` bench, run S1 | schematic |
-| TDC DNL / INL | 0.07 / 0.06, 0.13 / 0.07, 0.12 / 0.08, 0.11 / 0.09, 0.11 / 0.06 LSB | | `tdc` bench, run S1 | schematic |
-| TDC outputs after REF at the logic's buffers, latest / earliest | 1.30 / 0.24, 1.62 / 0.33, 1.66 / 0.33, 1.16 / 0.18, 1.19 / 0.21 ns | | `tdc` bench, run S1 | schematic |
+| DCO range, lowest / highest | 0.250 / 1.172, 0.184 / 0.994, 0.169 / 1.014, 0.353 / 1.397, 0.382 / 1.349 GHz | 0.4 / 0.8 GHz | `dco` bench, run S2 | schematic, real next stages, 15 fF wire and 0.27 fF a bank unit of bottom-plate estimate |
+| Top band at fine 921, lowest band at fine 102 | 1.146 / 0.259, 0.974 / 0.190, 0.991 / 0.175, 1.366 / 0.366, 1.323 / 0.393 GHz | 0.8 / 0.4 GHz | `dco` bench, run S2 | schematic |
+| Least band overlap | 86, 82, 85, 89, 88% | 30% | `dco` bench, run S2 | schematic |
+| Tuning ratio, top band step | 4.69, 5.41, 6.02, 3.96, 3.54; 3.4, 4.3, 4.6, 2.6, 2.2% | 3.6, 5% (design aims) | `dco` bench, run S2 | schematic |
+| Least fine span, largest fine LSB | 25.8, 23.1, 28.2, 27.5, 22.0% of f; 0.035, 0.033, 0.041, 0.038, 0.030% of f | 14%, 0.015% (design aims) | `dco` bench, run S2 | schematic |
+| KDCO near 0.77 GHz | 203, 178, 222, 211, 176 kHz a code | | `dco` bench, run S2 | schematic |
+| Drift at the 0.8 GHz band, fine 512, over 20 C into the range | +90, +7, +147, +87, +133 ppm/C | +-400 ppm/C | `dco` bench, run S2 | schematic |
+| Band settling, largest change over 50 ns windows from 0.2 to 2 us after a band change | 14.6, 38.9, 31.3, 2.4, 11.3 ppm (bands 8, 3, 2, 18, 19) | 100 ppm | `band_settle` bench, run S2, with the `dco` bench's ring loads | schematic |
+| Ring start from the common-mode state, from dco_en | 3.4 / 3.7, 5.9 / 4.9, 4.8 / 8.3, 2.1 / 2.7, 3.6 / 2.3 ns | 100 / 20 ns | `dco` bench, run S2 (design note 1.28) | schematic |
+| Peak FM near 0.8 GHz, 20 mV at 6.25 MHz on the logic supply of en's buffer | 0.003, 0.005, 0.003, 0.003, 0.001% | 0.02% | `dco` bench, run S2 | schematic |
+| DCO power near 0.8 GHz | 7.2, 6.1, 6.1, 8.7, 9.1 mW | | `dco` bench, run S2 | schematic |
+| Divider at 1.1 times the top frequency (1.30, 1.10, 1.13, 1.55, 1.49 GHz): wrong moduli 5 to 20, wrong periods across 7/8 and 15/16 | 0 and 0 at every corner, retiming margin 43.6 to 44.5% | 0 | `mmd` bench, run S2 | schematic |
+| TDC transfer errors and flag mismatches near 0.81 GHz, real divider, eight closing references in lock | 0 at every corner | 0 | `tdc` bench, run S2 | schematic |
+| TDC DNL / INL | 0.07 / 0.05, 0.13 / 0.07, 0.12 / 0.08, 0.07 / 0.04, 0.11 / 0.06 LSB | | `tdc` bench, runs tdc_v1_CORNER (`signoff sim`) | schematic |
+| TDC outputs after REF at the logic's buffers, latest / earliest | 1.30 / 0.24, 1.62 / 0.33, 1.66 / 0.33, 1.22 / 0.18, 1.19 / 0.21 ns | | `tdc` bench, runs tdc_v1_CORNER | schematic |
 | Bias unit current, settling (tt, ss_hot, ss_cold, ff_cold, ff_hot) | 10.0, 9.0, 9.4, 11.4, 11.6 uA; at most 842 ns | 1 us | `bias` deck, runs biasrv_CORNER and biasrv2_CORNER, not in CI | schematic |
 | d2s_buffer duty at 0.8 GHz, ten mismatch samples | 49.7, 50.4, 49.3, 49.4, 49.9%; 47.9 to 51.9% over all corners | 50 +- 2% (design aim) | `d2s` deck, runs d2s_final_CORNER, not in CI | schematic |
-| Power of the analog blocks in lock at 0.8 GHz | 8.88, 7.70, 11.03 mW | 22 mW (tt) | `loop` bench, step run, run S1 | schematic |
-| Two-period phase step at 0.8 GHz, code change less the -16 it must give | 0, 0, 0 LSB | 1 LSB | `loop` bench, step run, run S1 | schematic |
-| Same step, DCO frequency change over the change the proportional gain asks for | 1.015, 1.033, 1.032 | 0.75 to 1.33 | `loop` bench, step run, run S1 | schematic |
-| Model against transistors after the step, largest error difference | 0.0, 106.25, 6.25% (ss_cold missed, and the bench's exit voids it) | 20% | `loop` bench, step run and the model, run S1 | model and schematic |
-| Settling run at N + F = 15.37: rms phase error and frequency error over the 64 cycles after the lock flag | 0.305 / 12.6 ppm at tt, 0.305 / 20.6 ppm at ff_hot; no lock at ss_cold (design note 6.34) | 1 LSB, 200 ppm | `loop` bench, settling run, run S1 and run settle_ss_cold | behavioural DCO and divider, the rest schematic |
-| Settling run: first phase error, lock flag after loop close | 14.5 LSB, 1.92 us at tt; 13.5 LSB, 1.92 us at ff_hot; 14.5 LSB and no flag at ss_cold, where the TDC raises a false early flag (design note 6.34) | | `loop` bench, settling run, run S1 and run settle_ss_cold | behavioural DCO and divider, the rest schematic |
-| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 | 0.99 to 1.09 MHz; 1.75 to 2.00 dB over the five corners | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, run S1 | model, fitted to schematic block runs |
-| Cold start, reset to lock, 0.4 to 0.8 GHz | 11.9 to 12.5 us over the five corners | 25 us | `model` bench, run S1 | model |
-| 5% word step: settling, shortest period over the new one | 0.88 to 1.58 us, 0.952 | 5 us, 0.9 | `model` bench, run S1 | model |
-| Fractional spur at F = 1/64 | -38.5, -38.2, -37.2, -38.9, -38.3 dBc | -35 dBc | `model` bench, run S1 | model |
-| Integer jitter at 0.8 GHz; fractional at 15.9 x REF | 8.0, 7.6, 8.8, 6.2, 6.9 ps; 7.8, 7.6, 7.7, 7.4, 7.5 ps | 15 ps (tt), 50 ps (stretch) | `model` bench, run S1 | model, estimate from simulated sensitivities and device noise |
-| Noise budget at tt: TDC, DAC, rss; DCO L(1 MHz) at 0.8 GHz | 5.2, 4.1, 6.8 ps; -105.5, -105.9, -106.9, -106.7, -107.2 dBc/Hz | -92 dBc/Hz (budget) | `model` bench (`model/noise_budget.py`, `model/dco_noise.py` in the fit), run S1 | model, estimate from .noise and the ISF |
-| Temperature ramps to 125 C and to -40 C over 200 us after one calibration at 0.8 GHz: losses of lock, band searches | 0, 0 at every corner (fitted drift +82, +12, +170, +93, +124 ppm/C) | 0 (aim) | `model` bench, run S1 | model, linear drift law |
+| Power of the analog blocks in lock at 0.8 GHz | 8.88, 7.70, 11.03 mW | 22 mW (tt) | `loop` bench, step run, run S2 | schematic |
+| Two-period phase step at 0.8 GHz, code change less the -16 it must give | 0, 0, 0 LSB | 1 LSB | `loop` bench, step run, run S2 | schematic |
+| Same step, DCO frequency change over the change the proportional gain asks for | 1.015, 1.033, 1.032 | 0.75 to 1.33 | `loop` bench, step run, run S2 | schematic |
+| Model against transistors after the step, largest error difference | 0.0, 6.25, 6.25% (106.25% at ss_cold in run S1, before the TDC fix) | 20% | `loop` bench, step run and the model, run S2 | model and schematic |
+| Settling run at N + F = 15.37: rms phase error and frequency error over the 64 cycles after the lock flag | 0.305 / 12.6, 0.305 / 14.9, 0.305 / 20.6 ppm | 1 LSB, 200 ppm | `loop` bench, settling run, run S2 | behavioural DCO and divider, the rest schematic |
+| Settling run: first phase error, lock flag after loop close | 14.5, 14.5, 13.5 LSB; 1.92 us at each (no flag at ss_cold in run S1, design notes 4.21 and 6.36) | | `loop` bench, settling run, run S2 | behavioural DCO and divider, the rest schematic |
+| Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 | 0.98 to 1.08 MHz; 1.78 to 1.97 dB over the five corners | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, run S2 | model, fitted to schematic block runs |
+| Cold start, reset to lock, 0.4 to 0.8 GHz | 11.9 to 12.5 us over the five corners | 25 us | `model` bench, run S2 | model |
+| 5% word step: settling, shortest period over the new one | 0.88 to 1.56 us, 0.952 | 5 us, 0.9 | `model` bench, run S2 | model |
+| Fractional spur at F = 1/64 | -38.6, -38.0, -37.2, -40.0, -38.3 dBc | -35 dBc | `model` bench, run S2 | model |
+| Integer jitter at 0.8 GHz; fractional at 15.9 x REF | 5.9, 7.6, 8.8, 6.3, 6.9 ps; 7.3, 7.5, 7.7, 7.4, 7.5 ps | 15 ps (tt), 50 ps (stretch) | `model` bench, run S2 (8.0 ps at tt in run S1, design note 7.58) | model, estimate from simulated sensitivities and device noise |
+| Noise budget at tt: TDC, DAC, rss; DCO L(1 MHz) at 0.8 GHz | 9.8, 6.2, 11.8 ps; -106.4, -105.9, -107.0, -106.9, -107.2 dBc/Hz | -92 dBc/Hz (budget) | `model` bench (`model/noise_budget.py`, `model/dco_noise.py` in the fit), run S2 (design note 7.58) | model, estimate from .noise and the ISF |
+| Temperature ramps to 125 C and to -40 C over 200 us after one calibration at 0.8 GHz: losses of lock, band searches | 0, 0 at every corner (fitted drift +65, -29, +170, +93, +124 ppm/C) | 0 (aim) | `model` bench, run S2 | model, linear drift law |
 | Closed-loop bandwidth, peaking at 110 kHz a code nominal (KDCO x0.9 to x1.1) | 0.91 to 1.09 MHz, 1.8 to 2.1 dB | 0.65 to 1.35 MHz, 2.5 dB | `tests/test_loop_gain.py` | model |
 | Acquisition gear bandwidth, peaking (KDCO x0.5 to x2) | 1.2 to 6.3 MHz, 1.6 to 3.3 dB | | `tests/test_loop_gain.py` | model |
 | MASH 1-1-1 against the Python reference | bit-exact over 8 cases | | `tests/test_mash_rtl.py` | logic |
