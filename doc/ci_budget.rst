@@ -165,6 +165,10 @@ printed its fit, step and settling runs separately.
      - not run
      - 5.2, 9.3, 30.2
 
+Run S2's faults check took 60 minutes and stopped the ``band_plate_floating``
+fault at signoff's time-out with its fifth corner running, after a
+fresh-clone CI had started beside it (design note 6.37).
+
 The settling runs took 29 to 30 CPU minutes each there, at the limit of
 30 for one run, on a host where the same run took 3.7 CPU minutes at tt in
 run S1.

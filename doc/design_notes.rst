@@ -2281,6 +2281,14 @@ typical corner unless a note says otherwise.
    this host and read 38.92 ppm (run ``bs_front_ss_hot``), against 40.0 ppm
    in run S1.
 
+   In run S2 the faults check ran each planted fault in its own copy with
+   two benches at a time (signoff's ``-j 2``). The ``band_settle`` runs of
+   ``band_plate_floating`` took about 20 minutes each with the other faults
+   and a fresh-clone CI beside them, and the fault was stopped at signoff's
+   60-minute limit with its fifth corner running, although its first four
+   had read 216.8 to 941.1 ppm. The configuration now sets ``patience = 2``,
+   which doubles every time-out of signoff, the faults' among them.
+
 7 Model
 -------
 
