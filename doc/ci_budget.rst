@@ -165,6 +165,14 @@ printed its fit, step and settling runs separately.
      - not run
      - 5.2, 9.3, 30.2
 
+The fresh-clone run of ``.ci/run`` on commit 07c8c89 (empty HOME, on the
+host of run S2 with nothing beside it) took 100.0 minutes of wall time and
+537.9 CPU minutes: spec check 62.2 minutes, faults check 36.4. It ended
+SIGNOFF OPEN with exit 0, every failing row on the pending list, the three
+faults caught and 478 tests passed. On this host that is over the budget
+of 45 and 240, and under the landing's limit of 120 minutes. Commit
+d6a1998 then added ``patience = 2`` and was not run whole.
+
 Run S2's faults check took 60 minutes and stopped the ``band_plate_floating``
 fault at signoff's time-out with its fifth corner running, after a
 fresh-clone CI had started beside it (design note 6.37).
