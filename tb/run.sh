@@ -64,11 +64,12 @@ else
     echo "cosim_lint build $WORK/cosim.log" >> "$RUNS"
 fi
 
-#---- reset test (unknown outputs), decoder, then the closed-loop bench around
+#---- reset tests (unknown outputs), decoder, then the closed-loop bench around
 #---- the model package, whose divider has the IP's latency of 1; the bench's
 #---- own model covers a divider latency of 0
 MODEL="$ROOT/model/semra_analog_model.sv"
 icarus         reset      tb_reset
+icarus         reset_warm tb_warm_start "$ROOT/tb/tb_analog.sv"
 icarus         tdc_decode tb_tdc_decode
 icarus         logic_lat1 tb_logic "$MODEL"
 # the Verilator run holds Hold for 1 ms (review case C5), which costs Icarus

@@ -8,10 +8,11 @@
 
 STATUS is the simulator's exit status, or `build` when the build failed.
 Prints every PASS, FAIL and MISS line (a listed miss, which is no failure),
-then `failures = N`, `listed_misses = N` and `unknown_outputs = N` (from the
-run named `reset`), and exits 1 when a run is broken: a failed
-build, a non-zero exit, a missing or contradicting summary line, or no
-unknown-output count. A broken run counts as one failure more.
+then `failures = N`, `listed_misses = N` and `unknown_outputs = N` (the sum
+over the reset runs, `reset` and those named `reset_*`), and exits 1 when a
+run is broken: a failed build, a non-zero exit, a missing or contradicting
+summary line, no run named `reset`, or a reset run without its unknown-output
+count. A broken run counts as one failure more.
 """
 import re
 import sys
@@ -48,18 +49,28 @@ def read_run(name, status, text):
 
 def summarise(runs):
     """runs: [(name, status, log text)]. Returns (lines, failures, unknown, broken)."""
-    lines, failures, unknown, broken = [], 0, None, False
+    lines, failures, unknown, broken = [], 0, 0, False
+    reset_seen = False
     for name, status, text in runs:
         cases, failed, count, bad = read_run(name, status, text)
         lines += cases
         failures += failed
         broken = broken or bad
-        if name == "reset":
-            unknown = count
-    if unknown is None:
-        lines.append("FAIL reset: no unknown-output count")
+        if name == "reset" or name.startswith("reset_"):
+            reset_seen = reset_seen or name == "reset"
+            if count is None:
+                if not bad:
+                    lines.append(f"FAIL {name}: no unknown-output count")
+                    failures += 1
+                    broken = True
+                unknown = None
+            elif unknown is not None:
+                unknown += count
+    if not reset_seen:
+        lines.append("FAIL reset: no reset run")
         failures += 1
         broken = True
+        unknown = None
     return lines, failures, unknown, broken
 
 

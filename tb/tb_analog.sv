@@ -49,6 +49,7 @@ module tb_analog #(
     real         jitter_rms     = 0.01;      // DCO periods per REF cycle, random walk
     int unsigned random_state   = 32'h5E3A_0001;
     int          interval_glitch = 0;        // extra CKV periods forced into one interval
+    real         sample_delay   = 0.0;       // TDC steps from REF to the TDC's sample
     bit          clock_output   = 1'b0;      // make CLK_OUT edges
 
     function automatic real frequency_of(input int band_code, input real fine_code);
@@ -179,7 +180,7 @@ module tb_analog #(
         int         total, since;
         logic [7:0] phases;
         logic [2:0] a, b;
-        phase_ref  = phase_now();
+        phase_ref  = phase_now() + sample_delay / 8.0;
         total      = edge_total;
         last_phase = last_edge_phase;
         if (divider_running && next_known && next_edge_phase <= phase_ref) begin

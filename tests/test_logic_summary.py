@@ -35,6 +35,27 @@ def test_reads_unknown_outputs_from_reset():
     assert (failures, unknown, broken) == (1, 2, False)
 
 
+def test_sums_unknown_outputs_over_reset_runs():
+    warm = "FAIL warm_power_up_delay_6: x\nunknown outputs: 3\n0 passed, 1 failed\n"
+    other = "PASS case_0: ok\nunknown outputs: 5\n1 passed, 0 failed\n"
+    _, failures, unknown, broken = summary.summarise(
+        [("reset", "0", RESET_LOG), ("reset_warm", "0", warm), ("a", "0", other)])
+    assert (failures, unknown, broken) == (1, 3, False)
+
+
+def test_reset_run_without_its_count_is_broken():
+    warm = "PASS warm_power_up_delay_0: ok\n1 passed, 0 failed\n"
+    lines, failures, unknown, broken = summary.summarise(
+        [("reset", "0", RESET_LOG), ("reset_warm", "0", warm)])
+    assert broken and unknown is None and failures == 1
+    assert lines[-1] == "FAIL reset_warm: no unknown-output count"
+
+
+def test_missing_reset_run_is_broken():
+    _, failures, unknown, broken = summary.summarise([("reset_warm", "0", RESET_LOG)])
+    assert broken and unknown is None and failures == 1
+
+
 def test_missing_summary_is_broken():
     text = "PASS case_0: ok\n"
     _, failures, _, broken = summary.summarise([("reset", "0", RESET_LOG), ("a", "0", text)])
