@@ -1362,9 +1362,8 @@ typical corner unless a note says otherwise.
 5.20 More Icarus 13 limits
    Icarus rejects packed array parameters, unpacked array ports of tasks and
    whole unpacked array assignments, so the phase table is eight 256-bit
-   constants and arrays are copied element by element. It also carries X
-   through the loop filter until its trim tables have filled, 16 cycles after
-   reset, which the unit tests wait for.
+   constants and arrays are copied and reset element by element.
+
 5.30 First sample one period above the set point
    With a divider latency of one, the value on m at the release sets the
    first two intervals, so their lead is odd, and with the DCO on the phase
@@ -1504,6 +1503,26 @@ typical corner unless a note says otherwise.
    beyond every test. The count now runs only for a word with a bit set in
    its low eleven bits, which gives at least 64 positions a period, 8 a step
    (F = 1/64 is the coarsest word that is counted).
+
+5.43 Warm start read unwritten trim-table entries
+   The loop filter's spacing-correction tables had no reset and were filled
+   one entry a REF cycle, all 16 only 16 cycles after reset. A warm start
+   reaches RUN about 14 cycles after reset, so a first TDC sample on eighths
+   4 to 7 added an unwritten trim_integral entry to the integral: an unknown
+   fine code and no lock in Icarus, an arbitrary kick on silicon, where
+   flip-flops power up at any value. The Verilator runs start every
+   flip-flop at 0, and tb_reset reads the warm outputs before any TDC
+   sample, so neither showed it. The tables now reset to 0 with the filter,
+   the right value for the TDC correction's entries, which the same reset
+   clears. In tb_warm_start (logic bench, Icarus, TDC sample 0 to 7 steps
+   after REF) the delays whose first samples fell on eighths 4 to 7 carried
+   an unknown fine code from cycle 17 and never locked before the change
+   (tb/run.sh on commit da8ab73); after it all eight lock 82 to 93 cycles
+   after reset with no unknown output, and every other case line of the
+   logic bench, the six spacing-correction misses among them, prints as
+   before. The reset adds 741 cells and 1,403 um2 and takes the reset
+   recovery slack from +6.72 to +5.60 ns (``make timing`` before and after,
+   not in CI).
 
 6 Loop simulation
 -----------------

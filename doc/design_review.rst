@@ -650,3 +650,9 @@ Figures are schematic unless a row says model.
        operating-point runs). The bias deck settles within 842 ns at every
        corner.
      - ``bias`` deck at five corners, outside CI.
+   * - E10
+     - low
+     - A warm start read unwritten spacing-correction table entries: an
+       unknown fine code and no lock.
+     - The tables reset to 0 with the loop filter (design note 5.43).
+     - ``tb_warm_start`` in the logic bench, at eight TDC delays.

@@ -108,9 +108,19 @@ module loop_filter
 
     assign trim_rounded = TABLE_WIDTH'((trim_product + (GAIN_WIDTH + CORRECTION_WIDTH + 1)'(128)) >>> 8);
 
-    always_ff @(posedge clk) begin
-        if (table_entry[3]) trim_integral[table_entry[2:0]] <= trim_rounded;
-        else                trim_sum[table_entry[2:0]]      <= trim_rounded;
+    // Reset with the TDC correction, whose entries reset to 0, so each table
+    // entry holds its value of gain x 0 from reset until the filler reaches it.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int p = 0; p < 8; p++) begin
+                trim_sum[p]      <= '0;
+                trim_integral[p] <= '0;
+            end
+        end else if (table_entry[3]) begin
+            trim_integral[table_entry[2:0]] <= trim_rounded;
+        end else begin
+            trim_sum[table_entry[2:0]]      <= trim_rounded;
+        end
     end
 
     //--------------------------------------------------------------------------

@@ -349,7 +349,7 @@ module tb_tdc_decode;
         // the samples
         // loop filter against its equations: random codes, offsets, gear and
         // feed-forward steps, then spacing trims, then feed-forward alone
-        // the trim tables take 16 cycles to fill after reset
+        // the filter's trim tables reset to 0, right for the zero correction
         @(negedge clk) rst_n = 1'b0;
         @(negedge clk) rst_n = 1'b1;
         repeat (20) @(negedge clk);
