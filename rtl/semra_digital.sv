@@ -70,7 +70,9 @@ module semra_digital
     // follow the straps one cycle longer, so the hand-over to the sequencer's
     // flip-flops has both sides high and cannot glitch. The reset pin itself
     // also selects them, so they hold before the first REF edge has applied
-    // the reset to the flip-flops.
+    // the reset to the flip-flops. warm_start must be low at power-up: the
+    // straps assume that the bias and the ring already run at the strapped
+    // codes.
     logic warm_first, warm_second;
     logic warm_now, warm_keep;
 

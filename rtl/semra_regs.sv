@@ -55,7 +55,9 @@
 //
 //  W follows the warm_start strap and S is the strap's value when warm_start is
 //  high; x/1 is the value with warm_start low and high. The straps are loaded
-//  on the first REF cycle after reset.
+//  on the first REF cycle after reset. warm_start must be low at power-up:
+//  the straps assume that the bias and the ring already run at the strapped
+//  codes.
 //
 //  w1p: write 1 for a one-cycle pulse, reads 0. Unused bits and addresses 9 to
 //  31 read 0. Only modes 0 and 1 set the divider's mode; hold and reference

@@ -74,7 +74,7 @@ prints.
 | Settling run: first phase error, lock flag after loop close | 14.5, 14.5, 13.5 LSB; 1.92 us at each (no flag at ss_cold in run S1, design notes 4.21 and 6.36) | | `loop` bench, settling run, run S2 | behavioural DCO and divider, the rest schematic |
 | Bandwidth, peaking at 0.4 to 0.8 GHz, KDCO x0.9 to x1.1 | 0.98 to 1.08 MHz; 1.78 to 1.97 dB over the five corners | 0.65 to 1.35 MHz, 2.5 dB | `model` bench, run S2 | model, fitted to schematic block runs |
 | Cold start, reset to lock, 0.4 to 0.8 GHz | 11.9 to 12.5 us over the five corners | 25 us | `model` bench, run S2 | model |
-| 5% word step: settling, shortest period over the new one | 0.88 to 1.56 us, 0.952 | 5 us, 0.9 | `model` bench, run S2 | model |
+| 5% word step: settling (frequency over 16 REF cycles), shortest period over the new one | 0.88 to 1.56 us, 0.952 | 5 us, 0.9 | `model` bench, run S2 | model |
 | Fractional spur at F = 1/64 | -38.6, -38.0, -37.2, -40.0, -38.3 dBc | -35 dBc | `model` bench, run S2 | model |
 | Integer jitter at 0.8 GHz; fractional at 15.9 x REF | 5.9, 7.6, 8.8, 6.3, 6.9 ps; 7.3, 7.5, 7.7, 7.4, 7.5 ps | 15 ps (tt), 50 ps (stretch) | `model` bench, run S2 (8.0 ps at tt in run S1, design note 7.58) | model, estimate from simulated sensitivities and device noise |
 | Noise budget at tt: TDC, DAC, rss; DCO L(1 MHz) at 0.8 GHz | 9.8, 6.2, 11.8 ps; -106.4, -105.9, -107.0, -106.9, -107.2 dBc/Hz | -92 dBc/Hz (budget) | `model` bench (`model/noise_budget.py`, `model/dco_noise.py` in the fit), run S2 (design note 7.58) | model, estimate from .noise and the ISF |
