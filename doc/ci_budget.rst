@@ -171,7 +171,18 @@ host of run S2 with nothing beside it) took 100.0 minutes of wall time and
 SIGNOFF OPEN with exit 0, every failing row on the pending list, the three
 faults caught and 478 tests passed. On this host that is over the budget
 of 45 and 240, and under the landing's limit of 120 minutes. Commit
-d6a1998 then added ``patience = 2`` and was not run whole.
+d6a1998 then added ``patience = 2``.
+
+The fresh-clone run of ``.ci/run`` on commit 46111d1 (empty HOME, on an
+8-core host with nothing beside it) took 60.8 minutes of wall time and
+301.0 CPU minutes: spec check 31.1 minutes, faults check 28.8. It ended
+SIGNOFF OPEN with exit 0, every failing row on the pending list, the three
+faults caught and 481 tests passed. The longest runs were the loop bench's
+settling runs, 11.1 to 11.7 CPU minutes, and its whole bench took 18.1 to
+18.9 at tt, ss_cold and ff_hot; the model bench took 5.8 to 7.4 at each
+corner. That is over the budget of 45 minutes and 240 CPU minutes
+(``ci-budget`` in ``signoff/pending``), and under the landing's limit of
+120 minutes.
 
 Run S2's faults check took 60 minutes and stopped the ``band_plate_floating``
 fault at signoff's time-out with its fifth corner running, after a
