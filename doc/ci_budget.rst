@@ -180,9 +180,10 @@ SIGNOFF OPEN with exit 0, every failing row on the pending list, the three
 faults caught and 481 tests passed. The longest runs were the loop bench's
 settling runs, 11.1 to 11.7 CPU minutes, and its whole bench took 18.1 to
 18.9 at tt, ss_cold and ff_hot; the model bench took 5.8 to 7.4 at each
-corner. That is over the budget of 45 minutes and 240 CPU minutes
-(``ci-budget`` in ``signoff/pending``), and under the landing's limit of
-120 minutes.
+corner. The same run on commit 7d00f60 took 59.7 minutes and 312.6 CPU
+minutes (spec check 33.1, faults check 25.6), with the same verdict. Both
+are over the budget of 45 minutes and 240 CPU minutes (``ci-budget`` in
+``signoff/pending``), and under the landing's limit of 120 minutes.
 
 Run S2's faults check took 60 minutes and stopped the ``band_plate_floating``
 fault at signoff's time-out with its fifth corner running, after a

@@ -1517,11 +1517,12 @@ typical corner unless a note says otherwise.
    clears. In tb_warm_start (logic bench, Icarus, TDC sample 0 to 7 steps
    after REF) the delays whose first samples fell on eighths 4 to 7 carried
    an unknown fine code from cycle 17 and never locked before the change
-   (tb/run.sh on commit da8ab73); after it all eight lock 82 to 93 cycles
-   after reset with no unknown output, and every other case line of the
-   logic bench, the six spacing-correction misses among them, prints as
-   before. The reset adds 741 cells and 1,403 um2 and takes the reset
-   recovery slack from +6.72 to +5.60 ns (``make timing`` before and after,
+   (tb/run.sh on commit da8ab73, logic); after it (tb/run.sh on commit
+   f44c4dc) all eight lock 82 to 93 cycles after reset with no unknown
+   output, and every other case line of the logic bench, the six
+   spacing-correction misses among them, prints as before. The reset adds
+   741 cells and 1,403 um2 and takes the reset recovery slack from +6.72 to
+   +5.60 ns (``make timing`` on commits da8ab73 and f44c4dc, Yosys netlist,
    not in CI).
 
 6 Loop simulation

@@ -49,8 +49,8 @@ def read_run(name, status, text):
 
 def summarise(runs):
     """runs: [(name, status, log text)]. Returns (lines, failures, unknown, broken)."""
-    lines, failures, unknown, broken = [], 0, 0, False
-    reset_seen = False
+    lines, failures, broken = [], 0, False
+    reset_counts, reset_seen = [], False
     for name, status, text in runs:
         cases, failed, count, bad = read_run(name, status, text)
         lines += cases
@@ -58,19 +58,17 @@ def summarise(runs):
         broken = broken or bad
         if name == "reset" or name.startswith("reset_"):
             reset_seen = reset_seen or name == "reset"
-            if count is None:
-                if not bad:
-                    lines.append(f"FAIL {name}: no unknown-output count")
-                    failures += 1
-                    broken = True
-                unknown = None
-            elif unknown is not None:
-                unknown += count
+            reset_counts.append(count)
+            if count is None and not bad:
+                lines.append(f"FAIL {name}: no unknown-output count")
+                failures += 1
+                broken = True
     if not reset_seen:
         lines.append("FAIL reset: no reset run")
         failures += 1
         broken = True
-        unknown = None
+    complete = reset_seen and None not in reset_counts
+    unknown = sum(reset_counts) if complete else None
     return lines, failures, unknown, broken
 
 

@@ -85,8 +85,8 @@ prints.
 | MASH sum over any 2^16 outputs after its 2-edge fill | exactly F, odd and even codes | F | `tests/test_mash.py` | model |
 | Fractional cold start at N = 8 and 15, F = 0.01 to 0.99, both divider latencies: raw code, lock after reset | 16 to 47, 11.9 to 12.5 us | 12 to 51, 25 us | `tb/tb_fractional.sv` | logic around the model package (latency 1) and the logic bench's model (latency 0) |
 | TDC spacing correction residual, planted 0.05 / 0.5-step errors in fractional lock at N = 8 and 15 | F = 0.37: 0.026 to 0.030 / 0.027 step; F = 1/64: 0.006 to 0.009 / 0.045 to 0.060 step (six listed misses) | 0.015 step | `tb/tb_fractional.sv` (Verilator), run S1 | logic around the model package and the typical fit |
-| Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.59, +1.44, +3.73, +1.85, +5.60 ns | 0 | `make timing` (not in CI) | Yosys netlist, buffered by repair_design |
-| Logic cells, area before the flow | 21,979 cells, 157,245 um2 | | `make timing` (not in CI) | Yosys netlist |
+| Logic timing at ss_100C_1v60, 5% derate, unplaced: half cycle, TDC input, REF, FDIV, reset recovery slack | +0.59, +1.44, +3.73, +1.85, +5.60 ns | 0 | `make timing` on commit f44c4dc (not in CI) | Yosys netlist, buffered by repair_design |
+| Logic cells, area before the flow | 21,979 cells, 157,245 um2 | | `make timing` on commit f44c4dc (not in CI) | Yosys netlist |
 | Logic bench and datapath testbenches, with a 1 ms Hold under Verilator | 254 cases passed, failures = 0, 6 listed misses | 0 | `tb/run.sh`, run S1 | logic |
 
 ## 3 Using the repository
